@@ -1,0 +1,19 @@
+// ----------------------------------------------------------------------
+// sd_nand2.v  Two-input NAND, low domain
+// ----------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sd_nand2 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = ~(A & B);
+
+  // specify: written by sidrift.verilog from the unaged grid centre
+  specify
+    (A => Y) = (0.1502, 0.2238);
+    (B => Y) = (0.1582, 0.2393);
+  endspecify
+endmodule

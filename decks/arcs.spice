@@ -1,0 +1,35 @@
+* sidrift method A {{cell}} at {{corner}}
+* ----------------------------------------------------------------------
+* arcs.spice  Delay, slew, energy, capacitance and leakage of one cell
+* ----------------------------------------------------------------------
+
+{{models}}
+
+.include {{netlist}}
+.temp {{temp}}
+.options reltol=1e-3 method=gear
+
+* Grid point and edge times, set by alterparam
+.param ramp={{ramp}} t2={{t2}} load={{load}}
+.param t1={{t1}}
+{{levels}}
+
+* Supplies
+VVDDL vddl 0 {{vddl}}
+VVDDH vddh 0 {{vddh}}
+VVSS vss 0 0
+
+* Inputs: low, rise at t1, fall at t2
+{{sources}}
+
+XDUT {{ports}} {{cell}}
+CLOAD {{output}} 0 {load}
+
+.control
+{{points}}
+
+* Leakage per input state at gmin 1e-15
+{{leakage}}
+echo "@@done"
+.endc
+.end

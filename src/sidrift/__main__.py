@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------
+# __main__.py  Command line of the characteriser
+# ----------------------------------------------------------------------
+
+import argparse
+import logging
+import os
+import sys
+from pathlib import Path
+
+from . import aged, bti, build, characterise, config, kit, logic, netlist, spice, stress, sweep
+
+log = logging.getLogger("sidrift")
+
+ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
+          spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError)
+
+
+def workers(arguments):
+    count = arguments.workers or int(os.environ.get("SIDRIFT_WORKERS", "0")) or None
+    return spice.Workers(Path(arguments.out) / "run", count)
+
+
+def command_corners(arguments):
+    mission = config.load(arguments.config)
+    names = arguments.corners or [corner.name for corner in mission.corners]
+    corners = [mission.corner(name) for name in names]
+    build.build(mission, corners, arguments.out, workers(arguments))
+
+
+def command_sweep(arguments):
+    mission = config.load(arguments.config)
+    library = build.Library.load(mission)
+    pool = workers(arguments)
+    keys = sorted({(sweep.Flavour.of(device), pair.vddl if device.body != "VDDH" else pair.vddh)
+                   for cell in library.cells.values() for device in cell.devices for pair in mission.pairs},
+                  key=lambda key: (key[0].model, key[0].params, key[1]))
+    results = pool.map([lambda folder, key=key: sweep.check_shift(key[0], key[1], mission.ageing_temperature_c,
+                                                                  mission, folder, arguments.shift)
+                        for key in keys])
+    folder = Path(arguments.out) / "results"
+    folder.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    with open(folder / "device_sweep.csv", "w") as handle:
+        handle.write("device,vds_v,vth_fresh_v,vth_shifted_v,applied_v,measured_v,result\n")
+        for (flavour, vstress), (fresh, shifted, measured, passed) in zip(keys, results):
+            verdict = "pass" if passed else "FAIL"
+            failed += not passed
+            handle.write(f"{flavour.label},{vstress:g},{fresh:.5f},{shifted:.5f},{arguments.shift:.5f},"
+                         f"{measured:.5f},{verdict}\n")
+            print(f"{flavour.label:<45} |Vds| {vstress:4.2f} V  |Vth| {fresh:.4f} -> {shifted:.4f} V  "
+                  f"shift {measured * 1e3:+8.3f} mV of {arguments.shift * 1e3:+.1f} mV  {verdict}")
+    if failed:
+        raise sweep.SweepError(f"{failed} device sweeps missed the applied shift by more than "
+                               f"{sweep.SHIFT_TOLERANCE * 1e3:g} mV or took the wrong sign")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sidrift")
+    parser.add_argument("--config", default="config/mission.toml")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--workers", type=int, default=0)
+    commands = parser.add_subparsers(dest="command", required=True)
+    corners = commands.add_parser("corners", help="aged netlists and Liberty for corners (all if none named)")
+    corners.add_argument("corners", nargs="*")
+    corners.set_defaults(run=command_corners)
+    check = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")
+    check.add_argument("--shift", type=float, default=0.1)
+    check.set_defaults(run=command_sweep)
+    arguments = parser.parse_args(argv)
+
+    logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")
+    try:
+        arguments.run(arguments)
+    except ERRORS as error:
+        log.error("%s", error)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------
+# characterise.py  Method A: grid characterisation of one cell
+# ----------------------------------------------------------------------
+
+import itertools
+import math
+from dataclasses import dataclass, field
+
+import numpy
+
+from . import spice
+
+INPUT_THRESHOLD = 0.5
+OUTPUT_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)
+EDGE_START_NS = 0.05
+STEP_NS = 0.001
+SETTLED = 0.001
+
+# A 5 ps step limit keeps slews within 0.5 ps of a 1 ps limit. The default
+# limit, a tenth of the ramp, reads a 1.5 ns input slew's output slew 24 % high.
+MAXSTEP = 5e-12
+
+# Static currents are probed just before a window ends, because a find at
+# the very last time point can fall outside the computed range.
+PROBE_BEFORE = 1e-12
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str
+    kit: str
+    section: str
+    temperature_c: float
+    vddl: float
+    vddh: float
+
+    def rail(self, supply):
+        return {"VDDL": self.vddl, "VDDH": self.vddh, "VSS": 0.0}[supply]
+
+
+@dataclass
+class Arc:
+    pin: str
+    sense: str
+    side: dict
+    tables: dict
+
+
+@dataclass
+class CellModel:
+    name: str
+    function: str
+    output: str
+    inputs: list
+    input_supply: str
+    output_supply: str
+    supplies: list
+    slews: list
+    loads: list
+    arcs: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+
+
+def output_supply(cell):
+    return "VDDH" if "VDDH" in cell.ports else "VDDL"
+
+
+def state_label(inputs, state):
+    return "&".join(name if state[name] else f"!{name}" for name in inputs)
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def _levels(cell, pin, side, conditions):
+    """alterparam lines for every input: the pin toggles, side inputs hold."""
+    high = conditions.vddl
+    lines = []
+    for name in cell.inputs:
+        if name == pin:
+            low_value, high_value = 0.0, high
+        else:
+            low_value = high_value = high * side[name]
+        lines.append(f"alterparam lo_{name.lower()}={low_value:g}")
+        lines.append(f"alterparam hi_{name.lower()}={high_value:g}")
+    return "\n".join(lines)
+
+
+def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, conditions, settle_ns, supplies):
+    ramp = slew_ns * RAMP_PER_SLEW * 1e-9
+    t1 = EDGE_START_NS * 1e-9
+    t2 = t1 + ramp + settle_ns * 1e-9
+    stop = t2 + ramp + settle_ns * 1e-9
+    vin = conditions.vddl
+    vout = conditions.rail(output_supply(cell))
+    rising_first = arc.sense == "positive_unate"
+    edge1, edge2 = ("rise", "fall") if rising_first else ("fall", "rise")
+
+    def slew_levels(edge):
+        low, high = SLEW_LOW * vout, SLEW_HIGH * vout
+        return (low, high) if edge == "rise" else (high, low)
+
+    energy = []
+    energy_values = []
+    for supply in supplies:
+        source = f"V{supply}"
+        name = supply.lower()
+        energy.append(f"meas tran q1_{name} integ i({source}) from={t1:.6e} to={t2:.6e}")
+        energy.append(f"meas tran i1_{name} find i({source}) at={t2 - PROBE_BEFORE:.6e}")
+        energy.append(f"meas tran q2_{name} integ i({source}) from={t2:.6e} to={stop:.6e}")
+        energy.append(f"meas tran i2_{name} find i({source}) at={stop - PROBE_BEFORE:.6e}")
+        energy_values += [f"$&q1_{name}", f"$&i1_{name}", f"$&q2_{name}", f"$&i2_{name}"]
+    out = function.output.lower()
+    energy.append(f"meas tran end1 find v({out}) at={t2 - PROBE_BEFORE:.6e}")
+    energy.append(f"meas tran end2 find v({out}) at={stop - PROBE_BEFORE:.6e}")
+    energy_values += ["$&end1", "$&end2"]
+    slew1, slew2 = slew_levels(edge1), slew_levels(edge2)
+    values = {
+        "label": f"{arc.pin} slew {slew_ns:g} ns load {load_pf:g} pF",
+        "ramp": f"{ramp:.6e}",
+        "t1": f"{t1:.6e}",
+        "t2": f"{t2:.6e}",
+        "load": f"{load_pf * 1e-12:.6e}",
+        "levels": _levels(cell, arc.pin, arc.side, conditions),
+        "step": f"{STEP_NS * 1e-9:.3e}",
+        "stop": f"{stop:.6e}",
+        "maxstep": f"{MAXSTEP:.3e}",
+        "pin": arc.pin.lower(),
+        "output": function.output.lower(),
+        "input_mid": f"{INPUT_THRESHOLD * vin:g}",
+        "output_mid": f"{OUTPUT_THRESHOLD * vout:g}",
+        "edge1": edge1,
+        "edge2": edge2,
+        "slew1_from": f"{slew1[0]:g}",
+        "slew1_to": f"{slew1[1]:g}",
+        "slew2_from": f"{slew2[0]:g}",
+        "slew2_to": f"{slew2[1]:g}",
+        "energy": "\n".join(energy),
+        "energy_values": " ".join(energy_values),
+        "slew_index": slew_index,
+        "load_index": load_index,
+    }
+    timing = {"t1": t1, "t2": t2, "stop": stop}
+    return spice.fill(spice.template("arcs_point.spice"), values, "arcs_point.spice"), timing
+
+
+def _leakage_block(cell, state, conditions, supplies):
+    lines = []
+    for name in cell.inputs:
+        level = conditions.vddl * state[name]
+        lines.append(f"alterparam lo_{name.lower()}={level:g}")
+        lines.append(f"alterparam hi_{name.lower()}={level:g}")
+    currents = [f"let leak_{supply.lower()} = i(V{supply})" for supply in supplies]
+    values = {
+        "state": state_label(cell.inputs, state),
+        "levels": "\n".join(lines),
+        "currents": "\n".join(currents),
+        "values": " ".join(f"$&leak_{supply.lower()}" for supply in supplies),
+    }
+    return spice.fill(spice.template("leakage_state.spice"), values, "leakage_state.spice")
+
+
+def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
+    """The whole deck for one cell and corner, and what each point needs to decode."""
+    supplies = [port for port in cell.supplies if port != "VSS"]
+    arcs = []
+    for pin in cell.inputs:
+        sides = function.side_states(pin)
+        if len(sides) != 1:
+            raise CharacterisationError(
+                f"{cell.name}: pin {pin} has {len(sides)} sensitising side states; one is supported")
+        arcs.append(Arc(pin, function.sense(pin, sides[0]), sides[0], {}))
+
+    points = []
+    timings = {}
+    for arc in arcs:
+        for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
+            block, timing = _point(cell, function, arc, i, j, slew, load, conditions, settle_ns, supplies)
+            points.append(block)
+            timings[(arc.pin, i, j)] = timing
+    states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    leakage = [_leakage_block(cell, state, conditions, supplies) for state in states]
+
+    first = slews[0] * RAMP_PER_SLEW * 1e-9
+    parameters = [f".param lo_{name.lower()}=0 hi_{name.lower()}=0" for name in cell.inputs]
+    sources = [f"V{name} {name.lower()} 0 PWL(0 {{lo_{name.lower()}}} {{t1}} {{lo_{name.lower()}}} "
+               f"{{t1+ramp}} {{hi_{name.lower()}}} {{t2}} {{hi_{name.lower()}}} "
+               f"{{t2+ramp}} {{lo_{name.lower()}}})" for name in cell.inputs]
+    values = {
+        "cell": cell.name,
+        "corner": conditions.corner,
+        "models": spice.models(conditions.kit, conditions.section),
+        "netlist": netlist_path,
+        "temp": conditions.temperature_c,
+        "ramp": f"{first:.6e}",
+        "t2": f"{EDGE_START_NS * 1e-9 + first + settle_ns * 1e-9:.6e}",
+        "load": f"{loads[0] * 1e-12:.6e}",
+        "t1": f"{EDGE_START_NS * 1e-9:.6e}",
+        "levels": "\n".join(parameters),
+        "vddl": conditions.vddl,
+        "vddh": conditions.vddh,
+        "sources": "\n".join(sources),
+        "ports": " ".join(port.lower() for port in cell.ports),
+        "output": function.output.lower(),
+        "points": "\n\n".join(points),
+        "leakage": "\n\n".join(leakage),
+    }
+    text = spice.fill(spice.template("arcs.spice"), values, "arcs.spice")
+    return text, arcs, states, timings, supplies
+
+
+def characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder):
+    """Run method A for one cell at one corner and return its model."""
+    text, arcs, states, timings, supplies = deck(cell, function, netlist_path, conditions,
+                                                 slews, loads, settle_ns)
+    where = f"{cell.name} at {conditions.corner}"
+    output = spice.run(text, folder, f"arcs_{cell.name}_{conditions.corner}")
+    rows = {(words[0].upper(), int(words[1]), int(words[2])): words[3:]
+            for words in spice.tagged(output, "@@point") if len(words) >= 3
+            and words[1].isdigit() and words[2].isdigit()}
+    rail_in = conditions.vddl
+    out_supply = output_supply(cell)
+    rail_out = conditions.rail(out_supply)
+    shape = (len(slews), len(loads))
+    model = CellModel(cell.name, function.liberty, function.output, list(cell.inputs), "VDDL", out_supply,
+                      list(cell.supplies), list(slews), list(loads))
+    expected = 8 + 4 * len(supplies)
+
+    for arc in arcs:
+        tables = {name: numpy.zeros(shape) for name in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        rising_first = arc.sense == "positive_unate"
+        for i, j in itertools.product(range(shape[0]), range(shape[1])):
+            point = f"{where}, arc {arc.pin}->{function.output}, slew {slews[i]:g} ns, load {loads[j]:g} pF"
+            words = rows.get((arc.pin.upper(), i, j))
+            if words is None:
+                raise CharacterisationError(f"{point}: no result; ngspice said {spice.errors(output)[:2]}")
+            numbers = [_number(word) for word in words]
+            if len(numbers) != expected or any(value is None for value in numbers):
+                raise CharacterisationError(f"{point}: a measure failed ({' '.join(words) or 'nothing'}); "
+                                            f"ngspice said {spice.errors(output)[:2]}")
+            delay1, slew1, delay2, slew2 = numbers[:4]
+            timing = timings[(arc.pin, i, j)]
+            window1 = timing["t2"] - timing["t1"]
+            window2 = timing["stop"] - timing["t2"]
+            energy1 = energy2 = 0.0
+            for k, supply in enumerate(supplies):
+                q1, i1, q2, i2 = numbers[4 + 4 * k: 8 + 4 * k]
+                volts = conditions.rail(supply)
+                energy1 += -volts * (q1 - i1 * window1)
+                energy2 += -volts * (q2 - i2 * window2)
+            charge1, charge2 = numbers[-2:]
+            end1, end2 = numbers[-4:-2]
+            levels = (rail_out, 0.0) if rising_first else (0.0, rail_out)
+            for end, level in zip((end1, end2), levels):
+                if abs(end - level) > SETTLED * rail_out:
+                    raise CharacterisationError(f"{point}: output at {end:.3f} V has not settled to "
+                                                f"{level:g} V at the end of its window")
+            load_energy = loads[j] * 1e-12 * rail_out ** 2
+            if rising_first:
+                rise = (delay1, slew1, energy1 - load_energy)
+                fall = (delay2, slew2, energy2)
+            else:
+                fall = (delay1, slew1, energy1)
+                rise = (delay2, slew2, energy2 - load_energy)
+            for slew_value in (rise[1], fall[1]):
+                if slew_value <= 0:
+                    raise CharacterisationError(f"{point}: output slew {slew_value:g} s is not positive")
+            tables["cell_rise"][i, j] = rise[0] * 1e9
+            tables["rise_transition"][i, j] = rise[1] * 1e9
+            tables["rise_power"][i, j] = rise[2] * 1e12
+            tables["cell_fall"][i, j] = fall[0] * 1e9
+            tables["fall_transition"][i, j] = fall[1] * 1e9
+            tables["fall_power"][i, j] = fall[2] * 1e12
+            if i == len(slews) // 2 and j == len(loads) // 2:
+                model.capacitance[arc.pin] = (-charge1 / rail_in * 1e12, charge2 / rail_in * 1e12)
+        arc.tables = tables
+        model.arcs[arc.pin] = arc
+
+    leakage_rows = {words[0]: words[1:] for words in spice.tagged(output, "@@leakage") if words}
+    for state in states:
+        label = state_label(cell.inputs, state)
+        words = leakage_rows.get(label)
+        numbers = [_number(word) for word in words or []]
+        if words is None or len(numbers) != len(supplies) or any(value is None for value in numbers):
+            raise CharacterisationError(f"{where}: leakage in state {label} failed ({words}); "
+                                        f"ngspice said {spice.errors(output)[:2]}")
+        power = sum(-current * conditions.rail(supply) for current, supply in zip(numbers, supplies))
+        model.leakage[label] = power * 1e9
+    if [] not in spice.tagged(output, "@@done"):
+        raise CharacterisationError(f"{where}: deck did not finish; ngspice said {spice.errors(output)[:2]}")
+    return model

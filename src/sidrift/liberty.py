@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------
+# liberty.py  Liberty writer and table lookup
+# ----------------------------------------------------------------------
+
+import bisect
+from dataclasses import dataclass
+
+import numpy
+
+from . import bti, characterise
+
+TIME_UNIT = "1ns"
+CAPACITANCE_UNIT = "(1, pf)"
+SITE_AREA_UM2 = 0.46 * 2.72
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Table lookup
+# ----------------------------------------------------------------------
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: numpy.ndarray
+
+    def __post_init__(self):
+        self.values = numpy.asarray(self.values, dtype=float)
+        if self.values.shape != (len(self.index_1), len(self.index_2)):
+            raise LibertyError(f"table is {self.values.shape}, indices are "
+                               f"{len(self.index_1)} x {len(self.index_2)}")
+        for index in (self.index_1, self.index_2):
+            if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+                raise LibertyError(f"index {index} must hold two or more rising values")
+
+    @staticmethod
+    def _interval(index, value):
+        # Outside the grid the end interval is extended, as static timing does
+        position = bisect.bisect_right(index, value) - 1
+        return min(max(position, 0), len(index) - 2)
+
+    def lookup(self, x, y):
+        """Bilinear value at input slew x and load y."""
+        i = self._interval(self.index_1, x)
+        j = self._interval(self.index_2, y)
+        x0, x1 = self.index_1[i], self.index_1[i + 1]
+        y0, y1 = self.index_2[j], self.index_2[j + 1]
+        u = (x - x0) / (x1 - x0)
+        v = (y - y0) / (y1 - y0)
+        corners = self.values[i:i + 2, j:j + 2]
+        return float((1 - u) * (1 - v) * corners[0, 0] + (1 - u) * v * corners[0, 1]
+                     + u * (1 - v) * corners[1, 0] + u * v * corners[1, 1])
+
+
+# ----------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------
+
+def _numbers(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def _table(name, template, values, indent):
+    pad = " " * indent
+    rows = [f'{pad}    "{_numbers(row)}"' for row in values]
+    return ([f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"]
+            + [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
+            + [f"{pad}  );", f"{pad}}}"])
+
+
+def _templates(model):
+    slews = _numbers(model.slews)
+    loads = _numbers(model.loads)
+    lines = []
+    for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
+        lines += [
+            f"  {group} ({model.name}_{kind}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{slews}");',
+            f'    index_2 ("{loads}");',
+            "  }",
+        ]
+    return lines
+
+
+def _cell(model, sites):
+    output_supply = model.output_supply
+    lines = [f"  cell ({model.name}) {{",
+             f"    area : {sites * SITE_AREA_UM2:.4f};",
+             f"    cell_leakage_power : {numpy.mean(list(model.leakage.values())):.6g};"]
+    for state, value in model.leakage.items():
+        lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {value:.6g};", "    }"]
+    for supply in model.supplies:
+        kind = "primary_ground" if supply == "VSS" else "primary_power"
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};", "    }"]
+
+    for pin in model.inputs:
+        rise, fall = model.capacitance[pin]
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  f"      related_power_pin : {model.input_supply};",
+                  "      related_ground_pin : VSS;",
+                  f"      capacitance : {(rise + fall) / 2:.6g};",
+                  f"      rise_capacitance : {rise:.6g};",
+                  f"      fall_capacitance : {fall:.6g};",
+                  "    }"]
+
+    lines += [f"    pin ({model.output}) {{",
+              "      direction : output;",
+              f'      function : "{model.function}";',
+              f"      related_power_pin : {output_supply};",
+              "      related_ground_pin : VSS;",
+              f"      max_capacitance : {model.loads[-1]:.6g};"]
+    for pin, arc in model.arcs.items():
+        lines += ["      timing () {",
+                  f'        related_pin : "{pin}";',
+                  f"        timing_sense : {arc.sense};",
+                  "        timing_type : combinational;"]
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += _table(name, f"{model.name}_delay", arc.tables[name], 8)
+        lines += ["      }"]
+    for pin, arc in model.arcs.items():
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for name in ("rise_power", "fall_power"):
+            lines += _table(name, f"{model.name}_energy", arc.tables[name], 8)
+        lines += ["      }"]
+    lines += ["    }", "  }"]
+    return lines
+
+
+def library(name, corner, mission, models, ages):
+    """Text of one Liberty file; ages lists each device's shift for the comment."""
+    pair = corner.pair
+    slews = sorted({slew for model in models for slew in model.slews})
+    notes = [f"Generated by sidrift.liberty with method A; edit the generator, not this file.",
+             f"Corner {corner.name}: pair {pair.name} (VDDL {pair.vddl:g} V, VDDH {pair.vddh:g} V), "
+             f"mission time {corner.time.name} ({corner.time.seconds:.0f} s).",
+             f"Ageing: NBTI at T_A {mission.ageing_temperature_c:g} C, K {bti.K:g}, n {bti.EXPONENT:.6f}, "
+             f"Ea {bti.ACTIVATION_EV:g} eV, constants of a 32 nm process.",
+             f"Model extrapolation: {'yes, T_A is outside -40..125 C' if mission.extrapolated else 'no'}."]
+    shifts = ", ".join(f"{cell}/{age.device} {age.shift * 1e3:.2f} mV" for cell, cell_ages in ages.items()
+                       for age in cell_ages if age.shift > 0)
+    if shifts:
+        notes.append(f"Shifts: {shifts}.")
+    lines = [f"library ({name}) {{"]
+    lines += ["  /*"] + [f"   * {note}" for note in notes] + ["   */"]
+    lines += [
+        "  delay_model : table_lookup;",
+        f'  time_unit : "{TIME_UNIT}";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1nW";',
+        f"  capacitive_load_unit {CAPACITANCE_UNIT};",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        f"  slew_lower_threshold_pct_rise : {characterise.SLEW_LOW * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {characterise.SLEW_LOW * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {characterise.SLEW_HIGH * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {characterise.SLEW_HIGH * 100:g};",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {mission.temperature_c:g};",
+        f"  nom_voltage : {pair.vddh:g};",
+        f"  default_max_transition : {slews[-1]:g};",
+        f"  voltage_map (VDDL, {pair.vddl:g});",
+        f"  voltage_map (VDDH, {pair.vddh:g});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({mission.section}_{corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {mission.temperature_c:g};",
+        f"    voltage : {pair.vddh:g};",
+        "  }",
+        f"  default_operating_conditions : {mission.section}_{corner.name};",
+    ]
+    for model in models:
+        lines += _templates(model)
+    for model in models:
+        lines += _cell(model, mission.sites[model.name])
+    lines.append("}")
+    return "\n".join(lines) + "\n"

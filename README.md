@@ -1,0 +1,59 @@
+# Sidrift
+
+Sidrift characterises the bias temperature instability (BTI) ageing of a small sky130 cell set and writes aged
+Liberty that OpenSTA and Yosys read. Every transistor is aged by its own threshold shift, applied as a DC
+source in series with its gate, and the aged cell is simulated in ngspice at every corner of supply pair and
+mission time. One Liberty file is written per corner.
+
+## 1. Set-up and commands
+
+The project needs Python 3.11, ngspice, Yosys, OpenSTA (`sta`), Icarus Verilog and the sky130A kit under
+`$PDK_ROOT`. Sign-off uses `signoff`, the machine's sign-off command, which the project needs on PATH. Only
+a last line of `SIGNOFF PASS` from `signoff run signoff/sidrift.toml` is signed off; `SIGNOFF OPEN` means
+that every failure stands on `signoff/pending`.
+
+The two commands below do all the work on a fresh machine once the Python packages of `pyproject.toml` are
+installed (`.ci/run` installs them in `.venv`).
+
+| Command      | Does                                                                                   |
+|--------------|----------------------------------------------------------------------------------------|
+| `make study` | device sweep, aged netlists and Liberty of all corners of `config/mission.toml`, Yosys mapping |
+| `make test`  | unit tests, the device sweep, all sixteen corners afresh, Yosys mapping, `signoff run` and the pending list |
+
+Other targets serve the work on one part. `make corner CORNER=lo_10y` rebuilds one corner, as a planted
+fault's build does. `make aged` rebuilds every corner and refreshes the committed aged netlists under
+`cells/aged` and the specify delays of the Verilog models.
+
+## 2. Flow
+
+| Step                | Code                      | Output                                   |
+|---------------------|---------------------------|------------------------------------------|
+| Mission and grid    | `config/mission.toml`     | corners `PAIR_TIME`, such as `lo_10y`    |
+| Device threshold    | `sidrift.sweep`           | \|Vth0\| at T_A and \|Vds\| = Vstress    |
+| Stress run          | `sidrift.stress`          | alpha of every pMOS                      |
+| Threshold shift     | `sidrift.bti`             | dVth per device and corner               |
+| Aged netlist        | `sidrift.aged`            | `build/aged/CORNER/CELL.spice`           |
+| Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
+| Liberty             | `sidrift.liberty`         | `build/lib/sidrift_CORNER.lib`           |
+| Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
+
+Deck templates are in `decks/`, the Yosys script in `synth/`, the cells and their Verilog models in
+`cells/`. The committed aged netlists under `cells/aged` are the definition of each aged corner: sign-off
+simulates them, and its rebuilt check keeps them equal to the ones just built.
+
+## 3. Model constants
+
+The threshold shift follows the closed-form BTI model of "The Impact of BTI Aging on the Reliability of Level
+Shifters in Nano-scale CMOS Technology", section 2, with K = 2.7, n = 1/6 and Ea = 0.1 eV. These constants
+were fitted to a 32 nm high-k process, not to sky130, so the shifts are a study of the method and not a
+prediction for the kit. An ageing temperature outside -40..125 C is accepted and flagged as model
+extrapolation in the log, the Liberty header comment and `build/results/shifts/CORNER.csv`.
+
+## 4. Verification
+
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. Sign-off's own checks (OpenSTA
+and Yosys reading every library, logic, delay and slew on and between grid points, capacitance, leakage and
+energy, the committed netlists, the planted faults) are configured in `signoff/sidrift.toml` and are not
+repeated by the project. The project tests its own code under `tests/`, maps the test design with Yosys and
+refuses an accuracy check on the pending list. `signoff/pending` lists every part of the plan that is not
+built yet.

@@ -9,8 +9,8 @@
 .temp {{temp}}
 .options reltol=1e-3 method=gear
 
-* Grid point and edge times, set by alterparam
-.param ramp={{ramp}} t2={{t2}} load={{load}}
+* Grid point and edge time, set by alterparam
+.param ramp={{ramp}} load={{load}}
 .param t1={{t1}}
 {{levels}}
 
@@ -19,7 +19,7 @@ VVDDL vddl 0 {{vddl}}
 VVDDH vddh 0 {{vddh}}
 VVSS vss 0 0
 
-* Inputs: low, rise at t1, fall at t2
+* Inputs: one edge at t1 from a DC state
 {{sources}}
 
 XDUT {{ports}} {{cell}}

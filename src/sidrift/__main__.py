@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import aged, bti, build, characterise, config, kit, logic, netlist, spice, stress, sweep
+from . import aged, bti, build, characterise, config, kit, logic, netlist, refine, spice, stress, sweep
 
 log = logging.getLogger("sidrift")
 
@@ -55,6 +55,48 @@ def command_sweep(arguments):
                                f"{sweep.SHIFT_TOLERANCE * 1e3:g} mV or took the wrong sign")
 
 
+def command_refine(arguments):
+    """Simulate every grid midpoint of built corners and compare with the table."""
+    mission = config.load(arguments.config)
+    library = build.Library.load(mission)
+    names = arguments.corners or [corner.name for corner in mission.corners]
+    corners = [mission.corner(name) for name in names]
+    pool = workers(arguments)
+    keys = [(corner, cell) for corner in corners for cell in library.cells]
+
+    def job(corner, cell, grid):
+        path = (Path(arguments.out) / "aged" / corner.name / f"{cell}.spice").resolve()
+        if not path.is_file():
+            raise netlist.NetlistError(f"{path}: build the corner first")
+        slews = mission.slews_ns if grid else refine.midpoints(mission.slews_ns)
+        loads = mission.loads_pf[cell] if grid else refine.midpoints(mission.loads_pf[cell])
+        return lambda folder: characterise.characterise(
+            library.cells[cell], library.functions[cell], path, build.conditions(mission, corner), slews, loads,
+            mission.settle_ns, folder)
+
+    grids = pool.map([job(corner, cell, True) for corner, cell in keys])
+    mids = pool.map([job(corner, cell, False) for corner, cell in keys])
+    folder = Path(arguments.out) / "results"
+    folder.mkdir(parents=True, exist_ok=True)
+    worst = 0.0
+    with open(folder / "refine.csv", "w") as handle:
+        handle.write("corner,cell,table,pin,slew_ns,load_pf,interpolated_ns,simulated_ns,share_of_bound\n")
+        for (corner, cell), grid, mid in zip(keys, grids, mids):
+            misses = refine.compare(grid, mid, arguments.percent, arguments.floor_ps * 1e-3)
+            for miss in misses:
+                handle.write(f"{corner.name},{cell},{miss.table},{miss.pin},{miss.slew:g},{miss.load:g},"
+                             f"{miss.interpolated:.6g},{miss.simulated:.6g},{miss.ratio:.3f}\n")
+            top = misses[0]
+            worst = max(worst, top.ratio)
+            print(f"{corner.name:<8} {cell:<9} worst {top.ratio:5.2f} of bound: {top.table} {top.pin} at "
+                  f"slew {top.slew:g} ns, load {top.load:g} pF ({top.interpolated * 1e3:.1f} ps against "
+                  f"{top.simulated * 1e3:.1f} ps)")
+    print(f"worst midpoint error: {worst:.2f} of the bound")
+    if worst > 1.0:
+        raise characterise.CharacterisationError(
+            "a grid midpoint misses the interpolation bound; add a point there (build/results/refine.csv)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sidrift")
     parser.add_argument("--config", default="config/mission.toml")
@@ -67,6 +109,11 @@ def main(argv=None):
     check = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")
     check.add_argument("--shift", type=float, default=0.1)
     check.set_defaults(run=command_sweep)
+    midpoints = commands.add_parser("refine", help="interpolation error at every grid midpoint of built corners")
+    midpoints.add_argument("corners", nargs="*")
+    midpoints.add_argument("--percent", type=float, default=5.0)
+    midpoints.add_argument("--floor-ps", type=float, default=2.0)
+    midpoints.set_defaults(run=command_refine)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")

@@ -18,6 +18,7 @@ RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)
 EDGE_START_NS = 0.05
 STEP_NS = 0.001
 SETTLED = 0.001
+SETTLE_DOUBLINGS = 3
 
 # A 5 ps step limit keeps slews within 0.5 ps of a 1 ps limit. The default
 # limit, a tenth of the ramp, reads a 1.5 ns input slew's output slew 24 % high.
@@ -29,6 +30,10 @@ PROBE_BEFORE = 1e-12
 
 
 class CharacterisationError(Exception):
+    pass
+
+
+class NotSettledError(CharacterisationError):
     pass
 
 
@@ -85,13 +90,13 @@ def _number(text):
     return value if math.isfinite(value) else None
 
 
-def _levels(cell, pin, side, conditions):
-    """alterparam lines for every input: the pin toggles, side inputs hold."""
+def _levels(cell, pin, side, conditions, rising):
+    """alterparam lines for every input: the pin switches, side inputs hold."""
     high = conditions.vddl
     lines = []
     for name in cell.inputs:
         if name == pin:
-            low_value, high_value = 0.0, high
+            low_value, high_value = (0.0, high) if rising else (high, 0.0)
         else:
             low_value = high_value = high * side[name]
         lines.append(f"alterparam lo_{name.lower()}={low_value:g}")
@@ -100,46 +105,48 @@ def _levels(cell, pin, side, conditions):
 
 
 def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, conditions, settle_ns, supplies):
+    """Two transients, one per input edge, each from the DC state before it.
+
+    A stack node that floats (the NOR2 pull-up, say) holds its charge from an
+    earlier edge, so an edge that follows another in one transient reads up to
+    5 % fast; the DC state is the slow one.
+    """
     ramp = slew_ns * RAMP_PER_SLEW * 1e-9
     t1 = EDGE_START_NS * 1e-9
-    t2 = t1 + ramp + settle_ns * 1e-9
-    stop = t2 + ramp + settle_ns * 1e-9
+    stop = t1 + ramp + settle_ns * 1e-9
     vin = conditions.vddl
     vout = conditions.rail(output_supply(cell))
     rising_first = arc.sense == "positive_unate"
     edge1, edge2 = ("rise", "fall") if rising_first else ("fall", "rise")
+    out = function.output.lower()
 
     def slew_levels(edge):
         low, high = SLEW_LOW * vout, SLEW_HIGH * vout
         return (low, high) if edge == "rise" else (high, low)
 
-    energy = []
-    energy_values = []
-    for supply in supplies:
-        source = f"V{supply}"
-        name = supply.lower()
-        energy.append(f"meas tran q1_{name} integ i({source}) from={t1:.6e} to={t2:.6e}")
-        energy.append(f"meas tran i1_{name} find i({source}) at={t2 - PROBE_BEFORE:.6e}")
-        energy.append(f"meas tran q2_{name} integ i({source}) from={t2:.6e} to={stop:.6e}")
-        energy.append(f"meas tran i2_{name} find i({source}) at={stop - PROBE_BEFORE:.6e}")
-        energy_values += [f"$&q1_{name}", f"$&i1_{name}", f"$&q2_{name}", f"$&i2_{name}"]
-    out = function.output.lower()
-    energy.append(f"meas tran end1 find v({out}) at={t2 - PROBE_BEFORE:.6e}")
-    energy.append(f"meas tran end2 find v({out}) at={stop - PROBE_BEFORE:.6e}")
-    energy_values += ["$&end1", "$&end2"]
+    energy = {1: [], 2: []}
+    energy_values = {1: [], 2: []}
+    for run in (1, 2):
+        for supply in supplies:
+            source = f"V{supply}"
+            name = supply.lower()
+            energy[run].append(f"meas tran q{run}_{name} integ i({source}) from={t1:.6e} to={stop:.6e}")
+            energy[run].append(f"meas tran i{run}_{name} find i({source}) at={stop - PROBE_BEFORE:.6e}")
+        energy[run].append(f"meas tran end{run} find v({out}) at={stop - PROBE_BEFORE:.6e}")
+        energy_values[run] = [f"$&{kind}{run}_{supply.lower()}" for supply in supplies for kind in ("q", "i")]
     slew1, slew2 = slew_levels(edge1), slew_levels(edge2)
     values = {
         "label": f"{arc.pin} slew {slew_ns:g} ns load {load_pf:g} pF",
         "ramp": f"{ramp:.6e}",
         "t1": f"{t1:.6e}",
-        "t2": f"{t2:.6e}",
         "load": f"{load_pf * 1e-12:.6e}",
-        "levels": _levels(cell, arc.pin, arc.side, conditions),
+        "levels1": _levels(cell, arc.pin, arc.side, conditions, rising=True),
+        "levels2": _levels(cell, arc.pin, arc.side, conditions, rising=False),
         "step": f"{STEP_NS * 1e-9:.3e}",
         "stop": f"{stop:.6e}",
         "maxstep": f"{MAXSTEP:.3e}",
         "pin": arc.pin.lower(),
-        "output": function.output.lower(),
+        "output": out,
         "input_mid": f"{INPUT_THRESHOLD * vin:g}",
         "output_mid": f"{OUTPUT_THRESHOLD * vout:g}",
         "edge1": edge1,
@@ -148,12 +155,14 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
         "slew1_to": f"{slew1[1]:g}",
         "slew2_from": f"{slew2[0]:g}",
         "slew2_to": f"{slew2[1]:g}",
-        "energy": "\n".join(energy),
-        "energy_values": " ".join(energy_values),
+        "energy1": "\n".join(energy[1]),
+        "energy2": "\n".join(energy[2]),
+        "energy_values1": " ".join(energy_values[1]),
+        "energy_values2": " ".join(energy_values[2]),
         "slew_index": slew_index,
         "load_index": load_index,
     }
-    timing = {"t1": t1, "t2": t2, "stop": stop}
+    timing = {"t1": t1, "stop": stop}
     return spice.fill(spice.template("arcs_point.spice"), values, "arcs_point.spice"), timing
 
 
@@ -197,8 +206,7 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     first = slews[0] * RAMP_PER_SLEW * 1e-9
     parameters = [f".param lo_{name.lower()}=0 hi_{name.lower()}=0" for name in cell.inputs]
     sources = [f"V{name} {name.lower()} 0 PWL(0 {{lo_{name.lower()}}} {{t1}} {{lo_{name.lower()}}} "
-               f"{{t1+ramp}} {{hi_{name.lower()}}} {{t2}} {{hi_{name.lower()}}} "
-               f"{{t2+ramp}} {{lo_{name.lower()}}})" for name in cell.inputs]
+               f"{{t1+ramp}} {{hi_{name.lower()}}})" for name in cell.inputs]
     values = {
         "cell": cell.name,
         "corner": conditions.corner,
@@ -206,7 +214,6 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
         "netlist": netlist_path,
         "temp": conditions.temperature_c,
         "ramp": f"{first:.6e}",
-        "t2": f"{EDGE_START_NS * 1e-9 + first + settle_ns * 1e-9:.6e}",
         "load": f"{loads[0] * 1e-12:.6e}",
         "t1": f"{EDGE_START_NS * 1e-9:.6e}",
         "levels": "\n".join(parameters),
@@ -223,21 +230,61 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
 
 
 def characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder):
-    """Run method A for one cell at one corner and return its model."""
+    """Run method A for one cell at one corner and return its model.
+
+    A heavily aged cell can switch slower than the configured window allows, so
+    the window is doubled, a fixed number of times, until every output settles.
+    """
+    for doubling in range(SETTLE_DOUBLINGS + 1):
+        try:
+            return _characterise(cell, function, netlist_path, conditions, slews, loads,
+                                 settle_ns * 2 ** doubling, folder)
+        except NotSettledError:
+            if doubling == SETTLE_DOUBLINGS:
+                raise
+
+
+def _edge_rows(output, tag):
+    return {(words[0].upper(), int(words[1]), int(words[2])): words[3:]
+            for words in spice.tagged(output, tag) if len(words) >= 3
+            and words[1].isdigit() and words[2].isdigit()}
+
+
+def _characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder):
     text, arcs, states, timings, supplies = deck(cell, function, netlist_path, conditions,
                                                  slews, loads, settle_ns)
     where = f"{cell.name} at {conditions.corner}"
     output = spice.run(text, folder, f"arcs_{cell.name}_{conditions.corner}")
-    rows = {(words[0].upper(), int(words[1]), int(words[2])): words[3:]
-            for words in spice.tagged(output, "@@point") if len(words) >= 3
-            and words[1].isdigit() and words[2].isdigit()}
+    rows = {run: _edge_rows(output, f"@@edge{run}") for run in (1, 2)}
     rail_in = conditions.vddl
     out_supply = output_supply(cell)
     rail_out = conditions.rail(out_supply)
     shape = (len(slews), len(loads))
     model = CellModel(cell.name, function.liberty, function.output, list(cell.inputs), "VDDL", out_supply,
                       list(cell.supplies), list(slews), list(loads))
-    expected = 8 + 4 * len(supplies)
+
+    def edge(run, key, point, settled_level):
+        words = rows[run].get(key)
+        if words is None:
+            raise CharacterisationError(f"{point}: no result for input edge {run}; "
+                                        f"ngspice said {spice.errors(output)[:2]}")
+        numbers = [_number(word) for word in words]
+        if len(numbers) != 4 + 2 * len(supplies) or any(value is None for value in numbers):
+            raise CharacterisationError(f"{point}: a measure of input edge {run} failed "
+                                        f"({' '.join(words) or 'nothing'}); ngspice said {spice.errors(output)[:2]}")
+        delay, slew = numbers[:2]
+        end, charge = numbers[-2:]
+        window = timings[key]["stop"] - timings[key]["t1"]
+        energy = 0.0
+        for k, supply in enumerate(supplies):
+            integral, static = numbers[2 + 2 * k: 4 + 2 * k]
+            energy += -conditions.rail(supply) * (integral - static * window)
+        if abs(end - settled_level) > SETTLED * rail_out:
+            raise NotSettledError(f"{point}: output at {end:.3f} V has not settled to "
+                                  f"{settled_level:g} V at the end of its window")
+        if slew <= 0:
+            raise CharacterisationError(f"{point}: output slew {slew:g} s is not positive")
+        return delay, slew, energy, charge
 
     for arc in arcs:
         tables = {name: numpy.zeros(shape) for name in
@@ -245,48 +292,19 @@ def characterise(cell, function, netlist_path, conditions, slews, loads, settle_
         rising_first = arc.sense == "positive_unate"
         for i, j in itertools.product(range(shape[0]), range(shape[1])):
             point = f"{where}, arc {arc.pin}->{function.output}, slew {slews[i]:g} ns, load {loads[j]:g} pF"
-            words = rows.get((arc.pin.upper(), i, j))
-            if words is None:
-                raise CharacterisationError(f"{point}: no result; ngspice said {spice.errors(output)[:2]}")
-            numbers = [_number(word) for word in words]
-            if len(numbers) != expected or any(value is None for value in numbers):
-                raise CharacterisationError(f"{point}: a measure failed ({' '.join(words) or 'nothing'}); "
-                                            f"ngspice said {spice.errors(output)[:2]}")
-            delay1, slew1, delay2, slew2 = numbers[:4]
-            timing = timings[(arc.pin, i, j)]
-            window1 = timing["t2"] - timing["t1"]
-            window2 = timing["stop"] - timing["t2"]
-            energy1 = energy2 = 0.0
-            for k, supply in enumerate(supplies):
-                q1, i1, q2, i2 = numbers[4 + 4 * k: 8 + 4 * k]
-                volts = conditions.rail(supply)
-                energy1 += -volts * (q1 - i1 * window1)
-                energy2 += -volts * (q2 - i2 * window2)
-            charge1, charge2 = numbers[-2:]
-            end1, end2 = numbers[-4:-2]
-            levels = (rail_out, 0.0) if rising_first else (0.0, rail_out)
-            for end, level in zip((end1, end2), levels):
-                if abs(end - level) > SETTLED * rail_out:
-                    raise CharacterisationError(f"{point}: output at {end:.3f} V has not settled to "
-                                                f"{level:g} V at the end of its window")
+            key = (arc.pin.upper(), i, j)
+            first = edge(1, key, point, rail_out if rising_first else 0.0)
+            second = edge(2, key, point, 0.0 if rising_first else rail_out)
+            rise, fall = (first, second) if rising_first else (second, first)
             load_energy = loads[j] * 1e-12 * rail_out ** 2
-            if rising_first:
-                rise = (delay1, slew1, energy1 - load_energy)
-                fall = (delay2, slew2, energy2)
-            else:
-                fall = (delay1, slew1, energy1)
-                rise = (delay2, slew2, energy2 - load_energy)
-            for slew_value in (rise[1], fall[1]):
-                if slew_value <= 0:
-                    raise CharacterisationError(f"{point}: output slew {slew_value:g} s is not positive")
             tables["cell_rise"][i, j] = rise[0] * 1e9
             tables["rise_transition"][i, j] = rise[1] * 1e9
-            tables["rise_power"][i, j] = rise[2] * 1e12
+            tables["rise_power"][i, j] = (rise[2] - load_energy) * 1e12
             tables["cell_fall"][i, j] = fall[0] * 1e9
             tables["fall_transition"][i, j] = fall[1] * 1e9
             tables["fall_power"][i, j] = fall[2] * 1e12
             if i == len(slews) // 2 and j == len(loads) // 2:
-                model.capacitance[arc.pin] = (-charge1 / rail_in * 1e12, charge2 / rail_in * 1e12)
+                model.capacitance[arc.pin] = (-first[3] / rail_in * 1e12, second[3] / rail_in * 1e12)
         arc.tables = tables
         model.arcs[arc.pin] = arc
 

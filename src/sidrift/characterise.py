@@ -269,19 +269,22 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
             raise CharacterisationError(f"{point}: no result for input edge {run}; "
                                         f"ngspice said {spice.errors(output)[:2]}")
         numbers = [_number(word) for word in words]
+        # The end value and charge come first, since a measure that fails
+        # prints nothing and shifts every later word.
+        end = numbers[0] if numbers else None
+        if end is not None and abs(end - settled_level) > SETTLED * rail_out:
+            raise NotSettledError(f"{point}: output at {end:.3f} V has not settled to "
+                                  f"{settled_level:g} V at the end of its window")
         if len(numbers) != 4 + 2 * len(supplies) or any(value is None for value in numbers):
             raise CharacterisationError(f"{point}: a measure of input edge {run} failed "
                                         f"({' '.join(words) or 'nothing'}); ngspice said {spice.errors(output)[:2]}")
-        delay, slew = numbers[:2]
-        end, charge = numbers[-2:]
+        charge = numbers[1]
+        delay, slew = numbers[-2:]
         window = timings[key]["stop"] - timings[key]["t1"]
         energy = 0.0
         for k, supply in enumerate(supplies):
             integral, static = numbers[2 + 2 * k: 4 + 2 * k]
             energy += -conditions.rail(supply) * (integral - static * window)
-        if abs(end - settled_level) > SETTLED * rail_out:
-            raise NotSettledError(f"{point}: output at {end:.3f} V has not settled to "
-                                  f"{settled_level:g} V at the end of its window")
         if slew <= 0:
             raise CharacterisationError(f"{point}: output slew {slew:g} s is not positive")
         return delay, slew, energy, charge

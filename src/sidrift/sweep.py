@@ -97,10 +97,14 @@ def threshold(flavour, vstress, temp, mission, folder, shift=0.0):
         raise SweepError(f"{flavour.label} at {vstress} V: {error}") from None
 
 
+def shift_passes(measured, applied):
+    same_sign = math.copysign(1, measured) == math.copysign(1, applied)
+    return same_sign and abs(measured - applied) <= SHIFT_TOLERANCE
+
+
 def check_shift(flavour, vstress, temp, mission, folder, shift):
     """Measured change of |Vth| with a series source of the given value."""
     fresh = threshold(flavour, vstress, temp, mission, folder)
     shifted = threshold(flavour, vstress, temp, mission, folder, shift=shift)
     measured = shifted - fresh
-    passed = math.copysign(1, measured) == math.copysign(1, shift) and abs(measured - shift) <= SHIFT_TOLERANCE
-    return fresh, shifted, measured, passed
+    return fresh, shifted, measured, shift_passes(measured, shift)

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------
+# test_config.py  Mission configuration checks
+# ----------------------------------------------------------------------
+
+import logging
+import re
+import tomllib
+
+import pytest
+
+from sidrift import config, kit
+
+
+def write(tmp_path, root, edit):
+    text = (root / "config" / "mission.toml").read_text()
+    text = edit(text)
+    path = tmp_path / "mission.toml"
+    path.write_text(text)
+    return path
+
+
+def replace(old, new):
+    def edit(text):
+        assert old in text, old
+        return text.replace(old, new, 1)
+    return edit
+
+
+def test_default_corners_match_the_specification(mission, root):
+    limits = tomllib.loads((root / "signoff" / "sidrift.limits.toml").read_text())
+    assert [corner.name for corner in mission.corners] == [corner["name"] for corner in limits["corner"]]
+    for corner, locked in zip(mission.corners, limits["corner"]):
+        assert corner.pair.vddh == locked["vdd"]
+        assert corner.pair.vddl == locked["params"]["vddl"]
+    assert not mission.extrapolated
+
+
+def test_times_in_seconds(mission):
+    seconds = {time.name: time.seconds for time in mission.times}
+    assert seconds["0"] == 0
+    assert seconds["1h"] == 3600
+    assert seconds["10y"] == pytest.approx(10 * 365.25 * 86400)
+    assert seconds["1mo"] == pytest.approx(365.25 * 86400 / 12)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (replace("[process]\n", "[process]\ncolour = 1\n"), "unknown key 'colour' in \\[process\\]"),
+    (replace("[process]\n", "speed = 1\n[process]\n"), "unknown key 'speed'"),
+    (replace("vddl = 1.2\n", "vddl = 1.6\n"), "VDDL 1.6 V is not below VDDH 1.6 V"),
+    (replace("vddh = 1.8\n", "vddh = 1.8011\n"), "unequal swings"),
+    (replace('"6mo"', '"-6mo"'), "negative"),
+    (replace('"1h"', '"1"'), "has no unit"),
+    (replace('"1h"', '"1 fortnight"'), "not a number with unit"),
+    (replace('"1y", "2y"', '"2y", "1y"'), "must rise"),
+    (replace("[0.01, 0.023", "[0.023, 0.01"), "points must rise"),
+    (replace("sd_inv   = [0.0005, 0.00117", "sd_inv   = [0.00117, 0.0005"), "points must rise"),
+    (replace("duty      = 0.5", "duty      = 1.0"), "outside"),
+    (replace("temperature_c = 75", "temperature_c = \"hot\""), "expected a number"),
+    (replace("sd_buf   = 4\n", ""), "no entry for sd_buf"),
+    (lambda text: text + "\n[[pair]]\nname = \"lo\"\nvddl = 1.0\nvddh = 1.4\n", "pair names repeat"),
+    (lambda text: text.replace("[workload]", "[workload"), "mission.toml"),
+])
+def test_bad_input_is_refused(tmp_path, root, edit, message):
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(write(tmp_path, root, edit))
+
+
+def test_swing_just_inside_tolerance_passes(tmp_path, root):
+    path = write(tmp_path, root, replace("vddh = 1.8\n", "vddh = 1.8009\n"))
+    assert config.load(path).pairs[1].vddh == 1.8009
+
+
+def test_vddl_just_below_vddh_passes(tmp_path, root):
+    edit = lambda text: replace("vddl = 1.4\n", "vddl = 1.799\n")(replace("vddl = 1.2\n", "vddl = 1.599\n")(text))
+    assert config.load(write(tmp_path, root, edit)).pairs[0].vddl == 1.599
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(config.ConfigError, match="no such file"):
+        config.load(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("celsius, flagged", [(125.0, False), (125.1, True), (-40.0, False), (-40.1, True)])
+def test_ageing_temperature_outside_model_is_flagged(tmp_path, root, caplog, celsius, flagged):
+    path = write(tmp_path, root, replace("temperature_c = 75", f"temperature_c = {celsius}"))
+    with caplog.at_level(logging.WARNING, logger="sidrift"):
+        mission = config.load(path)
+    assert mission.extrapolated is flagged
+    assert ("model extrapolation" in caplog.text) is flagged
+    assert bool(mission.notes) is flagged
+
+
+def test_unknown_kit_is_refused(monkeypatch):
+    with pytest.raises(kit.KitError, match="kit 'nokit' not found"):
+        kit.section_lines("nokit", "tt")
+
+
+def test_unknown_process_section_is_refused(mission):
+    with pytest.raises(kit.KitError, match="no process section 'xx'"):
+        kit.section_lines(mission.kit, "xx")
+
+
+def test_section_includes_are_absolute(mission):
+    lines = kit.section_lines(mission.kit, mission.section)
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes and all(re.match(r"\.include /", line) for line in includes)
+    assert not any(line.lower().startswith(".lib") for line in lines)
+
+
+def test_oxide_thickness_of_the_pfet(mission):
+    assert kit.oxide_thickness(mission.kit, "sky130_fd_pr__pfet_01v8") == pytest.approx(4.23e-9)

@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# test_liberty.py  Table lookup and Liberty writer
+# ----------------------------------------------------------------------
+
+import numpy
+import pytest
+from liberty.parser import parse_liberty
+
+from sidrift import liberty
+from sidrift.characterise import Arc, CellModel
+from sidrift.config import Corner, MissionTime
+
+# Every corner of every cell differs
+TABLE = liberty.Table([1.0, 2.0, 4.0], [10.0, 20.0, 50.0],
+                      [[1.0, 3.0, 7.0], [11.0, 19.0, 29.0], [41.0, 53.0, 71.0]])
+
+
+# ----------------------------------------------------------------------
+# Lookup
+# ----------------------------------------------------------------------
+
+def test_on_grid_values_are_returned_exactly():
+    for i, x in enumerate(TABLE.index_1):
+        for j, y in enumerate(TABLE.index_2):
+            assert TABLE.lookup(x, y) == TABLE.values[i, j]
+
+
+def test_off_grid_in_both_axes():
+    # x = 1.5, y = 15: the middle of the first cell, (1 + 3 + 11 + 19) / 4 = 8.5
+    assert TABLE.lookup(1.5, 15.0) == pytest.approx(8.5)
+    # x = 1.25, y = 12: u = 0.25, v = 0.2
+    # 0.75 * 0.8 * 1 + 0.75 * 0.2 * 3 + 0.25 * 0.8 * 11 + 0.25 * 0.2 * 19 = 0.6 + 0.45 + 2.2 + 0.95 = 4.2
+    assert TABLE.lookup(1.25, 12.0) == pytest.approx(4.2)
+
+
+def test_off_grid_in_the_last_interval_of_both_axes():
+    # x = 3, y = 25: u = 0.5, v = 1/6 in the cell 19, 29, 53, 71
+    # 0.5 * (5/6 * 19 + 1/6 * 29) + 0.5 * (5/6 * 53 + 1/6 * 71) = 10.3333 + 28 = 38.3333
+    assert TABLE.lookup(3.0, 25.0) == pytest.approx(38.333333, rel=1e-6)
+
+
+def test_one_axis_off_grid_each_way():
+    # x on the grid at 2, y = 35 between 20 and 50: (19 + 29) / 2 = 24
+    assert TABLE.lookup(2.0, 35.0) == pytest.approx(24.0)
+    # y on the grid at 20, x = 3 between 2 and 4: (19 + 53) / 2 = 36
+    assert TABLE.lookup(3.0, 20.0) == pytest.approx(36.0)
+
+
+def test_beyond_the_grid_extends_the_end_interval():
+    # x = 5: u = 1.5 on the last interval; y = 50 on the grid: 29 + 1.5 * (71 - 29) = 92
+    assert TABLE.lookup(5.0, 50.0) == pytest.approx(92.0)
+    # x = 0.5: u = -0.5 on the first interval; y = 10: 1 - 0.5 * (11 - 1) = -4
+    assert TABLE.lookup(0.5, 10.0) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [
+    ([1.0, 2.0], [10.0, 20.0], [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]),
+    ([2.0, 1.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]]),
+    ([1.0], [10.0], [[1.0]]),
+])
+def test_garbled_table_fails(index_1, index_2, values):
+    with pytest.raises(liberty.LibertyError):
+        liberty.Table(index_1, index_2, values)
+
+
+# ----------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------
+
+def model():
+    slews, loads = [0.01, 0.1], [0.001, 0.01]
+    tables = {name: numpy.array([[0.1, 0.2], [0.3, 0.4]]) + offset for offset, name in enumerate(
+        ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"))}
+    arc = Arc("A", "negative_unate", {}, tables)
+    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], slews, loads,
+                     {"A": arc}, {"A": (0.0018, 0.0017)}, {"!A": 0.02, "A": 80.0})
+
+
+def written(mission, celsius=75.0):
+    mission.ageing_temperature_c = celsius
+    corner = Corner(mission.pairs[0], MissionTime("10y", 315576000.0))
+    text = liberty.library("sidrift_lo_10y", corner, mission, [model()], {"sd_inv": []})
+    return text, parse_liberty(text)
+
+
+def test_library_reads_back_with_its_groups(mission):
+    text, library = written(mission)
+    assert library.args == ["sidrift_lo_10y"]
+    assert [list(entry) for entry in library.get_attributes("voltage_map")] == [
+        ["VDDL", 1.2], ["VDDH", 1.6], ["VSS", 0]]
+    cell = library.get_groups("cell")[0]
+    assert {group.args[0] for group in cell.get_groups("pg_pin")} == {"VDDL", "VSS"}
+    output = [pin for pin in cell.get_groups("pin") if pin.args[0] == "Y"][0]
+    assert output["related_power_pin"] == "VDDL"
+    timing = output.get_groups("timing")[0]
+    values = timing.get_groups("cell_fall")[0].get_array("values")
+    assert numpy.allclose(values, [[1.1, 1.2], [1.3, 1.4]])
+    assert "Model extrapolation: no." in text
+
+
+def test_extrapolated_temperature_is_flagged_in_the_header(mission):
+    text, _ = written(mission, celsius=150.0)
+    assert "Model extrapolation: yes, T_A is outside -40..125 C." in text

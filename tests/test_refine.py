@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# test_refine.py  Interpolation error at grid midpoints
+# ----------------------------------------------------------------------
+
+import numpy
+import pytest
+
+from sidrift import refine
+from sidrift.characterise import Arc, CellModel
+
+
+def model(slews, loads, function):
+    tables = {name: numpy.array([[function(slew, load) for load in loads] for slew in slews])
+              for name in refine.TIMING_TABLES}
+    arc = Arc("A", "negative_unate", {}, tables)
+    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], slews, loads, {"A": arc})
+
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+
+
+def test_midpoints():
+    assert refine.midpoints([1.0, 2.0, 4.0]) == [1.5, 3.0]
+
+
+def test_bilinear_delay_has_no_error():
+    linear = lambda slew, load: 0.02 + 0.5 * slew + 3.0 * load + 2.0 * slew * load
+    grid = model(SLEWS, LOADS, linear)
+    mid = model(refine.midpoints(SLEWS), refine.midpoints(LOADS), linear)
+    assert refine.compare(grid, mid, 5.0, 0.002)[0].ratio == pytest.approx(0.0, abs=1e-9)
+
+
+def test_curved_delay_is_reported_worst_first():
+    curved = lambda slew, load: 0.02 + 0.5 * slew ** 2 + load
+    grid = model(SLEWS, LOADS, curved)
+    mid = model(refine.midpoints(SLEWS), refine.midpoints(LOADS), curved)
+    misses = refine.compare(grid, mid, 5.0, 0.002)
+    worst = misses[0]
+    assert worst.slew == pytest.approx(0.55)
+    # Interpolated 0.5 * (0.01 + 1.0) / 2 = 0.2525 against 0.5 * 0.3025 = 0.15125
+    assert worst.interpolated - worst.simulated == pytest.approx(0.2525 - 0.15125)
+    assert all(a.ratio >= b.ratio for a, b in zip(misses, misses[1:]))
+
+
+def test_bound_takes_the_larger_of_percent_and_floor():
+    assert refine.bound(0.1, 5.0, 0.002) == pytest.approx(0.005)
+    assert refine.bound(0.01, 5.0, 0.002) == pytest.approx(0.002)
+    assert refine.bound(-0.1, 5.0, 0.002) == pytest.approx(0.005)

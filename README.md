@@ -22,15 +22,31 @@ installed (`.ci/run` installs them in `.venv`).
 
 Other targets serve the work on one part. `make corner CORNER=lo_10y` rebuilds one corner, as a planted
 fault's build does. `make aged` rebuilds every corner and refreshes the committed aged netlists under
-`cells/aged` and the specify delays of the Verilog models.
+`cells/aged` and the specify delays of the Verilog models. `python -m sidrift refine CORNER...` simulates
+every grid midpoint of built corners and reports the interpolation error against the 5 % or 2 ps bound.
 
-## 2. Flow
+## 2. Cells
+
+The cells below are built in this release. Each is one subcircuit under `cells/` with a Verilog model
+beside it, minimum sized (nMOS W = 0.42 um, pMOS W = 1.2 um, L = 0.15 um) in the low domain.
+
+| Cell       | Function       | Ports              |
+|------------|----------------|--------------------|
+| `sd_inv`   | Y = !A         | A Y VDDL VSS       |
+| `sd_nand2` | Y = !(A & B)   | A B Y VDDL VSS     |
+| `sd_nor2`  | Y = !(A \| B) | A B Y VDDL VSS     |
+| `sd_buf`   | X = A          | A X VDDL VSS       |
+
+The buffer is there because ABC maps onto a Liberty without warnings only when it holds one. The three
+level shifters follow in the next step.
+
+## 3. Flow
 
 | Step                | Code                      | Output                                   |
 |---------------------|---------------------------|------------------------------------------|
 | Mission and grid    | `config/mission.toml`     | corners `PAIR_TIME`, such as `lo_10y`    |
 | Device threshold    | `sidrift.sweep`           | \|Vth0\| at T_A and \|Vds\| = Vstress    |
-| Stress run          | `sidrift.stress`          | alpha of every pMOS                      |
+| Stress run          | `sidrift.stress`          | alpha of every pMOS, 100 ns workload period |
 | Threshold shift     | `sidrift.bti`             | dVth per device and corner               |
 | Aged netlist        | `sidrift.aged`            | `build/aged/CORNER/CELL.spice`           |
 | Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
@@ -41,7 +57,7 @@ Deck templates are in `decks/`, the Yosys script in `synth/`, the cells and thei
 `cells/`. The committed aged netlists under `cells/aged` are the definition of each aged corner: sign-off
 simulates them, and its rebuilt check keeps them equal to the ones just built.
 
-## 3. Model constants
+## 4. Model constants
 
 The threshold shift follows the closed-form BTI model of "The Impact of BTI Aging on the Reliability of Level
 Shifters in Nano-scale CMOS Technology", section 2, with K = 2.7, n = 1/6 and Ea = 0.1 eV. These constants
@@ -49,7 +65,7 @@ were fitted to a 32 nm high-k process, not to sky130, so the shifts are a study 
 prediction for the kit. An ageing temperature outside -40..125 C is accepted and flagged as model
 extrapolation in the log, the Liberty header comment and `build/results/shifts/CORNER.csv`.
 
-## 4. Verification
+## 5. Verification
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. Sign-off's own checks (OpenSTA
 and Yosys reading every library, logic, delay and slew on and between grid points, capacitance, leakage and

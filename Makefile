@@ -9,18 +9,21 @@ SIDRIFT  = $(PYTHON) -m sidrift --config $(CONFIG) --out $(BUILD)
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged map signoff pending clean
+.PHONY: study test unit sweep libs corner aged figures map signoff pending clean
 
 # Main job
 
-study: sweep libs map
+study: sweep libs figures map
 
 sweep:
 	$(SIDRIFT) sweep
 
 libs:
-	rm -rf $(BUILD)/aged $(BUILD)/lib $(BUILD)/verilog $(BUILD)/results/shifts
+	rm -rf $(BUILD)/aged $(BUILD)/lib $(BUILD)/verilog $(BUILD)/results/shifts $(BUILD)/results/study
 	$(SIDRIFT) corners
+
+figures:
+	$(SIDRIFT) figures
 
 # One corner only, as a planted fault's build needs it
 corner:
@@ -33,11 +36,12 @@ aged: libs
 	cp $(BUILD)/verilog/*.v cells/
 
 map:
+	$(PYTHON) -m sidrift.readback $(BUILD)/lib/*.lib
 	$(PYTHON) -m sidrift.mapping $(BUILD)/lib/*.lib
 
 # Tests and sign-off
 
-test: unit sweep libs map signoff pending
+test: unit sweep libs figures map signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

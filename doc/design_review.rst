@@ -52,8 +52,11 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
    * - 6
      - The shifter pull-downs were sized at the easiest corner.
      - medium
-     - They are sized at lo_0 with a stated margin.
-     - Not built yet: ``plan:shifters``.
+     - They are sized at lo_0: MN1 and MN2 are twice the least width that resolves there at a 1.5 ns
+       slew and an 80 fF load (1.26 um in sd_lhstd, 1.46 um in sd_ndls). The sizing is rechecked when
+       PBTI and process variation enter.
+     - ``test_every_shifter_resolves_within_its_window_at_every_corner`` on the committed aged netlists
+       of all sixteen corners.
    * - 7
      - The direct path grid held none of the mission times.
      - medium
@@ -70,7 +73,54 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
      - Their entry points are built now: a polarity and chi per device.
      - ``test_nmos_source_sits_below_its_gate_net_with_half_chi``.
 
-2. Findings of the first characterisation
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised four cases, with no simulation. Each was run
+in the shortest form that shows it, and the table below gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Nothing tied the computed shifts to an independent value, so a model that halves every shift
+       (chi = 0.5 for pMOS) would pass every check, the committed netlists included.
+     - high
+     - A test reads alpha, dVth and the source's polarity from the committed netlists and compares them
+       with a hand calculation whose constants are typed in the test: 172.3 mV for the sd_inv pMOS at
+       lo_10y and 219.2 mV for the sd_lhstd MP1 on VDDH, each within 2 %.
+     - ``test_committed_inverter_pmos_at_ten_years_matches_the_hand_value`` and
+       ``test_committed_vddh_pmos_matches_the_hand_value``.
+   * - 14
+     - Method B would be scored at 50 % signal probability only, so a fit that ignores probability
+       would pass.
+     - high
+     - Method B is also scored on unseen samples with unequal input probabilities away from 0.5,
+       simulated directly, to the same bound and inside the CI budget.
+     - Not built yet: the rule stands in ``plan:method-b``.
+   * - 15
+     - The derate SDC had late derates only, while ageing the pMOS alone makes some falling outputs
+       faster, so hold checks would read a fresh delay that is too long.
+     - high
+     - Each cell also gets a -early derate, the least aged-to-fresh ratio over the same entries,
+       limited to 0..1, and the largest remaining early error is reported in ps.
+     - Not built yet: the rule stands in ``plan:method-c``.
+   * - 16
+     - One SDC for all corners: a later set_timing_derate for the same cell replaces the earlier one.
+       OpenSTA 3.1.0 gave an sd_inv pair 194.9 ps, 214.4 ps after a 1.10 derate and 253.4 ps after a
+       further 1.30 derate, the second replacing the first.
+     - high
+     - One SDC per corner, named like its Liberty file, with one line per cell and sense, and a test
+       that OpenSTA applies the expected derate at two corners.
+     - Not built yet: the rule stands in ``plan:method-c``.
+
+3. Findings of the first characterisation
 =========================================
 
 The first build and sign-off runs showed three faults in the plan, listed below with the change made.

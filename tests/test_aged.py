@@ -92,3 +92,13 @@ def test_committed_unaged_corners_hold_no_source(root):
     for corner in ("lo_0", "hi_0"):
         for path in (root / "cells" / "aged" / corner).glob("*.spice"):
             assert "VBTI" not in path.read_text()
+
+
+def test_committed_vddh_pmos_matches_the_hand_value(root):
+    rows, sources = committed(root, "lo_10y", "sd_lhstd")
+    vth0, alpha, shift = rows["XMP1"]
+    assert alpha == pytest.approx(0.5, abs=0.005)
+    # 2.7 * sqrt(8.163e-3 * (1.6 - 0.4266)) * 0.03568 * (0.5 * 3.156e8)^(1/6) = 0.2192 V
+    assert shift == pytest.approx(0.2192, rel=0.02)
+    assert shift == pytest.approx(hand_shift(1.6, vth0, alpha, 315576000.0), rel=0.02)
+    assert sources["XMP1"][:2] == ("bti_XMP1", "n2")

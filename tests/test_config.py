@@ -109,3 +109,15 @@ def test_section_includes_are_absolute(mission):
 
 def test_oxide_thickness_of_the_pfet(mission):
     assert kit.oxide_thickness(mission.kit, "sky130_fd_pr__pfet_01v8") == pytest.approx(4.23e-9)
+
+
+@pytest.mark.parametrize("values", ["[0.01]", "[1.5]", "[2.0]", "[0.005]"])
+def test_added_slew_on_or_outside_the_grid_is_refused(tmp_path, root, values):
+    path = write(tmp_path, root, replace("sd_dsls = [0.8, 1.25]", f"sd_dsls = {values}"))
+    with pytest.raises(config.ConfigError, match="strictly between"):
+        config.load(path)
+
+
+def test_added_slews_join_the_cell_index(mission):
+    assert mission.slews("sd_dsls") == sorted(mission.slews_ns + [0.8, 1.25])
+    assert mission.slews("sd_inv") == mission.slews_ns

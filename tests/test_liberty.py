@@ -6,7 +6,7 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from sidrift import liberty
+from sidrift import liberty, readback
 from sidrift.characterise import Arc, CellModel
 from sidrift.config import Corner, MissionTime
 
@@ -101,3 +101,53 @@ def test_library_reads_back_with_its_groups(mission):
 def test_extrapolated_temperature_is_flagged_in_the_header(mission):
     text, _ = written(mission, celsius=150.0)
     assert "Model extrapolation: yes, T_A is outside -40..125 C." in text
+
+
+# ----------------------------------------------------------------------
+# Read-back of the required groups and attributes
+# ----------------------------------------------------------------------
+
+def shifter_library(mission):
+    inverter = model()
+    shifter = model()
+    shifter.name, shifter.function, shifter.output = "sd_lhstd", "A", "X"
+    shifter.output_supply = "VDDH"
+    shifter.supplies = ["VDDL", "VDDH", "VSS"]
+    shifter.arcs["A"].sense = "positive_unate"
+    mission.sites["sd_lhstd"] = 8
+    corner = Corner(mission.pairs[0], MissionTime("0", 0.0))
+    return liberty.library("sidrift_lo_0", corner, mission, [inverter, shifter], {})
+
+
+def test_written_shifter_library_holds_every_attribute(mission):
+    text = shifter_library(mission)
+    assert readback.problems_of(text) == []
+    assert "std_cell_main_rail : true;" in text and "level_shifter_type : LH;" in text
+
+
+@pytest.mark.parametrize("line", ["      level_shifter_data_pin : true;", "    is_level_shifter : true;",
+                                  "      std_cell_main_rail : true;", "      input_signal_level : VDDL;",
+                                  "    dont_use : true;", "  voltage_map (VDDH, 1.6);",
+                                  "      related_ground_pin : VSS;"])
+def test_library_lacking_an_attribute_fails(mission, tmp_path, line):
+    text = shifter_library(mission)
+    assert line + "\n" in text
+    path = tmp_path / "lacking.lib"
+    path.write_text(text.replace(line + "\n", "", 1))
+    with pytest.raises(readback.ReadbackError):
+        readback.check(path)
+    assert readback.main([str(path)]) == 1
+
+
+def test_wrong_level_shifter_type_fails(mission):
+    text = shifter_library(mission).replace("level_shifter_type : LH;", "level_shifter_type : HL;")
+    assert any("level_shifter_type is HL" in problem for problem in readback.problems_of(text))
+
+
+def test_garbled_or_missing_library_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (x) { cell (y) { area : ; \n")
+    with pytest.raises(readback.ReadbackError, match="parser refused"):
+        readback.check(path)
+    with pytest.raises(readback.ReadbackError, match="no such file"):
+        readback.check(tmp_path / "absent.lib")

@@ -8,12 +8,13 @@ import os
 import sys
 from pathlib import Path
 
-from . import aged, bti, build, characterise, config, kit, logic, netlist, refine, spice, stress, sweep
+from . import aged, bti, build, characterise, config, kit, logic, netlist, refine, spice, stress, study, sweep
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
-          spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError)
+          spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
+          study.StudyError)
 
 
 def workers(arguments):
@@ -55,6 +56,34 @@ def command_sweep(arguments):
                                f"{sweep.SHIFT_TOLERANCE * 1e3:g} mV or took the wrong sign")
 
 
+def command_figures(arguments):
+    """The study's tau_prop and power figure of every cell at built corners."""
+    mission = config.load(arguments.config)
+    library = build.Library.load(mission)
+    names = arguments.corners or [corner.name for corner in mission.corners]
+    corners = [mission.corner(name) for name in names]
+    out = Path(arguments.out)
+    keys = [(corner, cell) for corner in corners for cell in library.cells]
+    powers = workers(arguments).map([
+        lambda folder, corner=corner, cell=cell: study.power(
+            library.cells[cell], library.functions[cell], (out / "aged" / corner.name / f"{cell}.spice").resolve(),
+            build.conditions(mission, corner), study.centre(mission.slews_ns),
+            study.centre(mission.loads_pf[cell]), folder)
+        for corner, cell in keys])
+    results = dict(zip(((corner.name, cell) for corner, cell in keys), powers))
+    for corner in corners:
+        figures = []
+        for cell in library.cells:
+            delays = study.library_delays(out / "lib" / f"sidrift_{corner.name}.lib", cell,
+                                          library.cells[cell].inputs[0], study.centre(mission.slews_ns),
+                                          study.centre(mission.loads_pf[cell]))
+            figures.append(study.Figures(cell, corner.name, *delays, results[(corner.name, cell)]))
+        study.write(out / "results" / "study" / f"{corner.name}.csv", figures)
+        for entry in figures:
+            print(f"{corner.name:<8} {entry.cell:<9} tau_prop {entry.tau_prop_ns * 1e3:7.1f} ps  "
+                  f"power {entry.power_uw:8.3f} uW")
+
+
 def command_refine(arguments):
     """Simulate every grid midpoint of built corners and compare with the table."""
     mission = config.load(arguments.config)
@@ -62,13 +91,14 @@ def command_refine(arguments):
     names = arguments.corners or [corner.name for corner in mission.corners]
     corners = [mission.corner(name) for name in names]
     pool = workers(arguments)
-    keys = [(corner, cell) for corner in corners for cell in library.cells]
+    cells = arguments.cells or list(library.cells)
+    keys = [(corner, cell) for corner in corners for cell in cells]
 
     def job(corner, cell, grid):
         path = (Path(arguments.out) / "aged" / corner.name / f"{cell}.spice").resolve()
         if not path.is_file():
             raise netlist.NetlistError(f"{path}: build the corner first")
-        slews = mission.slews_ns if grid else refine.midpoints(mission.slews_ns)
+        slews = mission.slews(cell) if grid else refine.midpoints(mission.slews(cell))
         loads = mission.loads_pf[cell] if grid else refine.midpoints(mission.loads_pf[cell])
         return lambda folder: characterise.characterise(
             library.cells[cell], library.functions[cell], path, build.conditions(mission, corner), slews, loads,
@@ -109,8 +139,12 @@ def main(argv=None):
     check = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")
     check.add_argument("--shift", type=float, default=0.1)
     check.set_defaults(run=command_sweep)
+    figures = commands.add_parser("figures", help="the study's delay and power figures at built corners")
+    figures.add_argument("corners", nargs="*")
+    figures.set_defaults(run=command_figures)
     midpoints = commands.add_parser("refine", help="interpolation error at every grid midpoint of built corners")
     midpoints.add_argument("corners", nargs="*")
+    midpoints.add_argument("--cells", nargs="*", default=None)
     midpoints.add_argument("--percent", type=float, default=5.0)
     midpoints.add_argument("--floor-ps", type=float, default=2.0)
     midpoints.set_defaults(run=command_refine)

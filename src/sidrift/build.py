@@ -141,7 +141,7 @@ def build(mission, corners, out, workers):
             path = written[corner.name][name][1]
             keys.append((corner.name, name))
             jobs.append(lambda folder, corner=corner, name=name, cell=cell, path=path: characterise.characterise(
-                cell, library.functions[name], path.resolve(), conditions(mission, corner), mission.slews_ns,
+                cell, library.functions[name], path.resolve(), conditions(mission, corner), mission.slews(name),
                 mission.loads_pf[name], mission.settle_ns, folder))
     models = dict(zip(keys, workers.map(jobs)))
 

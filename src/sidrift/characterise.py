@@ -20,6 +20,11 @@ STEP_NS = 0.001
 SETTLED = 0.001
 SETTLE_DOUBLINGS = 3
 
+# The settling window after the input ramp grows with the load, from a fifth
+# of the configured window at no load to all of it at the largest load,
+# because the largest load sets the slowest output of every cell's grid.
+SETTLE_FLOOR = 0.2
+
 # A 5 ps step limit keeps slews within 0.5 ps of a 1 ps limit. The default
 # limit, a tenth of the ramp, reads a 1.5 ns input slew's output slew 24 % high.
 MAXSTEP = 5e-12
@@ -72,6 +77,10 @@ class CellModel:
     arcs: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
+
+    @property
+    def level_shifter(self):
+        return self.input_supply != self.output_supply
 
 
 def output_supply(cell):
@@ -197,7 +206,8 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     timings = {}
     for arc in arcs:
         for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-            block, timing = _point(cell, function, arc, i, j, slew, load, conditions, settle_ns, supplies)
+            window = settle_ns * (SETTLE_FLOOR + (1 - SETTLE_FLOOR) * load / loads[-1])
+            block, timing = _point(cell, function, arc, i, j, slew, load, conditions, window, supplies)
             points.append(block)
             timings[(arc.pin, i, j)] = timing
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]

@@ -27,7 +27,7 @@ SCHEMA = {
     "pair": {"name": str, "vddl": float, "vddh": float},
     "ageing": {"temperature_c": float, "times": list},
     "workload": {"duty": float, "period_ns": float, "slew_ns": float, "periods": int},
-    "grid": {"slew_ns": list, "settle_ns": float, "load_pf": dict},
+    "grid": {"slew_ns": list, "extra_slew_ns": dict, "settle_ns": float, "load_pf": dict},
     "library": {"cells": list, "sites": dict},
 }
 
@@ -73,6 +73,7 @@ class Mission:
     stress_slew_ns: float
     stress_periods: int
     slews_ns: list
+    extra_slews_ns: dict
     settle_ns: float
     loads_pf: dict
     cells: list
@@ -93,6 +94,10 @@ class Mission:
             if corner.name == name:
                 return corner
         raise ConfigError(f"{self.path}: no corner named {name!r}")
+
+    def slews(self, cell):
+        """The cell's slew index: the common grid and its own added points."""
+        return sorted(set(self.slews_ns) | set(self.extra_slews_ns.get(cell, [])))
 
     def pair(self, name):
         for pair in self.pairs:
@@ -235,6 +240,16 @@ def load(path):
     for cell in cells:
         if cell not in loads:
             raise ConfigError(f"{path}: grid.load_pf has no loads for {cell}")
+    extra = {}
+    for cell, values in grid["extra_slew_ns"].items():
+        if cell not in cells:
+            raise ConfigError(f"{path}: grid.extra_slew_ns names {cell!r}, which is not in library.cells")
+        values = [_typed(value, float, f"{path}: grid.extra_slew_ns.{cell}") for value in
+                  _typed(values, list, f"{path}: grid.extra_slew_ns.{cell}")]
+        if any(value <= slews[0] or value >= slews[-1] or value in slews for value in values):
+            raise ConfigError(f"{path}: grid.extra_slew_ns.{cell} must lie strictly between the grid's "
+                              f"points and repeat none")
+        extra[cell] = values
     sites = {}
     for cell, count in library["sites"].items():
         if cell not in cells:
@@ -260,6 +275,7 @@ def load(path):
         stress_slew_ns=workload["slew_ns"],
         stress_periods=workload["periods"],
         slews_ns=slews,
+        extra_slews_ns=extra,
         settle_ns=grid["settle_ns"],
         loads_pf=loads,
         cells=cells,

@@ -88,24 +88,38 @@ def _templates(model):
     return lines
 
 
-def _cell(model, sites):
+def _cell(model, sites, ranges):
     output_supply = model.output_supply
     lines = [f"  cell ({model.name}) {{",
              f"    area : {sites * SITE_AREA_UM2:.4f};",
              f"    cell_leakage_power : {numpy.mean(list(model.leakage.values())):.6g};"]
+    if model.level_shifter:
+        # Shifters are placed by the power intent, never by logic mapping
+        low, high = ranges
+        lines += ["    dont_use : true;",
+                  "    is_level_shifter : true;",
+                  "    level_shifter_type : LH;",
+                  f"    input_voltage_range ({low[0]:g}, {low[1]:g});",
+                  f"    output_voltage_range ({high[0]:g}, {high[1]:g});"]
     for state, value in model.leakage.items():
         lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {value:.6g};", "    }"]
     for supply in model.supplies:
         kind = "primary_ground" if supply == "VSS" else "primary_power"
-        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};", "    }"]
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};"]
+        if model.level_shifter and supply == output_supply:
+            lines.append("      std_cell_main_rail : true;")
+        lines.append("    }")
 
     for pin in model.inputs:
         rise, fall = model.capacitance[pin]
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",
                   f"      related_power_pin : {model.input_supply};",
-                  "      related_ground_pin : VSS;",
-                  f"      capacitance : {(rise + fall) / 2:.6g};",
+                  "      related_ground_pin : VSS;"]
+        if model.level_shifter:
+            lines += [f"      input_signal_level : {model.input_supply};",
+                      "      level_shifter_data_pin : true;"]
+        lines += [f"      capacitance : {(rise + fall) / 2:.6g};",
                   f"      rise_capacitance : {rise:.6g};",
                   f"      fall_capacitance : {fall:.6g};",
                   "    }"]
@@ -182,7 +196,9 @@ def library(name, corner, mission, models, ages):
     ]
     for model in models:
         lines += _templates(model)
+    ranges = ((min(pair.vddl for pair in mission.pairs), max(pair.vddl for pair in mission.pairs)),
+              (min(pair.vddh for pair in mission.pairs), max(pair.vddh for pair in mission.pairs)))
     for model in models:
-        lines += _cell(model, mission.sites[model.name])
+        lines += _cell(model, mission.sites[model.name], ranges)
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------
+# readback.py  Required Liberty groups and attributes, read back
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+SUPPLIES = ("VDDL", "VDDH", "VSS")
+
+
+class ReadbackError(Exception):
+    pass
+
+
+def _value(group, name):
+    """An attribute's value as plain text, or None when it is absent."""
+    for attribute in group.attributes:
+        if attribute.name == name:
+            value = attribute.value
+            return str(getattr(value, "value", value)).strip('"')
+    return None
+
+
+def _values(group, name):
+    return [attribute.value for attribute in group.attributes if attribute.name == name]
+
+
+def _require(problems, where, group, name, expected=None):
+    value = _value(group, name)
+    if value is None:
+        problems.append(f"{where}: {name} is missing")
+    elif expected is not None and value != expected:
+        problems.append(f"{where}: {name} is {value}, expected {expected}")
+    return value
+
+
+def problems_of(text, name="library"):
+    """Every missing or wrong group and attribute of one written library."""
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise ReadbackError(f"{name}: the Liberty parser refused it: {str(error).splitlines()[0]}") from None
+    problems = []
+
+    # Library header
+    maps = {str(entry[0]) for entry in _values(library, "voltage_map")}
+    for supply in SUPPLIES:
+        if supply not in maps:
+            problems.append(f"{name}: voltage_map for {supply} is missing")
+    cells = library.get_groups("cell")
+    if not cells:
+        problems.append(f"{name}: no cell")
+
+    for cell in cells:
+        where = f"{name}/{cell.args[0]}"
+        supplies = {}
+        for pg_pin in cell.get_groups("pg_pin"):
+            voltage = _require(problems, f"{where}/{pg_pin.args[0]}", pg_pin, "voltage_name")
+            _require(problems, f"{where}/{pg_pin.args[0]}", pg_pin, "pg_type")
+            supplies[str(pg_pin.args[0])] = (voltage, pg_pin)
+        if "VSS" not in supplies or not {"VDDL", "VDDH"} & set(supplies):
+            problems.append(f"{where}: pg_pin groups {sorted(supplies)} lack a power or a ground")
+        pins = cell.get_groups("pin")
+        if not pins:
+            problems.append(f"{where}: no pin")
+        for pin in pins:
+            pin_where = f"{where}/{pin.args[0]}"
+            for attribute in ("direction", "related_power_pin", "related_ground_pin"):
+                value = _require(problems, pin_where, pin, attribute)
+                if attribute.startswith("related") and value is not None and value not in supplies:
+                    problems.append(f"{pin_where}: {attribute} {value} names no pg_pin")
+
+        # Level shifters
+        if "VDDH" in supplies and "VDDL" in supplies:
+            _require(problems, where, cell, "is_level_shifter", "true")
+            _require(problems, where, cell, "level_shifter_type", "LH")
+            _require(problems, where, cell, "dont_use", "true")
+            for attribute in ("input_voltage_range", "output_voltage_range"):
+                if not _values(cell, attribute):
+                    problems.append(f"{where}: {attribute} is missing")
+            _require(problems, f"{where}/VDDH", supplies["VDDH"][1], "std_cell_main_rail", "true")
+            for pin in pins:
+                if _value(pin, "direction") == "input":
+                    _require(problems, f"{where}/{pin.args[0]}", pin, "input_signal_level", "VDDL")
+                    _require(problems, f"{where}/{pin.args[0]}", pin, "level_shifter_data_pin", "true")
+                    _require(problems, f"{where}/{pin.args[0]}", pin, "related_power_pin", "VDDL")
+                else:
+                    _require(problems, f"{where}/{pin.args[0]}", pin, "related_power_pin", "VDDH")
+    return problems
+
+
+def check(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"{path}: no such file")
+    problems = problems_of(path.read_text(), path.name)
+    if problems:
+        raise ReadbackError("; ".join(problems[:5]) + (f" and {len(problems) - 5} more" if len(problems) > 5 else ""))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sidrift.readback")
+    parser.add_argument("libraries", nargs="+")
+    arguments = parser.parse_args(argv)
+    failed = 0
+    for path in arguments.libraries:
+        try:
+            check(path)
+        except ReadbackError as error:
+            print(f"readback: FAIL {error}")
+            failed += 1
+        else:
+            print(f"readback: {Path(path).name} holds every required group and attribute")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

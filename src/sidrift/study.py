@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------
+# study.py  Delay and power figures as the level-shifter study defines them
+# ----------------------------------------------------------------------
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+from liberty.parser import parse_liberty
+
+from . import characterise, spice
+from .liberty import Table
+
+WINDOW_NS = 4.0
+RISE_AT_NS = 0.5
+FALL_AT_NS = 2.5
+SETTLED = 0.05
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Figures:
+    cell: str
+    corner: str
+    tau_01_ns: float
+    tau_10_ns: float
+    power_uw: float
+
+    @property
+    def tau_prop_ns(self):
+        return (self.tau_01_ns + self.tau_10_ns) / 2
+
+
+def centre(values):
+    """The reference point of the study's figures: the centre of the common grid."""
+    return values[len(values) // 2]
+
+
+def tau_prop(model, slew, load):
+    """Output rise and fall delay of the first input at the reference point, in ns."""
+    arc = model.arcs[model.inputs[0]]
+    return tuple(Table(model.slews, model.loads, arc.tables[name]).lookup(slew, load)
+                 for name in ("cell_rise", "cell_fall"))
+
+
+def _indices(library, table):
+    """A table's own indices, or else those of its template."""
+    sources = [table] + [template for template in library.get_groups("lu_table_template")
+                         if template.args[0] == table.args[0]]
+    for source in sources:
+        names = {attribute.name for attribute in source.attributes}
+        if {"index_1", "index_2"} <= names:
+            return tuple(list(numpy.ravel(source.get_array(index))) for index in ("index_1", "index_2"))
+    raise StudyError(f"table template {table.args[0]} has no indices")
+
+
+def library_delays(path, cell, pin, slew, load):
+    """cell_rise and cell_fall of one arc at the reference point, read from a written library."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no such file") from None
+    for group in library.get_groups("cell"):
+        if group.args[0] != cell:
+            continue
+        for output in group.get_groups("pin"):
+            for timing in output.get_groups("timing"):
+                if str(timing["related_pin"]).strip('"') == pin:
+                    result = []
+                    for name in ("cell_rise", "cell_fall"):
+                        table = timing.get_groups(name)[0]
+                        index_1, index_2 = _indices(library, table)
+                        result.append(Table(index_1, index_2, table.get_array("values")).lookup(slew, load))
+                    if slew not in index_1 or load not in index_2:
+                        raise StudyError(f"{path}: {cell} has no grid point at {slew:g} ns, {load:g} pF")
+                    return tuple(result)
+    raise StudyError(f"{path}: no timing arc {pin} of {cell}")
+
+
+def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
+    """Average supply power over one input rise and one fall in the fixed window, in uW."""
+    pin = cell.inputs[0]
+    side = function.side_states(pin)[0]
+    sense = function.sense(pin, side)
+    vin = conditions.vddl
+    vout = conditions.rail(characterise.output_supply(cell))
+    ramp = slew_ns * characterise.RAMP_PER_SLEW
+    if FALL_AT_NS + ramp >= WINDOW_NS or RISE_AT_NS + ramp >= FALL_AT_NS:
+        raise StudyError(f"{cell.name}: a {slew_ns:g} ns slew does not fit the study's window")
+    sources = []
+    for name in cell.inputs:
+        if name == pin:
+            sources.append(f"V{name} {name.lower()} 0 PWL(0 0 {RISE_AT_NS}n 0 {RISE_AT_NS + ramp:.6g}n {vin:g} "
+                           f"{FALL_AT_NS}n {vin:g} {FALL_AT_NS + ramp:.6g}n 0)")
+        else:
+            sources.append(f"V{name} {name.lower()} 0 {vin * side[name]:g}")
+    supplies = [port for port in cell.supplies if port != "VSS"]
+    energy = [f"meas tran charge_{supply.lower()} integ i(V{supply}) from=0 to={WINDOW_NS}n" for supply in supplies]
+    rising = sense == "positive_unate"
+    values = {
+        "cell": cell.name,
+        "corner": conditions.corner,
+        "models": spice.models(conditions.kit, conditions.section),
+        "netlist": netlist_path,
+        "temp": conditions.temperature_c,
+        "vddl": conditions.vddl,
+        "vddh": conditions.vddh,
+        "sources": "\n".join(sources),
+        "ports": " ".join(port.lower() for port in cell.ports),
+        "output": function.output.lower(),
+        "load": f"{load_pf * 1e-12:.6e}",
+        "step": "1p",
+        "window": f"{WINDOW_NS}n",
+        "maxstep": f"{characterise.MAXSTEP:.3e}",
+        "pin": pin.lower(),
+        "input_mid": f"{characterise.INPUT_THRESHOLD * vin:g}",
+        "output_mid": f"{characterise.OUTPUT_THRESHOLD * vout:g}",
+        "edge_rise": "rise" if rising else "fall",
+        "edge_fall": "fall" if rising else "rise",
+        "end_at": f"{WINDOW_NS - 0.001}n",
+        "energy": "\n".join(energy),
+        "energy_values": " ".join(f"$&charge_{supply.lower()}" for supply in supplies),
+    }
+    deck = spice.fill(spice.template("study.spice"), values, "study.spice")
+    output = spice.run(deck, folder, f"study_{cell.name}_{conditions.corner}")
+    words = [row for row in spice.tagged(output, "@@study")]
+    where = f"{cell.name} at {conditions.corner}"
+    numbers = [characterise._number(word) for word in words[0]] if words else []
+    if len(numbers) != 3 + len(supplies) or any(value is None for value in numbers):
+        raise StudyError(f"{where}: study figure failed ({words}); ngspice said {spice.errors(output)[:2]}")
+    end = numbers[0]
+    settled = vout * (0 if rising else 1)
+    if abs(end - settled) > SETTLED * vout:
+        raise StudyError(f"{where}: output at {end:.3f} V has not returned within the {WINDOW_NS:g} ns window")
+    joules = sum(-conditions.rail(supply) * charge for supply, charge in zip(supplies, numbers[3:]))
+    return joules / (WINDOW_NS * 1e-9) * 1e6
+
+
+def write(path, figures):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "tau_01_ps", "tau_10_ps", "tau_prop_ps", "power_uw"])
+        for entry in figures:
+            writer.writerow([entry.cell, entry.corner, f"{entry.tau_01_ns * 1e3:.2f}", f"{entry.tau_10_ns * 1e3:.2f}",
+                             f"{entry.tau_prop_ns * 1e3:.2f}", f"{entry.power_uw:.4f}"])

@@ -28,17 +28,30 @@ every grid midpoint of built corners and reports the interpolation error against
 ## 2. Cells
 
 The cells below are built in this release. Each is one subcircuit under `cells/` with a Verilog model
-beside it, minimum sized (nMOS W = 0.42 um, pMOS W = 1.2 um, L = 0.15 um) in the low domain.
+beside it. Devices are minimum sized (nMOS W = 0.42 um, pMOS W = 1.2 um, L = 0.15 um) unless the netlist
+header states otherwise, with its reason.
 
-| Cell       | Function       | Ports              |
-|------------|----------------|--------------------|
-| `sd_inv`   | Y = !A         | A Y VDDL VSS       |
-| `sd_nand2` | Y = !(A & B)   | A B Y VDDL VSS     |
-| `sd_nor2`  | Y = !(A \| B) | A B Y VDDL VSS     |
-| `sd_buf`   | X = A          | A X VDDL VSS       |
+| Cell       | Function       | Ports                 | Structure                                             |
+|------------|----------------|-----------------------|-------------------------------------------------------|
+| `sd_inv`   | Y = !A         | A Y VDDL VSS          | inverter                                              |
+| `sd_nand2` | Y = !(A & B)   | A B Y VDDL VSS        | parallel pMOS, series nMOS                            |
+| `sd_nor2`  | Y = !(A \| B) | A B Y VDDL VSS        | series pMOS, parallel nMOS                            |
+| `sd_buf`   | X = A          | A X VDDL VSS          | two inverters                                         |
+| `sd_lhstd` | X = A          | A X VDDL VDDH VSS     | standard low-to-high shifter of 10 devices            |
+| `sd_ndls`  | X = A          | A X VDDL VDDH VSS     | NDLS-style shifter, transmission-gate feedback        |
+| `sd_dsls`  | X = A          | A X VDDL VDDH VSS     | dual-step shifter with the always-on MPX              |
 
-The buffer is there because ABC maps onto a Liberty without warnings only when it holds one. The three
-level shifters follow in the next step.
+The logic cells run on VDDL. The buffer is there because ABC maps onto a Liberty without warnings only
+when it holds one. The shifters take their input on VDDL and drive X on VDDH. Their Liberty cells carry
+the level-shifter attributes and `dont_use`, so logic mapping never picks them, and
+`python -m sidrift.readback` reads every written library back with the `liberty-parser` package and
+checks each required group and attribute, because OpenSTA accepts a misspelt attribute in silence. The
+pull-downs of `sd_lhstd` and `sd_ndls` are twice the least width that resolves at lo_0, the hardest
+corner.
+
+The study's own figures are written per corner to `build/results/study/CORNER.csv`: tau_prop, the mean
+of the output rise and fall delay at the grid centre, and the average supply power over one input rise
+and one fall in a fixed 4 ns window.
 
 ## 3. Flow
 
@@ -51,6 +64,8 @@ level shifters follow in the next step.
 | Aged netlist        | `sidrift.aged`            | `build/aged/CORNER/CELL.spice`           |
 | Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
 | Liberty             | `sidrift.liberty`         | `build/lib/sidrift_CORNER.lib`           |
+| Study figures       | `sidrift.study`           | `build/results/study/CORNER.csv`         |
+| Read-back           | `sidrift.readback`        | required Liberty groups and attributes   |
 | Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
 
 Deck templates are in `decks/`, the Yosys script in `synth/`, the cells and their Verilog models in

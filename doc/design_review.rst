@@ -5,8 +5,8 @@ Sidrift design review table
 1. Review of the plan
 =====================
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and who worked
-concrete cases by hand. Nine faults were found. The table below gives each failing case, its severity,
+The plan had one design review before any design work, in which concrete cases were worked through it
+with hand calculations and no simulation. Nine faults were found. The table below gives each failing case, its severity,
 the fix made to the plan and what covers it now. A finding whose part is not built yet names its row in
 ``signoff/pending``.
 

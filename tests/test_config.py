@@ -48,6 +48,7 @@ def test_times_in_seconds(mission):
     (replace("[process]\n", "speed = 1\n[process]\n"), "unknown key 'speed'"),
     (replace("vddl = 1.2\n", "vddl = 1.6\n"), "VDDL 1.6 V is not below VDDH 1.6 V"),
     (replace("vddh = 1.8\n", "vddh = 1.8011\n"), "unequal swings"),
+    (replace("vddh = 1.6\n", "vddh = 1.6011\n"), "unequal swings"),
     (replace('"6mo"', '"-6mo"'), "negative"),
     (replace('"1h"', '"1"'), "has no unit"),
     (replace('"1h"', '"1 fortnight"'), "not a number with unit"),

@@ -151,3 +151,12 @@ def test_garbled_or_missing_library_fails(tmp_path):
         readback.check(path)
     with pytest.raises(readback.ReadbackError, match="no such file"):
         readback.check(tmp_path / "absent.lib")
+
+
+def test_voltage_ranges_span_the_pairs_in_either_order(mission):
+    forward = shifter_library(mission)
+    mission.pairs.reverse()
+    backward = shifter_library(mission)
+    for text in (forward, backward):
+        assert "input_voltage_range (1.2, 1.4);" in text
+        assert "output_voltage_range (1.6, 1.8);" in text

@@ -22,11 +22,14 @@ def workers(arguments):
     return spice.Workers(Path(arguments.out) / "run", count)
 
 
+def chosen_corners(arguments, mission):
+    names = arguments.corners or [corner.name for corner in mission.corners]
+    return [mission.corner(name) for name in names]
+
+
 def command_corners(arguments):
     mission = config.load(arguments.config)
-    names = arguments.corners or [corner.name for corner in mission.corners]
-    corners = [mission.corner(name) for name in names]
-    build.build(mission, corners, arguments.out, workers(arguments))
+    build.build(mission, chosen_corners(arguments, mission), arguments.out, workers(arguments))
 
 
 def command_sweep(arguments):
@@ -60,8 +63,7 @@ def command_figures(arguments):
     """The study's tau_prop and power figure of every cell at built corners."""
     mission = config.load(arguments.config)
     library = build.Library.load(mission)
-    names = arguments.corners or [corner.name for corner in mission.corners]
-    corners = [mission.corner(name) for name in names]
+    corners = chosen_corners(arguments, mission)
     out = Path(arguments.out)
     keys = [(corner, cell) for corner in corners for cell in library.cells]
     powers = workers(arguments).map([
@@ -88,8 +90,7 @@ def command_refine(arguments):
     """Simulate every grid midpoint of built corners and compare with the table."""
     mission = config.load(arguments.config)
     library = build.Library.load(mission)
-    names = arguments.corners or [corner.name for corner in mission.corners]
-    corners = [mission.corner(name) for name in names]
+    corners = chosen_corners(arguments, mission)
     pool = workers(arguments)
     cells = arguments.cells or list(library.cells)
     keys = [(corner, cell) for corner in corners for cell in cells]

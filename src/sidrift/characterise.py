@@ -218,19 +218,12 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     sources = [f"V{name} {name.lower()} 0 PWL(0 {{lo_{name.lower()}}} {{t1}} {{lo_{name.lower()}}} "
                f"{{t1+ramp}} {{hi_{name.lower()}}})" for name in cell.inputs]
     values = {
-        "cell": cell.name,
-        "corner": conditions.corner,
-        "models": spice.models(conditions.kit, conditions.section),
-        "netlist": netlist_path,
-        "temp": conditions.temperature_c,
+        **spice.deck_values(cell, conditions, netlist_path),
         "ramp": f"{first:.6e}",
         "load": f"{loads[0] * 1e-12:.6e}",
         "t1": f"{EDGE_START_NS * 1e-9:.6e}",
         "levels": "\n".join(parameters),
-        "vddl": conditions.vddl,
-        "vddh": conditions.vddh,
         "sources": "\n".join(sources),
-        "ports": " ".join(port.lower() for port in cell.ports),
         "output": function.output.lower(),
         "points": "\n\n".join(points),
         "leakage": "\n\n".join(leakage),

@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import spice
+
 ROOT     = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "synth" / "map.ys.in"
 DESIGN   = ROOT / "tests" / "cases" / "alu74181.v"
@@ -82,21 +84,10 @@ def library_cells(liberty):
 # ----------------------------------------------------------------------
 
 def fill(text, values, name):
-    """Replace every @KEY@; a key left over or not used is an error."""
-    used = set()
-
-    def replace(match):
-        key = match.group(1)
-        if key not in values:
-            raise MappingError(f"{name}: {TEMPLATE.name} has no value for @{key}@")
-        used.add(key)
-        return str(values[key])
-
-    result = re.sub(r"@(\w+)@", replace, text)
-    unused = set(values) - used
-    if unused:
-        raise MappingError(f"{name}: {TEMPLATE.name} does not use {', '.join(sorted(unused))}")
-    return result
+    try:
+        return spice.fill(text, values, TEMPLATE.name)
+    except spice.SpiceError as error:
+        raise MappingError(f"{name}: {error}") from None
 
 
 def scan_log(text, liberty, top=TOP):

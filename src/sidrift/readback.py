@@ -58,9 +58,9 @@ def problems_of(text, name="library"):
         where = f"{name}/{cell.args[0]}"
         supplies = {}
         for pg_pin in cell.get_groups("pg_pin"):
-            voltage = _require(problems, f"{where}/{pg_pin.args[0]}", pg_pin, "voltage_name")
+            _require(problems, f"{where}/{pg_pin.args[0]}", pg_pin, "voltage_name")
             _require(problems, f"{where}/{pg_pin.args[0]}", pg_pin, "pg_type")
-            supplies[str(pg_pin.args[0])] = (voltage, pg_pin)
+            supplies[str(pg_pin.args[0])] = pg_pin
         if "VSS" not in supplies or not {"VDDL", "VDDH"} & set(supplies):
             problems.append(f"{where}: pg_pin groups {sorted(supplies)} lack a power or a ground")
         pins = cell.get_groups("pin")
@@ -81,7 +81,7 @@ def problems_of(text, name="library"):
             for attribute in ("input_voltage_range", "output_voltage_range"):
                 if not _values(cell, attribute):
                     problems.append(f"{where}: {attribute} is missing")
-            _require(problems, f"{where}/VDDH", supplies["VDDH"][1], "std_cell_main_rail", "true")
+            _require(problems, f"{where}/VDDH", supplies["VDDH"], "std_cell_main_rail", "true")
             for pin in pins:
                 if _value(pin, "direction") == "input":
                     _require(problems, f"{where}/{pin.args[0]}", pin, "input_signal_level", "VDDL")

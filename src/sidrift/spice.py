@@ -53,6 +53,20 @@ def models(kit_name, section):
     return "\n".join(kit.section_lines(kit_name, section))
 
 
+def deck_values(cell, conditions, netlist_path):
+    """Header values that every cell deck at a corner shares."""
+    return {
+        "cell": cell.name,
+        "corner": conditions.corner,
+        "models": models(conditions.kit, conditions.section),
+        "netlist": netlist_path,
+        "temp": conditions.temperature_c,
+        "vddl": conditions.vddl,
+        "vddh": conditions.vddh,
+        "ports": " ".join(port.lower() for port in cell.ports),
+    }
+
+
 def ngspice():
     path = shutil.which("ngspice")
     if not path:

@@ -102,15 +102,8 @@ def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
     energy = [f"meas tran charge_{supply.lower()} integ i(V{supply}) from=0 to={WINDOW_NS}n" for supply in supplies]
     rising = sense == "positive_unate"
     values = {
-        "cell": cell.name,
-        "corner": conditions.corner,
-        "models": spice.models(conditions.kit, conditions.section),
-        "netlist": netlist_path,
-        "temp": conditions.temperature_c,
-        "vddl": conditions.vddl,
-        "vddh": conditions.vddh,
+        **spice.deck_values(cell, conditions, netlist_path),
         "sources": "\n".join(sources),
-        "ports": " ".join(port.lower() for port in cell.ports),
         "output": function.output.lower(),
         "load": f"{load_pf * 1e-12:.6e}",
         "step": "1p",

@@ -106,15 +106,18 @@ in the shortest form that shows it, and the table below gives the outcome.
      - Not built yet: the rule stands in ``plan:method-b``.
    * - 15
      - The derate SDC had late derates only, while ageing the pMOS alone makes some falling outputs
-       faster, so hold checks would read a fresh delay that is too long.
+       faster, so hold checks would read a fresh delay that is too long. The built libraries show it in
+       part: at lo_10y the sd_nor2 A to Y fall at 1.5 ns and 0.5 fF is 25.2 ps faster than at lo_0,
+       while sd_inv gains 1.9 ps at most, not the 170 ps estimated (``make aged`` of commit d434fef).
      - high
      - Each cell also gets a -early derate, the least aged-to-fresh ratio over the same entries,
        limited to 0..1, and the largest remaining early error is reported in ps.
      - Not built yet: the rule stands in ``plan:method-c``.
    * - 16
      - One SDC for all corners: a later set_timing_derate for the same cell replaces the earlier one.
-       OpenSTA 3.1.0 gave an sd_inv pair 194.9 ps, 214.4 ps after a 1.10 derate and 253.4 ps after a
-       further 1.30 derate, the second replacing the first.
+       OpenSTA 3.1.0, on two sd_inv in series with the lo_0 library of this step, gave 194.9 ps,
+       214.4 ps after a 1.10 derate and 253.4 ps after a further 1.30 derate, the second replacing the
+       first.
      - high
      - One SDC per corner, named like its Liberty file, with one line per cell and sense, and a test
        that OpenSTA applies the expected derate at two corners.
@@ -137,14 +140,14 @@ The first build and sign-off runs showed three faults in the plan, listed below 
    * - 10
      - Both input edges of a grid point ran in one transient. The floating stack node of sd_nor2 kept
        its charge from the first edge, so the second edge read up to 5 % fast against a run from the DC
-       state (sd_nor2 at lo_5y, A to Y rise, 246.3 ps against 258.6 ps in ``signoff run`` before the change).
+       state (sd_nor2 at lo_5y, A to Y rise, 246.3 ps against 258.6 ps in ``signoff run`` on commit abd7c62).
      - high
      - Each edge runs in its own transient from the DC state before it.
      - ``signoff run signoff/sidrift.toml``, arcs, on and between grid points.
    * - 11
      - The stress ratio of a pMOS whose source node floats depends on the workload period. The lower
        sd_nor2 pMOS reads 0.50 at a 4 ns period, because its source stays above abs(Vth0) while it
-       discharges, and 0.26 at 100 ns.
+       discharges, 0.32 at 20 ns and 0.26 at 100 ns (stress runs at pair lo and 75 C).
      - medium
      - The reference workload runs at a 100 ns period, long enough for the node to settle.
      - ``test_alpha_of_every_pmos``.

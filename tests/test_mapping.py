@@ -137,18 +137,6 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
         mapping.map_design(liberty, tmp_path / "map")
 
 
-def test_map_all_names_first_failure(tmp_path):
-    libraries = tmp_path / "lib"
-    libraries.mkdir()
-    write_library(libraries, "sidrift_a", LOGIC)
-    write_library(libraries, "sidrift_b", ["sd_inv"])
-    with pytest.raises(mapping.MappingError, match="sidrift_b.lib"):
-        mapping.map_all(libraries, tmp_path / "map")
-
-    with pytest.raises(mapping.MappingError, match="no Liberty files"):
-        mapping.map_all(tmp_path / "map", tmp_path / "map")
-
-
 def test_main_exits_one_on_failure(tmp_path, capsys):
     good = write_library(tmp_path, "sidrift_a", LOGIC)
     bad = write_library(tmp_path, "sidrift_b", ["sd_inv"])

@@ -75,8 +75,10 @@ def command_figures(arguments):
     results = dict(zip(((corner.name, cell) for corner, cell in keys), powers))
     for corner in corners:
         figures = []
+        path = out / "lib" / f"sidrift_{corner.name}.lib"
+        written = study.read_library(path)
         for cell in library.cells:
-            delays = study.library_delays(out / "lib" / f"sidrift_{corner.name}.lib", cell,
+            delays = study.library_delays(written, path, cell,
                                           library.cells[cell].inputs[0], study.centre(mission.slews_ns),
                                           study.centre(mission.loads_pf[cell]))
             figures.append(study.Figures(cell, corner.name, *delays, results[(corner.name, cell)]))

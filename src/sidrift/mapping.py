@@ -5,11 +5,12 @@
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from . import spice
 
@@ -23,7 +24,6 @@ LOG      = "map.log"
 SCRATCH  = "tmp"
 
 
-
 class MappingError(Exception):
     pass
 
@@ -32,48 +32,17 @@ class MappingError(Exception):
 # Liberty cells
 # ----------------------------------------------------------------------
 
-LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"'
-                           r"|[{}]"
-                           r'|\bcell\s*\(\s*"?([^\s"()]+)"?\s*\)'
-                           r'|\bdont_use\s*:\s*"?(\w+)"?')
-
-
 def library_cells(liberty):
     """Cell names of a Liberty file in file order, each with its dont_use flag."""
     liberty = Path(liberty)
     try:
-        text = liberty.read_text()
+        library = parse_liberty(liberty.read_text())
     except UnicodeDecodeError as error:
         raise MappingError(f"{liberty}: not a text file ({error})") from None
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    if not re.match(r"\s*library\s*\(", text):
-        raise MappingError(f"{liberty}: does not open with a library group")
-
-    # Group scan
-    cells = {}
-    depth = 0
-    pending = None
-    current = None
-    for match in LIBERTY_TOKEN.finditer(text):
-        token = match.group(0)
-        if token == "{":
-            depth += 1
-            if depth == 2:
-                current, pending = pending, None
-        elif token == "}":
-            depth -= 1
-            if depth < 0:
-                raise MappingError(f"{liberty}: unbalanced braces")
-            if depth == 1:
-                current = None
-        elif match.group(1) and depth == 1:
-            pending = match.group(1)
-            cells[pending] = False
-        elif match.group(2) and depth == 2 and current:
-            cells[current] = match.group(2).lower() == "true"
-
-    if depth != 0:
-        raise MappingError(f"{liberty}: unbalanced braces, {depth} groups left open")
+    except Exception as error:
+        raise MappingError(f"{liberty}: the Liberty parser refused it: {str(error).splitlines()[0]}") from None
+    cells = {str(cell.args[0]): str(cell["dont_use"]).strip('"').lower() == "true"
+             for cell in library.get_groups("cell")}
     if not cells:
         raise MappingError(f"{liberty}: holds no cells")
     return cells
@@ -188,14 +157,6 @@ def map_design(liberty, folder, design=DESIGN, top=TOP):
     if not (folder / netlist).is_file():
         raise MappingError(f"{liberty}: mapped netlist {folder / netlist} missing")
     return netlist_cells(folder / report, liberty, cells, top)
-
-
-def map_all(library_folder="build/lib", out_folder="build/map"):
-    """Map onto every Liberty in library_folder; the first failure raises."""
-    libraries = sorted(Path(library_folder).glob("*.lib"))
-    if not libraries:
-        raise MappingError(f"{library_folder}: no Liberty files")
-    return {liberty.name: map_design(liberty, Path(out_folder) / liberty.stem) for liberty in libraries}
 
 
 # ----------------------------------------------------------------------

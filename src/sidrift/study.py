@@ -58,12 +58,15 @@ def _indices(library, table):
     raise StudyError(f"table template {table.args[0]} has no indices")
 
 
-def library_delays(path, cell, pin, slew, load):
-    """cell_rise and cell_fall of one arc at the reference point, read from a written library."""
+def read_library(path):
     try:
-        library = parse_liberty(Path(path).read_text())
+        return parse_liberty(Path(path).read_text())
     except FileNotFoundError:
         raise StudyError(f"{path}: no such file") from None
+
+
+def library_delays(library, path, cell, pin, slew, load):
+    """cell_rise and cell_fall of one arc at the reference point, read from a written library."""
     for group in library.get_groups("cell"):
         if group.args[0] != cell:
             continue

@@ -5,9 +5,10 @@
 * MN2 (from the buffered input) of a cross-coupled pair MP1 and MP2 on VDDH;
 * an inverter on VDDH drives X from node n2.
 *
-* MN1 and MN2 are W = 1.26 um, twice the least width (0.63 um) with which the
-* cell resolves at lo_0 at a 1.5 ns input slew and an 80 fF load. lo_0 is the
-* hardest corner, because ageing only weakens the pMOS that they overcome.
+* MN1 and MN2 are W = 1.26 um, about twice the least width that resolves at
+* lo_0 at a 1.5 ns input slew and an 80 fF load: in 0.05 um steps, 0.60 um
+* did not resolve and 0.65 um took 7.3 ns. lo_0 is the hardest corner,
+* because ageing only weakens the pMOS that they overcome.
 *
 * Every device is L = 0.15 um. Unless stated, nMOS are W = 0.42 um and pMOS
 * W = 1.2 um, the sizes of the logic cells. pMOS bodies tie to the supply of

@@ -6,8 +6,9 @@
 * cross-coupled pMOS runs through transmission gates MT1 and MT2, which pass
 * both levels in full, so the pull-up gates swing rail to rail.
 *
-* MN1 and MN2 are W = 1.46 um, twice the least width (0.73 um) with which the
-* cell resolves at lo_0 at a 1.5 ns input slew and an 80 fF load.
+* MN1 and MN2 are W = 1.46 um, about twice the least width that resolves at
+* lo_0 at a 1.5 ns input slew and an 80 fF load: in 0.05 um steps, 0.70 um
+* did not resolve and 0.75 um took 6.4 ns.
 *
 * Every device is L = 0.15 um. Unless stated, nMOS are W = 0.42 um and pMOS
 * W = 1.2 um, the sizes of the logic cells. pMOS bodies tie to the supply of

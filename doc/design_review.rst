@@ -52,8 +52,9 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
    * - 6
      - The shifter pull-downs were sized at the easiest corner.
      - medium
-     - They are sized at lo_0: MN1 and MN2 are twice the least width that resolves there at a 1.5 ns
-       slew and an 80 fF load (1.26 um in sd_lhstd, 1.46 um in sd_ndls). The sizing is rechecked when
+     - They are sized at lo_0: MN1 and MN2 are about twice the least width that resolves there at a
+       1.5 ns slew and an 80 fF load (1.26 um in sd_lhstd, where 0.65 um was the least of a 0.05 um
+       width sweep with method A; 1.46 um in sd_ndls, where it was 0.75 um). The sizing is rechecked when
        PBTI and process variation enter.
      - ``test_every_shifter_resolves_within_its_window_at_every_corner`` on the committed aged netlists
        of all sixteen corners.

@@ -46,7 +46,7 @@ when it holds one. The shifters take their input on VDDL and drive X on VDDH. Th
 the level-shifter attributes and `dont_use`, so logic mapping never picks them, and
 `python -m sidrift.readback` reads every written library back with the `liberty-parser` package and
 checks each required group and attribute, because OpenSTA accepts a misspelt attribute in silence. The
-pull-downs of `sd_lhstd` and `sd_ndls` are twice the least width that resolves at lo_0, the hardest
+pull-downs of `sd_lhstd` and `sd_ndls` are about twice the least width that resolves at lo_0, the hardest
 corner.
 
 The study's own figures are written per corner to `build/results/study/CORNER.csv`: tau_prop, the mean

@@ -14,14 +14,31 @@ class PendingError(Exception):
     pass
 
 
-def rows(path):
-    path = Path(path)
+def _text(path):
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except FileNotFoundError:
         raise PendingError(f"{path}: no such file") from None
+    except OSError as error:
+        raise PendingError(f"{path}: {error.strerror}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise PendingError(f"{path}:{line}: byte 0x{data[error.start]:02x} at file offset {error.start} "
+                           f"is not UTF-8") from None
+
+
+def rows(path):
+    path = Path(path)
+    text = _text(path)
+
+    # A list cut short loses its final newline
+    if text and not text.endswith("\n"):
+        raise PendingError(f"{path}: the last line has no newline, the list may be cut short")
+
     result = []
-    for number, line in enumerate(text.splitlines(), start=1):
+    for number, line in enumerate(text.split("\n")[:-1], start=1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = re.fullmatch(r"(\S+)\s+(\S.*)", line.strip())
@@ -36,7 +53,7 @@ def rows(path):
 
 
 def accuracy_rows(path):
-    return [(number, ":".join(parts)) for number, parts, _ in rows(path) if parts[1] in ACCURACY_CHECKS]
+    return [(number, ":".join(parts)) for number, parts, _ in rows(path) if parts[1].lower() in ACCURACY_CHECKS]
 
 
 def main(argv=None):
@@ -45,15 +62,16 @@ def main(argv=None):
         print("usage: python -m sidrift.pending signoff/pending", file=sys.stderr)
         return 2
     try:
-        listed = accuracy_rows(argv[0])
+        listed = rows(argv[0])
+        barred = accuracy_rows(argv[0])
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
-    for number, key in listed:
+    for number, key in barred:
         print(f"pending: {argv[0]}:{number}: accuracy check {key} may not stand on the list", file=sys.stderr)
-    if listed:
+    if barred:
         return 1
-    print(f"pending: {len(rows(argv[0]))} rows, no accuracy check among them")
+    print(f"pending: {len(listed)} rows, no accuracy check among them")
     return 0
 
 

@@ -76,6 +76,34 @@ def test_vddl_just_below_vddh_passes(tmp_path, root):
     assert config.load(write(tmp_path, root, edit)).pairs[0].vddl == 1.599
 
 
+def slew_edit(slew):
+    return replace("slew_ns   = 0.05\n", f"slew_ns   = {slew}\n")
+
+
+def test_workload_slew_just_inside_the_shorter_phase_loads(tmp_path, root):
+    # Duty 0.5 of 100 ns: the full ramp, slew / 0.6, must stay below 25 ns
+    assert config.load(write(tmp_path, root, slew_edit(14.99))).stress_slew_ns == 14.99
+
+
+@pytest.mark.parametrize("slew", [15.0, 15.01])
+def test_workload_slew_past_the_shorter_phase_is_refused(tmp_path, root, slew):
+    with pytest.raises(config.ConfigError, match="does not fit in the shorter phase"):
+        config.load(write(tmp_path, root, slew_edit(slew)))
+
+
+@pytest.mark.parametrize("duty, slew, fits", [(0.8, 5.99, True), (0.8, 6.0, False),
+                                              (0.2, 5.99, True), (0.2, 6.0, False)])
+def test_workload_slew_fits_the_shorter_phase_at_either_duty(tmp_path, root, duty, slew, fits):
+    # Duty 0.8 or 0.2 of 100 ns: the shorter phase is 20 ns, so the ramp must stay below 10 ns
+    path = write(tmp_path, root, lambda text: replace("duty      = 0.5", f"duty      = {duty}")(
+        slew_edit(slew)(text)))
+    if fits:
+        assert config.load(path).duty == duty
+    else:
+        with pytest.raises(config.ConfigError, match="does not fit in the shorter phase"):
+            config.load(path)
+
+
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(config.ConfigError, match="no such file"):
         config.load(tmp_path / "absent.toml")

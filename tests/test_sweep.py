@@ -45,6 +45,18 @@ def test_current_above_target_at_the_start_fails():
         sweep.constant_current([0.0, 0.1], [2e-7, 3e-7], 1e-7)
 
 
+def test_zero_current_just_below_the_crossing_fails():
+    with pytest.raises(sweep.SweepError, match="^zero current below the crossing$"):
+        sweep.constant_current([0.0, 0.1, 0.2], [0.0, 0.0, 1e-7], 1e-9)
+    with pytest.raises(sweep.SweepError, match="^zero current below the crossing$"):
+        sweep.constant_current([0.0, 0.1, 0.2], [1e-12, -0.0, -1e-7], 1e-9)
+
+
+def test_zero_current_two_points_below_the_crossing_passes():
+    # From 1e-12 A at 0.1 V to 1e-7 A at 0.2 V, 1e-9 A lies 3/5 of the way up in log(Id)
+    assert sweep.constant_current([0.0, 0.1, 0.2], [0.0, 1e-12, 1e-7], 1e-9) == pytest.approx(0.16, abs=1e-12)
+
+
 @pytest.mark.parametrize("voltage, current", [
     ([0.0, 0.1, 0.2], [1e-9, float("nan"), 1e-7]),
     ([0.0, 0.2, 0.1], [1e-9, 1e-8, 1e-7]),

@@ -219,7 +219,8 @@ def load(path):
         raise ConfigError(f"{path}: workload.duty {workload['duty']} is outside (0, 1)")
     if workload["period_ns"] <= 0 or workload["slew_ns"] <= 0:
         raise ConfigError(f"{path}: workload period and slew must be positive")
-    if workload["slew_ns"] / 0.6 >= workload["duty"] * workload["period_ns"] / 2:
+    shorter = min(workload["duty"], 1 - workload["duty"]) * workload["period_ns"]
+    if workload["slew_ns"] / 0.6 >= shorter / 2:
         raise ConfigError(f"{path}: workload slew does not fit in the shorter phase")
     if workload["periods"] < 2:
         raise ConfigError(f"{path}: workload.periods must be 2 or more, so a full period follows the first")

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------
 * sd_inv.spice  Minimum inverter, low domain
 * ----------------------------------------------------------------------
-* Every device is L = 0.15 um. nMOS are W = 0.42 um, the minimum width; pMOS are
-* W = 1.2 um, which gives the inverter equal rise and fall delay at VDDL = 1.2 V.
-* Stacked devices keep the unit width, so a two-device stack has half the
-* drive of the inverter. Drain and source areas assume a 0.29 um diffusion on each side.
-* pMOS bodies tie to VDDL and nMOS bodies to VSS.
+* Every device is L = 0.15 um. nMOS are W = 0.42 um, the minimum width, and
+* pMOS W = 1.2 um, which gives the inverter equal rise and fall delay at
+* VDDL = 1.2 V. Stacked devices keep the unit width, so a two-device stack has
+* half the drive of the inverter. Drain and source areas assume a 0.29 um
+* diffusion on each side.
 
 .subckt sd_inv A Y VDDL VSS
 XMP Y A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

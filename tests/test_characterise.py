@@ -2,6 +2,8 @@
 # test_characterise.py  Method A against second simulations
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -9,6 +11,7 @@ from sidrift import characterise, logic, netlist, spice
 
 SLEWS = [0.01, 0.123, 1.5]
 LOADS = [0.0005, 0.00634, 0.08]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def lo_conditions(mission, corner="lo_0"):
@@ -52,14 +55,13 @@ def test_unaged_corner_equals_the_unaged_cell_exactly(root, mission, tmp_path, n
 # Second simulations of energy and leakage
 # ----------------------------------------------------------------------
 
-def second_deck(mission, lines, control):
-    return "\n".join(["* second simulation", spice.models(mission.kit, mission.section), ".temp 25",
-                      ".include sd_inv.spice"] + lines + [".control"] + control + [".endc", ".end"])
+def second_deck(name, mission, **values):
+    return spice.fill((CASES / name).read_text(), {"models": spice.models(mission.kit, mission.section), **values},
+                      name)
 
 
 def second_leakage(mission, folder, level):
-    deck = second_deck(mission, ["VDD vddl 0 1.2", f"VA a 0 {level}", "X1 a y vddl 0 sd_inv"], [
-        "option gmin=1e-15", "op", "let leak = -i(VDD) * 1.2", 'echo "@@leak $&leak"'])
+    deck = second_deck("sd_inv_leakage.spice", mission, level=level)
     output = spice.run(deck, folder, f"leak{int(level > 0)}")
     return float(spice.tagged(output, "@@leak")[0][0])
 
@@ -74,17 +76,7 @@ def test_edge_energy_against_a_second_simulation(root, mission, tmp_path, invert
     ramp = 0.123e-9 / 0.6
     supplied = {}
     for edge, (start, end) in {"rise": (1.2, 0.0), "fall": (0.0, 1.2)}.items():
-        deck = second_deck(mission, [
-            "VDD vddl 0 1.2",
-            f"VA a 0 PWL(0 {start} 1n {start} {1e-9 + ramp:.6e} {end})",
-            "X1 a y vddl 0 sd_inv",
-            "C1 y 0 6.34f",
-        ], [
-            "tran 1p 31n 0 5p",
-            "let power = -v(vddl) * i(VDD)",
-            "meas tran total integ power from=1n to=31n",
-            'echo "@@energy $&total"',
-        ])
+        deck = second_deck("sd_inv_edge_energy.spice", mission, start=start, end=end, ramp_end=f"{1e-9 + ramp:.6e}")
         output = spice.run(deck, folder, f"energy_{edge}")
         supplied[edge] = float(spice.tagged(output, "@@energy")[0][0])
 
@@ -139,3 +131,72 @@ def test_window_past_the_doubling_limit_fails(root, mission, tmp_path):
 def test_missing_netlist_fails(root, mission, tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice exited"):
         run(root, mission, tmp_path, "sd_inv", tmp_path / "absent.spice")
+
+
+# ----------------------------------------------------------------------
+# Echo lines
+# ----------------------------------------------------------------------
+
+# sd_inv at lo_0: input edge 1 rises, so the output falls and settles at 0 V
+EDGE_WORDS = {
+    1: ["end=0.0001", "charge=-2e-15", "q_vddl=-8e-16", "i_vddl=-2e-07", "delay=2e-11", "slew=3e-11"],
+    2: ["end=1.2", "charge=2.5e-15", "q_vddl=-1.6e-14", "i_vddl=-1e-12", "delay=4e-11", "slew=5e-11"],
+}
+
+
+def echoed(edge_words):
+    lines = [f"@@edge{run} a {i} {j} " + " ".join(edge_words[run] if (i, j) == (0, 0) else EDGE_WORDS[run])
+             for i in range(2) for j in range(2) for run in (1, 2)]
+    return "\n".join(lines + ["@@leakage !A -1e-12", "@@leakage A -3e-11", "@@done"]) + "\n"
+
+
+def decode(root, mission, tmp_path, monkeypatch, first=EDGE_WORDS[1], second=EDGE_WORDS[2]):
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: echoed({1: first, 2: second}))
+    cell = netlist.parse(root / "cells" / "sd_inv.spice")
+    function = logic.read(root / "cells" / "sd_inv.v")
+    return characterise._characterise(cell, function, root / "cells" / "sd_inv.spice", lo_conditions(mission),
+                                      [0.01, 0.02], [0.0005, 0.08], 10.0, tmp_path)
+
+
+def test_echo_line_decodes_by_name_to_hand_values(root, mission, tmp_path, monkeypatch):
+    model = decode(root, mission, tmp_path, monkeypatch, first=EDGE_WORDS[1][::-1], second=EDGE_WORDS[2][::-1])
+    tables = model.arcs["A"].tables
+    window = (0.01 / 0.6 + 10.0 * (0.2 + 0.8 * 0.0005 / 0.08)) * 1e-9
+    assert tables["cell_fall"][0, 0] == pytest.approx(0.02)
+    assert tables["fall_transition"][0, 0] == pytest.approx(0.03)
+    assert tables["cell_rise"][0, 0] == pytest.approx(0.04)
+    assert tables["rise_transition"][0, 0] == pytest.approx(0.05)
+    assert tables["fall_power"][0, 0] == pytest.approx(-1.2 * (-8e-16 + 2e-07 * window) * 1e12, rel=1e-9)
+    assert tables["rise_power"][0, 0] == pytest.approx((-1.2 * (-1.6e-14 + 1e-12 * window)
+                                                        - 0.0005e-12 * 1.44) * 1e12, rel=1e-9)
+    assert model.capacitance["A"] == pytest.approx((2e-15 / 1.2 * 1e12, 2.5e-15 / 1.2 * 1e12))
+    assert model.leakage == pytest.approx({"!A": 1.2e-3, "A": 36e-3})
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "not_a_number", "no_name", "repeated", "unknown_name"])
+def test_garbled_echo_line_fails(root, mission, tmp_path, monkeypatch, garble):
+    words = [word for word in EDGE_WORDS[1] if not word.startswith("delay=")]
+    words += {"missing": [], "empty": ["delay="], "not_a_number": ["delay=nan"], "no_name": ["2e-11"],
+              "repeated": ["delay=2e-11", "delay=2e-11"], "unknown_name": ["delay=2e-11", "q_vddh=1e-15"]}[garble]
+    point = "A->Y, slew 0.01 ns, load 0.0005 pF: a measure of input edge 1 failed"
+    with pytest.raises(characterise.CharacterisationError, match=point) as error:
+        decode(root, mission, tmp_path, monkeypatch, first=words)
+    assert not isinstance(error.value, characterise.NotSettledError)
+
+
+def test_end_value_just_inside_the_settled_limit_passes(root, mission, tmp_path, monkeypatch):
+    words = ["end=0.00119"] + EDGE_WORDS[1][1:]
+    assert decode(root, mission, tmp_path, monkeypatch, first=words).arcs["A"].tables["cell_fall"][0, 0] > 0
+
+
+def test_end_value_just_past_the_settled_limit_fails_before_a_failed_delay(root, mission, tmp_path, monkeypatch):
+    # The settled limit is 0.1 % of the 1.2 V rail, 1.2 mV
+    words = ["end=0.00121"] + [word for word in EDGE_WORDS[1][1:] if not word.startswith("delay=")] + ["delay="]
+    with pytest.raises(characterise.NotSettledError, match="0.001 V has not settled to 0 V"):
+        decode(root, mission, tmp_path, monkeypatch, first=words)
+
+
+def test_non_positive_slew_fails(root, mission, tmp_path, monkeypatch):
+    words = EDGE_WORDS[1][:-1] + ["slew=0"]
+    with pytest.raises(characterise.CharacterisationError, match="output slew 0 s is not positive"):
+        decode(root, mission, tmp_path, monkeypatch, first=words)

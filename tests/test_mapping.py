@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from sidrift import mapping  # noqa: E402
+from sidrift import mapping, spice  # noqa: E402
 
 VECTORS = 1 << 14
 
@@ -227,36 +227,6 @@ def test_alu_matches_reference_model(tmp_path):
     assert passed and int(passed.group(1)) > 5 * VECTORS, output
 
 
-BENCH = """
-module bench;
-  reg  [13:0] vector;
-  wire [7:0]  rtl;
-  wire [7:0]  gates;
-  integer     count;
-  integer     errors;
-
-  alu74181 reference (.A(vector[13:10]), .B(vector[9:6]), .S(vector[5:2]), .M(vector[1]), .Cn(vector[0]),
-                      .F(rtl[3:0]), .Cn4(rtl[4]), .AeqB(rtl[5]), .P(rtl[6]), .G(rtl[7]));
-  alu74181_mapped mapped (.A(vector[13:10]), .B(vector[9:6]), .S(vector[5:2]), .M(vector[1]), .Cn(vector[0]),
-                          .F(gates[3:0]), .Cn4(gates[4]), .AeqB(gates[5]), .P(gates[6]), .G(gates[7]));
-
-  initial begin
-    errors = 0;
-    for (count = 0; count < VECTORS; count = count + 1) begin
-      vector = count;
-      #1;
-      if (gates !== rtl || ^rtl === 1'bx) begin
-        errors = errors + 1;
-        $display("DIFFERS vector %h rtl %b mapped %b", vector, rtl, gates);
-      end
-    end
-    $display("CHECKED %0d ERRORS %0d", count, errors);
-    $finish;
-  end
-endmodule
-"""
-
-
 def test_mapped_netlist_matches_rtl(tmp_path):
     liberty = write_library(tmp_path, "sidrift_test", LOGIC)
     mapping.map_design(liberty, tmp_path / "map")
@@ -267,7 +237,8 @@ def test_mapped_netlist_matches_rtl(tmp_path):
     mapped = tmp_path / "mapped.v"
     mapped.write_text(text)
     bench = tmp_path / "bench.v"
-    bench.write_text(BENCH.replace("VECTORS", str(VECTORS)))
+    template = (ROOT / "tests" / "cases" / "alu74181_mapped_tb.v").read_text()
+    bench.write_text(spice.fill(template, {"vectors": VECTORS}, "alu74181_mapped_tb.v"))
 
     models = [ROOT / "cells" / f"{cell}.v" for cell in LOGIC]
     output = simulate(tmp_path, models + [mapping.DESIGN, mapped, bench])

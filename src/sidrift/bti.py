@@ -5,16 +5,16 @@
 import math
 from dataclasses import dataclass
 
-BOLTZMANN_EV = 8.617333262e-5
-EPSILON_0 = 8.8541878128e-12
-EPSILON_OX = 3.9
-ZERO_CELSIUS = 273.15
+BOLTZMANN_EV  = 8.617333262e-5
+EPSILON_0     = 8.8541878128e-12
+EPSILON_OX    = 3.9
+ZERO_CELSIUS  = 273.15
 
 # Constants of the level-shifter study, fitted to a 32 nm high-k process
-K = 2.7
-EXPONENT = 1.0 / 6.0
+K             = 2.7
+EXPONENT      = 1.0 / 6.0
 ACTIVATION_EV = 0.1
-CHI = {"p": 1.0, "n": 0.5}
+CHI           = {"p": 1.0, "n": 0.5}
 
 
 class ShiftError(Exception):

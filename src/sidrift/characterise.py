@@ -10,28 +10,28 @@ import numpy
 
 from . import spice
 
-INPUT_THRESHOLD = 0.5
+INPUT_THRESHOLD  = 0.5
 OUTPUT_THRESHOLD = 0.5
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
-RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)
-EDGE_START_NS = 0.05
-STEP_NS = 0.001
-SETTLED = 0.001
+SLEW_LOW         = 0.2
+SLEW_HIGH        = 0.8
+RAMP_PER_SLEW    = 1.0 / (SLEW_HIGH - SLEW_LOW)
+EDGE_START_NS    = 0.05
+STEP_NS          = 0.001
+SETTLED          = 0.001
 SETTLE_DOUBLINGS = 3
 
 # The settling window after the input ramp grows with the load, from a fifth
 # of the configured window at no load to all of it at the largest load,
 # because the largest load sets the slowest output of every cell's grid.
-SETTLE_FLOOR = 0.2
+SETTLE_FLOOR     = 0.2
 
 # A 5 ps step limit keeps slews within 0.5 ps of a 1 ps limit. The default
 # limit, a tenth of the ramp, reads a 1.5 ns input slew's output slew 24 % high.
-MAXSTEP = 5e-12
+MAXSTEP          = 5e-12
 
 # Static currents are probed just before a window ends, because a find at
 # the very last time point can fall outside the computed range.
-PROBE_BEFORE = 1e-12
+PROBE_BEFORE     = 1e-12
 
 
 class CharacterisationError(Exception):
@@ -41,6 +41,10 @@ class CharacterisationError(Exception):
 class NotSettledError(CharacterisationError):
     pass
 
+
+# ----------------------------------------------------------------------
+# Conditions and models
+# ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Conditions:
@@ -91,6 +95,27 @@ def state_label(inputs, state):
     return "&".join(name if state[name] else f"!{name}" for name in inputs)
 
 
+# ----------------------------------------------------------------------
+# Edge results
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edge:
+    end: float
+    charge: float
+    integral: dict
+    static: dict
+    delay: float
+    slew: float
+
+    def energy(self, conditions, window):
+        """Supply energy of the edge, less each supply's static current over the window."""
+        total = 0.0
+        for supply, integral in self.integral.items():
+            total += -conditions.rail(supply) * (integral - self.static[supply] * window)
+        return total
+
+
 def _number(text):
     try:
         value = float(text)
@@ -98,6 +123,43 @@ def _number(text):
         return None
     return value if math.isfinite(value) else None
 
+
+def edge_measures(supplies):
+    """Names that one edge's echo line gives its measures."""
+    per_supply = [f"{kind}_{supply.lower()}" for supply in supplies for kind in ("q", "i")]
+    return ["end", "charge", *per_supply, "delay", "slew"]
+
+
+def read_measures(words, names):
+    """Values of name=value words and the words that fit no name.
+
+    Every value is echoed with its name, because a failed measure prints
+    nothing and would otherwise shift every later word onto the wrong name.
+    A failed or unreadable measure reads None.
+    """
+    values = dict.fromkeys(names)
+    seen = set()
+    stray = []
+    for word in words:
+        name, equals, text = word.partition("=")
+        if not equals or name not in values or name in seen:
+            stray.append(word)
+            continue
+        seen.add(name)
+        values[name] = _number(text)
+    return values, stray
+
+
+def _edge(values, supplies):
+    return Edge(values["end"], values["charge"],
+                {supply: values[f"q_{supply.lower()}"] for supply in supplies},
+                {supply: values[f"i_{supply.lower()}"] for supply in supplies},
+                values["delay"], values["slew"])
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
 
 def _levels(cell, pin, side, conditions, rising):
     """alterparam lines for every input: the pin switches, side inputs hold."""
@@ -133,6 +195,7 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
         low, high = SLEW_LOW * vout, SLEW_HIGH * vout
         return (low, high) if edge == "rise" else (high, low)
 
+    # Energy measures per supply
     energy = {1: [], 2: []}
     energy_values = {1: [], 2: []}
     for run in (1, 2):
@@ -142,34 +205,36 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
             energy[run].append(f"meas tran q{run}_{name} integ i({source}) from={t1:.6e} to={stop:.6e}")
             energy[run].append(f"meas tran i{run}_{name} find i({source}) at={stop - PROBE_BEFORE:.6e}")
         energy[run].append(f"meas tran end{run} find v({out}) at={stop - PROBE_BEFORE:.6e}")
-        energy_values[run] = [f"$&{kind}{run}_{supply.lower()}" for supply in supplies for kind in ("q", "i")]
+        energy_values[run] = [f"{kind}_{supply.lower()}=$&{kind}{run}_{supply.lower()}"
+                              for supply in supplies for kind in ("q", "i")]
+
     slew1, slew2 = slew_levels(edge1), slew_levels(edge2)
     values = {
-        "label": f"{arc.pin} slew {slew_ns:g} ns load {load_pf:g} pF",
-        "ramp": f"{ramp:.6e}",
-        "t1": f"{t1:.6e}",
-        "load": f"{load_pf * 1e-12:.6e}",
-        "levels1": _levels(cell, arc.pin, arc.side, conditions, rising=True),
-        "levels2": _levels(cell, arc.pin, arc.side, conditions, rising=False),
-        "step": f"{STEP_NS * 1e-9:.3e}",
-        "stop": f"{stop:.6e}",
-        "maxstep": f"{MAXSTEP:.3e}",
-        "pin": arc.pin.lower(),
-        "output": out,
-        "input_mid": f"{INPUT_THRESHOLD * vin:g}",
-        "output_mid": f"{OUTPUT_THRESHOLD * vout:g}",
-        "edge1": edge1,
-        "edge2": edge2,
-        "slew1_from": f"{slew1[0]:g}",
-        "slew1_to": f"{slew1[1]:g}",
-        "slew2_from": f"{slew2[0]:g}",
-        "slew2_to": f"{slew2[1]:g}",
-        "energy1": "\n".join(energy[1]),
-        "energy2": "\n".join(energy[2]),
+        "label":          f"{arc.pin} slew {slew_ns:g} ns load {load_pf:g} pF",
+        "ramp":           f"{ramp:.6e}",
+        "t1":             f"{t1:.6e}",
+        "load":           f"{load_pf * 1e-12:.6e}",
+        "levels1":        _levels(cell, arc.pin, arc.side, conditions, rising=True),
+        "levels2":        _levels(cell, arc.pin, arc.side, conditions, rising=False),
+        "step":           f"{STEP_NS * 1e-9:.3e}",
+        "stop":           f"{stop:.6e}",
+        "maxstep":        f"{MAXSTEP:.3e}",
+        "pin":            arc.pin.lower(),
+        "output":         out,
+        "input_mid":      f"{INPUT_THRESHOLD * vin:g}",
+        "output_mid":     f"{OUTPUT_THRESHOLD * vout:g}",
+        "edge1":          edge1,
+        "edge2":          edge2,
+        "slew1_from":     f"{slew1[0]:g}",
+        "slew1_to":       f"{slew1[1]:g}",
+        "slew2_from":     f"{slew2[0]:g}",
+        "slew2_to":       f"{slew2[1]:g}",
+        "energy1":        "\n".join(energy[1]),
+        "energy2":        "\n".join(energy[2]),
         "energy_values1": " ".join(energy_values[1]),
         "energy_values2": " ".join(energy_values[2]),
-        "slew_index": slew_index,
-        "load_index": load_index,
+        "slew_index":     slew_index,
+        "load_index":     load_index,
     }
     timing = {"t1": t1, "stop": stop}
     return spice.fill(spice.template("arcs_point.spice"), values, "arcs_point.spice"), timing
@@ -183,10 +248,10 @@ def _leakage_block(cell, state, conditions, supplies):
         lines.append(f"alterparam hi_{name.lower()}={level:g}")
     currents = [f"let leak_{supply.lower()} = i(V{supply})" for supply in supplies]
     values = {
-        "state": state_label(cell.inputs, state),
-        "levels": "\n".join(lines),
+        "state":    state_label(cell.inputs, state),
+        "levels":   "\n".join(lines),
         "currents": "\n".join(currents),
-        "values": " ".join(f"$&leak_{supply.lower()}" for supply in supplies),
+        "values":   " ".join(f"$&leak_{supply.lower()}" for supply in supplies),
     }
     return spice.fill(spice.template("leakage_state.spice"), values, "leakage_state.spice")
 
@@ -202,6 +267,7 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
                 f"{cell.name}: pin {pin} has {len(sides)} sensitising side states; one is supported")
         arcs.append(Arc(pin, function.sense(pin, sides[0]), sides[0], {}))
 
+    # Grid points and leakage states
     points = []
     timings = {}
     for arc in arcs:
@@ -213,24 +279,29 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     leakage = [_leakage_block(cell, state, conditions, supplies) for state in states]
 
+    # Deck around them
     first = slews[0] * RAMP_PER_SLEW * 1e-9
     parameters = [f".param lo_{name.lower()}=0 hi_{name.lower()}=0" for name in cell.inputs]
     sources = [f"V{name} {name.lower()} 0 PWL(0 {{lo_{name.lower()}}} {{t1}} {{lo_{name.lower()}}} "
                f"{{t1+ramp}} {{hi_{name.lower()}}})" for name in cell.inputs]
     values = {
         **spice.deck_values(cell, conditions, netlist_path),
-        "ramp": f"{first:.6e}",
-        "load": f"{loads[0] * 1e-12:.6e}",
-        "t1": f"{EDGE_START_NS * 1e-9:.6e}",
-        "levels": "\n".join(parameters),
+        "ramp":    f"{first:.6e}",
+        "load":    f"{loads[0] * 1e-12:.6e}",
+        "t1":      f"{EDGE_START_NS * 1e-9:.6e}",
+        "levels":  "\n".join(parameters),
         "sources": "\n".join(sources),
-        "output": function.output.lower(),
-        "points": "\n\n".join(points),
+        "output":  function.output.lower(),
+        "points":  "\n\n".join(points),
         "leakage": "\n\n".join(leakage),
     }
     text = spice.fill(spice.template("arcs.spice"), values, "arcs.spice")
     return text, arcs, states, timings, supplies
 
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
 
 def characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder):
     """Run method A for one cell at one corner and return its model.
@@ -259,6 +330,7 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
     where = f"{cell.name} at {conditions.corner}"
     output = spice.run(text, folder, f"arcs_{cell.name}_{conditions.corner}")
     rows = {run: _edge_rows(output, f"@@edge{run}") for run in (1, 2)}
+    names = edge_measures(supplies)
     rail_in = conditions.vddl
     out_supply = output_supply(cell)
     rail_out = conditions.rail(out_supply)
@@ -271,27 +343,20 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
         if words is None:
             raise CharacterisationError(f"{point}: no result for input edge {run}; "
                                         f"ngspice said {spice.errors(output)[:2]}")
-        numbers = [_number(word) for word in words]
-        # The end value and charge come first, since a measure that fails
-        # prints nothing and shifts every later word.
-        end = numbers[0] if numbers else None
+        values, stray = read_measures(words, names)
+        end = values["end"]
         if end is not None and abs(end - settled_level) > SETTLED * rail_out:
             raise NotSettledError(f"{point}: output at {end:.3f} V has not settled to "
                                   f"{settled_level:g} V at the end of its window")
-        if len(numbers) != 4 + 2 * len(supplies) or any(value is None for value in numbers):
+        if stray or any(value is None for value in values.values()):
             raise CharacterisationError(f"{point}: a measure of input edge {run} failed "
                                         f"({' '.join(words) or 'nothing'}); ngspice said {spice.errors(output)[:2]}")
-        charge = numbers[1]
-        delay, slew = numbers[-2:]
-        window = timings[key]["stop"] - timings[key]["t1"]
-        energy = 0.0
-        for k, supply in enumerate(supplies):
-            integral, static = numbers[2 + 2 * k: 4 + 2 * k]
-            energy += -conditions.rail(supply) * (integral - static * window)
-        if slew <= 0:
-            raise CharacterisationError(f"{point}: output slew {slew:g} s is not positive")
-        return delay, slew, energy, charge
+        result = _edge(values, supplies)
+        if result.slew <= 0:
+            raise CharacterisationError(f"{point}: output slew {result.slew:g} s is not positive")
+        return result
 
+    # Timing and power tables
     for arc in arcs:
         tables = {name: numpy.zeros(shape) for name in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
@@ -299,21 +364,23 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
         for i, j in itertools.product(range(shape[0]), range(shape[1])):
             point = f"{where}, arc {arc.pin}->{function.output}, slew {slews[i]:g} ns, load {loads[j]:g} pF"
             key = (arc.pin.upper(), i, j)
+            window = timings[key]["stop"] - timings[key]["t1"]
             first = edge(1, key, point, rail_out if rising_first else 0.0)
             second = edge(2, key, point, 0.0 if rising_first else rail_out)
             rise, fall = (first, second) if rising_first else (second, first)
             load_energy = loads[j] * 1e-12 * rail_out ** 2
-            tables["cell_rise"][i, j] = rise[0] * 1e9
-            tables["rise_transition"][i, j] = rise[1] * 1e9
-            tables["rise_power"][i, j] = (rise[2] - load_energy) * 1e12
-            tables["cell_fall"][i, j] = fall[0] * 1e9
-            tables["fall_transition"][i, j] = fall[1] * 1e9
-            tables["fall_power"][i, j] = fall[2] * 1e12
+            tables["cell_rise"][i, j] = rise.delay * 1e9
+            tables["rise_transition"][i, j] = rise.slew * 1e9
+            tables["rise_power"][i, j] = (rise.energy(conditions, window) - load_energy) * 1e12
+            tables["cell_fall"][i, j] = fall.delay * 1e9
+            tables["fall_transition"][i, j] = fall.slew * 1e9
+            tables["fall_power"][i, j] = fall.energy(conditions, window) * 1e12
             if i == len(slews) // 2 and j == len(loads) // 2:
-                model.capacitance[arc.pin] = (-first[3] / rail_in * 1e12, second[3] / rail_in * 1e12)
+                model.capacitance[arc.pin] = (-first.charge / rail_in * 1e12, second.charge / rail_in * 1e12)
         arc.tables = tables
         model.arcs[arc.pin] = arc
 
+    # Leakage per input state
     leakage_rows = {words[0]: words[1:] for words in spice.tagged(output, "@@leakage") if words}
     for state in states:
         label = state_label(cell.inputs, state)

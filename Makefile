@@ -2,57 +2,71 @@
 # Makefile  Study, corner builds and tests
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  ?= config/mission.toml
-BUILD   ?= build
-SIDRIFT  = $(PYTHON) -m sidrift --config $(CONFIG) --out $(BUILD)
+BASE_PYTHON ?= python3
+VENV        ?= .venv
+PYTHON      ?= $(VENV)/bin/python
+CONFIG      ?= config/mission.toml
+BUILD       ?= build
+SIDRIFT      = $(PYTHON) -m sidrift --config $(CONFIG) --out $(BUILD)
+ENVIRONMENT  = $(VENV)/installed
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged figures map signoff pending clean
+.PHONY: study test unit sweep libs corner aged map sta signoff pending clean
 
 # Main job
 
-study: sweep libs figures map
+study: sweep libs map sta
 
-sweep:
+sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
 
-libs:
-	rm -rf $(BUILD)/aged $(BUILD)/lib $(BUILD)/verilog $(BUILD)/results/shifts $(BUILD)/results/study
+libs: $(ENVIRONMENT)
 	$(SIDRIFT) corners
 
-figures:
-	$(SIDRIFT) figures
-
-# One corner only, as a planted fault's build needs it
-corner:
+# One corner only; a planted fault's build needs its netlists and Liberty
+# alone, because a faulty model can be too slow for the study's window
+corner: $(ENVIRONMENT)
 	@test -n "$(CORNER)" || { echo "make corner needs CORNER=NAME"; exit 1; }
-	$(SIDRIFT) corners $(CORNER)
+	$(SIDRIFT) corners $(if $(filter no,$(FIGURES)),--no-figures) $(CORNER)
 
 # Refresh the committed aged netlists from a full build
 aged: libs
 	rsync -a --delete $(BUILD)/aged/ cells/aged/
 	cp $(BUILD)/verilog/*.v cells/
 
-map:
+map: $(ENVIRONMENT)
 	$(PYTHON) -m sidrift.readback $(BUILD)/lib/*.lib
 	$(PYTHON) -m sidrift.mapping $(BUILD)/lib/*.lib
 
+sta: $(ENVIRONMENT)
+	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta $(BUILD)/lib/*.lib
+
 # Tests and sign-off
 
-test: unit sweep libs figures map signoff pending
+test: unit sweep libs map sta signoff pending
 
-unit:
+unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run signoff/sidrift.toml
 
-pending:
+pending: $(ENVIRONMENT)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PYTHON) -m sidrift.pending signoff/pending
+
+# Python environment
+# Only the dependencies are installed, and the package runs from src/, so
+# that a planted fault's copy of the tree runs its own code.
+
+$(ENVIRONMENT): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(BASE_PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))' > $(VENV)/requirements.txt
+	$(VENV)/bin/python -m pip install --quiet -r $(VENV)/requirements.txt
+	touch $@
 
 clean:
 	rm -rf $(BUILD)

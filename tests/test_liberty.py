@@ -2,11 +2,15 @@
 # test_liberty.py  Table lookup and Liberty writer
 # ----------------------------------------------------------------------
 
+import json
+import re
+
 import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from sidrift import liberty, readback
+from sidrift import characterise, kit, liberty, readback, spice
+from sidrift.aged import DeviceAge
 from sidrift.characterise import Arc, CellModel
 from sidrift.config import Corner, MissionTime
 
@@ -67,10 +71,17 @@ def test_garbled_table_fails(index_1, index_2, values):
 # Writer
 # ----------------------------------------------------------------------
 
+ORIGIN = liberty.Origin("0123456789ab", "ngspice-test", "sky130A test build")
+
+
 def model():
+    # The rise transition crosses the 0.1 ns top of the slew index at 1.5 of
+    # the second row's load interval, the fall transition never does
     slews, loads = [0.01, 0.1], [0.001, 0.01]
     tables = {name: numpy.array([[0.1, 0.2], [0.3, 0.4]]) + offset for offset, name in enumerate(
-        ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"))}
+        ("cell_rise", "cell_fall", "", "", "rise_power", "fall_power")) if name}
+    tables["rise_transition"] = numpy.array([[0.02, 0.08], [0.03, 0.12]])
+    tables["fall_transition"] = numpy.array([[0.01, 0.05], [0.02, 0.06]])
     arc = Arc("A", "negative_unate", {}, tables)
     return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], slews, loads,
                      {"A": arc}, {"A": (0.0018, 0.0017)}, {"!A": 0.02, "A": 80.0})
@@ -79,7 +90,7 @@ def model():
 def written(mission, celsius=75.0):
     mission.ageing_temperature_c = celsius
     corner = Corner(mission.pairs[0], MissionTime("10y", 315576000.0))
-    text = liberty.library("sidrift_lo_10y", corner, mission, [model()], {"sd_inv": []})
+    text = liberty.library("sidrift_lo_10y", corner, mission, [model()], {"sd_inv": []}, ORIGIN)
     return text, parse_liberty(text)
 
 
@@ -103,6 +114,134 @@ def test_extrapolated_temperature_is_flagged_in_the_header(mission):
     assert "Model extrapolation: yes, T_A is outside -40..125 C." in text
 
 
+def test_header_lists_only_the_shifted_devices(mission):
+    # 0.0123 V is 12.30 mV; the unshifted nMOS comes first and must be left out
+    ages = {"sd_inv": [DeviceAge(device="XMN", polarity="n", vstress=1.2, vgs=None, vth0=0.48, alpha=0.0,
+                                 shift=0.0),
+                       DeviceAge(device="XMP", polarity="p", vstress=1.2, vgs=1.2, vth0=0.52, alpha=0.5,
+                                 shift=0.0123)]}
+    corner = Corner(mission.pairs[0], MissionTime("10y", 315576000.0))
+    text = liberty.library("sidrift_lo_10y", corner, mission, [model()], ages, ORIGIN)
+    shifts = [line for line in text.splitlines() if "Shifts:" in line]
+    assert len(shifts) == 1
+    assert "sd_inv/XMP 12.30 mV" in shifts[0]
+    assert "XMN" not in shifts[0]
+
+
+def test_header_names_commit_simulator_and_kit(mission):
+    text, _ = written(mission)
+    assert "Generator commit 0123456789ab." in text
+    assert "Simulator ngspice-test; kit sky130A test build, process section tt." in text
+
+
+def test_thresholds_are_written_from_the_characteriser_constants(mission, monkeypatch):
+    monkeypatch.setattr(characterise, "INPUT_THRESHOLD", 0.4)
+    monkeypatch.setattr(characterise, "OUTPUT_THRESHOLD", 0.6)
+    monkeypatch.setattr(characterise, "SLEW_LOW", 0.1)
+    _, library = written(mission)
+    assert library["input_threshold_pct_rise"] == library["input_threshold_pct_fall"] == 40
+    assert library["output_threshold_pct_rise"] == library["output_threshold_pct_fall"] == 60
+    assert library["slew_lower_threshold_pct_rise"] == 10
+    assert library["slew_upper_threshold_pct_fall"] == 80
+
+
+def test_every_pin_has_its_power_down_function_and_transition_limit(mission):
+    _, library = written(mission)
+    cell = library.get_groups("cell")[0]
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert str(pins["A"]["power_down_function"]).strip('"') == "!VDDL + VSS"
+    assert str(pins["Y"]["power_down_function"]).strip('"') == "!VDDL + VSS"
+    assert pins["A"]["max_transition"] == pins["Y"]["max_transition"] == 0.1
+    # Rise transition row 0.03, 0.12 ns over 1 to 10 fF crosses 0.1 ns at 7/9 of the interval
+    assert pins["Y"]["max_capacitance"] == pytest.approx(0.008)
+    power = pins["Y"].get_groups("internal_power")[0]
+    assert str(power["related_pg_pin"]) == "VDDL"
+
+
+def test_shifter_output_powers_down_with_either_rail(mission):
+    library = parse_liberty(shifter_library(mission))
+    shifter = [cell for cell in library.get_groups("cell") if cell.args[0] == "sd_lhstd"][0]
+    pins = {pin.args[0]: pin for pin in shifter.get_groups("pin")}
+    assert str(pins["X"]["power_down_function"]).strip('"') == "!VDDL + !VDDH + VSS"
+    assert str(pins["A"]["power_down_function"]).strip('"') == "!VDDL + VSS"
+    assert str(pins["X"].get_groups("internal_power")[0]["related_pg_pin"]) == "VDDH"
+
+
+# ----------------------------------------------------------------------
+# Output load limit
+# ----------------------------------------------------------------------
+
+def limit_model(rise, fall, loads=(1.0, 2.0, 4.0)):
+    model_ = model()
+    model_.slews, model_.loads = [0.1, 0.2], list(loads)
+    model_.arcs["A"].tables["rise_transition"] = numpy.array(rise)
+    model_.arcs["A"].tables["fall_transition"] = numpy.array(fall)
+    return model_
+
+
+def test_load_limit_in_the_last_interval():
+    # Row 0.5, 0.8, 1.4 crosses 1.0 at 1/3 of 2..4: 2.6667, rounded down to 2.666
+    low = [[0.2, 0.3, 0.5], [0.3, 0.4, 0.6]]
+    assert liberty.load_limit(limit_model([[0.3, 0.5, 0.9], [0.5, 0.8, 1.4]], low), 1.0) == pytest.approx(2.666)
+
+
+def test_load_limit_takes_the_least_crossing_in_either_order():
+    # Rise crosses at 3.0 (0.9 to 1.1 over 2..4); fall at 1.5 (0.5 to 1.5 over 1..2)
+    early = [[0.5, 1.5, 2.0], [0.5, 1.5, 2.1]]
+    late = [[0.5, 0.9, 1.1], [0.4, 0.8, 0.95]]
+    assert liberty.load_limit(limit_model(late, early), 1.0) == pytest.approx(1.5)
+    assert liberty.load_limit(limit_model(early, late), 1.0) == pytest.approx(1.5)
+
+
+def test_load_limit_is_the_last_load_where_nothing_crosses():
+    quiet = [[0.1, 0.2, 0.3], [0.2, 0.3, 0.4]]
+    assert liberty.load_limit(limit_model(quiet, quiet), 1.0) == 4.0
+
+
+def test_load_limit_just_past_and_just_inside():
+    # Exactly at the limit is allowed; a hair above the limit at the last load is not
+    at = [[0.2, 0.5, 1.0], [0.1, 0.2, 0.3]]
+    over = [[0.2, 0.5, 1.0001], [0.1, 0.2, 0.3]]
+    quiet = [[0.1, 0.2, 0.3], [0.2, 0.3, 0.4]]
+    assert liberty.load_limit(limit_model(at, quiet), 1.0) == 4.0
+    assert liberty.load_limit(limit_model(over, quiet), 1.0) < 4.0
+
+
+def test_transition_above_the_limit_at_the_least_load_fails():
+    with pytest.raises(liberty.LibertyError, match="at the least load, above the 1 ns limit"):
+        liberty.load_limit(limit_model([[0.3, 0.5, 0.9], [1.2, 1.3, 1.4]], [[0.1] * 3] * 2), 1.0)
+
+
+# ----------------------------------------------------------------------
+# Origin
+# ----------------------------------------------------------------------
+
+def test_kit_version_is_read_from_open_pdks(tmp_path, monkeypatch):
+    info = {"build": {"open_pdks": "9.9.9"}, "commit": {"open_pdks": "abcdef0123456789"},
+            "primitive": {"sky130_fd_pr": "0011223344556677"}}
+    (tmp_path / "nokit" / ".config").mkdir(parents=True)
+    (tmp_path / "nokit" / ".config" / "nodeinfo.json").write_text(json.dumps(info))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.version.cache_clear()
+    assert kit.version("nokit") == "nokit from open_pdks 9.9.9 (commit abcdef012345), sky130_fd_pr 001122334455"
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot be told"), ("{", "cannot read"),
+                                           ('{"build": {}}', "cannot read")])
+def test_missing_or_garbled_kit_version_fails(tmp_path, monkeypatch, text, message):
+    (tmp_path / "nokit" / ".config").mkdir(parents=True)
+    if text is not None:
+        (tmp_path / "nokit" / ".config" / "nodeinfo.json").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.version.cache_clear()
+    with pytest.raises(kit.KitError, match=message):
+        kit.version("nokit")
+
+
+def test_simulator_release_is_read_from_ngspice():
+    assert re.fullmatch(r"ngspice-[0-9]+.*", spice.version())
+
+
 # ----------------------------------------------------------------------
 # Read-back of the required groups and attributes
 # ----------------------------------------------------------------------
@@ -116,7 +255,7 @@ def shifter_library(mission):
     shifter.arcs["A"].sense = "positive_unate"
     mission.sites["sd_lhstd"] = 8
     corner = Corner(mission.pairs[0], MissionTime("0", 0.0))
-    return liberty.library("sidrift_lo_0", corner, mission, [inverter, shifter], {})
+    return liberty.library("sidrift_lo_0", corner, mission, [inverter, shifter], {}, ORIGIN)
 
 
 def test_written_shifter_library_holds_every_attribute(mission):
@@ -128,7 +267,9 @@ def test_written_shifter_library_holds_every_attribute(mission):
 @pytest.mark.parametrize("line", ["      level_shifter_data_pin : true;", "    is_level_shifter : true;",
                                   "      std_cell_main_rail : true;", "      input_signal_level : VDDL;",
                                   "    dont_use : true;", "  voltage_map (VDDH, 1.6);",
-                                  "      related_ground_pin : VSS;"])
+                                  "      related_ground_pin : VSS;",
+                                  "      power_down_function : \"!VDDL + !VDDH + VSS\";",
+                                  "        related_pg_pin : VDDH;", "      max_capacitance : 0.008;"])
 def test_library_lacking_an_attribute_fails(mission, tmp_path, line):
     text = shifter_library(mission)
     assert line + "\n" in text

@@ -91,7 +91,7 @@ def test_alpha_of_the_shifter_pmos(root, mission, tmp_path, name, expected):
     alphas = stress.alphas(shifter, pair, thresholds, mission, tmp_path, root / "cells" / f"{name}.spice",
                            mission.ageing_temperature_c)
     for device, value in expected.items():
-        assert alphas[device] == pytest.approx(value, abs=0.003), device
+        assert alphas[device].alpha == pytest.approx(value, abs=0.003), device
 
 
 def test_stress_voltage_is_the_domain_of_each_device(root, mission):
@@ -106,30 +106,6 @@ def test_stress_voltage_is_the_domain_of_each_device(root, mission):
 # Study figures against second simulations
 # ----------------------------------------------------------------------
 
-SECOND = """* second simulation of the study's figures
-{models}
-.include {netlist}
-.temp 25
-VVDDL vddl 0 1.2
-VVDDH vddh 0 1.6
-VVSS vss 0 0
-VA a 0 PULSE(0 1.2 0.5n {ramp}n {ramp}n {width}n 30n)
-X1 a x vddl vddh vss sd_lhstd
-C1 x 0 {load}p
-.control
-tran 1p 4n 0 2p
-let power = v(vddh) * (-i(VVDDH)) + v(vddl) * (-i(VVDDL))
-meas tran average avg power from=0 to=4n
-echo "@@average $&average"
-reset
-tran 1p 30n 0 5p
-meas tran up trig v(a) val=0.6 rise=1 targ v(x) val=0.8 rise=1
-echo "@@up $&up"
-.endc
-.end
-"""
-
-
 def test_study_figures_against_a_second_simulation(root, mission, tmp_path):
     shifter = cell(root, "sd_lhstd")
     function = logic.read(root / "cells" / "sd_lhstd.v")
@@ -143,8 +119,9 @@ def test_study_figures_against_a_second_simulation(root, mission, tmp_path):
     tau_01, tau_10 = study.tau_prop(model, slew, load)
 
     ramp = slew / 0.6
-    deck = SECOND.format(models=spice.models(mission.kit, mission.section), netlist=path, ramp=f"{ramp:.6g}",
-                         width=f"{2.0 - ramp:.6g}", load=load)
+    values = {"models": spice.models(mission.kit, mission.section), "netlist": path, "ramp": f"{ramp:.6g}",
+              "width": f"{2.0 - ramp:.6g}", "load": load}
+    deck = spice.fill((root / "tests" / "cases" / "sd_lhstd_study.spice").read_text(), values, "sd_lhstd_study.spice")
     output = spice.run(deck, tmp_path / "second", "second")
     average = float(spice.tagged(output, "@@average")[0][0]) * 1e6
     up = float(spice.tagged(output, "@@up")[0][0]) * 1e9

@@ -5,16 +5,17 @@
 import argparse
 import logging
 import os
+import signal
 import sys
 from pathlib import Path
 
-from . import aged, bti, build, characterise, config, kit, logic, netlist, refine, spice, stress, study, sweep
+from . import bti, build, characterise, config, kit, liberty, logic, netlist, refine, spice, stress, study, sweep
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
-          study.StudyError)
+          study.StudyError, liberty.LibertyError, build.BuildError)
 
 
 def workers(arguments):
@@ -29,7 +30,8 @@ def chosen_corners(arguments, mission):
 
 def command_corners(arguments):
     mission = config.load(arguments.config)
-    build.build(mission, chosen_corners(arguments, mission), arguments.out, workers(arguments))
+    build.build(mission, chosen_corners(arguments, mission), arguments.out, workers(arguments),
+                everything=not arguments.corners, figures=not arguments.no_figures)
 
 
 def command_sweep(arguments):
@@ -57,35 +59,6 @@ def command_sweep(arguments):
     if failed:
         raise sweep.SweepError(f"{failed} device sweeps missed the applied shift by more than "
                                f"{sweep.SHIFT_TOLERANCE * 1e3:g} mV or took the wrong sign")
-
-
-def command_figures(arguments):
-    """The study's tau_prop and power figure of every cell at built corners."""
-    mission = config.load(arguments.config)
-    library = build.Library.load(mission)
-    corners = chosen_corners(arguments, mission)
-    out = Path(arguments.out)
-    keys = [(corner, cell) for corner in corners for cell in library.cells]
-    powers = workers(arguments).map([
-        lambda folder, corner=corner, cell=cell: study.power(
-            library.cells[cell], library.functions[cell], (out / "aged" / corner.name / f"{cell}.spice").resolve(),
-            build.conditions(mission, corner), study.centre(mission.slews_ns),
-            study.centre(mission.loads_pf[cell]), folder)
-        for corner, cell in keys])
-    results = dict(zip(((corner.name, cell) for corner, cell in keys), powers))
-    for corner in corners:
-        figures = []
-        path = out / "lib" / f"sidrift_{corner.name}.lib"
-        written = study.read_library(path)
-        for cell in library.cells:
-            delays = study.library_delays(written, path, cell,
-                                          library.cells[cell].inputs[0], study.centre(mission.slews_ns),
-                                          study.centre(mission.loads_pf[cell]))
-            figures.append(study.Figures(cell, corner.name, *delays, results[(corner.name, cell)]))
-        study.write(out / "results" / "study" / f"{corner.name}.csv", figures)
-        for entry in figures:
-            print(f"{corner.name:<8} {entry.cell:<9} tau_prop {entry.tau_prop_ns * 1e3:7.1f} ps  "
-                  f"power {entry.power_uw:8.3f} uW")
 
 
 def command_refine(arguments):
@@ -130,35 +103,46 @@ def command_refine(arguments):
             "a grid midpoint misses the interpolation bound; add a point there (build/results/refine.csv)")
 
 
+def stop(signum, frame):
+    raise spice.Stopped(f"stopped by signal {signal.Signals(signum).name}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sidrift")
-    parser.add_argument("--config", default="config/mission.toml")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--workers", type=int, default=0)
+    parser = argparse.ArgumentParser(prog="sidrift", description="ageing-aware cell characteriser")
+    parser.add_argument("--config", default="config/mission.toml", help="mission configuration")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--workers", type=int, default=0,
+                        help="parallel ngspice runs (default: SIDRIFT_WORKERS, else every core)")
     commands = parser.add_subparsers(dest="command", required=True)
-    corners = commands.add_parser("corners", help="aged netlists and Liberty for corners (all if none named)")
-    corners.add_argument("corners", nargs="*")
-    corners.set_defaults(run=command_corners)
-    check = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")
-    check.add_argument("--shift", type=float, default=0.1)
-    check.set_defaults(run=command_sweep)
-    figures = commands.add_parser("figures", help="the study's delay and power figures at built corners")
-    figures.add_argument("corners", nargs="*")
-    figures.set_defaults(run=command_figures)
-    midpoints = commands.add_parser("refine", help="interpolation error at every grid midpoint of built corners")
-    midpoints.add_argument("corners", nargs="*")
-    midpoints.add_argument("--cells", nargs="*", default=None)
-    midpoints.add_argument("--percent", type=float, default=5.0)
-    midpoints.add_argument("--floor-ps", type=float, default=2.0)
-    midpoints.set_defaults(run=command_refine)
+
+    corners_command = commands.add_parser("corners", help="aged netlists, Liberty and study figures of corners")
+    corners_command.add_argument("corners", nargs="*", help="corner names such as lo_10y (default: every corner)")
+    corners_command.add_argument("--no-figures", action="store_true",
+                                 help="leave out the study's power runs and study tables")
+    corners_command.set_defaults(run=command_corners)
+
+    sweep_command = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")
+    sweep_command.add_argument("--shift", type=float, default=0.1, help="applied source in volts")
+    sweep_command.set_defaults(run=command_sweep)
+
+    refine_command = commands.add_parser("refine", help="interpolation error at every grid midpoint of built corners")
+    refine_command.add_argument("corners", nargs="*", help="built corners (default: every corner)")
+    refine_command.add_argument("--cells", nargs="*", default=None, help="cells to check (default: every cell)")
+    refine_command.add_argument("--percent", type=float, default=5.0, help="relative bound in percent")
+    refine_command.add_argument("--floor-ps", type=float, default=2.0, help="absolute bound in ps")
+    refine_command.set_defaults(run=command_refine)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")
+    signal.signal(signal.SIGTERM, stop)
     try:
         arguments.run(arguments)
     except ERRORS as error:
         log.error("%s", error)
         return 1
+    except spice.Stopped as error:
+        log.error("%s", error)
+        return 128 + signal.SIGTERM
     return 0
 
 

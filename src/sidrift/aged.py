@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from . import bti
+from . import bti, stress
 
 # NBTI only in this release; nMOS ageing enters with PBTI
 AGED_POLARITIES = ("p",)
@@ -17,6 +17,7 @@ class DeviceAge:
     device: str
     polarity: str
     vstress: float
+    vgs: float | None
     vth0: float
     alpha: float
     shift: float
@@ -63,10 +64,14 @@ def header(cell, corner, ages, mission, source):
     ]
     if mission.extrapolated:
         lines.append("* T_A is outside -40..125 C: model extrapolation")
+    lines.append(f"* Vstress is the domain supply, or the mean |Vgs| of the stress phase where the two differ "
+                 f"by more than {stress.RAIL_MARGIN * 1e3:g} mV")
     lines.append("*")
-    lines.append(f"* {'device':<8} {'pol':>3} {'Vstress':>8} {'|Vth0|':>8} {'alpha':>7} {'dVth':>11}")
+    # A device that is never stressed has no mean |Vgs| and shows a dash
+    lines.append(f"* {'device':<8} {'pol':>3} {'Vstress':>8} {'|Vgs|':>8} {'|Vth0|':>8} {'alpha':>7} {'dVth':>11}")
     for age in ages:
-        lines.append(f"* {age.device:<8} {age.polarity:>3} {age.vstress:>8.3f} {abs(age.vth0):>8.4f} "
+        vgs = "-" if age.vgs is None else f"{age.vgs:.4f}"
+        lines.append(f"* {age.device:<8} {age.polarity:>3} {age.vstress:>8.4f} {vgs:>8} {abs(age.vth0):>8.4f} "
                      f"{age.alpha:>7.4f} {age.shift:>11.7f}")
     return lines
 

@@ -2,6 +2,7 @@
 # kit.py  Process kit model sections and device cards
 # ----------------------------------------------------------------------
 
+import json
 import os
 import re
 from functools import lru_cache
@@ -28,6 +29,22 @@ def combined_library(kit):
     if len(found) != 1:
         raise KitError(f"kit {kit!r}: expected one *.lib.spice in {folder}, found {len(found)}")
     return found[0]
+
+
+@lru_cache(maxsize=None)
+def version(kit):
+    """The kit's build and its device library, as open_pdks records them."""
+    path = kit_root(kit) / ".config" / "nodeinfo.json"
+    try:
+        info = json.loads(path.read_text())
+        build = info["build"]["open_pdks"]
+        commit = info["commit"]["open_pdks"]
+        devices = info["primitive"]["sky130_fd_pr"]
+    except FileNotFoundError:
+        raise KitError(f"kit {kit!r}: no {path}, so its version cannot be told") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: cannot read the open_pdks version ({error})") from None
+    return f"{kit} from open_pdks {build} (commit {commit[:12]}), sky130_fd_pr {devices[:12]}"
 
 
 @lru_cache(maxsize=None)

@@ -3,15 +3,18 @@
 # ----------------------------------------------------------------------
 
 import bisect
+import math
+import subprocess
 from dataclasses import dataclass
 
 import numpy
 
-from . import bti, characterise
+from . import bti, characterise, kit, spice
 
-TIME_UNIT = "1ns"
+TIME_UNIT        = "1ns"
 CAPACITANCE_UNIT = "(1, pf)"
-SITE_AREA_UM2 = 0.46 * 2.72
+SITE_AREA_UM2    = 0.46 * 2.72
+LIMIT_DIGITS     = 4
 
 
 class LibertyError(Exception):
@@ -57,6 +60,61 @@ class Table:
 
 
 # ----------------------------------------------------------------------
+# Origin and limits
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Origin:
+    commit: str
+    simulator: str
+    kit: str
+
+
+def generator_commit():
+    """Commit of the generator's tree, marked dirty where tracked files differ from it."""
+    def git(*arguments):
+        return subprocess.run(["git", "-C", str(spice.ROOT), *arguments], capture_output=True, text=True)
+
+    head = git("rev-parse", "HEAD")
+    if head.returncode != 0:
+        return "none (not a git checkout)"
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    if changed.returncode != 0:
+        raise LibertyError(f"git status failed in {spice.ROOT}: {changed.stderr.strip()}")
+    return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def origin(mission):
+    return Origin(generator_commit(), spice.version(), kit.version(mission.kit))
+
+
+def load_limit(model, limit):
+    """Largest load at which no output transition of the grid exceeds the limit.
+
+    A transition row is linear between its loads, and a slew between two rows
+    is a mix of both, so the rows at the grid's own slews bound every slew.
+    The result is rounded down to LIMIT_DIGITS significant digits.
+    """
+    loads = model.loads
+    largest = loads[-1]
+    for pin, arc in model.arcs.items():
+        for name in ("rise_transition", "fall_transition"):
+            for i, row in enumerate(arc.tables[name]):
+                above = numpy.nonzero(numpy.asarray(row) > limit)[0]
+                if above.size == 0:
+                    continue
+                j = above[0]
+                if j == 0:
+                    raise LibertyError(f"{model.name}: {name} of {pin} at slew {model.slews[i]:g} ns is "
+                                       f"{row[0]:g} ns at the least load, above the {limit:g} ns limit")
+                share = (limit - row[j - 1]) / (row[j] - row[j - 1])
+                largest = min(largest, loads[j - 1] + share * (loads[j] - loads[j - 1]))
+    # Rounding to nine digits first keeps 7999.9999999 from becoming 7999
+    scale = 10 ** (math.floor(math.log10(largest)) - LIMIT_DIGITS + 1)
+    return math.floor(round(largest / scale, 9 - LIMIT_DIGITS)) * scale
+
+
+# ----------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------
 
@@ -76,10 +134,13 @@ def _templates(model):
     slews = _numbers(model.slews)
     loads = _numbers(model.loads)
     lines = []
-    for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
+    # OpenSTA's report_power knows the slew axis of a power table only as
+    # input_transition_time, and stops on input_net_transition there
+    for kind, group, slew_axis in (("delay", "lu_table_template", "input_net_transition"),
+                                   ("energy", "power_lut_template", "input_transition_time")):
         lines += [
             f"  {group} ({model.name}_{kind}) {{",
-            "    variable_1 : input_net_transition;",
+            f"    variable_1 : {slew_axis};",
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{slews}");',
             f'    index_2 ("{loads}");',
@@ -88,8 +149,13 @@ def _templates(model):
     return lines
 
 
+def _power_down(supplies):
+    return '"' + " + ".join([f"!{supply}" for supply in supplies if supply != "VSS"] + ["VSS"]) + '"'
+
+
 def _cell(model, sites, ranges):
     output_supply = model.output_supply
+    limit = model.slews[-1]
     lines = [f"  cell ({model.name}) {{",
              f"    area : {sites * SITE_AREA_UM2:.4f};",
              f"    cell_leakage_power : {numpy.mean(list(model.leakage.values())):.6g};"]
@@ -115,21 +181,27 @@ def _cell(model, sites, ranges):
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",
                   f"      related_power_pin : {model.input_supply};",
-                  "      related_ground_pin : VSS;"]
+                  "      related_ground_pin : VSS;",
+                  f"      power_down_function : {_power_down([model.input_supply])};"]
         if model.level_shifter:
             lines += [f"      input_signal_level : {model.input_supply};",
                       "      level_shifter_data_pin : true;"]
         lines += [f"      capacitance : {(rise + fall) / 2:.6g};",
                   f"      rise_capacitance : {rise:.6g};",
                   f"      fall_capacitance : {fall:.6g};",
+                  f"      max_transition : {limit:g};",
                   "    }"]
 
+    # The load limit keeps every output transition within the slew index,
+    # so a driven input never reads its tables beyond their last slew
     lines += [f"    pin ({model.output}) {{",
               "      direction : output;",
               f'      function : "{model.function}";',
               f"      related_power_pin : {output_supply};",
               "      related_ground_pin : VSS;",
-              f"      max_capacitance : {model.loads[-1]:.6g};"]
+              f"      power_down_function : {_power_down(model.supplies)};",
+              f"      max_transition : {limit:g};",
+              f"      max_capacitance : {load_limit(model, limit):.{LIMIT_DIGITS}g};"]
     for pin, arc in model.arcs.items():
         lines += ["      timing () {",
                   f'        related_pin : "{pin}";',
@@ -138,8 +210,13 @@ def _cell(model, sites, ranges):
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += _table(name, f"{model.name}_delay", arc.tables[name], 8)
         lines += ["      }"]
+
+    # A shifter draws its energy from both supplies; the group holds the sum
+    # and names the output's rail
     for pin, arc in model.arcs.items():
-        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        lines += ["      internal_power () {",
+                  f'        related_pin : "{pin}";',
+                  f"        related_pg_pin : {output_supply};"]
         for name in ("rise_power", "fall_power"):
             lines += _table(name, f"{model.name}_energy", arc.tables[name], 8)
         lines += ["      }"]
@@ -147,11 +224,13 @@ def _cell(model, sites, ranges):
     return lines
 
 
-def library(name, corner, mission, models, ages):
+def library(name, corner, mission, models, ages, origin):
     """Text of one Liberty file; ages lists each device's shift for the comment."""
     pair = corner.pair
     slews = sorted({slew for model in models for slew in model.slews})
     notes = [f"Generated by sidrift.liberty with method A; edit the generator, not this file.",
+             f"Generator commit {origin.commit}.",
+             f"Simulator {origin.simulator}; kit {origin.kit}, process section {mission.section}.",
              f"Corner {corner.name}: pair {pair.name} (VDDL {pair.vddl:g} V, VDDH {pair.vddh:g} V), "
              f"mission time {corner.time.name} ({corner.time.seconds:.0f} s).",
              f"Ageing: NBTI at T_A {mission.ageing_temperature_c:g} C, K {bti.K:g}, n {bti.EXPONENT:.6f}, "
@@ -163,6 +242,10 @@ def library(name, corner, mission, models, ages):
         notes.append(f"Shifts: {shifts}.")
     lines = [f"library ({name}) {{"]
     lines += ["  /*"] + [f"   * {note}" for note in notes] + ["   */"]
+
+    def percent(share):
+        return f"{share * 100:g}"
+
     lines += [
         "  delay_model : table_lookup;",
         f'  time_unit : "{TIME_UNIT}";',
@@ -171,14 +254,14 @@ def library(name, corner, mission, models, ages):
         '  pulling_resistance_unit : "1kohm";',
         '  leakage_power_unit : "1nW";',
         f"  capacitive_load_unit {CAPACITANCE_UNIT};",
-        "  input_threshold_pct_rise : 50;",
-        "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        f"  slew_lower_threshold_pct_rise : {characterise.SLEW_LOW * 100:g};",
-        f"  slew_lower_threshold_pct_fall : {characterise.SLEW_LOW * 100:g};",
-        f"  slew_upper_threshold_pct_rise : {characterise.SLEW_HIGH * 100:g};",
-        f"  slew_upper_threshold_pct_fall : {characterise.SLEW_HIGH * 100:g};",
+        f"  input_threshold_pct_rise : {percent(characterise.INPUT_THRESHOLD)};",
+        f"  input_threshold_pct_fall : {percent(characterise.INPUT_THRESHOLD)};",
+        f"  output_threshold_pct_rise : {percent(characterise.OUTPUT_THRESHOLD)};",
+        f"  output_threshold_pct_fall : {percent(characterise.OUTPUT_THRESHOLD)};",
+        f"  slew_lower_threshold_pct_rise : {percent(characterise.SLEW_LOW)};",
+        f"  slew_lower_threshold_pct_fall : {percent(characterise.SLEW_LOW)};",
+        f"  slew_upper_threshold_pct_rise : {percent(characterise.SLEW_HIGH)};",
+        f"  slew_upper_threshold_pct_fall : {percent(characterise.SLEW_HIGH)};",
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;",
         f"  nom_temperature : {mission.temperature_c:g};",

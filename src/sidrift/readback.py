@@ -68,10 +68,17 @@ def problems_of(text, name="library"):
             problems.append(f"{where}: no pin")
         for pin in pins:
             pin_where = f"{where}/{pin.args[0]}"
-            for attribute in ("direction", "related_power_pin", "related_ground_pin"):
+            for attribute in ("direction", "related_power_pin", "related_ground_pin", "power_down_function",
+                              "max_transition"):
                 value = _require(problems, pin_where, pin, attribute)
                 if attribute.startswith("related") and value is not None and value not in supplies:
                     problems.append(f"{pin_where}: {attribute} {value} names no pg_pin")
+            if _value(pin, "direction") == "output":
+                _require(problems, pin_where, pin, "max_capacitance")
+            for power in pin.get_groups("internal_power"):
+                value = _require(problems, f"{pin_where}/internal_power", power, "related_pg_pin")
+                if value is not None and value not in supplies:
+                    problems.append(f"{pin_where}/internal_power: related_pg_pin {value} names no pg_pin")
 
         # Level shifters
         if "VDDH" in supplies and "VDDL" in supplies:

@@ -2,12 +2,15 @@
 # spice.py  ngspice runs, deck templates and worker folders
 # ----------------------------------------------------------------------
 
+import logging
 import os
 import queue
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import kit
@@ -20,8 +23,20 @@ DECKS = ROOT / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+log = logging.getLogger("sidrift")
+
+
 class SpiceError(Exception):
     pass
+
+
+class Stopped(Exception):
+    pass
+
+
+# Live ngspice processes, so that a stop can end them
+_running = set()
+_running_lock = threading.Lock()
 
 
 def template(name):
@@ -74,6 +89,15 @@ def ngspice():
     return path
 
 
+def version():
+    """ngspice's own name for its release, such as ngspice-45."""
+    result = subprocess.run([ngspice(), "-v"], capture_output=True, text=True)
+    found = re.search(r"\bngspice-[0-9][\w.+-]*", result.stdout + result.stderr)
+    if result.returncode != 0 or not found:
+        raise SpiceError(f"ngspice -v gave no version (exit {result.returncode})")
+    return found.group(0)
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode in its folder and return the output."""
     folder = Path(folder)
@@ -82,13 +106,26 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice(), "-b", deck_path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    process = subprocess.Popen([ngspice(), "-b", deck_path.name], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with _running_lock:
+        _running.add(process)
+    try:
+        output, _ = process.communicate()
+    finally:
+        with _running_lock:
+            _running.discard(process)
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited with {result.returncode}; see {folder / (name + '.log')}")
+    if process.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited with {process.returncode}; see {folder / (name + '.log')}")
     return output
+
+
+def stop_all():
+    """End every running ngspice process."""
+    with _running_lock:
+        for process in _running:
+            process.terminate()
 
 
 def errors(output):
@@ -118,10 +155,40 @@ class Workers:
         finally:
             self.folders.put(folder)
 
-    def map(self, jobs):
-        """Run callables job(folder) and return their results in order."""
+    def each(self, jobs, labels=None, step="jobs"):
+        """Yield (index, result, error) of callables job(folder) as each finishes.
+
+        With labels, one progress line per finished job goes to the log.
+        On a stop the queued jobs are dropped and running ngspice processes end.
+        """
         jobs = list(jobs)
-        if self.count == 1 or len(jobs) <= 1:
-            return [self._call(job) for job in jobs]
-        with ThreadPoolExecutor(self.count) as pool:
-            return list(pool.map(self._call, jobs))
+        start = time.monotonic()
+        done = 0
+        pool = ThreadPoolExecutor(max(1, min(self.count, len(jobs))))
+        try:
+            futures = {pool.submit(self._call, job): index for index, job in enumerate(jobs)}
+            for future in as_completed(futures):
+                index = futures[future]
+                error = future.exception()
+                done += 1
+                if labels is not None:
+                    minutes, seconds = divmod(int(time.monotonic() - start), 60)
+                    verdict = "failed" if error else "done"
+                    log.info("%s %d/%d  %s %s  %d:%02d", step, done, len(jobs), labels[index], verdict,
+                             minutes, seconds)
+                yield index, (None if error else future.result()), error
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            stop_all()
+            raise
+        pool.shutdown(wait=True)
+
+    def map(self, jobs, labels=None, step="jobs"):
+        """Run callables job(folder) and return their results in order; the first failure is raised."""
+        jobs = list(jobs)
+        results = [None] * len(jobs)
+        for index, result, error in self.each(jobs, labels, step):
+            if error is not None:
+                raise error
+            results[index] = result
+        return results

@@ -1,20 +1,39 @@
 # ----------------------------------------------------------------------
-# stress.py  Stress ratio of every device from simulated duty
+# stress.py  Stress ratio and voltage of every pMOS from simulated duty
 # ----------------------------------------------------------------------
+
+import warnings
+from dataclasses import dataclass
 
 import numpy
 
-from . import spice
+from . import bti, spice
 
 ALPHA_RESOLUTION = 1e-4
+VGS_RESOLUTION   = 1e-4
+RAIL_MARGIN      = 0.010
 
 
 class StressError(Exception):
     pass
 
 
-def stress_fraction(time, value, threshold, start, stop):
-    """Share of [start, stop] in which value exceeds threshold, on linear segments."""
+@dataclass(frozen=True)
+class Duty:
+    alpha: float
+    vgs: float | None
+
+
+@dataclass(frozen=True)
+class DeviceStress(bti.Stress):
+    vgs: float | None
+
+
+def _stressed_spans(time, value, threshold, start, stop):
+    """Parts of [start, stop] in which value exceeds threshold, on linear segments.
+
+    Returns the spans as (low, high, value at low, value at high) and the time the waveform covers.
+    """
     time = numpy.asarray(time, dtype=float)
     value = numpy.asarray(value, dtype=float)
     if time.size < 2 or time.size != value.size:
@@ -27,7 +46,7 @@ def stress_fraction(time, value, threshold, start, stop):
     slack = 1e-6 * (stop - start)
     if not stop > start or start < time[0] - slack or stop > time[-1] + slack:
         raise StressError(f"window {start:g}..{stop:g} s is not inside the waveform {time[0]:g}..{time[-1]:g} s")
-    inside = 0.0
+    spans = []
     for index in range(time.size - 1):
         t0, t1 = time[index], time[index + 1]
         low, high = max(t0, start), min(t1, stop)
@@ -41,24 +60,73 @@ def stress_fraction(time, value, threshold, start, stop):
 
         a, b = at(low) - threshold, at(high) - threshold
         if a > 0 and b > 0:
-            inside += high - low
+            spans.append((low, high, at(low), at(high)))
         elif a > 0 or b > 0:
             crossing = low + (high - low) * a / (a - b)
-            inside += (crossing - low) if a > 0 else (high - crossing)
+            if a > 0:
+                spans.append((low, crossing, at(low), threshold))
+            else:
+                spans.append((crossing, high, threshold, at(high)))
     covered = min(stop, time[-1]) - max(start, time[0])
-    return inside / covered
+    return spans, covered
 
 
-def quantise(alpha):
-    return round(round(alpha / ALPHA_RESOLUTION) * ALPHA_RESOLUTION, 4)
+def stress_fraction(time, value, threshold, start, stop):
+    """Share of [start, stop] in which value exceeds threshold, on linear segments."""
+    spans, covered = _stressed_spans(time, value, threshold, start, stop)
+    return sum(high - low for low, high, _, _ in spans) / covered
+
+
+def stress_mean(time, value, threshold, start, stop):
+    """Mean of value over its stressed time in [start, stop]; None if it never exceeds threshold."""
+    # Time-weighted mean: the integral of the linear waveform over the stressed spans, divided by their length
+    spans, _ = _stressed_spans(time, value, threshold, start, stop)
+    inside = sum(high - low for low, high, _, _ in spans)
+    if inside <= 0:
+        return None
+    return sum((high - low) * (first + last) / 2 for low, high, first, last in spans) / inside
+
+
+def stress_voltage(rail, vgs):
+    """The measured |Vgs| where it departs from the rail by more than RAIL_MARGIN, else the rail."""
+    # Compare at 0.1 uV so that a difference of exactly 10 mV stays on the rail despite float rounding
+    if vgs is None or round(abs(vgs - rail), 7) <= RAIL_MARGIN:
+        return rail
+    return vgs
+
+
+def quantise(value, resolution=ALPHA_RESOLUTION):
+    return round(round(value / resolution) * resolution, 4)
 
 
 def node(cell, net):
     return net.lower() if net in cell.ports else f"xdut.{net.lower()}"
 
 
+def read_waveforms(path, devices):
+    """Time and value columns of each device from a wrdata file, in device order."""
+    try:
+        # numpy only warns on an empty file
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise StressError(f"{path}: cannot read the stress data: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(devices):
+        raise StressError(f"{path}: expected {2 * len(devices)} columns and two rows or more, "
+                          f"found {data.shape[1]} columns and {data.shape[0]} rows")
+    return {device: (data[:, 2 * index], data[:, 2 * index + 1]) for index, device in enumerate(devices)}
+
+
+def duty(time, value, threshold, start, stop):
+    """alpha and mean |Vgs| of one device over its stress phase in [start, stop]."""
+    alpha = quantise(stress_fraction(time, value, threshold, start, stop))
+    vgs = stress_mean(time, value, threshold, start, stop)
+    return Duty(alpha, None if vgs is None else quantise(vgs, VGS_RESOLUTION))
+
+
 def alphas(cell, pair, thresholds, mission, folder, netlist_path, temp):
-    """alpha of every pMOS; thresholds maps device name to |Vth0|."""
+    """alpha and stressed |Vgs| of every pMOS; thresholds maps device name to |Vth0|."""
     period = mission.period_ns * 1e-9
     ramp = mission.stress_slew_ns * 1e-9 / 0.6
     sources = []
@@ -100,13 +168,9 @@ def alphas(cell, pair, thresholds, mission, folder, netlist_path, temp):
     problems = spice.errors(output)
     if problems or [] not in spice.tagged(output, "@@done") or not data_path.is_file():
         raise StressError(f"{cell.name} at pair {pair.name}: stress run failed: {problems[:1]}")
-    data = numpy.loadtxt(data_path, ndmin=2)
-    if data.shape[1] != 2 * len(devices):
-        raise StressError(f"{cell.name} at pair {pair.name}: expected {2 * len(devices)} columns, "
-                          f"found {data.shape[1]}")
-    result = {}
-    for index, device in enumerate(devices):
-        time, value = data[:, 2 * index], data[:, 2 * index + 1]
-        fraction = stress_fraction(time, value, thresholds[device.name], stop - longest, stop)
-        result[device.name] = quantise(fraction)
-    return result
+    try:
+        waveforms = read_waveforms(data_path, [device.name for device in devices])
+        return {name: duty(time, value, thresholds[name], stop - longest, stop)
+                for name, (time, value) in waveforms.items()}
+    except StressError as error:
+        raise StressError(f"{cell.name} at pair {pair.name}: {error}") from None

@@ -3,11 +3,8 @@
 # ----------------------------------------------------------------------
 
 import csv
+import io
 from dataclasses import dataclass
-from pathlib import Path
-
-import numpy
-from liberty.parser import parse_liberty
 
 from . import characterise, spice
 from .liberty import Table
@@ -45,43 +42,6 @@ def tau_prop(model, slew, load):
     arc = model.arcs[model.inputs[0]]
     return tuple(Table(model.slews, model.loads, arc.tables[name]).lookup(slew, load)
                  for name in ("cell_rise", "cell_fall"))
-
-
-def _indices(library, table):
-    """A table's own indices, or else those of its template."""
-    sources = [table] + [template for template in library.get_groups("lu_table_template")
-                         if template.args[0] == table.args[0]]
-    for source in sources:
-        names = {attribute.name for attribute in source.attributes}
-        if {"index_1", "index_2"} <= names:
-            return tuple(list(numpy.ravel(source.get_array(index))) for index in ("index_1", "index_2"))
-    raise StudyError(f"table template {table.args[0]} has no indices")
-
-
-def read_library(path):
-    try:
-        return parse_liberty(Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file") from None
-
-
-def library_delays(library, path, cell, pin, slew, load):
-    """cell_rise and cell_fall of one arc at the reference point, read from a written library."""
-    for group in library.get_groups("cell"):
-        if group.args[0] != cell:
-            continue
-        for output in group.get_groups("pin"):
-            for timing in output.get_groups("timing"):
-                if str(timing["related_pin"]).strip('"') == pin:
-                    result = []
-                    for name in ("cell_rise", "cell_fall"):
-                        table = timing.get_groups(name)[0]
-                        index_1, index_2 = _indices(library, table)
-                        result.append(Table(index_1, index_2, table.get_array("values")).lookup(slew, load))
-                    if slew not in index_1 or load not in index_2:
-                        raise StudyError(f"{path}: {cell} has no grid point at {slew:g} ns, {load:g} pF")
-                    return tuple(result)
-    raise StudyError(f"{path}: no timing arc {pin} of {cell}")
 
 
 def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
@@ -136,11 +96,12 @@ def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
     return joules / (WINDOW_NS * 1e-9) * 1e6
 
 
-def write(path, figures):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "corner", "tau_01_ps", "tau_10_ps", "tau_prop_ps", "power_uw"])
-        for entry in figures:
-            writer.writerow([entry.cell, entry.corner, f"{entry.tau_01_ns * 1e3:.2f}", f"{entry.tau_10_ns * 1e3:.2f}",
-                             f"{entry.tau_prop_ns * 1e3:.2f}", f"{entry.power_uw:.4f}"])
+def table(figures):
+    """The figures of one corner as CSV text."""
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(["cell", "corner", "tau_01_ps", "tau_10_ps", "tau_prop_ps", "power_uw"])
+    for entry in figures:
+        writer.writerow([entry.cell, entry.corner, f"{entry.tau_01_ns * 1e3:.2f}", f"{entry.tau_10_ns * 1e3:.2f}",
+                         f"{entry.tau_prop_ns * 1e3:.2f}", f"{entry.power_uw:.4f}"])
+    return text.getvalue()

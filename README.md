@@ -7,29 +7,70 @@ mission time. One Liberty file is written per corner.
 
 ## 1. Set-up and commands
 
-The project needs Python 3.11, ngspice, Yosys, OpenSTA (`sta`), Icarus Verilog and the sky130A kit under
-`$PDK_ROOT`. Sign-off uses `signoff`, the machine's sign-off command, which the project needs on PATH. Only
-a last line of `SIGNOFF PASS` from `signoff run signoff/sidrift.toml` is signed off; `SIGNOFF OPEN` means
-that every failure stands on `signoff/pending`.
+The project needs Python 3.11 (as `python3`), git, ngspice, Yosys, OpenSTA (`sta`), Icarus Verilog and the
+sky130A kit under `$PDK_ROOT`. Sign-off uses `signoff`, the machine's sign-off command, which the project
+needs on PATH. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sidrift.toml` is signed off;
+`SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
-The two commands below do all the work on a fresh machine once the Python packages of `pyproject.toml` are
-installed (`.ci/run` installs them in `.venv`).
+The two commands below do all the work on a fresh clone. Each first makes the Python environment `.venv`
+from the dependencies of `pyproject.toml`, or reuses it while `pyproject.toml` is unchanged. The package
+itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists and Liberty of all corners of `config/mission.toml`, Yosys mapping |
-| `make test`  | unit tests, the device sweep, all sixteen corners afresh, Yosys mapping, `signoff run` and the pending list |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
+| `make test`  | unit tests, then all of `make study` afresh, `signoff run` and the pending list          |
 
-Other targets serve the work on one part. `make corner CORNER=lo_10y` rebuilds one corner, as a planted
-fault's build does. `make aged` rebuilds every corner and refreshes the committed aged netlists under
-`cells/aged` and the specify delays of the Verilog models. `python -m sidrift refine CORNER...` simulates
-every grid midpoint of built corners and reports the interpolation error against the 5 % or 2 ps bound.
+`make study` took RUNTIME_8 on eight cores and RUNTIME_2 on two (`taskset -c 0,1`), each on a fresh clone of
+commit RUNTIME_COMMIT with the environment already made; making `.venv` adds about a minute.
 
-## 2. Cells
+A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
+and the elapsed time, and one line per corner when its files are written.
+
+The make variables and options below change what is built and where.
+
+| Variable or option      | Default               | Effect                                                       |
+|-------------------------|-----------------------|--------------------------------------------------------------|
+| `CONFIG`                | `config/mission.toml` | mission configuration: pairs, times, grid and cells          |
+| `BUILD`                 | `build`               | build folder                                                 |
+| `CORNER`                |                       | corner of `make corner`, such as `lo_10y`                    |
+| `FIGURES`               | `yes`                 | `no` leaves the study figures out of `make corner`           |
+| `SIDRIFT_WORKERS`       | every core            | parallel ngspice runs, one thread each                       |
+| `--workers N`           | `SIDRIFT_WORKERS`     | the same, given to `python -m sidrift`                       |
+| `BASE_PYTHON`           | `python3`             | interpreter that makes `.venv`                               |
+
+Other targets serve the work on one part. `make corner CORNER=lo_10y` rebuilds one corner, and with
+`FIGURES=no` it leaves out the study's power runs and table, as a planted fault's build does, because a
+faulty model can make a cell too slow for the study's 4 ns window. `make aged` rebuilds every corner and refreshes the committed aged netlists under
+`cells/aged` and the specify delays of the Verilog models. `python -m sidrift refine CORNER...` (with
+`PYTHONPATH=src`) simulates every grid midpoint of built corners and reports the interpolation error against
+the 5 % or 2 ps bound in `build/results/refine.csv`.
+
+## 2. Outputs
+
+The build writes the files below under `BUILD`. A corner's aged netlists, shift and study tables and
+Liberty file are written together when its last cell finishes, each through a temporary file and a rename,
+and a corner that is rebuilt first removes its own old files. A stopped or failed build therefore leaves
+whole corners only, and a configuration that does not load leaves the earlier build untouched.
+
+| Path                                  | Contents                                                        |
+|---------------------------------------|-----------------------------------------------------------------|
+| `lib/sidrift_CORNER.lib`              | Liberty of every cell at one corner                             |
+| `aged/CORNER/CELL.spice`              | aged netlist, one gate-series source per shifted device         |
+| `verilog/CELL.v`                      | Verilog model with specify delays from the first unaged corner  |
+| `results/device_sweep.csv`            | applied against measured threshold shift of every device flavour |
+| `results/shifts/CORNER.csv`           | Vstress, \|Vth0\|, alpha and dVth of every aged device          |
+| `results/study/CORNER.csv`            | tau_prop and the study power figure of every cell               |
+| `map/sidrift_CORNER/`                 | Yosys mapping of the test ALU, its log and netlist              |
+| `sta/sidrift_CORNER/`                 | OpenSTA power, timing and limit checks, script and log          |
+| `run/workerN/`                        | ngspice decks and logs, one folder per worker                   |
+| `signoff/sidrift/`                    | sign-off's report.json and the logs of its tools                |
+
+## 3. Cells
 
 The cells below are built in this release. Each is one subcircuit under `cells/` with a Verilog model
-beside it. Devices are minimum sized (nMOS W = 0.42 um, pMOS W = 1.2 um, L = 0.15 um) unless the netlist
-header states otherwise, with its reason.
+beside it. Devices are minimum sized (nMOS W = 0.42 um, pMOS W = 1.2 um, L = 0.15 um) unless a comment
+beside the device states otherwise, with its reason.
 
 | Cell       | Function       | Ports                 | Structure                                             |
 |------------|----------------|-----------------------|-------------------------------------------------------|
@@ -42,49 +83,60 @@ header states otherwise, with its reason.
 | `sd_dsls`  | X = A          | A X VDDL VDDH VSS     | dual-step shifter with the always-on MPX              |
 
 The logic cells run on VDDL. The buffer is there because ABC maps onto a Liberty without warnings only
-when it holds one. The shifters take their input on VDDL and drive X on VDDH. Their Liberty cells carry
-the level-shifter attributes and `dont_use`, so logic mapping never picks them, and
-`python -m sidrift.readback` reads every written library back with the `liberty-parser` package and
-checks each required group and attribute, because OpenSTA accepts a misspelt attribute in silence. The
-pull-downs of `sd_lhstd` and `sd_ndls` are about twice the least width that resolves at lo_0, the hardest
-corner.
+when it holds one. The shifters take their input on VDDL and drive X on VDDH. The pull-downs of `sd_lhstd`
+and `sd_ndls` are about twice the least width that resolves at lo_0, the hardest corner.
 
-The study's own figures are written per corner to `build/results/study/CORNER.csv`: tau_prop, the mean
-of the output rise and fall delay at the grid centre, and the average supply power over one input rise
-and one fall in a fixed 4 ns window.
+Every Liberty cell has pg_pin groups, and every pin a related power and ground pin, a
+`power_down_function` and a `max_transition` equal to the top of the slew index. An output's
+`max_capacitance` is the largest load at which no output transition of its tables exceeds that limit, so
+a driven input never reads its tables beyond their last slew. The shifters carry the level-shifter
+attributes and `dont_use`, so logic mapping never picks them. A shifter's internal power holds the energy of
+both supplies in one group, whose `related_pg_pin` is the output's rail VDDH. The header names the generator's
+commit, the ngspice release and the kit's open_pdks build.
 
-## 3. Flow
+The study's own figures are tau_prop, the mean of the output rise and fall delay at the grid centre, and
+the average supply power over one input rise and one fall in a fixed 4 ns window.
+
+## 4. Flow
+
+The table below lists the steps of a corner build, the module of each and what it gives.
 
 | Step                | Code                      | Output                                   |
 |---------------------|---------------------------|------------------------------------------|
 | Mission and grid    | `config/mission.toml`     | corners `PAIR_TIME`, such as `lo_10y`    |
 | Device threshold    | `sidrift.sweep`           | \|Vth0\| at T_A and \|Vds\| = Vstress    |
-| Stress run          | `sidrift.stress`          | alpha of every pMOS, 100 ns workload period |
+| Stress run          | `sidrift.stress`          | alpha and stress voltage of every pMOS, 100 ns workload period |
 | Threshold shift     | `sidrift.bti`             | dVth per device and corner               |
-| Aged netlist        | `sidrift.aged`            | `build/aged/CORNER/CELL.spice`           |
+| Aged netlist        | `sidrift.aged`            | `aged/CORNER/CELL.spice`                 |
 | Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
-| Liberty             | `sidrift.liberty`         | `build/lib/sidrift_CORNER.lib`           |
-| Study figures       | `sidrift.study`           | `build/results/study/CORNER.csv`         |
+| Study figures       | `sidrift.study`           | `results/study/CORNER.csv`               |
+| Liberty             | `sidrift.liberty`         | `lib/sidrift_CORNER.lib`                 |
 | Read-back           | `sidrift.readback`        | required Liberty groups and attributes   |
 | Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
+| OpenSTA checks      | `sidrift.sta`             | report_power, report_checks and the slew and load limits |
 
-Deck templates are in `decks/`, the Yosys script in `synth/`, the cells and their Verilog models in
-`cells/`. The committed aged netlists under `cells/aged` are the definition of each aged corner: sign-off
-simulates them, and its rebuilt check keeps them equal to the ones just built.
+Deck templates are in `decks/`, the OpenSTA script in `sta/`, the Yosys script in `synth/`, and the cells
+and their Verilog models in `cells/`. The committed aged netlists under `cells/aged` are the definition of
+each aged corner: sign-off simulates them, and its rebuilt check keeps them equal to the ones just built.
 
-## 4. Model constants
+## 5. Model constants
 
 The threshold shift follows the closed-form BTI model of "The Impact of BTI Aging on the Reliability of Level
 Shifters in Nano-scale CMOS Technology", section 2, with K = 2.7, n = 1/6 and Ea = 0.1 eV. These constants
 were fitted to a 32 nm high-k process, not to sky130, so the shifts are a study of the method and not a
 prediction for the kit. An ageing temperature outside -40..125 C is accepted and flagged as model
-extrapolation in the log, the Liberty header comment and `build/results/shifts/CORNER.csv`.
+extrapolation in the log, the Liberty header comment and `results/shifts/CORNER.csv`.
 
-## 5. Verification
+The stress voltage of a pMOS is its rail, unless the stress run measures a mean |Vgs| over its stressed
+time that differs from the rail by more than 10 mV; the measured value is then used. Each aged netlist
+header gives both.
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. Sign-off's own checks (OpenSTA
-and Yosys reading every library, logic, delay and slew on and between grid points, capacitance, leakage and
-energy, the committed netlists, the planted faults) are configured in `signoff/sidrift.toml` and are not
-repeated by the project. The project tests its own code under `tests/`, maps the test design with Yosys and
-refuses an accuracy check on the pending list. `signoff/pending` lists every part of the plan that is not
-built yet.
+## 6. Verification
+
+CI runs `.ci/run`, which checks the tools and calls `make test`. Sign-off's own checks (OpenSTA and Yosys
+reading every library, logic, delay and slew on and between grid points, capacitance, leakage and energy, the
+committed netlists, the planted faults) are configured in `signoff/sidrift.toml` and are not repeated by the
+project. The project tests its own code under `tests/`, reads every library back for the attributes above,
+maps the test design with Yosys, runs OpenSTA's `report_power` and `report_checks` on every library and
+fails on any warning, and refuses an accuracy check on the pending list. `signoff/pending` lists every part
+of the plan that is not built yet.

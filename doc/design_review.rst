@@ -74,7 +74,42 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
      - Their entry points are built now: a polarity and chi per device.
      - ``test_nmos_source_sits_below_its_gate_net_with_half_chi``.
 
-2. Second review of the plan
+2. Findings of the first characterisation
+=========================================
+
+The first build and sign-off runs showed three faults in the plan, listed below with the change made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Both input edges of a grid point ran in one transient. The floating stack node of sd_nor2 kept
+       its charge from the first edge, so the second edge read up to 5 % fast against a run from the DC
+       state (sd_nor2 at lo_5y, A to Y rise, 246.3 ps against 258.6 ps in ``signoff run`` on commit abd7c62).
+     - high
+     - Each edge runs in its own transient from the DC state before it.
+     - ``signoff run signoff/sidrift.toml``, arcs, on and between grid points.
+   * - 11
+     - The stress ratio of a pMOS whose source node floats depends on the workload period. The lower
+       sd_nor2 pMOS reads 0.50 at a 4 ns period, because its source stays above abs(Vth0) while it
+       discharges, 0.32 at 20 ns and 0.26 at 100 ns (stress runs at pair lo and 75 C).
+     - medium
+     - The reference workload runs at a 100 ns period, long enough for the node to settle.
+     - ``test_alpha_of_every_pmos``.
+   * - 12
+     - ABC maps with a Liberty only if it holds a buffer. Without one it warns, and its default script
+       fails.
+     - medium
+     - The low domain has a minimum buffer, sd_buf, which is characterised like the other cells.
+     - ``make map`` in CI and ``tests/test_mapping.py``.
+
+3. Second review of the plan
 ============================
 
 A second reading of the plan and the specification raised four cases, with no simulation. Each was run
@@ -124,10 +159,11 @@ in the shortest form that shows it, and the table below gives the outcome.
        that OpenSTA applies the expected derate at two corners.
      - Not built yet: the rule stands in ``plan:method-c``.
 
-3. Findings of the first characterisation
-=========================================
+4. Review of the first two steps
+================================
 
-The first build and sign-off runs showed three faults in the plan, listed below with the change made.
+The first two steps were tried as a new user would, fed bad input and probed with a random draw of twelve
+mutants. The table below gives the faults that changed the design and what covers each now.
 
 .. list-table::
    :header-rows: 1
@@ -138,23 +174,57 @@ The first build and sign-off runs showed three faults in the plan, listed below 
      - Severity
      - Fix
      - Covered by
-   * - 10
-     - Both input edges of a grid point ran in one transient. The floating stack node of sd_nor2 kept
-       its charge from the first edge, so the second edge read up to 5 % fast against a run from the DC
-       state (sd_nor2 at lo_5y, A to Y rise, 246.3 ps against 258.6 ps in ``signoff run`` on commit abd7c62).
+   * - 17
+     - ``report_power`` in OpenSTA 3.1.0 stopped on every library with "unsupported table axes",
+       because the power templates named their slew axis ``input_net_transition``. Sign-off reads the
+       file without a word.
      - high
-     - Each edge runs in its own transient from the DC state before it.
-     - ``signoff run signoff/sidrift.toml``, arcs, on and between grid points.
-   * - 11
-     - The stress ratio of a pMOS whose source node floats depends on the workload period. The lower
-       sd_nor2 pMOS reads 0.50 at a 4 ns period, because its source stays above abs(Vth0) while it
-       discharges, 0.32 at 20 ns and 0.26 at 100 ns (stress runs at pair lo and 75 C).
+     - The power templates name it ``input_transition_time``. OpenSTA runs ``report_power`` and
+       ``report_checks`` on a netlist of every cell with each written library, and any warning, error
+       or critical line fails.
+     - ``make sta`` in CI; ``tests/test_sta.py`` compares OpenSTA's internal, switching and leakage power
+       of sd_inv and sd_lhstd with the figures computed from the library's own tables.
+   * - 18
+     - ``max_capacitance`` was the last load of the grid. At 1.5 ns input and that load sd_inv reached a
+       2.71 ns output slew at lo_10y, past the library's own 1.5 ns transition limit, and sd_inv, sd_buf,
+       sd_nand2 or sd_nor2 failed the same way at every lo corner from lo_1h on (``python -m sidrift.sta``
+       on libraries built from commit b972b2b with the power templates mended).
      - medium
-     - The reference workload runs at a 100 ns period, long enough for the node to settle.
-     - ``test_alpha_of_every_pmos``.
-   * - 12
-     - ABC maps with a Liberty only if it holds a buffer. Without one it warns, and its default script
-       fails.
+     - Every pin has ``max_transition`` at the top of the slew index, and an output's
+       ``max_capacitance`` is the largest load at which no transition of its tables exceeds it.
+     - OpenSTA's max-slew and max-capacitance check at the largest input slew and each output's
+       ``max_capacitance``, in ``make sta``; the load limit's own tests in ``tests/test_liberty.py``.
+   * - 19
+     - ``make libs`` removed the last build before the configuration was read, and every Liberty file
+       was written only after all corners finished, so a bad configuration or a late failure lost good
+       output, and a stopped run left aged netlists of one ageing temperature beside Liberty of another.
+     - high
+     - The configuration is read first. Each corner removes its own old files, and its aged netlists,
+       shift and study tables and Liberty are written together through a rename when its last cell
+       finishes.
+     - ``tests/test_build.py``: a bad configuration, a SIGTERM part way and a failed cell.
+   * - 20
+     - The stress voltage of a pMOS whose source is an internal node was taken as its rail. The stress
+       run measures the mean |Vgs| over the stressed time: sd_dsls MP1 reads 1.5979 V at lo (2.1 mV below
+       VDDH), but the lower sd_nor2 pMOS reads 1.1652 V at lo and 1.3116 V at hi, 35 and 88 mV below VDDL,
+       while its source node discharges near threshold.
      - medium
-     - The low domain has a minimum buffer, sd_buf, which is characterised like the other cells.
-     - ``make map`` in CI and ``tests/test_mapping.py``.
+     - A measured |Vgs| more than 10 mV off the rail is the device's stress voltage, with its own
+       |Vth0|. The lower sd_nor2 pMOS shift at 10 y falls from 154.9 to 150.7 mV at lo and from 178.7 to
+       169.1 mV at hi (``make aged`` of this step). Every aged netlist header gives both voltages.
+     - ``tests/test_stress.py``, with a second simulation of the sd_dsls node vx, and the ``rebuilt``
+       check on the committed netlists.
+   * - 21
+     - The pending guard accepted an accuracy check in upper case and a list cut in the middle of a row,
+       and stopped with a traceback on bytes that are not UTF-8.
+     - medium
+     - Check names match without regard to case, a list must end in a newline, and bad bytes are named
+       by line and offset.
+     - ``tests/test_pending.py``.
+   * - 22
+     - Three mutants passed every test: the workload slew limit halved, the zero-current guard of the
+       threshold sweep weakened, and the shifted-device list of the Liberty header inverted.
+     - low
+     - A test for each, and each was run against its mutant and failed there. The slew limit now takes
+       the shorter phase at any duty, not half the high phase.
+     - ``tests/test_config.py``, ``tests/test_sweep.py``, ``tests/test_liberty.py``.

@@ -15,7 +15,7 @@ class ReadbackError(Exception):
     pass
 
 
-def _value(group, name):
+def attribute_value(group, name):
     """An attribute's value as plain text, or None when it is absent."""
     for attribute in group.attributes:
         if attribute.name == name:
@@ -29,7 +29,7 @@ def _values(group, name):
 
 
 def _require(problems, where, group, name, expected=None):
-    value = _value(group, name)
+    value = attribute_value(group, name)
     if value is None:
         problems.append(f"{where}: {name} is missing")
     elif expected is not None and value != expected:
@@ -73,7 +73,7 @@ def problems_of(text, name="library"):
                 value = _require(problems, pin_where, pin, attribute)
                 if attribute.startswith("related") and value is not None and value not in supplies:
                     problems.append(f"{pin_where}: {attribute} {value} names no pg_pin")
-            if _value(pin, "direction") == "output":
+            if attribute_value(pin, "direction") == "output":
                 _require(problems, pin_where, pin, "max_capacitance")
             for power in pin.get_groups("internal_power"):
                 value = _require(problems, f"{pin_where}/internal_power", power, "related_pg_pin")
@@ -90,7 +90,7 @@ def problems_of(text, name="library"):
                     problems.append(f"{where}: {attribute} is missing")
             _require(problems, f"{where}/VDDH", supplies["VDDH"], "std_cell_main_rail", "true")
             for pin in pins:
-                if _value(pin, "direction") == "input":
+                if attribute_value(pin, "direction") == "input":
                     _require(problems, f"{where}/{pin.args[0]}", pin, "input_signal_level", "VDDL")
                     _require(problems, f"{where}/{pin.args[0]}", pin, "level_shifter_data_pin", "true")
                     _require(problems, f"{where}/{pin.args[0]}", pin, "related_power_pin", "VDDL")

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .readback import attribute_value
+
 ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "library_checks.tcl"
 TOP    = "library_checks"
@@ -66,14 +68,6 @@ class Cell:
         return f"{self.name}_{pin}"
 
 
-def _value(group, name):
-    for attribute in group.attributes:
-        if attribute.name == name:
-            value = attribute.value
-            return str(getattr(value, "value", value)).strip('"')
-    return None
-
-
 def _slews(table, templates, where):
     own = [attribute for attribute in table.attributes if attribute.name == "index_1"]
     if own:
@@ -110,13 +104,13 @@ def library_cells(liberty):
         inputs, outputs, slews = [], {}, []
         for pin in group.get_groups("pin"):
             pin_name = str(pin.args[0])
-            direction = _value(pin, "direction")
+            direction = attribute_value(pin, "direction")
             if not IDENTIFIER.match(name) or not IDENTIFIER.match(pin_name):
                 raise StaError(f"{where}/{pin_name}: not a plain Verilog name")
             if direction == "input":
                 inputs.append(pin_name)
             elif direction == "output":
-                limit = _value(pin, "max_capacitance")
+                limit = attribute_value(pin, "max_capacitance")
                 if limit is None:
                     raise StaError(f"{where}/{pin_name}: output has no max_capacitance")
                 outputs[pin_name] = float(limit)

@@ -21,8 +21,9 @@ itself runs from `src/`.
 | `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
 | `make test`  | unit tests, then all of `make study` afresh, `signoff run` and the pending list          |
 
-`make study` took RUNTIME_8 on eight cores and RUNTIME_2 on two (`taskset -c 0,1`), each on a fresh clone of
-commit RUNTIME_COMMIT with the environment already made; making `.venv` adds about a minute.
+`make study` took 5 min 18 s on eight cores and 17 min 23 s on two (`taskset -c 2,3`, while a CI run held
+two other cores), each on a fresh clone of commit ba887e3 with the environment already made. Making `.venv`
+adds about a minute.
 
 A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
 and the elapsed time, and one line per corner when its files are written.

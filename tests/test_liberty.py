@@ -292,6 +292,11 @@ def test_garbled_or_missing_library_fails(tmp_path):
         readback.check(path)
     with pytest.raises(readback.ReadbackError, match="no such file"):
         readback.check(tmp_path / "absent.lib")
+    binary = tmp_path / "binary.lib"
+    binary.write_bytes(b"library (x) { \xff\xfe }\n")
+    with pytest.raises(readback.ReadbackError, match="not a text file"):
+        readback.check(binary)
+    assert readback.main([str(binary)]) == 1
 
 
 def test_voltage_ranges_span_the_pairs_in_either_order(mission):

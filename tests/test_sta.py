@@ -307,7 +307,7 @@ def test_path_missing_fails(library_path, clean_log):
 # ----------------------------------------------------------------------
 
 def test_missing_library_fails(tmp_path, capsys):
-    with pytest.raises(sta.StaError, match="sidrift_none.lib: Liberty file not found"):
+    with pytest.raises(sta.StaError, match="sidrift_none.lib: no such file"):
         sta.run(tmp_path / "sidrift_none.lib", tmp_path / "run")
     assert sta.main([str(tmp_path / "sidrift_none.lib"), "--out", str(tmp_path)]) == 1
     assert "FAIL" in capsys.readouterr().out

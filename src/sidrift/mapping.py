@@ -10,9 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from . import spice
+from . import readback, spice
 
 ROOT     = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "synth" / "map.ys.in"
@@ -36,11 +34,9 @@ def library_cells(liberty):
     """Cell names of a Liberty file in file order, each with its dont_use flag."""
     liberty = Path(liberty)
     try:
-        library = parse_liberty(liberty.read_text())
-    except UnicodeDecodeError as error:
-        raise MappingError(f"{liberty}: not a text file ({error})") from None
-    except Exception as error:
-        raise MappingError(f"{liberty}: the Liberty parser refused it: {str(error).splitlines()[0]}") from None
+        library = readback.read(liberty)
+    except readback.ReadbackError as error:
+        raise MappingError(str(error)) from None
     cells = {str(cell.args[0]): str(cell["dont_use"]).strip('"').lower() == "true"
              for cell in library.get_groups("cell")}
     if not cells:

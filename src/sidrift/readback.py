@@ -37,12 +37,33 @@ def _require(problems, where, group, name, expected=None):
     return value
 
 
-def problems_of(text, name="library"):
-    """Every missing or wrong group and attribute of one written library."""
+def parse(text, name="library"):
     try:
-        library = parse_liberty(text)
+        return parse_liberty(text)
     except Exception as error:
         raise ReadbackError(f"{name}: the Liberty parser refused it: {str(error).splitlines()[0]}") from None
+
+
+def read(path):
+    """A Liberty file, parsed; a missing, binary or unreadable file fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ReadbackError(f"{path}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise ReadbackError(f"{path}: not a text file ({error})") from None
+    except OSError as error:
+        raise ReadbackError(f"{path}: {error.strerror}") from None
+    return parse(text, path)
+
+
+def problems_of(text, name="library"):
+    """Every missing or wrong group and attribute of one written library."""
+    return _problems(parse(text, name), name)
+
+
+def _problems(library, name):
     problems = []
 
     # Library header
@@ -101,9 +122,7 @@ def problems_of(text, name="library"):
 
 def check(path):
     path = Path(path)
-    if not path.is_file():
-        raise ReadbackError(f"{path}: no such file")
-    problems = problems_of(path.read_text(), path.name)
+    problems = _problems(read(path), path.name)
     if problems:
         raise ReadbackError("; ".join(problems[:5]) + (f" and {len(problems) - 5} more" if len(problems) > 5 else ""))
 

@@ -10,9 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from .readback import attribute_value
+from . import readback
 
 ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "library_checks.tcl"
@@ -81,14 +79,10 @@ def _slews(table, templates, where):
 def library_cells(liberty):
     """Every cell with its input pins, each output's max_capacitance and its largest slew."""
     liberty = Path(liberty)
-    if not liberty.is_file():
-        raise StaError(f"{liberty}: Liberty file not found")
     try:
-        library = parse_liberty(liberty.read_text())
-    except UnicodeDecodeError as error:
-        raise StaError(f"{liberty}: not a text file ({error})") from None
-    except Exception as error:
-        raise StaError(f"{liberty}: the Liberty parser refused it: {str(error).splitlines()[0]}") from None
+        library = readback.read(liberty)
+    except readback.ReadbackError as error:
+        raise StaError(str(error)) from None
 
     templates = {}
     for template in library.get_groups("lu_table_template"):
@@ -104,13 +98,13 @@ def library_cells(liberty):
         inputs, outputs, slews = [], {}, []
         for pin in group.get_groups("pin"):
             pin_name = str(pin.args[0])
-            direction = attribute_value(pin, "direction")
+            direction = readback.attribute_value(pin, "direction")
             if not IDENTIFIER.match(name) or not IDENTIFIER.match(pin_name):
                 raise StaError(f"{where}/{pin_name}: not a plain Verilog name")
             if direction == "input":
                 inputs.append(pin_name)
             elif direction == "output":
-                limit = attribute_value(pin, "max_capacitance")
+                limit = readback.attribute_value(pin, "max_capacitance")
                 if limit is None:
                     raise StaError(f"{where}/{pin_name}: output has no max_capacitance")
                 outputs[pin_name] = float(limit)

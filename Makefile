@@ -7,16 +7,18 @@ VENV        ?= .venv
 PYTHON      ?= $(VENV)/bin/python
 CONFIG      ?= config/mission.toml
 BUILD       ?= build
+KIT_CONFIG  ?= config/kit.toml
 SIDRIFT      = $(PYTHON) -m sidrift --config $(CONFIG) --out $(BUILD)
+KIT          = $(PYTHON) -m sidrift --out $(BUILD) kit --kit-config $(KIT_CONFIG)
 ENVIRONMENT  = $(VENV)/installed
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged map sta signoff pending clean
+.PHONY: study test unit sweep libs corner aged map sta kit kit-all kit-refine signoff kit-signoff pending clean
 
 # Main job
 
-study: sweep libs map sta
+study: sweep libs kit map sta
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -42,15 +44,35 @@ map: $(ENVIRONMENT)
 sta: $(ENVIRONMENT)
 	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta $(BUILD)/lib/*.lib
 
+# Kit cells on the netlists that sign-off extracts from the kit's layouts,
+# one library per kit corner; kit-all also builds the parts left out
+kit: $(ENVIRONMENT)
+	$(KIT) schematics
+	signoff extract signoff/kit.toml
+	$(KIT) libs
+
+kit-all: $(ENVIRONMENT)
+	$(KIT) schematics
+	signoff extract signoff/kit.toml
+	$(KIT) libs --all
+
+kit-refine: $(ENVIRONMENT)
+	$(KIT) refine
+
 # Tests and sign-off
 
-test: unit sweep libs map sta signoff pending
+test: unit sweep libs kit map sta signoff kit-signoff pending
 
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run signoff/sidrift.toml
+
+# The typical kit corner must hold the logic cells and pass
+kit-signoff: $(ENVIRONMENT)
+	signoff run signoff/kit.toml
+	$(KIT) check
 
 pending: $(ENVIRONMENT)
 	@echo "signoff/pending:"

@@ -15,9 +15,7 @@
 {{levels}}
 
 * Supplies
-VVDDL vddl 0 {{vddl}}
-VVDDH vddh 0 {{vddh}}
-VVSS vss 0 0
+{{supplies}}
 
 * Inputs: one edge at t1 from a DC state
 {{sources}}

@@ -10,9 +10,7 @@
 .options reltol=1e-3 method=gear
 
 * Supplies
-VVDDL vddl 0 {{vddl}}
-VVDDH vddh 0 {{vddh}}
-VVSS vss 0 0
+{{supplies}}
 
 * Inputs: the pin rises, then falls; side inputs hold
 {{sources}}

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sidrift import characterise, logic, netlist, spice
+from sidrift import build, characterise, logic, netlist, spice
 
 SLEWS = [0.01, 0.123, 1.5]
 LOADS = [0.0005, 0.00634, 0.08]
@@ -15,9 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def lo_conditions(mission, corner="lo_0"):
-    pair = mission.pairs[0]
-    return characterise.Conditions(corner, mission.kit, mission.section, mission.temperature_c,
-                                   pair.vddl, pair.vddh)
+    return build.conditions(mission, mission.corner(corner))
 
 
 def run(root, mission, folder, name, path, slews=SLEWS, loads=LOADS, settle_ns=None):

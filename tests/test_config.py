@@ -150,3 +150,30 @@ def test_added_slew_on_or_outside_the_grid_is_refused(tmp_path, root, values):
 def test_added_slews_join_the_cell_index(mission):
     assert mission.slews("sd_dsls") == sorted(mission.slews_ns + [0.8, 1.25])
     assert mission.slews("sd_inv") == mission.slews_ns
+
+
+# ----------------------------------------------------------------------
+# Trip points
+# ----------------------------------------------------------------------
+
+def test_thresholds_come_from_the_configuration(mission):
+    assert (mission.thresholds.input, mission.thresholds.slew_lower, mission.thresholds.slew_upper) == (0.5, 0.2, 0.8)
+    assert mission.thresholds.ramp_per_slew == pytest.approx(1 / 0.6)
+
+
+def test_wider_slew_thresholds_give_a_longer_ramp(tmp_path, root):
+    edit = lambda text: replace("slew_lower_pct = 20", "slew_lower_pct = 10")(
+        replace("slew_upper_pct = 80", "slew_upper_pct = 90")(text))
+    assert config.load(write(tmp_path, root, edit)).thresholds.ramp_per_slew == pytest.approx(1 / 0.8)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (replace("slew_lower_pct = 20", "slew_lower_pct = 80"), "do not rise"),
+    (replace("input_pct      = 50", "input_pct      = 100"), "not a share"),
+    (replace("slew_derate    = 1\n", "slew_derate    = 1.01\n"), "outside"),
+    (replace("slew_derate    = 1\n", ""), r"\[thresholds\] lacks 'slew_derate'"),
+    (replace("[thresholds]", "[limits]"), "unknown key 'limits'"),
+])
+def test_bad_thresholds_are_refused(tmp_path, root, edit, message):
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(write(tmp_path, root, edit))

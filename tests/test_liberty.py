@@ -2,6 +2,7 @@
 # test_liberty.py  Table lookup and Liberty writer
 # ----------------------------------------------------------------------
 
+import dataclasses
 import json
 import re
 
@@ -83,7 +84,7 @@ def model():
     tables["rise_transition"] = numpy.array([[0.02, 0.08], [0.03, 0.12]])
     tables["fall_transition"] = numpy.array([[0.01, 0.05], [0.02, 0.06]])
     arc = Arc("A", "negative_unate", {}, tables)
-    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], slews, loads,
+    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], "VSS", slews, loads,
                      {"A": arc}, {"A": (0.0018, 0.0017)}, {"!A": 0.02, "A": 80.0})
 
 
@@ -134,10 +135,8 @@ def test_header_names_commit_simulator_and_kit(mission):
     assert "Simulator ngspice-test; kit sky130A test build, process section tt." in text
 
 
-def test_thresholds_are_written_from_the_characteriser_constants(mission, monkeypatch):
-    monkeypatch.setattr(characterise, "INPUT_THRESHOLD", 0.4)
-    monkeypatch.setattr(characterise, "OUTPUT_THRESHOLD", 0.6)
-    monkeypatch.setattr(characterise, "SLEW_LOW", 0.1)
+def test_thresholds_are_written_from_the_configuration(mission):
+    mission = dataclasses.replace(mission, thresholds=characterise.Thresholds(0.4, 0.6, 0.1, 0.8, 1.0))
     _, library = written(mission)
     assert library["input_threshold_pct_rise"] == library["input_threshold_pct_fall"] == 40
     assert library["output_threshold_pct_rise"] == library["output_threshold_pct_fall"] == 60

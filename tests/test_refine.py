@@ -13,7 +13,7 @@ def model(slews, loads, function):
     tables = {name: numpy.array([[function(slew, load) for load in loads] for slew in slews])
               for name in refine.TIMING_TABLES}
     arc = Arc("A", "negative_unate", {}, tables)
-    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], slews, loads, {"A": arc})
+    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], "VSS", slews, loads, {"A": arc})
 
 
 SLEWS = [0.01, 0.1, 1.0]

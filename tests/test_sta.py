@@ -7,7 +7,7 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from sidrift import characterise, config, liberty, logic, netlist, sta
+from sidrift import build, characterise, config, liberty, logic, netlist, sta
 from sidrift.config import Corner, MissionTime
 
 SLEWS = [0.01, 0.123, 1.5]
@@ -32,8 +32,7 @@ def library_path(tmp_path_factory):
     from conftest import ROOT
     mission = config.load(ROOT / "config" / "mission.toml")
     pair = mission.pairs[0]
-    conditions = characterise.Conditions("lo_0", mission.kit, mission.section, mission.temperature_c,
-                                         pair.vddl, pair.vddh)
+    conditions = build.conditions(mission, mission.corner("lo_0"))
     folder = tmp_path_factory.mktemp("sta_library")
     models = []
     for name in CELLS:

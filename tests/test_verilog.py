@@ -25,7 +25,7 @@ def model(rise_centre=0.25, fall_centre=0.15):
     fall = numpy.arange(9.0).reshape(3, 3) / 200
     rise[1, 1], fall[1, 1] = rise_centre, fall_centre
     arc = Arc("A", "negative_unate", {}, {"cell_rise": rise, "cell_fall": fall})
-    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], [1, 2, 3], [1, 2, 3],
+    return CellModel("sd_inv", "!A", "Y", ["A"], "VDDL", "VDDL", ["VDDL", "VSS"], "VSS", [1, 2, 3], [1, 2, 3],
                      {"A": arc})
 
 

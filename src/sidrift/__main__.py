@@ -9,13 +9,15 @@ import signal
 import sys
 from pathlib import Path
 
-from . import bti, build, characterise, config, kit, liberty, logic, netlist, refine, spice, stress, study, sweep
+from . import (bti, build, characterise, config, kit, kitcells, kitlib, liberty, logic, netlist, readback, refine,
+               spice, stress, study, sweep)
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
-          study.StudyError, liberty.LibertyError, build.BuildError)
+          study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
+          readback.ReadbackError)
 
 
 def workers(arguments):
@@ -82,25 +84,71 @@ def command_refine(arguments):
 
     grids = pool.map([job(corner, cell, True) for corner, cell in keys])
     mids = pool.map([job(corner, cell, False) for corner, cell in keys])
-    folder = Path(arguments.out) / "results"
-    folder.mkdir(parents=True, exist_ok=True)
-    worst = 0.0
-    with open(folder / "refine.csv", "w") as handle:
+    rows = []
+    for (corner, cell), grid, mid in zip(keys, grids, mids):
+        rows += [(corner.name, cell, miss)
+                 for miss in refine.compare(grid, mid, arguments.percent, arguments.floor_ps * 1e-3)]
+    write_refine(Path(arguments.out) / "results" / "refine.csv", rows)
+
+
+def write_refine(path, rows):
+    """Every midpoint's error, and each cell's worst on the terminal; a miss fails."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    worst = {}
+    with open(path, "w") as handle:
         handle.write("corner,cell,table,pin,slew_ns,load_pf,interpolated_ns,simulated_ns,share_of_bound\n")
-        for (corner, cell), grid, mid in zip(keys, grids, mids):
-            misses = refine.compare(grid, mid, arguments.percent, arguments.floor_ps * 1e-3)
-            for miss in misses:
-                handle.write(f"{corner.name},{cell},{miss.table},{miss.pin},{miss.slew:g},{miss.load:g},"
-                             f"{miss.interpolated:.6g},{miss.simulated:.6g},{miss.ratio:.3f}\n")
-            top = misses[0]
-            worst = max(worst, top.ratio)
-            print(f"{corner.name:<8} {cell:<9} worst {top.ratio:5.2f} of bound: {top.table} {top.pin} at "
-                  f"slew {top.slew:g} ns, load {top.load:g} pF ({top.interpolated * 1e3:.1f} ps against "
-                  f"{top.simulated * 1e3:.1f} ps)")
-    print(f"worst midpoint error: {worst:.2f} of the bound")
-    if worst > 1.0:
+        for corner, cell, miss in rows:
+            handle.write(f"{corner},{cell},{miss.table},{miss.pin},{miss.slew:g},{miss.load:g},"
+                         f"{miss.interpolated:.6g},{miss.simulated:.6g},{miss.ratio:.3f}\n")
+            if (corner, cell) not in worst or miss.ratio > worst[(corner, cell)].ratio:
+                worst[(corner, cell)] = miss
+    for (corner, cell), top in worst.items():
+        print(f"{corner:<8} {cell:<9} worst {top.ratio:5.2f} of bound: {top.table} {top.pin} at "
+              f"slew {top.slew:g} ns, load {top.load:g} pF ({top.interpolated * 1e3:.1f} ps against "
+              f"{top.simulated * 1e3:.1f} ps)")
+    largest = max((miss.ratio for miss in worst.values()), default=None)
+    if largest is None:
+        raise characterise.CharacterisationError(f"{path}: no midpoint was compared")
+    print(f"worst midpoint error: {largest:.2f} of the bound")
+    if largest > 1.0:
         raise characterise.CharacterisationError(
-            "a grid midpoint misses the interpolation bound; add a point there (build/results/refine.csv)")
+            f"a grid midpoint misses the interpolation bound; add a point there ({path})")
+
+
+def command_kit(arguments):
+    """Kit cells: mended schematics for extraction, then one library per kit corner."""
+    settings = kitcells.load(arguments.kit_config)
+    if arguments.action == "schematics":
+        for path in kitcells.schematics(settings, arguments.out):
+            log.info("wrote %s", path)
+        return
+    if arguments.action == "check":
+        library = kitcells.library_path(arguments.out, settings.required_corner)
+        median = kitcells.check_required(settings, library, Path(arguments.out) / "signoff" / "kit" / "report.json")
+        print(f"kit: {settings.required_corner} holds {', '.join(settings.required_cells)}; "
+              f"sign-off's reference median {median:.2f} % passed")
+        return
+    if arguments.action == "probe":
+        if len(arguments.point) != 4:
+            raise kitcells.KitError("kit probe needs CORNER CELL SLEW_NS LOAD_PF")
+        corner, cell, slew, load = arguments.point
+        try:
+            slew, load = float(slew), float(load)
+        except ValueError:
+            raise kitcells.KitError(f"kit probe: slew {slew!r} and load {load!r} must be numbers") from None
+        results = kitcells.probe(settings, corner, cell, slew, load, Path(arguments.out) / "run" / "probe")
+        print(f"{cell} at {corner}, slew {slew:g} ns, load {load:g} pF, values in ps")
+        print(f"{'':<30}" + "".join(f"{table:>17}" for table in kitcells.PROBE_TABLES))
+        for name, values in results.items():
+            print(f"{name:<30}" + "".join(f"{values[table] * 1e3:17.2f}" for table in kitcells.PROBE_TABLES))
+        return
+    if arguments.action == "refine":
+        rows = kitcells.refine_grid(settings, arguments.out, workers(arguments), arguments.percent,
+                                    arguments.floor_ps * 1e-3)
+        write_refine(Path(arguments.out) / "results" / "kit_refine.csv",
+                     [(corner, cell, miss) for corner, cell, miss in rows])
+        return
+    kitcells.build_libraries(settings, arguments.out, workers(arguments), everything=arguments.all)
 
 
 def stop(signum, frame):
@@ -131,6 +179,19 @@ def main(argv=None):
     refine_command.add_argument("--percent", type=float, default=5.0, help="relative bound in percent")
     refine_command.add_argument("--floor-ps", type=float, default=2.0, help="absolute bound in ps")
     refine_command.set_defaults(run=command_refine)
+
+    kit_command = commands.add_parser("kit", help="kit cells against the kit's own tables")
+    kit_command.add_argument("action", choices=["schematics", "libs", "refine", "check", "probe"],
+                             help="schematics: mend kit schematics for extraction; libs: characterise and write; "
+                                  "refine: interpolation error at every grid midpoint; check: the required "
+                                  "corner's library and sign-off report; probe: one point with changed "
+                                  "models")
+    kit_command.add_argument("point", nargs="*", help="probe: CORNER CELL SLEW_NS LOAD_PF")
+    kit_command.add_argument("--percent", type=float, default=5.0, help="relative bound of refine in percent")
+    kit_command.add_argument("--floor-ps", type=float, default=2.0, help="absolute bound of refine in ps")
+    kit_command.add_argument("--kit-config", default="config/kit.toml", help="kit configuration")
+    kit_command.add_argument("--all", action="store_true", help="also build the parts the configuration leaves out")
+    kit_command.set_defaults(run=command_kit)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")

@@ -113,8 +113,9 @@ def corner_ages(mission, corner, stresses):
 
 
 def conditions(mission, corner):
-    return characterise.Conditions(corner.name, mission.kit, mission.section, mission.temperature_c,
-                                   corner.pair.vddl, corner.pair.vddh)
+    rails = (("VDDL", corner.pair.vddl), ("VDDH", corner.pair.vddh), ("VSS", 0.0))
+    return characterise.Conditions(corner.name, mission.kit, mission.section, mission.temperature_c, rails,
+                                   mission.thresholds)
 
 
 # ----------------------------------------------------------------------

@@ -10,11 +10,6 @@ import numpy
 
 from . import spice
 
-INPUT_THRESHOLD  = 0.5
-OUTPUT_THRESHOLD = 0.5
-SLEW_LOW         = 0.2
-SLEW_HIGH        = 0.8
-RAMP_PER_SLEW    = 1.0 / (SLEW_HIGH - SLEW_LOW)
 EDGE_START_NS    = 0.05
 STEP_NS          = 0.001
 SETTLED          = 0.001
@@ -47,16 +42,54 @@ class NotSettledError(CharacterisationError):
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class Thresholds:
+    """Trip points as shares of the swing, and Liberty's slew derate."""
+    input: float
+    output: float
+    slew_lower: float
+    slew_upper: float
+    slew_derate: float
+
+    def __post_init__(self):
+        for name in ("input", "output", "slew_lower", "slew_upper"):
+            value = getattr(self, name)
+            if not 0 < value < 1:
+                raise CharacterisationError(f"{name} threshold {value:g} is not a share between 0 and 1")
+        if self.slew_lower >= self.slew_upper:
+            raise CharacterisationError(f"slew thresholds {self.slew_lower:g} and {self.slew_upper:g} "
+                                        f"do not rise")
+        if not 0 < self.slew_derate <= 1:
+            raise CharacterisationError(f"slew derate {self.slew_derate:g} is outside (0, 1]")
+
+    @property
+    def ramp_per_slew(self):
+        """Full-swing ramp time per unit of the slew index.
+
+        A table slew times the derate is the time between the slew trip
+        points, so a straight ramp over the whole swing takes that time over
+        the share of the swing between them.
+        """
+        return self.slew_derate / (self.slew_upper - self.slew_lower)
+
+@dataclass(frozen=True)
 class Conditions:
     corner: str
     kit: str
     section: str
     temperature_c: float
-    vddl: float
-    vddh: float
+    rails: tuple
+    thresholds: Thresholds
+    models: str = ""
 
     def rail(self, supply):
-        return {"VDDL": self.vddl, "VDDH": self.vddh, "VSS": 0.0}[supply]
+        for name, volts in self.rails:
+            if name == supply:
+                return volts
+        raise CharacterisationError(f"corner {self.corner} sets no voltage for {supply}")
+
+    def measured(self, cell):
+        """Supplies whose current is measured: every port of the cell off ground."""
+        return [port for port in cell.supplies if self.rail(port) != 0]
 
 
 @dataclass
@@ -76,6 +109,7 @@ class CellModel:
     input_supply: str
     output_supply: str
     supplies: list
+    ground: str
     slews: list
     loads: list
     arcs: dict = field(default_factory=dict)
@@ -85,10 +119,6 @@ class CellModel:
     @property
     def level_shifter(self):
         return self.input_supply != self.output_supply
-
-
-def output_supply(cell):
-    return "VDDH" if "VDDH" in cell.ports else "VDDL"
 
 
 def state_label(inputs, state):
@@ -163,7 +193,7 @@ def _edge(values, supplies):
 
 def _levels(cell, pin, side, conditions, rising):
     """alterparam lines for every input: the pin switches, side inputs hold."""
-    high = conditions.vddl
+    high = conditions.rail(cell.input_supply)
     lines = []
     for name in cell.inputs:
         if name == pin:
@@ -182,17 +212,18 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
     earlier edge, so an edge that follows another in one transient reads up to
     5 % fast; the DC state is the slow one.
     """
-    ramp = slew_ns * RAMP_PER_SLEW * 1e-9
+    thresholds = conditions.thresholds
+    ramp = slew_ns * thresholds.ramp_per_slew * 1e-9
     t1 = EDGE_START_NS * 1e-9
     stop = t1 + ramp + settle_ns * 1e-9
-    vin = conditions.vddl
-    vout = conditions.rail(output_supply(cell))
+    vin = conditions.rail(cell.input_supply)
+    vout = conditions.rail(cell.output_supply)
     rising_first = arc.sense == "positive_unate"
     edge1, edge2 = ("rise", "fall") if rising_first else ("fall", "rise")
     out = function.output.lower()
 
     def slew_levels(edge):
-        low, high = SLEW_LOW * vout, SLEW_HIGH * vout
+        low, high = thresholds.slew_lower * vout, thresholds.slew_upper * vout
         return (low, high) if edge == "rise" else (high, low)
 
     # Energy measures per supply
@@ -221,8 +252,8 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
         "maxstep":        f"{MAXSTEP:.3e}",
         "pin":            arc.pin.lower(),
         "output":         out,
-        "input_mid":      f"{INPUT_THRESHOLD * vin:g}",
-        "output_mid":     f"{OUTPUT_THRESHOLD * vout:g}",
+        "input_mid":      f"{thresholds.input * vin:g}",
+        "output_mid":     f"{thresholds.output * vout:g}",
         "edge1":          edge1,
         "edge2":          edge2,
         "slew1_from":     f"{slew1[0]:g}",
@@ -243,7 +274,7 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
 def _leakage_block(cell, state, conditions, supplies):
     lines = []
     for name in cell.inputs:
-        level = conditions.vddl * state[name]
+        level = conditions.rail(cell.input_supply) * state[name]
         lines.append(f"alterparam lo_{name.lower()}={level:g}")
         lines.append(f"alterparam hi_{name.lower()}={level:g}")
     currents = [f"let leak_{supply.lower()} = i(V{supply})" for supply in supplies]
@@ -258,7 +289,7 @@ def _leakage_block(cell, state, conditions, supplies):
 
 def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     """The whole deck for one cell and corner, and what each point needs to decode."""
-    supplies = [port for port in cell.supplies if port != "VSS"]
+    supplies = conditions.measured(cell)
     arcs = []
     for pin in cell.inputs:
         sides = function.side_states(pin)
@@ -280,7 +311,7 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     leakage = [_leakage_block(cell, state, conditions, supplies) for state in states]
 
     # Deck around them
-    first = slews[0] * RAMP_PER_SLEW * 1e-9
+    first = slews[0] * conditions.thresholds.ramp_per_slew * 1e-9
     parameters = [f".param lo_{name.lower()}=0 hi_{name.lower()}=0" for name in cell.inputs]
     sources = [f"V{name} {name.lower()} 0 PWL(0 {{lo_{name.lower()}}} {{t1}} {{lo_{name.lower()}}} "
                f"{{t1+ramp}} {{hi_{name.lower()}}})" for name in cell.inputs]
@@ -331,12 +362,12 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
     output = spice.run(text, folder, f"arcs_{cell.name}_{conditions.corner}")
     rows = {run: _edge_rows(output, f"@@edge{run}") for run in (1, 2)}
     names = edge_measures(supplies)
-    rail_in = conditions.vddl
-    out_supply = output_supply(cell)
-    rail_out = conditions.rail(out_supply)
+    rail_in = conditions.rail(cell.input_supply)
+    rail_out = conditions.rail(cell.output_supply)
+    derate = conditions.thresholds.slew_derate
     shape = (len(slews), len(loads))
-    model = CellModel(cell.name, function.liberty, function.output, list(cell.inputs), "VDDL", out_supply,
-                      list(cell.supplies), list(slews), list(loads))
+    model = CellModel(cell.name, function.liberty, function.output, list(cell.inputs), cell.input_supply,
+                      cell.output_supply, list(cell.supplies), cell.ground, list(slews), list(loads))
 
     def edge(run, key, point, settled_level):
         words = rows[run].get(key)
@@ -370,10 +401,10 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
             rise, fall = (first, second) if rising_first else (second, first)
             load_energy = loads[j] * 1e-12 * rail_out ** 2
             tables["cell_rise"][i, j] = rise.delay * 1e9
-            tables["rise_transition"][i, j] = rise.slew * 1e9
+            tables["rise_transition"][i, j] = rise.slew / derate * 1e9
             tables["rise_power"][i, j] = (rise.energy(conditions, window) - load_energy) * 1e12
             tables["cell_fall"][i, j] = fall.delay * 1e9
-            tables["fall_transition"][i, j] = fall.slew * 1e9
+            tables["fall_transition"][i, j] = fall.slew / derate * 1e9
             tables["fall_power"][i, j] = fall.energy(conditions, window) * 1e12
             if i == len(slews) // 2 and j == len(loads) // 2:
                 model.capacitance[arc.pin] = (-first.charge / rail_in * 1e12, second.charge / rail_in * 1e12)

@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .characterise import CharacterisationError, Thresholds
+
 log = logging.getLogger("sidrift")
 
 AGEING_MODEL_RANGE_C = (-40.0, 125.0)
@@ -29,6 +31,8 @@ SCHEMA = {
     "workload": {"duty": float, "period_ns": float, "slew_ns": float, "periods": int},
     "grid": {"slew_ns": list, "extra_slew_ns": dict, "settle_ns": float, "load_pf": dict},
     "library": {"cells": list, "sites": dict},
+    "thresholds": {"input_pct": float, "output_pct": float, "slew_lower_pct": float, "slew_upper_pct": float,
+                   "slew_derate": float},
 }
 
 
@@ -78,6 +82,7 @@ class Mission:
     loads_pf: dict
     cells: list
     sites: dict
+    thresholds: Thresholds
     notes: list = field(default_factory=list)
 
     @property
@@ -157,6 +162,14 @@ def _positive_ascending(values, where):
     return numbers
 
 
+def thresholds_of(table, where):
+    try:
+        return Thresholds(table["input_pct"] / 100, table["output_pct"] / 100, table["slew_lower_pct"] / 100,
+                          table["slew_upper_pct"] / 100, table["slew_derate"])
+    except CharacterisationError as error:
+        raise ConfigError(f"{where}: [thresholds] {error}") from None
+
+
 def load(path):
     path = Path(path)
     try:
@@ -178,6 +191,7 @@ def load(path):
     workload = _section(data["workload"], "workload", path)
     grid = _section(data["grid"], "grid", path)
     library = _section(data["library"], "library", path)
+    thresholds = thresholds_of(_section(data["thresholds"], "thresholds", path), path)
 
     # Supply pairs
     if not isinstance(data["pair"], list) or not data["pair"]:
@@ -281,6 +295,7 @@ def load(path):
         loads_pf=loads,
         cells=cells,
         sites=sites,
+        thresholds=thresholds,
     )
     if mission.extrapolated:
         note = (f"ageing temperature {mission.ageing_temperature_c:g} C is outside "

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import bti, characterise, kit, spice
+from . import bti, kit, spice
 
 TIME_UNIT        = "1ns"
 CAPACITANCE_UNIT = "(1, pf)"
@@ -85,7 +85,11 @@ def generator_commit():
 
 
 def origin(mission):
-    return Origin(generator_commit(), spice.version(), kit.version(mission.kit))
+    return origin_of(mission.kit)
+
+
+def origin_of(kit_name):
+    return Origin(generator_commit(), spice.version(), kit.version(kit_name))
 
 
 def load_limit(model, limit):
@@ -149,19 +153,46 @@ def _templates(model):
     return lines
 
 
-def _power_down(supplies):
-    return '"' + " + ".join([f"!{supply}" for supply in supplies if supply != "VSS"] + ["VSS"]) + '"'
+@dataclass(frozen=True)
+class Header:
+    """Library-level attributes of one written file."""
+    name: str
+    notes: tuple
+    thresholds: object
+    operating: str
+    temperature_c: float
+    voltage: float
+    voltages: tuple
+    pg_types: tuple = ()
+    bias_pins: tuple = ()
+
+    def pg_type(self, supply, model):
+        for name, kind in self.pg_types:
+            if name == supply:
+                return kind
+        return "primary_ground" if supply == model.ground else "primary_power"
+
+    def bias_pin(self, supply, model):
+        for name, bias in self.bias_pins:
+            if name == supply and bias in model.supplies:
+                return bias
+        return None
 
 
-def _cell(model, sites, ranges):
+def _power_down(header, model, supplies):
+    powers = [f"!{supply}" for supply in supplies if header.pg_type(supply, model) == "primary_power"]
+    return '"' + " + ".join(powers + [model.ground]) + '"'
+
+
+def _cell(model, area_um2, ranges, header):
     output_supply = model.output_supply
     limit = model.slews[-1]
     lines = [f"  cell ({model.name}) {{",
-             f"    area : {sites * SITE_AREA_UM2:.4f};",
+             f"    area : {area_um2:.4f};",
              f"    cell_leakage_power : {numpy.mean(list(model.leakage.values())):.6g};"]
     if model.level_shifter:
         # Shifters are placed by the power intent, never by logic mapping
-        low, high = ranges
+        low, high = ranges[model.name]
         lines += ["    dont_use : true;",
                   "    is_level_shifter : true;",
                   "    level_shifter_type : LH;",
@@ -170,8 +201,11 @@ def _cell(model, sites, ranges):
     for state, value in model.leakage.items():
         lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {value:.6g};", "    }"]
     for supply in model.supplies:
-        kind = "primary_ground" if supply == "VSS" else "primary_power"
-        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};"]
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
+                  f"      pg_type : {header.pg_type(supply, model)};"]
+        bias = header.bias_pin(supply, model)
+        if bias:
+            lines.append(f"      related_bias_pin : {bias};")
         if model.level_shifter and supply == output_supply:
             lines.append("      std_cell_main_rail : true;")
         lines.append("    }")
@@ -181,8 +215,8 @@ def _cell(model, sites, ranges):
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",
                   f"      related_power_pin : {model.input_supply};",
-                  "      related_ground_pin : VSS;",
-                  f"      power_down_function : {_power_down([model.input_supply])};"]
+                  f"      related_ground_pin : {model.ground};",
+                  f"      power_down_function : {_power_down(header, model, [model.input_supply])};"]
         if model.level_shifter:
             lines += [f"      input_signal_level : {model.input_supply};",
                       "      level_shifter_data_pin : true;"]
@@ -198,8 +232,8 @@ def _cell(model, sites, ranges):
               "      direction : output;",
               f'      function : "{model.function}";',
               f"      related_power_pin : {output_supply};",
-              "      related_ground_pin : VSS;",
-              f"      power_down_function : {_power_down(model.supplies)};",
+              f"      related_ground_pin : {model.ground};",
+              f"      power_down_function : {_power_down(header, model, model.supplies)};",
               f"      max_transition : {limit:g};",
               f"      max_capacitance : {load_limit(model, limit):.{LIMIT_DIGITS}g};"]
     for pin, arc in model.arcs.items():
@@ -225,9 +259,8 @@ def _cell(model, sites, ranges):
 
 
 def library(name, corner, mission, models, ages, origin):
-    """Text of one Liberty file; ages lists each device's shift for the comment."""
+    """Text of one own-cell library; ages lists each device's shift for the comment."""
     pair = corner.pair
-    slews = sorted({slew for model in models for slew in model.slews})
     notes = [f"Generated by sidrift.liberty with method A; edit the generator, not this file.",
              f"Generator commit {origin.commit}.",
              f"Simulator {origin.simulator}; kit {origin.kit}, process section {mission.section}.",
@@ -240,8 +273,21 @@ def library(name, corner, mission, models, ages, origin):
                        for age in cell_ages if age.shift > 0)
     if shifts:
         notes.append(f"Shifts: {shifts}.")
-    lines = [f"library ({name}) {{"]
-    lines += ["  /*"] + [f"   * {note}" for note in notes] + ["   */"]
+    header = Header(name, tuple(notes), mission.thresholds, f"{mission.section}_{corner.name}",
+                    mission.temperature_c, pair.vddh, (("VDDL", pair.vddl), ("VDDH", pair.vddh), ("VSS", 0)))
+    span = ((min(pair.vddl for pair in mission.pairs), max(pair.vddl for pair in mission.pairs)),
+            (min(pair.vddh for pair in mission.pairs), max(pair.vddh for pair in mission.pairs)))
+    ranges = {model.name: span for model in models}
+    areas = {model.name: mission.sites[model.name] * SITE_AREA_UM2 for model in models}
+    return write(header, models, areas, ranges)
+
+
+def write(header, models, areas, ranges):
+    """Text of one Liberty file; areas and the shifters' voltage ranges are keyed by cell."""
+    slews = sorted({slew for model in models for slew in model.slews})
+    thresholds = header.thresholds
+    lines = [f"library ({header.name}) {{"]
+    lines += ["  /*"] + [f"   * {note}" for note in header.notes] + ["   */"]
 
     def percent(share):
         return f"{share * 100:g}"
@@ -254,34 +300,32 @@ def library(name, corner, mission, models, ages, origin):
         '  pulling_resistance_unit : "1kohm";',
         '  leakage_power_unit : "1nW";',
         f"  capacitive_load_unit {CAPACITANCE_UNIT};",
-        f"  input_threshold_pct_rise : {percent(characterise.INPUT_THRESHOLD)};",
-        f"  input_threshold_pct_fall : {percent(characterise.INPUT_THRESHOLD)};",
-        f"  output_threshold_pct_rise : {percent(characterise.OUTPUT_THRESHOLD)};",
-        f"  output_threshold_pct_fall : {percent(characterise.OUTPUT_THRESHOLD)};",
-        f"  slew_lower_threshold_pct_rise : {percent(characterise.SLEW_LOW)};",
-        f"  slew_lower_threshold_pct_fall : {percent(characterise.SLEW_LOW)};",
-        f"  slew_upper_threshold_pct_rise : {percent(characterise.SLEW_HIGH)};",
-        f"  slew_upper_threshold_pct_fall : {percent(characterise.SLEW_HIGH)};",
-        "  slew_derate_from_library : 1;",
+        f"  input_threshold_pct_rise : {percent(thresholds.input)};",
+        f"  input_threshold_pct_fall : {percent(thresholds.input)};",
+        f"  output_threshold_pct_rise : {percent(thresholds.output)};",
+        f"  output_threshold_pct_fall : {percent(thresholds.output)};",
+        f"  slew_lower_threshold_pct_rise : {percent(thresholds.slew_lower)};",
+        f"  slew_lower_threshold_pct_fall : {percent(thresholds.slew_lower)};",
+        f"  slew_upper_threshold_pct_rise : {percent(thresholds.slew_upper)};",
+        f"  slew_upper_threshold_pct_fall : {percent(thresholds.slew_upper)};",
+        f"  slew_derate_from_library : {thresholds.slew_derate:g};",
         "  nom_process : 1;",
-        f"  nom_temperature : {mission.temperature_c:g};",
-        f"  nom_voltage : {pair.vddh:g};",
+        f"  nom_temperature : {header.temperature_c:g};",
+        f"  nom_voltage : {header.voltage:g};",
         f"  default_max_transition : {slews[-1]:g};",
-        f"  voltage_map (VDDL, {pair.vddl:g});",
-        f"  voltage_map (VDDH, {pair.vddh:g});",
-        "  voltage_map (VSS, 0);",
-        f"  operating_conditions ({mission.section}_{corner.name}) {{",
+    ]
+    lines += [f"  voltage_map ({supply}, {volts:g});" for supply, volts in header.voltages]
+    lines += [
+        f"  operating_conditions ({header.operating}) {{",
         "    process : 1;",
-        f"    temperature : {mission.temperature_c:g};",
-        f"    voltage : {pair.vddh:g};",
+        f"    temperature : {header.temperature_c:g};",
+        f"    voltage : {header.voltage:g};",
         "  }",
-        f"  default_operating_conditions : {mission.section}_{corner.name};",
+        f"  default_operating_conditions : {header.operating};",
     ]
     for model in models:
         lines += _templates(model)
-    ranges = ((min(pair.vddl for pair in mission.pairs), max(pair.vddl for pair in mission.pairs)),
-              (min(pair.vddh for pair in mission.pairs), max(pair.vddh for pair in mission.pairs)))
     for model in models:
-        lines += _cell(model, mission.sites[model.name], ranges)
+        lines += _cell(model, areas[model.name], ranges, header)
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -144,3 +144,16 @@ def read(path):
     if sorted(used) != sorted(declared):
         raise LogicError(f"{path}: inputs {declared} differ from those used {used}")
     return Function(output, declared, tree)
+
+
+def assignment(text):
+    """Function from one assignment such as 'Y = !(A & B)'."""
+    match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(.*\S)\s*", str(text))
+    if not match:
+        raise LogicError(f"cannot read {text!r} as OUTPUT = EXPRESSION")
+    output, expression = match.groups()
+    tree = _parse(_tokens(expression))
+    inputs = _pins(tree, [])
+    if output in inputs:
+        raise LogicError(f"{text!r}: the output {output} is also an input")
+    return Function(output, inputs, tree)

@@ -68,16 +68,22 @@ def models(kit_name, section):
     return "\n".join(kit.section_lines(kit_name, section))
 
 
+def kit_file(kit_name, relative):
+    path = kit.kit_root(kit_name) / relative
+    if not path.is_file():
+        raise SpiceError(f"kit {kit_name!r} has no {relative}")
+    return path
+
+
 def deck_values(cell, conditions, netlist_path):
     """Header values that every cell deck at a corner shares."""
     return {
         "cell": cell.name,
         "corner": conditions.corner,
-        "models": models(conditions.kit, conditions.section),
+        "models": conditions.models or models(conditions.kit, conditions.section),
         "netlist": netlist_path,
         "temp": conditions.temperature_c,
-        "vddl": conditions.vddl,
-        "vddh": conditions.vddh,
+        "supplies": "\n".join(f"V{port} {port.lower()} 0 {conditions.rail(port):g}" for port in cell.supplies),
         "ports": " ".join(port.lower() for port in cell.ports),
     }
 

@@ -49,9 +49,9 @@ def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
     pin = cell.inputs[0]
     side = function.side_states(pin)[0]
     sense = function.sense(pin, side)
-    vin = conditions.vddl
-    vout = conditions.rail(characterise.output_supply(cell))
-    ramp = slew_ns * characterise.RAMP_PER_SLEW
+    vin = conditions.rail(cell.input_supply)
+    vout = conditions.rail(cell.output_supply)
+    ramp = slew_ns * conditions.thresholds.ramp_per_slew
     if FALL_AT_NS + ramp >= WINDOW_NS or RISE_AT_NS + ramp >= FALL_AT_NS:
         raise StudyError(f"{cell.name}: a {slew_ns:g} ns slew does not fit the study's window")
     sources = []
@@ -61,7 +61,7 @@ def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
                            f"{FALL_AT_NS}n {vin:g} {FALL_AT_NS + ramp:.6g}n 0)")
         else:
             sources.append(f"V{name} {name.lower()} 0 {vin * side[name]:g}")
-    supplies = [port for port in cell.supplies if port != "VSS"]
+    supplies = conditions.measured(cell)
     energy = [f"meas tran charge_{supply.lower()} integ i(V{supply}) from=0 to={WINDOW_NS}n" for supply in supplies]
     rising = sense == "positive_unate"
     values = {
@@ -73,8 +73,8 @@ def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
         "window": f"{WINDOW_NS}n",
         "maxstep": f"{characterise.MAXSTEP:.3e}",
         "pin": pin.lower(),
-        "input_mid": f"{characterise.INPUT_THRESHOLD * vin:g}",
-        "output_mid": f"{characterise.OUTPUT_THRESHOLD * vout:g}",
+        "input_mid": f"{conditions.thresholds.input * vin:g}",
+        "output_mid": f"{conditions.thresholds.output * vout:g}",
         "edge_rise": "rise" if rising else "fall",
         "edge_fall": "fall" if rising else "rise",
         "end_at": f"{WINDOW_NS - 0.001}n",

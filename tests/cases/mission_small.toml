@@ -32,6 +32,13 @@ settle_ns = 10.0
 sd_inv   = [0.0005, 0.00634, 0.08]
 sd_nand2 = [0.0005, 0.005, 0.05]
 
+[thresholds]
+input_pct      = 50
+output_pct     = 50
+slew_lower_pct = 20
+slew_upper_pct = 80
+slew_derate    = 1
+
 [library]
 cells = ["sd_inv", "sd_nand2"]
 

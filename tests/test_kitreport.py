@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# test_kitreport.py  Kit reference errors from sign-off's report
+# ----------------------------------------------------------------------
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from sidrift import kitreport
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = ROOT / "tests" / "fixtures" / "kit_reference"
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def sheet(tmp_path, rows, name="reference.tt.csv"):
+    path = tmp_path / name
+    path.write_text(HEADER + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_errors_are_own_minus_kit_over_kit(tmp_path):
+    rows = kitreport.read_csv(sheet(tmp_path, ["c,A-Y,combinational,cell_rise,0 0,110,100",
+                                               "c,A-Y,combinational,cell_rise,0 1,45,50",
+                                               "c,A-Y,combinational,cell_rise,1 0,-10,-20"]))
+    assert [round(row[3], 9) for row in rows] == [10.0, -10.0, 50.0]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_keeps_its_sign_whichever_order(tmp_path, order):
+    # Errors +10 %, -30 % and +29.9 %: the worst is -30 %, the median of the absolute errors 29.9 %
+    entries = ["c,A-Y,combinational,cell_fall,0 0,110,100",
+               "c,A-Y,combinational,cell_fall,0 1,70,100",
+               "c,A-Y,combinational,cell_fall,0 2,129.9,100"]
+    rows = kitreport.read_csv(sheet(tmp_path, [entries[index] for index in order]))
+    [entry] = kitreport.table_errors(rows)
+    assert (entry.worst_pct, entry.worst_index, entry.entries) == (pytest.approx(-30.0), "0 1", 3)
+    assert entry.median_pct == pytest.approx(29.9)
+    assert kitreport.cell_medians(rows) == {"c": pytest.approx(29.9)}
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["c,A-Y,combinational,cell_fall,0 0,abc,100"], "is not a number"),
+    (["c,A-Y,combinational,cell_fall,0 0,10,0"], "kit_ps is zero"),
+    ([], "no entries"),
+])
+def test_garbled_sheet_fails(tmp_path, rows, message):
+    with pytest.raises(kitreport.ReportError, match=message):
+        kitreport.read_csv(sheet(tmp_path, rows))
+
+
+def test_sheet_without_its_columns_or_file_fails(tmp_path):
+    path = tmp_path / "short.csv"
+    path.write_text("cell,table,own_ps\nc,cell_rise,1\n")
+    with pytest.raises(kitreport.ReportError, match="expected columns"):
+        kitreport.read_csv(path)
+    with pytest.raises(kitreport.ReportError, match="no such file"):
+        kitreport.read_csv(tmp_path / "absent.csv")
+
+
+def test_corner_medians_are_sign_off_figures(tmp_path):
+    data = {"figures": {"kit_median_error_tt_extracted_pct": 8.04},
+            "checks": {"reference": {"items": [{"name": "tt/extracted", "status": "pass"}]}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    assert kitreport.corner_medians(path) == {"tt": (8.04, "pass")}
+    data["figures"] = {}
+    path.write_text(json.dumps(data))
+    with pytest.raises(kitreport.ReportError, match="has no median figure"):
+        kitreport.corner_medians(path)
+    path.write_text("{")
+    with pytest.raises(kitreport.ReportError, match="cannot read"):
+        kitreport.corner_medians(path)

@@ -228,3 +228,48 @@ mutants. The table below gives the faults that changed the design and what cover
      - A test for each, and each was run against its mutant and failed there. The slew limit now takes
        the shorter phase at any duty, not half the high phase.
      - ``tests/test_config.py``, ``tests/test_sweep.py``, ``tests/test_liberty.py``.
+
+5. Kit reference
+================
+
+The second design review found that the kit gate could be met by leaving parts out, and building the gate
+found two faults of the kit's own views. The table below gives each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A missed kit median is left out and listed, and a whole corner may be left out. Had extraction
+       pushed tt_025C_1v80 over 10 %, it would have been dropped with CI still green, leaving the own
+       cells' process and temperature without a reference (second design review, finding 14).
+     - medium
+     - The configuration refuses to leave out inv_1, nand2_1, nor2_1 or the whole corner at
+       tt_025C_1v80. After sign-off, CI fails unless the tt library holds those cells and sign-off's tt
+       median passed. Only ss and ff parts and the kit shifter may be left out and listed.
+     - ``make kit-signoff`` (``sidrift kit check``) in CI; ``tests/test_kitcells.py`` with a library that
+       lacks a logic cell, a failed or missing report and a configuration that leaves a required part out.
+   * - 24
+     - The kit's schematic of lpflow_lsbuf_lh_isowell_4 leaves the sources of its output stage and input
+       inverter on a_424_82#, a net that reaches no port, while its layout joins that net to VGND.
+       ``signoff extract`` refused the cell.
+     - medium
+     - ``sidrift kit schematics`` writes the kit's schematic with that net joined to VGND, and
+       ``signoff/kit.toml`` names it with VGND as a joined port.
+     - Sign-off's extraction match and logic check of the shifter in ``make test``; the join in
+       ``tests/test_netlist.py``.
+   * - 25
+     - The kit's index grid is too coarse for the interpolation bound. Grid midpoints of cell_fall at
+       slow slews and small loads missed by up to 2.0 (tt), 3.1 (ss) and 4.0 (ff) times the bound, and
+       sign-off's arcs check failed two points between the grid's.
+     - medium
+     - Geometric midpoints of the upper slew intervals are added for the logic cells in
+       ``config/kit.toml``.
+     - Sign-off's arcs check, which passed all 219 items of ``make kit-all`` at commit 29666bb;
+       ``make kit-refine`` for every midpoint.
+

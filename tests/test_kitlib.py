@@ -229,7 +229,7 @@ def test_missing_lef_is_refused(tmp_path):
 def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.skip("PDK_ROOT is not set, so the kit's Liberty and LEF files cannot be found")
+        pytest.fail("PDK_ROOT is not set, so the kit's Liberty and LEF files cannot be found")
     return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 
 

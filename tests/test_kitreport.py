@@ -73,3 +73,22 @@ def test_corner_medians_are_sign_off_figures(tmp_path):
     path.write_text("{")
     with pytest.raises(kitreport.ReportError, match="cannot read"):
         kitreport.corner_medians(path)
+
+
+# ----------------------------------------------------------------------
+# Figures of the kit reference document
+# ----------------------------------------------------------------------
+
+def test_document_figure_matches_the_sheet_it_came_from():
+    # The fixture holds sign-off's inv_1 entries at tt from the run the document names
+    rows = kitreport.read_csv(FIXTURES / "reference.tt_025C_1v80.inv_1.csv")
+    errors = {entry.table: entry for entry in kitreport.table_errors(rows)}
+    line = next(line for line in (ROOT / "doc" / "kit_reference.rst").read_text().splitlines()
+                if re.match(r"tt_025C_1v80\s+inv_1\s", line))
+    cells = re.split(r"\s{2,}", line.strip())
+    assert cells[2] == f"{kitreport.cell_medians(rows)['sky130_fd_sc_hd__inv_1']:.1f}"
+    rise = errors["rise_transition"]
+    assert cells[5] == f"{rise.median_pct:.1f} / {rise.worst_pct:+.1f}"
+    # One entry by hand: 1916.33 ps against the kit's 1475.3 ps at 53.1 ps and 181.3 fF
+    entry = next(row for row in rows if row[1] == "rise_transition" and row[2] == "2 6")
+    assert entry[3] == pytest.approx((1916.33 - 1475.3) / 1475.3 * 100)

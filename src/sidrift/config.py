@@ -170,14 +170,18 @@ def thresholds_of(table, where):
         raise ConfigError(f"{where}: [thresholds] {error}") from None
 
 
-def load(path):
-    path = Path(path)
+def read_toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise ConfigError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path)
 
     unknown = sorted(set(data) - set(SCHEMA))
     if unknown:

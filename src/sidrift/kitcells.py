@@ -8,12 +8,11 @@ import logging
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build, characterise, kitlib, liberty, logic, netlist, readback, refine, spice
-from .config import ConfigError, _positive_ascending, _typed
+from .config import ConfigError, _positive_ascending, _typed, read_toml
 
 log = logging.getLogger("sidrift")
 
@@ -139,12 +138,7 @@ def _names(values, where):
 
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ConfigError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+    data = read_toml(path)
     unknown = sorted(set(data) - set(SCHEMA))
     if unknown:
         raise ConfigError(f"{path}: unknown key {unknown[0]!r}")

@@ -105,28 +105,34 @@ def short(cell):
     return cell.removeprefix("sky130_fd_sc_hd__")
 
 
+def simple_table(header, rows):
+    """A reStructuredText simple table."""
+    widths = [max(len(str(line[column])) for line in [header, *rows]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(values):
+        return "  ".join(str(value).ljust(width) for value, width in zip(values, widths)).rstrip()
+
+    return [rule, line(header), rule, *[line(row) for row in rows], rule]
+
+
 def text(folder):
     """Tables of sign-off's medians and each cell's errors, as reStructuredText."""
     folder = Path(folder)
     medians = corner_medians(folder / "report.json")
-    lines = ["Sign-off's median of every corner:", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - Median (%)", "     - Result"]
-    for corner, (value, status) in medians.items():
-        lines += [f"   * - {corner}", f"     - {value:.2f}", f"     - {status}"]
-    lines += ["", "Each cell's median of the absolute error, and each table's median and signed worst error, "
-              "from sign-off's entries (own minus kit, over kit):", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Corner", "     - Cell", "     - Cell median (%)"]
-    lines += [f"     - {table} median / worst (%)" for table in TABLES]
+    lines = simple_table(["Corner", "Median (%)", "Result"],
+                         [[corner, f"{value:.2f}", status] for corner, (value, status) in medians.items()])
+    rows = []
     for corner in medians:
-        rows = read_csv(folder / "models" / f"reference.{corner}.csv")
-        errors = {(entry.cell, entry.table): entry for entry in table_errors(rows)}
-        for cell, median in cell_medians(rows).items():
-            lines += [f"   * - {corner}", f"     - {short(cell)}", f"     - {median:.1f}"]
+        entries = read_csv(folder / "models" / f"reference.{corner}.csv")
+        errors = {(entry.cell, entry.table): entry for entry in table_errors(entries)}
+        for cell, median in cell_medians(entries).items():
+            row = [corner, short(cell), f"{median:.1f}"]
             for table in TABLES:
                 entry = errors.get((cell, table))
-                lines.append(f"     - {entry.median_pct:.1f} / {entry.worst_pct:+.1f}" if entry else "     - none")
+                row.append(f"{entry.median_pct:.1f} / {entry.worst_pct:+.1f}" if entry else "none")
+            rows.append(row)
+    lines += [""] + simple_table(["Corner", "Cell", "Median (%)", *(f"{table} (%)" for table in TABLES)], rows)
     return "\n".join(lines) + "\n"
 
 

@@ -10,7 +10,8 @@ mission time. One Liberty file is written per corner.
 The project needs Python 3.11 (as `python3`), git, ngspice, Yosys, OpenSTA (`sta`), Icarus Verilog and the
 sky130A kit under `$PDK_ROOT`. Sign-off uses `signoff`, the machine's sign-off command, which the project
 needs on PATH. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sidrift.toml` is signed off;
-`SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+`SIGNOFF OPEN` means that every failure stands on `signoff/pending`. `signoff run signoff/kit.toml` ends in
+`SIGNOFF OPEN` while kit cells or corners stand left out.
 
 The two commands below do all the work on a fresh clone. Each first makes the Python environment `.venv`
 from the dependencies of `pyproject.toml`, or reuses it while `pyproject.toml` is unchanged. The package
@@ -18,8 +19,8 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
-| `make test`  | unit tests, then all of `make study` afresh, `signoff run` and the pending list          |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
+| `make test`  | unit tests, then all of `make study` afresh, `signoff run` of both configurations and the pending list |
 
 `make study` took 5 min 18 s on eight cores and 17 min 23 s on two (`taskset -c 2,3`, while a CI run held
 two other cores), each on a fresh clone of commit ba887e3 with the environment already made. Making `.venv`
@@ -34,6 +35,7 @@ The make variables and options below change what is built and where.
 |-------------------------|-----------------------|--------------------------------------------------------------|
 | `CONFIG`                | `config/mission.toml` | mission configuration: pairs, times, grid and cells          |
 | `BUILD`                 | `build`               | build folder                                                 |
+| `KIT_CONFIG`            | `config/kit.toml`     | kit cells, kit corners, their grid and the parts left out    |
 | `CORNER`                |                       | corner of `make corner`, such as `lo_10y`                    |
 | `FIGURES`               | `yes`                 | `no` leaves the study figures out of `make corner`           |
 | `SIDRIFT_WORKERS`       | every core            | parallel ngspice runs, one thread each                       |
@@ -46,6 +48,15 @@ faulty model can make a cell too slow for the study's 4 ns window. `make aged` r
 `cells/aged` and the specify delays of the Verilog models. `python -m sidrift refine CORNER...` (with
 `PYTHONPATH=src`) simulates every grid midpoint of built corners and reports the interpolation error against
 the 5 % or 2 ps bound in `build/results/refine.csv`.
+
+The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
+`signoff extract signoff/kit.toml` and characterises the extracted cells into one library per kit corner,
+leaving out the parts that `config/kit.toml` lists. `make kit-all` builds those parts too, to measure them
+again, and `make kit-refine` reports the interpolation error of the kit grids in
+`build/results/kit_refine.csv`. `make kit-signoff` runs `signoff run signoff/kit.toml` and then fails unless
+the typical corner's library holds inv_1, nand2_1 and nor2_1 and its median passed.
+`python -m sidrift kit probe CORNER CELL SLEW_NS LOAD_PF` simulates one point again with the pull-up as
+pfet_01v8 and with the models of libs.tech/ngspice.
 
 ## 2. Outputs
 
@@ -66,6 +77,10 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `sta/sidrift_CORNER/`                 | OpenSTA power, timing and limit checks, script and log          |
 | `run/workerN/`                        | ngspice decks and logs, one folder per worker                   |
 | `signoff/sidrift/`                    | sign-off's report.json and the logs of its tools                |
+| `lib/kit/sidrift_kit_CORNER.lib`      | Liberty of the kit cells at one kit corner                      |
+| `kit/schematic/CELL.spice`            | kit schematic with the nets its layout joins, for extraction    |
+| `extracted/CELL.spice`                | kit cell extracted by `signoff extract`, the netlist characterised |
+| `signoff/kit/`                        | sign-off's report of the kit libraries, with `models/reference.CORNER.csv` |
 
 ## 3. Cells
 
@@ -141,3 +156,7 @@ project. The project tests its own code under `tests/`, reads every library back
 maps the test design with Yosys, runs OpenSTA's `report_power` and `report_checks` on every library and
 fails on any warning, and refuses an accuracy check on the pending list. `signoff/pending` lists every part
 of the plan that is not built yet.
+
+The characteriser is held to the kit's own tables by `signoff/kit.toml`: sign-off's median error of the
+extracted kit cells against the kit's timing tables must be at most the specification's 10 % at each kit
+corner. The method, the results and the parts left out are in `doc/kit_reference.rst`.

@@ -46,7 +46,8 @@ def test_kit_configuration_loads(settings):
     assert settings.leaves_out("ff_n40C_1v95") and settings.leaves_out("ff_n40C_1v95", INV)
     assert not settings.leaves_out(TT, INV)
     # Added slews join the kit's own index
-    assert len(settings.slews(TT, INV)) == 12 and len(settings.slews(TT, settings.cells[3].name)) == 7
+    assert len(settings.slews(TT, INV)) == 13 and len(settings.slews(TT, settings.cells[3].name)) == 7
+    assert len(settings.loads(TT, INV)) == 8 and len(settings.loads("ss_100C_1v60", INV)) == 7
 
 
 @pytest.mark.parametrize("edit, message", [

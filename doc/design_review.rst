@@ -270,6 +270,6 @@ found two faults of the kit's own views. The table below gives each with what co
      - medium
      - Geometric midpoints of the upper slew intervals are added for the logic cells in
        ``config/kit.toml``.
-     - Sign-off's arcs check, which passed all 219 items of ``make kit-all`` at commit 29666bb;
+     - Sign-off's arcs check, which passed all 219 items of ``make kit-all`` at commit 6586dba;
        ``make kit-refine`` for every midpoint.
 

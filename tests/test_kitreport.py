@@ -90,5 +90,5 @@ def test_document_figure_matches_the_sheet_it_came_from():
     rise = errors["rise_transition"]
     assert cells[5] == f"{rise.median_pct:.1f} / {rise.worst_pct:+.1f}"
     # One entry by hand: 1916.33 ps against the kit's 1475.3 ps at 53.1 ps and 181.3 fF
-    entry = next(row for row in rows if row[1] == "rise_transition" and row[2] == "2 6")
+    entry = next(row for row in rows if row[1] == "rise_transition" and row[2] == "2 7")
     assert entry[3] == pytest.approx((1916.33 - 1475.3) / 1475.3 * 100)

@@ -170,25 +170,26 @@ def thresholds_of(table, where):
         raise ConfigError(f"{where}: [thresholds] {error}") from None
 
 
-def read_toml(path):
+def read_toml(path, known, required):
+    """A TOML file whose top-level keys are all known and hold every required one."""
     try:
-        return tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise ConfigError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
+    unknown = sorted(set(data) - set(known))
+    if unknown:
+        raise ConfigError(f"{path}: unknown key {unknown[0]!r}")
+    for name in required:
+        if name not in data:
+            raise ConfigError(f"{path}: missing [{name}]")
+    return data
 
 
 def load(path):
     path = Path(path)
-    data = read_toml(path)
-
-    unknown = sorted(set(data) - set(SCHEMA))
-    if unknown:
-        raise ConfigError(f"{path}: unknown key {unknown[0]!r}")
-    for name in SCHEMA:
-        if name not in data:
-            raise ConfigError(f"{path}: missing [{name}]")
+    data = read_toml(path, SCHEMA, SCHEMA)
 
     process = _section(data["process"], "process", path)
     ageing = _section(data["ageing"], "ageing", path)

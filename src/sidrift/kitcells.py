@@ -138,13 +138,7 @@ def _names(values, where):
 
 def load(path):
     path = Path(path)
-    data = read_toml(path)
-    unknown = sorted(set(data) - set(SCHEMA))
-    if unknown:
-        raise ConfigError(f"{path}: unknown key {unknown[0]!r}")
-    for name in ("process", "ports", "corner", "cell", "required", "grid"):
-        if name not in data:
-            raise ConfigError(f"{path}: missing [{name}]")
+    data = read_toml(path, SCHEMA, ("process", "ports", "corner", "cell", "required", "grid"))
 
     process = _table(data["process"], "process", path)
     ports = _table(data["ports"], "ports", path)

@@ -230,3 +230,9 @@ def test_probe_repeats_the_point_and_changes_one_thing_at_a_time(tmp_path, setti
     assert results["models of libs.tech/ngspice"]["cell_fall"] != results["as extracted"]["cell_fall"]
     with pytest.raises(kitcells.KitError, match="no cell named"):
         kitcells.probe(chosen, TT, "sky130_fd_sc_hd__nokit_1", 0.05, 0.02, tmp_path / "probe")
+
+
+@pytest.mark.parametrize("point, covered", [(0.0230506 * (1 + 0.9e-5), True), (0.0230506 * (1 + 1.1e-5), False),
+                                            (0.0230506 * (1 - 1.1e-5), False)])
+def test_kit_index_point_is_on_the_grid_within_its_printed_digits(point, covered):
+    assert kitcells.covers([0.01, 0.0230506, 0.0531329], [0.01, point]) is covered

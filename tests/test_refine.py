@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from sidrift import refine
-from sidrift.characterise import Arc, CellModel
+from sidrift.characterise import Arc, CellModel, CharacterisationError
 
 
 def model(slews, loads, function):
@@ -47,3 +47,37 @@ def test_bound_takes_the_larger_of_percent_and_floor():
     assert refine.bound(0.1, 5.0, 0.002) == pytest.approx(0.005)
     assert refine.bound(0.01, 5.0, 0.002) == pytest.approx(0.002)
     assert refine.bound(-0.1, 5.0, 0.002) == pytest.approx(0.005)
+
+
+# ----------------------------------------------------------------------
+# Report of every midpoint
+# ----------------------------------------------------------------------
+
+def miss(ratio):
+    return refine.Miss("cell_fall", "A", 1.0, 0.001, 0.05, 0.05, ratio)
+
+
+@pytest.mark.parametrize("ratios", [(0.4, 0.99), (0.99, 0.4)])
+def test_report_prints_each_cells_worst_whichever_order(tmp_path, capsys, ratios):
+    from sidrift.__main__ import write_refine
+    write_refine(tmp_path / "refine.csv", [("tt", "inv_1", miss(ratio)) for ratio in ratios])
+    printed = capsys.readouterr().out
+    assert "inv_1     worst  0.99 of bound" in printed and "worst midpoint error: 0.99" in printed
+    assert len((tmp_path / "refine.csv").read_text().splitlines()) == 3
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.0, False), (1.001, True)])
+def test_report_fails_just_past_the_bound(tmp_path, ratio, fails):
+    from sidrift.__main__ import write_refine
+    rows = [("tt", "inv_1", miss(0.2)), ("ss", "nor2_1", miss(ratio))]
+    if fails:
+        with pytest.raises(CharacterisationError, match="misses the interpolation bound"):
+            write_refine(tmp_path / "refine.csv", rows)
+    else:
+        write_refine(tmp_path / "refine.csv", rows)
+
+
+def test_report_of_nothing_fails(tmp_path):
+    from sidrift.__main__ import write_refine
+    with pytest.raises(CharacterisationError, match="no midpoint was compared"):
+        write_refine(tmp_path / "refine.csv", [])

@@ -217,7 +217,8 @@ def test_probe_repeats_the_point_and_changes_one_thing_at_a_time(tmp_path, setti
     (tmp_path / "cell").mkdir()
     cell, function = kit_inverter(tmp_path / "cell", settings, "w=1e+06u")
     chosen = dataclasses.replace(settings, netlist=str(tmp_path / "cell" / "{cell}.spice"))
-    results = kitcells.probe(chosen, TT, INV, 0.05, 0.02, tmp_path / "probe")
+    # The ngspice library takes over 30 s to load, so its deck is only read here
+    results = kitcells.probe(chosen, TT, INV, 0.05, 0.02, tmp_path / "probe", kitcells.PROBES[:2])
     conditions = kitcells.conditions(settings, settings.corner(TT), kitlib.header(settings.kit_liberty(TT)))
     model = characterise.characterise(cell, function, cell.path, conditions, [0.05], [0.02], settings.settle_ns,
                                       tmp_path / "direct")
@@ -227,9 +228,13 @@ def test_probe_repeats_the_point_and_changes_one_thing_at_a_time(tmp_path, setti
     assert results["pull-up pfet_01v8"]["rise_transition"] < 0.9 * results["as extracted"]["rise_transition"]
     assert results["pull-up pfet_01v8"]["fall_transition"] == pytest.approx(
         results["as extracted"]["fall_transition"], rel=0.02)
-    assert results["models of libs.tech/ngspice"]["cell_fall"] != results["as extracted"]["cell_fall"]
+    other = kitcells.probe_conditions(conditions, settings, settings.corner(TT))
+    text = characterise.deck(cell, function, cell.path, other, [0.05], [0.02], settings.settle_ns)[0]
+    assert "libs.tech/ngspice/sky130.lib.spice tt\n" in text and "libs.tech/combined" not in text
     with pytest.raises(kitcells.KitError, match="no cell named"):
         kitcells.probe(chosen, TT, "sky130_fd_sc_hd__nokit_1", 0.05, 0.02, tmp_path / "probe")
+    with pytest.raises(kitcells.KitError, match="no probe named"):
+        kitcells.probe(chosen, TT, INV, 0.05, 0.02, tmp_path / "probe", ["pull-up lvt"])
 
 
 @pytest.mark.parametrize("point, covered", [(0.0230506 * (1 + 0.9e-5), True), (0.0230506 * (1 + 1.1e-5), False),

@@ -384,6 +384,9 @@ def build_libraries(config, out, workers, everything=False):
             if everything or not config.leaves_out(corner.name, cell.name):
                 keys.append((corner, cell.name))
 
+    # Corners with the slowest slews take longest, so they start first
+    keys.sort(key=lambda key: -max(config.slews(key[0].name, key[1])))
+
     def job(folder, corner, name):
         cell, parsed, path = cells[name]
         return characterise.characterise(parsed, cell.function, path.resolve(), prepared[corner.name],
@@ -506,7 +509,13 @@ PROBES = ("as extracted", "pull-up pfet_01v8", "models of libs.tech/ngspice")
 PROBE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def probe(config, corner_name, cell_name, slew_ns, load_pf, folder):
+def probe_conditions(base, config, corner):
+    """Conditions of the probe with the kit's other model library."""
+    library = spice.kit_file(config.kit, "libs.tech/ngspice/sky130.lib.spice")
+    return dataclasses.replace(base, models=f".lib {library} {corner.section}")
+
+
+def probe(config, corner_name, cell_name, slew_ns, load_pf, folder, names=PROBES):
     """Table values of one grid point with the netlist as extracted and with each change, in ns."""
     corner = config.corner(corner_name)
     cells = [cell for cell in config.cells if cell.name == cell_name]
@@ -518,7 +527,9 @@ def probe(config, corner_name, cell_name, slew_ns, load_pf, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     results = {}
-    for name in PROBES:
+    for name in names:
+        if name not in PROBES:
+            raise KitError(f"no probe named {name!r}; the probes are {', '.join(PROBES)}")
         chosen, where, netlist_path = base, parsed, path.resolve()
         if name == "pull-up pfet_01v8":
             text = path.read_text()
@@ -528,8 +539,7 @@ def probe(config, corner_name, cell_name, slew_ns, load_pf, folder):
             netlist_path.write_text(text.replace("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8"))
             where = netlist.parse(netlist_path, expect=cell.name, ports=roles(config, cell))
         elif name == "models of libs.tech/ngspice":
-            library = spice.kit_file(config.kit, "libs.tech/ngspice/sky130.lib.spice")
-            chosen = dataclasses.replace(base, models=f".lib {library} {corner.section}")
+            chosen = probe_conditions(base, config, corner)
         model = characterise.characterise(where, cell.function, netlist_path, chosen, [slew_ns], [load_pf],
                                           config.settle_ns, folder / name.replace(" ", "_").replace("/", "_"))
         arc = model.arcs[model.inputs[0]]

@@ -217,8 +217,9 @@ def test_probe_repeats_the_point_and_changes_one_thing_at_a_time(tmp_path, setti
     (tmp_path / "cell").mkdir()
     cell, function = kit_inverter(tmp_path / "cell", settings, "w=1e+06u")
     chosen = dataclasses.replace(settings, netlist=str(tmp_path / "cell" / "{cell}.spice"))
-    # The ngspice library takes over 30 s to load, so its deck is only read here
+    # The ngspice library takes over 30 s to load, so its decks are only read here
     results = kitcells.probe(chosen, TT, INV, 0.05, 0.02, tmp_path / "probe", kitcells.PROBES[:2])
+    assert kitcells.PROBES[2:] == ("models of libs.tech/ngspice", "both changes")
     conditions = kitcells.conditions(settings, settings.corner(TT), kitlib.header(settings.kit_liberty(TT)))
     model = characterise.characterise(cell, function, cell.path, conditions, [0.05], [0.02], settings.settle_ns,
                                       tmp_path / "direct")

@@ -505,7 +505,7 @@ def check_required(config, library, report):
 
 # A second simulation of one grid point, each with one change to the
 # netlist or the device models
-PROBES = ("as extracted", "pull-up pfet_01v8", "models of libs.tech/ngspice")
+PROBES = ("as extracted", "pull-up pfet_01v8", "models of libs.tech/ngspice", "both changes")
 PROBE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -531,14 +531,14 @@ def probe(config, corner_name, cell_name, slew_ns, load_pf, folder, names=PROBES
         if name not in PROBES:
             raise KitError(f"no probe named {name!r}; the probes are {', '.join(PROBES)}")
         chosen, where, netlist_path = base, parsed, path.resolve()
-        if name == "pull-up pfet_01v8":
+        if name in ("pull-up pfet_01v8", "both changes"):
             text = path.read_text()
             if "sky130_fd_pr__pfet_01v8_hvt" not in text:
                 raise KitError(f"{path}: has no sky130_fd_pr__pfet_01v8_hvt to change")
             netlist_path = (folder / f"{cell.name}_svt.spice").resolve()
             netlist_path.write_text(text.replace("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8"))
             where = netlist.parse(netlist_path, expect=cell.name, ports=roles(config, cell))
-        elif name == "models of libs.tech/ngspice":
+        if name in ("models of libs.tech/ngspice", "both changes"):
             chosen = probe_conditions(base, config, corner)
         model = characterise.characterise(where, cell.function, netlist_path, chosen, [slew_ns], [load_pf],
                                           config.settle_ns, folder / name.replace(" ", "_").replace("/", "_"))

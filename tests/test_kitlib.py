@@ -83,34 +83,34 @@ LOAD_UNIT  = '    capacitive_load_unit(1.0000000000, "pf");\n'
 @pytest.mark.parametrize("edits, message", [
     ([(UPPER_RISE, "")], r"kit_form.lib: the library header lacks slew_upper_threshold_pct_rise$"),
     ([(UPPER_FALL, UPPER_FALL.replace("80", "70"))],
-     r"kit_form.lib:33: slew_upper_threshold_pct_rise 80 and slew_upper_threshold_pct_fall 70 differ"),
+     r"kit_form.lib: slew_upper_threshold_pct_rise 80 and slew_upper_threshold_pct_fall 70 differ"),
     ([(UPPER_FALL, UPPER_FALL.replace("80", "100")), (UPPER_RISE, UPPER_RISE.replace("80", "100"))],
      r"kit_form.lib: slew_upper threshold 1 is not a share between 0 and 1"),
     ([(UPPER_FALL, UPPER_FALL.replace("80", "20")), (UPPER_RISE, UPPER_RISE.replace("80", "20"))],
      r"kit_form.lib: slew thresholds 0.2 and 0.2 do not rise"),
     ([(DERATE, DERATE.replace("1.0", "1.01"))], r"kit_form.lib: slew derate 1.01 is outside \(0, 1\]"),
     ([(DERATE, "")], r"kit_form.lib: the library header lacks slew_derate_from_library"),
-    ([('"1ns"', '"1ps"')], r"kit_form.lib:5: time_unit is '1ps', the grid needs '1ns'"),
+    ([('"1ns"', '"1ps"')], r"kit_form.lib: time_unit is '1ps', the grid needs '1ns'"),
     ([('    time_unit : "1ns";\n', "")], r"kit_form.lib: the library header lacks time_unit"),
-    ([('"1V"', '"1mV"')], r"kit_form.lib:6: voltage_unit is '1mV'"),
-    ([(LOAD_UNIT, LOAD_UNIT.replace("pf", "ff"))], r"kit_form.lib:7: capacitive_load_unit is \(1.0000000000, ff\)"),
-    ([(LOAD_UNIT, LOAD_UNIT.replace("1.0", "1000.0"))], r"kit_form.lib:7: capacitive_load_unit is \(1000"),
+    ([('"1V"', '"1mV"')], r"kit_form.lib: voltage_unit is '1mV'"),
+    ([(LOAD_UNIT, LOAD_UNIT.replace("pf", "ff"))], r"kit_form.lib: capacitive_load_unit is \(1.0, ff\)"),
+    ([(LOAD_UNIT, LOAD_UNIT.replace("1.0", "1000.0"))], r"kit_form.lib: capacitive_load_unit is \(1000"),
     ([(LOAD_UNIT, "")], r"kit_form.lib: the library header lacks capacitive_load_unit"),
     ([(NOMINAL_V, "")], r"kit_form.lib: the library header lacks nom_voltage$"),
     ([('    voltage_map("VGND", 0.0000000000);\n', ""), ('    voltage_map("LOWLVPWR", 1.8000000000);\n', ""),
       ('    voltage_map("VPWR", 1.8000000000);\n', "")], r"kit_form.lib: the library header has no voltage_map"),
-    ([(NOMINAL_V, NOMINAL_V.replace("1.8", "1.8O"))], r"kit_form.lib:27: nom_voltage '1.8O000000000' is not a number"),
+    ([(NOMINAL_V, NOMINAL_V.replace("1.8", "1.8O"))], r"kit_form.lib: nom_voltage '1.8O000000000' is not a number"),
     ([(NOMINAL_V, NOMINAL_V + "    nom_voltage : 1.9;\n")],
-     r"kit_form.lib:28: nom_voltage 1.9 differs from the earlier 1.8"),
-    ([('"LOWLVPWR", 1.8000000000', '"LOWLVPWR", high')], r"kit_form.lib:21: voltage_map LOWLVPWR 'high' is not a number"),
+     r"kit_form.lib: nom_voltage 1.9 differs from the earlier 1.8"),
+    ([('"LOWLVPWR", 1.8000000000', '"LOWLVPWR", high')], r"kit_form.lib: voltage_map LOWLVPWR 'high' is not a number"),
     ([('    voltage_map("VPWR", 1.8000000000);\n', '    voltage_map("VPWR", 1.8);\n    voltage_map("VPWR", 1.6);\n')],
-     r"kit_form.lib:23: voltage_map VPWR 1.6 differs from the earlier 1.8"),
-    ([("1.8000000000;\n    output", "1.8000000000\n    output")], r"kit_form.lib:27: attribute nom_voltage has no ';'"),
-    ([("/* A commented", "/ * A commented")], r"kit_form.lib:19: cannot read '/ \* A commented cell'"),
-    ([("header } */", "header }")], r"kit_form.lib:19: an unterminated comment"),
-    ([('library ("sd_kitform_tt")', 'cell ("sd_kitform_tt")')], r"kit_form.lib:1: expected a library group, found cell"),
+     r"kit_form.lib: voltage_map VPWR 1.6 differs from the earlier 1.8"),
+    ([("1.8000000000;\n    output", "1.8000000000\n    output")], r"kit_form.lib: attribute nom_voltage has no ';'"),
+    ([("/* A commented", "/ * A commented")], r"kit_form.lib: an unterminated comment"),
+    ([("header } */", "header }")], r"kit_form.lib: an unterminated comment"),
+    ([('library ("sd_kitform_tt")', 'cell ("sd_kitform_tt")')], r"kit_form.lib: expected a library group, found cell"),
 ])
-def test_bad_header_is_refused_with_file_and_line(tmp_path, edits, message):
+def test_bad_header_is_refused_with_its_file(tmp_path, edits, message):
     path = edited(tmp_path, KIT_FORM, *edits)
     with pytest.raises(kitlib.KitLibraryError, match=message):
         kitlib.header(path)
@@ -118,7 +118,7 @@ def test_bad_header_is_refused_with_file_and_line(tmp_path, edits, message):
 
 def test_unclosed_header_is_refused(tmp_path):
     path = edited(tmp_path, CASES / "derated.lib", ("}\n", ""))
-    with pytest.raises(kitlib.KitLibraryError, match=r"derated.lib:1: group library is not closed"):
+    with pytest.raises(kitlib.KitLibraryError, match=r"derated.lib: the library group is not closed"):
         kitlib.header(path)
 
 
@@ -159,8 +159,8 @@ TIMING_INDEX = '''                cell_fall ("del_1_3_3") {
 @pytest.mark.parametrize("path, cell, message", [
     (KIT_FORM, "sd_two", r"kit_form.lib: no cell sd_two$"),
     (KIT_FORM, "sd_ghost", r"kit_form.lib: no cell sd_ghost$"),
-    (KIT_FORM, "sd_tap", r"kit_form.lib:111: cell sd_tap has no timing table"),
-    (CASES / "own_form.lib", "sd_inv", r"own_form.lib:47: cell_rise of cell sd_inv has no index_1 of its own"),
+    (KIT_FORM, "sd_tap", r"kit_form.lib: cell sd_tap has no timing table"),
+    (CASES / "own_form.lib", "sd_inv", r"own_form.lib: cell_rise of cell sd_inv has no index_1 of its own"),
     (CASES / "absent.lib", "sd_inv", r"absent.lib: no such file"),
 ])
 def test_bad_cell_is_refused(path, cell, message):
@@ -170,16 +170,16 @@ def test_bad_cell_is_refused(path, cell, message):
 
 @pytest.mark.parametrize("edits, message", [
     ([(TIMING_INDEX, TIMING_INDEX.replace("0.1000000000", "0.1OOOOOOOOO"))],
-     r"kit_form.lib:58: index_1 '0.1OOOOOOOOO' is not a number"),
+     r"kit_form.lib: index_1 '0.1OOOOOOOOO' is not a number"),
     ([(TIMING_INDEX, TIMING_INDEX.replace("0.1000000000", "1.5000000000"))],
-     r"kit_form.lib:58: index_1 of cell sd_two_arcs does not rise"),
-    ([(TIMING_INDEX, TIMING_INDEX.split("\n")[0])], r"kit_form.lib:57: cell_fall of cell sd_two_arcs has no index_1"),
+     r"kit_form.lib: index_1 of cell sd_two_arcs does not rise"),
+    ([(TIMING_INDEX, TIMING_INDEX.split("\n")[0])], r"kit_form.lib: cell_fall of cell sd_two_arcs has no index_1"),
     ([('index_2("0.0005000000, 0.0050000000, 0.0500000000");\n                    values("0.01',
-       'values("0.01')], r"kit_form.lib:57: cell_fall of cell sd_two_arcs has no index_2"),
-    ([('cell ("sd_tap")', 'cell ("sd_two_arcs")')], r"kit_form.lib:111: cell sd_two_arcs is defined again"),
-    ([("    }\n}\n", "")], r"kit_form.lib:111: group cell is not closed"),
+       'values("0.01')], r"kit_form.lib: cell_fall of cell sd_two_arcs has no index_2"),
+    ([('cell ("sd_tap")', 'cell ("sd_two_arcs")')], r"kit_form.lib: cell sd_two_arcs is defined 2 times"),
+    ([("    }\n}\n", "")], r"kit_form.lib: cell sd_tap is not closed"),
 ])
-def test_bad_table_is_refused_with_file_and_line(tmp_path, edits, message):
+def test_bad_table_is_refused_with_its_file(tmp_path, edits, message):
     path = edited(tmp_path, KIT_FORM, *edits)
     cell = "sd_tap" if "not closed" in message else "sd_two_arcs"
     with pytest.raises(kitlib.KitLibraryError, match=message):

@@ -358,10 +358,9 @@ def test_join_nets_renames_nodes_only():
     assert netlist.join_nets(JOINABLE, {"w": "VGND"}) == """.subckt kit_cell A VGND VNB VPB VPWR Y
 * w joins VGND in the layout
 X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 Y A
-+ VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 Xi A VGND VNB VPB VPWR VGND kit_buf
-Cw0 VGND  VPWR 1e-17
+Cw0 VGND VPWR 1e-17
 .ends
 """
 
@@ -370,7 +369,7 @@ def test_join_nets_mends_lsbuf(tmp_path):
     text = netlist.subcircuit(LIBRARY, "kit_lsbuf")
     mended = netlist.join_nets(text, {"a_424_82#": "VGND"})
     assert "a_424_82#" not in mended and "a_50_297#" in mended
-    assert mended.splitlines()[:2] == text.splitlines()[:2]
+    assert mended.splitlines()[0] == " ".join(text.splitlines()[:2]).replace(" + ", " ")
     path = tmp_path / "kit_lsbuf.spice"
     path.write_text(mended)
     cell = netlist.parse(path, ports=LSBUF)

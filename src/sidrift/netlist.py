@@ -383,54 +383,29 @@ def subcircuit(path, name):
     return block if block.endswith("\n") else block + "\n"
 
 
-@dataclass(frozen=True)
-class _Word:
-    line: int
-    start: int
-    end: int
-    text: str
-
-
-def _statements(lines):
-    """Words of each logical line, with their places in the raw lines."""
-    statements = []
-    for index, line in enumerate(lines):
-        words = [_Word(index, match.start(), match.end(), match.group()) for match in re.finditer(r"\S+", line)]
-        if not words or not words[0].text.startswith("+"):
-            statements.append(words)
-            continue
-        marker = words[0]
-        rest = [_Word(index, marker.start + 1, marker.end, marker.text[1:])] if len(marker.text) > 1 else []
-        if statements:
-            statements[-1].extend(rest + words[1:])
-    return statements
-
-
 def _nodes(words):
-    if not words:
-        return []
-    kind = words[0].text[0].lower()
-    if kind == "c":
-        return words[1:3]
+    """Positions of the nodes among an element line's words."""
+    kind = words[0][0].lower()
+    if kind in "cr":
+        return range(1, 3)
     if kind == "m":
-        return words[1:5]
+        return range(1, 5)
     if kind == "x":
         # A subcircuit instance has more than four nodes, so the nodes are every
         # word between the name and the model, which precedes the first parameter
-        model = next((index for index, word in enumerate(words) if "=" in word.text), len(words)) - 1
-        return words[1:model]
-    return []
+        model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        return range(1, model)
+    return range(0)
 
 
 def join_nets(text, joined):
-    """Subcircuit text with each internal net of joined renamed to its port."""
-    lines = text.splitlines(keepends=True)
-    statements = _statements(lines)
-    headers = [words for words in statements if words and words[0].text.lower() == ".subckt"]
+    """Subcircuit text with each internal net of joined renamed to its port, one line per statement."""
+    statements = [line.split() for _, line in _logical_lines(text)]
+    headers = [words for words in statements if words and words[0].lower() == ".subckt"]
     if len(headers) != 1:
         raise NetlistError(f"nets are joined in the text of exactly one subcircuit, not {len(headers)}")
-    name = headers[0][1].text if len(headers[0]) > 1 else "?"
-    ports = [word.text for word in headers[0][2:]]
+    name = headers[0][1] if len(headers[0]) > 1 else "?"
+    ports = headers[0][2:]
 
     # Requests
     for net, port in joined.items():
@@ -440,11 +415,15 @@ def join_nets(text, joined):
             raise NetlistError(f"{name}: cannot join {net}, which is a port (only internal nets are joined)")
 
     # Node edits
-    edits = [word for words in statements for word in _nodes(words) if word.text in joined]
-    missing = [net for net in joined if net not in {word.text for word in edits}]
+    found = set()
+    for words in statements:
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        for index in _nodes(words):
+            if words[index] in joined:
+                found.add(words[index])
+                words[index] = joined[words[index]]
+    missing = [net for net in joined if net not in found]
     if missing:
         raise NetlistError(f"{name}: net {', '.join(missing)} is a node of no element")
-    for word in sorted(edits, key=lambda word: word.start, reverse=True):
-        line = lines[word.line]
-        lines[word.line] = line[:word.start] + joined[word.text] + line[word.end:]
-    return "".join(lines)
+    return "".join(" ".join(words) + "\n" for words in statements)

@@ -24,7 +24,8 @@ def attribute_value(group, name):
     return None
 
 
-def _values(group, name):
+def values(group, name):
+    """Every value of an attribute that may repeat, such as voltage_map."""
     return [attribute.value for attribute in group.attributes if attribute.name == name]
 
 
@@ -67,7 +68,7 @@ def _problems(library, name):
     problems = []
 
     # Library header
-    maps = {str(entry[0]) for entry in _values(library, "voltage_map")}
+    maps = {str(entry[0]) for entry in values(library, "voltage_map")}
     for supply in SUPPLIES:
         if supply not in maps:
             problems.append(f"{name}: voltage_map for {supply} is missing")
@@ -107,7 +108,7 @@ def _problems(library, name):
             _require(problems, where, cell, "level_shifter_type", "LH")
             _require(problems, where, cell, "dont_use", "true")
             for attribute in ("input_voltage_range", "output_voltage_range"):
-                if not _values(cell, attribute):
+                if not values(cell, attribute):
                     problems.append(f"{where}: {attribute} is missing")
             _require(problems, f"{where}/VDDH", supplies["VDDH"], "std_cell_main_rail", "true")
             for pin in pins:

@@ -4,7 +4,6 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import characterise, readback
 
@@ -46,13 +45,9 @@ class Header:
 
 def _read(path):
     try:
-        return Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise KitLibraryError(f"{path}: no such file") from None
-    except UnicodeDecodeError as error:
-        raise KitLibraryError(f"{path}: not a text file ({error.reason})") from None
-    except OSError as error:
-        raise KitLibraryError(f"{path}: {error.strerror}") from None
+        return readback.text_of(path)
+    except readback.ReadbackError as error:
+        raise KitLibraryError(str(error)) from None
 
 
 def _blanked(text):

@@ -45,18 +45,22 @@ def parse(text, name="library"):
         raise ReadbackError(f"{name}: the Liberty parser refused it: {str(error).splitlines()[0]}") from None
 
 
-def read(path):
-    """A Liberty file, parsed; a missing, binary or unreadable file fails."""
+def text_of(path):
+    """A file's text; a missing, binary or unreadable file fails."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise ReadbackError(f"{path}: no such file") from None
     except UnicodeDecodeError as error:
         raise ReadbackError(f"{path}: not a text file ({error})") from None
     except OSError as error:
         raise ReadbackError(f"{path}: {error.strerror}") from None
-    return parse(text, path)
+
+
+def read(path):
+    """A Liberty file, parsed."""
+    return parse(text_of(path), path)
 
 
 def problems_of(text, name="library"):

@@ -24,8 +24,8 @@ itself runs from `src/`.
 
 `make study` took 5 min 18 s on eight cores and 17 min 23 s on two (`taskset -c 2,3`, while a CI run held
 two other cores), each on a fresh clone of commit ba887e3 with the environment already made. Making `.venv`
-adds about a minute. The kit libraries, which `make study` now also builds, took 2 min 16 s of that work on
-two cores (`sidrift kit libs` under `taskset -c 0,1`, after this step's last change to the job order).
+adds about a minute. The kit libraries, which `make study` now also builds, took another 2 min 16 s on
+two cores (`sidrift kit libs` under `taskset -c 0,1` on the tree of commit 8d1d654).
 
 A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
 and the elapsed time, and one line per corner when its files are written.

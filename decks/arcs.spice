@@ -9,19 +9,14 @@
 .temp {{temp}}
 .options reltol=1e-3 method=gear
 
-* Grid point and edge time, set by alterparam
-.param ramp={{ramp}} load={{load}}
-.param t1={{t1}}
-{{levels}}
-
 * Supplies
 {{supplies}}
 
-* Inputs: one edge at t1 from a DC state
+* Inputs and load, set by alter at each grid point; one edge from a DC state
 {{sources}}
 
 XDUT {{ports}} {{cell}}
-CLOAD {{output}} 0 {load}
+CLOAD {{output}} 0 {{load}}
 
 .control
 {{points}}

@@ -1,10 +1,8 @@
 * {{label}}
-alterparam ramp={{ramp}}
-alterparam load={{load}}
+alter cload {{load}}
 
 * input rises from its DC state
 {{levels1}}
-reset
 tran {{step}} {{stop}} 0 {{maxstep}}
 meas tran delay1 trig v({{pin}}) val={{input_mid}} rise=1 targ v({{output}}) val={{output_mid}} {{edge1}}=1
 meas tran slew1 trig v({{output}}) val={{slew1_from}} {{edge1}}=1 targ v({{output}}) val={{slew1_to}} {{edge1}}=1
@@ -14,7 +12,6 @@ echo "@@edge1 {{pin}} {{slew_index}} {{load_index}} end=$&end1 charge=$&charge1 
 
 * input falls from its DC state
 {{levels2}}
-reset
 tran {{step}} {{stop}} 0 {{maxstep}}
 meas tran delay2 trig v({{pin}}) val={{input_mid}} fall=1 targ v({{output}}) val={{output_mid}} {{edge2}}=1
 meas tran slew2 trig v({{output}}) val={{slew2_from}} {{edge2}}=1 targ v({{output}}) val={{slew2_to}} {{edge2}}=1

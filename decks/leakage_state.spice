@@ -1,6 +1,5 @@
 * leakage {{state}}
 {{levels}}
-reset
 option gmin=1e-15
 op
 {{currents}}

@@ -103,7 +103,9 @@ def test_thresholds_of_the_kit_header_set_the_ramp(tmp_path, settings):
 
     def ramp(chosen):
         text = characterise.deck(cell, function, cell.path, chosen, [0.1, 0.2], [0.001, 0.002], 1.0)[0]
-        return float(text.split(".param ramp=")[1].split()[0])
+        # First edge of the first point: [ 0 v0 t1 v0 t1+ramp v1 ]
+        words = text.split("alter @va[pwl] = [")[1].split("]")[0].split()
+        return float(words[4]) - float(words[2])
 
     # A 0.1 ns index slew is a 0.1 / 0.6 ns ramp at 20-80 % and 0.1 / 0.8 ns at 10-90 %
     assert ramp(conditions) == pytest.approx(0.1e-9 / 0.6, rel=1e-5)

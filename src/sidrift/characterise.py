@@ -191,17 +191,23 @@ def _edge(values, supplies):
 # Deck
 # ----------------------------------------------------------------------
 
-def _levels(cell, pin, side, conditions, rising):
-    """alterparam lines for every input: the pin switches, side inputs hold."""
+def _waveform(name, before, after, ramp):
+    """alter line that sets an input's ramp from one level to another at EDGE_START_NS."""
+    start = EDGE_START_NS * 1e-9
+    return (f"alter @v{name.lower()}[pwl] = [ 0 {before:g} {start:.6e} {before:g} {start + ramp:.6e} "
+            f"{after:g} ]")
+
+
+def _levels(cell, pin, side, conditions, rising, ramp):
+    """alter lines for every input: the pin switches, side inputs hold."""
     high = conditions.rail(cell.input_supply)
     lines = []
     for name in cell.inputs:
         if name == pin:
-            low_value, high_value = (0.0, high) if rising else (high, 0.0)
+            before, after = (0.0, high) if rising else (high, 0.0)
         else:
-            low_value = high_value = high * side[name]
-        lines.append(f"alterparam lo_{name.lower()}={low_value:g}")
-        lines.append(f"alterparam hi_{name.lower()}={high_value:g}")
+            before = after = high * side[name]
+        lines.append(_waveform(name, before, after, ramp))
     return "\n".join(lines)
 
 
@@ -242,11 +248,10 @@ def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, condit
     slew1, slew2 = slew_levels(edge1), slew_levels(edge2)
     values = {
         "label":          f"{arc.pin} slew {slew_ns:g} ns load {load_pf:g} pF",
-        "ramp":           f"{ramp:.6e}",
         "t1":             f"{t1:.6e}",
         "load":           f"{load_pf * 1e-12:.6e}",
-        "levels1":        _levels(cell, arc.pin, arc.side, conditions, rising=True),
-        "levels2":        _levels(cell, arc.pin, arc.side, conditions, rising=False),
+        "levels1":        _levels(cell, arc.pin, arc.side, conditions, True, ramp),
+        "levels2":        _levels(cell, arc.pin, arc.side, conditions, False, ramp),
         "step":           f"{STEP_NS * 1e-9:.3e}",
         "stop":           f"{stop:.6e}",
         "maxstep":        f"{MAXSTEP:.3e}",
@@ -275,8 +280,7 @@ def _leakage_block(cell, state, conditions, supplies):
     lines = []
     for name in cell.inputs:
         level = conditions.rail(cell.input_supply) * state[name]
-        lines.append(f"alterparam lo_{name.lower()}={level:g}")
-        lines.append(f"alterparam hi_{name.lower()}={level:g}")
+        lines.append(_waveform(name, level, level, STEP_NS * 1e-9))
     currents = [f"let leak_{supply.lower()} = i(V{supply})" for supply in supplies]
     values = {
         "state":    state_label(cell.inputs, state),
@@ -312,15 +316,11 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
 
     # Deck around them
     first = slews[0] * conditions.thresholds.ramp_per_slew * 1e-9
-    parameters = [f".param lo_{name.lower()}=0 hi_{name.lower()}=0" for name in cell.inputs]
-    sources = [f"V{name} {name.lower()} 0 PWL(0 {{lo_{name.lower()}}} {{t1}} {{lo_{name.lower()}}} "
-               f"{{t1+ramp}} {{hi_{name.lower()}}})" for name in cell.inputs]
+    sources = [f"V{name} {name.lower()} 0 PWL(0 0 {EDGE_START_NS * 1e-9:.6e} 0 "
+               f"{EDGE_START_NS * 1e-9 + first:.6e} 0)" for name in cell.inputs]
     values = {
         **spice.deck_values(cell, conditions, netlist_path),
-        "ramp":    f"{first:.6e}",
         "load":    f"{loads[0] * 1e-12:.6e}",
-        "t1":      f"{EDGE_START_NS * 1e-9:.6e}",
-        "levels":  "\n".join(parameters),
         "sources": "\n".join(sources),
         "output":  function.output.lower(),
         "points":  "\n\n".join(points),

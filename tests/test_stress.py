@@ -230,3 +230,76 @@ def test_dsls_mp1_vgs_against_its_source_node(root, mission, tmp_path):
     # vx holds VDDH while A is low, so the 2 mV below the rail come from the input edges
     assert low_vx == pytest.approx(pair.vddh, abs=1e-4)
     assert build.stress_voltage(dsls.device("XMP1"), pair, duties["XMP1"].vgs) == pair.vddh
+
+
+# ----------------------------------------------------------------------
+# Workload at any signal probability
+# ----------------------------------------------------------------------
+
+def pwl_points(line):
+    """Time and level of a PWL source, flattened in pairs."""
+    return [float(word) for word in line.split("PWL(")[1].split(")")[0].split()]
+
+
+
+def high_time(points, high, start, stop):
+    """Time in [start, stop] that a repeated PWL spends above half of high."""
+    time, value = points[::2], points[1::2]
+    return stress.stress_fraction(time, value, high / 2, start, stop) * (stop - start)
+
+
+def test_states_run_in_square_wave_order():
+    assert stress.states(1) == [(True,), (False,)]
+    assert stress.states(2) == [(True, True), (False, True), (True, False), (False, False)]
+
+
+def test_equal_shares_give_the_square_wave_of_each_input():
+    ramp = 0.05e-9 / 0.6
+    sources, cycle = stress.workload(["A", "B"], {"A": 0.5, "B": 0.5}, 100e-9, ramp, 1.2)
+    assert cycle == pytest.approx(200e-9)
+    first, second = (pwl_points(line) for line in sources)
+    assert first == pytest.approx([0, 0, ramp, 1.2, 50e-9, 1.2, 50e-9 + ramp, 0, 100e-9, 0,
+                                   100e-9 + ramp, 1.2, 150e-9, 1.2, 150e-9 + ramp, 0, 200e-9, 0])
+    assert second == pytest.approx([0, 0, ramp, 1.2, 100e-9, 1.2, 100e-9 + ramp, 0, 200e-9, 0])
+    assert all(line.endswith(" r=0") for line in sources)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.7), (0.7, 0.1), (0.9, 0.2)])
+def test_unequal_shares_hold_each_state_for_its_probability(first, second):
+    ramp = 0.05e-9 / 0.6
+    sources, cycle = stress.workload(["A", "B"], {"A": first, "B": second}, 100e-9, ramp, 1.2)
+    a, b = (pwl_points(line) for line in sources)
+    assert high_time(a, 1.2, 0, cycle) == pytest.approx(first * cycle, rel=1e-6)
+    assert high_time(b, 1.2, 0, cycle) == pytest.approx(second * cycle, rel=1e-6)
+
+    # State (A high, B high) first, then (A low, B high): B is high in the first
+    # two slots, so A's high time inside B's first high span is the product
+    both = high_time(a, 1.2, 0, second * cycle)
+    assert both == pytest.approx(first * second * cycle, rel=1e-6)
+
+
+def test_a_one_input_workload_is_one_period():
+    sources, cycle = stress.workload(["A"], {"A": 0.1}, 100e-9, 1e-10, 1.4)
+    assert cycle == pytest.approx(100e-9)
+    assert pwl_points(sources[0]) == pytest.approx([0, 0, 1e-10, 1.4, 10e-9, 1.4, 10e-9 + 1e-10, 0, 100e-9, 0])
+
+
+@pytest.mark.parametrize("probabilities, message", [
+    ({"A": 0.0, "B": 0.5}, "outside"),
+    ({"A": 0.5, "B": 1.0}, "outside"),
+    ({"A": 0.001, "B": 0.001}, "shorter than two input ramps"),
+])
+def test_a_workload_that_cannot_be_drawn_fails(probabilities, message):
+    with pytest.raises(stress.StressError, match=message):
+        stress.workload(["A", "B"], probabilities, 100e-9, 0.05e-9 / 0.6, 1.2)
+
+
+def test_unequal_probabilities_age_the_stack_by_the_joint_state(root, mission, tmp_path):
+    # The lower NOR2 pMOS is stressed while A and B are both low: 0.9 x 0.3 = 0.27,
+    # plus the discharge tail of its source node
+    cell = netlist.parse(root / "cells" / "sd_nor2.spice")
+    thresholds = {"XMPA": 0.4746, "XMPB": 0.4788}
+    duties = stress.alphas(cell, mission.pairs[0], thresholds, mission, tmp_path, root / "cells" / "sd_nor2.spice",
+                           mission.ageing_temperature_c, {"A": 0.1, "B": 0.7})
+    assert duties["XMPA"].alpha == pytest.approx(0.9, abs=0.002)
+    assert 0.27 <= duties["XMPB"].alpha <= 0.29

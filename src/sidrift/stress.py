@@ -2,6 +2,7 @@
 # stress.py  Stress ratio and voltage of every pMOS from simulated duty
 # ----------------------------------------------------------------------
 
+import math
 import warnings
 from dataclasses import dataclass
 
@@ -125,19 +126,62 @@ def duty(time, value, threshold, start, stop):
     return Duty(alpha, None if vgs is None else quantise(vgs, VGS_RESOLUTION))
 
 
-def alphas(cell, pair, thresholds, mission, folder, netlist_path, temp):
-    """alpha and stressed |Vgs| of every pMOS; thresholds maps device name to |Vth0|."""
+def states(count):
+    """Input states of one workload cycle in order, True for high.
+
+    Input k is high in slot j when bit k of j is clear, so the first input
+    toggles fastest; with equal shares this is the square wave of each input
+    at twice the period of the one before.
+    """
+    return [tuple(not (slot >> bit) & 1 for bit in range(count)) for slot in range(2 ** count)]
+
+
+def workload(inputs, probabilities, period, ramp, high):
+    """PWL sources that hold every input state for its share of one cycle.
+
+    The inputs are independent, so a state's share is the product of each
+    input's probability of its level; the cycle is the period times
+    2^(inputs - 1). An input that changes at a state boundary ramps from there,
+    so its level is above the midpoint for exactly its share. Returns the
+    source lines and the cycle length.
+    """
+    count = len(inputs)
+    for pin in inputs:
+        if not 0 < probabilities[pin] < 1:
+            raise StressError(f"signal probability {probabilities[pin]:g} of {pin} is outside (0, 1)")
+    cycle = period * 2 ** (count - 1)
+    order = states(count)
+    shares = [math.prod(probabilities[pin] if level else 1 - probabilities[pin] for pin, level in zip(inputs, state))
+              for state in order]
+    shortest = min(shares) * cycle
+    if shortest < 2 * ramp:
+        raise StressError(f"an input state lasts {shortest:.3g} s, shorter than two input ramps")
+    sources = []
+    for index, pin in enumerate(inputs):
+        levels = [high if state[index] else 0.0 for state in order]
+        points = [(0.0, levels[-1]), (ramp, levels[0])]
+        start = 0.0
+        for slot in range(1, len(order)):
+            start += shares[slot - 1] * cycle
+            if levels[slot] != levels[slot - 1]:
+                points += [(start, levels[slot - 1]), (start + ramp, levels[slot])]
+        points.append((cycle, levels[-1]))
+        words = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        sources.append(f"V{pin} {pin.lower()} 0 PWL({words}) r=0")
+    return sources, cycle
+
+
+def alphas(cell, pair, thresholds, mission, folder, netlist_path, temp, probabilities=None):
+    """alpha and stressed |Vgs| of every pMOS; thresholds maps device name to |Vth0|.
+
+    probabilities maps each input to its signal probability, by default the
+    mission's duty for every input.
+    """
     period = mission.period_ns * 1e-9
     ramp = mission.stress_slew_ns * 1e-9 / 0.6
-    sources = []
-    periods = {}
-    for index, pin in enumerate(cell.inputs):
-        length = period * 2 ** index
-        periods[pin] = length
-        width = mission.duty * length - ramp
-        sources.append(f"V{pin} {pin.lower()} 0 PULSE(0 {pair.vddl:g} 0 {ramp:.6e} {ramp:.6e} "
-                       f"{width:.6e} {length:.6e})")
-    longest = max(periods.values())
+    if probabilities is None:
+        probabilities = dict.fromkeys(cell.inputs, mission.duty)
+    sources, longest = workload(cell.inputs, probabilities, period, ramp, pair.vddl)
     stop = mission.stress_periods * longest
     devices = [device for device in cell.devices if device.polarity == "p"]
     if not devices:

@@ -8,17 +8,19 @@ PYTHON      ?= $(VENV)/bin/python
 CONFIG      ?= config/mission.toml
 BUILD       ?= build
 KIT_CONFIG  ?= config/kit.toml
+FIT_STUDY_SAMPLES ?= 24
 SIDRIFT      = $(PYTHON) -m sidrift --config $(CONFIG) --out $(BUILD)
 KIT          = $(PYTHON) -m sidrift --out $(BUILD) kit --kit-config $(KIT_CONFIG)
 ENVIRONMENT  = $(VENV)/installed
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged map sta kit kit-all kit-refine signoff kit-signoff pending clean
+.PHONY: study test unit sweep libs corner aged map sta fit fit-ci fit-score fit-study kit kit-all kit-refine signoff \
+        kit-signoff pending clean
 
 # Main job
 
-study: sweep libs kit map sta
+study: sweep libs fit kit map sta
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -44,6 +46,27 @@ map: $(ENVIRONMENT)
 sta: $(ENVIRONMENT)
 	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta $(BUILD)/lib/*.lib
 
+# Method B: samples of every cell at both pairs, then the fit and its score
+# on unseen points against method A's libraries and the held-out samples
+fit: $(ENVIRONMENT)
+	$(SIDRIFT) fit samples
+	$(SIDRIFT) fit score
+
+# The same configuration on the CI cells only
+fit-ci: $(ENVIRONMENT)
+	$(SIDRIFT) fit samples --ci
+	$(SIDRIFT) fit score --ci
+
+# Fit and score the stored samples again without simulating; a planted
+# fault in the fit is judged this way
+fit-score: $(ENVIRONMENT)
+	$(SIDRIFT) fit score --ci
+
+# Error against degree and sample count, on a larger draw of every cell
+fit-study: $(ENVIRONMENT)
+	$(SIDRIFT) fit samples --samples $(FIT_STUDY_SAMPLES)
+	$(SIDRIFT) fit study
+
 # Kit cells on the netlists that sign-off extracts from the kit's layouts,
 # one library per kit corner; kit-all also builds the parts left out
 kit: $(ENVIRONMENT)
@@ -61,7 +84,7 @@ kit-refine: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs kit map sta signoff kit-signoff pending
+test: unit sweep libs fit-ci kit map sta signoff kit-signoff pending
 
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests

@@ -97,3 +97,19 @@ def test_nmos_source_sits_below_its_gate_net_with_half_chi():
     full = bti.shift(stress, TEN_YEARS, 75.0, chi=1.0)
     assert shift == pytest.approx(0.5 * full)
     assert math.isclose(float(line.split()[-1]), shift, abs_tol=1e-7)
+
+
+def test_age_inverts_the_shift():
+    # 0.172336 V is the hand-calculated shift at ten years above
+    assert bti.age(INVERTER_PMOS, 0.172336, 75.0) == pytest.approx(TEN_YEARS, rel=1e-4)
+    for seconds in (3600.0, 4.0e6, 6.0e8):
+        value = bti.shift(INVERTER_PMOS, seconds, 75.0)
+        assert bti.age(INVERTER_PMOS, value, 75.0) == pytest.approx(seconds, rel=1e-9)
+    assert bti.age(INVERTER_PMOS, 0.0, 75.0) == 0.0
+
+
+def test_age_of_a_negative_shift_or_an_unstressed_device_fails():
+    with pytest.raises(bti.ShiftError, match="negative"):
+        bti.age(INVERTER_PMOS, -0.001, 75.0)
+    with pytest.raises(bti.ShiftError, match="never stressed"):
+        bti.age(bti.Stress("XMP", "p", 1.2, 0.4746, 4.23e-9, 0.0), 0.1, 75.0)

@@ -9,15 +9,15 @@ import signal
 import sys
 from pathlib import Path
 
-from . import (bti, build, characterise, config, kit, kitcells, kitlib, liberty, logic, netlist, readback, refine,
-               spice, stress, study, sweep)
+from . import (bti, build, characterise, config, fit, kit, kitcells, kitlib, liberty, logic, netlist, readback,
+               refine, spice, stress, study, sweep)
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError)
+          readback.ReadbackError, fit.FitError)
 
 
 def workers(arguments):
@@ -151,6 +151,86 @@ def command_kit(arguments):
     kitcells.build_libraries(settings, arguments.out, workers(arguments), everything=arguments.all)
 
 
+def fit_parts(arguments, mission, settings, pool, thresholds):
+    """Every chosen cell at every pair, with its reference device swept."""
+    library = build.Library.load(mission)
+    names = list(settings.ci_cells) if arguments.ci else (arguments.cells or list(mission.cells))
+    unknown = [name for name in names if name not in mission.cells]
+    if unknown:
+        raise fit.FitError(f"{unknown[0]} is not a cell of {mission.path}")
+    keys = [(name, pair) for name in names for pair in mission.pairs]
+    return pool.map([lambda folder, name=name, pair=pair: fit.prepare(mission, library, name, pair, thresholds, folder)
+                     for name, pair in keys])
+
+
+def command_fit(arguments):
+    """Method B: simulate its samples, or fit and score them, or study degree and count."""
+    mission = config.load(arguments.config)
+    settings = fit.load(arguments.fit_config, mission)
+    limits = fit.bounds(arguments.bounds)
+    out = Path(arguments.out)
+    pool = workers(arguments)
+    thresholds = fit.Thresholds(mission)
+    parts = fit_parts(arguments, mission, settings, pool, thresholds)
+
+    if arguments.action == "samples":
+        count = arguments.samples or settings.samples
+        points = {}
+        for part in parts:
+            scoring = fit.scoring_points(settings, mission, part.cell, part.pair, part.reference)
+            points[part.name] = (fit.training_points(settings, part.cell, part.reference, scoring, count)
+                                 + [point for point in scoring if point.kind == "held"])
+        keys = [(part, point) for part in parts for point in points[part.name]]
+        runs = pool.map([lambda folder, part=part, point=point: fit.simulate(part, point, thresholds, folder)
+                         for part, point in keys], [f"{part.name} {point.label}" for part, point in keys], "samples")
+        for part in parts:
+            chosen = [run for (owner, _), run in zip(keys, runs) if owner is part]
+            path = fit.samples_path(out, part.pair.name, part.cell.name)
+            fit.write_runs(path, part, chosen)
+            log.info("%s: %d runs written to %s", part.name, len(chosen), path)
+        return
+
+    if arguments.action == "study":
+        rows = ["part,degree,samples,delay_share,slew_share,power_share,held_delay_share,held_slew_share"]
+        cache = {}
+        for part in parts:
+            runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
+            available = sum(run.point.kind == "train" for run in runs)
+            for degree in arguments.degrees:
+                for count in arguments.counts:
+                    if count > available:
+                        continue
+                    try:
+                        result, _ = fit.score(part, runs, settings, limits, out, degree, count, cache)
+                    except fit.FitError as error:
+                        if "cannot fit" not in str(error):
+                            raise
+                        continue
+                    shares = [result.worst(kind).share for kind in ("delay", "slew", "power")]
+                    shares += [result.worst(kind, "held_").share for kind in ("delay", "slew")]
+                    rows.append(f"{part.name},{degree},{count}," + ",".join(f"{value:.4f}" for value in shares))
+                    print(f"{part.name:<14} degree {degree}  {count:3d} samples  delay {shares[0]:6.3f}  "
+                          f"slew {shares[1]:6.3f}  power {shares[2]:6.3f}  held-out delay {shares[3]:6.3f}  "
+                          f"slew {shares[4]:6.3f}")
+        build.write_file(out / "fit" / "study.csv", "\n".join(rows) + "\n")
+        return
+
+    scores = []
+    for part in parts:
+        runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
+        result, model = fit.score(part, runs, settings, limits, out)
+        scores.append(result)
+        build.write_file(out / "fit" / "model" / part.pair.name / f"{part.cell.name}.json", model.to_json() + "\n")
+    build.write_file(out / "fit" / "score.csv", fit.score_table(scores))
+    text = fit.report(scores, settings, limits, settings.left_out)
+    build.write_file(out / "fit" / "report.md", text)
+    print(text, end="")
+    problems = fit.check_left_out(settings, scores, arguments.pending)
+    if problems:
+        raise fit.FitError("unseen-point gate missed: " + "; ".join(problems))
+    print(f"method B: unseen-point gate passed on {len(scores)} parts")
+
+
 def stop(signum, frame):
     raise spice.Stopped(f"stopped by signal {signal.Signals(signum).name}")
 
@@ -192,6 +272,21 @@ def main(argv=None):
     kit_command.add_argument("--kit-config", default="config/kit.toml", help="kit configuration")
     kit_command.add_argument("--all", action="store_true", help="also build the parts the configuration leaves out")
     kit_command.set_defaults(run=command_kit)
+    fit_command = commands.add_parser("fit", help="method B: polynomial fit of ageing, scored on unseen points")
+    fit_command.add_argument("action", choices=["samples", "score", "study"],
+                             help="samples: simulate training and held-out samples; score: fit the stored samples "
+                                  "and score them; study: error against degree and sample count")
+    fit_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
+    fit_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
+    fit_command.add_argument("--pending", default="signoff/pending", help="list of unmet figures")
+    fit_command.add_argument("--cells", nargs="*", default=None, help="cells (default: every cell)")
+    fit_command.add_argument("--ci", action="store_true", help="the configuration's CI cells")
+    fit_command.add_argument("--samples", type=int, default=0,
+                             help="samples: training samples to simulate (default: the configuration's)")
+    fit_command.add_argument("--degrees", type=int, nargs="*", default=[1, 2, 3, 4], help="study: degrees")
+    fit_command.add_argument("--counts", type=int, nargs="*", default=[4, 6, 8, 10, 12, 16, 20, 24],
+                             help="study: sample counts")
+    fit_command.set_defaults(run=command_fit)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")

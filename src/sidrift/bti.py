@@ -61,3 +61,13 @@ def shift(stress, seconds, ageing_celsius, corner="", chi=None):
         raise ShiftError(f"{stress.device} at {corner}: shift {value * 1e3:.1f} mV exceeds the overdrive "
                          f"{overdrive * 1e3:.1f} mV, outside the model")
     return value
+
+
+def age(stress, value, ageing_celsius):
+    """Seconds of stress at which the device's shift reaches value; the model's inverse."""
+    if value < 0:
+        raise ShiftError(f"{stress.device}: negative shift {value}")
+    if stress.alpha <= 0:
+        raise ShiftError(f"{stress.device}: never stressed, no age gives a shift")
+    first = shift(stress, 1.0, ageing_celsius)
+    return (value / first) ** (1.0 / EXPONENT)

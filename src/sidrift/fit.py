@@ -1,0 +1,798 @@
+# ----------------------------------------------------------------------
+# fit.py  Method B: gate-level polynomial fit of ageing
+# ----------------------------------------------------------------------
+
+import csv
+import io
+import json
+import logging
+import math
+import threading
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+from sklearn.linear_model import LinearRegression
+from sklearn.preprocessing import PolynomialFeatures
+
+from . import aged, bti, build, characterise, config, kit, pending, readback, spice, stress, study, sweep
+
+log = logging.getLogger("sidrift")
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KINDS  = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+
+# Draws tried for each training sample before the exclusion is taken to
+# leave too little room
+DRAW_LIMIT = 100
+
+# Evaluations of one cell's tables averaged for the speed figure
+EVALUATIONS = 200
+
+PRIMES = (2, 3, 5, 7, 11)
+
+
+class FitError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Configuration and bounds
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Settings:
+    path: Path
+    degree: int
+    samples: int
+    seed: int
+    span: tuple
+    span_times: tuple
+    probability: tuple
+    margin_pct: float
+    margin_probability: float
+    held_out_times: tuple
+    held_out: dict
+    ci_cells: tuple
+    left_out: dict
+
+
+@dataclass(frozen=True)
+class Bounds:
+    delay_pct: float
+    delay_ps: float
+    power_uw: dict
+
+    def timing(self, reference_ns):
+        """Bound of one delay or slew entry in ns: the larger of the share and the floor."""
+        return max(self.delay_pct / 100 * abs(reference_ns), self.delay_ps * 1e-3)
+
+
+def _number(table, key, where, kind=float):
+    value = table.get(key)
+    if value is None:
+        raise FitError(f"{where}: {key} is missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+        raise FitError(f"{where}: {key} must be {'an integer' if kind is int else 'a number'}, got {value!r}")
+    if not math.isfinite(value):
+        raise FitError(f"{where}: {key} is not finite")
+    return kind(value)
+
+
+def _known(table, keys, where):
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise FitError(f"{where}: unknown key {unknown[0]!r}")
+
+
+def _probabilities(rows, inputs, where):
+    result = []
+    if not isinstance(rows, list) or not rows:
+        raise FitError(f"{where}: needs a list of probability lists")
+    for row in rows:
+        if not isinstance(row, list) or len(row) != inputs:
+            raise FitError(f"{where}: {row!r} must hold {inputs} probabilities")
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
+                raise FitError(f"{where}: probability {value!r} is outside (0, 1)")
+        result.append(tuple(float(value) for value in row))
+    return tuple(result)
+
+
+def load(path, mission):
+    path = Path(path)
+    try:
+        data = config.read_toml(path, ("training", "held_out", "ci", "left_out"),
+                                ("training", "held_out", "ci", "left_out"))
+    except config.ConfigError as error:
+        raise FitError(str(error)) from None
+    training, held, ci = data["training"], data["held_out"], data["ci"]
+    _known(training, ("degree", "samples", "seed", "span", "span_times", "probability", "margin_pct",
+                      "margin_probability"), f"{path}: [training]")
+    _known(held, ("times", "one", "two"), f"{path}: [held_out]")
+    _known(ci, ("cells",), f"{path}: [ci]")
+
+    degree = _number(training, "degree", f"{path}: [training]", int)
+    samples = _number(training, "samples", f"{path}: [training]", int)
+    seed = _number(training, "seed", f"{path}: [training]", int)
+    if degree < 1 or samples < 1:
+        raise FitError(f"{path}: degree and samples must be at least 1")
+    span = training.get("span")
+    if (not isinstance(span, list) or len(span) != 2 or not all(isinstance(v, (int, float)) for v in span)
+            or not 0 < span[0] < span[1]):
+        raise FitError(f"{path}: span must be two rising positive factors")
+    times = training.get("span_times")
+    if not isinstance(times, list) or len(times) != 2:
+        raise FitError(f"{path}: span_times must name two times")
+    span_times = tuple(config.parse_time(text, path) for text in times)
+    if not 0 < span_times[0] < span_times[1]:
+        raise FitError(f"{path}: span_times must be two rising times after 0")
+    probability = training.get("probability")
+    if (not isinstance(probability, list) or len(probability) != 2
+            or not all(isinstance(v, (int, float)) for v in probability) or not 0 < probability[0] < probability[1] < 1):
+        raise FitError(f"{path}: probability must be two rising values inside (0, 1)")
+    margin_pct = _number(training, "margin_pct", f"{path}: [training]")
+    margin_probability = _number(training, "margin_probability", f"{path}: [training]")
+    if margin_pct < 0 or margin_probability < 0:
+        raise FitError(f"{path}: margins may not be negative")
+
+    # Held-out ages and probabilities
+    held_times = held.get("times")
+    if not isinstance(held_times, list) or len(held_times) < 1:
+        raise FitError(f"{path}: [held_out] times must name at least one age")
+    held_out_times = tuple((str(text), config.parse_time(text, path)) for text in held_times)
+    for name, seconds in held_out_times:
+        if seconds <= 0:
+            raise FitError(f"{path}: held-out age {name} is not after 0")
+    held_out = {1: _probabilities(held.get("one"), 1, f"{path}: [held_out] one"),
+                2: _probabilities(held.get("two"), 2, f"{path}: [held_out] two")}
+
+    cells = ci.get("cells")
+    if not isinstance(cells, list) or not cells or any(cell not in mission.cells for cell in cells):
+        raise FitError(f"{path}: [ci] cells must be cells of {mission.path}")
+    pairs = {pair.name for pair in mission.pairs}
+    left_out = {}
+    for item, reason in data["left_out"].items():
+        cell, _, pair = item.partition("/")
+        if cell not in mission.cells or pair not in pairs or not isinstance(reason, str) or not reason.strip():
+            raise FitError(f"{path}: left_out item {item!r} must be CELL/PAIR with a reason")
+        left_out[item] = reason
+    return Settings(path, degree, samples, seed, (float(span[0]), float(span[1])), span_times,
+                    (float(probability[0]), float(probability[1])), margin_pct, margin_probability,
+                    held_out_times, held_out, tuple(cells), left_out)
+
+
+def bounds(path):
+    """The unseen-point bounds of the specification."""
+    try:
+        data = config.read_toml(path, ("unseen", "paths"), ("unseen",))
+    except config.ConfigError as error:
+        raise FitError(str(error)) from None
+    unseen = data["unseen"]
+    where = f"{path}: [unseen]"
+    power = unseen.get("power_uw")
+    if not isinstance(power, dict) or set(power) != {"logic", "shifter"}:
+        raise FitError(f"{where}: power_uw must give logic and shifter")
+    result = Bounds(_number(unseen, "delay_pct", where), _number(unseen, "delay_ps", where),
+                    {name: _number(power, name, f"{where}.power_uw") for name in ("logic", "shifter")})
+    if min(result.delay_pct, result.delay_ps, *result.power_uw.values()) <= 0:
+        raise FitError(f"{where}: every bound must be positive")
+    return result
+
+
+def cell_class(cell):
+    return "shifter" if cell.input_supply != cell.output_supply else "logic"
+
+
+# ----------------------------------------------------------------------
+# Reference shift and points
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Reference:
+    """A DC-stressed pMOS of the cell's main domain (alpha 1)."""
+    stress: bti.Stress
+    ageing_c: float
+
+    def shift(self, seconds):
+        return bti.shift(self.stress, seconds, self.ageing_c)
+
+    def age(self, dvref):
+        return bti.age(self.stress, dvref, self.ageing_c)
+
+
+def reference_device(cell):
+    """The first pMOS whose body is the output's rail, the cell's main domain."""
+    for device in cell.devices:
+        if device.polarity == "p" and device.body == cell.output_supply:
+            return device
+    raise FitError(f"{cell.name}: no pMOS on its output rail {cell.output_supply} to take dVref from")
+
+
+@dataclass(frozen=True)
+class Point:
+    kind: str
+    label: str
+    dvref: float
+    seconds: float
+    probabilities: tuple
+
+
+def scoring_points(settings, mission, cell, pair, reference):
+    """Aged mission corners at the reference workload, and the held-out samples."""
+    points = []
+    duty = (mission.duty,) * len(cell.inputs)
+    for entry in mission.times:
+        if entry.seconds > 0:
+            points.append(Point("corner", f"{pair.name}_{entry.name}", reference.shift(entry.seconds), entry.seconds,
+                                duty))
+    rows = settings.held_out.get(len(cell.inputs))
+    if rows is None:
+        raise FitError(f"{cell.name}: no held-out probabilities for a cell of {len(cell.inputs)} inputs")
+    for name, seconds in settings.held_out_times:
+        for row in rows:
+            label = f"held_{name}_" + "_".join(f"{value:g}" for value in row)
+            points.append(Point("held", label, reference.shift(seconds), seconds, row))
+    return points
+
+
+def near(point, other, settings):
+    """True when point lies within both margins of other in every input at once."""
+    if abs(point.dvref - other.dvref) > settings.margin_pct / 100 * other.dvref:
+        return False
+    return all(abs(a - b) <= settings.margin_probability for a, b in zip(point.probabilities, other.probabilities))
+
+
+def halton(index, base):
+    result, fraction = 0.0, 1.0
+    while index > 0:
+        fraction /= base
+        index, digit = divmod(index, base)
+        result += digit * fraction
+    return result
+
+
+def span(settings, reference):
+    return (settings.span[0] * reference.shift(settings.span_times[0]),
+            settings.span[1] * reference.shift(settings.span_times[1]))
+
+
+def training_points(settings, cell, reference, scoring, count=None):
+    """The first count draws of a shifted Halton sequence that lie near no scoring point.
+
+    Every prefix of the stream is itself the draw of a smaller count, so a
+    study of the sample count scores the configured draw and its prefixes.
+    """
+    count = settings.samples if count is None else count
+    dimensions = 1 + len(cell.inputs)
+    if dimensions > len(PRIMES):
+        raise FitError(f"{cell.name}: too many inputs for the draw")
+    shift = numpy.random.default_rng(settings.seed).random(dimensions)
+    low, high = span(settings, reference)
+    first, last = settings.probability
+    points = []
+    index = 0
+    while len(points) < count:
+        index += 1
+        if index > DRAW_LIMIT * count:
+            raise FitError(f"{cell.name}: only {len(points)} of {count} draws lie outside the scoring margins")
+        unit = [(halton(index, PRIMES[axis]) + shift[axis]) % 1.0 for axis in range(dimensions)]
+        dvref = low + unit[0] * (high - low)
+        probabilities = tuple(round(first + value * (last - first), 6) for value in unit[1:])
+        candidate = Point("train", f"train{len(points):02d}", dvref, reference.age(dvref), probabilities)
+        if not any(near(candidate, other, settings) for other in scoring):
+            points.append(candidate)
+    return points
+
+
+# ----------------------------------------------------------------------
+# Simulation of one point
+# ----------------------------------------------------------------------
+
+@dataclass
+class Run:
+    point: Point
+    tables: dict
+    power_uw: float
+    characterise_s: float
+
+
+class Thresholds:
+    """|Vth0| by device flavour and |Vds|, swept once and shared by every worker."""
+
+    def __init__(self, mission):
+        self.mission = mission
+        self.values = {}
+        self.lock = threading.Lock()
+
+    def get(self, device, vstress, folder):
+        key = (sweep.Flavour.of(device), round(vstress, 4))
+        with self.lock:
+            if key in self.values:
+                return self.values[key]
+        value = round(sweep.threshold(key[0], key[1], self.mission.ageing_temperature_c, self.mission, folder), 4)
+        with self.lock:
+            self.values[key] = value
+        return value
+
+
+@dataclass
+class Part:
+    """One cell at one pair, with what its runs need."""
+    mission: object
+    cell: object
+    function: object
+    pair: object
+    reference: Reference = None
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return f"{self.cell.name}/{self.pair.name}"
+
+
+def prepare(mission, library, name, pair, thresholds, folder):
+    cell = library.cells[name]
+    device = reference_device(cell)
+    rail = build.stress_voltage(device, pair)
+    vth0 = thresholds.get(device, rail, folder)
+    stress_entry = bti.Stress(device.name, "p", rail, vth0, kit.oxide_thickness(mission.kit, device.model), 1.0)
+    return Part(mission, cell, library.functions[name], pair, Reference(stress_entry, mission.ageing_temperature_c),
+                mission.slews(name), mission.loads_pf[name])
+
+
+def simulate(part, point, thresholds, folder):
+    """Stress run at the point's probabilities, shifts at its age, then method A and the study power."""
+    mission, cell, pair = part.mission, part.cell, part.pair
+    devices = [device for device in cell.devices if device.polarity in aged.AGED_POLARITIES]
+    rails = {device.name: thresholds.get(device, build.stress_voltage(device, pair), folder) for device in devices}
+    probabilities = dict(zip(cell.inputs, point.probabilities))
+    duties = stress.alphas(cell, pair, rails, mission, folder, build.CELLS / f"{cell.name}.spice",
+                           mission.ageing_temperature_c, probabilities)
+    ages = []
+    for device in devices:
+        measured = duties[device.name]
+        vstress = build.stress_voltage(device, pair, measured.vgs)
+        entry = stress.DeviceStress(device.name, device.polarity, vstress, thresholds.get(device, vstress, folder),
+                                    kit.oxide_thickness(mission.kit, device.model), measured.alpha, measured.vgs)
+        try:
+            value = bti.shift(entry, point.seconds, mission.ageing_temperature_c, corner=point.label)
+        except bti.ShiftError as error:
+            raise bti.ShiftError(f"{part.name}/{error}") from None
+        ages.append(aged.DeviceAge(device.name, device.polarity, vstress, measured.vgs, entry.vth0, measured.alpha,
+                                   value))
+    corner = config.Corner(pair, config.MissionTime(point.label, point.seconds))
+    path = (Path(folder) / f"{cell.name}_{pair.name}_{point.label}.spice").resolve()
+    path.write_text(aged.netlist(cell, corner, ages, mission, f"cells/{cell.name}.spice"))
+    conditions = build.conditions(mission, corner)
+    start = time.perf_counter()
+    model = characterise.characterise(cell, part.function, path, conditions, part.slews, part.loads,
+                                      mission.settle_ns, folder)
+    elapsed = time.perf_counter() - start
+    power = study.power(cell, part.function, path, conditions, study.centre(mission.slews_ns),
+                        study.centre(part.loads), folder)
+    tables = {(pin, table): numpy.array(arc.tables[table]) for pin, arc in model.arcs.items() for table in TABLES}
+    return Run(point, tables, power, elapsed)
+
+
+# ----------------------------------------------------------------------
+# Stored runs
+# ----------------------------------------------------------------------
+
+def entries(cell, slews, loads):
+    return [(pin, table, i, j) for pin in cell.inputs for table in TABLES
+            for i in range(len(slews)) for j in range(len(loads))]
+
+
+def header(cell, slews, loads):
+    return (["kind", "label", "dvref_v", "seconds"] + [f"p_{pin}" for pin in cell.inputs]
+            + ["power_uw", "characterise_s"] + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)])
+
+
+def samples_path(out, pair, cell):
+    return Path(out) / "fit" / "samples" / pair / f"{cell}.csv"
+
+
+def write_runs(path, part, runs):
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(header(part.cell, part.slews, part.loads))
+    for run in runs:
+        point = run.point
+        writer.writerow([point.kind, point.label, f"{point.dvref:.9g}", f"{point.seconds:.9g}"]
+                        + [f"{value:.6g}" for value in point.probabilities]
+                        + [f"{run.power_uw:.9g}", f"{run.characterise_s:.4f}"]
+                        + [f"{run.tables[(pin, table)][i, j]:.9g}"
+                           for pin, table, i, j in entries(part.cell, part.slews, part.loads)])
+    build.write_file(Path(path), text.getvalue())
+
+
+def read_runs(path, part):
+    """Stored runs of one part; a missing, cut or garbled file fails."""
+    path = Path(path)
+    try:
+        text = readback.text_of(path)
+    except readback.ReadbackError as error:
+        raise FitError(f"{error}; run 'sidrift fit samples' first") from None
+    rows = list(csv.reader(io.StringIO(text)))
+    expected = header(part.cell, part.slews, part.loads)
+    if not rows or rows[0] != expected:
+        raise FitError(f"{path}: header does not match {part.name}'s inputs and grid")
+    inputs = len(part.cell.inputs)
+    keys = entries(part.cell, part.slews, part.loads)
+    runs = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(expected):
+            raise FitError(f"{path}:{number}: {len(row)} fields, expected {len(expected)}")
+        if row[0] not in ("train", "held"):
+            raise FitError(f"{path}:{number}: kind {row[0]!r} is neither train nor held")
+        try:
+            numbers = [float(word) for word in row[2:]]
+        except ValueError:
+            raise FitError(f"{path}:{number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise FitError(f"{path}:{number}: a field is not finite")
+        dvref, seconds = numbers[:2]
+        probabilities = tuple(numbers[2:2 + inputs])
+        power, elapsed = numbers[2 + inputs:4 + inputs]
+        values = numbers[4 + inputs:]
+        tables = {}
+        for (pin, table, i, j), value in zip(keys, values):
+            tables.setdefault((pin, table), numpy.zeros((len(part.slews), len(part.loads))))[i, j] = value
+        runs.append(Run(Point(row[0], row[1], dvref, seconds, probabilities), tables, power, elapsed))
+    return runs
+
+
+# ----------------------------------------------------------------------
+# Method A tables
+# ----------------------------------------------------------------------
+
+def _index(library, template, name, path):
+    groups = [group for group in library.get_groups("lu_table_template")
+              if group.args and str(group.args[0]).strip('"') == template]
+    if len(groups) != 1 or len(readback.values(groups[0], name)) != 1:
+        raise FitError(f"{path}: template {template} has no single {name}")
+    try:
+        return [float(value) for value in numpy.ravel(groups[0].get_array(name))]
+    except (TypeError, ValueError):
+        raise FitError(f"{path}: {template} {name} is not a list of numbers") from None
+
+
+def method_a(path, part):
+    """Delay and slew tables of one cell in a written library, in ns."""
+    path = Path(path)
+    try:
+        library = readback.read(path)
+    except readback.ReadbackError as error:
+        raise FitError(str(error)) from None
+    cells = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') ==
+             part.cell.name]
+    if len(cells) != 1:
+        raise FitError(f"{path}: no cell {part.cell.name}")
+    tables = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = readback.attribute_value(timing, "related_pin")
+            for name in TABLES:
+                groups = timing.get_groups(name)
+                if len(groups) != 1:
+                    raise FitError(f"{path}: {part.cell.name} arc {related} has no single {name}")
+                group = groups[0]
+                template = str(group.args[0]).strip('"') if group.args else ""
+                for index, expected in (("index_1", part.slews), ("index_2", part.loads)):
+                    found = _index(library, template, index, path)
+                    if len(found) != len(expected) or not numpy.allclose(found, expected, rtol=1e-9, atol=0):
+                        raise FitError(f"{path}: {part.cell.name} {name} {index} {found} is not the grid {expected}")
+                try:
+                    values = numpy.array(group.get_array("values"), dtype=float)
+                except (TypeError, ValueError):
+                    raise FitError(f"{path}: {part.cell.name} arc {related} {name} values are not numbers") from None
+                if values.shape != (len(part.slews), len(part.loads)) or not numpy.all(numpy.isfinite(values)):
+                    raise FitError(f"{path}: {part.cell.name} arc {related} {name} is not a finite "
+                                   f"{len(part.slews)} x {len(part.loads)} table")
+                tables[(related, name)] = values
+    missing = [f"{pin} {name}" for pin in part.cell.inputs for name in TABLES if (pin, name) not in tables]
+    if missing:
+        raise FitError(f"{path}: {part.cell.name} lacks {', '.join(missing)}")
+    return tables
+
+
+def study_power(path, cell):
+    """The study power figure of one cell in a corner's study table, in uW."""
+    path = Path(path)
+    try:
+        text = readback.text_of(path)
+    except readback.ReadbackError as error:
+        raise FitError(str(error)) from None
+    rows = [row for row in csv.DictReader(io.StringIO(text))]
+    found = [row for row in rows if row.get("cell") == cell]
+    if len(found) != 1:
+        raise FitError(f"{path}: no single row for {cell}")
+    try:
+        value = float(found[0]["power_uw"])
+    except (TypeError, ValueError, KeyError):
+        raise FitError(f"{path}: power_uw of {cell} is not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"{path}: power_uw of {cell} is not finite")
+    return value
+
+
+# ----------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------
+
+@dataclass
+class Model:
+    cell: str
+    pair: str
+    degree: int
+    scale: float
+    keys: list
+    coefficients: numpy.ndarray
+    power: numpy.ndarray
+
+    def to_json(self):
+        return json.dumps({"cell": self.cell, "pair": self.pair, "degree": self.degree, "scale_v": self.scale,
+                           "entries": ["/".join(map(str, key)) for key in self.keys],
+                           "coefficients_ns": self.coefficients.tolist(), "power_uw": self.power.tolist()},
+                          indent=1)
+
+
+def features(dvref, probabilities, degree, scale):
+    """Every monomial of degree below degree in (x, p...), times x = dvref / scale."""
+    x = numpy.asarray(dvref, dtype=float).reshape(-1, 1) / scale
+    inputs = numpy.hstack([x, numpy.asarray(probabilities, dtype=float).reshape(len(x), -1)])
+    return PolynomialFeatures(degree - 1, include_bias=True).fit_transform(inputs) * x
+
+
+def train(part, runs, fresh, fresh_power, degree, scale):
+    """Least squares of every entry's aged-minus-fresh difference, and of the power's, with no intercept."""
+    keys = sorted(fresh)
+    if not runs:
+        raise FitError(f"{part.name}: no training samples")
+    matrix = features([run.point.dvref for run in runs], [run.point.probabilities for run in runs], degree, scale)
+    if len(runs) < matrix.shape[1]:
+        raise FitError(f"{part.name}: {len(runs)} samples cannot fit {matrix.shape[1]} terms of degree {degree}")
+    targets = numpy.array([numpy.concatenate([(run.tables[key] - fresh[key]).ravel() for key in keys]
+                                             + [[run.power_uw - fresh_power]]) for run in runs])
+    solver = LinearRegression(fit_intercept=False).fit(matrix, targets)
+    coefficients = numpy.atleast_2d(solver.coef_)
+    return Model(part.cell.name, part.pair.name, degree, scale, keys, coefficients[:-1], coefficients[-1])
+
+
+def evaluate(model, fresh, fresh_power, dvref, probabilities):
+    """Method B's tables and power at one point: the fresh values plus the fitted differences."""
+    row = features([dvref], [probabilities], model.degree, model.scale)[0]
+    differences = model.coefficients @ row
+    tables = {}
+    offset = 0
+    for key in model.keys:
+        size = fresh[key].size
+        tables[key] = fresh[key] + differences[offset:offset + size].reshape(fresh[key].shape)
+        offset += size
+    return tables, fresh_power + float(model.power @ row)
+
+
+# ----------------------------------------------------------------------
+# Scoring
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Entry:
+    """One compared value: a table entry in ns or the power figure in uW."""
+    part: str
+    point: str
+    kind: str
+    table: str
+    pin: str
+    slew: float
+    load: float
+    predicted: float
+    reference: float
+    bound: float
+
+    @property
+    def error(self):
+        return self.predicted - self.reference
+
+    @property
+    def share(self):
+        return abs(self.error) / self.bound
+
+
+def worst(entries):
+    """The entry with the largest share of its bound; the first of equals."""
+    if not entries:
+        raise FitError("no entry was compared")
+    chosen = entries[0]
+    for entry in entries[1:]:
+        if entry.share > chosen.share:
+            chosen = entry
+    return chosen
+
+
+def compare(part, point, predicted, reference, predicted_power, reference_power, limits):
+    """Every table entry and the power figure of one point, each with its bound."""
+    found = []
+    for (pin, table), values in sorted(reference.items()):
+        for i, j in numpy.ndindex(values.shape):
+            found.append(Entry(part.name, point, KINDS[table], table, pin, part.slews[i], part.loads[j],
+                               float(predicted[(pin, table)][i, j]), float(values[i, j]),
+                               limits.timing(values[i, j])))
+    found.append(Entry(part.name, point, "power", "power", "", 0.0, 0.0, predicted_power, reference_power,
+                       limits.power_uw[cell_class(part.cell)]))
+    return found
+
+
+@dataclass
+class Score:
+    part: str
+    cell_class: str
+    entries: list
+    power_change: float
+    method_a_s: float
+    method_b_s: float
+
+    def worst(self, kind, points=None):
+        chosen = [entry for entry in self.entries if entry.kind == kind
+                  and (points is None or entry.point.startswith(points))]
+        return worst(chosen)
+
+    @property
+    def passed(self):
+        return all(self.worst(kind).share <= 1.0 for kind in ("delay", "slew", "power"))
+
+
+def fresh_corner(mission, pair):
+    for entry in mission.times:
+        if entry.seconds == 0:
+            return f"{pair.name}_{entry.name}"
+    raise FitError(f"{mission.path}: no mission time 0 gives the fresh tables")
+
+
+def score(part, runs, settings, limits, out, degree=None, count=None, cache=None):
+    """Fit on the stored training runs and score on the mission corners and held-out runs."""
+    mission = part.mission
+    out = Path(out)
+    cache = {} if cache is None else cache
+
+    def tables(name):
+        if (name, part.cell.name) not in cache:
+            cache[(name, part.cell.name)] = (method_a(out / "lib" / f"sidrift_{name}.lib", part),
+                                             study_power(out / "results" / "study" / f"{name}.csv", part.cell.name))
+        return cache[(name, part.cell.name)]
+
+    degree = settings.degree if degree is None else degree
+    count = settings.samples if count is None else count
+    scoring = scoring_points(settings, mission, part.cell, part.pair, part.reference)
+    expected = training_points(settings, part.cell, part.reference, scoring, count)
+    training = [run for run in runs if run.point.kind == "train"][:count]
+    if len(training) < count:
+        raise FitError(f"{part.name}: {len(training)} stored training samples, {count} needed")
+    for run, point in zip(training, expected):
+        if (run.point.label != point.label or not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
+                or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
+            raise FitError(f"{part.name}: stored sample {run.point.label} is not the configured draw; "
+                           f"simulate the samples again")
+    held = {run.point.label: run for run in runs if run.point.kind == "held"}
+    wanted = [point for point in scoring if point.kind == "held"]
+    missing = [point.label for point in wanted if point.label not in held]
+    if missing:
+        raise FitError(f"{part.name}: no stored held-out run {missing[0]}")
+
+    fresh_name = fresh_corner(mission, part.pair)
+    fresh, fresh_power = tables(fresh_name)
+    model = train(part, training, fresh, fresh_power, degree, span(settings, part.reference)[1])
+
+    found = []
+    changes = []
+    for point in scoring:
+        predicted, predicted_power = evaluate(model, fresh, fresh_power, point.dvref, point.probabilities)
+        if point.kind == "corner":
+            reference, reference_power = tables(point.label)
+        else:
+            run = held[point.label]
+            if (not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
+                    or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
+                raise FitError(f"{part.name}: stored held-out run {point.label} is not at the configured point")
+            reference, reference_power = run.tables, run.power_uw
+        changes.append(reference_power - fresh_power)
+        found += compare(part, point.label, predicted, reference, predicted_power, reference_power, limits)
+
+    # Speed: one cell's tables at the last corner against method A's runs of the same tables
+    last = [point for point in scoring if point.kind == "corner"][-1]
+    start = time.perf_counter()
+    for _ in range(EVALUATIONS):
+        evaluate(model, fresh, fresh_power, last.dvref, last.probabilities)
+    method_b_s = (time.perf_counter() - start) / EVALUATIONS
+    method_a_s = float(numpy.mean([run.characterise_s for run in held.values()]))
+    largest = max(changes, key=abs)
+    return Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s), model
+
+
+# ----------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------
+
+def describe(entry):
+    if entry.kind == "power":
+        return (f"{entry.error:+.4f} uW of {entry.bound:g} uW at {entry.point} "
+                f"({entry.predicted:.4f} against {entry.reference:.4f} uW)")
+    percent = 100 * entry.error / abs(entry.reference) if entry.reference else math.inf
+    return (f"{entry.error * 1e3:+.2f} ps ({percent:+.2f} %) at {entry.point}, {entry.pin} {entry.table}, "
+            f"slew {entry.slew:g} ns, load {entry.load:g} pF ({entry.predicted * 1e3:.2f} against "
+            f"{entry.reference * 1e3:.2f} ps)")
+
+
+def score_table(scores):
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(["part", "class", "points", "kind", "share_of_bound", "error", "unit", "point", "pin", "table",
+                     "slew_ns", "load_pf", "predicted", "reference", "bound"])
+    for entry in scores:
+        for points in ("all", "corners", "held"):
+            for kind in ("delay", "slew", "power"):
+                chosen = [item for item in entry.entries if item.kind == kind and (
+                    points == "all" or (points == "held") == item.point.startswith("held_"))]
+                top = worst(chosen)
+                scale, unit = (1.0, "uW") if kind == "power" else (1e3, "ps")
+                writer.writerow([entry.part, entry.cell_class, points, kind, f"{top.share:.4f}",
+                                 f"{top.error * scale:.4f}", unit, top.point, top.pin, top.table, f"{top.slew:g}",
+                                 f"{top.load:g}", f"{top.predicted * scale:.4f}", f"{top.reference * scale:.4f}",
+                                 f"{top.bound * scale:.4f}"])
+    return text.getvalue()
+
+
+def report(scores, settings, limits, left_out):
+    lines = ["# Method B on unseen points", "",
+             f"Degree {settings.degree}, {settings.samples} training samples per cell and pair, seed "
+             f"{settings.seed}. Bounds: {limits.delay_pct:g} % or {limits.delay_ps:g} ps for delay and slew, "
+             f"power {limits.power_uw['logic']:g} uW (logic) and {limits.power_uw['shifter']:g} uW (shifters).", "",
+             "| Part | Delay, share of bound | Slew, share of bound | Power error (uW) | Largest power change (uW) | "
+             "Power bound (uW) | Method A (s) | Method B (s) | Ratio | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in scores:
+        delay, slew, power = (entry.worst(kind) for kind in ("delay", "slew", "power"))
+        verdict = "pass" if entry.passed else ("miss, left out" if entry.part in left_out else "MISS")
+        lines.append(f"| {entry.part} | {delay.share:.3f} | {slew.share:.3f} | {power.error:+.4f} | "
+                     f"{entry.power_change:+.4f} | {power.bound:g} | {entry.method_a_s:.2f} | "
+                     f"{entry.method_b_s * 1e6:.1f}e-6 | {entry.method_a_s / entry.method_b_s:.0f} | {verdict} |")
+    lines += ["", "Worst entries:", ""]
+    for entry in scores:
+        for kind in ("delay", "slew", "power"):
+            lines.append(f"- {entry.part} {kind}: {describe(entry.worst(kind))}")
+    lines += ["", "Held-out samples at unequal probabilities:", ""]
+    for entry in scores:
+        for kind in ("delay", "slew", "power"):
+            top = entry.worst(kind, "held_")
+            lines.append(f"- {entry.part} {kind}: share {top.share:.3f}, {describe(top)}")
+    return "\n".join(lines) + "\n"
+
+
+def pending_key(item):
+    return f"method-b:left-out:{item}"
+
+
+def check_left_out(settings, scores, pending_path):
+    """Every left-out part misses and stands on the list; every other part passes."""
+    problems = []
+    try:
+        listed = {":".join(parts) for _, parts, _ in pending.rows(pending_path)}
+    except pending.PendingError as error:
+        raise FitError(str(error)) from None
+    for item in settings.left_out:
+        if pending_key(item) not in listed:
+            problems.append(f"{item} is left out in {settings.path} but {pending_key(item)} is not in {pending_path}")
+    for entry in scores:
+        if entry.part in settings.left_out:
+            if entry.passed:
+                problems.append(f"{entry.part} passes now; remove it from left_out and {pending_path}")
+        else:
+            for kind in ("delay", "slew", "power"):
+                top = entry.worst(kind)
+                if top.share > 1.0:
+                    problems.append(f"{entry.part} {kind} misses the unseen-point bound ({top.share:.2f} of it): "
+                                    f"{describe(top)}")
+    return problems

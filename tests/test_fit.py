@@ -1,0 +1,402 @@
+# ----------------------------------------------------------------------
+# test_fit.py  Method B: draw, fit, stored runs and scoring
+# ----------------------------------------------------------------------
+
+import dataclasses
+
+import numpy
+import pytest
+
+from sidrift import bti, build, fit, netlist
+
+SLEWS = [0.1, 0.2]
+LOADS = [0.001, 0.002]
+
+# The lo pair's sd_inv pull-up stressed at DC: 0.4746 V |Vth0| at 1.2 V
+REFERENCE = fit.Reference(bti.Stress("XMP", "p", 1.2, 0.4746, 4.23e-9, 1.0), 75.0)
+
+
+@pytest.fixture
+def settings(root, mission):
+    return fit.load(root / "config" / "fit.toml", mission)
+
+
+@pytest.fixture
+def limits(root):
+    return fit.bounds(root / "config" / "bounds.toml")
+
+
+def part_of(root, mission, name="sd_inv", slews=SLEWS, loads=LOADS):
+    cell = netlist.parse(root / "cells" / f"{name}.spice")
+    return fit.Part(mission, cell, None, mission.pairs[0], REFERENCE, list(slews), list(loads))
+
+
+def table(first):
+    """A 2 x 2 table whose corners all differ."""
+    return numpy.array([[first, first + 0.001], [first + 0.002, first + 0.003]])
+
+
+# ----------------------------------------------------------------------
+# Configuration and bounds
+# ----------------------------------------------------------------------
+
+def test_the_configuration_and_the_specification_bounds_load(settings, limits):
+    assert settings.degree >= 1 and settings.samples >= 1
+    assert set(settings.ci_cells) >= {"sd_nand2", "sd_nor2", "sd_lhstd"}
+    assert settings.held_out[1] == ((0.1,), (0.9,))
+    assert {(0.1, 0.9), (0.9, 0.1), (0.2, 0.3)} <= set(settings.held_out[2])
+    assert (limits.delay_pct, limits.delay_ps) == (5.0, 2.0)
+    assert limits.power_uw == {"logic": 0.015, "shifter": 0.14}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("degree      = 3", "degree      = 0", "at least 1"),
+    ("degree      = 3", "degree      = 2.5", "integer"),
+    ("probability = [0.05, 0.95]", "probability = [0.05, 1.0]", "inside"),
+    ("span        = [0.5, 1.1]", "span        = [1.1, 0.5]", "rising"),
+    ("one   = [[0.1], [0.9]]", "one   = [[0.1, 0.2]]", "must hold 1"),
+    ("two   = [[0.1, 0.9], [0.9, 0.1], [0.2, 0.3]]", "two   = [[0.1, 1.9]]", "outside"),
+    ('cells = ["sd_nand2", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
+    ("[left_out]", '[left_out]\n"sd_inv" = "no pair"', "CELL/PAIR"),
+    ("seed        = 20261220", "seed        = 20261220\nwindow = 3", "unknown key"),
+    ("seed        = 20261220", "", "seed is missing"),
+])
+def test_a_garbled_configuration_fails(root, mission, tmp_path, old, new, message):
+    text = (root / "config" / "fit.toml").read_text()
+    assert old in text
+    path = tmp_path / "fit.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(fit.FitError, match=message):
+        fit.load(path, mission)
+
+
+def test_missing_or_garbled_bounds_fail(root, tmp_path):
+    text = (root / "config" / "bounds.toml").read_text()
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.bounds(tmp_path / "absent.toml")
+    path = tmp_path / "bounds.toml"
+    path.write_text(text.replace("shifter = 0.14", ""))
+    with pytest.raises(fit.FitError, match="logic and shifter"):
+        fit.bounds(path)
+    path.write_text(text.replace("delay_ps  = 2.0", "delay_ps  = -2.0"))
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.bounds(path)
+
+
+# ----------------------------------------------------------------------
+# Bounds and the worst entry
+# ----------------------------------------------------------------------
+
+def entry(predicted, reference, bound=None, kind="delay", label="lo_1y"):
+    bound = fit.Bounds(5.0, 2.0, {}).timing(reference) if bound is None else bound
+    return fit.Entry("sd_inv/lo", label, kind, "cell_rise", "A", 0.1, 0.001, predicted, reference, bound)
+
+
+@pytest.mark.parametrize("predicted, inside", [
+    (0.1051, False), (0.1049, True), (0.0949, False), (0.0951, True),
+])
+def test_five_percent_bound_either_way(predicted, inside):
+    # 100 ps: 5 % is 5 ps, above the 2 ps floor
+    assert (entry(predicted, 0.100).share <= 1.0) is inside
+
+
+@pytest.mark.parametrize("predicted, inside", [
+    (0.02201, False), (0.02199, True), (0.01799, False), (0.01801, True),
+])
+def test_two_picosecond_floor_either_way(predicted, inside):
+    # 20 ps: 5 % is 1 ps, so the 2 ps floor holds
+    assert (entry(predicted, 0.020).share <= 1.0) is inside
+
+
+def test_the_floor_holds_for_a_negative_entry():
+    assert fit.Bounds(5.0, 2.0, {}).timing(-0.1268) == pytest.approx(0.1268 * 0.05)
+    assert fit.Bounds(5.0, 2.0, {}).timing(-0.010) == pytest.approx(0.002)
+
+
+def test_worst_picks_the_largest_share_in_either_order():
+    small, large = entry(0.101, 0.100), entry(0.104, 0.100)
+    assert fit.worst([small, large]) is large
+    assert fit.worst([large, small]) is large
+    low, high = entry(0.097, 0.100), entry(0.0961, 0.100)
+    assert fit.worst([low, high]) is high
+    assert fit.worst([high, low]) is high
+    first, second = entry(0.103, 0.100), entry(0.103, 0.100, label="lo_2y")
+    assert fit.worst([first, second]) is first
+    assert fit.worst([second, first]) is second
+    with pytest.raises(fit.FitError, match="no entry"):
+        fit.worst([])
+
+
+def test_error_figure_against_a_hand_calculation(root, mission, limits):
+    part = part_of(root, mission)
+    reference = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
+    predicted = {key: values.copy() for key, values in reference.items()}
+    # cell_fall at slew 0.2 ns, load 0.001 pF: 0.202 ns against 0.209 ns
+    predicted[("A", "cell_fall")][1, 0] = 0.209
+    found = fit.compare(part, "lo_10y", predicted, reference, 2.80, 2.77, limits)
+    top = fit.worst([item for item in found if item.kind == "delay"])
+    # error 7 ps; bound max(5 % of 202 ps, 2 ps) = 10.1 ps; share 0.6931
+    assert (top.table, top.slew, top.load) == ("cell_fall", 0.2, 0.001)
+    assert top.error * 1e3 == pytest.approx(7.0)
+    assert top.bound * 1e3 == pytest.approx(10.1)
+    assert top.share == pytest.approx(0.693069, rel=1e-5)
+    power = [item for item in found if item.kind == "power"][0]
+    # logic class: 0.03 uW against the 0.015 uW bound
+    assert power.error == pytest.approx(0.03) and power.share == pytest.approx(2.0)
+
+
+def test_shifters_take_the_shifter_power_bound(root, mission, limits):
+    part = part_of(root, mission, "sd_lhstd")
+    assert fit.cell_class(part.cell) == "shifter"
+    assert fit.cell_class(part_of(root, mission, "sd_nor2").cell) == "logic"
+    found = fit.compare(part, "lo_1y", {}, {}, 27.1, 27.0, limits)
+    assert found[-1].bound == 0.14
+
+
+# ----------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------
+
+def test_every_term_carries_dvref():
+    rows = fit.features([0.0, 0.0], [(0.1, 0.9), (0.7, 0.2)], 3, 0.2)
+    assert rows.shape == (2, 10)
+    assert not rows.any()
+    assert fit.features([0.1], [(0.5,)], 1, 0.2).tolist() == [[0.5]]
+
+
+def synthetic_runs(part, fresh, count, rule):
+    runs = []
+    rng = numpy.random.default_rng(7)
+    for index in range(count):
+        dvref, probability = 0.02 + 0.2 * rng.random(), 0.05 + 0.9 * rng.random()
+        change = rule(dvref, probability)
+        tables = {key: values + change * (1 + offset) for offset, (key, values) in enumerate(sorted(fresh.items()))}
+        runs.append(fit.Run(fit.Point("train", f"train{index:02d}", dvref, 0.0, (probability,)), tables,
+                            2.7 + 10 * change, 1.0))
+    return runs
+
+
+def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
+    part = part_of(root, mission)
+    fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
+
+    def rule(dvref, probability):
+        return dvref * (0.3 - 0.2 * probability + 1.5 * dvref)
+
+    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, 2, 0.25)
+    tables, power = fit.evaluate(model, fresh, 2.7, 0.123, (0.37,))
+    change = rule(0.123, 0.37)
+    for offset, key in enumerate(sorted(fresh)):
+        assert tables[key] == pytest.approx(fresh[key] + change * (1 + offset), abs=1e-12)
+    assert power == pytest.approx(2.7 + 10 * change, abs=1e-12)
+
+    # No age, no change: the fresh tables come back exactly
+    tables, power = fit.evaluate(model, fresh, 2.7, 0.0, (0.37,))
+    assert all(numpy.array_equal(tables[key], fresh[key]) for key in fresh)
+    assert power == 2.7
+
+
+def test_too_few_samples_for_the_degree_fail(root, mission):
+    part = part_of(root, mission)
+    fresh = {("A", name): table(0.1) for name in fit.TABLES}
+    runs = synthetic_runs(part, fresh, 5, lambda dvref, probability: dvref)
+    with pytest.raises(fit.FitError, match="cannot fit"):
+        fit.train(part, runs, fresh, 2.7, 3, 0.25)
+    with pytest.raises(fit.FitError, match="no training"):
+        fit.train(part, [], fresh, 2.7, 1, 0.25)
+
+
+# ----------------------------------------------------------------------
+# Training draw and scoring points
+# ----------------------------------------------------------------------
+
+def two_input_part(root, mission):
+    return part_of(root, mission, "sd_nand2")
+
+
+def test_scoring_points_are_the_aged_corners_and_the_held_out_list(root, mission, settings):
+    part = two_input_part(root, mission)
+    points = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
+    corners = [point for point in points if point.kind == "corner"]
+    held = [point for point in points if point.kind == "held"]
+    assert [point.label for point in corners] == [f"lo_{name}" for name in ("1h", "1mo", "6mo", "1y", "2y", "5y",
+                                                                            "10y")]
+    assert all(point.probabilities == (0.5, 0.5) for point in corners)
+    assert len(held) == len(settings.held_out_times) * len(settings.held_out[2])
+    assert corners[-1].dvref == pytest.approx(REFERENCE.shift(10 * 365.25 * 86400))
+
+
+def test_every_scoring_point_lies_inside_the_training_span(root, mission, settings):
+    part = two_input_part(root, mission)
+    low, high = fit.span(settings, REFERENCE)
+    points = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
+    assert all(low < point.dvref < high for point in points)
+    # The path study's last point, 15 y, too
+    assert REFERENCE.shift(15 * 365.25 * 86400) < high
+
+
+def test_training_draw_avoids_scoring_points_and_keeps_its_prefix(root, mission, settings):
+    part = two_input_part(root, mission)
+    scoring = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
+    drawn = fit.training_points(settings, part.cell, REFERENCE, scoring, 40)
+    assert len(drawn) == 40
+    assert fit.training_points(settings, part.cell, REFERENCE, scoring, 12) == drawn[:12]
+    low, high = fit.span(settings, REFERENCE)
+    first, last = settings.probability
+    for point in drawn:
+        assert low <= point.dvref <= high
+        assert all(first <= value <= last for value in point.probabilities)
+        assert not any(fit.near(point, other, settings) for other in scoring)
+        assert point.seconds == pytest.approx(REFERENCE.age(point.dvref))
+
+
+def test_a_draw_near_a_scoring_point_is_dropped(root, mission, settings):
+    # One scoring point that covers a band of the draw: every draw inside it is dropped
+    part = part_of(root, mission)
+    centre = fit.Point("corner", "lo_1y", 0.15, 0.0, (0.5,))
+    drawn = fit.training_points(settings, part.cell, REFERENCE, [centre], 60)
+    assert not any(fit.near(point, centre, settings) for point in drawn)
+    assert len({point.label for point in drawn}) == 60
+
+
+@pytest.mark.parametrize("dvref, probabilities, expected", [
+    (0.1049, (0.549, 0.451), True),
+    (0.1051, (0.549, 0.451), False),
+    (0.0951, (0.451, 0.549), True),
+    (0.0949, (0.451, 0.549), False),
+    (0.1, (0.5, 0.5501), False),
+    (0.1, (0.4499, 0.5), False),
+])
+def test_near_needs_every_input_inside_its_margin(settings, dvref, probabilities, expected):
+    centre = fit.Point("corner", "lo_1y", 0.1, 0.0, (0.5, 0.5))
+    assert fit.near(fit.Point("train", "train00", dvref, 0.0, probabilities), centre, settings) is expected
+
+
+# ----------------------------------------------------------------------
+# Stored runs
+# ----------------------------------------------------------------------
+
+def stored(root, mission, tmp_path):
+    part = part_of(root, mission)
+    tables = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
+    runs = [fit.Run(fit.Point("train", "train00", 0.12, 3.0e7, (0.3,)), tables, 2.75, 1.5),
+            fit.Run(fit.Point("held", "held_1y_0.1", 0.15, 3.1e7, (0.1,)), tables, 2.76, 1.25)]
+    path = tmp_path / "sd_inv.csv"
+    fit.write_runs(path, part, runs)
+    return part, path, runs
+
+
+def test_runs_are_stored_and_read_back(root, mission, tmp_path):
+    part, path, runs = stored(root, mission, tmp_path)
+    back = fit.read_runs(path, part)
+    assert [run.point for run in back] == [run.point for run in runs]
+    assert back[1].power_uw == 2.76 and back[1].characterise_s == 1.25
+    # Nine significant digits are stored
+    for key, values in runs[0].tables.items():
+        assert numpy.allclose(back[0].tables[key], values, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("train,", "trian,"), "neither train nor held"),
+    (lambda text: text.replace("2.75", "2.7S", 1), "not a number"),
+    (lambda text: text.replace("2.75", "nan", 1), "not finite"),
+    (lambda text: text.rsplit(",", 1)[0] + "\n", "fields, expected"),
+    (lambda text: text.replace("p_A", "p_B"), "header"),
+    (lambda text: "", "header"),
+])
+def test_a_garbled_run_file_fails(root, mission, tmp_path, change, message):
+    part, path, _ = stored(root, mission, tmp_path)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(fit.FitError, match=message):
+        fit.read_runs(path, part)
+
+
+def test_a_missing_run_file_fails(root, mission, tmp_path):
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.read_runs(tmp_path / "absent.csv", part_of(root, mission))
+
+
+# ----------------------------------------------------------------------
+# Method A's tables
+# ----------------------------------------------------------------------
+
+def test_method_a_tables_are_read_from_a_library(root, mission):
+    tables = fit.method_a(root / "tests" / "cases" / "fit_inv.lib", part_of(root, mission))
+    assert tables[("A", "cell_rise")].tolist() == [[0.011, 0.012], [0.013, 0.014]]
+    assert tables[("A", "fall_transition")][1, 0] == 0.043
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("cell (sd_inv)", "cell (sd_buf)"), "no cell sd_inv"),
+    (lambda text: text.replace('index_1 ("0.1, 0.2")', 'index_1 ("0.1, 0.3")'), "is not the grid"),
+    (lambda text: text.replace('"0.041, 0.042"', '"0.041"'), "values are not numbers"),
+    (lambda text: text.replace('"0.043, 0.044");', '"0.043, 0.044", "0.045, 0.046");'), "finite 2 x 2"),
+    (lambda text: text.replace("rise_transition (sd_inv_delay)", "rise_slew (sd_inv_delay)"),
+     "no single rise_transition"),
+    (lambda text: text[:len(text) // 2], "refused"),
+])
+def test_a_garbled_library_fails(root, mission, tmp_path, change, message):
+    path = tmp_path / "sidrift_lo_1y.lib"
+    path.write_text(change((root / "tests" / "cases" / "fit_inv.lib").read_text()))
+    with pytest.raises(fit.FitError, match=message):
+        fit.method_a(path, part_of(root, mission))
+
+
+def test_a_missing_library_fails(root, mission, tmp_path):
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.method_a(tmp_path / "sidrift_lo_1y.lib", part_of(root, mission))
+
+
+def test_study_power_is_read_and_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "lo_1y.csv"
+    path.write_text("cell,corner,tau_01_ps,tau_10_ps,tau_prop_ps,power_uw\nsd_inv,lo_1y,1,2,1.5,2.7512\n")
+    assert fit.study_power(path, "sd_inv") == 2.7512
+    with pytest.raises(fit.FitError, match="no single row"):
+        fit.study_power(path, "sd_nor2")
+    path.write_text("cell,corner,tau_01_ps,tau_10_ps,tau_prop_ps,power_uw\nsd_inv,lo_1y,1,2,1.5,x\n")
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.study_power(path, "sd_inv")
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.study_power(tmp_path / "absent.csv", "sd_inv")
+
+
+# ----------------------------------------------------------------------
+# Gate and left-out parts
+# ----------------------------------------------------------------------
+
+def score_of(part, share):
+    # One delay, one slew and one power entry; the delay takes the given share
+    entries = [entry(0.100 + 0.005 * share, 0.100), entry(0.1, 0.1, kind="slew"),
+               entry(2.7, 2.7, bound=0.015, kind="power")]
+    return fit.Score(part, "logic", entries, 0.0, 1.0, 1e-5)
+
+
+def test_a_part_passes_only_when_every_kind_is_inside(root, mission):
+    assert score_of("sd_inv/lo", 0.99).passed
+    assert not score_of("sd_inv/lo", 1.01).passed
+
+
+def test_left_out_parts_must_miss_and_stand_on_the_list(settings, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("method-b:left-out:sd_dsls/lo  misses on delay\n")
+    chosen = dataclasses.replace(settings, left_out={"sd_dsls/lo": "misses on delay"})
+    assert fit.check_left_out(chosen, [score_of("sd_dsls/lo", 2.0), score_of("sd_inv/lo", 0.5)], pending) == []
+
+    problems = fit.check_left_out(chosen, [score_of("sd_dsls/lo", 0.5)], pending)
+    assert len(problems) == 1 and "passes now" in problems[0]
+    problems = fit.check_left_out(chosen, [score_of("sd_inv/lo", 1.2)], pending)
+    assert len(problems) == 1 and "sd_inv/lo delay misses the unseen-point bound" in problems[0]
+
+    pending.write_text("plan:method-c  not built\n")
+    problems = fit.check_left_out(chosen, [score_of("sd_dsls/lo", 2.0)], pending)
+    assert len(problems) == 1 and "method-b:left-out:sd_dsls/lo" in problems[0]
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.check_left_out(chosen, [], tmp_path / "absent")
+
+
+def test_the_reference_device_is_on_the_output_rail(root):
+    shifter = netlist.parse(root / "cells" / "sd_lhstd.spice")
+    assert fit.reference_device(shifter).body == "VDDH"
+    inverter = netlist.parse(root / "cells" / "sd_inv.spice")
+    assert fit.reference_device(inverter).body == "VDDL"
+    assert build.CELLS == root / "cells"

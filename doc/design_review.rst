@@ -37,18 +37,22 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
      - A fit with an intercept does not return the fresh tables at t = 0.
      - high
      - Every term of the method B fit carries a factor dVref.
-     - Method A: ``test_unaged_corner_equals_the_unaged_cell_exactly``. Methods B and C are not built
-       yet: ``plan:method-b``, ``plan:method-c``.
+     - Method A: ``test_unaged_corner_equals_the_unaged_cell_exactly``. Method B:
+       ``test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact``, which evaluates the fit at
+       dVref = 0 and compares the tables and power with the fresh ones for equality. Method C is not built
+       yet: ``plan:method-c``.
    * - 4
      - The aged-to-fresh ratio has a pole where the fresh delay nears zero.
      - high
      - Method B fits the difference in ps; the derate uses only entries above 2 ps and 5 % of the table.
-     - Not built yet: ``plan:method-b``, ``plan:method-c``.
+     - Method B: the unseen-point gate of ``sidrift fit score`` over every table entry, negative ones
+       included (``test_the_floor_holds_for_a_negative_entry``). The derate is not built yet:
+       ``plan:method-c``.
    * - 5
      - Training stopped short of the last mission points, so the last interval was extrapolated.
      - medium
      - Training spans half the 1 h dVref to 1.1 times the 15 y dVref.
-     - Not built yet: ``plan:method-b``.
+     - ``test_every_scoring_point_lies_inside_the_training_span``, which also holds the 15 y point.
    * - 6
      - The shifter pull-downs were sized at the easiest corner.
      - medium
@@ -139,7 +143,8 @@ in the shortest form that shows it, and the table below gives the outcome.
      - high
      - Method B is also scored on unseen samples with unequal input probabilities away from 0.5,
        simulated directly, to the same bound and inside the CI budget.
-     - Not built yet: the rule stands in ``plan:method-b``.
+     - The held-out samples of ``config/fit.toml`` in ``sidrift fit score``, run by ``make test``; the
+       planted fault ``fit_ignores_probability`` of ``signoff/sidrift.toml``, which must fail the gate.
    * - 15
      - The derate SDC had late derates only, while ageing the pMOS alone makes some falling outputs
        faster, so hold checks would read a fresh delay that is too long. The built libraries show it in

@@ -196,6 +196,29 @@ def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
     assert power == 2.7
 
 
+def test_samples_without_study_power_train_the_tables_only(root, mission, tmp_path):
+    part = part_of(root, mission)
+    fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
+
+    def rule(dvref, probability):
+        return dvref * (0.3 - 0.2 * probability)
+
+    runs = synthetic_runs(part, fresh, 6, rule)
+    runs[2].power_uw = None
+    model = fit.train(part, runs, fresh, 2.7, 2, 0.25)
+    assert model.power_samples == 5
+    _, power = fit.evaluate(model, fresh, 2.7, 0.1, (0.4,))
+    assert power == pytest.approx(2.7 + 10 * rule(0.1, 0.4), abs=1e-12)
+
+    path = tmp_path / "sd_inv.csv"
+    fit.write_runs(path, part, runs)
+    assert [run.power_uw is None for run in fit.read_runs(path, part)] == [False, False, True, False, False, False]
+    for run in runs[:4]:
+        run.power_uw = None
+    with pytest.raises(fit.FitError, match="2 samples with a study power cannot fit 3 terms"):
+        fit.train(part, runs, fresh, 2.7, 2, 0.25)
+
+
 def test_too_few_samples_for_the_degree_fail(root, mission):
     part = part_of(root, mission)
     fresh = {("A", name): table(0.1) for name in fit.TABLES}

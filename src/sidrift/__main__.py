@@ -191,27 +191,31 @@ def command_fit(arguments):
         return
 
     if arguments.action == "study":
-        rows = ["part,degree,samples,delay_share,slew_share,power_share,held_delay_share,held_slew_share"]
+        # The last stored draws are held back from every fit and choose the degree and count
+        rows = ["part,degree,samples,validation_delay,validation_slew,validation_power,delay_share,slew_share,"
+                "power_share"]
         cache = {}
         for part in parts:
             runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
-            available = sum(run.point.kind == "train" for run in runs)
+            available = sum(run.point.kind == "train" for run in runs) - arguments.validation
             for degree in arguments.degrees:
                 for count in arguments.counts:
                     if count > available:
                         continue
                     try:
-                        result, _ = fit.score(part, runs, settings, limits, out, degree, count, cache)
+                        result, _ = fit.score(part, runs, settings, limits, out, degree, count, cache,
+                                              arguments.validation)
                     except fit.FitError as error:
                         if "cannot fit" not in str(error):
                             raise
                         continue
-                    shares = [result.worst(kind).share for kind in ("delay", "slew", "power")]
-                    shares += [result.worst(kind, "held_").share for kind in ("delay", "slew")]
+                    shares = [fit.worst([entry for entry in result.validation if entry.kind == kind]).share
+                              for kind in ("delay", "slew", "power")]
+                    shares += [result.worst(kind).share for kind in ("delay", "slew", "power")]
                     rows.append(f"{part.name},{degree},{count}," + ",".join(f"{value:.4f}" for value in shares))
-                    print(f"{part.name:<14} degree {degree}  {count:3d} samples  delay {shares[0]:6.3f}  "
-                          f"slew {shares[1]:6.3f}  power {shares[2]:6.3f}  held-out delay {shares[3]:6.3f}  "
-                          f"slew {shares[4]:6.3f}")
+                    print(f"{part.name:<14} degree {degree}  {count:3d} samples  validation delay {shares[0]:6.3f}  "
+                          f"slew {shares[1]:6.3f}  power {shares[2]:6.3f}   scoring delay {shares[3]:6.3f}  "
+                          f"slew {shares[4]:6.3f}  power {shares[5]:6.3f}")
         build.write_file(out / "fit" / "study.csv", "\n".join(rows) + "\n")
         return
 
@@ -220,7 +224,12 @@ def command_fit(arguments):
         runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
         result, model = fit.score(part, runs, settings, limits, out)
         scores.append(result)
-        build.write_file(out / "fit" / "model" / part.pair.name / f"{part.cell.name}.json", model.to_json() + "\n")
+
+        # A part that is left out, or misses, gives no model
+        path = out / "fit" / "model" / part.pair.name / f"{part.cell.name}.json"
+        path.unlink(missing_ok=True)
+        if result.passed and part.name not in settings.left_out:
+            build.write_file(path, model.to_json() + "\n")
     build.write_file(out / "fit" / "score.csv", fit.score_table(scores))
     text = fit.report(scores, settings, limits, settings.left_out)
     build.write_file(out / "fit" / "report.md", text)
@@ -283,9 +292,11 @@ def main(argv=None):
     fit_command.add_argument("--ci", action="store_true", help="the configuration's CI cells")
     fit_command.add_argument("--samples", type=int, default=0,
                              help="samples: training samples to simulate (default: the configuration's)")
-    fit_command.add_argument("--degrees", type=int, nargs="*", default=[1, 2, 3, 4], help="study: degrees")
-    fit_command.add_argument("--counts", type=int, nargs="*", default=[4, 6, 8, 10, 12, 16, 20, 24],
+    fit_command.add_argument("--degrees", type=int, nargs="*", default=[2, 3, 4], help="study: degrees")
+    fit_command.add_argument("--counts", type=int, nargs="*", default=[10, 12, 14, 16, 18, 20, 24, 28, 32],
                              help="study: sample counts")
+    fit_command.add_argument("--validation", type=int, default=16,
+                             help="study: last stored draws held back from every fit")
     fit_command.set_defaults(run=command_fit)
     arguments = parser.parse_args(argv)
 

@@ -371,8 +371,14 @@ def simulate(part, point, thresholds, folder):
     model = characterise.characterise(cell, part.function, path, conditions, part.slews, part.loads,
                                       mission.settle_ns, folder)
     elapsed = time.perf_counter() - start
-    power = study.power(cell, part.function, path, conditions, study.centre(mission.slews_ns),
-                        study.centre(part.loads), folder)
+    # A sample so aged that the output has not returned within the study's
+    # fixed window has no study power; it still trains the tables
+    try:
+        power = study.power(cell, part.function, path, conditions, study.centre(mission.slews_ns),
+                            study.centre(part.loads), folder)
+    except study.NotReturnedError as error:
+        log.warning("%s: no study power, %s", part.name, error)
+        power = None
     tables = {(pin, table): numpy.array(arc.tables[table]) for pin, arc in model.arcs.items() for table in TABLES}
     return Run(point, tables, power, elapsed)
 
@@ -403,7 +409,7 @@ def write_runs(path, part, runs):
         point = run.point
         writer.writerow([point.kind, point.label, f"{point.dvref:.9g}", f"{point.seconds:.9g}"]
                         + [f"{value:.6g}" for value in point.probabilities]
-                        + [f"{run.power_uw:.9g}", f"{run.characterise_s:.4f}"]
+                        + ["" if run.power_uw is None else f"{run.power_uw:.9g}", f"{run.characterise_s:.4f}"]
                         + [f"{run.tables[(pin, table)][i, j]:.9g}"
                            for pin, table, i, j in entries(part.cell, part.slews, part.loads)])
     build.write_file(Path(path), text.getvalue())
@@ -428,16 +434,20 @@ def read_runs(path, part):
             raise FitError(f"{path}:{number}: {len(row)} fields, expected {len(expected)}")
         if row[0] not in ("train", "held"):
             raise FitError(f"{path}:{number}: kind {row[0]!r} is neither train nor held")
+        # An empty study power marks a sample whose output did not return in the study window
+        words = row[2:]
+        power_word = words.pop(2 + inputs)
         try:
-            numbers = [float(word) for word in row[2:]]
+            numbers = [float(word) for word in words]
+            power = None if power_word == "" else float(power_word)
         except ValueError:
             raise FitError(f"{path}:{number}: a field is not a number") from None
-        if not all(math.isfinite(value) for value in numbers):
+        if not all(math.isfinite(value) for value in numbers) or (power is not None and not math.isfinite(power)):
             raise FitError(f"{path}:{number}: a field is not finite")
         dvref, seconds = numbers[:2]
         probabilities = tuple(numbers[2:2 + inputs])
-        power, elapsed = numbers[2 + inputs:4 + inputs]
-        values = numbers[4 + inputs:]
+        elapsed = numbers[2 + inputs]
+        values = numbers[3 + inputs:]
         tables = {}
         for (pin, table, i, j), value in zip(keys, values):
             tables.setdefault((pin, table), numpy.zeros((len(part.slews), len(part.loads))))[i, j] = value
@@ -532,11 +542,13 @@ class Model:
     keys: list
     coefficients: numpy.ndarray
     power: numpy.ndarray
+    power_samples: int = 0
 
     def to_json(self):
         return json.dumps({"cell": self.cell, "pair": self.pair, "degree": self.degree, "scale_v": self.scale,
                            "entries": ["/".join(map(str, key)) for key in self.keys],
-                           "coefficients_ns": self.coefficients.tolist(), "power_uw": self.power.tolist()},
+                           "coefficients_ns": self.coefficients.tolist(), "power_uw": self.power.tolist(),
+                           "power_samples": self.power_samples},
                           indent=1)
 
 
@@ -555,11 +567,19 @@ def train(part, runs, fresh, fresh_power, degree, scale):
     matrix = features([run.point.dvref for run in runs], [run.point.probabilities for run in runs], degree, scale)
     if len(runs) < matrix.shape[1]:
         raise FitError(f"{part.name}: {len(runs)} samples cannot fit {matrix.shape[1]} terms of degree {degree}")
-    targets = numpy.array([numpy.concatenate([(run.tables[key] - fresh[key]).ravel() for key in keys]
-                                             + [[run.power_uw - fresh_power]]) for run in runs])
-    solver = LinearRegression(fit_intercept=False).fit(matrix, targets)
-    coefficients = numpy.atleast_2d(solver.coef_)
-    return Model(part.cell.name, part.pair.name, degree, scale, keys, coefficients[:-1], coefficients[-1])
+    targets = numpy.array([numpy.concatenate([(run.tables[key] - fresh[key]).ravel() for key in keys])
+                           for run in runs])
+    timing = LinearRegression(fit_intercept=False).fit(matrix, targets)
+
+    # Power from the samples that have it
+    measured = [index for index, run in enumerate(runs) if run.power_uw is not None]
+    if len(measured) < matrix.shape[1]:
+        raise FitError(f"{part.name}: {len(measured)} samples with a study power cannot fit {matrix.shape[1]} "
+                       f"terms of degree {degree}")
+    power = LinearRegression(fit_intercept=False).fit(
+        matrix[measured], numpy.array([runs[index].power_uw - fresh_power for index in measured]))
+    return Model(part.cell.name, part.pair.name, degree, scale, keys, numpy.atleast_2d(timing.coef_),
+                 numpy.ravel(power.coef_), len(measured))
 
 
 def evaluate(model, fresh, fresh_power, dvref, probabilities):
@@ -634,6 +654,8 @@ class Score:
     power_change: float
     method_a_s: float
     method_b_s: float
+    validation: list = field(default_factory=list)
+    power_samples: int = 0
 
     def worst(self, kind, points=None):
         chosen = [entry for entry in self.entries if entry.kind == kind
@@ -652,8 +674,12 @@ def fresh_corner(mission, pair):
     raise FitError(f"{mission.path}: no mission time 0 gives the fresh tables")
 
 
-def score(part, runs, settings, limits, out, degree=None, count=None, cache=None):
-    """Fit on the stored training runs and score on the mission corners and held-out runs."""
+def score(part, runs, settings, limits, out, degree=None, count=None, cache=None, validation=0):
+    """Fit on the stored training runs and score on the mission corners and held-out runs.
+
+    With validation, the last stored training runs are held back from the
+    fit and compared too, apart from the scoring points.
+    """
     mission = part.mission
     out = Path(out)
     cache = {} if cache is None else cache
@@ -667,11 +693,13 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     degree = settings.degree if degree is None else degree
     count = settings.samples if count is None else count
     scoring = scoring_points(settings, mission, part.cell, part.pair, part.reference)
-    expected = training_points(settings, part.cell, part.reference, scoring, count)
-    training = [run for run in runs if run.point.kind == "train"][:count]
-    if len(training) < count:
-        raise FitError(f"{part.name}: {len(training)} stored training samples, {count} needed")
-    for run, point in zip(training, expected):
+    stored = [run for run in runs if run.point.kind == "train"]
+    training = stored[:count]
+    checked = stored[len(stored) - validation:] if validation else []
+    if len(training) < count or count + validation > len(stored):
+        raise FitError(f"{part.name}: {len(stored)} stored training samples, {count + validation} needed")
+    expected = training_points(settings, part.cell, part.reference, scoring, len(stored))
+    for run, point in zip(stored, expected):
         if (run.point.label != point.label or not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
                 or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
             raise FitError(f"{part.name}: stored sample {run.point.label} is not the configured draw; "
@@ -697,9 +725,17 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
             if (not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
                     or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
                 raise FitError(f"{part.name}: stored held-out run {point.label} is not at the configured point")
+            if run.power_uw is None:
+                raise FitError(f"{part.name}: held-out run {point.label} has no study power")
             reference, reference_power = run.tables, run.power_uw
         changes.append(reference_power - fresh_power)
         found += compare(part, point.label, predicted, reference, predicted_power, reference_power, limits)
+    held_back = []
+    for run in checked:
+        predicted, predicted_power = evaluate(model, fresh, fresh_power, run.point.dvref, run.point.probabilities)
+        found_here = compare(part, run.point.label, predicted, run.tables, predicted_power, run.power_uw or 0.0,
+                             limits)
+        held_back += found_here if run.power_uw is not None else found_here[:-1]
 
     # Speed: one cell's tables at the last corner against method A's runs of the same tables
     last = [point for point in scoring if point.kind == "corner"][-1]
@@ -709,7 +745,9 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     method_b_s = (time.perf_counter() - start) / EVALUATIONS
     method_a_s = float(numpy.mean([run.characterise_s for run in held.values()]))
     largest = max(changes, key=abs)
-    return Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s), model
+    result = Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s, held_back,
+                   model.power_samples)
+    return result, model
 
 
 # ----------------------------------------------------------------------
@@ -749,15 +787,16 @@ def report(scores, settings, limits, left_out):
     lines = ["# Method B on unseen points", "",
              f"Degree {settings.degree}, {settings.samples} training samples per cell and pair, seed "
              f"{settings.seed}. Bounds: {limits.delay_pct:g} % or {limits.delay_ps:g} ps for delay and slew, "
-             f"power {limits.power_uw['logic']:g} uW (logic) and {limits.power_uw['shifter']:g} uW (shifters).", "",
+             f"power {limits.power_uw['logic']:g} uW (logic) and {limits.power_uw['shifter']:g} uW (shifters). "
+             "Power samples counts the training samples whose output returned within the study's window.", "",
              "| Part | Delay, share of bound | Slew, share of bound | Power error (uW) | Largest power change (uW) | "
-             "Power bound (uW) | Method A (s) | Method B (s) | Ratio | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "Power bound (uW) | Power samples | Method A (s) | Method B (s) | Ratio | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for entry in scores:
         delay, slew, power = (entry.worst(kind) for kind in ("delay", "slew", "power"))
         verdict = "pass" if entry.passed else ("miss, left out" if entry.part in left_out else "MISS")
         lines.append(f"| {entry.part} | {delay.share:.3f} | {slew.share:.3f} | {power.error:+.4f} | "
-                     f"{entry.power_change:+.4f} | {power.bound:g} | {entry.method_a_s:.2f} | "
+                     f"{entry.power_change:+.4f} | {power.bound:g} | {entry.power_samples} | {entry.method_a_s:.2f} | "
                      f"{entry.method_b_s * 1e6:.1f}e-6 | {entry.method_a_s / entry.method_b_s:.0f} | {verdict} |")
     lines += ["", "Worst entries:", ""]
     for entry in scores:

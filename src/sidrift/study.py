@@ -19,6 +19,10 @@ class StudyError(Exception):
     pass
 
 
+class NotReturnedError(StudyError):
+    pass
+
+
 @dataclass(frozen=True)
 class Figures:
     cell: str
@@ -91,7 +95,8 @@ def power(cell, function, netlist_path, conditions, slew_ns, load_pf, folder):
     end = numbers[0]
     settled = vout * (0 if rising else 1)
     if abs(end - settled) > SETTLED * vout:
-        raise StudyError(f"{where}: output at {end:.3f} V has not returned within the {WINDOW_NS:g} ns window")
+        raise NotReturnedError(f"{where}: output at {end:.3f} V has not returned within the {WINDOW_NS:g} ns "
+                               f"window")
     joules = sum(-conditions.rail(supply) * charge for supply, charge in zip(supplies, numbers[3:]))
     return joules / (WINDOW_NS * 1e-9) * 1e6
 

@@ -19,8 +19,8 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
-| `make test`  | unit tests, then all of `make study` afresh, `signoff run` of both configurations and the pending list |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
+| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, `signoff run` of both configurations and the pending list |
 
 `make study` took 5 min 18 s on eight cores and 17 min 23 s on two (`taskset -c 2,3`, while a CI run held
 two other cores), each on a fresh clone of commit ba887e3 with the environment already made. Making `.venv`
@@ -37,6 +37,7 @@ The make variables and options below change what is built and where.
 | `CONFIG`                | `config/mission.toml` | mission configuration: pairs, times, grid and cells          |
 | `BUILD`                 | `build`               | build folder                                                 |
 | `KIT_CONFIG`            | `config/kit.toml`     | kit cells, kit corners, their grid and the parts left out    |
+| `FIT_STUDY_SAMPLES`     | `48`                  | training draws that `make fit-study` simulates per cell and pair |
 | `CORNER`                |                       | corner of `make corner`, such as `lo_10y`                    |
 | `FIGURES`               | `yes`                 | `no` leaves the study figures out of `make corner`           |
 | `SIDRIFT_WORKERS`       | every core            | parallel ngspice runs, one thread each                       |
@@ -49,6 +50,12 @@ faulty model can make a cell too slow for the study's 4 ns window. `make aged` r
 `cells/aged` and the specify delays of the Verilog models. `python -m sidrift refine CORNER...` (with
 `PYTHONPATH=src`) simulates every grid midpoint of built corners and reports the interpolation error against
 the 5 % or 2 ps bound in `build/results/refine.csv`.
+
+Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell
+at both pairs and then fits and scores them; `make fit-ci` does the same for the CI cells of
+`config/fit.toml`, and `make fit-score` fits and scores the stored samples again without simulating.
+`make fit-study` simulates a larger draw and writes the error against degree and sample count to
+`build/fit/study.csv`. The method and its results are in `doc/method_b.rst`.
 
 The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
 `signoff extract signoff/kit.toml` and characterises the extracted cells into one library per kit corner,
@@ -78,6 +85,10 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `sta/sidrift_CORNER/`                 | OpenSTA power, timing and limit checks, script and log          |
 | `run/workerN/`                        | ngspice decks and logs, one folder per worker                   |
 | `signoff/sidrift/`                    | sign-off's report.json and the logs of its tools                |
+| `fit/samples/PAIR/CELL.csv`           | method B's training and held-out runs: dVref, probabilities, study power and every table entry |
+| `fit/model/PAIR/CELL.json`            | method B's fitted coefficients                                   |
+| `fit/score.csv`, `fit/report.md`      | method B's worst error of each kind on unseen points, the power change and the speed ratio |
+| `fit/study.csv`                       | method B's error against degree and sample count (`make fit-study`) |
 | `lib/kit/sidrift_kit_CORNER.lib`      | Liberty of the kit cells at one kit corner                      |
 | `kit/schematic/CELL.spice`            | kit schematic with the nets its layout joins, for extraction    |
 | `extracted/CELL.spice`                | kit cell extracted by `signoff extract`, the netlist characterised |
@@ -127,6 +138,7 @@ The table below lists the steps of a corner build, the module of each and what i
 | Aged netlist        | `sidrift.aged`            | `aged/CORNER/CELL.spice`                 |
 | Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
 | Study figures       | `sidrift.study`           | `results/study/CORNER.csv`               |
+| Method B            | `sidrift.fit`             | `fit/`, the fit scored on unseen points  |
 | Liberty             | `sidrift.liberty`         | `lib/sidrift_CORNER.lib`                 |
 | Read-back           | `sidrift.readback`        | required Liberty groups and attributes   |
 | Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
@@ -161,3 +173,10 @@ of the plan that is not built yet.
 The characteriser is held to the kit's own tables by `signoff/kit.toml`: sign-off's median error of the
 extracted kit cells against the kit's timing tables must be at most the specification's 10 % at each kit
 corner. The method, the results and the parts left out are in `doc/kit_reference.rst`.
+
+Method B is held to its unseen-point gate by `sidrift fit score`, which fails unless every part that
+`config/fit.toml` does not leave out lies within the specification's bounds in `config/bounds.toml`
+(5 % or 2 ps for every delay and slew entry, and the study power within its class bound) at every aged
+mission corner and every held-out sample. Its two planted faults, a fit that ignores the signal
+probabilities and a power fit of zero, are `[[fault]]` entries of `signoff/sidrift.toml` that refit the
+stored samples with `make fit-score`.

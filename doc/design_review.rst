@@ -278,3 +278,61 @@ found two faults of the kit's own views. The table below gives each with what co
      - Sign-off's arcs check, which passed all 219 items of ``make kit-all`` at commit 6586dba;
        ``make kit-refine`` for every midpoint.
 
+
+6. Method B
+===========
+
+The second design review found two faults in method B's bounds and budget, and building the method found two
+more. The table below gives each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The logic power bound of 0.05 uW lay above the largest ageing change of sd_inv, sd_nand2 and
+       sd_buf, so a power fit of zero passed, and sd_nand2 was CI's only logic cell (second design review,
+       finding 12).
+     - medium
+     - The specification's bound is 0.015 uW for logic and 0.14 uW for shifters. sd_nor2 is a CI cell,
+       and the report gives each part's largest power change beside its bound.
+     - The planted fault ``fit_power_zero`` of ``signoff/sidrift.toml``, which fails on sd_nor2/hi and
+       sd_lhstd/hi power; the power change column of ``build/fit/report.md``.
+   * - 27
+     - With the committed grids, method A's cost, method B at 30 samples, its held-out runs, the kit and
+       the path study came to about 42 minutes of CI against the plan's 40 (second design review,
+       finding 13).
+     - high
+     - The characteriser sets each grid point with ``alter`` in place of ``alterparam`` and ``reset``, which
+       took the cell jobs of a whole build on eight cores from 1 min 52 s to 1 min 16 s with every library number
+       within 1.5e-4 of its value. The planted fit faults refit the stored samples. The sample count
+       comes from the study of ``doc/method_b.rst``, section 3.
+     - The timed ``.ci/run`` on two cores in the issue's closing note.
+   * - 28
+     - A 5 % training margin in dVref alone would remove about 84 % of the span from 6 months to 10 years,
+       where the mission corners sit close together (second design review, note on the training margin).
+     - medium
+     - A draw is dropped only when it lies within 5 % in dVref and 0.05 in every probability of a scoring
+       point at once.
+     - ``test_training_draw_avoids_scoring_points_and_keeps_its_prefix`` and
+       ``test_near_needs_every_input_inside_its_margin``.
+   * - 29
+     - Choosing degree and count by the gate's own scoring points would tune the fit to the gate. At
+       degree 4 the gate's points passed at 28 samples and missed at 24 and 32.
+     - medium
+     - ``sidrift fit study`` holds the last 16 of 48 draws back from every fit and chooses on them:
+       degree 4 with 24 samples, the smallest count at which every part's delay and slew stay within the
+       bound there.
+     - ``doc/method_b.rst``, section 3, from ``make fit-study``.
+   * - 30
+     - A training draw at the top of the dVref span can age sd_nor2 at lo so far that its output has not
+       returned within the study's 4 ns power window, and the draw failed as a whole.
+     - low
+     - Such a draw has no study power and still trains the tables; the power fit uses the other draws,
+       and the report counts them.
+     - ``test_samples_without_study_power_train_the_tables_only``.

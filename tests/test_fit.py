@@ -50,8 +50,8 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("degree      = 3", "degree      = 0", "at least 1"),
-    ("degree      = 3", "degree      = 2.5", "integer"),
+    ("degree      = 4", "degree      = 0", "at least 1"),
+    ("degree      = 4", "degree      = 2.5", "integer"),
     ("probability = [0.05, 0.95]", "probability = [0.05, 1.0]", "inside"),
     ("span        = [0.5, 1.1]", "span        = [1.1, 0.5]", "rising"),
     ("one   = [[0.1], [0.9]]", "one   = [[0.1, 0.2]]", "must hold 1"),
@@ -423,3 +423,10 @@ def test_the_reference_device_is_on_the_output_rail(root):
     inverter = netlist.parse(root / "cells" / "sd_inv.spice")
     assert fit.reference_device(inverter).body == "VDDL"
     assert build.CELLS == root / "cells"
+
+
+def test_reference_shift_at_ten_years_against_a_hand_calculation():
+    # The DC-stressed pull-up of test_bti's hand calculation: 0.172336 V at alpha 0.5002,
+    # times (1 / 0.5002)^(1/6) = 1.122388 at alpha 1
+    assert REFERENCE.shift(10 * 365.25 * 86400) == pytest.approx(0.193428, rel=1e-5)
+    assert REFERENCE.age(0.193428) == pytest.approx(10 * 365.25 * 86400, rel=1e-4)

@@ -430,3 +430,22 @@ def test_reference_shift_at_ten_years_against_a_hand_calculation():
     # times (1 / 0.5002)^(1/6) = 1.122388 at alpha 1
     assert REFERENCE.shift(10 * 365.25 * 86400) == pytest.approx(0.193428, rel=1e-5)
     assert REFERENCE.age(0.193428) == pytest.approx(10 * 365.25 * 86400, rel=1e-4)
+
+
+def test_a_table_index_is_its_own_or_its_templates(root):
+    from sidrift import readback
+    text = (root / "tests" / "cases" / "fit_inv.lib").read_text()
+    library = readback.parse(text)
+    timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    assert readback.index(library, timing.get_groups("cell_rise")[0], "index_2") == [0.001, 0.002]
+
+    own = readback.parse(text.replace('cell_rise (sd_inv_delay) {', 'cell_rise (sd_inv_delay) {\n'
+                                      '          index_1 ("0.5, 0.7");'))
+    timing = own.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    assert readback.index(own, timing.get_groups("cell_rise")[0], "index_1") == [0.5, 0.7]
+    assert readback.index(own, timing.get_groups("cell_fall")[0], "index_1") == [0.1, 0.2]
+
+    lost = readback.parse(text.replace("lu_table_template (sd_inv_delay)", "lu_table_template (other)"))
+    timing = lost.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    with pytest.raises(readback.ReadbackError, match="no single template"):
+        readback.index(lost, timing.get_groups("cell_rise")[0], "index_1")

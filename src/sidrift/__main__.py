@@ -174,7 +174,7 @@ def command_fit(arguments):
     parts = fit_parts(arguments, mission, settings, pool, thresholds)
 
     if arguments.action == "samples":
-        count = arguments.samples or settings.samples
+        count = settings.samples if arguments.samples is None else arguments.samples
         points = {}
         for part in parts:
             scoring = fit.scoring_points(settings, mission, part.cell, part.pair, part.reference)
@@ -290,7 +290,7 @@ def main(argv=None):
     fit_command.add_argument("--pending", default="signoff/pending", help="list of unmet figures")
     fit_command.add_argument("--cells", nargs="*", default=None, help="cells (default: every cell)")
     fit_command.add_argument("--ci", action="store_true", help="the configuration's CI cells")
-    fit_command.add_argument("--samples", type=int, default=0,
+    fit_command.add_argument("--samples", type=int, default=None,
                              help="samples: training samples to simulate (default: the configuration's)")
     fit_command.add_argument("--degrees", type=int, nargs="*", default=[2, 3, 4], help="study: degrees")
     fit_command.add_argument("--counts", type=int, nargs="*", default=[10, 12, 14, 16, 18, 20, 24, 28, 32],

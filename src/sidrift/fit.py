@@ -459,17 +459,6 @@ def read_runs(path, part):
 # Method A tables
 # ----------------------------------------------------------------------
 
-def _index(library, template, name, path):
-    groups = [group for group in library.get_groups("lu_table_template")
-              if group.args and str(group.args[0]).strip('"') == template]
-    if len(groups) != 1 or len(readback.values(groups[0], name)) != 1:
-        raise FitError(f"{path}: template {template} has no single {name}")
-    try:
-        return [float(value) for value in numpy.ravel(groups[0].get_array(name))]
-    except (TypeError, ValueError):
-        raise FitError(f"{path}: {template} {name} is not a list of numbers") from None
-
-
 def method_a(path, part):
     """Delay and slew tables of one cell in a written library, in ns."""
     path = Path(path)
@@ -490,9 +479,11 @@ def method_a(path, part):
                 if len(groups) != 1:
                     raise FitError(f"{path}: {part.cell.name} arc {related} has no single {name}")
                 group = groups[0]
-                template = str(group.args[0]).strip('"') if group.args else ""
                 for index, expected in (("index_1", part.slews), ("index_2", part.loads)):
-                    found = _index(library, template, index, path)
+                    try:
+                        found = readback.index(library, group, index)
+                    except readback.ReadbackError as error:
+                        raise FitError(f"{path}: {part.cell.name} arc {related} {name}: {error}") from None
                     if len(found) != len(expected) or not numpy.allclose(found, expected, rtol=1e-9, atol=0):
                         raise FitError(f"{path}: {part.cell.name} {name} {index} {found} is not the grid {expected}")
                 try:
@@ -634,15 +625,16 @@ def worst(entries):
 
 
 def compare(part, point, predicted, reference, predicted_power, reference_power, limits):
-    """Every table entry and the power figure of one point, each with its bound."""
+    """Every table entry and the power figure of one point, each with its bound; no power without a reference."""
     found = []
     for (pin, table), values in sorted(reference.items()):
         for i, j in numpy.ndindex(values.shape):
             found.append(Entry(part.name, point, KINDS[table], table, pin, part.slews[i], part.loads[j],
                                float(predicted[(pin, table)][i, j]), float(values[i, j]),
                                limits.timing(values[i, j])))
-    found.append(Entry(part.name, point, "power", "power", "", 0.0, 0.0, predicted_power, reference_power,
-                       limits.power_uw[cell_class(part.cell)]))
+    if reference_power is not None:
+        found.append(Entry(part.name, point, "power", "power", "", 0.0, 0.0, predicted_power, reference_power,
+                           limits.power_uw[cell_class(part.cell)]))
     return found
 
 
@@ -733,9 +725,7 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     held_back = []
     for run in checked:
         predicted, predicted_power = evaluate(model, fresh, fresh_power, run.point.dvref, run.point.probabilities)
-        found_here = compare(part, run.point.label, predicted, run.tables, predicted_power, run.power_uw or 0.0,
-                             limits)
-        held_back += found_here if run.power_uw is not None else found_here[:-1]
+        held_back += compare(part, run.point.label, predicted, run.tables, predicted_power, run.power_uw, limits)
 
     # Speed: one cell's tables at the last corner against method A's runs of the same tables
     last = [point for point in scoring if point.kind == "corner"][-1]

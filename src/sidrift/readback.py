@@ -29,6 +29,24 @@ def values(group, name):
     return [attribute.value for attribute in group.attributes if attribute.name == name]
 
 
+def index(library, table, name):
+    """A table's index_1 or index_2 as numbers: its own, or else its template's."""
+    group = table
+    if not values(table, name):
+        template = str(table.args[0]).strip('"') if table.args else ""
+        found = [entry for kind in ("lu_table_template", "power_lut_template") for entry in library.get_groups(kind)
+                 if entry.args and str(entry.args[0]).strip('"') == template]
+        if len(found) != 1:
+            raise ReadbackError(f"table {table.group_name} has no {name} and no single template {template!r}")
+        group = found[0]
+    if len(values(group, name)) != 1:
+        raise ReadbackError(f"{group.group_name} {str(group.args[0]) if group.args else ''} has no single {name}")
+    try:
+        return [float(value) for value in group.get_array(name).ravel()]
+    except (TypeError, ValueError):
+        raise ReadbackError(f"{group.group_name} {name} is not a list of numbers") from None
+
+
 def _require(problems, where, group, name, expected=None):
     value = attribute_value(group, name)
     if value is None:

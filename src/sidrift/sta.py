@@ -66,16 +66,6 @@ class Cell:
         return f"{self.name}_{pin}"
 
 
-def _slews(table, templates, where):
-    own = [attribute for attribute in table.attributes if attribute.name == "index_1"]
-    if own:
-        return [float(value) for value in table.get_array("index_1").ravel()]
-    template = str(table.args[0]) if table.args else None
-    if template not in templates:
-        raise StaError(f"{where}: table {table.group_name} names no known template ({template})")
-    return templates[template]
-
-
 def library_cells(liberty):
     """Every cell with its input pins, each output's max_capacitance and its largest slew."""
     liberty = Path(liberty)
@@ -83,13 +73,6 @@ def library_cells(liberty):
         library = readback.read(liberty)
     except readback.ReadbackError as error:
         raise StaError(str(error)) from None
-
-    templates = {}
-    for template in library.get_groups("lu_table_template"):
-        try:
-            templates[str(template.args[0])] = [float(value) for value in template.get_array("index_1").ravel()]
-        except Exception as error:
-            raise StaError(f"{liberty}: template {template.args} has no usable index_1 ({error})") from None
 
     cells = []
     for group in library.get_groups("cell"):
@@ -111,7 +94,10 @@ def library_cells(liberty):
                 for timing in pin.get_groups("timing"):
                     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                         for table in timing.get_groups(kind):
-                            slews += _slews(table, templates, where)
+                            try:
+                                slews += readback.index(library, table, "index_1")
+                            except readback.ReadbackError as error:
+                                raise StaError(f"{where}: {error}") from None
             else:
                 raise StaError(f"{where}/{pin_name}: direction {direction} is not checked")
         if not inputs or not outputs:

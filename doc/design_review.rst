@@ -39,8 +39,9 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
      - Every term of the method B fit carries a factor dVref.
      - Method A: ``test_unaged_corner_equals_the_unaged_cell_exactly``. Method B:
        ``test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact``, which evaluates the fit at
-       dVref = 0 and compares the tables and power with the fresh ones for equality. Method C is not built
-       yet: ``plan:method-c``.
+       dVref = 0 and compares the tables and power with the fresh ones for equality, and
+       ``sidrift fit score``, which fails when a fitted part at lo_0 or hi_0 differs from method A's
+       unaged tables in any entry. Method C is not built yet: ``plan:method-c``.
    * - 4
      - The aged-to-fresh ratio has a pole where the fresh delay nears zero.
      - high

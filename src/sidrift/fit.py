@@ -16,7 +16,7 @@ import numpy
 from sklearn.linear_model import LinearRegression
 from sklearn.preprocessing import PolynomialFeatures
 
-from . import aged, bti, build, characterise, config, kit, pending, readback, spice, stress, study, sweep
+from . import aged, bti, build, characterise, config, kit, pending, readback, stress, study, sweep
 
 log = logging.getLogger("sidrift")
 
@@ -705,6 +705,11 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     fresh_name = fresh_corner(mission, part.pair)
     fresh, fresh_power = tables(fresh_name)
     model = train(part, training, fresh, fresh_power, degree, span(settings, part.reference)[1])
+
+    # At t = 0 method B is method A's unaged corner, entry for entry
+    unaged, unaged_power = evaluate(model, fresh, fresh_power, 0.0, (mission.duty,) * len(part.cell.inputs))
+    if unaged_power != fresh_power or not all(numpy.array_equal(unaged[key], fresh[key]) for key in fresh):
+        raise FitError(f"{part.name}: method B at {fresh_name} differs from method A's unaged tables")
 
     found = []
     changes = []

@@ -309,10 +309,10 @@ more. The table below gives each with what covers it now.
        the path study came to about 42 minutes of CI against the plan's 40 (second design review,
        finding 13).
      - high
-     - The characteriser sets each grid point with ``alter`` in place of ``alterparam`` and ``reset``, which
-       took the cell jobs of a whole build on eight cores from 1 min 52 s to 1 min 16 s with every library number
-       within 1.5e-4 of its value. The planted fit faults refit the stored samples. The sample count
-       comes from the study of ``doc/method_b.rst``, section 3.
+     - The characteriser sets each grid point with ``alter`` in place of ``alterparam`` and ``reset``,
+       which took the cell jobs of a whole build on eight cores from 1 min 52 s to 1 min 16 s with every
+       library number within 1.5e-4 of its value. The planted fit faults refit the stored samples. The
+       sample count comes from the study in "Sidrift method B", section 3.
      - The timed ``.ci/run`` on two cores in the issue's closing note.
    * - 28
      - A 5 % training margin in dVref alone would remove about 84 % of the span from 6 months to 10 years,
@@ -329,7 +329,7 @@ more. The table below gives each with what covers it now.
      - ``sidrift fit study`` holds the last 16 of 48 draws back from every fit and chooses on them:
        degree 4 with 24 samples, the smallest count at which every part's delay and slew stay within the
        bound there.
-     - ``doc/method_b.rst``, section 3, from ``make fit-study``.
+     - "Sidrift method B", section 3, from ``make fit-study``.
    * - 30
      - A training draw at the top of the dVref span can age sd_nor2 at lo so far that its output has not
        returned within the study's 4 ns power window, and the draw failed as a whole.

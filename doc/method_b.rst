@@ -1,6 +1,6 @@
-=====================================
-Sidrift method B, the gate-level fit
-=====================================
+================
+Sidrift method B
+================
 
 1. Method
 =========
@@ -74,9 +74,9 @@ every fit and compared like a scoring point. Section 1's draws cover the probabi
 so they are harder than the held-out samples at 0.1 and 0.9.
 
 The table below gives the worst share of the bound over the held-back draws and over all 14 parts. It is
-taken from ``build/fit/study.csv`` of that run on the tree of commit e6084a9. Power is given for the logic
-cells only, for the reason given below. A degree-4 fit has 10 terms for a one-input cell and 20 for a
-two-input cell, so below 20 samples only the 10 one-input parts are fitted.
+taken from ``build/fit/study.csv`` of ``make fit-study`` on a fresh worktree of commit 4322027. Power is
+given for the logic cells only, for the reason given below. A degree-4 fit has 10 terms for a one-input
+cell and 20 for a two-input cell, so below 20 samples only the 10 one-input parts are fitted.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,8 @@ this degree does not follow that shape within 0.14 uW.
 ==========
 
 The table below gives each part's worst error over all its scoring points, in shares of the bound. It comes
-from ``make fit`` (``sidrift fit score``) on the tree of commit e6084a9, with the draws of section 3. The
+from the method B step of ``make study`` on a fresh worktree of commit 4322027, whose 24 draws are the first
+24 of section 3. The
 power change is the largest change of the study power from t = 0 over the scoring points, beside the class
 bound, so a reader sees where the power gate tests something.
 
@@ -373,19 +374,19 @@ and each stands in ``signoff/pending`` as ``method-b:left-out:CELL/PAIR`` with i
 6. Speed
 ========
 
-The time of method A is the mean wall time of ``characterise`` over the part's held-out runs of the same
-run, one ngspice process each. The time of method B is the mean of 200 evaluations of the part's whole
-tables and power at its 10 y corner, from the fitted model in memory. Both come from one ``make fit``, method A's
-from its samples step and method B's from its score step. On the run of section 4, with eight workers on
-eight cores, method A took 1.7 to 7.8 s and method B 0.22 to 0.41 ms. The ratio was 4222
-(sd_inv/hi) to 27514 (sd_ndls/hi), above the goal of 1000 for every part.
+The time of method A is the mean wall time of ``characterise`` over the part's held-out runs, one ngspice
+process each. The time of method B is the mean of 200 evaluations of the part's whole tables and power at
+its 10 y corner, from the fitted model in memory. Both come from the run of section 4, method A's from its
+samples step and method B's from its score step, with eight workers on eight cores. Method A took 2.2 to
+8.1 s and method B 0.25 to 0.46 ms. The ratio was 7196 (sd_inv/hi) to 26398 (sd_nor2/hi), above the goal
+of 1000 for every part.
 
 7. CI
 =====
 
 CI trains and scores sd_nand2, sd_nor2 and sd_lhstd at both pairs with the configuration that
 ``make study`` uses for all seven cells. That is 24 training draws and 6 or 4 held-out samples per part, 176
-whole-grid runs in all. On two cores (``taskset -c 6,7``) one run took 3.4 s of wall time.
+whole-grid runs in all, against 400 for all seven cells.
 
 Two planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries of ``signoff/sidrift.toml``.
 Each refits the stored samples of the CI cells with ``make fit-score`` and must make the gate fail.
@@ -395,7 +396,7 @@ Each refits the stored samples of the CI cells with ``make fit-score`` and must 
    :widths: 26 74
 
    * - Fault
-     - Miss on the draws of section 4
+     - Miss, refitting the draws of section 4
    * - fit_ignores_probability
      - delay and slew of sd_nand2 at both pairs, sd_nor2/hi and sd_lhstd/hi, and the power of the last
        two, up to 3.75 of the bound (sd_nand2/lo B rise_transition at 10 y, (0.1, 0.9))

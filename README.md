@@ -22,10 +22,9 @@ itself runs from `src/`.
 | `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
 | `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, `signoff run` of both configurations and the pending list |
 
-`make study` took 5 min 18 s on eight cores and 17 min 23 s on two (`taskset -c 2,3`, while a CI run held
-two other cores), each on a fresh clone of commit ba887e3 with the environment already made. Making `.venv`
-adds about a minute. The kit libraries, which `make study` now also builds, took another 2 min 16 s on
-two cores (`sidrift kit libs` under `taskset -c 0,1` on the tree of commit 8d1d654).
+`make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
+already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
+seven cells at both pairs.
 
 A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
 and the elapsed time, and one line per corner when its files are written.
@@ -55,7 +54,7 @@ Method B has targets of its own. `make fit` simulates the training and held-out 
 at both pairs and then fits and scores them; `make fit-ci` does the same for the CI cells of
 `config/fit.toml`, and `make fit-score` fits and scores the stored samples again without simulating.
 `make fit-study` simulates a larger draw and writes the error against degree and sample count to
-`build/fit/study.csv`. The method and its results are in `doc/method_b.rst`.
+`build/fit/study.csv`. The method and its results are in "Sidrift method B", under `doc/`.
 
 The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
 `signoff extract signoff/kit.toml` and characterises the extracted cells into one library per kit corner,

@@ -127,6 +127,16 @@ def test_worst_picks_the_largest_share_in_either_order():
         fit.worst([])
 
 
+def test_the_largest_power_change_keeps_its_sign_in_either_order():
+    assert fit.largest_change([0.01, -0.02, 0.015]) == -0.02
+    assert fit.largest_change([0.015, -0.02, 0.01]) == -0.02
+    assert fit.largest_change([-0.01, 0.03]) == 0.03
+    assert fit.largest_change([0.03, -0.01]) == 0.03
+    assert fit.largest_change([0.02, -0.02]) == 0.02
+    with pytest.raises(fit.FitError, match="no power change"):
+        fit.largest_change([])
+
+
 def test_error_figure_against_a_hand_calculation(root, mission, limits):
     part = part_of(root, mission)
     reference = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
@@ -280,6 +290,14 @@ def test_a_draw_near_a_scoring_point_is_dropped(root, mission, settings):
     drawn = fit.training_points(settings, part.cell, REFERENCE, [centre], 60)
     assert not any(fit.near(point, centre, settings) for point in drawn)
     assert len({point.label for point in drawn}) == 60
+
+
+def test_a_draw_that_every_margin_covers_fails(root, mission, settings):
+    part = part_of(root, mission)
+    wide = dataclasses.replace(settings, margin_pct=1000.0, margin_probability=1.0)
+    centre = fit.Point("corner", "lo_1y", 0.15, 0.0, (0.5,))
+    with pytest.raises(fit.FitError, match="only 0 of 3 draws"):
+        fit.training_points(wide, part.cell, REFERENCE, [centre], 3)
 
 
 @pytest.mark.parametrize("dvref, probabilities, expected", [

@@ -659,6 +659,17 @@ class Score:
         return all(self.worst(kind).share <= 1.0 for kind in ("delay", "slew", "power"))
 
 
+def largest_change(changes):
+    """The change of largest size, with its sign; the first of equal sizes."""
+    if not changes:
+        raise FitError("no power change was compared")
+    chosen = changes[0]
+    for change in changes[1:]:
+        if abs(change) > abs(chosen):
+            chosen = change
+    return chosen
+
+
 def fresh_corner(mission, pair):
     for entry in mission.times:
         if entry.seconds == 0:
@@ -739,7 +750,7 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
         evaluate(model, fresh, fresh_power, last.dvref, last.probabilities)
     method_b_s = (time.perf_counter() - start) / EVALUATIONS
     method_a_s = float(numpy.mean([run.characterise_s for run in held.values()]))
-    largest = max(changes, key=abs)
+    largest = largest_change(changes)
     result = Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s, held_back,
                    model.power_samples)
     return result, model

@@ -309,9 +309,10 @@ more. The table below gives each with what covers it now.
        the path study came to about 42 minutes of CI against the plan's 40 (second design review,
        finding 13).
      - high
-     - The characteriser sets each grid point with ``alter`` in place of ``alterparam`` and ``reset``,
-       which took the cell jobs of a whole build on eight cores from 1 min 52 s to 1 min 16 s with every
-       library number within 1.5e-4 of its value. The planted fit faults refit the stored samples. The
+     - The characteriser sets each grid point with ``alter`` in place of ``alterparam`` and ``reset``.
+       The cell jobs of ``make libs`` on eight cores took 1 min 52 s at commit 507804f and 1 min 16 s with
+       the change of commit 0d7dbcc, and every number of the sixteen libraries stayed within 1.5e-4 of its
+       value there. The planted fit faults refit the stored samples. The
        sample count comes from the study in "Sidrift method B", section 3.
      - The timed ``.ci/run`` on two cores in the issue's closing note.
    * - 28

@@ -18,7 +18,9 @@ steps:
 1. A stress run drives the unaged cell with independent inputs at the given probabilities. Every input
    state is held for its share of one cycle, the product of each input's probability of its level. At 50 %
    this is the reference workload's square waves, and the aged netlists it gives at lo_1h, lo_10y and
-   hi_10y are identical to the committed ones.
+   hi_10y are identical to the committed ones (``sidrift corners`` of those corners with the
+   workload of commit 69e5b3e). Sign-off's rebuilt check found all sixteen corners equal in the
+   clean-clone CI run of commit 9f77695.
 2. The run gives every pMOS its alpha and stressed |Vgs|, and a device sweep gives its |Vth0| there.
 3. The model is inverted for the age at which the reference device reaches dVref, and every device is
    aged to that age.
@@ -389,14 +391,17 @@ CI trains and scores sd_nand2, sd_nor2 and sd_lhstd at both pairs with the confi
 whole-grid runs in all, against 400 for all seven cells.
 
 Two planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries of ``signoff/sidrift.toml``.
-Each refits the stored samples of the CI cells with ``make fit-score`` and must make the gate fail.
+Each refits the stored samples of the CI cells with ``make fit-score`` and must make the gate fail. The
+table below gives the misses of ``sidrift fit score --ci`` in a copy of commit 9f77695 with each patch
+applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in the clean-clone
+CI run of that commit.
 
 .. list-table::
    :header-rows: 1
    :widths: 26 74
 
    * - Fault
-     - Miss, refitting the draws of section 4
+     - Miss
    * - fit_ignores_probability
      - delay and slew of sd_nand2 at both pairs, sd_nor2/hi and sd_lhstd/hi, and the power of the last
        two, up to 3.75 of the bound (sd_nand2/lo B rise_transition at 10 y, (0.1, 0.9))

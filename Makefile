@@ -15,12 +15,12 @@ ENVIRONMENT  = $(VENV)/installed
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged map sta fit fit-ci fit-score fit-study kit kit-all kit-refine signoff \
-        kit-signoff pending clean
+.PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study kit kit-all \
+        kit-refine signoff kit-signoff pending clean
 
 # Main job
 
-study: sweep libs fit kit map sta
+study: sweep libs fit kit map sta derate
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -45,6 +45,16 @@ map: $(ENVIRONMENT)
 
 sta: $(ENVIRONMENT)
 	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta $(BUILD)/lib/*.lib
+
+# Method C, the derate SDC of every corner and the test ALU's paths with
+# each SDC against the aged library; needs the libraries and make map
+derate: $(ENVIRONMENT)
+	$(SIDRIFT) derate
+
+# OpenSTA applying the derate SDC, against hand values; a planted fault in
+# the SDC is judged this way
+derate-test: $(ENVIRONMENT)
+	$(PYTHON) -m pytest -q tests/test_derate_sta.py
 
 # Method B: samples of every cell at both pairs, then the fit and its score
 # on unseen points against method A's libraries and the held-out samples
@@ -84,7 +94,7 @@ kit-refine: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci kit map sta signoff kit-signoff pending
+test: unit sweep libs fit-ci kit map sta derate signoff kit-signoff pending
 
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests

@@ -9,15 +9,15 @@ import signal
 import sys
 from pathlib import Path
 
-from . import (bti, build, characterise, config, fit, kit, kitcells, kitlib, liberty, logic, netlist, readback,
-               refine, spice, stress, study, sweep)
+from . import (bti, build, characterise, config, derate, fit, kit, kitcells, kitlib, liberty, logic, netlist,
+               readback, refine, spice, stress, study, sweep)
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError, fit.FitError)
+          readback.ReadbackError, fit.FitError, derate.DerateError)
 
 
 def workers(arguments):
@@ -240,6 +240,31 @@ def command_fit(arguments):
     print(f"method B: unseen-point gate passed on {len(scores)} parts")
 
 
+def command_derate(arguments):
+    """Method C, the derate SDC of every corner and the test ALU's paths against the aged libraries."""
+    mission = config.load(arguments.config)
+    limits = fit.bounds(arguments.bounds)
+    factors, summaries, _, timings, findings = derate.run(mission, limits, arguments.out, workers(arguments),
+                                                           arguments.pending)
+    for corner, factor in factors.items():
+        worst = {summary.group: summary for summary in summaries
+                 if summary.corner == corner and summary.kind == "delay" and summary.group in ("logic", "shifter")}
+        print(f"{corner:<8} d(t) {factor:.4f}  method C delay: logic worst {worst['logic'].worst.error * 1e3:+7.1f} ps "
+              f"median {worst['logic'].median_pct:+6.2f} %, shifters worst "
+              f"{worst['shifter'].worst.error * 1e3:+7.1f} ps median {worst['shifter'].median_pct:+6.2f} %")
+    for corner, _, aged, derated, flat in timings:
+        for name, run in (("per-cell SDC", derated), ("flat SDC", flat)):
+            (low, path), _, count, total = derate.extreme_gaps(aged, run, "late")
+            (early, _), _, early_count, _ = derate.extreme_gaps(aged, run, "early")
+            print(f"{corner:<8} {name:<12} late misses {count:3d} of {total}, worst {low * 1e3:+7.1f} ps "
+                  f"({path.label}); early misses {early_count:3d}, worst {early * 1e3:+7.1f} ps")
+    print(f"report: {Path(arguments.out) / 'derate' / 'report.md'}")
+    problems = derate.check_listed(findings, arguments.pending)
+    if problems:
+        raise derate.DerateError("the list of unmet figures disagrees with this run: " + "; ".join(problems))
+    print(f"derate: {len(findings)} findings, each on {arguments.pending}")
+
+
 def stop(signum, frame):
     raise spice.Stopped(f"stopped by signal {signal.Signals(signum).name}")
 
@@ -298,6 +323,11 @@ def main(argv=None):
     fit_command.add_argument("--validation", type=int, default=16,
                              help="study: last stored draws held back from every fit")
     fit_command.set_defaults(run=command_fit)
+
+    derate_command = commands.add_parser("derate", help="method C, the derate SDC and the test ALU's paths")
+    derate_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
+    derate_command.add_argument("--pending", default="signoff/pending", help="list of unmet figures")
+    derate_command.set_defaults(run=command_derate)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")

@@ -463,37 +463,20 @@ def method_a(path, part):
     """Delay and slew tables of one cell in a written library, in ns."""
     path = Path(path)
     try:
-        library = readback.read(path)
+        _, cells = readback.timing_tables(path)
     except readback.ReadbackError as error:
         raise FitError(str(error)) from None
-    cells = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') ==
-             part.cell.name]
-    if len(cells) != 1:
+    if part.cell.name not in cells:
         raise FitError(f"{path}: no cell {part.cell.name}")
     tables = {}
-    for pin in cells[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            related = readback.attribute_value(timing, "related_pin")
-            for name in TABLES:
-                groups = timing.get_groups(name)
-                if len(groups) != 1:
-                    raise FitError(f"{path}: {part.cell.name} arc {related} has no single {name}")
-                group = groups[0]
-                for index, expected in (("index_1", part.slews), ("index_2", part.loads)):
-                    try:
-                        found = readback.index(library, group, index)
-                    except readback.ReadbackError as error:
-                        raise FitError(f"{path}: {part.cell.name} arc {related} {name}: {error}") from None
-                    if len(found) != len(expected) or not numpy.allclose(found, expected, rtol=1e-9, atol=0):
-                        raise FitError(f"{path}: {part.cell.name} {name} {index} {found} is not the grid {expected}")
-                try:
-                    values = numpy.array(group.get_array("values"), dtype=float)
-                except (TypeError, ValueError):
-                    raise FitError(f"{path}: {part.cell.name} arc {related} {name} values are not numbers") from None
-                if values.shape != (len(part.slews), len(part.loads)) or not numpy.all(numpy.isfinite(values)):
-                    raise FitError(f"{path}: {part.cell.name} arc {related} {name} is not a finite "
-                                   f"{len(part.slews)} x {len(part.loads)} table")
-                tables[(related, name)] = values
+    for related, arc in cells[part.cell.name].arcs.items():
+        for name in TABLES:
+            table = arc.tables[name]
+            for index, found, expected in (("index_1", table.index_1, part.slews),
+                                           ("index_2", table.index_2, part.loads)):
+                if len(found) != len(expected) or not numpy.allclose(found, expected, rtol=1e-9, atol=0):
+                    raise FitError(f"{path}: {part.cell.name} {name} {index} {found} is not the grid {expected}")
+            tables[(related, name)] = table.values
     missing = [f"{pin} {name}" for pin in part.cell.inputs for name in TABLES if (pin, name) not in tables]
     if missing:
         raise FitError(f"{path}: {part.cell.name} lacks {', '.join(missing)}")
@@ -502,22 +485,10 @@ def method_a(path, part):
 
 def study_power(path, cell):
     """The study power figure of one cell in a corner's study table, in uW."""
-    path = Path(path)
     try:
-        text = readback.text_of(path)
-    except readback.ReadbackError as error:
+        return study.read_figure(path, cell, "power_uw")
+    except study.StudyError as error:
         raise FitError(str(error)) from None
-    rows = [row for row in csv.DictReader(io.StringIO(text))]
-    found = [row for row in rows if row.get("cell") == cell]
-    if len(found) != 1:
-        raise FitError(f"{path}: no single row for {cell}")
-    try:
-        value = float(found[0]["power_uw"])
-    except (TypeError, ValueError, KeyError):
-        raise FitError(f"{path}: power_uw of {cell} is not a number") from None
-    if not math.isfinite(value):
-        raise FitError(f"{path}: power_uw of {cell} is not finite")
-    return value
 
 
 # ----------------------------------------------------------------------

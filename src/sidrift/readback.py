@@ -4,11 +4,16 @@
 
 import argparse
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
 from liberty.parser import parse_liberty
 
+from .liberty import LibertyError, Table
+
 SUPPLIES = ("VDDL", "VDDH", "VSS")
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class ReadbackError(Exception):
@@ -84,6 +89,67 @@ def read(path):
 def problems_of(text, name="library"):
     """Every missing or wrong group and attribute of one written library."""
     return _problems(parse(text, name), name)
+
+
+# ----------------------------------------------------------------------
+# Timing tables
+# ----------------------------------------------------------------------
+
+@dataclass
+class TimingArc:
+    pin: str
+    sense: str
+    tables: dict
+
+
+@dataclass
+class CellTiming:
+    name: str
+    level_shifter: bool
+    arcs: dict = field(default_factory=dict)
+
+
+def timing_tables(path):
+    """Library name and every cell's delay and transition tables, by related pin."""
+    path = Path(path)
+    library = read(path)
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        if name in cells:
+            raise ReadbackError(f"{path}: cell {name} appears twice")
+        timing = CellTiming(name, attribute_value(cell, "is_level_shifter") == "true")
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                related = attribute_value(group, "related_pin")
+                sense = attribute_value(group, "timing_sense")
+                where = f"{path}: {name} arc {related}"
+                if related is None or sense not in ("positive_unate", "negative_unate", "non_unate"):
+                    raise ReadbackError(f"{where} has no related_pin or timing_sense")
+                if related in timing.arcs:
+                    raise ReadbackError(f"{where} appears twice")
+                tables = {}
+                for kind in TIMING_TABLES:
+                    groups = group.get_groups(kind)
+                    if len(groups) != 1:
+                        raise ReadbackError(f"{where} has no single {kind}")
+                    rows = index(library, groups[0], "index_1")
+                    columns = index(library, groups[0], "index_2")
+                    try:
+                        values = numpy.array(groups[0].get_array("values"), dtype=float)
+                    except (TypeError, ValueError):
+                        raise ReadbackError(f"{where} {kind} values are not numbers") from None
+                    if values.shape != (len(rows), len(columns)) or not numpy.all(numpy.isfinite(values)):
+                        raise ReadbackError(f"{where} {kind} is not a finite {len(rows)} x {len(columns)} table")
+                    try:
+                        tables[kind] = Table(rows, columns, values)
+                    except LibertyError as error:
+                        raise ReadbackError(f"{where} {kind}: {error}") from None
+                timing.arcs[related] = TimingArc(related, sense, tables)
+        cells[name] = timing
+    if not cells:
+        raise ReadbackError(f"{path}: holds no cells")
+    return str(library.args[0]).strip('"'), cells
 
 
 def _problems(library, name):

@@ -4,9 +4,11 @@
 
 import csv
 import io
+import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import characterise, spice
+from . import characterise, readback, spice
 from .liberty import Table
 
 WINDOW_NS = 4.0
@@ -110,3 +112,22 @@ def table(figures):
         writer.writerow([entry.cell, entry.corner, f"{entry.tau_01_ns * 1e3:.2f}", f"{entry.tau_10_ns * 1e3:.2f}",
                          f"{entry.tau_prop_ns * 1e3:.2f}", f"{entry.power_uw:.4f}"])
     return text.getvalue()
+
+
+def read_figure(path, cell, column):
+    """One figure of one cell in a corner's study table, such as tau_prop_ps or power_uw."""
+    path = Path(path)
+    try:
+        text = readback.text_of(path)
+    except readback.ReadbackError as error:
+        raise StudyError(str(error)) from None
+    found = [row for row in csv.DictReader(io.StringIO(text)) if row.get("cell") == cell]
+    if len(found) != 1:
+        raise StudyError(f"{path}: no single row for {cell}")
+    try:
+        value = float(found[0][column])
+    except (TypeError, ValueError, KeyError):
+        raise StudyError(f"{path}: {column} of {cell} is not a number") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{path}: {column} of {cell} is not finite")
+    return value

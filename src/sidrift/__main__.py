@@ -246,7 +246,7 @@ def command_derate(arguments):
     limits = fit.bounds(arguments.bounds)
     factors, summaries, _, timings, findings = derate.run(mission, limits, arguments.out, workers(arguments),
                                                            arguments.pending)
-    for corner, factor in factors.items():
+    for corner, (factor, _) in factors.items():
         worst = {summary.group: summary for summary in summaries
                  if summary.corner == corner and summary.kind == "delay" and summary.group in ("logic", "shifter")}
         print(f"{corner:<8} d(t) {factor:.4f}  method C delay: logic worst {worst['logic'].worst.error * 1e3:+7.1f} ps "

@@ -44,6 +44,11 @@ STA_DERATE_LIMIT = 2.0
 # rounding never makes a derate optimistic
 DIGITS = 4
 
+# Ratios closer than this are taken as equal. A ratio read back from a
+# six-digit table can sit a unit in the last place above the four-decimal
+# value it equals, and would otherwise round up a step or fail its own derate.
+NOISE = 1e-9
+
 # Test design: every input at the grid's third slew, every output loaded
 # by four inverter inputs of the pair's fresh library
 SLEW_INDEX  = 2
@@ -100,12 +105,12 @@ def matched(fresh, aged, where):
                     raise DerateError(f"{where}: {name} arc {pin} {table} is on another grid")
 
 
-def inverter_derate(fresh_study, aged_study, cell=INVERTER):
-    """d(t): the inverter's tau_prop at an age over its tau_prop at t = 0, at one pair."""
-    fresh = study_figure(fresh_study, cell, "tau_prop_ps")
-    aged = study_figure(aged_study, cell, "tau_prop_ps")
+def inverter_derate(fresh_study, aged_study, column="tau_prop_ps", cell=INVERTER):
+    """The inverter's study figure at an age over its value at t = 0, at one pair; d(t) for tau_prop."""
+    fresh = study_figure(fresh_study, cell, column)
+    aged = study_figure(aged_study, cell, column)
     if fresh <= 0:
-        raise DerateError(f"{fresh_study}: tau_prop of {cell} is {fresh:g} ps, not positive")
+        raise DerateError(f"{fresh_study}: {column} of {cell} is {fresh:g}, not positive")
     return aged / fresh
 
 
@@ -113,8 +118,13 @@ def inverter_derate(fresh_study, aged_study, cell=INVERTER):
 # Method C against method A
 # ----------------------------------------------------------------------
 
-def method_c(corner, fresh, aged, factor, limits, fresh_power, aged_power):
-    """Every table entry and the study power of every cell, fresh times d(t) against method A."""
+def method_c(corner, fresh, aged, factor, limits, fresh_power, aged_power, power_factor):
+    """Every table entry and the study power of every cell, against method A.
+
+    Tables are the fresh ones times d(t). The study power is the fresh one
+    times the inverter's own power ratio, because a flat derate taken from
+    the inverter scales each figure by the inverter's change of that figure.
+    """
     entries = []
     for name, cell in fresh.items():
         for pin, arc in cell.arcs.items():
@@ -126,7 +136,7 @@ def method_c(corner, fresh, aged, factor, limits, fresh_power, aged_power):
                     entries.append(fit.Entry(name, corner, fit.KINDS[table], table, pin, before.index_1[i],
                                              before.index_2[j], float(before.values[i, j]) * factor, reference,
                                              limits.timing(reference)))
-        entries.append(fit.Entry(name, corner, "power", "power", "", 0.0, 0.0, fresh_power[name] * factor,
+        entries.append(fit.Entry(name, corner, "power", "power", "", 0.0, 0.0, fresh_power[name] * power_factor,
                                  aged_power[name], limits.power_uw[cell_class(cell)]))
     return entries
 
@@ -150,13 +160,8 @@ class Summary:
 
 def summarise(corner, entries, classes):
     """Worst entry and median error of each cell and each class, per kind."""
-    groups = {}
-    for name in classes:
-        for kind in ("delay", "slew", "power"):
-            groups[(name, kind)] = []
-    for group in dict.fromkeys(classes.values()):
-        for kind in ("delay", "slew", "power"):
-            groups[(group, kind)] = []
+    names = list(classes) + list(dict.fromkeys(classes.values()))
+    groups = {(name, kind): [] for name in names for kind in ("delay", "slew", "power")}
     for entry in entries:
         groups[(entry.part, entry.kind)].append(entry)
         groups[(classes[entry.part], entry.kind)].append(entry)
@@ -217,11 +222,11 @@ def edge_points(fresh, aged):
 
 
 def round_up(value):
-    return math.ceil(round(value * 10 ** DIGITS, 6)) / 10 ** DIGITS
+    return math.ceil((value - NOISE) * 10 ** DIGITS) / 10 ** DIGITS
 
 
 def round_down(value):
-    return math.floor(round(value * 10 ** DIGITS, 6)) / 10 ** DIGITS
+    return math.floor((value + NOISE) * 10 ** DIGITS) / 10 ** DIGITS
 
 
 def ratios(points):
@@ -235,19 +240,19 @@ def ratios(points):
 def covers(point, late):
     """The late derate is at least the aged entry.
 
-    Where the fresh entry is positive the ratios are compared, because late
-    is one of them and late * fresh can fall a unit in the last place short
-    of the aged value it came from.
+    Where the fresh entry is positive the ratios are compared within NOISE,
+    because late * fresh can fall a unit in the last place short of the
+    aged value whose ratio set late.
     """
     if point.fresh > 0:
-        return point.ratio <= late
+        return point.ratio <= late + NOISE
     return late * point.fresh >= point.aged
 
 
 def acceptable(points, late):
     """Safe on every entry and within PESSIMISM_LIMIT of method A on every entry above the floor."""
     return (all(covers(point, late) for point in points)
-            and all(late <= PESSIMISM_LIMIT * point.ratio for point in points if point.admitted))
+            and all(late <= PESSIMISM_LIMIT * point.ratio + NOISE for point in points if point.admitted))
 
 
 def largest(items, key):
@@ -306,7 +311,7 @@ def derate(cell, edge, points):
     for limit in reversed(slews):
         inside = [point for point in points if point.slew <= limit]
         found = ratios(inside)
-        if found is not None and acceptable(inside, found[0]):
+        if found is not None and acceptable(inside, round_up(found[0])):
             chosen = (None if limit == slews[-1] else limit, inside, found, True)
             break
     if chosen is None:
@@ -708,12 +713,13 @@ def extreme_gaps(aged, derated, side):
 def report(factors, summaries, derates, timings, rows, slew, loads):
     lines = ["# Method C and the per-cell derate SDC", "",
              "Method C multiplies every fresh table by d(t), the inverter's tau_prop at the corner over its "
-             "tau_prop at t = 0. Errors are method C less method A, over every entry of cell_rise, cell_fall, "
-             "rise_transition and fall_transition and the study power, at every aged corner. The worst entry is "
-             "the one with the largest share of the unseen-point bound; the median is of the signed error in "
-             "percent. Method C gates nothing.", "",
-             "| Corner | d(t) |", "|---|---|"]
-    lines += [f"| {corner} | {factor:.6f} |" for corner, factor in factors.items()]
+             "tau_prop at t = 0, and every fresh study power by the inverter's study power ratio p(t). Errors are "
+             "method C less method A, over every entry of cell_rise, cell_fall, rise_transition and "
+             "fall_transition and the study power, at every aged corner. The worst entry is the one with the "
+             "largest share of the unseen-point bound; the median is of the signed error in percent. Method C "
+             "gates nothing.", "",
+             "| Corner | d(t) | p(t) |", "|---|---|---|"]
+    lines += [f"| {corner} | {factor:.6f} | {power:.6f} |" for corner, (factor, power) in factors.items()]
     lines += ["", "| Corner | Cell or class | Kind | Entries | Median error (%) | Worst error | Share of bound |",
               "|---|---|---|---|---|---|---|"]
     for summary in summaries:
@@ -790,16 +796,18 @@ def run(mission, limits, out, workers, pending_path):
             matched(fresh, aged, aged_path)
             aged_study = out / "results" / "study" / f"{corner.name}.csv"
             factor = inverter_derate(fresh_study, aged_study)
+            power_factor = inverter_derate(fresh_study, aged_study, "power_uw")
             derates = cell_derates(fresh, aged)
 
             # At t = 0 both methods return the fresh tables exactly
             if corner.time.seconds == 0:
-                if factor != 1.0 or any(entry.late != 1.0 or entry.early != 1.0 for entry in derates):
+                if (factor != 1.0 or power_factor != 1.0
+                        or any(entry.late != 1.0 or entry.early != 1.0 for entry in derates)):
                     raise DerateError(f"{corner.name}: d(t) or a derate at t = 0 is not exactly 1")
             else:
-                factors[corner.name] = factor
+                factors[corner.name] = (factor, power_factor)
                 aged_power = {name: study_figure(aged_study, name, "power_uw") for name in fresh}
-                found = method_c(corner.name, fresh, aged, factor, limits, fresh_power, aged_power)
+                found = method_c(corner.name, fresh, aged, factor, limits, fresh_power, aged_power, power_factor)
                 entries += found
                 summaries += summarise(corner.name, found, classes)
                 derate_rows += [(corner.name, entry) for entry in derates]

@@ -41,14 +41,16 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
        ``test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact``, which evaluates the fit at
        dVref = 0 and compares the tables and power with the fresh ones for equality, and
        ``sidrift fit score``, which fails when a fitted part at lo_0 or hi_0 differs from method A's
-       unaged tables in any entry. Method C is not built yet: ``plan:method-c``.
+       unaged tables in any entry. Method C: ``sidrift derate``, which stops unless d(t), p(t) and every
+       derate are exactly 1 at lo_0 and hi_0, and ``test_aged_equal_to_fresh_gives_exactly_one``.
    * - 4
      - The aged-to-fresh ratio has a pole where the fresh delay nears zero.
      - high
      - Method B fits the difference in ps; the derate uses only entries above 2 ps and 5 % of the table.
      - Method B: the unseen-point gate of ``sidrift fit score`` over every table entry, negative ones
-       included (``test_the_floor_holds_for_a_negative_entry``). The derate is not built yet:
-       ``plan:method-c``.
+       included (``test_the_floor_holds_for_a_negative_entry``). The derate:
+       ``test_floor_admits_an_entry_just_over_it_and_not_one_just_under`` and
+       ``test_negative_fresh_entry_sets_a_slew_limit_inside_which_the_derate_is_safe``.
    * - 5
      - Training stopped short of the last mission points, so the last interval was extrapolated.
      - medium
@@ -154,7 +156,9 @@ in the shortest form that shows it, and the table below gives the outcome.
      - high
      - Each cell also gets a -early derate, the least aged-to-fresh ratio over the same entries,
        limited to 0..1, and the largest remaining early error is reported in ps.
-     - Not built yet: the rule stands in ``plan:method-c``.
+     - ``test_derate_figures_against_a_hand_calculation``; OpenSTA's early delays of sd_inv and sd_buf in
+       ``test_opensta_applies_each_corner_derate_by_input_edge``; the path comparison of ``make derate``,
+       which found no early miss of the per-cell SDC at any corner.
    * - 16
      - One SDC for all corners: a later set_timing_derate for the same cell replaces the earlier one.
        OpenSTA 3.1.0, on two sd_inv in series with the lo_0 library of this step, gave 194.9 ps,
@@ -163,7 +167,8 @@ in the shortest form that shows it, and the table below gives the outcome.
      - high
      - One SDC per corner, named like its Liberty file, with one line per cell and sense, and a test
        that OpenSTA applies the expected derate at two corners.
-     - Not built yet: the rule stands in ``plan:method-c``.
+     - ``build/sdc/sidrift_CORNER.sdc`` of ``make derate``;
+       ``test_opensta_applies_each_corner_derate_by_input_edge`` at lo_5y and lo_10y.
 
 4. Review of the first two steps
 ================================
@@ -338,3 +343,79 @@ more. The table below gives each with what covers it now.
      - Such a draw has no study power and still trains the tables; the power fit uses the other draws,
        and the report counts them.
      - ``test_samples_without_study_power_train_the_tables_only``.
+
+
+7. Method C and the derate SDC
+==============================
+
+The second design review found two faults in the derate SDC (its findings 10 and 11), and building it found
+five more. The table below gives each with what covers it now. The figures are from ``make derate`` at commit
+3b72667 on the libraries of commit 6ec9183, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - At lo_0 sd_dsls cell_fall is -126.8 ps at 1.5 ns and 0.5 fF. The floor admits an entry that goes from
+       45.2 to 313.9 ps, so the late derate over the whole table is 6.94 at lo_10y. It gives 3784 ps against
+       569.6 ps aged at 10 ps and 80 fF, and is still 1.12 ns optimistic on the negative entry (second design
+       review, finding 10).
+     - high
+     - Where the whole-table ratio is not safe on every entry and within a factor of 2 of method A, the
+       derate is taken over the largest range of input slews in which it is both. At lo_10y the sd_dsls fall
+       derate is 1.9531 up to 0.283 ns. The report names the arc with its shortfall and pessimism.
+     - ``test_negative_fresh_entry_sets_a_slew_limit_inside_which_the_derate_is_safe``,
+       ``test_pessimism_limit_just_inside_and_just_past``, ``build/derate/derates.csv``.
+   * - 32
+     - OpenSTA 3.1.0 applies a -rise or -fall cell delay derate by the arc's input edge. With -rise 2.0 and
+       -fall 3.0 on sd_inv, a stage whose output falls went from 68.0 to 136.0 ps and one whose output rises
+       from 61.0 to 182.9 ps, so an SDC written by output edge swaps the derates of every inverting cell
+       (second design review, finding 11).
+     - high
+     - Each cell_rise and cell_fall table is mapped to OpenSTA's edge through its timing sense, and every
+       path of the test ALU is compared, fresh library and SDC against the aged library.
+     - ``test_opensta_applies_each_corner_derate_by_input_edge`` on sd_inv and sd_buf at two corners; the
+       ``[[fault]]`` ``derate_output_edge`` of ``signoff/sidrift.toml``.
+   * - 33
+     - OpenSTA 3.1.0 refuses ``set_max_transition`` on a pin, a library pin, an instance and a library cell
+       (Error 100, unsupported object type), so an SDC cannot carry the input slew limit of row 31.
+     - medium
+     - The limit is a comment in the SDC, and ``sta/derate_paths.tcl`` reports every instance of the cell
+       whose input slew exceeds it. The item stands in ``signoff/pending`` as ``derate-sdc:slew-limit``.
+     - ``test_input_slew_above_a_cell_limit_is_reported``.
+   * - 34
+     - OpenSTA warns on reading any derate above 2.0 (warning 469), while the rule gives up to 2.6752
+       (sd_inv fall at hi_10y), so six of the fourteen aged per-cell SDC files read with a warning.
+     - medium
+     - None to the derate, because a cap at 2.0 would be optimistic. Each such file stands in
+       ``signoff/pending`` with the derates above 2.0.
+     - The list check of ``sidrift derate``, which fails when a warning and the list disagree.
+   * - 35
+     - A ratio read back from a six-digit table can sit a unit in the last place above the four-decimal value
+       it equals. The entry that set a late derate then failed its own safety test, and the first run gave
+       slew limits to sd_inv, sd_nand2 and sd_nor2 (sd_nand2 rise at hi_6mo down to 0.023 ns) on differences
+       below a femtosecond.
+     - medium
+     - Ratios within 1e-9 are equal, in the safety test and in the rounding alike.
+     - ``test_a_ratio_a_unit_in_the_last_place_above_its_four_decimals_is_not_a_miss``; the sd_buf fall
+       derate of 1.24 in ``test_derates_written_for_each_corner_match_the_hand_values``.
+   * - 36
+     - The factor-of-2 limit was judged on the ratio before rounding, so a derate rounded up could pass
+       it and still exceed it as written (2.0001 against ratios 2.000016 and 1.00001).
+     - low
+     - The limit is judged on the written derate.
+     - ``test_the_written_late_derate_stays_inside_the_pessimism_limit``.
+   * - 37
+     - Every late derate covers its own tables, yet fresh plus the per-cell SDC times 139 of the 186 longest
+       ALU paths faster than the aged library at lo_10y, by up to 244.7 ps. A derate scales a cell's delay and
+       leaves its output slew fresh, while the aged pMOS slow every rising edge that the next stage sees.
+     - high
+     - None within a cell delay derate. Each miss stands in ``signoff/pending`` by cell and corner with its
+       worst path, and the report gives every path beside its aged delay.
+     - The path comparison of ``sidrift derate`` and its list check.

@@ -616,6 +616,20 @@ def test_miss_row_names_the_largest_gap_in_either_order():
         assert "worst B to Y rise, 75.0 ps against 80.0 ps aged (-5.0 ps, sd_inv stages 3.0 ps short)" in text
 
 
+def test_report_gaps_take_the_worst_and_the_most_pessimistic_path_in_either_order():
+    # Late gaps SDC less aged: A -3 ps, B +4 ps, C -1 ps; early gap of the
+    # shortest path, signed so that a slower SDC arrival is negative: -2 ps
+    aged = [timed("max", [("_1_", 0.080)], start=name) for name in "ABC"] + [timed("min", [("_1_", 0.050)])]
+    derated = [dataclasses.replace(path, arrival=path.arrival + gap)
+               for path, gap in zip(aged, (-0.003, 0.004, -0.001, 0.002))]
+    for order in (aged, aged[::-1]):
+        (low, worst), (high, _), count, total = derate.extreme_gaps(run(order), run(derated), "late")
+        assert (worst.start, count, total) == ("A", 2, 3)
+        assert low == pytest.approx(-0.003, abs=1e-12) and high == pytest.approx(0.004, abs=1e-12)
+        (early, _), _, early_count, early_total = derate.extreme_gaps(run(order), run(derated), "early")
+        assert (early, early_count, early_total) == (pytest.approx(-0.002, abs=1e-12), 1, 1)
+
+
 # ----------------------------------------------------------------------
 # List of unmet figures
 # ----------------------------------------------------------------------

@@ -19,7 +19,7 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner |
 | `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, `signoff run` of both configurations and the pending list |
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
@@ -56,6 +56,14 @@ at both pairs and then fits and scores them; `make fit-ci` does the same for the
 `make fit-study` simulates a larger draw and writes the error against degree and sample count to
 `build/fit/study.csv`. The method and its results are in "Sidrift method B", under `doc/`.
 
+Method C and the derate SDC have two targets. `make derate` needs the libraries and `make map`. It scores
+method C against method A on every table entry of every aged corner, writes the per-cell derate SDC and
+method C's flat SDC of every corner, and times every path of the test ALU with OpenSTA, fresh library and
+each SDC against the aged library. It fails unless its findings and the `derate-sdc` rows of
+`signoff/pending` agree. `make derate-test` runs OpenSTA on the written SDC of an inverter and a buffer
+against hand values. The method and its results are in "Sidrift method C and the per-cell derate SDC",
+under `doc/`.
+
 The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
 `signoff extract signoff/kit.toml` and characterises the extracted cells into one library per kit corner,
 leaving out the parts that `config/kit.toml` lists. `make kit-all` builds those parts too, to measure them
@@ -88,6 +96,14 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `fit/model/PAIR/CELL.json`            | method B's fitted coefficients                                   |
 | `fit/score.csv`, `fit/report.md`      | method B's worst error of each kind on unseen points, the power change and the speed ratio |
 | `fit/study.csv`                       | method B's error against degree and sample count (`make fit-study`) |
+| `sdc/sidrift_CORNER.sdc`              | per-cell late and early cell delay derates of one corner, for the pair's fresh library |
+| `sdc/sidrift_CORNER_flat.sdc`         | method C's flat derate d(t) of one corner                        |
+| `derate/report.md`                    | method C's error, the derates and the test ALU's paths of every aged corner |
+| `derate/method_c.csv`                 | method C against method A, every table entry and study power     |
+| `derate/method_c_summary.csv`         | method C's worst and median error per cell and class             |
+| `derate/derates.csv`                  | every derate with its slew limit, shortfall and pessimism        |
+| `derate/paths.csv`                    | every path of the test ALU: fresh, aged, per-cell SDC and flat SDC |
+| `derate/sta/CORNER/`                  | OpenSTA scripts and logs of those paths                         |
 | `lib/kit/sidrift_kit_CORNER.lib`      | Liberty of the kit cells at one kit corner                      |
 | `kit/schematic/CELL.spice`            | kit schematic with the nets its layout joins, for extraction    |
 | `extracted/CELL.spice`                | kit cell extracted by `signoff extract`, the netlist characterised |
@@ -142,8 +158,9 @@ The table below lists the steps of a corner build, the module of each and what i
 | Read-back           | `sidrift.readback`        | required Liberty groups and attributes   |
 | Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
 | OpenSTA checks      | `sidrift.sta`             | report_power, report_checks and the slew and load limits |
+| Method C, derates   | `sidrift.derate`          | `sdc/`, `derate/`                        |
 
-Deck templates are in `decks/`, the OpenSTA script in `sta/`, the Yosys script in `synth/`, and the cells
+Deck templates are in `decks/`, the OpenSTA scripts in `sta/`, the Yosys script in `synth/`, and the cells
 and their Verilog models in `cells/`. The committed aged netlists under `cells/aged` are the definition of
 each aged corner: sign-off simulates them, and its rebuilt check keeps them equal to the ones just built.
 
@@ -172,6 +189,12 @@ of the plan that is not built yet.
 The characteriser is held to the kit's own tables by `signoff/kit.toml`: sign-off's median error of the
 extracted kit cells against the kit's timing tables must be at most the specification's 10 % at each kit
 corner. The method, the results and the parts left out are in `doc/kit_reference.rst`.
+
+Method C gates nothing. `sidrift derate` reports its error, writes the derate SDC and compares the test ALU's
+paths, and fails on a missing or unreadable input, an OpenSTA message outside the reading of an SDC, and a
+finding that `signoff/pending` lacks or a row there that nothing supports. Its planted fault, an SDC that
+maps an inverting arc by its output edge, is a `[[fault]]` entry of `signoff/sidrift.toml` judged by
+`make derate-test`.
 
 Method B is held to its unseen-point gate by `sidrift fit score`, which fails unless every part that
 `config/fit.toml` does not leave out lies within the specification's bounds in `config/bounds.toml`

@@ -472,7 +472,7 @@ def scan_log(text, where):
 def time_paths(liberty_path, netlist, top, folder, input_slew, output_load, sdc=None, through=(), limits=()):
     """Run the path script on one library, optionally with an SDC and paths to time through their pins."""
     folder = Path(folder)
-    where = f"{folder.name}"
+    where = f"{folder.parent.name}/{folder.name}"
     tool = shutil.which("sta")
     if not tool:
         raise DerateError(f"{where}: sta is not on PATH")
@@ -834,9 +834,10 @@ def run(mission, limits, out, workers, pending_path):
     def job(name):
         corner, sdc, flat, aged_path, limits_of, _, _ = sdcs[name]
         fresh_name, fresh_path, netlist, load = designs[corner.pair.name]
-        base = folder / "sta" / name
-        timing = lambda tag, lib, **options: time_paths(lib, netlist, mapping.TOP, base / tag, slew, load,
-                                                        **options)
+        def timing(tag, library_path, **options):
+            return time_paths(library_path, netlist, mapping.TOP, folder / "sta" / name / tag, slew, load,
+                              **options)
+
         fresh = timing("fresh", fresh_path)
         aged = timing("aged", aged_path)
         derated = timing("sdc", fresh_path, sdc=sdc, through=list(aged.paths.values()), limits=limits_of)

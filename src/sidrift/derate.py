@@ -831,17 +831,26 @@ def run(mission, limits, out, workers, pending_path):
     # OpenSTA runs, one job per corner
     slew = mission.slews_ns[SLEW_INDEX]
 
+    def timing(pair, tag, library_path, **options):
+        _, _, netlist, load = designs[pair]
+        return time_paths(library_path, netlist, mapping.TOP, folder / "sta" / tag, slew, load, **options)
+
+    # The fresh library alone, once per pair; at t = 0 it is also the aged one
+    fresh_runs = dict(zip(designs, workers.map(
+        [lambda _, pair=pair: timing(pair, f"{designs[pair][0]}/fresh", designs[pair][1]) for pair in designs],
+        list(designs), "sta")))
+
     def job(name):
         corner, sdc, flat, aged_path, limits_of, _, _ = sdcs[name]
-        fresh_name, fresh_path, netlist, load = designs[corner.pair.name]
-        def timing(tag, library_path, **options):
-            return time_paths(library_path, netlist, mapping.TOP, folder / "sta" / name / tag, slew, load,
-                              **options)
-
-        fresh = timing("fresh", fresh_path)
-        aged = timing("aged", aged_path)
-        derated = timing("sdc", fresh_path, sdc=sdc, through=list(aged.paths.values()), limits=limits_of)
-        flat_run = timing("flat", fresh_path, sdc=flat)
+        pair = corner.pair.name
+        fresh = fresh_runs[pair]
+        if corner.time.seconds == 0:
+            aged, through = fresh, []
+        else:
+            aged = timing(pair, f"{name}/aged", aged_path)
+            through = list(aged.paths.values())
+        derated = timing(pair, f"{name}/sdc", designs[pair][1], sdc=sdc, through=through, limits=limits_of)
+        flat_run = timing(pair, f"{name}/flat", designs[pair][1], sdc=flat)
         return corner, fresh, aged, derated, flat_run
 
     names = list(sdcs)
@@ -852,8 +861,9 @@ def run(mission, limits, out, workers, pending_path):
     for corner, fresh, aged, derated, flat_run in results:
         if corner.time.seconds == 0:
             for run_ in (derated, flat_run):
-                if any(run_.paths[key].arrival != path.arrival for key, path in fresh.paths.items()):
-                    raise DerateError(f"{corner.name}: a path with the t = 0 SDC differs from the fresh library")
+                if run_.warnings or any(run_.paths[key].arrival != path.arrival for key, path in fresh.paths.items()):
+                    raise DerateError(f"{corner.name}: the t = 0 SDC gives a warning or a path that differs from "
+                                      f"the fresh library")
             continue
         timings.append((corner.name, fresh, aged, derated, flat_run))
         for side in ("late", "early"):

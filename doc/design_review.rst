@@ -348,8 +348,8 @@ more. The table below gives each with what covers it now.
 7. Method C and the derate SDC
 ==============================
 
-The second design review found two faults in the derate SDC (its findings 10 and 11), and building it found
-five more. The table below gives each with what covers it now. The figures are from ``make derate`` at commit
+The second design review found two faults in the derate SDC (its findings 10 and 11), building it found five
+more, and a search for failing cases in the built step found four. The table below gives each with what covers it now. The figures are from ``make derate`` at commit
 3b72667 on the libraries of commit 6ec9183, unless the row names another run.
 
 .. list-table::
@@ -419,3 +419,29 @@ five more. The table below gives each with what covers it now. The figures are f
      - None within a cell delay derate. Each miss stands in ``signoff/pending`` by cell and corner with its
        worst path, and the report gives every path beside its aged delay.
      - The path comparison of ``sidrift derate`` and its list check.
+   * - 38
+     - A derate with no slew range that is both safe and within a factor of 2 was written with only an SDC
+       comment. With one aged sd_nor2 cell_fall entry below the floor raised from 40.7 to 122.0 ps at lo_10y,
+       the rise derate stayed 1.0063, 73.6 ps short, and ``make derate`` passed.
+     - medium
+     - Such a derate is a finding, ``derate-sdc:unsafe:CELL/CORNER/EDGE``, which must stand in
+       ``signoff/pending``.
+     - ``test_a_derate_with_no_safe_range_and_a_slew_limit_are_findings``.
+   * - 39
+     - The list check compared keys only, so a row kept stale figures, and a new derate above 2.0 at a corner
+       that already had a row went unseen.
+     - medium
+     - The check compares each row's reason with the run's too.
+     - ``test_a_listed_row_with_other_figures_fails``.
+   * - 40
+     - The log reader took a path arrival of nan, and a path line whose points start and end at other ports,
+       so a miss against a nan arrival was dropped without a word.
+     - low
+     - Every number must be finite, and a path's first and last points must be its named ports.
+     - The nan, inf and port cases of ``test_a_garbled_log_fails``.
+   * - 41
+     - The input slew check compared a limit that belongs to one input edge with the larger of the rise and
+       fall slews.
+     - low
+     - The limit carries its edge, and the check reads that edge's slew.
+     - ``test_input_slew_above_a_cell_limit_is_reported``.

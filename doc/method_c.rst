@@ -70,136 +70,139 @@ stays within 0.3 % of 1 at every corner, because the inverter's study power hard
 =========================
 
 The table below gives method C's delay error at 10 y for every cell and class, from
-``build/derate/method_c_summary.csv``. The worst entry is given in ps, in percent of method A and as a share
-of the 5 % or 2 ps bound.
+``build/derate/method_c_summary.csv``. The largest error is given in ps, in percent of method A and as method
+C's value against method A's. The worst share is the entry with the largest share of the 5 % or 2 ps bound,
+which is often the same entry.
 
 .. list-table::
    :header-rows: 1
-   :widths: 11 10 11 34 10 24
+   :widths: 10 8 9 25 24 24
 
    * - Cell or class
      - Corner
      - Median (%)
-     - Worst entry, method C against method A (ps)
-     - Share
+     - Largest error (ps)
      - Where
+     - Worst share of the bound
    * - sd_inv
      - lo_10y
      - +5.12
      - -690.1 (-37.6 %), 1145.8 against 1835.9
-     - 7.52
-     - cell_rise, 10 ps, 80 fF
+     - sd_inv A cell_rise, 10 ps, 80 fF
+     - 7.52, the same entry
    * - sd_nand2
      - lo_10y
      - +4.97
      - -448.6 (-37.5 %), 747.7 against 1196.3
-     - 7.50
-     - B cell_rise, 10 ps, 50 fF
+     - sd_nand2 B cell_rise, 10 ps, 50 fF
+     - 7.50, the same entry
    * - sd_nor2
      - lo_10y
      - +2.78
-     - +17.9 (+44.0 %), 58.5 against 40.7
-     - 8.79
-     - A cell_fall, 10 ps, 0.5 fF
+     - -907.0 (-28.8 %), 2245.5 against 3152.4
+     - sd_nor2 A cell_rise, 1.5 ns, 36 fF
+     - 8.79, sd_nor2 A cell_fall, 10 ps, 0.5 fF, +17.9 ps
    * - sd_buf
      - lo_10y
      - -7.62
      - -677.8 (-35.6 %), 1223.8 against 1901.6
-     - 7.13
-     - cell_rise, 10 ps, 80 fF
+     - sd_buf A cell_rise, 10 ps, 80 fF
+     - 7.13, the same entry
    * - sd_lhstd
      - lo_10y
      - -1.17
      - +132.7 (+12.5 %), 1196.0 against 1063.3
-     - 2.50
-     - cell_rise, 1.5 ns, 1.17 fF
+     - sd_lhstd A cell_rise, 1.5 ns, 1.17 fF
+     - 2.50, the same entry
    * - sd_ndls
      - lo_10y
      - +0.45
-     - +140.6 (+21.5 %), 795.9 against 655.3
-     - 4.29
-     - cell_fall, 10 ps, 80 fF
+     - +156.4 (+16.9 %), 1083.0 against 926.6
+     - sd_ndls A cell_fall, 0.45 ns, 80 fF
+     - 4.29, sd_ndls A cell_fall, 10 ps, 80 fF, +140.6 ps
    * - sd_dsls
      - lo_10y
      - -1.25
      - -398.9 (-163.1 %), -154.3 against 244.6
-     - 32.62
-     - cell_fall, 1.5 ns, 0.5 fF
+     - sd_dsls A cell_fall, 1.5 ns, 0.5 fF
+     - 32.62, the same entry
    * - logic
      - lo_10y
      - -7.62
-     - +17.9 (sd_nor2, above)
-     - 8.79
-     -
+     - -907.0 (-28.8 %), 2245.5 against 3152.4
+     - sd_nor2 A cell_rise, 1.5 ns, 36 fF
+     - 8.79, sd_nor2 A cell_fall, 10 ps, 0.5 fF, +17.9 ps
    * - shifters
      - lo_10y
      - -0.67
-     - -398.9 (sd_dsls, above)
-     - 32.62
-     -
+     - -398.9 (-163.1 %), -154.3 against 244.6
+     - sd_dsls A cell_fall, 1.5 ns, 0.5 fF
+     - 32.62, the same entry
    * - sd_inv
      - hi_10y
      - +2.63
      - -298.8 (-55.9 %), 235.6 against 534.3
-     - 11.18
-     - cell_rise, 1.5 ns, 0.5 fF
+     - sd_inv A cell_rise, 1.5 ns, 0.5 fF
+     - 11.18, the same entry
    * - sd_nand2
      - hi_10y
      - +2.38
      - -295.7 (-50.5 %), 289.7 against 585.4
-     - 10.10
-     - A cell_rise, 1.5 ns, 0.5 fF
+     - sd_nand2 A cell_rise, 1.5 ns, 0.5 fF
+     - 10.10, the same entry
    * - sd_nor2
      - hi_10y
      - +1.20
-     - -252.8 (-44.3 %), 317.3 against 570.1
-     - 8.87
-     - B cell_rise, 1.5 ns, 0.5 fF
+     - -422.3 (-21.5 %), 1543.8 against 1966.1
+     - sd_nor2 A cell_rise, 1.5 ns, 36 fF
+     - 8.87, sd_nor2 B cell_rise, 1.5 ns, 0.5 fF, -252.8 ps
    * - sd_buf
      - hi_10y
      - -6.85
-     - -262.1 (-35.6 %), 474.2 against 736.3
-     - 7.12
-     - cell_fall, 1.5 ns, 0.5 fF
+     - -291.4 (-27.4 %), 772.4 against 1063.8
+     - sd_buf A cell_rise, 10 ps, 80 fF
+     - 7.12, sd_buf A cell_fall, 1.5 ns, 0.5 fF, -262.1 ps
    * - sd_lhstd
      - hi_10y
      - -2.15
      - -222.9 (-22.3 %), 778.7 against 1001.6
-     - 4.45
-     - cell_fall, 1.5 ns, 0.5 fF
+     - sd_lhstd A cell_fall, 1.5 ns, 0.5 fF
+     - 4.45, the same entry
    * - sd_ndls
      - hi_10y
      - -1.20
-     - -202.2 (-22.7 %), 689.9 against 892.1
-     - 4.53
-     - cell_fall, 1.5 ns, 0.5 fF
+     - -205.6 (-22.3 %), 718.3 against 923.9
+     - sd_ndls A cell_fall, 1.5 ns, 6.34 fF
+     - 4.53, sd_ndls A cell_fall, 1.5 ns, 0.5 fF, -202.2 ps
    * - sd_dsls
      - hi_10y
-     - -1.05
-     - -289.8 (-243.1 %), -170.6 against 119.2
-     - 48.62
-     - cell_fall, 1.5 ns, 0.5 fF
+     - -1.04
+     - -290.4 (-219.2 %), -157.9 against 132.5
+     - sd_dsls A cell_fall, 1.5 ns, 1.17 fF
+     - 48.62, sd_dsls A cell_fall, 1.5 ns, 0.5 fF, -289.8 ps
    * - logic
      - hi_10y
      - -6.85
-     - -298.8 (sd_inv, above)
-     - 11.18
-     -
+     - -422.3 (-21.5 %), 1543.8 against 1966.1
+     - sd_nor2 A cell_rise, 1.5 ns, 36 fF
+     - 11.18, sd_inv A cell_rise, 1.5 ns, 0.5 fF, -298.8 ps
    * - shifters
      - hi_10y
      - -1.54
-     - -289.8 (sd_dsls, above)
-     - 48.62
-     -
+     - -290.4 (-219.2 %), -157.9 against 132.5
+     - sd_dsls A cell_fall, 1.5 ns, 1.17 fF
+     - 48.62, sd_dsls A cell_fall, 1.5 ns, 0.5 fF, -289.8 ps
 
 d(t) is the mean of two unlike changes. Only the pMOS age in this release, so an inverter's output rise slows
 by up to 95 % at lo_10y (941 to 1836 ps at 10 ps and 80 fF) while its output fall barely moves. Method C is
-therefore optimistic on the rising outputs of the logic cells, by up to 38 % at lo_10y and 56 % at hi_10y,
-and pessimistic on the falling ones. The shifters' medians lie within 1.6 % of method A, because with NBTI
-alone they slow about as much as the inverter. Their worst entries differ from method A by 133 to 399 ps.
+therefore optimistic on the rising outputs of the logic cells, by up to 41 % at lo_10y (sd_nor2 B cell_rise
+at 10 ps and 36 fF) and 56 % at hi_10y, and pessimistic by 17 to 44 % on the falling outputs of sd_inv,
+sd_nand2 and sd_nor2. The shifter class median is -0.67 % at lo_10y and -1.54 % at hi_10y, and each shifter's
+median lies within 2.2 % of method A, because with NBTI alone they slow about as much as the inverter. Their
+largest errors are 133 to 399 ps.
 They are optimistic for every shifter at hi_10y and for sd_dsls at lo_10y, and pessimistic for sd_lhstd and
-sd_ndls at lo_10y. The largest, sd_dsls cell_fall at 1.5 ns and 0.5 fF, is an entry whose fresh delay is
-negative (-126.8 ps at lo_0), so no ratio can cover it.
+sd_ndls at lo_10y. The largest at both corners is an sd_dsls cell_fall entry at 1.5 ns and the smallest
+loads, whose fresh delay is negative (-126.8 ps at lo_0 and 0.5 fF), so no ratio can cover it.
 
 Since p(t) is close to 1, method C's study power error is about the cell's own power change with its sign
 reversed. At lo_10y it is +7.14 uW for sd_ndls (40.94 against 33.80 uW), +2.15 uW for sd_lhstd and +0.22 uW
@@ -394,13 +397,19 @@ larger overdrive keeps the aged slews close enough for the late derates of the f
 difference, with 47.5 ps to 538.1 ps of margin at hi_10y. Each miss stands in ``signoff/pending`` by cell and
 corner with its worst path, and does not fail CI.
 
+Yosys maps the ALU onto sd_inv, sd_nand2 and sd_nor2 only, because the shifters are ``dont_use`` and ABC
+needs no buffer here. The path comparison therefore exercises neither the sd_buf nor the shifter derates, and
+the input slew check of section 3 finds no instance to check. ``tests/test_derate_sta.py`` exercises both on
+an inverter and a buffer.
+
 5. Checks
 =========
 
 ``sidrift derate`` fails when a library, study table, mapped netlist or OpenSTA log is missing or cannot be
 read, when any line of the log is not understood, when OpenSTA reports a warning or error outside the reading
 of an SDC, and when the findings of the run and the ``derate-sdc`` rows of ``signoff/pending`` disagree in
-either direction. The tests are listed below.
+either direction or in their figures. A derate that no slew range makes safe is a finding of its own. The
+tests are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +425,7 @@ either direction. The tests are listed below.
      - d(t) and p(t) from typed study figures; one method C entry and power; the worst and median in both
        orders; the input edge of each timing sense; entries just under and just over the 2 ps and the 5 %
        floor; the pessimism limit just inside and just past; a table with a negative entry; rounding; exact
-       t = 0; a garbled study table, library or log; path misses of -1e-6 ns and 0; the list check
+       t = 0; a garbled study table, library or log; path misses of -1e-6 ns and 0; a derate with no safe
+       range; the list check on keys and figures
    * - ``[[fault]]`` ``derate_output_edge``
      - a planted SDC that maps an inverting arc by its output edge must fail ``make derate-test``

@@ -4,7 +4,7 @@
 
 # The caller sets liberty_file, netlist_file, top, input_slew, output_load,
 # sdc_file (empty for none), through_file (empty for none) and slew_limits,
-# a list of cell and input slew limit pairs. Times are printed in ns.
+# a list of cell, input edge and slew limit. Times are printed in ns.
 
 proc section {name body} {
   puts "@@ begin $name"
@@ -96,10 +96,10 @@ section through {
 # OpenSTA takes set_max_transition on designs, ports and clocks only, so
 # the limit is checked here.
 section slews {
-  foreach {cell limit} $slew_limits {
+  foreach {cell edge limit} $slew_limits {
     foreach instance [get_cells -filter "ref_name == $cell" *] {
       foreach pin [get_pins -of_objects $instance -filter "direction == input"] {
-        puts "[get_full_name $pin] $cell [format %.6f [get_property $pin slew_max]] $limit"
+        puts "[get_full_name $pin] $cell $edge [format %.6f [get_property $pin slew_max_$edge]] $limit"
       }
     }
   }

@@ -196,6 +196,8 @@ def test_summary_takes_the_worst_share_and_the_median_in_either_order(entries):
     assert inverter.median_pct == pytest.approx(-0.5, rel=1e-9)
     logic = found[("logic", "delay")]
     assert logic.count == 3 and logic.worst.predicted == 0.097
+    # The largest error is sd_nor2's +4 ps, although its share 0.4 is not the worst
+    assert (logic.largest.part, logic.largest.predicted) == ("sd_nor2", 0.204)
     # +2 %, -3 % and +2 %
     assert logic.median_pct == pytest.approx(2.0, rel=1e-9)
     # sd_nor2 0.012 / 0.015 = 0.8 over sd_inv 0.01 / 0.015 = 0.667
@@ -464,7 +466,7 @@ _2_ sd_nand2
 @@ begin through
 @@ end through
 @@ begin slews
-_1_/A sd_inv 0.150000 0.1
+_1_/A sd_inv fall 0.150000 0.1
 @@ end slews
 @@ done
 """
@@ -477,7 +479,7 @@ def test_log_sections_are_read():
     assert path.arrival == 0.08 and len(path.points) == 6
     assert path.points[2] == ("_1_/Y", 0.03)
     assert timing.through == {} and timing.warnings == []
-    assert timing.slews == [("_1_/A", "sd_inv", 0.15, 0.1)]
+    assert timing.slews == [("_1_/A", "sd_inv", "fall", 0.15, 0.1)]
 
 
 def test_a_message_on_reading_the_sdc_is_a_warning():
@@ -487,7 +489,7 @@ def test_a_message_on_reading_the_sdc_is_a_warning():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("@@ begin slews\n_1_/A sd_inv 0.150000 0.1\n@@ end slews\n", ""),
+    (lambda text: text.replace("@@ begin slews\n_1_/A sd_inv fall 0.150000 0.1\n@@ end slews\n", ""),
      "slews section missing"),
     (lambda text: text.replace("@@ end through\n", ""), "through section missing"),
     (lambda text: text.replace(PATH_LINE, "A Y rise max 0.080000 A"), "paths section: unparsed"),
@@ -504,6 +506,15 @@ def test_a_message_on_reading_the_sdc_is_a_warning():
      "read_sdc section: unparsed"),
     (lambda text: text.replace("_1_ sd_inv\n", "_1_ sd_inv extra\n"), "instances section: unparsed"),
     (lambda text: text.replace("0.150000 0.1", "0.15O000 0.1"), "slews section: unparsed"),
+    (lambda text: text.replace("0.150000 0.1", "nan 0.1"), "slews section: unparsed"),
+    (lambda text: text.replace("sd_inv fall 0.15", "sd_inv 0.15"), "slews section: unparsed"),
+    (lambda text: text.replace("sd_inv fall 0.15", "sd_inv down 0.15"), "slews section: unparsed"),
+    (lambda text: text.replace(PATH_LINE, PATH_LINE.replace("0.080000 Y", "nan Y")), "paths section: unparsed"),
+    (lambda text: text.replace(PATH_LINE, PATH_LINE.replace("max 0.080000", "max inf")), "paths section: unparsed"),
+    (lambda text: text.replace(PATH_LINE, PATH_LINE.replace("max 0.080000 A", "max 0.080000 Q")),
+     "paths section: unparsed"),
+    (lambda text: text.replace(PATH_LINE, PATH_LINE.replace("_2_/Y 0.080000 Y", "_2_/Y 0.080000 Z")),
+     "paths section: unparsed"),
     (lambda text: text.replace("@@ done\n", ""), "did not reach its end"),
 ])
 def test_a_garbled_log_fails(change, message):
@@ -651,6 +662,26 @@ def test_unlisted_finding_and_stale_row_fail(tmp_path):
     assert len(problems) == 2
     assert "derate-sdc:late:sd_inv/lo_10y is not in" in problems[0]
     assert "derate-sdc:slew-limit stands in" in problems[1] and "remove it" in problems[1]
+
+
+def test_a_listed_row_with_other_figures_fails(tmp_path):
+    path = listing(tmp_path, "derate-sdc:late:sd_inv/lo_10y  3 paths faster\n")
+    problems = derate.check_listed({"derate-sdc:late:sd_inv/lo_10y": "2 paths faster"}, path)
+    assert problems == [f"derate-sdc:late:sd_inv/lo_10y in {path} gives other figures; this run finds: "
+                        f"2 paths faster"]
+
+
+def test_a_derate_with_no_safe_range_and_a_slew_limit_are_findings():
+    # Ratios 1.9 and 0.9: late 1.9 is 2.11 times method A on the second entry,
+    # and both entries lie at one slew, so no range is safe
+    unsafe = derate.derate("sd_nor2", "rise", [point(0.01, 0.001, 0.050, 0.095),
+                                              point(0.01, 0.004, 0.100, 0.090)])
+    limited = dataclasses.replace(unsafe, cell="sd_dsls", edge="fall", acceptable=True, limit=0.283)
+    found = derate.rule_findings("lo_10y", [unsafe, limited])
+    assert set(found) == {"derate-sdc:unsafe:sd_nor2/lo_10y/rise", derate.TOOL_ROW}
+    assert "whole-table ratio 1.9000" in found["derate-sdc:unsafe:sd_nor2/lo_10y/rise"]
+    assert found[derate.TOOL_ROW].startswith("tool: ")
+    assert derate.rule_findings("lo_10y", [dataclasses.replace(unsafe, acceptable=True)]) == {}
 
 
 def test_missing_or_cut_list_fails(tmp_path):

@@ -108,7 +108,7 @@ def runs(tmp_path_factory):
         sdcs[corner] = (sdc, entries)
         result[corner] = derate.time_paths(fresh_path, netlist, "derate_pair", folder / corner, SLEW, LOAD, sdc=sdc,
                                            through=list(result["fresh"].paths.values()),
-                                           limits=[("sd_buf", 0.05)])
+                                           limits=[("sd_buf", "rise", 0.05)])
     return result, sdcs
 
 
@@ -161,5 +161,5 @@ def test_paths_are_timed_through_the_given_pins(runs):
 
 
 def test_input_slew_above_a_cell_limit_is_reported(runs):
-    # The buffer's input sees the 0.1 ns port slew against a 0.05 ns limit
-    assert runs[0]["lo_5y"].slews == [("u_buf/A", "sd_buf", pytest.approx(0.1, abs=1e-6), 0.05)]
+    # The buffer's input sees the 0.1 ns port slew against a 0.05 ns limit on its rising edge
+    assert runs[0]["lo_5y"].slews == [("u_buf/A", "sd_buf", "rise", pytest.approx(0.1, abs=1e-6), 0.05)]

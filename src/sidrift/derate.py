@@ -155,6 +155,7 @@ class Summary:
     kind: str
     count: int
     worst: fit.Entry
+    largest: fit.Entry
     median_pct: float
 
 
@@ -170,6 +171,7 @@ def summarise(corner, entries, classes):
         if not chosen:
             raise DerateError(f"{corner}: no {kind} entry of {group} was compared")
         summaries.append(Summary(corner, group, kind, len(chosen), fit.worst(chosen),
+                                 largest(chosen, lambda entry: abs(entry.error)),
                                  statistics.median(percent(entry) for entry in chosen)))
     return summaries
 
@@ -404,12 +406,21 @@ class Timing:
     warnings: list
 
 
+def number(word):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(word)
+    return value
+
+
 def parse_path(line):
     words = line.split()
     if len(words) < 7 or (len(words) - 5) % 2 or words[2] not in EDGES or words[3] not in SIDES:
         raise ValueError(line)
-    points = tuple((words[k], float(words[k + 1])) for k in range(5, len(words), 2))
-    return TimedPath(words[0], words[1], words[2], words[3], float(words[4]), points)
+    points = tuple((words[k], number(words[k + 1])) for k in range(5, len(words), 2))
+    if points[0][0] != words[0] or points[-1][0] != words[1]:
+        raise ValueError(line)
+    return TimedPath(words[0], words[1], words[2], words[3], number(words[4]), points)
 
 
 def scan_log(text, where):
@@ -455,11 +466,10 @@ def scan_log(text, where):
     for line in found.get("slews", []):
         words = line.split()
         try:
-            timing.slews.append((words[0], words[1], float(words[2]), float(words[3])))
-        except (IndexError, ValueError):
-            failures.append(f"slews section: unparsed line '{line.strip()}'")
-            continue
-        if len(words) != 4:
+            if len(words) != 5 or words[2] not in EDGES:
+                raise ValueError(line)
+            timing.slews.append((words[0], words[1], words[2], number(words[3]), number(words[4])))
+        except ValueError:
             failures.append(f"slews section: unparsed line '{line.strip()}'")
     if "paths" in found and not timing.paths:
         failures.append("paths section holds no path")
@@ -491,7 +501,7 @@ def time_paths(liberty_path, netlist, top, folder, input_slew, output_load, sdc=
         quoted["through_file"] = sta._quoted(through_file, liberty_path) if through else "{}"
     except sta.StaError as error:
         raise DerateError(str(error)) from None
-    limits_text = " ".join(f"{cell} {limit!r}" for cell, limit in limits)
+    limits_text = " ".join(f"{cell} {edge} {limit!r}" for cell, edge, limit in limits)
     (folder / "run.tcl").write_text("\n".join([
         f"set liberty_file {quoted['liberty_file']}",
         f"set netlist_file {quoted['netlist_file']}",
@@ -619,15 +629,38 @@ def miss_rows(found, totals):
     return rows
 
 
+def rule_findings(corner, derates):
+    """Rows for a derate that no slew range makes safe, and for a limit that OpenSTA cannot take."""
+    found = {}
+    for entry in derates:
+        if not entry.acceptable:
+            found[f"{KEY}:unsafe:{entry.cell}/{corner}/{entry.edge}"] = (
+                f"no input slew range holds one {entry.edge} derate of {entry.cell} at {corner} that is safe on "
+                f"every entry and within {PESSIMISM_LIMIT:g} times method A; the SDC carries the whole-table "
+                f"ratio {entry.late:.{DIGITS}f}, {entry.shortfall_ns * 1e3:.1f} ps short at "
+                f"{entry.shortfall.where()} and {entry.pessimism_ns * 1e3:.1f} ps pessimistic")
+        if entry.limit is not None:
+            found[TOOL_ROW] = ("tool: OpenSTA 3.1.0 refuses set_max_transition on a pin, a library pin, an "
+                               "instance and a library cell (Error 100, unsupported object type), so the SDC "
+                               "cannot limit a cell's input slew; the limit stands as a comment in the SDC and "
+                               "sta/derate_paths.tcl checks every instance of the cell against it")
+    return found
+
+
 def check_listed(found, pending_path):
-    """Every finding of this step stands on the list, and every row of it there is still found."""
+    """Every finding of this step stands on the list with this run's reason, and nothing else of it does."""
     try:
-        listed = {":".join(parts) for _, parts, _ in pending.rows(pending_path) if parts[0] == KEY}
+        listed = {":".join(parts): reason for _, parts, reason in pending.rows(pending_path) if parts[0] == KEY}
     except pending.PendingError as error:
         raise DerateError(str(error)) from None
-    problems = [f"{key} is not in {pending_path}: {reason}" for key, reason in found.items() if key not in listed]
+    problems = []
+    for key, reason in found.items():
+        if key not in listed:
+            problems.append(f"{key} is not in {pending_path}: {reason}")
+        elif listed[key] != reason:
+            problems.append(f"{key} in {pending_path} gives other figures; this run finds: {reason}")
     problems += [f"{key} stands in {pending_path}, but nothing is found; remove it"
-                 for key in sorted(listed - set(found))]
+                 for key in sorted(set(listed) - set(found))]
     return problems
 
 
@@ -660,16 +693,18 @@ def describe(entry):
 def summary_table(summaries):
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
-    writer.writerow(["corner", "group", "kind", "entries", "median_error_pct", "worst_error", "unit",
-                     "worst_error_pct", "worst_share_of_bound", "worst_pin", "worst_table", "worst_slew_ns",
-                     "worst_load_pf", "method_c", "method_a"])
+    fields = ["error", "error_pct", "share_of_bound", "cell", "pin", "table", "slew_ns", "load_pf", "method_c",
+              "method_a"]
+    writer.writerow(["corner", "group", "kind", "entries", "unit", "median_error_pct"]
+                    + [f"worst_{name}" for name in fields] + [f"largest_{name}" for name in fields])
     for summary in summaries:
-        top = summary.worst
-        scale, unit = (1.0, "uW") if top.kind == "power" else (1e3, "ps")
-        writer.writerow([summary.corner, summary.group, summary.kind, summary.count, f"{summary.median_pct:.3f}",
-                         f"{top.error * scale:.4f}", unit, f"{percent(top):.3f}", f"{top.share:.4f}", top.pin,
-                         top.table, f"{top.slew:g}", f"{top.load:g}", f"{top.predicted * scale:.4f}",
-                         f"{top.reference * scale:.4f}"])
+        scale, unit = (1.0, "uW") if summary.kind == "power" else (1e3, "ps")
+        row = [summary.corner, summary.group, summary.kind, summary.count, unit, f"{summary.median_pct:.3f}"]
+        for top in (summary.worst, summary.largest):
+            row += [f"{top.error * scale:.4f}", f"{percent(top):.3f}", f"{top.share:.4f}", top.part, top.pin,
+                    top.table, f"{top.slew:g}", f"{top.load:g}", f"{top.predicted * scale:.4f}",
+                    f"{top.reference * scale:.4f}"]
+        writer.writerow(row)
     return text.getvalue()
 
 
@@ -716,15 +751,16 @@ def report(factors, summaries, derates, timings, rows, slew, loads):
              "tau_prop at t = 0, and every fresh study power by the inverter's study power ratio p(t). Errors are "
              "method C less method A, over every entry of cell_rise, cell_fall, rise_transition and "
              "fall_transition and the study power, at every aged corner. The worst entry is the one with the "
-             "largest share of the unseen-point bound; the median is of the signed error in percent. Method C "
-             "gates nothing.", "",
+             "largest share of the unseen-point bound, the largest the one with the largest error, and the "
+             "median is of the signed error in percent. Method C gates nothing.", "",
              "| Corner | d(t) | p(t) |", "|---|---|---|"]
     lines += [f"| {corner} | {factor:.6f} | {power:.6f} |" for corner, (factor, power) in factors.items()]
-    lines += ["", "| Corner | Cell or class | Kind | Entries | Median error (%) | Worst error | Share of bound |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["", "| Corner | Cell or class | Kind | Entries | Median error (%) | Worst entry | Share of bound | "
+              "Largest error |", "|---|---|---|---|---|---|---|---|"]
     for summary in summaries:
         lines.append(f"| {summary.corner} | {summary.group} | {summary.kind} | {summary.count} | "
-                     f"{summary.median_pct:+.2f} | {describe(summary.worst)} | {summary.worst.share:.2f} |")
+                     f"{summary.median_pct:+.2f} | {summary.worst.part} {describe(summary.worst)} | "
+                     f"{summary.worst.share:.2f} | {summary.largest.part} {describe(summary.largest)} |")
 
     lines += ["", "## Derates", "",
               "Late is the largest aged-to-fresh cell delay ratio over the entries above the larger of "
@@ -816,17 +852,11 @@ def run(mission, limits, out, workers, pending_path):
             flat = out / "sdc" / f"sidrift_{corner.name}_flat.sdc"
             build.write_file(sdc, sdc_text(corner.name, library, derates, commit))
             build.write_file(flat, flat_sdc_text(corner.name, factor, commit))
-            limits_of = [(entry.cell, entry.limit) for entry in derates if entry.limit is not None]
+            limits_of = [(entry.cell, entry.edge, entry.limit) for entry in derates if entry.limit is not None]
             large = [f"{entry.cell} -{tag} -{entry.edge} {value:.{DIGITS}f}" for entry in derates
                      for tag, value in (("late", entry.late), ("early", entry.early)) if value > STA_DERATE_LIMIT]
             sdcs[corner.name] = (corner, sdc, flat, aged_path, limits_of, large, factor)
-            for entry in derates:
-                if entry.limit is not None:
-                    findings[TOOL_ROW] = ("tool: OpenSTA 3.1.0 refuses set_max_transition on a pin, a library "
-                                          "pin, an instance and a library cell (Error 100, unsupported object "
-                                          "type), so the SDC cannot limit a cell's input slew; the limit stands "
-                                          "as a comment in the SDC and sta/derate_paths.tcl checks every "
-                                          "instance of the cell against it")
+            findings.update(rule_findings(corner.name, derates))
 
     # OpenSTA runs, one job per corner
     slew = mission.slews_ns[SLEW_INDEX]
@@ -878,11 +908,11 @@ def run(mission, limits, out, workers, pending_path):
                     f"OpenSTA 3.1.0 gives {len(run_.warnings)} warning{'s' if len(run_.warnings) > 1 else ''} on "
                     f"reading sidrift_{corner.name}{tag}.sdc, "
                     f"the first '{run_.warnings[0]}'{above}")
-        for pin, cell, value, limit in derated.slews:
+        for pin, cell, edge, value, limit in derated.slews:
             if value > limit:
-                findings[f"{KEY}:slew:{cell}/{corner.name}"] = (
-                    f"{pin} sees a {value:g} ns input slew at {corner.name}, above the {limit:g} ns up to which "
-                    f"the {cell} derate holds")
+                findings[f"{KEY}:slew:{cell}/{corner.name}/{edge}"] = (
+                    f"{pin} sees a {value:g} ns {edge} input slew at {corner.name}, above the {limit:g} ns up to "
+                    f"which the {cell} {edge} derate holds")
     findings.update(miss_rows(found, totals))
 
     # Files and report

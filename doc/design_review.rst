@@ -349,8 +349,9 @@ more. The table below gives each with what covers it now.
 ==============================
 
 The second design review found two faults in the derate SDC (its findings 10 and 11), building it found five
-more, and a search for failing cases in the built step found four. The table below gives each with what covers it now. The figures are from ``make derate`` at commit
-3b72667 on the libraries of commit 6ec9183, unless the row names another run.
+more, and a search for failing cases in the built step found four. The table below gives each with what
+covers it now. The figures are from ``make derate`` at commit 7277c2f on the libraries of commit 6ec9183,
+unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -398,8 +399,9 @@ more, and a search for failing cases in the built step found four. The table bel
      - The list check of ``sidrift derate``, which fails when a warning and the list disagree.
    * - 35
      - A ratio read back from a six-digit table can sit a unit in the last place above the four-decimal value
-       it equals. The entry that set a late derate then failed its own safety test, and the first run gave
-       slew limits to sd_inv, sd_nand2 and sd_nor2 (sd_nand2 rise at hi_6mo down to 0.023 ns) on differences
+       it equals. The entry that set a late derate then failed its own safety test. A run of
+       ``sidrift derate`` before commit b075b96, whose test compared late times fresh with aged, gave slew
+       limits to sd_inv, sd_nand2 and sd_nor2 (sd_nand2 rise at hi_6mo down to 0.023 ns) on differences
        below a femtosecond.
      - medium
      - Ratios within 1e-9 are equal, in the safety test and in the rounding alike.
@@ -421,8 +423,9 @@ more, and a search for failing cases in the built step found four. The table bel
      - The path comparison of ``sidrift derate`` and its list check.
    * - 38
      - A derate with no slew range that is both safe and within a factor of 2 was written with only an SDC
-       comment. With one aged sd_nor2 cell_fall entry below the floor raised from 40.7 to 122.0 ps at lo_10y,
-       the rise derate stayed 1.0063, 73.6 ps short, and ``make derate`` passed.
+       comment. In ``sidrift derate`` at commit 35b8e8e on a copy of the build whose aged sd_nor2 cell_fall
+       entry at lo_10y, 10 ps and 0.5 fF, below the floor, was raised from 40.7 to 122.0 ps, the rise derate
+       stayed 1.0063, 73.6 ps short, and the step passed.
      - medium
      - Such a derate is a finding, ``derate-sdc:unsafe:CELL/CORNER/EDGE``, which must stand in
        ``signoff/pending``.

@@ -14,10 +14,11 @@ that figure. At t = 0 both ratios are exactly 1, and ``sidrift derate`` stops if
 
 Method C is compared with method A at every aged corner, on every entry of every table and on the study
 power, as method C less method A. The worst entry of a cell or class is the one with the largest share of
-the unseen-point bound of ``config/bounds.toml`` (5 % or 2 ps, the power bound of the class), and the median
-is of the signed error in percent. Method C gates nothing.
+the unseen-point bound of ``config/bounds.toml`` (5 % or 2 ps, the power bound of the class), the largest
+entry the one with the largest error, and the median is of the signed error in percent. Method C gates
+nothing.
 
-The ratios below were taken in the run of ``make derate`` at commit 3b72667 on the libraries and study
+The ratios below were taken in the run of ``make derate`` at commit 7277c2f on the libraries and study
 tables of ``make sweep libs`` at commit 6ec9183, which is the run of every figure in this document. p(t)
 stays within 0.3 % of 1 at every corner, because the inverter's study power hardly moves with ageing.
 
@@ -199,9 +200,8 @@ therefore optimistic on the rising outputs of the logic cells, by up to 41 % at 
 at 10 ps and 36 fF) and 56 % at hi_10y, and pessimistic by 17 to 44 % on the falling outputs of sd_inv,
 sd_nand2 and sd_nor2. The shifter class median is -0.67 % at lo_10y and -1.54 % at hi_10y, and each shifter's
 median lies within 2.2 % of method A, because with NBTI alone they slow about as much as the inverter. Their
-largest errors are 133 to 399 ps.
-They are optimistic for every shifter at hi_10y and for sd_dsls at lo_10y, and pessimistic for sd_lhstd and
-sd_ndls at lo_10y. The largest at both corners is an sd_dsls cell_fall entry at 1.5 ns and the smallest
+largest errors are 133 to 399 ps. They are optimistic for every shifter at hi_10y and for sd_dsls at lo_10y,
+and pessimistic for sd_lhstd and sd_ndls at lo_10y. The largest at both corners is an sd_dsls cell_fall entry at 1.5 ns and the smallest
 loads, whose fresh delay is negative (-126.8 ps at lo_0 and 0.5 fF), so no ratio can cover it.
 
 Since p(t) is close to 1, method C's study power error is about the cell's own power change with its sign
@@ -232,8 +232,9 @@ input edge, by the rule below.
    entry that sets a ratio, the derate is taken over the largest range of input slews from the first grid
    slew up to a limit in which it is both. The limit is written in the SDC as a comment, because OpenSTA
    refuses ``set_max_transition`` on a pin, a library pin, an instance and a library cell (Error 100,
-   unsupported object type). ``sta/derate_paths.tcl`` checks the input slew of every instance of that cell
-   against it.
+   unsupported object type). ``sta/derate_paths.tcl`` checks the input slew of that edge on every instance
+   of the cell against it. Where no range qualifies, the ratio over the whole table is written and the
+   derate stands in ``signoff/pending`` as unsafe. No derate of this run needed that.
 5. Ratios closer than 1e-9 are taken as equal, because a ratio read back from a six-digit table can sit a
    unit in the last place above the four-decimal value it equals.
 

@@ -154,6 +154,18 @@ def test_derates_written_for_each_corner_match_the_hand_values(runs):
     assert "set_timing_derate -early -cell_delay -fall 0.9500 [get_lib_cells sidrift_lo_0/sd_inv]" in lines
 
 
+def test_input_capacitance_is_read_with_the_tables(tmp_path):
+    from conftest import ROOT
+    from sidrift import config
+    mission = config.load(ROOT / "config" / "mission.toml")
+    path = write_library(tmp_path, "sidrift_lo_0", mission)
+    # Rise 1.8 fF and fall 1.7 fF, written as their mean
+    assert derate.read_library(path)[1]["sd_inv"].capacitance == {"A": pytest.approx(0.00175, rel=1e-9)}
+    path.write_text(path.read_text().replace("capacitance : 0.00175;", "capacitance : small;", 1))
+    with pytest.raises(derate.DerateError, match="capacitance .small. is not a number"):
+        derate.read_library(path)
+
+
 def test_paths_are_timed_through_the_given_pins(runs):
     timing = runs[0]["lo_10y"]
     assert set(timing.through) == set(runs[0]["fresh"].paths)

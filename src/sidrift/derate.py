@@ -4,7 +4,6 @@
 
 import csv
 import io
-import logging
 import math
 import shutil
 import statistics
@@ -15,8 +14,6 @@ from pathlib import Path
 import numpy
 
 from . import build, fit, liberty, mapping, pending, readback, sta, study
-
-log = logging.getLogger("sidrift")
 
 ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "derate_paths.tcl"
@@ -527,25 +524,6 @@ def time_paths(liberty_path, netlist, top, folder, input_slew, output_load, sdc=
     return timing
 
 
-def input_capacitance(path, cell, pin):
-    """One input pin's capacitance in a written library, in pF."""
-    try:
-        library = readback.read(path)
-    except readback.ReadbackError as error:
-        raise DerateError(str(error)) from None
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') != cell:
-            continue
-        for found in group.get_groups("pin"):
-            if str(found.args[0]).strip('"') == pin:
-                value = readback.attribute_value(found, "capacitance")
-                try:
-                    return float(value)
-                except (TypeError, ValueError):
-                    raise DerateError(f"{path}: {cell}/{pin} capacitance {value!r} is not a number") from None
-    raise DerateError(f"{path}: no pin {cell}/{pin}")
-
-
 # ----------------------------------------------------------------------
 # Path misses of the derate rule
 # ----------------------------------------------------------------------
@@ -823,7 +801,9 @@ def run(mission, limits, out, workers, pending_path):
         netlist = out / "map" / f"sidrift_{fresh_name}" / f"{mapping.TOP}_mapped.v"
         if not netlist.is_file():
             raise DerateError(f"{netlist}: mapped test design missing; run make map first")
-        load = LOAD_INPUTS * input_capacitance(fresh_path, INVERTER, "A")
+        if "A" not in fresh[INVERTER].capacitance:
+            raise DerateError(f"{fresh_path}: {INVERTER}/A has no capacitance")
+        load = LOAD_INPUTS * fresh[INVERTER].capacitance["A"]
         designs[pair.name] = (fresh_name, fresh_path, netlist, load)
 
         for corner in (corner for corner in mission.corners if corner.pair == pair):

@@ -107,6 +107,7 @@ class CellTiming:
     name: str
     level_shifter: bool
     arcs: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
 
 
 def timing_tables(path):
@@ -120,6 +121,13 @@ def timing_tables(path):
             raise ReadbackError(f"{path}: cell {name} appears twice")
         timing = CellTiming(name, attribute_value(cell, "is_level_shifter") == "true")
         for pin in cell.get_groups("pin"):
+            capacitance = attribute_value(pin, "capacitance")
+            if attribute_value(pin, "direction") == "input" and capacitance is not None:
+                try:
+                    timing.capacitance[str(pin.args[0])] = float(capacitance)
+                except ValueError:
+                    raise ReadbackError(f"{path}: {name}/{pin.args[0]} capacitance {capacitance!r} is not a "
+                                        f"number") from None
             for group in pin.get_groups("timing"):
                 related = attribute_value(group, "related_pin")
                 sense = attribute_value(group, "timing_sense")

@@ -278,9 +278,9 @@ def build(mission, corners, out, workers, everything=False, figures=True):
                 continue
             results[corner.name][name] = result
             if len(results[corner.name]) == len(library.cells):
-                figures = write_corner(mission, corner, library, ages[corner.name], results[corner.name],
+                written = write_corner(mission, corner, library, ages[corner.name], results[corner.name],
                                        staged[corner.name], out, origin)
-                for entry in figures:
+                for entry in written:
                     log.info("%-8s %-9s tau_prop %7.1f ps  power %8.3f uW", corner.name, entry.cell,
                              entry.tau_prop_ns * 1e3, entry.power_uw)
                 log.info("%s: %d cells written to %s", corner.name, len(library.cells),

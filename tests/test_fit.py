@@ -435,6 +435,21 @@ def test_left_out_parts_must_miss_and_stand_on_the_list(settings, tmp_path):
         fit.check_left_out(chosen, [], tmp_path / "absent")
 
 
+def test_the_gate_line_counts_left_out_parts_apart():
+    scores = [score_of(part, 0.5) for part in ("sd_inv/lo", "sd_nor2/lo", "sd_inv/hi", "sd_dsls/hi")]
+    assert fit.gate_summary(scores, {}, "signoff/pending") == (
+        "method B: unseen-point gate passed on 4 parts; none left out")
+
+    # Named in the configuration's order whatever the order of the scores, and only when scored
+    left_out = {"sd_dsls/hi": "delay", "sd_ndls/lo": "power", "sd_nor2/lo": "power"}
+    for chosen in (scores, scores[::-1]):
+        assert fit.gate_summary(chosen, left_out, "signoff/pending") == (
+            "method B: unseen-point gate passed on 2 parts; 2 left out and listed on signoff/pending: "
+            "sd_dsls/hi, sd_nor2/lo")
+    assert fit.gate_summary(scores[:2], left_out, "signoff/pending") == (
+        "method B: unseen-point gate passed on 1 part; 1 left out and listed on signoff/pending: sd_nor2/lo")
+
+
 def test_the_reference_device_is_on_the_output_rail(root):
     shifter = netlist.parse(root / "cells" / "sd_lhstd.spice")
     assert fit.reference_device(shifter).body == "VDDH"

@@ -237,7 +237,7 @@ def command_fit(arguments):
     problems = fit.check_left_out(settings, scores, arguments.pending)
     if problems:
         raise fit.FitError("unseen-point gate missed: " + "; ".join(problems))
-    print(f"method B: unseen-point gate passed on {len(scores)} parts")
+    print(fit.gate_summary(scores, settings.left_out, arguments.pending))
 
 
 def command_derate(arguments):

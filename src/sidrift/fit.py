@@ -812,3 +812,14 @@ def check_left_out(settings, scores, pending_path):
                     problems.append(f"{entry.part} {kind} misses the unseen-point bound ({top.share:.2f} of it): "
                                     f"{describe(top)}")
     return problems
+
+
+def gate_summary(scores, left_out, pending_path):
+    """The gate's last line, with the left-out parts counted and named apart from the passes."""
+    scored = {entry.part for entry in scores}
+    missed = [item for item in left_out if item in scored]
+    passed = len(scored) - len(missed)
+    line = f"method B: unseen-point gate passed on {passed} part{'' if passed == 1 else 's'}"
+    if not missed:
+        return f"{line}; none left out"
+    return f"{line}; {len(missed)} left out and listed on {pending_path}: {', '.join(missed)}"

@@ -211,6 +211,17 @@ def test_required_corner_with_missing_or_garbled_inputs_fails(tmp_path, settings
         kitcells.check_required(settings, tmp_path / "absent.lib", report(tmp_path))
 
 
+def test_the_check_line_names_the_parts_left_out(settings):
+    assert kitcells.check_summary(dataclasses.replace(settings, left_out=[]), 8.04) == (
+        f"kit: {TT} holds sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1; "
+        "sign-off's reference median 8.04 % passed; none left out")
+    left_out = [{"cell": "*", "corner": "ff_n40C_1v95", "reason": "slow"},
+                {"cell": INV, "corner": "ss_100C_1v60", "reason": "slow"}]
+    line = kitcells.check_summary(dataclasses.replace(settings, left_out=left_out), 8.04)
+    assert line.endswith(f"passed; 2 left out in {KIT_CONFIG} and not checked: every cell at ff_n40C_1v95, "
+                         f"{INV} at ss_100C_1v60")
+
+
 # ----------------------------------------------------------------------
 # Probe
 # ----------------------------------------------------------------------

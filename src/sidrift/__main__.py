@@ -125,8 +125,7 @@ def command_kit(arguments):
     if arguments.action == "check":
         library = kitcells.library_path(arguments.out, settings.required_corner)
         median = kitcells.check_required(settings, library, Path(arguments.out) / "signoff" / "kit" / "report.json")
-        print(f"kit: {settings.required_corner} holds {', '.join(settings.required_cells)}; "
-              f"sign-off's reference median {median:.2f} % passed")
+        print(kitcells.check_summary(settings, median))
         return
     if arguments.action == "probe":
         if len(arguments.point) != 4:

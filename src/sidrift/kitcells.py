@@ -499,6 +499,17 @@ def check_required(config, library, report):
     return value
 
 
+def check_summary(config, median):
+    """The kit check's last line: the required corner, then the parts left out, which it does not check."""
+    line = (f"kit: {config.required_corner} holds {', '.join(config.required_cells)}; sign-off's reference "
+            f"median {median:.2f} % passed")
+    parts = [f"every cell at {entry['corner']}" if entry["cell"] == "*" else f"{entry['cell']} at {entry['corner']}"
+             for entry in config.left_out]
+    if not parts:
+        return f"{line}; none left out"
+    return f"{line}; {len(parts)} left out in {config.path} and not checked: {', '.join(parts)}"
+
+
 # ----------------------------------------------------------------------
 # Probe of a systematic difference
 # ----------------------------------------------------------------------

@@ -125,8 +125,7 @@ def command_kit(arguments):
     if arguments.action == "check":
         library = kitcells.library_path(arguments.out, settings.required_corner)
         median = kitcells.check_required(settings, library, Path(arguments.out) / "signoff" / "kit" / "report.json")
-        print(f"kit: {settings.required_corner} holds {', '.join(settings.required_cells)}; "
-              f"sign-off's reference median {median:.2f} % passed")
+        print(kitcells.check_summary(settings, median))
         return
     if arguments.action == "probe":
         if len(arguments.point) != 4:
@@ -237,7 +236,7 @@ def command_fit(arguments):
     problems = fit.check_left_out(settings, scores, arguments.pending)
     if problems:
         raise fit.FitError("unseen-point gate missed: " + "; ".join(problems))
-    print(f"method B: unseen-point gate passed on {len(scores)} parts")
+    print(fit.gate_summary(scores, settings.left_out, arguments.pending))
 
 
 def command_derate(arguments):

@@ -16,7 +16,7 @@ ENVIRONMENT  = $(VENV)/installed
 export PYTHONPATH := src
 
 .PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study kit kit-all \
-        kit-refine signoff kit-signoff pending clean
+        kit-refine kit-report signoff kit-signoff pending clean
 
 # Main job
 
@@ -91,6 +91,11 @@ kit-all: $(ENVIRONMENT)
 
 kit-refine: $(ENVIRONMENT)
 	$(KIT) refine
+
+# Tables of the kit reference document from sign-off's output of
+# signoff/kit.toml; run after make kit-all and that sign-off run
+kit-report: $(ENVIRONMENT)
+	$(PYTHON) -m sidrift.kitreport $(BUILD)/signoff/kit --out $(BUILD)/report/kit_reference.rst
 
 # Tests and sign-off
 

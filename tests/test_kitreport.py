@@ -4,6 +4,8 @@
 
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -92,3 +94,56 @@ def test_document_figure_matches_the_sheet_it_came_from():
     # One entry by hand: 1916.33 ps against the kit's 1475.3 ps at 53.1 ps and 181.3 fF
     entry = next(row for row in rows if row[1] == "rise_transition" and row[2] == "2 7")
     assert entry[3] == pytest.approx((1916.33 - 1475.3) / 1475.3 * 100)
+
+
+# ----------------------------------------------------------------------
+# Command line and make target
+# ----------------------------------------------------------------------
+
+def sign_off_folder(build):
+    """Sign-off's output of the kit at tt, holding the inv_1 entries of the document's run."""
+    folder = build / "signoff" / "kit"
+    (folder / "models").mkdir(parents=True)
+    shutil.copy(FIXTURES / "reference.tt_025C_1v80.inv_1.csv", folder / "models" / "reference.tt_025C_1v80.csv")
+    report = {"figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 8.22},
+              "checks": {"reference": {"items": [{"name": "tt_025C_1v80/extracted", "status": "pass"}]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+def columns(line):
+    return re.split(r"\s{2,}", line.strip())
+
+
+def test_command_line_writes_the_document_tables(tmp_path, capsys):
+    assert kitreport.main([str(sign_off_folder(tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert columns(lines[1]) == ["Corner", "Median (%)", "Result"]
+    assert columns(lines[3]) == ["tt_025C_1v80", "8.22", "pass"]
+    header = next(line for line in lines if line.startswith("Corner") and "Cell" in line)
+    assert columns(header) == ["Corner", "Cell", "Median (%)", "cell_rise (%)", "cell_fall (%)",
+                               "rise_transition (%)", "fall_transition (%)"]
+
+    # The inv_1 row is the document's, column for column
+    row = next(line for line in lines if re.match(r"tt_025C_1v80\s+inv_1\s", line))
+    document = next(line for line in (ROOT / "doc" / "kit_reference.rst").read_text().splitlines()
+                    if re.match(r"tt_025C_1v80\s+inv_1\s", line))
+    assert columns(row) == columns(document)
+    assert columns(row)[3:] == ["26.4 / +60.1", "4.6 / -170.5", "13.7 / +40.6", "4.0 / +13.7"]
+
+
+def test_command_line_with_a_missing_sheet_fails(tmp_path, capsys):
+    folder = sign_off_folder(tmp_path)
+    (folder / "models" / "reference.tt_025C_1v80.csv").unlink()
+    assert kitreport.main([str(folder), "--out", str(tmp_path / "tables.rst")]) == 1
+    assert "reference.tt_025C_1v80.csv: no such file" in capsys.readouterr().err
+    assert not (tmp_path / "tables.rst").exists()
+
+
+def test_make_target_named_by_the_document_writes_its_tables(tmp_path):
+    assert "``make kit-report``" in (ROOT / "doc" / "kit_reference.rst").read_text()
+    folder = sign_off_folder(tmp_path)
+    result = subprocess.run(["make", "-s", "kit-report", f"BUILD={tmp_path}"], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (tmp_path / "report" / "kit_reference.rst").read_text() == kitreport.text(folder)

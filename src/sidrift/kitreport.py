@@ -137,14 +137,22 @@ def text(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sidrift.kitreport", description=__doc__)
+    parser = argparse.ArgumentParser(prog="sidrift.kitreport", description="tables of the kit reference document")
     parser.add_argument("folder", help="sign-off's output folder of signoff/kit.toml, such as build/signoff/kit")
+    parser.add_argument("--out", type=Path, help="file for the tables (default: standard output)")
     arguments = parser.parse_args(argv)
     try:
-        sys.stdout.write(text(arguments.folder))
+        tables = text(arguments.folder)
     except ReportError as error:
         print(f"kitreport: {error}", file=sys.stderr)
         return 1
+
+    if arguments.out is None:
+        sys.stdout.write(tables)
+    else:
+        arguments.out.parent.mkdir(parents=True, exist_ok=True)
+        arguments.out.write_text(tables)
+        print(f"kitreport: tables written to {arguments.out}")
     return 0
 
 

@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------
+# test_commands.py  Every command of the characteriser on small cases
+# ----------------------------------------------------------------------
+
+import csv
+import functools
+import json
+import re
+import signal
+from pathlib import Path
+
+import pytest
+
+from sidrift import config, kitcells, mapping, netlist, readback
+from sidrift.__main__ import main
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases"
+MISSION = CASES / "mission_commands.toml"
+SMALL   = CASES / "mission_small.toml"
+FIT     = CASES / "fit_commands.toml"
+KIT     = CASES / "kit" / "kit_small.toml"
+INV     = "sky130_fd_sc_hd__inv_1"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+TT      = "tt_025C_1v80"
+
+
+def run(*argv):
+    """python -m sidrift in this process, because a new interpreter spends about 3 s importing scikit-learn."""
+    # The command line takes SIGTERM for itself, so pytest's handler is put back
+    handler = signal.getsignal(signal.SIGTERM)
+    try:
+        return main([str(word) for word in argv])
+    finally:
+        signal.signal(signal.SIGTERM, handler)
+
+
+def sidrift(out, *arguments, mission=MISSION):
+    return run("--config", mission, "--out", out, "--workers", 2, *arguments)
+
+
+def kit(out, action, *arguments, settings):
+    return run("--out", out, "--workers", 2, "kit", action, *arguments, "--kit-config", settings)
+
+
+def rows(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def listing(tmp_path, text="plan:report  not built yet\n"):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def study_figure(out, corner, cell, column):
+    table = rows(out / "results" / "study" / f"{corner}.csv")
+    return float(next(row for row in table if row["cell"] == cell)[column])
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("commands")
+    assert sidrift(out, "corners") == 0
+    return out
+
+
+# ----------------------------------------------------------------------
+# Device sweep
+# ----------------------------------------------------------------------
+
+def test_sweep_measures_the_applied_shift_of_every_device(tmp_path, capsys):
+    assert sidrift(tmp_path, "sweep", "--shift", "0.05", mission=SMALL) == 0
+    found = rows(tmp_path / "results" / "device_sweep.csv")
+    assert [row["device"] for row in found] == ["sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                                                "sky130_fd_pr__pfet_01v8 w=1.2 l=0.15"]
+    for row in found:
+        assert (row["vds_v"], row["applied_v"], row["result"]) == ("1.2", "0.05000", "pass")
+        assert float(row["vth_shifted_v"]) - float(row["vth_fresh_v"]) == pytest.approx(0.05, abs=1e-3)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and all(line.endswith("of +50.0 mV  pass") for line in lines)
+
+
+# ----------------------------------------------------------------------
+# Grid midpoints
+# ----------------------------------------------------------------------
+
+def test_refine_names_the_worst_midpoint_of_a_coarse_grid(built, capsys, caplog):
+    # Three points per axis leave the midpoints of the case outside the bound
+    assert sidrift(built, "refine", "lo_0", "--cells", "sd_inv") == 1
+    found = rows(built / "results" / "refine.csv")
+    assert len(found) == 4 * 2 * 2
+    assert {(row["slew_ns"], row["load_pf"]) for row in found} == {
+        (slew, load) for slew in ("0.0665", "0.8115") for load in ("0.00342", "0.04317")}
+    worst = max(float(row["share_of_bound"]) for row in found)
+    assert worst > 1.0
+    printed = re.search(r"^worst midpoint error: ([\d.]+) of the bound$", capsys.readouterr().out, re.MULTILINE)
+    assert float(printed.group(1)) == pytest.approx(worst, abs=0.006)
+    assert "a grid midpoint misses the interpolation bound" in caplog.text
+
+
+# ----------------------------------------------------------------------
+# Libraries read back
+# ----------------------------------------------------------------------
+
+def test_readback_passes_every_built_library(built, capsys):
+    libraries = sorted((built / "lib").glob("*.lib"))
+    assert [path.name for path in libraries] == ["sidrift_lo_0.lib", "sidrift_lo_10y.lib"]
+    assert readback.main([str(path) for path in libraries]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        f"readback: {path.name} holds every required group and attribute" for path in libraries]
+
+
+# ----------------------------------------------------------------------
+# Method B
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def samples(built):
+    assert sidrift(built, "fit", "--fit-config", str(FIT), "--ci", "samples") == 0
+    return built
+
+
+def test_fit_samples_store_the_draw_and_the_held_out_run(samples):
+    found = rows(samples / "fit" / "samples" / "lo" / "sd_inv.csv")
+    assert [(row["kind"], row["label"]) for row in found] == [
+        ("train", "train00"), ("train", "train01"), ("train", "train02"), ("train", "train03"),
+        ("held", "held_10y_0.9")]
+    held = found[-1]
+    assert (float(held["seconds"]), float(held["p_A"])) == (pytest.approx(config.parse_time("10y", FIT)), 0.9)
+    assert all(0.05 <= float(row["p_A"]) <= 0.95 and float(row["power_uw"]) > 0 for row in found)
+    assert all(float(row["A/cell_rise/2/2"]) > float(row["A/cell_rise/0/0"]) for row in found)
+
+
+def test_fit_score_fails_on_the_miss_of_an_undersampled_fit(samples, tmp_path, capsys, caplog):
+    # Four samples of degree 2 miss the slew bound at the held-out point
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "--pending", str(listing(tmp_path)),
+                   "score") == 1
+    assert re.search(r"^\| sd_inv/lo \|.*\| MISS \|$", capsys.readouterr().out, re.MULTILINE)
+    slew = next(row for row in rows(samples / "fit" / "score.csv")
+                if (row["points"], row["kind"]) == ("held", "slew"))
+    assert float(slew["share_of_bound"]) > 1.0 and slew["point"] == "held_10y_0.9"
+    assert "unseen-point gate missed: sd_inv/lo slew misses" in caplog.text
+    assert not (samples / "fit" / "model" / "lo" / "sd_inv.json").exists()
+
+
+def test_fit_score_passes_with_the_miss_left_out_and_listed(samples, tmp_path, capsys):
+    settings = tmp_path / "fit.toml"
+    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 1.3 of the bound at held_10y_0.9"\n')
+    pending = listing(tmp_path, "method-b:left-out:sd_inv/lo  slew 1.3 of the bound at held_10y_0.9\n")
+    assert sidrift(samples, "fit", "--fit-config", str(settings), "--ci", "--pending", str(pending), "score") == 0
+    output = capsys.readouterr().out
+    assert re.search(r"^\| sd_inv/lo \|.*\| miss, left out \|$", output, re.MULTILINE)
+    assert output.endswith("method B: unseen-point gate passed on 1 parts\n")
+
+
+def test_fit_study_skips_what_the_stored_draws_cannot_fit(samples, capsys):
+    # One draw is held back, so three remain: degree 3 needs six, and a count of four is one too many
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "2", "3",
+                   "--counts", "3", "4", "--validation", "1") == 0
+    found = rows(samples / "fit" / "study.csv")
+    assert [(row["part"], row["degree"], row["samples"]) for row in found] == [("sd_inv/lo", "2", "3")]
+    assert all(float(found[0][column]) >= 0 for column in ("validation_delay", "delay_share", "power_share"))
+    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 2    3 samples  validation delay")
+
+
+# ----------------------------------------------------------------------
+# Method C and the derate SDC
+# ----------------------------------------------------------------------
+
+def test_derate_writes_both_sdcs_and_times_the_alu(built, tmp_path, capsys):
+    assert mapping.main([str(path) for path in sorted((built / "lib").glob("*.lib"))]) == 0
+    capsys.readouterr()
+    assert sidrift(built, "derate", "--pending", str(listing(tmp_path))) == 0
+    output = capsys.readouterr().out
+
+    # d(t) by hand from the study tables
+    factor = (study_figure(built, "lo_10y", "sd_inv", "tau_prop_ps")
+              / study_figure(built, "lo_0", "sd_inv", "tau_prop_ps"))
+    assert factor > 1.05
+    assert re.search(rf"^lo_10y +d\(t\) {factor:.4f} ", output, re.MULTILINE)
+    flat = (built / "sdc" / "sidrift_lo_10y_flat.sdc").read_text()
+    assert f"set_timing_derate -late -cell_delay {factor:.6f}\n" in flat
+
+    per_cell = (built / "sdc" / "sidrift_lo_10y.sdc").read_text()
+    for cell in ("sd_inv", "sd_nand2", "sd_buf", "sd_lhstd"):
+        for edge in ("rise", "fall"):
+            assert f"set_timing_derate -late -cell_delay -{edge} " in per_cell
+            assert f"[get_lib_cells sidrift_lo_0/{cell}]" in per_cell
+    assert "set_timing_derate -late -cell_delay -rise 1.0000 [get_lib_cells sidrift_lo_0/sd_inv]" in \
+        (built / "sdc" / "sidrift_lo_0.sdc").read_text()
+    assert re.search(r"^lo_10y +per-cell SDC +late misses +\d+ of \d+", output, re.MULTILINE)
+    assert output.endswith(f"derate: 0 findings, each on {tmp_path / 'pending'}\n")
+    assert (built / "derate" / "report.md").is_file()
+
+
+# ----------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit_case(tmp_path_factory):
+    """The small kit case with the kit's schematic of the inverter as its netlist, built once."""
+    folder = tmp_path_factory.mktemp("kit")
+    schematic = netlist.subcircuit(kitcells.load(ROOT / "config" / "kit.toml").spice, INV)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / f"{INV}.spice").write_text(schematic)
+    settings = folder / "kit.toml"
+    settings.write_text(KIT.read_text()
+                        .replace('"tests/cases/kit/', f'"{CASES}/kit/')
+                        .replace('"build/extracted/{cell}.spice"', f'"{folder}/netlists/{{cell}}.spice"'))
+    out = folder / "build"
+    assert kit(out, "libs", settings=settings) == 0
+    return out, settings
+
+
+def test_kit_schematics_join_the_shifter_net_to_ground(tmp_path):
+    settings = kitcells.load(ROOT / "config" / "kit.toml")
+    assert kit(tmp_path, "schematics", settings=ROOT / "config" / "kit.toml") == 0
+    assert sorted(path.name for path in (tmp_path / "kit" / "schematic").iterdir()) == [f"{SHIFTER}.spice"]
+    header, source, body = (tmp_path / "kit" / "schematic" / f"{SHIFTER}.spice").read_text().split("\n", 2)
+    assert header == f"* {SHIFTER} from the kit's schematic, with a_424_82# to VGND"
+    assert source == f"* Written by sidrift kit schematics from {settings.spice}"
+    original = netlist.subcircuit(settings.spice, SHIFTER)
+    assert original.count("a_424_82#") == 9
+    assert body == original.replace("a_424_82#", "VGND")
+
+
+def test_kit_libs_write_the_case_grid(kit_case):
+    out, _ = kit_case
+    _, cells = readback.timing_tables(kitcells.library_path(out, TT))
+    assert list(cells) == [INV]
+    arc = cells[INV].arcs["A"]
+    assert arc.sense == "negative_unate"
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert (list(arc.tables[name].index_1), list(arc.tables[name].index_2)) == ([0.05, 0.06], [0.005, 0.006])
+        assert arc.tables[name].values[1, 1] > arc.tables[name].values[0, 0] > 0
+
+
+def test_kit_check_reads_the_library_and_the_sign_off_report(kit_case, capsys):
+    out, settings = kit_case
+    report = out / "signoff" / "kit" / "report.json"
+    report.parent.mkdir(parents=True)
+    report.write_text(json.dumps({"verdict": "OPEN",
+                                  "figures": {f"kit_median_error_{TT}_extracted_pct": 8.04},
+                                  "checks": {"reference": {"items": [{"name": f"{TT}/extracted", "status": "pass"}]}}}))
+    assert kit(out, "check", settings=settings) == 0
+    assert capsys.readouterr().out == f"kit: {TT} holds {INV}; sign-off's reference median 8.04 % passed\n"
+
+
+def test_kit_refine_passes_on_close_points(kit_case, capsys):
+    out, settings = kit_case
+    assert kit(out, "refine", settings=settings) == 0
+    found = rows(out / "results" / "kit_refine.csv")
+    assert sorted(row["table"] for row in found) == sorted(kitcells.PROBE_TABLES)
+    assert {(row["corner"], row["cell"], row["slew_ns"], row["load_pf"]) for row in found} == {
+        (TT, INV, "0.055", "0.0055")}
+    worst = float(found[0]["share_of_bound"])
+    assert 0 < worst < 1.0 and all(float(row["share_of_bound"]) <= worst for row in found)
+    printed = re.search(r"\nworst midpoint error: ([\d.]+) of the bound\n$", capsys.readouterr().out)
+    assert float(printed.group(1)) == pytest.approx(worst, abs=0.006)
+
+
+def test_kit_probe_repeats_a_library_entry(kit_case, capsys, monkeypatch):
+    out, settings = kit_case
+
+    # The two probes on the ngspice model library take over 30 s to load it, so only the first two run
+    monkeypatch.setattr(kitcells, "probe", functools.partial(kitcells.probe, names=kitcells.PROBES[:2]))
+    assert kit(out, "probe", TT, INV, "0.05", "0.005", settings=settings) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"{INV} at {TT}, slew 0.05 ns, load 0.005 pF, values in ps"
+    assert lines[1].split() == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    probes = {line[:30].strip(): [float(word) for word in line[30:].split()] for line in lines[2:]}
+    assert list(probes) == ["as extracted", "pull-up pfet_01v8"]
+    _, cells = readback.timing_tables(kitcells.library_path(out, TT))
+    tables = cells[INV].arcs["A"].tables
+    for value, name in zip(probes["as extracted"], kitcells.PROBE_TABLES):
+        assert value == pytest.approx(tables[name].values[0, 0] * 1e3, rel=1e-3)
+    assert probes["pull-up pfet_01v8"][2] < 0.9 * probes["as extracted"][2]
+
+    assert kit(out, "probe", TT, INV, settings=settings) == 1
+    assert kit(out, "probe", TT, INV, "fast", "0.005", settings=settings) == 1

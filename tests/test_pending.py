@@ -13,9 +13,11 @@ def listing(tmp_path, text):
     return path
 
 
-def test_project_list_holds_no_accuracy_check(root):
+def test_project_list_holds_no_accuracy_check(root, capsys):
     assert pending.accuracy_rows(root / "signoff" / "pending") == []
     assert pending.main([str(root / "signoff" / "pending")]) == 0
+    count = len(pending.rows(root / "signoff" / "pending"))
+    assert capsys.readouterr().out == f"pending: {count} rows, no accuracy check among them\n"
 
 
 @pytest.mark.parametrize("key", ["sidrift:arcs", "sidrift:arcs:sd_inv/lo_0/delay/A-Y/rise",

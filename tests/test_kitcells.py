@@ -7,8 +7,10 @@ import json
 from pathlib import Path
 
 import pytest
+from conftest import listed_miss, not_listed
+from liberty.parser import parse_liberty
 
-from sidrift import characterise, config, kitcells, kitlib, netlist
+from sidrift import characterise, config, kitcells, kitlib, liberty, logic, netlist, readback
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CONFIG = ROOT / "config" / "kit.toml"
@@ -244,3 +246,49 @@ def test_probe_repeats_the_point_and_changes_one_thing_at_a_time(tmp_path, setti
                                             (0.0230506 * (1 - 1.1e-5), False)])
 def test_kit_index_point_is_on_the_grid_within_its_printed_digits(point, covered):
     assert kitcells.covers([0.01, 0.0230506, 0.0531329], [0.01, point]) is covered
+
+
+# ----------------------------------------------------------------------
+# Several sensitising states
+# ----------------------------------------------------------------------
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+CONDITIONAL = "plan:conditional-arcs"
+
+
+def literals(condition):
+    return frozenset(condition.replace(" ", "").replace("(", "").replace(")", "").split("&"))
+
+
+def test_kit_aoi_cell_gets_an_arc_per_sensitising_state(tmp_path, settings):
+    # The kit's schematic of a cell outside config/kit.toml, on the native path at tt
+    function = logic.assignment("Y = !((A1 & A2) | B1)")
+    assert function.side_states("B1") == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    cell = kitcells.KitCell(A21OI, function, {})
+    (tmp_path / f"{A21OI}.spice").write_text(netlist.subcircuit(settings.spice, A21OI))
+    chosen = dataclasses.replace(settings, cells=[cell], netlist=str(tmp_path / "{cell}.spice"))
+    parsed, path = kitcells.read_cell(chosen, cell)
+    corner = settings.corner(TT)
+    conditions = kitcells.conditions(settings, corner, kitlib.header(settings.kit_liberty(TT)))
+    try:
+        model = characterise.characterise(parsed, function, path.resolve(), conditions, [0.05, 0.1],
+                                          [0.005, 0.01], settings.settle_ns, tmp_path / "run")
+    except characterise.CharacterisationError as error:
+        if "pin B1 has 3 sensitising side states" not in str(error):
+            raise
+        listed_miss(CONDITIONAL, error)
+
+    # One arc of B1 under when for each state of A1 and A2, and one default arc
+    text = kitcells.library(chosen, corner, conditions, [model], liberty.origin_of(settings.kit))
+    [group] = [group for group in parse_liberty(text).get_groups("cell") if str(group.args[0]).strip('"') == A21OI]
+    [output] = [pin for pin in group.get_groups("pin") if str(pin.args[0]).strip('"') == "Y"]
+    arcs = [timing for timing in output.get_groups("timing") if readback.attribute_value(timing, "related_pin") == "B1"]
+    conditional = {literals(readback.attribute_value(timing, "when")): timing for timing in arcs
+                   if readback.attribute_value(timing, "when") is not None}
+    assert set(conditional) == {frozenset({"!A1", "!A2"}), frozenset({"!A1", "A2"}), frozenset({"A1", "!A2"})}
+    assert len(arcs) == 4
+
+    # Both pull-ups of A1 and A2 on make the fastest rise, so the states differ
+    rises = {state: timing.get_groups("cell_rise")[0].get_array("values") for state, timing in conditional.items()}
+    assert (rises[frozenset({"!A1", "!A2"})] < rises[frozenset({"!A1", "A2"})]).all()
+    not_listed(CONDITIONAL)

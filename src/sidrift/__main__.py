@@ -265,10 +265,6 @@ def command_derate(arguments):
     print(f"derate: {len(findings)} findings, each on {arguments.pending}")
 
 
-def stop(signum, frame):
-    raise spice.Stopped(f"stopped by signal {signal.Signals(signum).name}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sidrift", description="ageing-aware cell characteriser")
     parser.add_argument("--config", default="config/mission.toml", help="mission configuration")
@@ -331,16 +327,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")
-    signal.signal(signal.SIGTERM, stop)
+    signal.signal(signal.SIGTERM, spice.request_stop)
+    signal.signal(signal.SIGINT, spice.request_stop)
+    status = 0
     try:
         arguments.run(arguments)
     except ERRORS as error:
         log.error("%s", error)
-        return 1
-    except spice.Stopped as error:
-        log.error("%s", error)
-        return 128 + signal.SIGTERM
-    return 0
+        status = 1
+    except spice.Stopped:
+        pass
+
+    # A stop outranks any error that it may have caused, such as a tool ended by Ctrl-C
+    if spice.stop_signal is not None:
+        log.error("stopped by signal %s", signal.Signals(spice.stop_signal).name)
+        return 128 + spice.stop_signal
+    return status
 
 
 if __name__ == "__main__":

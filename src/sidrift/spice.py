@@ -7,6 +7,7 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import threading
 import time
@@ -34,9 +35,34 @@ class Stopped(Exception):
     pass
 
 
-# Live ngspice processes, so that a stop can end them
+# The handler only records the signal and ends the live ngspice processes.
+# Stopped is raised later, where results are awaited, because an exception
+# raised from a handler is lost in any "except Exception" that it lands in
+# (the logging module's error handler is one). The lock is reentrant
+# because the handler runs on the main thread, which may already hold it.
+stop_signal = None
 _running = set()
-_running_lock = threading.Lock()
+_running_lock = threading.RLock()
+
+
+def request_stop(signum, frame=None):
+    """Handler of SIGTERM and SIGINT, which never raises."""
+    global stop_signal
+    if stop_signal is None:
+        stop_signal = signum
+    stop_all()
+
+
+def check_stop():
+    if stop_signal is not None:
+        raise Stopped(f"stopped by signal {signal.Signals(stop_signal).name}")
+
+
+def stop_all():
+    """End every running ngspice process."""
+    with _running_lock:
+        for process in _running:
+            process.terminate()
 
 
 def template(name):
@@ -112,26 +138,25 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    check_stop()
     process = subprocess.Popen([ngspice(), "-b", deck_path.name], cwd=folder, env=environment,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    # A stop after the check above either finds this process in the set or is seen here
     with _running_lock:
         _running.add(process)
+        if stop_signal is not None:
+            process.terminate()
     try:
         output, _ = process.communicate()
     finally:
         with _running_lock:
             _running.discard(process)
+    check_stop()
     (folder / f"{name}.log").write_text(output)
     if process.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {process.returncode}; see {folder / (name + '.log')}")
     return output
-
-
-def stop_all():
-    """End every running ngspice process."""
-    with _running_lock:
-        for process in _running:
-            process.terminate()
 
 
 def errors(output):
@@ -155,6 +180,7 @@ class Workers:
             self.folders.put(self.root / f"worker{index}")
 
     def _call(self, job):
+        check_stop()
         folder = self.folders.get()
         try:
             return job(folder)
@@ -165,7 +191,8 @@ class Workers:
         """Yield (index, result, error) of callables job(folder) as each finishes.
 
         With labels, one progress line per finished job goes to the log.
-        On a stop the queued jobs are dropped and running ngspice processes end.
+        A stop is raised here as Stopped, before the next result is handed
+        on, and the queued jobs are dropped.
         """
         jobs = list(jobs)
         start = time.monotonic()
@@ -174,6 +201,7 @@ class Workers:
         try:
             futures = {pool.submit(self._call, job): index for index, job in enumerate(jobs)}
             for future in as_completed(futures):
+                check_stop()
                 index = futures[future]
                 error = future.exception()
                 done += 1
@@ -183,6 +211,7 @@ class Workers:
                     log.info("%s %d/%d  %s %s  %d:%02d", step, done, len(jobs), labels[index], verdict,
                              minutes, seconds)
                 yield index, (None if error else future.result()), error
+            check_stop()
         except BaseException:
             pool.shutdown(wait=False, cancel_futures=True)
             stop_all()

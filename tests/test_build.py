@@ -113,11 +113,33 @@ def test_bad_configuration_leaves_the_earlier_build_untouched(root, tmp_path):
         assert path.read_text() == "earlier build\n", path
 
 
-def test_stop_part_way_leaves_only_whole_corners(root, tmp_path):
-    out = tmp_path / "build"
+def plant_earlier_build(out):
     for path in corner_files(out, "lo_10y"):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("earlier build\n")
+
+
+def assert_only_lo_0(out):
+    for path in corner_files(out, "lo_0"):
+        assert path.is_file(), path
+    for path in corner_files(out, "lo_10y"):
+        assert not path.exists(), path
+    assert not (out / "stage").exists()
+
+
+def signalled_build(root, out, name, trigger):
+    """A build that sends itself the signal at the trigger; the exit status of every ngspice run comes back too."""
+    plant_earlier_build(out)
+    result = subprocess.run([sys.executable, str(root / "tests" / "signal_build.py"), name, trigger,
+                             *command(root, out, "corners")[3:]], env=environment(root), cwd=root,
+                            capture_output=True, text=True)
+    exits = [int(code) for code in result.stdout.split()[1:]]
+    return result.returncode, result.stderr, exits
+
+
+def test_stop_part_way_leaves_only_whole_corners(root, tmp_path):
+    out = tmp_path / "build"
+    plant_earlier_build(out)
     process = subprocess.Popen(command(root, out, "corners"), env=environment(root), cwd=root,
                                stderr=subprocess.PIPE, text=True)
     seen = []
@@ -129,12 +151,27 @@ def test_stop_part_way_leaves_only_whole_corners(root, tmp_path):
     rest = process.stderr.read()
     assert process.wait() == 128 + signal.SIGTERM, "".join(seen) + rest
     assert "stopped by signal SIGTERM" in rest
+    assert_only_lo_0(out)
 
-    for path in corner_files(out, "lo_0"):
-        assert path.is_file(), path
-    for path in corner_files(out, "lo_10y"):
-        assert not path.exists(), path
-    assert not (out / "stage").exists()
+
+def test_stop_during_a_log_record_is_kept(root, tmp_path):
+    out = tmp_path / "build"
+    status, stderr, _ = signalled_build(root, out, "SIGTERM", "record")
+    assert status == 128 + signal.SIGTERM, stderr[-3000:]
+    assert "Logging error" not in stderr
+    assert "stopped by signal SIGTERM" in stderr
+    assert_only_lo_0(out)
+
+
+def test_interrupt_ends_the_running_ngspice(root, tmp_path):
+    # The ngspice that was running is the last one started and ends on SIGTERM
+    out = tmp_path / "build"
+    status, stderr, exits = signalled_build(root, out, "SIGINT", "ngspice")
+    assert status == 128 + signal.SIGINT, stderr[-3000:]
+    assert "stopped by signal SIGINT" in stderr
+    assert exits[-1] == -signal.SIGTERM, exits
+    assert set(exits[:-1]) == {0}, exits
+    assert_only_lo_0(out)
 
 
 def test_failed_cell_leaves_its_corner_out_and_names_it(root, tmp_path, monkeypatch):

@@ -134,35 +134,36 @@ def test_fit_samples_store_the_draw_and_the_held_out_run(samples):
 
 
 def test_fit_score_fails_on_the_miss_of_an_undersampled_fit(samples, tmp_path, capsys, caplog):
-    # Four samples of degree 2 miss the slew bound at the held-out point
+    # Four samples fit the four terms of degree 2 exactly and miss the slew bound at the held-out point
     assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "--pending", str(listing(tmp_path)),
                    "score") == 1
     assert re.search(r"^\| sd_inv/lo \|.*\| MISS \|$", capsys.readouterr().out, re.MULTILINE)
     slew = next(row for row in rows(samples / "fit" / "score.csv")
                 if (row["points"], row["kind"]) == ("held", "slew"))
     assert float(slew["share_of_bound"]) > 1.0 and slew["point"] == "held_10y_0.9"
-    assert "unseen-point gate missed: sd_inv/lo slew misses" in caplog.text
+    assert "sd_inv/lo slew misses the unseen-point bound" in caplog.text
     assert not (samples / "fit" / "model" / "lo" / "sd_inv.json").exists()
 
 
 def test_fit_score_passes_with_the_miss_left_out_and_listed(samples, tmp_path, capsys):
     settings = tmp_path / "fit.toml"
-    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 1.3 of the bound at held_10y_0.9"\n')
-    pending = listing(tmp_path, "method-b:left-out:sd_inv/lo  slew 1.3 of the bound at held_10y_0.9\n")
+    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 3.2 of the bound at held_10y_0.9"\n')
+    pending = listing(tmp_path, "method-b:left-out:sd_inv/lo  slew 3.2 of the bound at held_10y_0.9\n")
     assert sidrift(samples, "fit", "--fit-config", str(settings), "--ci", "--pending", str(pending), "score") == 0
     output = capsys.readouterr().out
     assert re.search(r"^\| sd_inv/lo \|.*\| miss, left out \|$", output, re.MULTILINE)
-    assert output.endswith("method B: unseen-point gate passed on 1 parts\n")
+    assert output.endswith(f"method B: unseen-point gate passed on 0 parts; 1 left out and listed on {pending}: "
+                           "sd_inv/lo\n")
 
 
 def test_fit_study_skips_what_the_stored_draws_cannot_fit(samples, capsys):
-    # One draw is held back, so three remain: degree 3 needs six, and a count of four is one too many
-    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "2", "3",
+    # One draw is held back, so three remain: degree 2 needs four, and a count of four is one too many
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "2",
                    "--counts", "3", "4", "--validation", "1") == 0
     found = rows(samples / "fit" / "study.csv")
-    assert [(row["part"], row["degree"], row["samples"]) for row in found] == [("sd_inv/lo", "2", "3")]
+    assert [(row["part"], row["degree"], row["samples"]) for row in found] == [("sd_inv/lo", "1", "3")]
     assert all(float(found[0][column]) >= 0 for column in ("validation_delay", "delay_share", "power_share"))
-    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 2    3 samples  validation delay")
+    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 1    3 samples  validation delay")
 
 
 # ----------------------------------------------------------------------
@@ -246,7 +247,7 @@ def test_kit_check_reads_the_library_and_the_sign_off_report(kit_case, capsys):
                                   "figures": {f"kit_median_error_{TT}_extracted_pct": 8.04},
                                   "checks": {"reference": {"items": [{"name": f"{TT}/extracted", "status": "pass"}]}}}))
     assert kit(out, "check", settings=settings) == 0
-    assert capsys.readouterr().out == f"kit: {TT} holds {INV}; sign-off's reference median 8.04 % passed\n"
+    assert capsys.readouterr().out == f"kit: {TT} holds {INV}; sign-off's reference median 8.04 % passed; none left out\n"
 
 
 def test_kit_refine_passes_on_close_points(kit_case, capsys):

@@ -207,6 +207,21 @@ def test_summary_takes_the_worst_share_and_the_median_in_either_order(entries):
     assert found[("shifter", "power")].median_pct == pytest.approx(0.370370, rel=1e-5)
 
 
+def test_corner_line_names_each_class_the_mission_holds():
+    summaries = derate.summarise("lo_10y", SUMMARY_ENTRIES, CLASSES)
+    # logic: largest error sd_nor2's +4.0 ps, median +2 %; shifter: +2.5 ps, +0.83 %
+    assert derate.corner_line("lo_10y", 1.2172, summaries) == (
+        "lo_10y   d(t) 1.2172  method C delay: logic largest    +4.0 ps median  +2.00 %, "
+        "shifter largest    +2.5 ps median  +0.83 %")
+
+    # A mission without a level shifter
+    logic = [entry for entry in SUMMARY_ENTRIES if entry.part != "sd_lhstd"]
+    summaries = derate.summarise("lo_10y", logic, {"sd_inv": "logic", "sd_nor2": "logic"})
+    assert derate.corner_line("lo_10y", 1.2172, summaries).endswith("logic largest    +4.0 ps median  +2.00 %")
+    with pytest.raises(derate.DerateError, match="lo_1y: no delay summary"):
+        derate.corner_line("lo_1y", 1.1, summaries)
+
+
 def test_summary_of_a_cell_without_a_kind_fails():
     entries = [entry for entry in SUMMARY_ENTRIES if (entry.part, entry.kind) != ("sd_lhstd", "power")]
     with pytest.raises(derate.DerateError, match="no power entry of sd_lhstd"):

@@ -50,16 +50,19 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("degree      = 4", "degree      = 0", "at least 1"),
-    ("degree      = 4", "degree      = 2.5", "integer"),
-    ("probability = [0.05, 0.95]", "probability = [0.05, 1.0]", "inside"),
-    ("span        = [0.5, 1.1]", "span        = [1.1, 0.5]", "rising"),
+    ("degree       = 3", "degree       = 0", "at least 1"),
+    ("degree       = 3", "degree       = 2.5", "integer"),
+    ("ratio_degree = 2", "ratio_degree = 0", "at least 1"),
+    ("components   = 2", "components   = -1", "may not be negative"),
+    ("components   = 2", "", "components is missing"),
+    ("probability  = [0.05, 0.95]", "probability  = [0.05, 1.0]", "inside"),
+    ("span         = [0.5, 1.1]", "span         = [1.1, 0.5]", "rising"),
     ("one   = [[0.1], [0.9]]", "one   = [[0.1, 0.2]]", "must hold 1"),
     ("two   = [[0.1, 0.9], [0.9, 0.1], [0.2, 0.3]]", "two   = [[0.1, 1.9]]", "outside"),
     ('cells = ["sd_nand2", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
     ("[left_out]", '[left_out]\n"sd_inv" = "no pair"', "CELL/PAIR"),
-    ("seed        = 20261220", "seed        = 20261220\nwindow = 3", "unknown key"),
-    ("seed        = 20261220", "", "seed is missing"),
+    ("seed         = 20261220", "seed         = 20261220\nwindow = 3", "unknown key"),
+    ("seed         = 20261220", "", "seed is missing"),
 ])
 def test_a_garbled_configuration_fails(root, mission, tmp_path, old, new, message):
     text = (root / "config" / "fit.toml").read_text()
@@ -169,9 +172,16 @@ def test_shifters_take_the_shifter_power_bound(root, mission, limits):
 
 def test_every_term_carries_dvref():
     rows = fit.features([0.0, 0.0], [(0.1, 0.9), (0.7, 0.2)], 3, 0.2)
-    assert rows.shape == (2, 10)
+    assert rows.shape == (2, 9)
     assert not rows.any()
-    assert fit.features([0.1], [(0.5,)], 1, 0.2).tolist() == [[0.5]]
+    # x = 0.5 and coordinate 0.4: x, x z, x ** 2, x ** 2 z
+    assert fit.features([0.1], [(0.4,)], 2, 0.2).tolist() == [[0.5, 0.2, 0.25, 0.1]]
+    assert fit.features([0.1], numpy.zeros((1, 0)), 1, 0.2).tolist() == [[0.5]]
+
+
+def inverter_ratio(probability):
+    """The pull-up's stress ratio when its alpha is 1 - p at the reference's own stress voltage."""
+    return (1 - probability) ** bti.EXPONENT
 
 
 def synthetic_runs(part, fresh, count, rule):
@@ -179,10 +189,10 @@ def synthetic_runs(part, fresh, count, rule):
     rng = numpy.random.default_rng(7)
     for index in range(count):
         dvref, probability = 0.02 + 0.2 * rng.random(), 0.05 + 0.9 * rng.random()
-        change = rule(dvref, probability)
+        change = rule(dvref, inverter_ratio(probability))
         tables = {key: values + change * (1 + offset) for offset, (key, values) in enumerate(sorted(fresh.items()))}
         runs.append(fit.Run(fit.Point("train", f"train{index:02d}", dvref, 0.0, (probability,)), tables,
-                            2.7 + 10 * change, 1.0))
+                            2.7 + 10 * change, 1.0, {"XMP": dvref * inverter_ratio(probability)}))
     return runs
 
 
@@ -190,12 +200,12 @@ def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
     part = part_of(root, mission)
     fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
 
-    def rule(dvref, probability):
-        return dvref * (0.3 - 0.2 * probability + 1.5 * dvref)
+    def rule(dvref, ratio):
+        return dvref * (0.3 - 0.2 * ratio + 1.5 * dvref * ratio)
 
-    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, 2, 0.25)
+    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, 2, 0.25, 2, 2)
     tables, power = fit.evaluate(model, fresh, 2.7, 0.123, (0.37,))
-    change = rule(0.123, 0.37)
+    change = rule(0.123, inverter_ratio(0.37))
     for offset, key in enumerate(sorted(fresh)):
         assert tables[key] == pytest.approx(fresh[key] + change * (1 + offset), abs=1e-12)
     assert power == pytest.approx(2.7 + 10 * change, abs=1e-12)
@@ -206,37 +216,78 @@ def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
     assert power == 2.7
 
 
+def test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens(root, mission):
+    # A change that goes as the pull-up's own shift is fitted exactly, up to
+    # p = 0.95 where (1 - p) ** (1/6) is steepest
+    part = part_of(root, mission)
+    fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
+    model = fit.train(part, synthetic_runs(part, fresh, 8, lambda dvref, ratio: 0.8 * dvref * ratio), fresh, 2.7,
+                      1, 0.25, 2, 2)
+    tables, _ = fit.evaluate(model, fresh, 2.7, 0.2, (0.95,))
+    # 0.8 x 0.2 V x 0.05 ** (1/6) = 0.16 x 0.60696 = 0.097114 ns on cell_fall, the first key
+    assert tables[("A", "cell_fall")][0, 0] - fresh[("A", "cell_fall")][0, 0] == pytest.approx(0.097114, abs=1e-6)
+
+
+def test_the_ratio_model_against_a_hand_calculation(root, mission):
+    # Two devices whose ratios raised to the sixth are 1 - p and 0.5 p; at p = 0.5
+    # the ratios are 0.5 ** (1/6) = 0.8909 and 0.25 ** (1/6) = 0.7937
+    part = part_of(root, mission, "sd_buf")
+    runs = []
+    for index, probability in enumerate((0.1, 0.3, 0.6, 0.9)):
+        shifts = {"XMP1": 0.1 * (1 - probability) ** bti.EXPONENT, "XMP2": 0.1 * (0.5 * probability) ** bti.EXPONENT}
+        runs.append(fit.Run(fit.Point("train", f"train{index:02d}", 0.1, 0.0, (probability,)), {}, None, 1.0, shifts))
+    ratios = fit.fit_ratios(part, runs, 2, 2)
+    assert ratios.devices == ["XMP1", "XMP2"]
+    assert ratios.ratios([(0.5,)])[0] == pytest.approx([0.890899, 0.793701], abs=1e-6)
+    # Sixth powers are affine in p, so the ratios lie on a curve and both axes are kept
+    assert ratios.axes.shape == (2, 2)
+    assert numpy.allclose(ratios.axes @ ratios.axes.T, numpy.eye(2))
+    assert numpy.allclose(ratios.coordinates([(run.point.probabilities) for run in runs]).mean(axis=0), 0.0)
+    assert fit.fit_ratios(part, runs, 2, 1).axes.shape == (1, 2)
+
+
+def test_a_sample_without_every_shift_fails(root, mission):
+    part = part_of(root, mission, "sd_buf")
+    runs = [fit.Run(fit.Point("train", "train00", 0.1, 0.0, (0.5,)), {}, None, 1.0, {"XMP1": 0.09})]
+    with pytest.raises(fit.FitError, match="train00 does not give the shift of every aged device"):
+        fit.fit_ratios(part, runs, 1, 2)
+    runs = [fit.Run(fit.Point("train", f"train{index:02d}", 0.1, 0.0, (0.5,)), {}, None, 1.0,
+                    {"XMP1": 0.09, "XMP2": 0.08}) for index in range(2)]
+    with pytest.raises(fit.FitError, match="2 samples cannot fit the 3 terms of the stress ratios"):
+        fit.fit_ratios(part, runs, 2, 2)
+
+
 def test_samples_without_study_power_train_the_tables_only(root, mission, tmp_path):
     part = part_of(root, mission)
     fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
 
-    def rule(dvref, probability):
-        return dvref * (0.3 - 0.2 * probability)
+    def rule(dvref, ratio):
+        return dvref * (0.3 - 0.2 * ratio)
 
     runs = synthetic_runs(part, fresh, 6, rule)
     runs[2].power_uw = None
-    model = fit.train(part, runs, fresh, 2.7, 2, 0.25)
+    model = fit.train(part, runs, fresh, 2.7, 1, 0.25, 2, 2)
     assert model.power_samples == 5
     _, power = fit.evaluate(model, fresh, 2.7, 0.1, (0.4,))
-    assert power == pytest.approx(2.7 + 10 * rule(0.1, 0.4), abs=1e-12)
+    assert power == pytest.approx(2.7 + 10 * rule(0.1, inverter_ratio(0.4)), abs=1e-12)
 
     path = tmp_path / "sd_inv.csv"
     fit.write_runs(path, part, runs)
     assert [run.power_uw is None for run in fit.read_runs(path, part)] == [False, False, True, False, False, False]
-    for run in runs[:4]:
+    for run in runs[:5]:
         run.power_uw = None
-    with pytest.raises(fit.FitError, match="2 samples with a study power cannot fit 3 terms"):
-        fit.train(part, runs, fresh, 2.7, 2, 0.25)
+    with pytest.raises(fit.FitError, match="1 samples with a study power cannot fit 2 terms"):
+        fit.train(part, runs, fresh, 2.7, 1, 0.25, 2, 2)
 
 
 def test_too_few_samples_for_the_degree_fail(root, mission):
     part = part_of(root, mission)
     fresh = {("A", name): table(0.1) for name in fit.TABLES}
-    runs = synthetic_runs(part, fresh, 5, lambda dvref, probability: dvref)
-    with pytest.raises(fit.FitError, match="cannot fit"):
-        fit.train(part, runs, fresh, 2.7, 3, 0.25)
+    runs = synthetic_runs(part, fresh, 5, lambda dvref, ratio: dvref)
+    with pytest.raises(fit.FitError, match="5 samples cannot fit 6 terms"):
+        fit.train(part, runs, fresh, 2.7, 3, 0.25, 2, 2)
     with pytest.raises(fit.FitError, match="no training"):
-        fit.train(part, [], fresh, 2.7, 1, 0.25)
+        fit.train(part, [], fresh, 2.7, 1, 0.25, 2, 2)
 
 
 # ----------------------------------------------------------------------
@@ -320,8 +371,8 @@ def test_near_needs_every_input_inside_its_margin(settings, dvref, probabilities
 def stored(root, mission, tmp_path):
     part = part_of(root, mission)
     tables = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
-    runs = [fit.Run(fit.Point("train", "train00", 0.12, 3.0e7, (0.3,)), tables, 2.75, 1.5),
-            fit.Run(fit.Point("held", "held_1y_0.1", 0.15, 3.1e7, (0.1,)), tables, 2.76, 1.25)]
+    runs = [fit.Run(fit.Point("train", "train00", 0.12, 3.0e7, (0.3,)), tables, 2.75, 1.5, {"XMP": 0.1137}),
+            fit.Run(fit.Point("held", "held_1y_0.1", 0.15, 3.1e7, (0.1,)), tables, 2.76, 1.25, {"XMP": 0.1474})]
     path = tmp_path / "sd_inv.csv"
     fit.write_runs(path, part, runs)
     return part, path, runs
@@ -332,6 +383,7 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     back = fit.read_runs(path, part)
     assert [run.point for run in back] == [run.point for run in runs]
     assert back[1].power_uw == 2.76 and back[1].characterise_s == 1.25
+    assert [run.shifts for run in back] == [{"XMP": 0.1137}, {"XMP": 0.1474}]
     # Nine significant digits are stored
     for key, values in runs[0].tables.items():
         assert numpy.allclose(back[0].tables[key], values, rtol=1e-9, atol=0)
@@ -343,6 +395,8 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     (lambda text: text.replace("2.75", "nan", 1), "not finite"),
     (lambda text: text.rsplit(",", 1)[0] + "\n", "fields, expected"),
     (lambda text: text.replace("p_A", "p_B"), "header"),
+    (lambda text: text.replace("dvth_XMP", "dvth_XMN"), "header"),
+    (lambda text: text.replace(",0.1137,", ",-0.1137,"), "shift is negative"),
     (lambda text: "", "header"),
 ])
 def test_a_garbled_run_file_fails(root, mission, tmp_path, change, message):

@@ -246,11 +246,7 @@ def command_derate(arguments):
     factors, summaries, _, timings, findings = derate.run(mission, limits, arguments.out, workers(arguments),
                                                            arguments.pending)
     for corner, (factor, _) in factors.items():
-        worst = {summary.group: summary for summary in summaries
-                 if summary.corner == corner and summary.kind == "delay" and summary.group in ("logic", "shifter")}
-        print(f"{corner:<8} d(t) {factor:.4f}  method C delay: logic largest "
-              f"{worst['logic'].largest.error * 1e3:+7.1f} ps median {worst['logic'].median_pct:+6.2f} %, shifters "
-              f"largest {worst['shifter'].largest.error * 1e3:+7.1f} ps median {worst['shifter'].median_pct:+6.2f} %")
+        print(derate.corner_line(corner, factor, summaries))
     for corner, _, aged, derated, flat in timings:
         for name, run in (("per-cell SDC", derated), ("flat SDC", flat)):
             (low, path), _, count, total = derate.extreme_gaps(aged, run, "late")

@@ -156,6 +156,17 @@ class Summary:
     median_pct: float
 
 
+def corner_line(corner, factor, summaries):
+    """d(t) and method C's largest delay error and median of each class that the corner holds."""
+    chosen = {summary.group: summary for summary in summaries
+              if summary.corner == corner and summary.kind == "delay" and summary.group in ("logic", "shifter")}
+    if not chosen:
+        raise DerateError(f"{corner}: no delay summary of a cell class")
+    groups = ", ".join(f"{group} largest {chosen[group].largest.error * 1e3:+7.1f} ps median "
+                       f"{chosen[group].median_pct:+6.2f} %" for group in ("logic", "shifter") if group in chosen)
+    return f"{corner:<8} d(t) {factor:.4f}  method C delay: {groups}"
+
+
 def summarise(corner, entries, classes):
     """Worst entry and median error of each cell and each class, per kind."""
     names = list(classes) + list(dict.fromkeys(classes.values()))

@@ -45,6 +45,8 @@ class FitError(Exception):
 class Settings:
     path: Path
     degree: int
+    components: int
+    ratio_degree: int
     samples: int
     seed: int
     span: tuple
@@ -108,16 +110,20 @@ def load(path, mission):
     except config.ConfigError as error:
         raise FitError(str(error)) from None
     training, held, ci = data["training"], data["held_out"], data["ci"]
-    _known(training, ("degree", "samples", "seed", "span", "span_times", "probability", "margin_pct",
-                      "margin_probability"), f"{path}: [training]")
+    _known(training, ("degree", "components", "ratio_degree", "samples", "seed", "span", "span_times",
+                      "probability", "margin_pct", "margin_probability"), f"{path}: [training]")
     _known(held, ("times", "one", "two"), f"{path}: [held_out]")
     _known(ci, ("cells",), f"{path}: [ci]")
 
     degree = _number(training, "degree", f"{path}: [training]", int)
+    components = _number(training, "components", f"{path}: [training]", int)
+    ratio_degree = _number(training, "ratio_degree", f"{path}: [training]", int)
     samples = _number(training, "samples", f"{path}: [training]", int)
     seed = _number(training, "seed", f"{path}: [training]", int)
-    if degree < 1 or samples < 1:
-        raise FitError(f"{path}: degree and samples must be at least 1")
+    if degree < 1 or samples < 1 or ratio_degree < 1:
+        raise FitError(f"{path}: degree, ratio_degree and samples must be at least 1")
+    if components < 0:
+        raise FitError(f"{path}: components may not be negative")
     span = training.get("span")
     if (not isinstance(span, list) or len(span) != 2 or not all(isinstance(v, (int, float)) for v in span)
             or not 0 < span[0] < span[1]):
@@ -158,7 +164,7 @@ def load(path, mission):
         if cell not in mission.cells or pair not in pairs or not isinstance(reason, str) or not reason.strip():
             raise FitError(f"{path}: left_out item {item!r} must be CELL/PAIR with a reason")
         left_out[item] = reason
-    return Settings(path, degree, samples, seed, (float(span[0]), float(span[1])), span_times,
+    return Settings(path, degree, components, ratio_degree, samples, seed, (float(span[0]), float(span[1])), span_times,
                     (float(probability[0]), float(probability[1])), margin_pct, margin_probability,
                     held_out_times, held_out, tuple(cells), left_out)
 
@@ -296,6 +302,7 @@ class Run:
     tables: dict
     power_uw: float
     characterise_s: float
+    shifts: dict = field(default_factory=dict)
 
 
 class Thresholds:
@@ -380,7 +387,7 @@ def simulate(part, point, thresholds, folder):
         log.warning("%s: no study power, %s", part.name, error)
         power = None
     tables = {(pin, table): numpy.array(arc.tables[table]) for pin, arc in model.arcs.items() for table in TABLES}
-    return Run(point, tables, power, elapsed)
+    return Run(point, tables, power, elapsed, {entry.device: entry.shift for entry in ages})
 
 
 # ----------------------------------------------------------------------
@@ -392,9 +399,14 @@ def entries(cell, slews, loads):
             for i in range(len(slews)) for j in range(len(loads))]
 
 
+def aged_devices(cell):
+    return [device.name for device in cell.devices if device.polarity in aged.AGED_POLARITIES]
+
+
 def header(cell, slews, loads):
     return (["kind", "label", "dvref_v", "seconds"] + [f"p_{pin}" for pin in cell.inputs]
-            + ["power_uw", "characterise_s"] + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)])
+            + [f"dvth_{name}" for name in aged_devices(cell)] + ["power_uw", "characterise_s"]
+            + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)])
 
 
 def samples_path(out, pair, cell):
@@ -409,6 +421,7 @@ def write_runs(path, part, runs):
         point = run.point
         writer.writerow([point.kind, point.label, f"{point.dvref:.9g}", f"{point.seconds:.9g}"]
                         + [f"{value:.6g}" for value in point.probabilities]
+                        + [f"{run.shifts[name]:.9g}" for name in aged_devices(part.cell)]
                         + ["" if run.power_uw is None else f"{run.power_uw:.9g}", f"{run.characterise_s:.4f}"]
                         + [f"{run.tables[(pin, table)][i, j]:.9g}"
                            for pin, table, i, j in entries(part.cell, part.slews, part.loads)])
@@ -427,6 +440,7 @@ def read_runs(path, part):
     if not rows or rows[0] != expected:
         raise FitError(f"{path}: header does not match {part.name}'s inputs and grid")
     inputs = len(part.cell.inputs)
+    devices = aged_devices(part.cell)
     keys = entries(part.cell, part.slews, part.loads)
     runs = []
     for number, row in enumerate(rows[1:], start=2):
@@ -436,7 +450,7 @@ def read_runs(path, part):
             raise FitError(f"{path}:{number}: kind {row[0]!r} is neither train nor held")
         # An empty study power marks a sample whose output did not return in the study window
         words = row[2:]
-        power_word = words.pop(2 + inputs)
+        power_word = words.pop(2 + inputs + len(devices))
         try:
             numbers = [float(word) for word in words]
             power = None if power_word == "" else float(power_word)
@@ -446,12 +460,15 @@ def read_runs(path, part):
             raise FitError(f"{path}:{number}: a field is not finite")
         dvref, seconds = numbers[:2]
         probabilities = tuple(numbers[2:2 + inputs])
-        elapsed = numbers[2 + inputs]
-        values = numbers[3 + inputs:]
+        shifts = dict(zip(devices, numbers[2 + inputs:2 + inputs + len(devices)]))
+        if dvref <= 0 or any(value < 0 for value in shifts.values()):
+            raise FitError(f"{path}:{number}: a shift is negative")
+        elapsed = numbers[2 + inputs + len(devices)]
+        values = numbers[3 + inputs + len(devices):]
         tables = {}
         for (pin, table, i, j), value in zip(keys, values):
             tables.setdefault((pin, table), numpy.zeros((len(part.slews), len(part.loads))))[i, j] = value
-        runs.append(Run(Point(row[0], row[1], dvref, seconds, probabilities), tables, power, elapsed))
+        runs.append(Run(Point(row[0], row[1], dvref, seconds, probabilities), tables, power, elapsed, shifts))
     return runs
 
 
@@ -496,6 +513,65 @@ def study_power(path, cell):
 # ----------------------------------------------------------------------
 
 @dataclass
+class Ratios:
+    """Stress ratio of every aged pMOS, its shift over dVref, against the input probabilities.
+
+    The model's shift goes as (alpha t) ** EXPONENT, so each ratio raised to
+    1 / EXPONENT is close to a low polynomial in the probabilities, and that
+    polynomial is fitted. The coordinates are the ratios projected on the
+    leading principal axes of the training samples.
+    """
+    devices: list
+    powers: numpy.ndarray
+    coefficients: numpy.ndarray
+    mean: numpy.ndarray
+    axes: numpy.ndarray
+
+    def ratios(self, probabilities):
+        values = numpy.asarray(probabilities, dtype=float).reshape(-1, self.powers.shape[1])
+        monomials = numpy.prod(values[:, None, :] ** self.powers[None, :, :], axis=2)
+        return numpy.maximum(monomials @ self.coefficients, 0.0) ** bti.EXPONENT
+
+    def coordinates(self, probabilities):
+        return (self.ratios(probabilities) - self.mean) @ self.axes.T
+
+    def to_dict(self):
+        return {"devices": self.devices, "powers": self.powers.tolist(), "coefficients": self.coefficients.tolist(),
+                "mean": self.mean.tolist(), "axes": self.axes.tolist()}
+
+
+# Principal axes whose singular value is below this share of the largest
+# carry only rounding, and are dropped
+AXIS_FLOOR = 1e-9
+
+
+def fit_ratios(part, runs, degree, components):
+    """The ratio polynomial of every aged pMOS and the principal axes, from the training runs' own shifts."""
+    devices = aged_devices(part.cell)
+    if not devices:
+        raise FitError(f"{part.name}: no aged device to take stress ratios from")
+    missing = [run.point.label for run in runs if set(run.shifts) != set(devices)]
+    if missing:
+        raise FitError(f"{part.name}: sample {missing[0]} does not give the shift of every aged device")
+    probabilities = numpy.array([run.point.probabilities for run in runs], dtype=float)
+    measured = numpy.array([[run.shifts[name] / run.point.dvref for name in devices] for run in runs])
+    powers = PolynomialFeatures(degree, include_bias=True).fit(probabilities).powers_
+    if len(runs) < len(powers):
+        raise FitError(f"{part.name}: {len(runs)} samples cannot fit the {len(powers)} terms of the stress ratios")
+    monomials = numpy.prod(probabilities[:, None, :] ** powers[None, :, :], axis=2)
+    coefficients, *_ = numpy.linalg.lstsq(monomials, measured ** (1.0 / bti.EXPONENT), rcond=None)
+
+    # Principal axes of the fitted ratios
+    ratios = Ratios(devices, powers, coefficients, numpy.zeros(len(devices)), numpy.zeros((0, len(devices))))
+    fitted = ratios.ratios(probabilities)
+    mean = fitted.mean(axis=0)
+    _, singular, axes = numpy.linalg.svd(fitted - mean, full_matrices=False)
+    kept = [index for index in range(min(components, len(singular)))
+            if singular[index] > AXIS_FLOOR * singular[0]]
+    return Ratios(devices, powers, coefficients, mean, axes[kept])
+
+
+@dataclass
 class Model:
     cell: str
     pair: str
@@ -504,29 +580,33 @@ class Model:
     keys: list
     coefficients: numpy.ndarray
     power: numpy.ndarray
+    ratios: Ratios
     power_samples: int = 0
 
     def to_json(self):
         return json.dumps({"cell": self.cell, "pair": self.pair, "degree": self.degree, "scale_v": self.scale,
+                           "ratios": self.ratios.to_dict(),
                            "entries": ["/".join(map(str, key)) for key in self.keys],
                            "coefficients_ns": self.coefficients.tolist(), "power_uw": self.power.tolist(),
                            "power_samples": self.power_samples},
                           indent=1)
 
 
-def features(dvref, probabilities, degree, scale):
-    """Every monomial of degree below degree in (x, p...), times x = dvref / scale."""
+def features(dvref, coordinates, degree, scale):
+    """x ** k and x ** k times each ratio coordinate, for k from 1 to degree, with x = dvref / scale."""
     x = numpy.asarray(dvref, dtype=float).reshape(-1, 1) / scale
-    inputs = numpy.hstack([x, numpy.asarray(probabilities, dtype=float).reshape(len(x), -1)])
-    return PolynomialFeatures(degree - 1, include_bias=True).fit_transform(inputs) * x
+    factors = numpy.hstack([numpy.ones_like(x), numpy.asarray(coordinates, dtype=float).reshape(len(x), -1)])
+    return numpy.hstack([x ** power * factors for power in range(1, degree + 1)])
 
 
-def train(part, runs, fresh, fresh_power, degree, scale):
+def train(part, runs, fresh, fresh_power, degree, scale, components, ratio_degree):
     """Least squares of every entry's aged-minus-fresh difference, and of the power's, with no intercept."""
     keys = sorted(fresh)
     if not runs:
         raise FitError(f"{part.name}: no training samples")
-    matrix = features([run.point.dvref for run in runs], [run.point.probabilities for run in runs], degree, scale)
+    ratios = fit_ratios(part, runs, ratio_degree, components)
+    matrix = features([run.point.dvref for run in runs],
+                      ratios.coordinates([run.point.probabilities for run in runs]), degree, scale)
     if len(runs) < matrix.shape[1]:
         raise FitError(f"{part.name}: {len(runs)} samples cannot fit {matrix.shape[1]} terms of degree {degree}")
     targets = numpy.array([numpy.concatenate([(run.tables[key] - fresh[key]).ravel() for key in keys])
@@ -541,12 +621,12 @@ def train(part, runs, fresh, fresh_power, degree, scale):
     power = LinearRegression(fit_intercept=False).fit(
         matrix[measured], numpy.array([runs[index].power_uw - fresh_power for index in measured]))
     return Model(part.cell.name, part.pair.name, degree, scale, keys, numpy.atleast_2d(timing.coef_),
-                 numpy.ravel(power.coef_), len(measured))
+                 numpy.ravel(power.coef_), ratios, len(measured))
 
 
 def evaluate(model, fresh, fresh_power, dvref, probabilities):
     """Method B's tables and power at one point: the fresh values plus the fitted differences."""
-    row = features([dvref], [probabilities], model.degree, model.scale)[0]
+    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale)[0]
     differences = model.coefficients @ row
     tables = {}
     offset = 0
@@ -686,7 +766,8 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
 
     fresh_name = fresh_corner(mission, part.pair)
     fresh, fresh_power = tables(fresh_name)
-    model = train(part, training, fresh, fresh_power, degree, span(settings, part.reference)[1])
+    model = train(part, training, fresh, fresh_power, degree, span(settings, part.reference)[1],
+                  settings.components, settings.ratio_degree)
 
     # At t = 0 method B is method A's unaged corner, entry for entry
     unaged, unaged_power = evaluate(model, fresh, fresh_power, 0.0, (mission.duty,) * len(part.cell.inputs))

@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------
 
 [training]
-degree      = 2
-samples     = 4
-seed        = 20261220
+degree       = 2
+components   = 2
+ratio_degree = 2
+samples      = 4
+seed         = 20261220
 
-span        = [0.5, 1.1]
-span_times  = ["1h", "15y"]
-probability = [0.05, 0.95]
+span         = [0.5, 1.1]
+span_times   = ["1h", "15y"]
+probability  = [0.05, 0.95]
 
 margin_pct         = 5.0
 margin_probability = 0.05

@@ -32,7 +32,9 @@ the fix made to the plan and what covers it now. A finding whose part is not bui
      - The kit reference was planned at tt only, while the specification locks three corners.
      - high
      - The kit cells are characterised at all three corners on extracted netlists.
-     - Not built yet: ``plan:kit-reference``.
+     - ``signoff run signoff/kit.toml`` and ``sidrift kit check`` in ``make test``, at tt_025C_1v80 and
+       ss_100C_1v60. The ff corner and two ss cells miss the specification's 10 % and stand in
+       ``signoff/pending`` as ``kit:liberty`` rows with their medians.
    * - 3
      - A fit with an intercept does not return the fresh tables at t = 0.
      - high
@@ -108,7 +110,7 @@ The first build and sign-off runs showed three faults in the plan, listed below 
        discharges, 0.32 at 20 ns and 0.26 at 100 ns (stress runs at pair lo and 75 C).
      - medium
      - The reference workload runs at a 100 ns period, long enough for the node to settle.
-     - ``test_alpha_of_every_pmos``.
+     - ``test_alpha_and_vgs_of_every_pmos``.
    * - 12
      - ABC maps with a Liberty only if it holds a buffer. Without one it warns, and its default script
        fails.
@@ -213,7 +215,8 @@ mutants. The table below gives the faults that changed the design and what cover
      - The configuration is read first. Each corner removes its own old files, and its aged netlists,
        shift and study tables and Liberty are written together through a rename when its last cell
        finishes.
-     - ``tests/test_build.py``: a bad configuration, a SIGTERM part way and a failed cell.
+     - ``tests/test_build.py``: a bad configuration, a SIGTERM part way, a SIGTERM during a log write, a
+       SIGINT while ngspice runs and a failed cell.
    * - 20
      - The stress voltage of a pMOS whose source is an internal node was taken as its rail. The stress
        run measures the mean |Vgs| over the stressed time: sd_dsls MP1 reads 1.5979 V at lo (2.1 mV below
@@ -307,8 +310,8 @@ more. The table below gives each with what covers it now.
      - medium
      - The specification's bound is 0.015 uW for logic and 0.14 uW for shifters. sd_nor2 is a CI cell,
        and the report gives each part's largest power change beside its bound.
-     - The planted fault ``fit_power_zero`` of ``signoff/sidrift.toml``, which fails on sd_nor2/hi and
-       sd_lhstd/hi power; the power change column of ``build/fit/report.md``.
+     - The planted fault ``fit_power_zero`` of ``signoff/sidrift.toml``, which fails on the power of
+       sd_nor2 and sd_lhstd at both pairs; the power change column of ``build/fit/report.md``.
    * - 27
      - With the committed grids, method A's cost, method B at 30 samples, its held-out runs, the kit and
        the path study came to about 42 minutes of CI against the plan's 40 (second design review,
@@ -333,8 +336,8 @@ more. The table below gives each with what covers it now.
        degree 4 the gate's points passed at 28 samples and missed at 24 and 32.
      - medium
      - ``sidrift fit study`` holds the last 16 of 48 draws back from every fit and chooses on them:
-       degree 4 with 24 samples, the smallest count at which every part's delay and slew stay within the
-       bound there.
+       degree 3 of the stress-ratio basis with 24 samples, the smallest count at which every part's delay,
+       slew and power stay within the bound there.
      - "Sidrift method B", section 3, from ``make fit-study``.
    * - 30
      - A training draw at the top of the dVref span can age sd_nor2 at lo so far that its output has not
@@ -448,3 +451,70 @@ unless the row names another run.
      - low
      - The limit carries its edge, and the check reads that edge's slew.
      - ``test_input_slew_above_a_cell_limit_is_reported``.
+
+
+8. Review of method B and the kit reference
+===========================================
+
+The landed method B and kit reference were run from a clean clone, probed at points and cells that no gate
+uses and scored with a random draw of twelve mutants. Reading the code for the repairs found two more
+faults. The table below gives each with what covers it now. The method B figures are from
+``sidrift fit study`` and ``sidrift fit score`` with the sources of commit 4d5c4d3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - Four parts were left out of method B: the power of sd_nor2, sd_lhstd and sd_ndls at lo missed at
+       probabilities near 0.1 and 0.9 by 1.03 to 1.27 times the bound, and sd_dsls/hi cell_fall at 1.5 ns
+       and 0.5 fF, where the fresh fall is -144.7 ps, by 1.94. A polynomial in the probabilities does not
+       follow a shift that goes as the sixth root of alpha.
+     - high
+     - The fit is linear in two principal coordinates of the devices' stress ratios, each fitted as a
+       quadratic in the probabilities, and cubic in dVref. Every part passes with 24 samples, the worst
+       share over all scoring points being 0.56 (sd_inv/lo slew).
+     - ``sidrift fit score`` in ``make test`` and ``make study``; ``test_the_ratio_model_against_a_hand_calculation``
+       and ``test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens``; "Sidrift method B",
+       sections 3 and 4.
+   * - 43
+     - A SIGTERM raised its exception from the signal handler. When it landed inside a log write, the
+       logging module printed the error and carried on, and the build exited 0. Ctrl-C had no handler.
+     - high
+     - The handler for SIGTERM and SIGINT records the signal and ends every running ngspice, and the stop
+       is raised where results are awaited. The exit code is 128 plus the signal number.
+     - ``test_stop_during_a_log_record_is_kept`` and ``test_interrupt_ends_the_running_ngspice``. The
+       part-way stop test passed 20 of 20 runs beside two busy loops on its two cores, and 13 of 20 on the
+       earlier code.
+   * - 44
+     - No test ran ``sidrift refine`` or ``sidrift.kitreport``, so a mutant that dropped the worker pool of
+       ``command_refine`` and one that dropped the kit report's table list left every test green.
+     - medium
+     - Every sub-command and every ``python -m sidrift.MODULE`` entry runs in a test on a small case.
+       ``make kit-report`` writes the tables of "Characteriser against the kit's own tables", section 2.
+     - ``tests/test_commands.py``; ``tests/test_kitreport.py``, which checks the document's inv_1 row.
+   * - 45
+     - The native kit path refuses a cell with several sensitising side states of a pin, such as
+       sky130_fd_sc_hd__a21oi_1 (pin B1, three states).
+     - medium
+     - None yet. Conditional arcs under ``when`` with a default arc are a later step.
+     - ``test_kit_aoi_cell_gets_an_arc_per_sensitising_state``, a listed miss under
+       ``plan:conditional-arcs``.
+   * - 46
+     - Method B's last line read "passed on 14 parts" while four were left out, and the kit check's line
+       named none of the kit parts that it does not cover.
+     - medium
+     - Both lines count the passed parts and name the parts left out apart from them.
+     - ``test_the_gate_line_counts_left_out_parts_apart`` and
+       ``test_the_check_line_names_the_parts_left_out``.
+   * - 47
+     - ``sidrift derate`` on a mission without a level shifter stopped on a missing key while printing its
+       per-corner line.
+     - low
+     - The line names each class that the mission holds.
+     - ``test_corner_line_names_each_class_the_mission_holds``.

@@ -29,9 +29,30 @@ steps:
 
 The fitted quantity is the aged-minus-fresh difference of every entry of cell_rise, cell_fall,
 rise_transition and fall_transition, in ns, and of the study power, in uW. The fresh values are method A's
-at the pair's t = 0 corner. Every entry has its own least-squares fit on the same basis, which is every
-monomial of degree below the configured degree in (x, p1, p2), times x = dVref / dVref_max. There is no
-intercept, so the fit returns the fresh tables and power exactly at t = 0.
+at the pair's t = 0 corner.
+
+The workload enters the fit through the stress ratios of the aged devices. A device's stress ratio is its
+shift over dVref, which the sample's own stress run gives for every pMOS. The model's shift goes as the
+sixth root of alpha t, so each ratio raised to the sixth is nearly affine in alpha, and alpha is nearly
+multilinear in the input probabilities. The sixth power of each ratio is therefore fitted by least squares
+as a quadratic in the probabilities (``ratio_degree``), and the fitted ratio is its sixth root. The
+quadratic term is needed for sd_nor2, where the series pMOS B is stressed at a lower |Vgs| when A is high.
+
+The ratios of a cell lie close to a surface of the inputs' dimension, with one family of devices stressed
+when an input is low and another when it is high. Their two leading principal axes over the training draw
+(``components``) give the coordinates z1 and z2. Each entry then has its own least-squares fit on the basis
+
+    x ** k and x ** k z_j, for k = 1 to 3 and j = 1, 2, with x = dVref / dVref_max,
+
+which is 9 terms, or 6 for sd_inv with its single pMOS. Every term carries a factor x and there is no
+intercept, so the fit returns the fresh tables and power exactly at t = 0. The model holds the ratio
+polynomials and the axes, so a new workload needs no simulation.
+
+The earlier basis was a polynomial of degree 4 in (x, p1, p2). Near the ends of the probability span one
+cross-coupled pMOS of a shifter is stressed almost all the time and the other almost never, and the sixth
+root makes the shift steepest where alpha is small. A polynomial in p does not follow that, so the power of
+sd_lhstd and sd_ndls at lo and of sd_nor2 at lo missed at 0.1 and 0.9. The ratios carry that shape, so a
+fit that is linear in them does.
 
 The training draws are a shifted Halton sequence, with the shift taken from the configured seed. dVref
 spans 0.5 times its value at 1 h to 1.1 times its value at 15 y, and each probability spans 0.05 to 0.95. A
@@ -75,10 +96,10 @@ cell at both pairs. Each fit uses a prefix of at most 32 draws, and the last 16 
 every fit and compared like a scoring point. Section 1's draws cover the probability span to 0.05 and 0.95,
 so they are harder than the held-out samples at 0.1 and 0.9.
 
-The table below gives the worst share of the bound over the held-back draws and over all 14 parts. It is
-taken from ``build/fit/study.csv`` of ``make fit-study`` on a fresh worktree of commit 4322027. Power is
-given for the logic cells only, for the reason given below. A degree-4 fit has 10 terms for a one-input
-cell and 20 for a two-input cell, so below 20 samples only the 10 one-input parts are fitted.
+The table below gives the worst share of the bound over the held-back draws and over all 14 parts, with
+power now judged for the shifters too. It is taken from ``build/fit/study.csv`` of ``sidrift fit samples
+--samples 48`` and ``sidrift fit study --degrees 2 3 4 --counts 16 20 24 28 32`` with the sources of commit
+4d5c4d3, in the main worktree. The degree is the highest power of x.
 
 .. list-table::
    :header-rows: 1
@@ -88,82 +109,101 @@ cell and 20 for a two-input cell, so below 20 samples only the 10 one-input part
      - Samples
      - Delay
      - Slew
-     - Logic power
-     - Parts whose delay or slew misses
-   * - 3
+     - Power
+     - Parts that miss
+   * - 2
      - 16
-     - 2.07
-     - 1.61
-     - 1.76
+     - 1.40
+     - 3.93
+     - 7.40
+     - 10 of 14
+   * - 2
+     - 20
+     - 1.25
+     - 3.92
+     - 7.08
+     - 10 of 14
+   * - 2
+     - 24
+     - 0.75
+     - 1.24
+     - 2.61
+     - 4 of 14
+   * - 2
+     - 32
+     - 0.80
+     - 1.28
+     - 2.95
      - 7 of 14
    * - 3
-     - 20
-     - 1.20
-     - 1.55
-     - 0.68
-     - 6 of 14
-   * - 3
-     - 24
-     - 1.20
-     - 0.88
-     - 1.15
-     - 1 of 14 (sd_dsls/hi)
-   * - 3
-     - 32
-     - 1.85
-     - 0.95
-     - 1.14
-     - 2 of 14 (sd_dsls at both pairs)
-   * - 4
      - 16
-     - 0.70
-     - 1.79
-     - 0.08
-     - 4 of the 10 one-input parts
-   * - 4
+     - 1.30
+     - 2.80
+     - 3.43
+     - 11 of 14
+   * - 3
      - 20
-     - 7.16
-     - 6.54
-     - 7.64
-     - 7 of 14
-   * - 4
+     - 0.79
+     - 2.39
+     - 1.65
+     - 8 of 14
+   * - 3
      - 24
-     - 0.51
-     - 0.49
-     - 0.40
-     - none
-   * - 4
-     - 28
-     - 0.70
-     - 0.56
-     - 0.47
-     - none
-   * - 4
-     - 32
+     - 0.46
      - 0.74
-     - 0.54
-     - 0.47
+     - 0.55
+     - none
+   * - 3
+     - 28
+     - 0.48
+     - 0.67
+     - 0.50
+     - none
+   * - 3
+     - 32
+     - 0.50
+     - 0.70
+     - 0.45
+     - none
+   * - 4
+     - 16
+     - 2.50
+     - 10.98
+     - 5.00
+     - 12 of 14
+   * - 4
+     - 20
+     - 0.84
+     - 5.69
+     - 2.40
+     - 10 of 14
+   * - 4
+     - 24
+     - 0.31
+     - 0.51
+     - 0.84
+     - none
+   * - 4
+     - 32
+     - 0.46
+     - 0.49
+     - 0.81
      - none
 
-Degree 2 misses on 10 to 14 parts at every count up to 32. Degree 4 with 24 samples is the smallest count
-at which every part's delay and slew stay within the bound on the held-back draws, and ``config/fit.toml``
-holds it. With 20 samples the 20-term fit of the two-input cells swings far outside the bound.
-
-The shifters' study power cannot choose the degree and count. On the held-back draws sd_lhstd and sd_ndls
-at lo miss at every count of degrees 3 and 4, by at least 1.02 and 1.16 times the bound, and at degree 4
-with 24 samples sd_ndls at hi misses too (1.32). Near the ends of the probability span one cross-coupled
-pMOS is stressed almost all the time and the other almost never. For sd_lhstd at lo, the power change at
-10 y is -2.14 uW at 0.5 but -1.38 uW at 0.1 and 0.9, and it flattens with dVref there. A polynomial in p of
-this degree does not follow that shape within 0.14 uW.
+Degree 3 with 24 samples is the smallest count at which every part stays within the bound on the held-back
+draws, and it keeps the most margin on power, so ``config/fit.toml`` holds it. Below 24 draws the training
+covers the top of the dVref span only at middle and high probabilities, and the held-back draw at the top
+with a probability of 0.09 lies outside it. The same 24 draws were used before, so CI simulates as many
+samples as it did.
 
 4. Results
 ==========
 
 The table below gives each part's worst error over all its scoring points, in shares of the bound. It comes
-from the method B step of ``make study`` on a fresh worktree of commit 4322027, whose 24 draws are the first
-24 of section 3. The
-power change is the largest change of the study power from t = 0 over the scoring points, beside the class
-bound, so a reader sees where the power gate tests something.
+from ``sidrift fit score`` with the sources of commit 4d5c4d3, on the 24 draws of section 3 and the
+libraries of ``make sweep libs`` in the same worktree. The power change is the largest change of the study
+power from t = 0 over the scoring points, beside the class bound, so a reader sees where the power gate
+tests something. The figures of the earlier basis, from commit 4322027, stand beside them.
 
 .. list-table::
    :header-rows: 1
@@ -175,109 +215,109 @@ bound, so a reader sees where the power gate tests something.
      - Power error (uW)
      - Power change (uW)
      - Bound (uW)
-     - Verdict
+     - Earlier delay, slew, power
    * - sd_inv/lo
-     - 0.19
-     - 0.22
-     - -0.0001
+     - 0.36
+     - 0.56
+     - +0.0004
      - +0.0025
      - 0.015
-     - pass
+     - 0.19, 0.22, 0.01
    * - sd_inv/hi
      - 0.21
-     - 0.20
-     - +0.0001
+     - 0.29
+     - +0.0002
      - +0.0109
      - 0.015
-     - pass
+     - 0.21, 0.20, 0.01
    * - sd_nand2/lo
-     - 0.39
-     - 0.48
+     - 0.32
+     - 0.47
      - +0.0002
      - +0.0030
      - 0.015
-     - pass
+     - 0.39, 0.48, 0.01
    * - sd_nand2/hi
-     - 0.42
-     - 0.54
-     - +0.0004
+     - 0.18
+     - 0.27
+     - +0.0002
      - +0.0108
      - 0.015
-     - pass
+     - 0.42, 0.54, 0.03
    * - sd_nor2/lo
-     - 0.50
-     - 0.71
-     - -0.0190
+     - 0.25
+     - 0.35
+     - -0.0081
      - -0.1828
      - 0.015
-     - power misses (1.27), left out
+     - 0.50, 0.71, 1.27 (left out)
    * - sd_nor2/hi
-     - 0.47
-     - 0.48
+     - 0.52
+     - 0.33
      - +0.0068
      - -0.1673
      - 0.015
-     - pass
+     - 0.47, 0.48, 0.45
    * - sd_buf/lo
-     - 0.13
-     - 0.31
-     - -0.0005
+     - 0.11
+     - 0.40
+     - +0.0001
      - -0.0443
      - 0.015
-     - pass
+     - 0.13, 0.31, 0.03
    * - sd_buf/hi
-     - 0.14
-     - 0.14
-     - -0.0005
+     - 0.06
+     - 0.16
+     - +0.0003
      - -0.0588
      - 0.015
-     - pass
+     - 0.14, 0.14, 0.03
    * - sd_lhstd/lo
-     - 0.09
-     - 0.20
-     - -0.1444
+     - 0.12
+     - 0.16
+     - -0.0432
      - -2.1415
      - 0.14
-     - power misses (1.03), left out
+     - 0.09, 0.20, 1.03 (left out)
    * - sd_lhstd/hi
-     - 0.11
-     - 0.22
-     - -0.0606
+     - 0.05
+     - 0.17
+     - -0.0228
      - -2.0149
      - 0.14
-     - pass
+     - 0.11, 0.22, 0.43
    * - sd_ndls/lo
-     - 0.13
-     - 0.16
-     - -0.1571
+     - 0.12
+     - 0.14
+     - -0.0355
      - -7.1233
      - 0.14
-     - power misses (1.12), left out
+     - 0.13, 0.16, 1.12 (left out)
    * - sd_ndls/hi
-     - 0.11
-     - 0.11
-     - -0.1155
+     - 0.07
+     - 0.08
+     - -0.0262
      - -5.1640
      - 0.14
-     - pass
+     - 0.11, 0.11, 0.82
    * - sd_dsls/lo
-     - 0.97
-     - 0.17
-     - -0.0020
+     - 0.23
+     - 0.16
+     - -0.0014
      - -0.2155
      - 0.14
-     - pass
+     - 0.97, 0.17, 0.01
    * - sd_dsls/hi
-     - 1.94
+     - 0.10
      - 0.20
-     - -0.0050
+     - -0.0047
      - -0.6582
      - 0.14
-     - delay misses (1.94), left out
+     - 1.94 (left out), 0.20, 0.04
 
-Every worst entry lies at a held-out sample. On the aged mission corners alone the worst delay share is 0.27
-(sd_dsls/lo at lo_1mo), the worst slew share 0.17 and the worst power share 0.17. The fit is close at the
-reference workload and loses accuracy as the probabilities move towards the ends of their span.
+Every part passes, and none is left out. Every worst entry lies at a held-out sample except sd_nor2/lo's
+power, whose worst error of -0.0081 uW (0.54 of the bound) is at lo_10y. On the aged mission corners the
+worst delay share is 0.15 and the worst slew share 0.29, both sd_nor2/lo at lo_10y.
 
 The table below gives each part's worst entry over its held-out samples, as a share of its bound, from the
 same run. A negative error means that method B is below the direct run.
@@ -291,97 +331,83 @@ same run. A negative error means that method B is below the direct run.
      - Point
      - Worst entry
    * - sd_inv/lo
-     - 0.22
+     - 0.56
      - 10 y, 0.9
-     - A rise_transition at 0.023 ns and 0.5 fF, 40.90 against 40.46 ps (+0.45 ps, +1.11 %)
+     - A rise_transition at 0.123 ns and 1.17 fF, 58.09 against 59.76 ps (-1.66 ps, -2.78 %)
    * - sd_inv/hi
-     - 0.21
+     - 0.29
      - 10 y, 0.9
-     - A cell_rise at 1.5 ns and 0.5 fF, 457.41 against 452.69 ps (+4.73 ps, +1.04 %)
+     - A rise_transition at 0.123 ns and 2.72 fF, 60.51 against 61.38 ps (-0.88 ps, -1.43 %)
    * - sd_nand2/lo
-     - 0.48
-     - 10 y, (0.9, 0.1)
-     - A rise_transition at 1.5 ns and 50 fF, 1388.10 against 1422.59 ps (-34.49 ps, -2.42 %)
+     - 0.47
+     - 10 y, (0.1, 0.9)
+     - B rise_transition at 0.283 ns and 2.32 fF, 119.42 against 122.28 ps (-2.86 ps, -2.34 %)
    * - sd_nand2/hi
-     - 0.54
+     - 0.27
      - 10 y, (0.1, 0.9)
-     - B rise_transition at 0.053 ns and 0.5 fF, 40.85 against 39.77 ps (+1.08 ps, +2.70 %)
+     - B rise_transition at 0.123 ns and 2.32 fF, 68.54 against 69.48 ps (-0.95 ps, -1.36 %)
    * - sd_nor2/lo
-     - 1.27
-     - 10 y, (0.1, 0.9)
-     - study power, 2.4810 against 2.5000 uW (-0.0190 uW)
+     - 0.35
+     - 10 y, (0.2, 0.3)
+     - A rise_transition at 0.651 ns and 1.02 fF, 205.05 against 208.75 ps (-3.69 ps, -1.77 %)
    * - sd_nor2/hi
-     - 0.48
-     - 10 y, (0.9, 0.1)
-     - B rise_transition at 0.283 ns and 8.66 fF, 335.66 against 343.88 ps (-8.22 ps, -2.39 %)
+     - 0.52
+     - 10 y, (0.1, 0.9)
+     - B cell_rise at 1.5 ns and 0.5 fF, 512.74 against 526.35 ps (-13.61 ps, -2.59 %)
    * - sd_buf/lo
-     - 0.31
+     - 0.40
      - 10 y, 0.1
-     - A fall_transition at 0.651 ns and 0.5 fF, 38.56 against 37.94 ps (+0.62 ps, +1.63 %)
+     - A fall_transition at 0.651 ns and 0.5 fF, 38.73 against 37.94 ps (+0.79 ps, +2.08 %)
    * - sd_buf/hi
-     - 0.14
-     - 10 y, 0.9
-     - A cell_fall at 1.5 ns and 0.5 fF, 657.40 against 652.76 ps (+4.64 ps, +0.71 %)
-   * - sd_lhstd/lo
-     - 1.03
-     - 10 y, 0.9
-     - study power, 26.8936 against 27.0380 uW (-0.1444 uW)
-   * - sd_lhstd/hi
-     - 0.43
+     - 0.16
      - 10 y, 0.1
-     - study power, 28.3270 against 28.3876 uW (-0.0606 uW)
+     - A fall_transition at 0.283 ns and 0.5 fF, 23.71 against 23.40 ps (+0.31 ps, +1.34 %)
+   * - sd_lhstd/lo
+     - 0.31
+     - 10 y, 0.9
+     - study power, 26.9948 against 27.0380 uW (-0.0432 uW)
+   * - sd_lhstd/hi
+     - 0.17
+     - 10 y, 0.9
+     - A rise_transition at 1.5 ns and 0.5 fF, 25.63 against 25.29 ps (+0.35 ps, +1.37 %)
    * - sd_ndls/lo
-     - 1.12
-     - 10 y, 0.9
-     - study power, 34.1880 against 34.3451 uW (-0.1571 uW)
+     - 0.25
+     - 10 y, 0.1
+     - study power, 34.9715 against 35.0070 uW (-0.0355 uW)
    * - sd_ndls/hi
-     - 0.82
+     - 0.19
      - 10 y, 0.9
-     - study power, 39.1110 against 39.2264 uW (-0.1155 uW)
+     - study power, 39.2002 against 39.2264 uW (-0.0262 uW)
    * - sd_dsls/lo
-     - 0.97
-     - 10 y, 0.9
-     - A cell_fall at 1.5 ns and 0.5 fF, 151.68 against 144.64 ps (+7.03 ps, +4.86 %)
+     - 0.23
+     - 1 y, 0.9
+     - A cell_fall at 1.5 ns and 0.5 fF, 51.49 against 50.91 ps (+0.58 ps, +1.15 %)
    * - sd_dsls/hi
-     - 1.94
+     - 0.20
      - 10 y, 0.9
-     - A cell_fall at 1.5 ns and 0.5 fF, 50.46 against 46.01 ps (+4.45 ps, +9.68 %)
+     - A fall_transition at 0.01 ns and 0.5 fF, 16.21 against 16.61 ps (-0.40 ps, -2.42 %)
 
-Both sd_dsls entries are the fall at the slowest slew and smallest load, where the output falls before the
-input's midpoint. The fresh value there is -144.7 ps at hi, and the direct run at 10 y and 0.9 gives
-+46.0 ps. The fitted change of 195.1 ps is 4.45 ps (2.3 %) too large, and the 2 ps floor of the small aged
-value holds.
+The sd_dsls fall at the slowest slew and smallest load is the entry where the output falls before the
+input's midpoint. Its fresh value at hi is -144.7 ps and the direct run at 10 y and 0.9 gives +46.0 ps,
+where the earlier basis was 4.45 ps too high (1.94 of the bound). With the stress ratios the worst delay
+entry of sd_dsls/hi is 0.10 of its bound, so that entry now lies within it.
 
 5. Parts left out
 =================
 
-Four parts miss and are left out of method B's results. ``sidrift fit score`` writes no model for them,
-and each stands in ``signoff/pending`` as ``method-b:left-out:CELL/PAIR`` with its measured error.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 82
-
-   * - Part
-     - Miss
-   * - sd_nor2/lo
-     - study power, 1.27 of the bound at 10 y, (0.1, 0.9)
-   * - sd_lhstd/lo
-     - study power, 1.03 of the bound at 10 y, 0.9
-   * - sd_ndls/lo
-     - study power, 1.12 of the bound at 10 y, 0.9
-   * - sd_dsls/hi
-     - cell_fall, 1.94 of the bound at 10 y, 0.9
+No part is left out. ``sidrift fit score`` still fails when a part misses unless the part is named in the
+``[left_out]`` table of ``config/fit.toml`` and stands in ``signoff/pending`` as
+``method-b:left-out:CELL/PAIR`` with its measured error, and it fails when a left-out part passes.
 
 6. Speed
 ========
 
 The time of method A is the mean wall time of ``characterise`` over the part's held-out runs, one ngspice
 process each. The time of method B is the mean of 200 evaluations of the part's whole tables and power at
-its 10 y corner, from the fitted model in memory. Both come from the run of section 4, method A's from its
-samples step and method B's from its score step, with eight workers on eight cores. Method A took 2.2 to
-8.1 s and method B 0.25 to 0.46 ms. The ratio was 7196 (sd_inv/hi) to 26398 (sd_nor2/hi), above the goal
-of 1000 for every part.
+its 10 y corner, from the fitted model in memory, with its ratio polynomials. Method A's time comes from
+the samples step of section 3, which ran five workers on eight cores beside other jobs, and method B's from
+the score step of section 4. Method A took 3.5 to 15.6 s and method B 76 to 216 us. The ratio was 21668
+(sd_inv/lo) to 180034 (sd_lhstd/hi), above the goal of 1000 for every part.
 
 7. CI
 =====
@@ -392,9 +418,8 @@ whole-grid runs in all, against 400 for all seven cells.
 
 Two planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries of ``signoff/sidrift.toml``.
 Each refits the stored samples of the CI cells with ``make fit-score`` and must make the gate fail. The
-table below gives the misses of ``sidrift fit score --ci`` in a copy of commit 9f77695 with each patch
-applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in the clean-clone
-CI run of that commit.
+table below gives the misses of ``sidrift fit score --ci`` in a copy of commit 4d5c4d3 with each patch
+applied, refitting the first 24 draws of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +428,7 @@ CI run of that commit.
    * - Fault
      - Miss
    * - fit_ignores_probability
-     - delay and slew of sd_nand2 at both pairs, sd_nor2/hi and sd_lhstd/hi, and the power of the last
-       two, up to 3.75 of the bound (sd_nand2/lo B rise_transition at 10 y, (0.1, 0.9))
+     - delay and slew of all six parts and the power of sd_nor2 and sd_lhstd at both pairs, up to 4.19 of
+       the bound (sd_nand2/lo B rise_transition at 10 y, (0.1, 0.9))
    * - fit_power_zero
-     - power of sd_nor2/hi (11.2 of the bound) and sd_lhstd/hi (14.4)
+     - power of sd_nor2/lo (12.2 of the bound), sd_nor2/hi (11.2), sd_lhstd/lo (15.3) and sd_lhstd/hi (14.4)

@@ -92,8 +92,8 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `sta/sidrift_CORNER/`                 | OpenSTA power, timing and limit checks, script and log          |
 | `run/workerN/`                        | ngspice decks and logs, one folder per worker                   |
 | `signoff/sidrift/`                    | sign-off's report.json and the logs of its tools                |
-| `fit/samples/PAIR/CELL.csv`           | method B's training and held-out runs: dVref, probabilities, study power and every table entry |
-| `fit/model/PAIR/CELL.json`            | method B's fitted coefficients                                   |
+| `fit/samples/PAIR/CELL.csv`           | method B's training and held-out runs: dVref, probabilities, the shift of every aged pMOS, study power and every table entry |
+| `fit/model/PAIR/CELL.json`            | method B's fitted coefficients, stress-ratio polynomials and principal axes |
 | `fit/score.csv`, `fit/report.md`      | method B's worst error of each kind on unseen points, the power change and the speed ratio |
 | `fit/study.csv`                       | method B's error against degree and sample count (`make fit-study`) |
 | `sdc/sidrift_CORNER.sdc`              | per-cell late and early cell delay derates of one corner, for the pair's fresh library |
@@ -188,7 +188,9 @@ of the plan that is not built yet.
 
 The characteriser is held to the kit's own tables by `signoff/kit.toml`: sign-off's median error of the
 extracted kit cells against the kit's timing tables must be at most the specification's 10 % at each kit
-corner. The method, the results and the parts left out are in `doc/kit_reference.rst`.
+corner. The method, the results and the parts left out are in "Characteriser against the kit's own
+tables", under `doc/`, whose two tables of section 2 `make kit-report` writes to
+`build/report/kit_reference.rst` from sign-off's output in `build/signoff/kit`.
 
 Method C gates nothing. `sidrift derate` reports its error, writes the derate SDC and compares the test ALU's
 paths, and fails on a missing or unreadable input, an OpenSTA message outside the reading of an SDC, and a

@@ -176,7 +176,7 @@ def test_derate_writes_both_sdcs_and_times_the_alu(built, tmp_path, capsys):
     assert sidrift(built, "derate", "--pending", str(listing(tmp_path))) == 0
     output = capsys.readouterr().out
 
-    # d(t) by hand from the study tables
+    # d(t) computed here from the study tables
     factor = (study_figure(built, "lo_10y", "sd_inv", "tau_prop_ps")
               / study_figure(built, "lo_0", "sd_inv", "tau_prop_ps"))
     assert factor > 1.05

@@ -419,7 +419,11 @@ whole-grid runs in all, against 400 for all seven cells.
 Two planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries of ``signoff/sidrift.toml``.
 Each refits the stored samples of the CI cells with ``make fit-score`` and must make the gate fail. The
 table below gives the misses of ``sidrift fit score --ci`` in a copy of commit 4d5c4d3 with each patch
-applied, refitting the first 24 draws of section 3.
+applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in the clean-clone
+CI run of commit bf6f860.
+
+``make fit-ci`` took 1195 s at commit bf6f860 and 1198 s at commit 20f3886, each in its own clean clone on two
+cores (``taskset``), run at the same time on separate cores with the same libraries copied in.
 
 .. list-table::
    :header-rows: 1

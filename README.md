@@ -24,7 +24,8 @@ itself runs from `src/`.
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
-seven cells at both pairs.
+seven cells at both pairs. `.ci/run` took 45 min 27 s on two cores (`taskset -c 0,1`, empty HOME) in a clean
+clone of commit bf6f860, while other jobs ran on the machine's other cores.
 
 A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
 and the elapsed time, and one line per corner when its files are written.

@@ -27,12 +27,13 @@ TT      = "tt_025C_1v80"
 
 def run(*argv):
     """python -m sidrift in this process, because a new interpreter spends about 3 s importing scikit-learn."""
-    # The command line takes SIGTERM for itself, so pytest's handler is put back
-    handler = signal.getsignal(signal.SIGTERM)
+    # The command line takes SIGTERM and SIGINT for itself, so pytest's handlers are put back
+    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
     try:
         return main([str(word) for word in argv])
     finally:
-        signal.signal(signal.SIGTERM, handler)
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
 
 
 def sidrift(out, *arguments, mission=MISSION):

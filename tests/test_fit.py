@@ -397,6 +397,7 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     (lambda text: text.replace("p_A", "p_B"), "header"),
     (lambda text: text.replace("dvth_XMP", "dvth_XMN"), "header"),
     (lambda text: text.replace(",0.1137,", ",-0.1137,"), "shift is negative"),
+    (lambda text: text.replace("train,train00,0.12,", "train,train00,0,"), "dVref is not positive"),
     (lambda text: "", "header"),
 ])
 def test_a_garbled_run_file_fails(root, mission, tmp_path, change, message):

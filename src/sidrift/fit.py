@@ -164,8 +164,8 @@ def load(path, mission):
         if cell not in mission.cells or pair not in pairs or not isinstance(reason, str) or not reason.strip():
             raise FitError(f"{path}: left_out item {item!r} must be CELL/PAIR with a reason")
         left_out[item] = reason
-    return Settings(path, degree, components, ratio_degree, samples, seed, (float(span[0]), float(span[1])), span_times,
-                    (float(probability[0]), float(probability[1])), margin_pct, margin_probability,
+    return Settings(path, degree, components, ratio_degree, samples, seed, (float(span[0]), float(span[1])),
+                    span_times, (float(probability[0]), float(probability[1])), margin_pct, margin_probability,
                     held_out_times, held_out, tuple(cells), left_out)
 
 
@@ -461,7 +461,9 @@ def read_runs(path, part):
         dvref, seconds = numbers[:2]
         probabilities = tuple(numbers[2:2 + inputs])
         shifts = dict(zip(devices, numbers[2 + inputs:2 + inputs + len(devices)]))
-        if dvref <= 0 or any(value < 0 for value in shifts.values()):
+        if dvref <= 0:
+            raise FitError(f"{path}:{number}: dVref is not positive")
+        if any(value < 0 for value in shifts.values()):
             raise FitError(f"{path}:{number}: a shift is negative")
         elapsed = numbers[2 + inputs + len(devices)]
         values = numbers[3 + inputs + len(devices):]
@@ -529,8 +531,7 @@ class Ratios:
 
     def ratios(self, probabilities):
         values = numpy.asarray(probabilities, dtype=float).reshape(-1, self.powers.shape[1])
-        monomials = numpy.prod(values[:, None, :] ** self.powers[None, :, :], axis=2)
-        return numpy.maximum(monomials @ self.coefficients, 0.0) ** bti.EXPONENT
+        return numpy.maximum(monomials(values, self.powers) @ self.coefficients, 0.0) ** bti.EXPONENT
 
     def coordinates(self, probabilities):
         return (self.ratios(probabilities) - self.mean) @ self.axes.T
@@ -538,6 +539,11 @@ class Ratios:
     def to_dict(self):
         return {"devices": self.devices, "powers": self.powers.tolist(), "coefficients": self.coefficients.tolist(),
                 "mean": self.mean.tolist(), "axes": self.axes.tolist()}
+
+
+def monomials(values, powers):
+    """Each row of values raised to each row of powers, multiplied out."""
+    return numpy.prod(values[:, None, :] ** powers[None, :, :], axis=2)
 
 
 # Principal axes whose singular value is below this share of the largest
@@ -558,8 +564,8 @@ def fit_ratios(part, runs, degree, components):
     powers = PolynomialFeatures(degree, include_bias=True).fit(probabilities).powers_
     if len(runs) < len(powers):
         raise FitError(f"{part.name}: {len(runs)} samples cannot fit the {len(powers)} terms of the stress ratios")
-    monomials = numpy.prod(probabilities[:, None, :] ** powers[None, :, :], axis=2)
-    coefficients, *_ = numpy.linalg.lstsq(monomials, measured ** (1.0 / bti.EXPONENT), rcond=None)
+    coefficients, *_ = numpy.linalg.lstsq(monomials(probabilities, powers), measured ** (1.0 / bti.EXPONENT),
+                                          rcond=None)
 
     # Principal axes of the fitted ratios
     ratios = Ratios(devices, powers, coefficients, numpy.zeros(len(devices)), numpy.zeros((0, len(devices))))

@@ -489,8 +489,8 @@ faults. The table below gives each with what covers it now. The method B figures
      - The handler for SIGTERM and SIGINT records the signal and ends every running ngspice, and the stop
        is raised where results are awaited. The exit code is 128 plus the signal number.
      - ``test_stop_during_a_log_record_is_kept`` and ``test_interrupt_ends_the_running_ngspice``. The
-       part-way stop test passed 20 of 20 runs beside two busy loops on its two cores, and 13 of 20 on the
-       earlier code.
+       part-way stop test passed 20 of 20 runs at commit 2af454f beside two busy loops on its two cores, and
+       13 of 20 at commit 20f3886.
    * - 44
      - No test ran ``sidrift refine`` or ``sidrift.kitreport``, so a mutant that dropped the worker pool of
        ``command_refine`` and one that dropped the kit report's table list left every test green.

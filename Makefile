@@ -29,10 +29,12 @@ libs: $(ENVIRONMENT)
 	$(SIDRIFT) corners
 
 # One corner only; a planted fault's build needs its netlists and Liberty
-# alone, because a faulty model can be too slow for the study's window
+# alone, because a faulty model can be too slow for the study's window.
+# CELLS gives a partial library of those cells, so that a planted fault's
+# build remakes only the cell its fault is judged on.
 corner: $(ENVIRONMENT)
 	@test -n "$(CORNER)" || { echo "make corner needs CORNER=NAME"; exit 1; }
-	$(SIDRIFT) corners $(if $(filter no,$(FIGURES)),--no-figures) $(CORNER)
+	$(SIDRIFT) corners $(if $(filter no,$(FIGURES)),--no-figures) $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
 # Refresh the committed aged netlists from a full build
 aged: libs

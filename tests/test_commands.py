@@ -84,6 +84,44 @@ def test_sweep_measures_the_applied_shift_of_every_device(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------
+# Partial corners
+# ----------------------------------------------------------------------
+
+def test_partial_corner_holds_the_named_cell_alone(tmp_path, caplog):
+    # lo_0 is the first unaged corner, whose whole build writes the Verilog models
+    assert sidrift(tmp_path, "corners", "--no-figures", "lo_0", "--cells", "sd_inv", mission=SMALL) == 0
+    text = (tmp_path / "lib" / "sidrift_lo_0.lib").read_text()
+    assert re.findall(r"^  cell \((\w+)\)", text, re.MULTILINE) == ["sd_inv"]
+    assert "Partial build of sd_inv alone, made with --cells." in text
+    assert "The whole library of corner lo_0 is made without --cells." in text
+    assert [path.name for path in (tmp_path / "aged" / "lo_0").iterdir()] == ["sd_inv.spice"]
+    assert {row["cell"] for row in rows(tmp_path / "results" / "shifts" / "lo_0.csv")} == {"sd_inv"}
+    assert not (tmp_path / "results" / "study").exists()
+    assert not (tmp_path / "verilog").exists()
+    assert not (tmp_path / "lib" / "sidrift_lo_10y.lib").exists()
+    assert "partial build: the Liberty of lo_0 holds sd_inv only" in caplog.text
+
+
+def test_whole_corner_has_no_partial_note(built):
+    for path in (built / "lib").glob("*.lib"):
+        text = path.read_text()
+        assert "--cells" not in text and "Partial build" not in text, path
+        assert len(re.findall(r"^  cell \(", text, re.MULTILINE)) == 4, path
+
+
+def test_partial_corner_of_an_unknown_cell_fails(tmp_path, caplog):
+    assert sidrift(tmp_path, "corners", "lo_0", "--cells", "sd_inv", "sd_xor2", mission=SMALL) == 1
+    assert f"sd_xor2 is not a cell of {SMALL}" in caplog.text
+    assert not (tmp_path / "lib").exists()
+
+
+def test_partial_build_of_every_corner_is_refused(tmp_path, caplog):
+    assert sidrift(tmp_path, "corners", "--cells", "sd_inv", mission=SMALL) == 1
+    assert "--cells needs the corners named" in caplog.text
+    assert not (tmp_path / "lib").exists()
+
+
+# ----------------------------------------------------------------------
 # Grid midpoints
 # ----------------------------------------------------------------------
 

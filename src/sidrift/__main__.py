@@ -33,7 +33,7 @@ def chosen_corners(arguments, mission):
 def command_corners(arguments):
     mission = config.load(arguments.config)
     build.build(mission, chosen_corners(arguments, mission), arguments.out, workers(arguments),
-                everything=not arguments.corners, figures=not arguments.no_figures)
+                everything=not arguments.corners, figures=not arguments.no_figures, cells=arguments.cells)
 
 
 def command_sweep(arguments):
@@ -272,6 +272,8 @@ def main(argv=None):
     corners_command.add_argument("corners", nargs="*", help="corner names such as lo_10y (default: every corner)")
     corners_command.add_argument("--no-figures", action="store_true",
                                  help="leave out the study's power runs and study tables")
+    corners_command.add_argument("--cells", nargs="+", default=None,
+                                 help="build only these cells, into a partial library of each named corner")
     corners_command.set_defaults(run=command_corners)
 
     sweep_command = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")

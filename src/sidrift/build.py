@@ -31,12 +31,18 @@ ERRORS = (characterise.CharacterisationError, spice.SpiceError, study.StudyError
 class Library:
     cells: dict
     functions: dict
+    partial: bool = False
 
     @classmethod
-    def load(cls, mission):
+    def load(cls, mission, names=None):
+        """Every cell of the mission, or only the named ones."""
+        unknown = [name for name in names or [] if name not in mission.cells]
+        if unknown:
+            raise BuildError(f"{unknown[0]} is not a cell of {mission.path}")
+        chosen = [name for name in mission.cells if names is None or name in names]
         cells = {}
         functions = {}
-        for name in mission.cells:
+        for name in chosen:
             cells[name] = netlist.parse(CELLS / f"{name}.spice", expect=name)
             functions[name] = logic.read(CELLS / f"{name}.v")
             ports = set(cells[name].inputs) | set(cells[name].outputs)
@@ -44,7 +50,7 @@ class Library:
             if ports != declared:
                 raise netlist.NetlistError(f"{CELLS / (name + '.spice')}: signal ports {sorted(ports)} differ "
                                            f"from the Verilog model's {sorted(declared)}")
-        return cls(cells, functions)
+        return cls(cells, functions, len(chosen) < len(mission.cells))
 
 
 def stress_voltage(device, pair, vgs=None):
@@ -185,7 +191,7 @@ def write_corner(mission, corner, library, ages, results, staged, out, origin):
         tau_01, tau_10 = study.tau_prop(model, study.centre(mission.slews_ns),
                                         study.centre(mission.loads_pf[cell]))
         figures.append(study.Figures(cell, name, tau_01, tau_10, power))
-    text = liberty.library(f"sidrift_{name}", corner, mission, models, ages, origin)
+    text = liberty.library(f"sidrift_{name}", corner, mission, models, ages, origin, library.partial)
 
     (out / "aged").mkdir(parents=True, exist_ok=True)
     os.replace(staged, out / "aged" / name)
@@ -195,7 +201,7 @@ def write_corner(mission, corner, library, ages, results, staged, out, origin):
     write_file(out / "lib" / f"sidrift_{name}.lib", text)
 
     # Verilog specify delays come from the first pair's unaged library
-    if corner == mission.corners[0] and corner.time.seconds == 0:
+    if not library.partial and corner == mission.corners[0] and corner.time.seconds == 0:
         for cell in library.cells:
             source = (CELLS / f"{cell}.v").read_text()
             write_file(out / "verilog" / f"{cell}.v", verilog.with_specify(source, results[cell][0]))
@@ -206,17 +212,24 @@ def write_corner(mission, corner, library, ages, results, staged, out, origin):
 # Build
 # ----------------------------------------------------------------------
 
-def build(mission, corners, out, workers, everything=False, figures=True):
+def build(mission, corners, out, workers, everything=False, figures=True, cells=None):
     """Aged netlists, method A, study figures and one Liberty file for each corner.
 
     Every corner is written as soon as its cells finish; a failed cell leaves
     its corner out and the others are still written. Without figures the
     study's power runs are left out, and so is each corner's study table.
+    Named cells give a partial build, whose corner outputs hold those cells
+    alone and which leaves the Verilog specify files as they are.
     """
     out = Path(out)
-    library = Library.load(mission)
+    if everything and cells is not None:
+        raise BuildError("--cells needs the corners named, since the library of every corner is built whole")
+    library = Library.load(mission, cells)
     for note in mission.notes:
         log.warning("%s", note)
+    if library.partial:
+        log.warning("partial build: the Liberty of %s holds %s only; build without --cells for the whole library",
+                    ", ".join(corner.name for corner in corners), ", ".join(library.cells))
     origin = liberty.origin(mission)
 
     # Shifts of every corner, before anything is removed

@@ -40,16 +40,21 @@ The make variables and options below change what is built and where.
 | `FIT_STUDY_SAMPLES`     | `48`                  | training draws that `make fit-study` simulates per cell and pair |
 | `CORNER`                |                       | corner of `make corner`, such as `lo_10y`                    |
 | `FIGURES`               | `yes`                 | `no` leaves the study figures out of `make corner`           |
+| `CELLS`                 | every cell            | cells of `make corner`, which then writes a partial library  |
 | `SIDRIFT_WORKERS`       | every core            | parallel ngspice runs, one thread each                       |
 | `--workers N`           | `SIDRIFT_WORKERS`     | the same, given to `python -m sidrift`                       |
 | `BASE_PYTHON`           | `python3`             | interpreter that makes `.venv`                               |
 
 Other targets serve the work on one part. `make corner CORNER=lo_10y` rebuilds one corner, and with
-`FIGURES=no` it leaves out the study's power runs and table, as a planted fault's build does, because a
-faulty model can make a cell too slow for the study's 4 ns window. `make aged` rebuilds every corner and refreshes the committed aged netlists under
-`cells/aged` and the specify delays of the Verilog models. `python -m sidrift refine CORNER...` (with
-`PYTHONPATH=src`) simulates every grid midpoint of built corners and reports the interpolation error against
-the 5 % or 2 ps bound in `build/results/refine.csv`.
+`FIGURES=no` it leaves out the study's power runs and table, as a planted fault's build does, because a faulty
+model can make a cell too slow for the study's 4 ns window. With `CELLS=sd_inv` (`--cells` of
+`python -m sidrift corners`) only the named cells are characterised. The corner's Liberty file, aged netlists
+and shift table then hold those cells alone, the Liberty header says that the library is partial, and the
+Verilog models are not written. The planted faults' builds use it, because each fault is judged on sd_inv
+alone. A partial build needs its corners named. `make aged` rebuilds every corner and refreshes the committed
+aged netlists under `cells/aged` and the specify delays of the Verilog models.
+`python -m sidrift refine CORNER...` (with `PYTHONPATH=src`) simulates every grid midpoint of built corners
+and reports the interpolation error against the 5 % or 2 ps bound in `build/results/refine.csv`.
 
 Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell
 at both pairs and then fits and scores them; `make fit-ci` does the same for the CI cells of

@@ -305,3 +305,58 @@ def test_voltage_ranges_span_the_pairs_in_either_order(mission):
     for text in (forward, backward):
         assert "input_voltage_range (1.2, 1.4);" in text
         assert "output_voltage_range (1.6, 1.8);" in text
+
+
+# ----------------------------------------------------------------------
+# Cell models read back
+# ----------------------------------------------------------------------
+
+def unrounded():
+    """A cell whose capacitances, leakage and transitions carry more than six digits."""
+    cell = model()
+    cell.capacitance = {"A": (0.00181132449, 0.00181107121)}
+    cell.leakage = {"!A": 0.0213456789, "A": 12.3456549}
+    cell.arcs["A"].tables["rise_transition"] = numpy.array([[0.0212345678, 0.0812345678],
+                                                            [0.0312345678, 0.1212345678]])
+    return cell
+
+
+def test_a_library_read_back_and_written_again_is_the_same_file(mission):
+    corner = Corner(mission.pairs[0], MissionTime("0", 0.0))
+    text = liberty.library("sidrift_lo_0", corner, mission, [unrounded()], {}, ORIGIN)
+    models = readback.cell_models_of(text)
+    assert list(models) == ["sd_inv"]
+    again = liberty.library("sidrift_lo_0", corner, mission, list(models.values()), {}, ORIGIN)
+    assert again == text
+    back = models["sd_inv"]
+    assert (back.inputs, back.output, back.function, back.input_supply, back.ground) == (["A"], "Y", "!A", "VDDL",
+                                                                                        "VSS")
+    assert back.capacitance == {"A": (0.00181132, 0.00181107)}
+    assert back.arcs["A"].tables["cell_fall"].tolist() == [[1.1, 1.2], [1.3, 1.4]]
+    assert back.arcs["A"].tables["fall_power"].tolist() == [[5.1, 5.2], [5.3, 5.4]]
+
+
+def test_the_mean_leakage_is_that_of_the_written_states(mission):
+    # 0.0213457 and 12.3457 as written average to 6.18352, where the unrounded
+    # states give 6.18350; the capacitances 0.00181132 and 0.00181107 give
+    # 0.00181119, where the unrounded ones give 0.00181120
+    corner = Corner(mission.pairs[0], MissionTime("0", 0.0))
+    text = liberty.library("sidrift_lo_0", corner, mission, [unrounded()], {}, ORIGIN)
+    assert "cell_leakage_power : 6.18352;" in text
+    assert "      capacitance : 0.00181119;" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      rise_capacitance : 0.0018;\n", "", "rise_capacitance is missing"),
+    ('      function : "!A";\n', "", "lacks its function"),
+    ("          values ( \\\n            \"5.1, 5.2\"", "          values ( \\\n            \"5.1, x\"", "not numbers"),
+    ("        related_pin : \"A\";\n        related_pg_pin", "        related_pin : \"B\";\n        related_pg_pin",
+     "no arc of its own"),
+    ('      when : "A";\n', "", "has no when"),
+])
+def test_a_garbled_cell_fails_to_read_back(mission, old, new, message):
+    corner = Corner(mission.pairs[0], MissionTime("0", 0.0))
+    text = liberty.library("sidrift_lo_0", corner, mission, [model()], {}, ORIGIN)
+    assert old in text
+    with pytest.raises(readback.ReadbackError, match=message):
+        readback.cell_models_of(text.replace(old, new, 1))

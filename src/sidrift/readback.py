@@ -10,10 +10,12 @@ from pathlib import Path
 import numpy
 from liberty.parser import parse_liberty
 
+from .characterise import Arc, CellModel
 from .liberty import LibertyError, Table
 
 SUPPLIES = ("VDDL", "VDDH", "VSS")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES  = ("rise_power", "fall_power")
 
 
 class ReadbackError(Exception):
@@ -108,6 +110,7 @@ class CellTiming:
     level_shifter: bool
     arcs: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
 
 
 def timing_tables(path):
@@ -119,7 +122,8 @@ def timing_tables(path):
         name = str(cell.args[0]).strip('"')
         if name in cells:
             raise ReadbackError(f"{path}: cell {name} appears twice")
-        timing = CellTiming(name, attribute_value(cell, "is_level_shifter") == "true")
+        timing = CellTiming(name, attribute_value(cell, "is_level_shifter") == "true",
+                            leakage=_leakage(cell, f"{path}: {name}"))
         for pin in cell.get_groups("pin"):
             capacitance = attribute_value(pin, "capacitance")
             if attribute_value(pin, "direction") == "input" and capacitance is not None:
@@ -158,6 +162,135 @@ def timing_tables(path):
     if not cells:
         raise ReadbackError(f"{path}: holds no cells")
     return str(library.args[0]).strip('"'), cells
+
+
+# ----------------------------------------------------------------------
+# Cell models
+# ----------------------------------------------------------------------
+
+def _table_values(library, group, kind, where, slews, loads):
+    """One table of a group as an array on the given grid."""
+    tables = group.get_groups(kind)
+    if len(tables) != 1:
+        raise ReadbackError(f"{where} has no single {kind}")
+    rows = index(library, tables[0], "index_1")
+    columns = index(library, tables[0], "index_2")
+    if rows != slews or columns != loads:
+        raise ReadbackError(f"{where} {kind} is not on the cell's grid {slews} x {loads}")
+    try:
+        values = numpy.array(tables[0].get_array("values"), dtype=float)
+    except (TypeError, ValueError):
+        raise ReadbackError(f"{where} {kind} values are not numbers") from None
+    if values.shape != (len(rows), len(columns)) or not numpy.all(numpy.isfinite(values)):
+        raise ReadbackError(f"{where} {kind} is not a finite {len(rows)} x {len(columns)} table")
+    return values
+
+
+def _number_of(group, name, where):
+    text = attribute_value(group, name)
+    if text is None:
+        raise ReadbackError(f"{where}: {name} is missing")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReadbackError(f"{where}: {name} {text!r} is not a number") from None
+    if not numpy.isfinite(value):
+        raise ReadbackError(f"{where}: {name} is not finite")
+    return value
+
+
+def _leakage(cell, where):
+    """Leakage power of every state, by its when."""
+    leakage = {}
+    for group in cell.get_groups("leakage_power"):
+        state = attribute_value(group, "when")
+        if state is None or state in leakage:
+            raise ReadbackError(f"{where}: a leakage_power has no when, or repeats {state}")
+        leakage[state] = _number_of(group, "value", f"{where} leakage {state}")
+    return leakage
+
+
+def _cell_model(library, cell, where):
+    name = str(cell.args[0]).strip('"')
+    supplies = [str(group.args[0]) for group in cell.get_groups("pg_pin")]
+    grounds = [supply for group, supply in zip(cell.get_groups("pg_pin"), supplies)
+               if attribute_value(group, "pg_type") == "primary_ground"]
+    if len(grounds) != 1:
+        raise ReadbackError(f"{where}: no single primary_ground pg_pin")
+    leakage = _leakage(cell, where)
+
+    inputs, outputs = [], []
+    for pin in cell.get_groups("pin"):
+        direction = attribute_value(pin, "direction")
+        if direction not in ("input", "output"):
+            raise ReadbackError(f"{where}/{pin.args[0]}: direction {direction} is neither input nor output")
+        (inputs if direction == "input" else outputs).append(pin)
+    if not inputs or len(outputs) != 1:
+        raise ReadbackError(f"{where}: needs inputs and one output pin")
+    output = outputs[0]
+    input_supplies = {attribute_value(pin, "related_power_pin") for pin in inputs}
+    if len(input_supplies) != 1 or None in input_supplies:
+        raise ReadbackError(f"{where}: inputs have no single related_power_pin")
+    function = attribute_value(output, "function")
+    output_supply = attribute_value(output, "related_power_pin")
+    if function is None or output_supply is None:
+        raise ReadbackError(f"{where}: output {output.args[0]} lacks its function or related_power_pin")
+
+    # Grid of the first delay table; every other table must be on it
+    timings = output.get_groups("timing")
+    if not timings:
+        raise ReadbackError(f"{where}: output {output.args[0]} has no timing group")
+    first = timings[0].get_groups("cell_rise")
+    if len(first) != 1:
+        raise ReadbackError(f"{where}: the first arc has no single cell_rise")
+    slews = index(library, first[0], "index_1")
+    loads = index(library, first[0], "index_2")
+
+    pins = [str(pin.args[0]) for pin in inputs]
+    model = CellModel(name, function, str(output.args[0]), pins, input_supplies.pop(), output_supply, supplies,
+                      grounds[0], slews, loads, leakage=leakage)
+    for pin in inputs:
+        pin_where = f"{where}/{pin.args[0]}"
+        model.capacitance[str(pin.args[0])] = (_number_of(pin, "rise_capacitance", pin_where),
+                                               _number_of(pin, "fall_capacitance", pin_where))
+    for group in timings:
+        related = attribute_value(group, "related_pin")
+        sense = attribute_value(group, "timing_sense")
+        arc_where = f"{where} arc {related}"
+        if related not in pins or related in model.arcs or sense not in ("positive_unate", "negative_unate",
+                                                                          "non_unate"):
+            raise ReadbackError(f"{arc_where}: no input of its own, or no timing_sense")
+        tables = {kind: _table_values(library, group, kind, arc_where, slews, loads) for kind in TIMING_TABLES}
+        model.arcs[related] = Arc(related, sense, {}, tables)
+    for group in output.get_groups("internal_power"):
+        related = attribute_value(group, "related_pin")
+        arc_where = f"{where} internal_power {related}"
+        if related not in model.arcs or "rise_power" in model.arcs[related].tables:
+            raise ReadbackError(f"{arc_where}: no arc of its own")
+        for kind in POWER_TABLES:
+            model.arcs[related].tables[kind] = _table_values(library, group, kind, arc_where, slews, loads)
+    missing = [pin for pin in pins if pin not in model.arcs or "rise_power" not in model.arcs[pin].tables]
+    if missing:
+        raise ReadbackError(f"{where}: input {missing[0]} has no arc or no internal_power")
+    return model
+
+
+def cell_models(path):
+    """Every cell of a written own-cell library, as the writer takes it."""
+    return cell_models_of(text_of(path), Path(path))
+
+
+def cell_models_of(text, name="library"):
+    library = parse(text, name)
+    models = {}
+    for cell in library.get_groups("cell"):
+        model = _cell_model(library, cell, f"{name}: {cell.args[0]}")
+        if model.name in models:
+            raise ReadbackError(f"{name}: cell {model.name} appears twice")
+        models[model.name] = model
+    if not models:
+        raise ReadbackError(f"{name}: holds no cells")
+    return models
 
 
 def _problems(library, name):

@@ -15,12 +15,13 @@ ENVIRONMENT  = $(VENV)/installed
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study kit kit-all \
-        kit-refine kit-report signoff kit-signoff pending clean
+.PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study \
+        fit-liberty-ci fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine kit-report signoff \
+        kit-signoff pending clean
 
 # Main job
 
-study: sweep libs fit kit map sta derate
+study: sweep libs fit kit map sta fit-read derate
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -58,16 +59,36 @@ derate: $(ENVIRONMENT)
 derate-test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests/test_derate_sta.py
 
-# Method B: samples of every cell at both pairs, then the fit and its score
-# on unseen points against method A's libraries and the held-out samples
+# Method B: samples of every cell at both pairs, the fit and its score on
+# unseen points against method A's libraries and the held-out samples, then
+# one library per mission corner written from the fit
 fit: $(ENVIRONMENT)
 	$(SIDRIFT) fit samples
 	$(SIDRIFT) fit score
+	$(SIDRIFT) fit liberty
 
 # The same configuration on the CI cells only
 fit-ci: $(ENVIRONMENT)
 	$(SIDRIFT) fit samples --ci
 	$(SIDRIFT) fit score --ci
+	$(SIDRIFT) fit liberty --ci
+
+# Method B libraries of the CI cells from the stored fits, optionally of one
+# mission corner; a planted fault in the written tables is judged this way
+fit-liberty-ci: $(ENVIRONMENT)
+	$(SIDRIFT) fit liberty --ci $(if $(CORNER),--corners $(CORNER))
+
+# Method B libraries read back, mapped and timed like method A's. The CI
+# cells hold no buffer, and ABC's mapper stops without one, so only the
+# libraries of every cell are mapped.
+fit-read: $(ENVIRONMENT)
+	$(PYTHON) -m sidrift.readback $(BUILD)/lib/fit/*.lib
+	$(PYTHON) -m sidrift.mapping --out $(BUILD)/map/fit $(BUILD)/lib/fit/*.lib
+	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta/fit $(BUILD)/lib/fit/*.lib
+
+fit-read-ci: $(ENVIRONMENT)
+	$(PYTHON) -m sidrift.readback $(BUILD)/lib/fit/ci/*.lib
+	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta/fit/ci $(BUILD)/lib/fit/ci/*.lib
 
 # Fit and score the stored samples again without simulating; a planted
 # fault in the fit is judged this way
@@ -101,13 +122,21 @@ kit-report: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci kit map sta derate signoff kit-signoff pending
+test: unit sweep libs fit-ci kit map sta fit-read-ci derate signoff fit-signoff kit-signoff pending
 
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run signoff/sidrift.toml
+
+# Method B libraries against the committed aged netlists: the CI cells, and
+# every cell after make study
+fit-signoff:
+	signoff run signoff/sidrift_fit.toml
+
+fit-signoff-all:
+	signoff run signoff/sidrift_fit_all.toml
 
 # The typical kit corner must hold the logic cells and pass
 kit-signoff: $(ENVIRONMENT)

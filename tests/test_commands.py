@@ -6,12 +6,14 @@ import csv
 import functools
 import json
 import re
+import shutil
 import signal
 from pathlib import Path
 
+import numpy
 import pytest
 
-from sidrift import config, kitcells, mapping, netlist, readback
+from sidrift import config, fit, kitcells, mapping, netlist, readback
 from sidrift.__main__ import main
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -19,6 +21,7 @@ CASES   = ROOT / "tests" / "cases"
 MISSION = CASES / "mission_commands.toml"
 SMALL   = CASES / "mission_small.toml"
 FIT     = CASES / "fit_commands.toml"
+EIGHT   = CASES / "fit_commands_eight.toml"
 KIT     = CASES / "kit" / "kit_small.toml"
 INV     = "sky130_fd_sc_hd__inv_1"
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -203,6 +206,47 @@ def test_fit_study_skips_what_the_stored_draws_cannot_fit(samples, capsys):
     assert [(row["part"], row["degree"], row["samples"]) for row in found] == [("sd_inv/lo", "1", "3")]
     assert all(float(found[0][column]) >= 0 for column in ("validation_delay", "delay_share", "power_share"))
     assert capsys.readouterr().out.startswith("sd_inv/lo      degree 1    3 samples  validation delay")
+
+
+def test_fit_liberty_entry_against_the_fit_and_method_a(built, tmp_path, capsys):
+    # A draw of eight that passes, in a copy so that the four-draw samples stay
+    samples = tmp_path / "build"
+    for folder in ("lib", "results"):
+        shutil.copytree(built / folder, samples / folder)
+    assert sidrift(samples, "fit", "--fit-config", str(EIGHT), "--ci", "samples") == 0
+    assert sidrift(samples, "fit", "--fit-config", str(EIGHT), "--ci", "--pending", str(listing(tmp_path)),
+                   "score") == 0
+    capsys.readouterr()
+    assert sidrift(samples, "fit", "--fit-config", str(EIGHT), "--ci", "liberty") == 0
+    written = samples / "lib" / "fit" / "ci" / "sidrift_fit_lo_10y.lib"
+    assert capsys.readouterr().out.splitlines()[-1].startswith(
+        f"sidrift_fit_lo_10y: 1 cells written to {written}, made in ")
+
+    # The entry that ages most: cell_rise at the largest load and least slew
+    fresh = readback.cell_models(samples / "lib" / "sidrift_lo_0.lib")["sd_inv"]
+    aged = readback.cell_models(samples / "lib" / "sidrift_lo_10y.lib")["sd_inv"]
+    model = readback.cell_models(written)["sd_inv"]
+    before, after = fresh.arcs["A"].tables["cell_rise"][0, -1], aged.arcs["A"].tables["cell_rise"][0, -1]
+    value = model.arcs["A"].tables["cell_rise"][0, -1]
+    assert after - before > 0.05
+
+    # The fit's own evaluation at the corner's dVref and the reference workload
+    stored = fit.read_stored(fit.model_path(samples, "lo", "sd_inv"), "sd_inv", "lo")
+    seconds = config.parse_time("10y", "test")
+    tables = {("A", name): fresh.arcs["A"].tables[name] for name in fit.TABLES}
+    evaluated, _ = fit.evaluate(stored.model, tables, 0.0, stored.reference.shift(seconds), (0.5,))
+    assert value == pytest.approx(evaluated[("A", "cell_rise")][0, -1], abs=1e-6)
+
+    # Method A within a quarter of the change: a swapped rise and fall or a
+    # change of the wrong sign is off by the whole change or more
+    assert abs(value - after) < 0.25 * (after - before)
+    assert abs(model.arcs["A"].tables["cell_fall"][0, -1] - after) > after - before
+
+    # At t = 0 method B is method A, entry for entry
+    unaged = readback.cell_models(samples / "lib" / "fit" / "ci" / "sidrift_fit_lo_0.lib")["sd_inv"]
+    for name, table in fresh.arcs["A"].tables.items():
+        assert numpy.array_equal(unaged.arcs["A"].tables[name], table)
+    assert unaged.leakage == fresh.leakage
 
 
 # ----------------------------------------------------------------------

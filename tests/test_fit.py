@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import math
 
 import numpy
 import pytest
@@ -42,7 +43,7 @@ def table(first):
 
 def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     assert settings.degree >= 1 and settings.samples >= 1
-    assert set(settings.ci_cells) >= {"sd_nand2", "sd_nor2", "sd_lhstd"}
+    assert set(settings.ci_cells) >= {"sd_inv", "sd_nand2", "sd_nor2", "sd_lhstd"}
     assert settings.held_out[1] == ((0.1,), (0.9,))
     assert {(0.1, 0.9), (0.9, 0.1), (0.2, 0.3)} <= set(settings.held_out[2])
     assert (limits.delay_pct, limits.delay_ps) == (5.0, 2.0)
@@ -59,7 +60,7 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     ("span         = [0.5, 1.1]", "span         = [1.1, 0.5]", "rising"),
     ("one   = [[0.1], [0.9]]", "one   = [[0.1, 0.2]]", "must hold 1"),
     ("two   = [[0.1, 0.9], [0.9, 0.1], [0.2, 0.3]]", "two   = [[0.1, 1.9]]", "outside"),
-    ('cells = ["sd_nand2", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
+    ('cells = ["sd_inv", "sd_nand2", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
     ("[left_out]", '[left_out]\n"sd_inv" = "no pair"', "CELL/PAIR"),
     ("seed         = 20261220", "seed         = 20261220\nwindow = 3", "unknown key"),
     ("seed         = 20261220", "", "seed is missing"),
@@ -130,6 +131,17 @@ def test_worst_picks_the_largest_share_in_either_order():
         fit.worst([])
 
 
+def test_worst_leakage_takes_the_larger_factor_either_way_and_order():
+    # 3.0 against 2.0 is a factor of 1.5 above; 2.0 against 3.2 is 1.6 below
+    above = fit.Leakage("lo_1y", "A", 3.0, 2.0)
+    below = fit.Leakage("lo_10y", "!A", 2.0, 3.2)
+    assert above.factor == pytest.approx(1.5) and below.factor == pytest.approx(1.6)
+    assert fit.worst_leakage([above, below]) is below
+    assert fit.worst_leakage([below, above]) is below
+    with pytest.raises(fit.FitError, match="no leakage"):
+        fit.worst_leakage([])
+
+
 def test_the_largest_power_change_keeps_its_sign_in_either_order():
     assert fit.largest_change([0.01, -0.02, 0.015]) == -0.02
     assert fit.largest_change([0.015, -0.02, 0.01]) == -0.02
@@ -184,6 +196,11 @@ def inverter_ratio(probability):
     return (1 - probability) ** bti.EXPONENT
 
 
+# Fresh leakage in nW; the synthetic runs' leakage of state A falls as
+# exp(-20 change), and that of !A stays
+LEAKAGE = {"!A": 0.02, "A": 80.0}
+
+
 def synthetic_runs(part, fresh, count, rule):
     runs = []
     rng = numpy.random.default_rng(7)
@@ -192,7 +209,8 @@ def synthetic_runs(part, fresh, count, rule):
         change = rule(dvref, inverter_ratio(probability))
         tables = {key: values + change * (1 + offset) for offset, (key, values) in enumerate(sorted(fresh.items()))}
         runs.append(fit.Run(fit.Point("train", f"train{index:02d}", dvref, 0.0, (probability,)), tables,
-                            2.7 + 10 * change, 1.0, {"XMP": dvref * inverter_ratio(probability)}))
+                            2.7 + 10 * change, 1.0, {"XMP": dvref * inverter_ratio(probability)},
+                            {"!A": 0.02, "A": 80.0 * math.exp(-20 * change)}))
     return runs
 
 
@@ -203,17 +221,20 @@ def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
     def rule(dvref, ratio):
         return dvref * (0.3 - 0.2 * ratio + 1.5 * dvref * ratio)
 
-    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, 2, 0.25, 2, 2)
+    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, LEAKAGE, 2, 0.25, 2, 2)
     tables, power = fit.evaluate(model, fresh, 2.7, 0.123, (0.37,))
     change = rule(0.123, inverter_ratio(0.37))
     for offset, key in enumerate(sorted(fresh)):
         assert tables[key] == pytest.approx(fresh[key] + change * (1 + offset), abs=1e-12)
     assert power == pytest.approx(2.7 + 10 * change, abs=1e-12)
+    leakage = fit.evaluate_leakage(model, LEAKAGE, 0.123, (0.37,))
+    assert leakage == pytest.approx({"!A": 0.02, "A": 80.0 * math.exp(-20 * change)}, rel=1e-12)
 
     # No age, no change: the fresh tables come back exactly
     tables, power = fit.evaluate(model, fresh, 2.7, 0.0, (0.37,))
     assert all(numpy.array_equal(tables[key], fresh[key]) for key in fresh)
     assert power == 2.7
+    assert fit.evaluate_leakage(model, LEAKAGE, 0.0, (0.37,)) == LEAKAGE
 
 
 def test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens(root, mission):
@@ -222,7 +243,7 @@ def test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens(root, missio
     part = part_of(root, mission)
     fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
     model = fit.train(part, synthetic_runs(part, fresh, 8, lambda dvref, ratio: 0.8 * dvref * ratio), fresh, 2.7,
-                      1, 0.25, 2, 2)
+                      LEAKAGE, 1, 0.25, 2, 2)
     tables, _ = fit.evaluate(model, fresh, 2.7, 0.2, (0.95,))
     # 0.8 x 0.2 V x 0.05 ** (1/6) = 0.16 x 0.60696 = 0.097114 ns on cell_fall, the first key
     assert tables[("A", "cell_fall")][0, 0] - fresh[("A", "cell_fall")][0, 0] == pytest.approx(0.097114, abs=1e-6)
@@ -266,7 +287,7 @@ def test_samples_without_study_power_train_the_tables_only(root, mission, tmp_pa
 
     runs = synthetic_runs(part, fresh, 6, rule)
     runs[2].power_uw = None
-    model = fit.train(part, runs, fresh, 2.7, 1, 0.25, 2, 2)
+    model = fit.train(part, runs, fresh, 2.7, LEAKAGE, 1, 0.25, 2, 2)
     assert model.power_samples == 5
     _, power = fit.evaluate(model, fresh, 2.7, 0.1, (0.4,))
     assert power == pytest.approx(2.7 + 10 * rule(0.1, inverter_ratio(0.4)), abs=1e-12)
@@ -277,7 +298,7 @@ def test_samples_without_study_power_train_the_tables_only(root, mission, tmp_pa
     for run in runs[:5]:
         run.power_uw = None
     with pytest.raises(fit.FitError, match="1 samples with a study power cannot fit 2 terms"):
-        fit.train(part, runs, fresh, 2.7, 1, 0.25, 2, 2)
+        fit.train(part, runs, fresh, 2.7, LEAKAGE, 1, 0.25, 2, 2)
 
 
 def test_too_few_samples_for_the_degree_fail(root, mission):
@@ -285,9 +306,9 @@ def test_too_few_samples_for_the_degree_fail(root, mission):
     fresh = {("A", name): table(0.1) for name in fit.TABLES}
     runs = synthetic_runs(part, fresh, 5, lambda dvref, ratio: dvref)
     with pytest.raises(fit.FitError, match="5 samples cannot fit 6 terms"):
-        fit.train(part, runs, fresh, 2.7, 3, 0.25, 2, 2)
+        fit.train(part, runs, fresh, 2.7, LEAKAGE, 3, 0.25, 2, 2)
     with pytest.raises(fit.FitError, match="no training"):
-        fit.train(part, [], fresh, 2.7, 1, 0.25, 2, 2)
+        fit.train(part, [], fresh, 2.7, LEAKAGE, 1, 0.25, 2, 2)
 
 
 # ----------------------------------------------------------------------
@@ -371,8 +392,10 @@ def test_near_needs_every_input_inside_its_margin(settings, dvref, probabilities
 def stored(root, mission, tmp_path):
     part = part_of(root, mission)
     tables = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
-    runs = [fit.Run(fit.Point("train", "train00", 0.12, 3.0e7, (0.3,)), tables, 2.75, 1.5, {"XMP": 0.1137}),
-            fit.Run(fit.Point("held", "held_1y_0.1", 0.15, 3.1e7, (0.1,)), tables, 2.76, 1.25, {"XMP": 0.1474})]
+    runs = [fit.Run(fit.Point("train", "train00", 0.12, 3.0e7, (0.3,)), tables, 2.75, 1.5, {"XMP": 0.1137},
+                    {"!A": 0.0213, "A": 31.5}),
+            fit.Run(fit.Point("held", "held_1y_0.1", 0.15, 3.1e7, (0.1,)), tables, 2.76, 1.25, {"XMP": 0.1474},
+                    {"!A": 0.0214, "A": 12.25})]
     path = tmp_path / "sd_inv.csv"
     fit.write_runs(path, part, runs)
     return part, path, runs
@@ -384,6 +407,7 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     assert [run.point for run in back] == [run.point for run in runs]
     assert back[1].power_uw == 2.76 and back[1].characterise_s == 1.25
     assert [run.shifts for run in back] == [{"XMP": 0.1137}, {"XMP": 0.1474}]
+    assert [run.leakage for run in back] == [{"!A": 0.0213, "A": 31.5}, {"!A": 0.0214, "A": 12.25}]
     # Nine significant digits are stored
     for key, values in runs[0].tables.items():
         assert numpy.allclose(back[0].tables[key], values, rtol=1e-9, atol=0)
@@ -398,6 +422,8 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     (lambda text: text.replace("dvth_XMP", "dvth_XMN"), "header"),
     (lambda text: text.replace(",0.1137,", ",-0.1137,"), "shift is negative"),
     (lambda text: text.replace("train,train00,0.12,", "train,train00,0,"), "dVref is not positive"),
+    (lambda text: text.replace(",31.5\n", ",0\n"), "leakage is not positive"),
+    (lambda text: text.replace("leakage_nw/A", "leakage_nw/B"), "header"),
     (lambda text: "", "header"),
 ])
 def test_a_garbled_run_file_fails(root, mission, tmp_path, change, message):
@@ -417,9 +443,10 @@ def test_a_missing_run_file_fails(root, mission, tmp_path):
 # ----------------------------------------------------------------------
 
 def test_method_a_tables_are_read_from_a_library(root, mission):
-    tables = fit.method_a(root / "tests" / "cases" / "fit_inv.lib", part_of(root, mission))
+    tables, leakage = fit.method_a(root / "tests" / "cases" / "fit_inv.lib", part_of(root, mission))
     assert tables[("A", "cell_rise")].tolist() == [[0.011, 0.012], [0.013, 0.014]]
     assert tables[("A", "fall_transition")][1, 0] == 0.043
+    assert leakage == {"!A": 0.0213, "A": 79.5}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -430,6 +457,9 @@ def test_method_a_tables_are_read_from_a_library(root, mission):
     (lambda text: text.replace("rise_transition (sd_inv_delay)", "rise_slew (sd_inv_delay)"),
      "no single rise_transition"),
     (lambda text: text[:len(text) // 2], "refused"),
+    (lambda text: text.replace("value : 79.5;", "value : 0;"), "positive leakage of each state"),
+    (lambda text: text.replace('when : "!A";', 'when : "!B";'), "positive leakage of each state"),
+    (lambda text: text.replace("value : 79.5;", "value : x;"), "not a number"),
 ])
 def test_a_garbled_library_fails(root, mission, tmp_path, change, message):
     path = tmp_path / "sidrift_lo_1y.lib"

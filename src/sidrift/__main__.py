@@ -7,6 +7,7 @@ import logging
 import os
 import signal
 import sys
+import time
 from pathlib import Path
 
 from . import (bti, build, characterise, config, derate, fit, kit, kitcells, kitlib, liberty, logic, netlist,
@@ -162,12 +163,63 @@ def fit_parts(arguments, mission, settings, pool, thresholds):
                      for name, pair in keys])
 
 
+def fit_liberties(arguments, mission, settings, out):
+    """Method B libraries from the stored fits: one age, or every mission corner at the reference workload."""
+    names = list(settings.ci_cells) if arguments.ci else (arguments.cells or list(mission.cells))
+    unknown = [name for name in names if name not in mission.cells]
+    if unknown:
+        raise fit.FitError(f"{unknown[0]} is not a cell of {mission.path}")
+    names = [name for name in mission.cells if name in names]
+    pairs = [mission.pair(arguments.pair)] if arguments.pair else list(mission.pairs)
+    if arguments.age is not None and arguments.dvref is not None:
+        raise fit.FitError("give an age or a dVref, not both")
+    if arguments.dvref is not None:
+        if not arguments.dvref >= 0:
+            raise fit.FitError(f"dVref {arguments.dvref:g} V is negative")
+        ages = [fit.Age(f"dvref{arguments.dvref * 1e3:g}mV", dvref=arguments.dvref)]
+    elif arguments.age is not None:
+        ages = [fit.Age(arguments.age, seconds=config.parse_time(arguments.age, "--age"))]
+    else:
+        ages = [fit.Age(entry.name, seconds=entry.seconds) for entry in mission.times]
+    jobs = [(pair, age) for pair in pairs for age in ages]
+    if arguments.corners:
+        if arguments.pair or arguments.age is not None or arguments.dvref is not None:
+            raise fit.FitError("--corners names mission corners; give no --pair, --age or --dvref with it")
+        jobs = [(corner.pair, fit.Age(corner.time.name, seconds=corner.time.seconds))
+                for corner in (mission.corner(name) for name in arguments.corners)]
+    if arguments.name and len(jobs) != 1:
+        raise fit.FitError("--name needs one pair and one age")
+    library = build.Library.load(mission)
+    probabilities = fit.probabilities_of(arguments.probability, names,
+                                         {name: library.cells[name].inputs for name in names}, mission.duty)
+    left = [name for name in mission.cells if name not in names]
+    scope = None
+    if left:
+        chosen = "the CI cells of " + str(settings.path) if arguments.ci else "the chosen cells"
+        scope = f"Holds {chosen} only; not in it: {', '.join(left)}."
+    # Every library is made before any is written, so a failure leaves the earlier set whole
+    folder = out / "lib" / "fit" / ("ci" if arguments.ci else "")
+    made = []
+    for pair, age in jobs:
+        name = arguments.name or f"sidrift_fit_{pair.name}_{age.label}"
+        start = time.perf_counter()
+        text, left_out = fit.fitted_library(mission, settings, pair, age, name, names, out, probabilities, scope)
+        made.append((name, text, left_out, time.perf_counter() - start))
+    for name, text, left_out, elapsed in made:
+        build.write_file(folder / f"{name}.lib", text)
+        print(f"{name}: {len(names) - len(left_out)} cells written to {folder / (name + '.lib')}, made in "
+              f"{elapsed * 1e3:.0f} ms" + (f"; left out: {', '.join(left_out)}" if left_out else ""))
+
+
 def command_fit(arguments):
     """Method B: simulate its samples, or fit and score them, or study degree and count."""
     mission = config.load(arguments.config)
     settings = fit.load(arguments.fit_config, mission)
     limits = fit.bounds(arguments.bounds)
     out = Path(arguments.out)
+    if arguments.action == "liberty":
+        fit_liberties(arguments, mission, settings, out)
+        return
     pool = workers(arguments)
     thresholds = fit.Thresholds(mission)
     parts = fit_parts(arguments, mission, settings, pool, thresholds)
@@ -224,11 +276,13 @@ def command_fit(arguments):
         result, model = fit.score(part, runs, settings, limits, out)
         scores.append(result)
 
-        # A part that is left out, or misses, gives no model
-        path = out / "fit" / "model" / part.pair.name / f"{part.cell.name}.json"
+        # A timing miss gives no model; a power miss alone keeps it, because
+        # no Liberty group holds the study power
+        path = fit.model_path(out, part.pair.name, part.cell.name)
         path.unlink(missing_ok=True)
-        if result.passed and part.name not in settings.left_out:
-            build.write_file(path, model.to_json() + "\n")
+        if all(result.worst(kind).share <= 1.0 for kind in ("delay", "slew")):
+            fresh = out / "lib" / f"sidrift_{fit.fresh_corner(mission, part.pair)}.lib"
+            build.write_file(path, fit.stored(part, model, settings, result, fresh).to_json() + "\n")
     build.write_file(out / "fit" / "score.csv", fit.score_table(scores))
     text = fit.report(scores, settings, limits, settings.left_out)
     build.write_file(out / "fit" / "report.md", text)
@@ -300,9 +354,10 @@ def main(argv=None):
     kit_command.add_argument("--all", action="store_true", help="also build the parts the configuration leaves out")
     kit_command.set_defaults(run=command_kit)
     fit_command = commands.add_parser("fit", help="method B: polynomial fit of ageing, scored on unseen points")
-    fit_command.add_argument("action", choices=["samples", "score", "study"],
+    fit_command.add_argument("action", choices=["samples", "score", "study", "liberty"],
                              help="samples: simulate training and held-out samples; score: fit the stored samples "
-                                  "and score them; study: error against degree and sample count")
+                                  "and score them; study: error against degree and sample count; liberty: aged "
+                                  "Liberty from the stored fits, without simulation")
     fit_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
     fit_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
     fit_command.add_argument("--pending", default="signoff/pending", help="list of unmet figures")
@@ -315,6 +370,16 @@ def main(argv=None):
                              help="study: sample counts")
     fit_command.add_argument("--validation", type=int, default=16,
                              help="study: last stored draws held back from every fit")
+    fit_command.add_argument("--pair", default=None, help="liberty: supply pair (default: every pair)")
+    fit_command.add_argument("--age", default=None,
+                             help="liberty: mission time such as 7y (default: every mission time)")
+    fit_command.add_argument("--dvref", type=float, default=None,
+                             help="liberty: reference shift in V for every cell, in place of an age")
+    fit_command.add_argument("--probability", action="append", default=[], metavar="CELL/PIN=P",
+                             help="liberty: signal probability of one input (default: the reference workload)")
+    fit_command.add_argument("--name", default=None, help="liberty: library and file name for one pair and age")
+    fit_command.add_argument("--corners", nargs="*", default=None,
+                             help="liberty: mission corners such as lo_10y (default: every mission corner)")
     fit_command.set_defaults(run=command_fit)
 
     derate_command = commands.add_parser("derate", help="method C, the derate SDC and the test ALU's paths")

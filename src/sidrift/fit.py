@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------
 
 import csv
+import dataclasses
+import hashlib
 import io
+import itertools
 import json
 import logging
 import math
@@ -16,7 +19,7 @@ import numpy
 from sklearn.linear_model import LinearRegression
 from sklearn.preprocessing import PolynomialFeatures
 
-from . import aged, bti, build, characterise, config, kit, pending, readback, stress, study, sweep
+from . import aged, bti, build, characterise, config, kit, liberty, pending, readback, stress, study, sweep
 
 log = logging.getLogger("sidrift")
 
@@ -303,6 +306,7 @@ class Run:
     power_uw: float
     characterise_s: float
     shifts: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
 
 
 class Thresholds:
@@ -387,7 +391,7 @@ def simulate(part, point, thresholds, folder):
         log.warning("%s: no study power, %s", part.name, error)
         power = None
     tables = {(pin, table): numpy.array(arc.tables[table]) for pin, arc in model.arcs.items() for table in TABLES}
-    return Run(point, tables, power, elapsed, {entry.device: entry.shift for entry in ages})
+    return Run(point, tables, power, elapsed, {entry.device: entry.shift for entry in ages}, dict(model.leakage))
 
 
 # ----------------------------------------------------------------------
@@ -403,10 +407,17 @@ def aged_devices(cell):
     return [device.name for device in cell.devices if device.polarity in aged.AGED_POLARITIES]
 
 
+def leakage_states(cell):
+    """Input states in the order that method A measures their leakage."""
+    return [characterise.state_label(cell.inputs, dict(zip(cell.inputs, levels)))
+            for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
 def header(cell, slews, loads):
     return (["kind", "label", "dvref_v", "seconds"] + [f"p_{pin}" for pin in cell.inputs]
             + [f"dvth_{name}" for name in aged_devices(cell)] + ["power_uw", "characterise_s"]
-            + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)])
+            + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)]
+            + [f"leakage_nw/{state}" for state in leakage_states(cell)])
 
 
 def samples_path(out, pair, cell):
@@ -424,7 +435,8 @@ def write_runs(path, part, runs):
                         + [f"{run.shifts[name]:.9g}" for name in aged_devices(part.cell)]
                         + ["" if run.power_uw is None else f"{run.power_uw:.9g}", f"{run.characterise_s:.4f}"]
                         + [f"{run.tables[(pin, table)][i, j]:.9g}"
-                           for pin, table, i, j in entries(part.cell, part.slews, part.loads)])
+                           for pin, table, i, j in entries(part.cell, part.slews, part.loads)]
+                        + [f"{run.leakage[state]:.9g}" for state in leakage_states(part.cell)])
     build.write_file(Path(path), text.getvalue())
 
 
@@ -442,6 +454,7 @@ def read_runs(path, part):
     inputs = len(part.cell.inputs)
     devices = aged_devices(part.cell)
     keys = entries(part.cell, part.slews, part.loads)
+    states = leakage_states(part.cell)
     runs = []
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(expected):
@@ -470,7 +483,11 @@ def read_runs(path, part):
         tables = {}
         for (pin, table, i, j), value in zip(keys, values):
             tables.setdefault((pin, table), numpy.zeros((len(part.slews), len(part.loads))))[i, j] = value
-        runs.append(Run(Point(row[0], row[1], dvref, seconds, probabilities), tables, power, elapsed, shifts))
+        leakage = dict(zip(states, values[len(keys):]))
+        if any(value <= 0 for value in leakage.values()):
+            raise FitError(f"{path}:{number}: a leakage is not positive")
+        runs.append(Run(Point(row[0], row[1], dvref, seconds, probabilities), tables, power, elapsed, shifts,
+                        leakage))
     return runs
 
 
@@ -479,7 +496,7 @@ def read_runs(path, part):
 # ----------------------------------------------------------------------
 
 def method_a(path, part):
-    """Delay and slew tables of one cell in a written library, in ns."""
+    """Delay and slew tables of one cell in a written library, in ns, and its leakage of each state in nW."""
     path = Path(path)
     try:
         _, cells = readback.timing_tables(path)
@@ -499,7 +516,11 @@ def method_a(path, part):
     missing = [f"{pin} {name}" for pin in part.cell.inputs for name in TABLES if (pin, name) not in tables]
     if missing:
         raise FitError(f"{path}: {part.cell.name} lacks {', '.join(missing)}")
-    return tables
+    leakage = cells[part.cell.name].leakage
+    states = leakage_states(part.cell)
+    if sorted(leakage) != sorted(states) or any(leakage[state] <= 0 for state in states):
+        raise FitError(f"{path}: {part.cell.name} does not give a positive leakage of each state {states}")
+    return tables, leakage
 
 
 def study_power(path, cell):
@@ -587,15 +608,9 @@ class Model:
     coefficients: numpy.ndarray
     power: numpy.ndarray
     ratios: Ratios
-    power_samples: int = 0
-
-    def to_json(self):
-        return json.dumps({"cell": self.cell, "pair": self.pair, "degree": self.degree, "scale_v": self.scale,
-                           "ratios": self.ratios.to_dict(),
-                           "entries": ["/".join(map(str, key)) for key in self.keys],
-                           "coefficients_ns": self.coefficients.tolist(), "power_uw": self.power.tolist(),
-                           "power_samples": self.power_samples},
-                          indent=1)
+    power_samples: int
+    states: list
+    leakage: numpy.ndarray
 
 
 def features(dvref, coordinates, degree, scale):
@@ -605,8 +620,13 @@ def features(dvref, coordinates, degree, scale):
     return numpy.hstack([x ** power * factors for power in range(1, degree + 1)])
 
 
-def train(part, runs, fresh, fresh_power, degree, scale, components, ratio_degree):
-    """Least squares of every entry's aged-minus-fresh difference, and of the power's, with no intercept."""
+def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, components, ratio_degree):
+    """Least squares of every entry's aged-minus-fresh difference, the power's and the leakage's, with no intercept.
+
+    Leakage falls by orders of magnitude as the pMOS threshold rises, so
+    the log of aged over fresh leakage is fitted; it stays positive and
+    is exact at t = 0 as the tables are.
+    """
     keys = sorted(fresh)
     if not runs:
         raise FitError(f"{part.name}: no training samples")
@@ -626,8 +646,25 @@ def train(part, runs, fresh, fresh_power, degree, scale, components, ratio_degre
                        f"terms of degree {degree}")
     power = LinearRegression(fit_intercept=False).fit(
         matrix[measured], numpy.array([runs[index].power_uw - fresh_power for index in measured]))
+
+    # Leakage of every input state
+    states = leakage_states(part.cell)
+    missing = [run.point.label for run in runs if set(run.leakage) != set(states)]
+    if missing:
+        raise FitError(f"{part.name}: sample {missing[0]} does not give the leakage of every state")
+    if set(fresh_leakage) != set(states) or min(fresh_leakage.values()) <= 0:
+        raise FitError(f"{part.name}: the fresh leakage must be positive in every state {states}")
+    logs = numpy.array([[math.log(run.leakage[state] / fresh_leakage[state]) for state in states] for run in runs])
+    leakage = LinearRegression(fit_intercept=False).fit(matrix, logs)
     return Model(part.cell.name, part.pair.name, degree, scale, keys, numpy.atleast_2d(timing.coef_),
-                 numpy.ravel(power.coef_), ratios, len(measured))
+                 numpy.ravel(power.coef_), ratios, len(measured), states, numpy.atleast_2d(leakage.coef_))
+
+
+def evaluate_leakage(model, fresh_leakage, dvref, probabilities):
+    """Method B's leakage of every state at one point: the fresh leakage times the fitted ratio."""
+    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale)[0]
+    return {state: fresh_leakage[state] * math.exp(float(model.leakage[index] @ row))
+            for index, state in enumerate(model.states)}
 
 
 def evaluate(model, fresh, fresh_power, dvref, probabilities):
@@ -695,6 +732,30 @@ def compare(part, point, predicted, reference, predicted_power, reference_power,
     return found
 
 
+@dataclass(frozen=True)
+class Leakage:
+    """One state's leakage at one point, in nW; reported, not gated."""
+    point: str
+    state: str
+    predicted: float
+    reference: float
+
+    @property
+    def factor(self):
+        return max(self.predicted / self.reference, self.reference / self.predicted)
+
+
+def worst_leakage(entries):
+    """The leakage furthest from its reference by factor; the first of equals."""
+    if not entries:
+        raise FitError("no leakage was compared")
+    chosen = entries[0]
+    for entry in entries[1:]:
+        if entry.factor > chosen.factor:
+            chosen = entry
+    return chosen
+
+
 @dataclass
 class Score:
     part: str
@@ -705,6 +766,7 @@ class Score:
     method_b_s: float
     validation: list = field(default_factory=list)
     power_samples: int = 0
+    leakage: list = field(default_factory=list)
 
     def worst(self, kind, points=None):
         chosen = [entry for entry in self.entries if entry.kind == kind
@@ -746,8 +808,9 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
 
     def tables(name):
         if (name, part.cell.name) not in cache:
-            cache[(name, part.cell.name)] = (method_a(out / "lib" / f"sidrift_{name}.lib", part),
-                                             study_power(out / "results" / "study" / f"{name}.csv", part.cell.name))
+            timing, leakage = method_a(out / "lib" / f"sidrift_{name}.lib", part)
+            cache[(name, part.cell.name)] = (timing, study_power(out / "results" / "study" / f"{name}.csv",
+                                                                 part.cell.name), leakage)
         return cache[(name, part.cell.name)]
 
     degree = settings.degree if degree is None else degree
@@ -771,21 +834,24 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
         raise FitError(f"{part.name}: no stored held-out run {missing[0]}")
 
     fresh_name = fresh_corner(mission, part.pair)
-    fresh, fresh_power = tables(fresh_name)
-    model = train(part, training, fresh, fresh_power, degree, span(settings, part.reference)[1],
+    fresh, fresh_power, fresh_leakage = tables(fresh_name)
+    model = train(part, training, fresh, fresh_power, fresh_leakage, degree, span(settings, part.reference)[1],
                   settings.components, settings.ratio_degree)
 
     # At t = 0 method B is method A's unaged corner, entry for entry
-    unaged, unaged_power = evaluate(model, fresh, fresh_power, 0.0, (mission.duty,) * len(part.cell.inputs))
-    if unaged_power != fresh_power or not all(numpy.array_equal(unaged[key], fresh[key]) for key in fresh):
+    duty = (mission.duty,) * len(part.cell.inputs)
+    unaged, unaged_power = evaluate(model, fresh, fresh_power, 0.0, duty)
+    if (unaged_power != fresh_power or not all(numpy.array_equal(unaged[key], fresh[key]) for key in fresh)
+            or evaluate_leakage(model, fresh_leakage, 0.0, duty) != fresh_leakage):
         raise FitError(f"{part.name}: method B at {fresh_name} differs from method A's unaged tables")
 
     found = []
     changes = []
+    leakage = []
     for point in scoring:
         predicted, predicted_power = evaluate(model, fresh, fresh_power, point.dvref, point.probabilities)
         if point.kind == "corner":
-            reference, reference_power = tables(point.label)
+            reference, reference_power, reference_leakage = tables(point.label)
         else:
             run = held[point.label]
             if (not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
@@ -793,9 +859,11 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
                 raise FitError(f"{part.name}: stored held-out run {point.label} is not at the configured point")
             if run.power_uw is None:
                 raise FitError(f"{part.name}: held-out run {point.label} has no study power")
-            reference, reference_power = run.tables, run.power_uw
+            reference, reference_power, reference_leakage = run.tables, run.power_uw, run.leakage
         changes.append(reference_power - fresh_power)
         found += compare(part, point.label, predicted, reference, predicted_power, reference_power, limits)
+        values = evaluate_leakage(model, fresh_leakage, point.dvref, point.probabilities)
+        leakage += [Leakage(point.label, state, values[state], reference_leakage[state]) for state in model.states]
     held_back = []
     for run in checked:
         predicted, predicted_power = evaluate(model, fresh, fresh_power, run.point.dvref, run.point.probabilities)
@@ -810,7 +878,7 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     method_a_s = float(numpy.mean([run.characterise_s for run in held.values()]))
     largest = largest_change(changes)
     result = Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s, held_back,
-                   model.power_samples)
+                   model.power_samples, leakage)
     return result, model
 
 
@@ -871,6 +939,13 @@ def report(scores, settings, limits, left_out):
         for kind in ("delay", "slew", "power"):
             top = entry.worst(kind, "held_")
             lines.append(f"- {entry.part} {kind}: share {top.share:.3f}, {describe(top)}")
+    lines += ["", "Leakage of every input state at the same points, fitted as the log of aged over fresh leakage. "
+              "It is reported here and not gated; sign-off compares the written libraries' leakage with ngspice.",
+              ""]
+    for entry in scores:
+        top = worst_leakage(entry.leakage)
+        lines.append(f"- {entry.part}: worst factor {top.factor:.3f} at {top.point}, state {top.state} "
+                     f"({top.predicted * 1e3:.4g} against {top.reference * 1e3:.4g} pW)")
     return "\n".join(lines) + "\n"
 
 
@@ -910,3 +985,327 @@ def gate_summary(scores, left_out, pending_path):
     if not missed:
         return f"{line}; none left out"
     return f"{line}; {len(missed)} left out and listed on {pending_path}: {', '.join(missed)}"
+
+
+# ----------------------------------------------------------------------
+# Stored fit
+# ----------------------------------------------------------------------
+
+STORED_KEYS = ("cell", "pair", "inputs", "configuration", "reference", "span_v", "probability", "fresh_library",
+               "fresh_sha256", "shares", "degree", "scale_v", "ratios", "entries", "coefficients_ns", "power_uw",
+               "power_samples", "states", "leakage_log")
+RATIO_KEYS  = ("devices", "powers", "coefficients", "mean", "axes")
+SHARE_KINDS = ("delay", "slew", "power")
+
+
+def configuration(settings):
+    """What a stored fit was made with; a fit made otherwise is stale."""
+    return {"path": str(settings.path), "degree": settings.degree, "components": settings.components,
+            "ratio_degree": settings.ratio_degree, "samples": settings.samples, "seed": settings.seed,
+            "span": list(settings.span), "span_times_s": list(settings.span_times),
+            "probability": list(settings.probability)}
+
+
+def sha256(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from None
+
+
+@dataclass
+class Stored:
+    """One part's fit, with the span it was trained on and the t = 0 library it adds to."""
+    model: Model
+    inputs: tuple
+    reference: Reference
+    span: tuple
+    probability: tuple
+    configuration: dict
+    fresh_library: str
+    fresh_sha256: str
+    shares: dict
+
+    @property
+    def part(self):
+        return f"{self.model.cell}/{self.model.pair}"
+
+    @property
+    def timing_passed(self):
+        return self.shares["delay"] <= 1.0 and self.shares["slew"] <= 1.0
+
+    def to_json(self):
+        model, stress_entry = self.model, self.reference.stress
+        return json.dumps({
+            "cell": model.cell, "pair": model.pair, "inputs": list(self.inputs),
+            "configuration": self.configuration,
+            "reference": {"device": stress_entry.device, "vstress_v": stress_entry.vstress,
+                          "vth0_v": stress_entry.vth0, "toxe_m": stress_entry.toxe,
+                          "ageing_c": self.reference.ageing_c},
+            "span_v": list(self.span), "probability": list(self.probability),
+            "fresh_library": self.fresh_library, "fresh_sha256": self.fresh_sha256, "shares": self.shares,
+            "degree": model.degree, "scale_v": model.scale, "ratios": model.ratios.to_dict(),
+            "entries": ["/".join(map(str, key)) for key in model.keys],
+            "coefficients_ns": model.coefficients.tolist(), "power_uw": model.power.tolist(),
+            "power_samples": model.power_samples, "states": model.states,
+            "leakage_log": model.leakage.tolist()}, indent=1)
+
+
+def stored(part, model, settings, result, fresh_library):
+    return Stored(model, tuple(part.cell.inputs), part.reference, span(settings, part.reference),
+                  settings.probability, configuration(settings), str(fresh_library), sha256(fresh_library),
+                  {kind: round(result.worst(kind).share, 6) for kind in SHARE_KINDS})
+
+
+def model_path(out, pair, cell):
+    return Path(out) / "fit" / "model" / pair / f"{cell}.json"
+
+
+def _array(value, where, dimensions, kind=float):
+    try:
+        array = numpy.array(value, dtype=kind)
+    except (TypeError, ValueError):
+        raise FitError(f"{where} is not an array of numbers") from None
+    if array.ndim != dimensions or (kind is float and not numpy.all(numpy.isfinite(array))):
+        raise FitError(f"{where} is not a finite array of {dimensions} dimensions")
+    return array
+
+
+def _range(value, where, low=0.0, high=math.inf):
+    if (not isinstance(value, list) or len(value) != 2 or not all(isinstance(v, (int, float)) for v in value)
+            or not low < value[0] < value[1] < high):
+        raise FitError(f"{where} must be two rising numbers inside ({low:g}, {high:g})")
+    return float(value[0]), float(value[1])
+
+
+def read_stored(path, cell, pair):
+    """A part's stored fit; a missing, cut or garbled file fails with its name, and nothing is taken from it."""
+    path = Path(path)
+    try:
+        data = json.loads(readback.text_of(path))
+    except readback.ReadbackError as error:
+        raise FitError(f"{error}; run 'sidrift fit score' first") from None
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path}: not a stored fit ({error})") from None
+    if not isinstance(data, dict) or set(data) != set(STORED_KEYS):
+        found = set(data) if isinstance(data, dict) else set()
+        missing = [key for key in STORED_KEYS if key not in found]
+        unknown = sorted(found - set(STORED_KEYS))
+        raise FitError(f"{path}: not a whole stored fit, "
+                       + (f"{missing[0]} is missing" if missing else f"unknown key {unknown[0]}"))
+    if data["cell"] != cell or data["pair"] != pair:
+        raise FitError(f"{path}: holds {data['cell']}/{data['pair']}, not {cell}/{pair}")
+    inputs = data["inputs"]
+    if not isinstance(inputs, list) or not inputs or not all(isinstance(pin, str) for pin in inputs):
+        raise FitError(f"{path}: inputs must name the cell's input pins")
+
+    # Reference pMOS, span and score
+    reference = data["reference"]
+    if not isinstance(reference, dict) or set(reference) != {"device", "vstress_v", "vth0_v", "toxe_m", "ageing_c"}:
+        raise FitError(f"{path}: reference must give device, vstress_v, vth0_v, toxe_m and ageing_c")
+    numbers = {key: _number(reference, key, f"{path}: reference") for key in ("vstress_v", "vth0_v", "toxe_m",
+                                                                                 "ageing_c")}
+    if numbers["vstress_v"] <= 0 or numbers["toxe_m"] <= 0:
+        raise FitError(f"{path}: reference stress and oxide thickness must be positive")
+    stress_entry = bti.Stress(str(reference["device"]), "p", numbers["vstress_v"], numbers["vth0_v"],
+                              numbers["toxe_m"], 1.0)
+    shares = data["shares"]
+    if not isinstance(shares, dict) or set(shares) != set(SHARE_KINDS):
+        raise FitError(f"{path}: shares must give delay, slew and power")
+    shares = {kind: _number(shares, kind, f"{path}: shares") for kind in SHARE_KINDS}
+    if min(shares.values()) < 0:
+        raise FitError(f"{path}: a share of the bound is negative")
+    if not isinstance(data["configuration"], dict) or not isinstance(data["fresh_library"], str):
+        raise FitError(f"{path}: configuration and fresh_library are garbled")
+    if not isinstance(data["fresh_sha256"], str) or len(data["fresh_sha256"]) != 64:
+        raise FitError(f"{path}: fresh_sha256 is not a SHA-256 digest")
+
+    # Ratio polynomials and axes
+    ratios = data["ratios"]
+    if not isinstance(ratios, dict) or set(ratios) != set(RATIO_KEYS):
+        raise FitError(f"{path}: ratios must give {', '.join(RATIO_KEYS)}")
+    devices = ratios["devices"]
+    if not isinstance(devices, list) or not devices or not all(isinstance(name, str) for name in devices):
+        raise FitError(f"{path}: ratios devices must name the aged pMOS")
+    powers = _array(ratios["powers"], f"{path}: ratios powers", 2, int)
+    coefficients = _array(ratios["coefficients"], f"{path}: ratios coefficients", 2)
+    mean = _array(ratios["mean"], f"{path}: ratios mean", 1)
+    axes = _array(ratios["axes"], f"{path}: ratios axes", 2) if ratios["axes"] else numpy.zeros((0, len(devices)))
+    if (powers.shape[1] != len(inputs) or coefficients.shape != (len(powers), len(devices))
+            or mean.shape != (len(devices),) or axes.shape[1] != len(devices) or len(axes) > len(devices)):
+        raise FitError(f"{path}: ratio polynomials and axes do not fit {len(inputs)} inputs and "
+                       f"{len(devices)} devices")
+
+    # Coefficients of the tables and the power
+    degree = _number(data, "degree", str(path), int)
+    scale = _number(data, "scale_v", str(path))
+    if degree < 1 or scale <= 0:
+        raise FitError(f"{path}: degree must be at least 1 and scale_v positive")
+    keys = []
+    for text in data["entries"] if isinstance(data["entries"], list) else [None]:
+        pin, _, table = str(text).partition("/")
+        if pin not in inputs or table not in TABLES or (pin, table) in keys:
+            raise FitError(f"{path}: entry {text!r} is not one table of an input")
+        keys.append((pin, table))
+    terms = degree * (1 + len(axes))
+    table_coefficients = _array(data["coefficients_ns"], f"{path}: coefficients_ns", 2)
+    power = _array(data["power_uw"], f"{path}: power_uw", 1)
+    if table_coefficients.shape[1] != terms or power.shape != (terms,) or len(table_coefficients) % len(keys):
+        raise FitError(f"{path}: coefficients do not fit {len(keys)} tables of {terms} terms")
+    power_samples = _number(data, "power_samples", str(path), int)
+    states = data["states"]
+    if (not isinstance(states, list) or not states or not all(isinstance(state, str) for state in states)
+            or len(set(states)) != len(states)):
+        raise FitError(f"{path}: states must name each input state once")
+    leakage = _array(data["leakage_log"], f"{path}: leakage_log", 2)
+    if leakage.shape != (len(states), terms):
+        raise FitError(f"{path}: leakage_log does not fit {len(states)} states of {terms} terms")
+
+    model = Model(cell, pair, degree, scale, keys, table_coefficients, power,
+                  Ratios(devices, powers, coefficients, mean, axes), power_samples, states, leakage)
+    return Stored(model, tuple(inputs), Reference(stress_entry, numbers["ageing_c"]),
+                  _range(data["span_v"], f"{path}: span_v"),
+                  _range(data["probability"], f"{path}: probability", 0.0, 1.0), data["configuration"],
+                  data["fresh_library"], data["fresh_sha256"], shares)
+
+
+# ----------------------------------------------------------------------
+# Aged Liberty from the fit
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Age:
+    """A mission time, or the reference shift itself for every cell."""
+    label: str
+    seconds: float = None
+    dvref: float = None
+
+    def of(self, entry):
+        """dVref of one stored part; 0 at t = 0."""
+        if self.dvref is not None:
+            return self.dvref
+        return entry.reference.shift(self.seconds) if self.seconds > 0 else 0.0
+
+
+def check_request(entry, dvref, probabilities):
+    """Refuse a point outside the trained span; t = 0 is exact and always allowed."""
+    low, high = entry.span
+    if dvref != 0 and not low <= dvref <= high:
+        raise FitError(f"{entry.part}: dVref {dvref * 1e3:.3f} mV is outside the trained span "
+                       f"{low * 1e3:.3f} to {high * 1e3:.3f} mV; method B does not extrapolate")
+    first, last = entry.probability
+    for pin, value in zip(entry.inputs, probabilities):
+        if not first <= value <= last:
+            raise FitError(f"{entry.part}: probability {value:g} of {pin} is outside the trained span "
+                           f"{first:g} to {last:g}; method B does not extrapolate")
+
+
+def aged_model(fresh, entry, dvref, probabilities):
+    """A copy of the t = 0 cell with fitted delay, slew and leakage; capacitance and energy stay."""
+    tables = {(pin, name): numpy.asarray(arc.tables[name], dtype=float) for pin, arc in fresh.arcs.items()
+              for name in TABLES}
+    size = sum(tables[key].size for key in entry.model.keys)
+    if (sorted(tables) != sorted(entry.model.keys) or size != len(entry.model.coefficients)
+            or sorted(fresh.leakage) != sorted(entry.model.states) or min(fresh.leakage.values()) <= 0):
+        raise FitError(f"{entry.part}: the stored fit's tables or leakage states differ from {fresh.name}'s at "
+                       "t = 0; run 'sidrift fit score' again")
+    check_request(entry, dvref, probabilities)
+    values, _ = evaluate(entry.model, tables, 0.0, dvref, probabilities)
+    leakage = evaluate_leakage(entry.model, fresh.leakage, dvref, probabilities)
+    if dvref == 0 and (leakage != fresh.leakage
+                       or not all(numpy.array_equal(values[key], tables[key]) for key in tables)):
+        raise FitError(f"{entry.part}: method B at t = 0 differs from the unaged tables")
+    arcs = {pin: characterise.Arc(arc.pin, arc.sense, dict(arc.side),
+                                  {name: (values[(pin, name)] if name in TABLES else arc.tables[name])
+                                   for name in arc.tables})
+            for pin, arc in fresh.arcs.items()}
+    return dataclasses.replace(fresh, arcs=arcs, leakage={state: leakage[state] for state in fresh.leakage})
+
+
+def probabilities_of(words, cells, inputs, duty):
+    """Signal probability of every input, the reference workload unless CELL/PIN=P says otherwise."""
+    chosen = {cell: [duty] * len(inputs[cell]) for cell in cells}
+    for word in words:
+        name, _, value = word.partition("=")
+        cell, _, pin = name.partition("/")
+        if cell not in chosen or pin not in inputs[cell]:
+            raise FitError(f"probability {word!r}: {name} is not an input of a chosen cell")
+        try:
+            number = float(value)
+        except ValueError:
+            raise FitError(f"probability {word!r}: {value!r} is not a number") from None
+        if not 0 < number < 1:
+            raise FitError(f"probability {word!r}: {number:g} is outside (0, 1)")
+        chosen[cell][inputs[cell].index(pin)] = number
+    return {cell: tuple(values) for cell, values in chosen.items()}
+
+
+def fitted_library(mission, settings, pair, age, name, cells, out, probabilities=None, scope=None):
+    """Text of one method B library of the chosen cells at one age, and the cells left out with their reasons."""
+    out = Path(out)
+    fresh_path = out / "lib" / f"sidrift_{fresh_corner(mission, pair)}.lib"
+    try:
+        fresh = readback.cell_models(fresh_path)
+    except readback.ReadbackError as error:
+        raise FitError(str(error)) from None
+    digest = sha256(fresh_path)
+    probabilities = probabilities or {}
+
+    models, dvrefs, left_out, notes = [], {}, {}, []
+    for cell in cells:
+        item = f"{cell}/{pair.name}"
+        path = model_path(out, pair.name, cell)
+        if not path.exists() and item in settings.left_out:
+            left_out[cell] = settings.left_out[item]
+            continue
+        entry = read_stored(path, cell, pair.name)
+        if entry.configuration != configuration(settings):
+            raise FitError(f"{path}: fitted with another configuration than {settings.path}; "
+                           "run 'sidrift fit score' again")
+        if entry.fresh_sha256 != digest:
+            raise FitError(f"{path}: {fresh_path} changed since the fit; run 'sidrift fit score' again")
+        if not entry.timing_passed:
+            left_out[cell] = (f"delay {entry.shares['delay']:.2f} and slew {entry.shares['slew']:.2f} of the "
+                              "unseen-point bound")
+            continue
+        if cell not in fresh:
+            raise FitError(f"{fresh_path}: no cell {cell}")
+        if tuple(fresh[cell].inputs) != entry.inputs:
+            raise FitError(f"{path}: inputs {list(entry.inputs)} differ from {fresh_path}'s {fresh[cell].inputs}")
+        dvrefs[cell] = age.of(entry)
+        values = probabilities.get(cell, (mission.duty,) * len(entry.inputs))
+        models.append(aged_model(fresh[cell], entry, dvrefs[cell], values))
+        if entry.shares["power"] > 1.0:
+            notes.append(f"{cell}: study power missed the unseen-point bound ({entry.shares['power']:.2f} of it); "
+                         "no Liberty group holds the study power, so its tables are kept.")
+    if not models:
+        raise FitError(f"{pair.name} at {age.label}: no chosen cell has a fit whose timing passed; nothing written")
+
+    # Header
+    origin = liberty.origin(mission)
+    when = (f"dVref {age.dvref * 1e3:.2f} mV at every cell's reference pMOS" if age.dvref is not None
+            else f"mission time {age.label} ({age.seconds:.0f} s)")
+    workload = "; ".join(f"{model.name} " + ", ".join(
+        f"{pin} {value:g}" for pin, value in zip(model.inputs, probabilities.get(
+            model.name, (mission.duty,) * len(model.inputs)))) for model in models)
+    header = [f"Generated by sidrift.fit with method B, the gate-level fit, without simulation; edit the "
+              "generator, not this file.",
+              f"Generator commit {origin.commit}.",
+              f"Fit of {settings.path}: degree {settings.degree}, {settings.components} stress-ratio components, "
+              f"ratio degree {settings.ratio_degree}, {settings.samples} training samples, seed {settings.seed}; "
+              f"trained on {origin.simulator} runs, kit {origin.kit}, process section {mission.section}.",
+              f"Corner {pair.name}_{age.label}: pair {pair.name} (VDDL {pair.vddl:g} V, VDDH {pair.vddh:g} V), "
+              f"{when}.",
+              "dVref: " + ", ".join(f"{cell} {value * 1e3:.2f} mV" for cell, value in dvrefs.items()) + ".",
+              f"Signal probabilities: {workload}.",
+              f"Delay and slew tables are those of {fresh_path.name} plus the fitted change, and leakage is its "
+              "leakage times the fitted ratio; capacitance and internal power are that library's, unaged.",
+              f"Ageing: NBTI at T_A {mission.ageing_temperature_c:g} C, K {bti.K:g}, n {bti.EXPONENT:.6f}, "
+              f"Ea {bti.ACTIVATION_EV:g} eV, constants of a 32 nm process."]
+    if scope:
+        header.append(scope)
+    for cell, reason in left_out.items():
+        header.append(f"Left out: {cell}, its fit misses at {pair.name}: {reason}.")
+    header += notes
+    corner = config.Corner(pair, config.MissionTime(age.label, age.seconds if age.seconds is not None else 0.0))
+    return liberty.own_library(name, corner, mission, models, header), left_out

@@ -10,6 +10,14 @@ library (fit_inv) {
     index_2 ("0.001, 0.002");
   }
   cell (sd_inv) {
+    leakage_power () {
+      when : "!A";
+      value : 0.0213;
+    }
+    leakage_power () {
+      when : "A";
+      value : 79.5;
+    }
     pin (A) {
       direction : input;
     }

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------
+# fit_commands_eight.toml  Method B draw of one cell that passes
+# ----------------------------------------------------------------------
+
+# Eight draws, whose first four are those of fit_commands.toml; degree 2
+# fits them by least squares and passes on the small grid
+
+[training]
+degree       = 2
+components   = 2
+ratio_degree = 2
+samples      = 8
+seed         = 20261220
+
+span         = [0.5, 1.1]
+span_times   = ["1h", "15y"]
+probability  = [0.05, 0.95]
+
+margin_pct         = 5.0
+margin_probability = 0.05
+
+[held_out]
+times = ["10y"]
+one   = [[0.9]]
+two   = [[0.9, 0.1]]
+
+[ci]
+cells = ["sd_inv"]
+
+[left_out]

@@ -11,7 +11,9 @@ The project needs Python 3.11 (as `python3`), git, ngspice, Yosys, OpenSTA (`sta
 sky130A kit under `$PDK_ROOT`. Sign-off uses `signoff`, the machine's sign-off command, which the project
 needs on PATH. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sidrift.toml` is signed off;
 `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. `signoff run signoff/kit.toml` ends in
-`SIGNOFF OPEN` while kit cells or corners stand left out.
+`SIGNOFF OPEN` while kit cells or corners stand left out. Method B's libraries have configurations of their
+own, `signoff/sidrift_fit.toml` for the CI cells and `signoff/sidrift_fit_all.toml` for every cell, and the
+same rule holds for them.
 
 The two commands below do all the work on a fresh clone. Each first makes the Python environment `.venv`
 from the dependencies of `pyproject.toml`, or reuses it while `pyproject.toml` is unchanged. The package
@@ -19,8 +21,8 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner |
-| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, `signoff run` of both configurations and the pending list |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner |
+| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, and the pending list |
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
@@ -56,11 +58,21 @@ aged netlists under `cells/aged` and the specify delays of the Verilog models.
 `python -m sidrift refine CORNER...` (with `PYTHONPATH=src`) simulates every grid midpoint of built corners
 and reports the interpolation error against the 5 % or 2 ps bound in `build/results/refine.csv`.
 
-Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell
-at both pairs and then fits and scores them; `make fit-ci` does the same for the CI cells of
-`config/fit.toml`, and `make fit-score` fits and scores the stored samples again without simulating.
-`make fit-study` simulates a larger draw and writes the error against degree and sample count to
-`build/fit/study.csv`. The method and its results are in "Sidrift method B", under `doc/`.
+Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell at
+both pairs, fits and scores them, and writes a library of every mission corner from the fit. `make fit-ci`
+does the same for the CI cells of `config/fit.toml`, and `make fit-score` fits and scores the stored samples
+again without simulating. `make fit-read` reads back, maps and times method B's libraries of every cell as
+`make map sta` does method A's, and `make fit-read-ci` reads back and times those of the CI cells.
+`make fit-signoff` and `make fit-signoff-all` run their sign-off. `make fit-study` simulates a larger draw
+and writes the error against degree and sample count to `build/fit/study.csv`. The method and its results
+are in "Sidrift method B", under `doc/`.
+
+A library at any age and workload inside the fit's trained span is written in about 0.1 s by
+
+    PYTHONPATH=src .venv/bin/python -m sidrift fit liberty --pair lo --age 7y --probability sd_nand2/A=0.2
+
+which writes `build/lib/fit/sidrift_fit_lo_7y.lib` (`--name` sets another name, `--dvref` gives the
+reference shift in volts in place of an age, and `--cells` or `--ci` choose the cells).
 
 Method C and the derate SDC have two targets. `make derate` needs the libraries and `make map`. It scores
 method C against method A on every table entry of every aged corner, writes the per-cell derate SDC and
@@ -98,8 +110,12 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `sta/sidrift_CORNER/`                 | OpenSTA power, timing and limit checks, script and log          |
 | `run/workerN/`                        | ngspice decks and logs, one folder per worker                   |
 | `signoff/sidrift/`                    | sign-off's report.json and the logs of its tools                |
-| `fit/samples/PAIR/CELL.csv`           | method B's training and held-out runs: dVref, probabilities, the shift of every aged pMOS, study power and every table entry |
-| `fit/model/PAIR/CELL.json`            | method B's fitted coefficients, stress-ratio polynomials and principal axes |
+| `signoff/sidrift_fit/`                | the same for method B's libraries of the CI cells               |
+| `fit/samples/PAIR/CELL.csv`           | method B's training and held-out runs: dVref, probabilities, the shift of every aged pMOS, study power, every table entry and the leakage of every input state |
+| `fit/model/PAIR/CELL.json`            | method B's stored fit: coefficients, stress-ratio polynomials and principal axes, the trained span, the reference pMOS, the configuration and the SHA-256 of the t = 0 library |
+| `lib/fit/sidrift_fit_CORNER.lib`      | method B's library of every cell at one mission corner, written from the fit |
+| `lib/fit/ci/sidrift_fit_CORNER.lib`   | the same of the CI cells (`make fit-ci`)                         |
+| `map/fit/`, `sta/fit/`                | Yosys mapping and OpenSTA checks of method B's libraries         |
 | `fit/score.csv`, `fit/report.md`      | method B's worst error of each kind on unseen points, the power change and the speed ratio |
 | `fit/study.csv`                       | method B's error against degree and sample count (`make fit-study`) |
 | `sdc/sidrift_CORNER.sdc`              | per-cell late and early cell delay derates of one corner, for the pair's fresh library |
@@ -159,7 +175,7 @@ The table below lists the steps of a corner build, the module of each and what i
 | Aged netlist        | `sidrift.aged`            | `aged/CORNER/CELL.spice`                 |
 | Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
 | Study figures       | `sidrift.study`           | `results/study/CORNER.csv`               |
-| Method B            | `sidrift.fit`             | `fit/`, the fit scored on unseen points  |
+| Method B            | `sidrift.fit`             | `fit/`, the fit scored on unseen points, and `lib/fit/` |
 | Liberty             | `sidrift.liberty`         | `lib/sidrift_CORNER.lib`                 |
 | Read-back           | `sidrift.readback`        | required Liberty groups and attributes   |
 | Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |

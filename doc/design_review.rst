@@ -518,3 +518,66 @@ faults. The table below gives each with what covers it now. The method B figures
      - low
      - The line names each class that the mission holds.
      - ``test_corner_line_names_each_class_the_mission_holds``.
+
+9. Method B's libraries
+=======================
+
+Method B's aged Liberty was built against findings 15 to 17 of "Design review of the Sidrift plan", third
+design review, and its libraries were run through sign-off before they landed. Rows 48 to 50 are those
+findings and rows 51 to 53 the faults found on the way. The table below gives each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - CI fitted sd_nand2, sd_nor2 and sd_lhstd only, so no method B path of ten sd_inv could be built
+       in CI.
+     - high
+     - sd_inv joins the CI cells of ``config/fit.toml`` at both pairs, 56 more whole-grid runs. The
+       planted faults' corner builds remake sd_inv alone to pay for them (47.6 s to 6.6 s for one
+       corner on two cores).
+     - ``make fit-ci`` and ``signoff/sidrift_fit.toml`` in ``make test``; the CI times before and after
+       in the closing note of the issue.
+   * - 49
+     - A part whose study power alone missed was left out whole, and with it its tables, although no
+       Liberty group holds the study power.
+     - high
+     - The stored fit is kept whenever delay and slew pass. A power miss keeps the cell and is named in
+       the library's header, and a timing miss leaves the cell out with its reason.
+     - ``test_a_timing_miss_is_left_out_and_a_power_miss_kept``.
+   * - 50
+     - Method B's score compares the fitted tables, not the written file, and a path of five rising and
+       five falling inverter outputs cannot see swapped rise and fall tables.
+     - medium
+     - The method B libraries of the mission corners are signed off on configurations of their own, with
+       a planted fault that swaps cell_rise and cell_fall in the written file.
+     - ``signoff/sidrift_fit.toml``, whose fault was caught on ``arcs:sd_inv/lo_10y/delay/A-Y/rise``;
+       ``test_one_entry_against_a_hand_calculation_and_the_fit``.
+   * - 51
+     - The first method B libraries carried the t = 0 leakage. Sign-off failed 158 leakage items of the
+       seven cells at aged corners, the library up to 44 times above ngspice.
+     - high
+     - The leakage of every state is fitted as the log of aged over fresh leakage from each sample's own
+       run. Every item passes, the worst at a factor of 1.08.
+     - ``signoff/sidrift_fit.toml`` in CI; ``test_leakage_against_a_hand_calculation``; "Sidrift
+       method B", section 8.
+   * - 52
+     - A library read back and written again differed in ``cell_leakage_power`` and ``capacitance``,
+       which the writer took from unrounded values, so method B at t = 0 could not equal method A.
+     - medium
+     - The writer derives every mean and the load limit from the values as written.
+     - ``test_a_library_read_back_and_written_again_is_the_same_file`` and
+       ``test_at_t0_the_library_equals_method_a_entry_for_entry``.
+   * - 53
+     - The CI cells' method B libraries hold no buffer, and ABC stops without a buffer gate, so the test
+       ALU cannot be mapped onto them.
+     - low
+     - ``make fit-read`` maps method B's libraries of every cell in ``make study``; CI reads back and
+       times the CI cells' libraries only.
+     - ``plan:map-fit-ci`` in ``signoff/pending``.

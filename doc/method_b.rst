@@ -29,7 +29,10 @@ steps:
 
 The fitted quantity is the aged-minus-fresh difference of every entry of cell_rise, cell_fall,
 rise_transition and fall_transition, in ns, and of the study power, in uW. The fresh values are method A's
-at the pair's t = 0 corner.
+at the pair's t = 0 corner. The leakage of every input state is fitted too, as the log of aged over fresh
+leakage, because an aged pMOS that is off leaks tens of times less than a fresh one and a difference would
+need many terms to follow that. Method A measures the leakage of each state in every sample's run, so it
+costs no simulation.
 
 The workload enters the fit through the stress ratios of the aged devices. A device's stress ratio is its
 shift over dVref, which the sample's own stress run gives for every pMOS. The model's shift goes as the
@@ -387,6 +390,14 @@ same run. A negative error means that method B is below the direct run.
      - 10 y, 0.9
      - A fall_transition at 0.01 ns and 0.5 fF, 16.21 against 16.61 ps (-0.40 ps, -2.42 %)
 
+The leakage is reported and not gated, because the specification gives it no unseen-point bound, and
+sign-off compares the written libraries' leakage with ngspice (section 8). Over the same points its worst
+factor is 1.33 (sd_nand2/hi, state A&B at 10 y and (0.1, 0.9), 4.34 against 5.77 pW), where both pMOS are
+off and one is aged far more than the other. sd_nand2/lo gives 1.28 at the same point, every other part
+lies within a factor of 1.20, and the shifters within 1.07. These come from ``sidrift fit score`` with the
+sources of commit 41657bf, on new runs of the same 48 draws, whose tables and power gave the same scores as
+above.
+
 The sd_dsls fall at the slowest slew and smallest load is the entry where the output falls before the
 input's midpoint. Its fresh value at hi is -144.7 ps and the direct run at 10 y and 0.9 gives +46.0 ps,
 where the earlier basis was 4.45 ps too high (1.94 of the bound). With the stress ratios the worst delay
@@ -409,18 +420,21 @@ the samples step of section 3, which ran five workers on eight cores beside othe
 the score step of section 4. Method A took 3.5 to 15.6 s and method B 76 to 216 us. The ratio was 21668
 (sd_inv/lo) to 180034 (sd_lhstd/hi), above the goal of 1000 for every part.
 
+A whole library is compared in section 8.
+
 7. CI
 =====
 
-CI trains and scores sd_nand2, sd_nor2 and sd_lhstd at both pairs with the configuration that
-``make study`` uses for all seven cells. That is 24 training draws and 6 or 4 held-out samples per part, 176
-whole-grid runs in all, against 400 for all seven cells.
+CI trains and scores sd_inv, sd_nand2, sd_nor2 and sd_lhstd at both pairs with the configuration that
+``make study`` uses for all seven cells, and writes and signs off their library of every mission corner
+(section 8). That is 24 training draws and 4 or 6 held-out samples per part, 232 whole-grid runs in all,
+against 400 for all seven cells. sd_inv is among them because the path study times ten of them.
 
-Two planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries of ``signoff/sidrift.toml``.
-Each refits the stored samples of the CI cells with ``make fit-score`` and must make the gate fail. The
-table below gives the misses of ``sidrift fit score --ci`` in a copy of commit 4d5c4d3 with each patch
-applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in the clean-clone
-CI run of commit bf6f860.
+Three planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries. Two in
+``signoff/sidrift.toml`` refit the stored samples of the CI cells with ``make fit-score`` and must make the
+gate fail. The table below gives their misses in ``sidrift fit score --ci`` in a copy of commit 4d5c4d3
+with each patch applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in
+the clean-clone CI run of commit bf6f860. The third, in ``signoff/sidrift_fit.toml``, is given in section 8.
 
 ``make fit-ci`` took 1195 s at commit bf6f860 and 1198 s at commit 20f3886, each in its own clean clone on two
 cores (``taskset``), run at the same time on separate cores with the same libraries copied in.
@@ -436,3 +450,90 @@ cores (``taskset``), run at the same time on separate cores with the same librar
        the bound (sd_nand2/lo B rise_transition at 10 y, (0.1, 0.9))
    * - fit_power_zero
      - power of sd_nor2/lo (12.2 of the bound), sd_nor2/hi (11.2), sd_lhstd/lo (15.3) and sd_lhstd/hi (14.4)
+
+8. Aged Liberty from the fit
+============================
+
+``sidrift fit liberty`` writes an aged library from the stored fits, without simulation, for a supply pair,
+an age and the signal probability of every input. The age is a mission time such as ``7y``, from which each
+cell's dVref follows by the model, or dVref itself for every cell (``--dvref``). The probabilities are those
+of the reference workload, 0.5, unless ``--probability CELL/PIN=P`` sets one. With no age given, one
+library is written for every mission corner at the reference workload, as
+``build/lib/fit/sidrift_fit_CORNER.lib``, and with ``--ci`` the libraries of the CI cells go to
+``build/lib/fit/ci``. ``make study`` writes the first set and ``make test`` the second.
+
+Each cell starts from its model at the pair's t = 0 corner, read back from method A's library of that
+corner. Every delay and slew entry gets its fitted change, and the leakage of each state is multiplied by its
+fitted ratio. Capacitance and internal power are the t = 0 library's, unaged. Pins, pg_pins, level-shifter
+attributes, area and limits are written by method A's own writer, and ``max_capacitance`` follows from the
+aged transition tables as in method A. The writer derives every mean and limit from the values as written,
+so at t = 0 the library equals method A's in everything after its header.
+
+The stored fit, ``build/fit/model/PAIR/CELL.json``, holds the span that it was trained on, the reference
+pMOS, the configuration and the SHA-256 of the t = 0 library. The command refuses a dVref outside 0.5 times
+the cell's dVref at 1 h to 1.1 times that at 15 y, and a probability outside 0.05 to 0.95, with the span in
+the message; t = 0 itself is exact and allowed. With these constants, 26.6 y is the last age inside the span.
+It also refuses a fit made with another configuration or on another t = 0 library, and a missing, cut or
+garbled model file stops it with the file's name before any library is written.
+
+A part whose delay or slew missed the unseen-point gate has no stored fit. It is left out of its pair's
+libraries, and each library names it in its header with the reason given in ``config/fit.toml``. A part
+whose study power alone missed keeps its tables, because no Liberty group holds the study power, and the
+header says so. The header also names method B, the configuration, the corner or age, every cell's dVref,
+the probabilities and the generator commit.
+
+The method B libraries are signed off like method A's, against the committed aged netlists of each mission
+corner, by ``signoff/sidrift_fit.toml`` for the CI cells and ``signoff/sidrift_fit_all.toml`` for every
+cell. The table below gives both runs on the libraries of the sources of commit 41657bf in the main
+worktree. The shares are taken from the ``table_ps`` and ``ngspice_ps`` of each arcs item of
+``report.json`` against 5 % or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Item
+     - ``signoff/sidrift_fit_all.toml``
+     - ``signoff/sidrift_fit.toml``
+   * - Verdict
+     - SIGNOFF PASS
+     - SIGNOFF PASS
+   * - Items passed (liberty, logic, arcs)
+     - 407, 224 and 1758 of as many
+     - 260, 128 and 1134 of as many
+   * - Worst delay on the grid
+     - 0.37 of the bound (sd_inv/hi_1h A rise at 10 ps and 1.17 fF, 27.22 against 27.96 ps)
+     - the same
+   * - Worst delay between grid points
+     - 0.60 (sd_dsls/hi_1h fall, 82.14 against 84.69 ps)
+     - 0.46 (sd_inv/hi_1mo rise, 109.8 against 112.4 ps)
+   * - Worst slew on the grid
+     - 0.55 (sd_dsls/hi_6mo rise, 17.89 against 16.80 ps)
+     - 0.34 (sd_lhstd/lo_1mo fall, 18.42 against 17.74 ps)
+   * - Worst slew between grid points
+     - 0.73 (sd_nor2/lo_1h B fall, 74.03 against 71.41 ps)
+     - the same
+   * - Planted fault
+     - none
+     - fit_liberty_rise_fall caught, below
+
+A first version of these sources wrote the t = 0 leakage unaged. ``signoff/sidrift_fit_all.toml`` run on
+its libraries in the main worktree failed 158 leakage items of the seven cells, all at aged corners and all
+with the library above ngspice, by up to 44 times at the configured gmin. With the fitted leakage
+every item passes. The largest leakage difference left is a factor of 1.08 (sd_nand2/hi_10y, state A&B,
+3.51 against 3.25 pW), and internal power, which stays at its t = 0 value, is within a factor of 1.22
+(sd_ndls/lo_10y, 288 against 236 fJ).
+
+The planted fault ``tests/faults/fit_liberty_rise_fall.patch`` writes each arc's fitted cell_fall as its
+cell_rise and the other way round, with the fit and its score untouched. Its build writes the CI cells'
+library of lo_10y, and sign-off caught it on ``arcs:sd_inv/lo_10y/delay/A-Y/rise`` (180.8 ps in the table
+against 375.2 ps in ngspice at 10 ps and 14.8 fF). A path of five rising and five falling inverter outputs
+would not see this fault.
+
+A library takes about 0.1 s. In one run on two cores (``taskset``), ``sidrift corners lo_10y`` characterised
+the seven cells of that corner in 52.2 s, and ``sidrift fit liberty --corners lo_10y`` made their method B
+library in 116 ms, 3.5 s with the start of Python and its imports.
+
+The libraries of every cell are read back, mapped and timed by ``make fit-read``, with no warning. The CI
+cells hold no buffer, and ABC's mapper stops without one, so ``make test`` reads back and times their
+libraries with OpenSTA but maps none of them. That stands in ``signoff/pending`` as ``plan:map-fit-ci``.

@@ -707,15 +707,20 @@ class Entry:
         return abs(self.error) / self.bound
 
 
+def largest(items, key, what):
+    """The item whose key is largest; the first of equals."""
+    if not items:
+        raise FitError(f"no {what} was compared")
+    chosen = items[0]
+    for item in items[1:]:
+        if key(item) > key(chosen):
+            chosen = item
+    return chosen
+
+
 def worst(entries):
     """The entry with the largest share of its bound; the first of equals."""
-    if not entries:
-        raise FitError("no entry was compared")
-    chosen = entries[0]
-    for entry in entries[1:]:
-        if entry.share > chosen.share:
-            chosen = entry
-    return chosen
+    return largest(entries, lambda entry: entry.share, "entry")
 
 
 def compare(part, point, predicted, reference, predicted_power, reference_power, limits):
@@ -747,13 +752,7 @@ class Leakage:
 
 def worst_leakage(entries):
     """The leakage furthest from its reference by factor; the first of equals."""
-    if not entries:
-        raise FitError("no leakage was compared")
-    chosen = entries[0]
-    for entry in entries[1:]:
-        if entry.factor > chosen.factor:
-            chosen = entry
-    return chosen
+    return largest(entries, lambda entry: entry.factor, "leakage")
 
 
 @dataclass
@@ -780,13 +779,7 @@ class Score:
 
 def largest_change(changes):
     """The change of largest size, with its sign; the first of equal sizes."""
-    if not changes:
-        raise FitError("no power change was compared")
-    chosen = changes[0]
-    for change in changes[1:]:
-        if abs(change) > abs(chosen):
-            chosen = change
-    return chosen
+    return largest(changes, abs, "power change")
 
 
 def fresh_corner(mission, pair):

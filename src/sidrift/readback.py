@@ -113,6 +113,22 @@ class CellTiming:
     leakage: dict = field(default_factory=dict)
 
 
+def _table_array(library, group, kind, where):
+    """The one table of a kind in a group: its indices and a finite array of values."""
+    groups = group.get_groups(kind)
+    if len(groups) != 1:
+        raise ReadbackError(f"{where} has no single {kind}")
+    rows = index(library, groups[0], "index_1")
+    columns = index(library, groups[0], "index_2")
+    try:
+        values = numpy.array(groups[0].get_array("values"), dtype=float)
+    except (TypeError, ValueError):
+        raise ReadbackError(f"{where} {kind} values are not numbers") from None
+    if values.shape != (len(rows), len(columns)) or not numpy.all(numpy.isfinite(values)):
+        raise ReadbackError(f"{where} {kind} is not a finite {len(rows)} x {len(columns)} table")
+    return rows, columns, values
+
+
 def timing_tables(path):
     """Library name and every cell's delay and transition tables, by related pin."""
     path = Path(path)
@@ -142,17 +158,7 @@ def timing_tables(path):
                     raise ReadbackError(f"{where} appears twice")
                 tables = {}
                 for kind in TIMING_TABLES:
-                    groups = group.get_groups(kind)
-                    if len(groups) != 1:
-                        raise ReadbackError(f"{where} has no single {kind}")
-                    rows = index(library, groups[0], "index_1")
-                    columns = index(library, groups[0], "index_2")
-                    try:
-                        values = numpy.array(groups[0].get_array("values"), dtype=float)
-                    except (TypeError, ValueError):
-                        raise ReadbackError(f"{where} {kind} values are not numbers") from None
-                    if values.shape != (len(rows), len(columns)) or not numpy.all(numpy.isfinite(values)):
-                        raise ReadbackError(f"{where} {kind} is not a finite {len(rows)} x {len(columns)} table")
+                    rows, columns, values = _table_array(library, group, kind, where)
                     try:
                         tables[kind] = Table(rows, columns, values)
                     except LibertyError as error:
@@ -170,19 +176,9 @@ def timing_tables(path):
 
 def _table_values(library, group, kind, where, slews, loads):
     """One table of a group as an array on the given grid."""
-    tables = group.get_groups(kind)
-    if len(tables) != 1:
-        raise ReadbackError(f"{where} has no single {kind}")
-    rows = index(library, tables[0], "index_1")
-    columns = index(library, tables[0], "index_2")
+    rows, columns, values = _table_array(library, group, kind, where)
     if rows != slews or columns != loads:
         raise ReadbackError(f"{where} {kind} is not on the cell's grid {slews} x {loads}")
-    try:
-        values = numpy.array(tables[0].get_array("values"), dtype=float)
-    except (TypeError, ValueError):
-        raise ReadbackError(f"{where} {kind} values are not numbers") from None
-    if values.shape != (len(rows), len(columns)) or not numpy.all(numpy.isfinite(values)):
-        raise ReadbackError(f"{where} {kind} is not a finite {len(rows)} x {len(columns)} table")
     return values
 
 

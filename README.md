@@ -226,3 +226,10 @@ Method B is held to its unseen-point gate by `sidrift fit score`, which fails un
 mission corner and every held-out sample. Its two planted faults, a fit that ignores the signal
 probabilities and a power fit of zero, are `[[fault]]` entries of `signoff/sidrift.toml` that refit the
 stored samples with `make fit-score`.
+
+Method B's libraries are signed off like method A's, against the same committed aged netlists, by
+`signoff/sidrift_fit.toml` for the CI cells in `make test` and by `signoff/sidrift_fit_all.toml` for every
+cell after `make study`. The planted fault of the first writes each arc's cell_fall as its cell_rise and the
+other way round, which a path of inverters would not see. `sidrift fit liberty` refuses an age or
+probability outside the fit's trained span, a fit of another configuration or t = 0 library, and a missing
+or garbled model file.

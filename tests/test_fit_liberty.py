@@ -259,6 +259,7 @@ def garble(path, change):
     (lambda data: data["power_uw"].append(1.0), "do not fit"),
     (lambda data: [row.append(0.0) for row in data["ratios"]["axes"]], "do not fit"),
     (lambda data: data["ratios"]["mean"].__setitem__(0, "x"), "not an array of numbers"),
+    (lambda data: data["ratios"]["powers"][1].__setitem__(0, 0.5), "not an array of integers"),
     (lambda data: data["coefficients_ns"][3].__setitem__(1, float("nan")), "finite"),
     (lambda data: data["entries"].__setitem__(0, "Z/cell_rise"), "not one table of an input"),
     (lambda data: data["span_v"].reverse(), "rising"),

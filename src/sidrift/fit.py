@@ -992,8 +992,8 @@ SHARE_KINDS = ("delay", "slew", "power")
 
 
 def configuration(settings):
-    """What a stored fit was made with; a fit made otherwise is stale."""
-    return {"path": str(settings.path), "degree": settings.degree, "components": settings.components,
+    """What a stored fit was made with, wherever the file lies; a fit made otherwise is stale."""
+    return {"degree": settings.degree, "components": settings.components,
             "ratio_degree": settings.ratio_degree, "samples": settings.samples, "seed": settings.seed,
             "span": list(settings.span), "span_times_s": list(settings.span_times),
             "probability": list(settings.probability)}
@@ -1056,11 +1056,15 @@ def model_path(out, pair, cell):
 
 def _array(value, where, dimensions, kind=float):
     try:
-        array = numpy.array(value, dtype=kind)
+        array = numpy.array(value, dtype=float)
     except (TypeError, ValueError):
         raise FitError(f"{where} is not an array of numbers") from None
-    if array.ndim != dimensions or (kind is float and not numpy.all(numpy.isfinite(array))):
+    if array.ndim != dimensions or not numpy.all(numpy.isfinite(array)):
         raise FitError(f"{where} is not a finite array of {dimensions} dimensions")
+    if kind is int:
+        if not numpy.array_equal(array, numpy.round(array)):
+            raise FitError(f"{where} is not an array of integers")
+        array = array.astype(int)
     return array
 
 

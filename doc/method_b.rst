@@ -530,9 +530,10 @@ library of lo_10y, and sign-off caught it on ``arcs:sd_inv/lo_10y/delay/A-Y/rise
 against 375.2 ps in ngspice at 10 ps and 14.8 fF). A path of five rising and five falling inverter outputs
 would not see this fault.
 
-A library takes about 0.1 s. In one run on two cores (``taskset``), ``sidrift corners lo_10y`` characterised
-the seven cells of that corner in 52.2 s, and ``sidrift fit liberty --corners lo_10y`` made their method B
-library in 116 ms, 3.5 s with the start of Python and its imports.
+A library takes about 0.1 s. In one run at commit 41657bf on two cores (``taskset``), while two CI runs used
+four others, ``sidrift corners lo_10y`` characterised the seven cells of that corner in 52.2 s, and
+``sidrift fit liberty --corners lo_10y`` made their method B library in 116 ms, or 3.5 s with the start of
+Python and its imports.
 
 The libraries of every cell are read back, mapped and timed by ``make fit-read``, with no warning. The CI
 cells hold no buffer, and ABC's mapper stops without one, so ``make test`` reads back and times their

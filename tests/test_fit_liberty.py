@@ -361,3 +361,25 @@ def test_the_command_refuses_an_age_past_the_span(out, caplog):
     assert sidrift(out, "--pair", "lo", "--age", "1y", "--dvref", "0.2") == 1
     assert "not both" in caplog.text
     assert math.isclose(15 * 1.1 ** 6, 26.57, abs_tol=0.01)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corners", "lo_1y", "--pair", "lo"], "give no --pair"),
+    (["--name", "mine"], "--name needs one pair and one age"),
+    (["--pair", "lo", "--dvref", "-0.1"], "negative"),
+    (["--pair", "lo", "--age", "10 years"], "not a number with unit"),
+    (["--corners", "lo_7y"], "no corner named"),
+    (["--pair", "lo", "--age", "1y", "--probability", "sd_inv/B=0.3"], "not an input"),
+])
+def test_the_command_refuses_a_garbled_request(out, caplog, arguments, message):
+    assert sidrift(out, *arguments) == 1
+    assert message in caplog.text
+    assert not (out / "lib" / "fit").exists()
+
+
+def test_the_command_writes_one_named_library_at_a_dvref(out, capsys):
+    assert sidrift(out, "--pair", "hi", "--dvref", "0.2", "--name", "mine") == 0
+    text = (out / "lib" / "fit" / "mine.lib").read_text()
+    assert text.startswith("library (mine) {")
+    assert "dVref 200.00 mV at every cell's reference pMOS" in text
+    assert "operating_conditions (tt_hi_dvref200mV)" in text

@@ -542,8 +542,8 @@ findings and rows 51 to 53 the faults found on the way. The table below gives ea
      - sd_inv joins the CI cells of ``config/fit.toml`` at both pairs, 56 more whole-grid runs. The
        planted faults' corner builds remake sd_inv alone to pay for them (47.6 s to 6.6 s for one
        corner on two cores).
-     - ``make fit-ci`` and ``signoff/sidrift_fit.toml`` in ``make test``; the CI times before and after
-       in the closing note of the issue.
+     - ``make fit-ci`` and ``signoff/sidrift_fit.toml`` in ``make test``. Clean-clone CI runs side by
+       side on two cores each took 3014 s at commit 41657bf and 2879 s at commit 2731d4a.
    * - 49
      - A part whose study power alone missed was left out whole, and with it its tables, although no
        Liberty group holds the study power.

@@ -437,7 +437,11 @@ with each patch applied, refitting the first 24 draws of section 3. Sign-off's f
 the clean-clone CI run of commit bf6f860. The third, in ``signoff/sidrift_fit.toml``, is given in section 8.
 
 ``make fit-ci`` took 1195 s at commit bf6f860 and 1198 s at commit 20f3886, each in its own clean clone on two
-cores (``taskset``), run at the same time on separate cores with the same libraries copied in.
+cores (``taskset``), run at the same time on separate cores with the same libraries copied in. With sd_inv
+added it took 25.1 min in the clean-clone CI run of commit 41657bf, against 21.8 min for the three cells in
+the run of commit 2731d4a beside it. The two ``.ci/run`` took 3014 s and 2879 s. The sign-off of method B's
+libraries added 1.7 min, and the planted faults' corner builds, which now remake sd_inv alone, took sign-off's
+faults check from 314 s to 152 s.
 
 .. list-table::
    :header-rows: 1

@@ -26,8 +26,9 @@ itself runs from `src/`.
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
-seven cells at both pairs. `.ci/run` took 45 min 27 s on two cores (`taskset -c 0,1`, empty HOME) in a clean
-clone of commit bf6f860, while other jobs ran on the machine's other cores.
+seven cells at both pairs. `.ci/run` took 50 min 14 s on two cores (`taskset -c 2,3`, empty HOME) in a clean
+clone of commit 41657bf, while a clean clone of the earlier commit 2731d4a ran beside it on two other cores
+and took 47 min 59 s.
 
 A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
 and the elapsed time, and one line per corner when its files are written.

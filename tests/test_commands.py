@@ -219,8 +219,9 @@ def test_fit_liberty_entry_against_the_fit_and_method_a(built, tmp_path, capsys)
     capsys.readouterr()
     assert sidrift(samples, "fit", "--fit-config", str(EIGHT), "--ci", "liberty") == 0
     written = samples / "lib" / "fit" / "ci" / "sidrift_fit_lo_10y.lib"
-    assert capsys.readouterr().out.splitlines()[-1].startswith(
-        f"sidrift_fit_lo_10y: 1 cells written to {written}, made in ")
+    printed = capsys.readouterr().out.splitlines()
+    assert f"sidrift_fit_lo_10y: 1 cells written to {written}" in printed
+    assert printed[-1].startswith("2 method B libraries made in ")
 
     # The entry that ages most: cell_rise at the largest load and least slew
     fresh = readback.cell_models(samples / "lib" / "sidrift_lo_0.lib")["sd_inv"]

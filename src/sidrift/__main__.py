@@ -165,11 +165,10 @@ def fit_parts(arguments, mission, settings, pool, thresholds):
 
 def fit_liberties(arguments, mission, settings, out):
     """Method B libraries from the stored fits: one age, or every mission corner at the reference workload."""
-    names = list(settings.ci_cells) if arguments.ci else (arguments.cells or list(mission.cells))
-    unknown = [name for name in names if name not in mission.cells]
-    if unknown:
-        raise fit.FitError(f"{unknown[0]} is not a cell of {mission.path}")
-    names = [name for name in mission.cells if name in names]
+    start = time.perf_counter()
+    names = list(settings.ci_cells) if arguments.ci else arguments.cells
+    library = build.Library.load(mission, names)
+    names = list(library.cells)
     pairs = [mission.pair(arguments.pair)] if arguments.pair else list(mission.pairs)
     if arguments.age is not None and arguments.dvref is not None:
         raise fit.FitError("give an age or a dVref, not both")
@@ -189,7 +188,6 @@ def fit_liberties(arguments, mission, settings, out):
                 for corner in (mission.corner(name) for name in arguments.corners)]
     if arguments.name and len(jobs) != 1:
         raise fit.FitError("--name needs one pair and one age")
-    library = build.Library.load(mission)
     probabilities = fit.probabilities_of(arguments.probability, names,
                                          {name: library.cells[name].inputs for name in names}, mission.duty)
     left = [name for name in mission.cells if name not in names]
@@ -197,18 +195,25 @@ def fit_liberties(arguments, mission, settings, out):
     if left:
         chosen = "the CI cells of " + str(settings.path) if arguments.ci else "the chosen cells"
         scope = f"Holds {chosen} only; not in it: {', '.join(left)}."
+
     # Every library is made before any is written, so a failure leaves the earlier set whole
     folder = out / "lib" / "fit" / ("ci" if arguments.ci else "")
+    origin = liberty.origin(mission)
+    fresh = {}
     made = []
     for pair, age in jobs:
+        if pair.name not in fresh:
+            fresh[pair.name] = fit.fresh_library(mission, pair, out)
         name = arguments.name or f"sidrift_fit_{pair.name}_{age.label}"
-        start = time.perf_counter()
-        text, left_out = fit.fitted_library(mission, settings, pair, age, name, names, out, probabilities, scope)
-        made.append((name, text, left_out, time.perf_counter() - start))
-    for name, text, left_out, elapsed in made:
+        text, left_out = fit.fitted_library(mission, settings, pair, age, name, names, out, probabilities, scope,
+                                            fresh[pair.name], origin)
+        made.append((name, text, left_out))
+    elapsed = time.perf_counter() - start
+    for name, text, left_out in made:
         build.write_file(folder / f"{name}.lib", text)
-        print(f"{name}: {len(names) - len(left_out)} cells written to {folder / (name + '.lib')}, made in "
-              f"{elapsed * 1e3:.0f} ms" + (f"; left out: {', '.join(left_out)}" if left_out else ""))
+        print(f"{name}: {len(names) - len(left_out)} cells written to {folder / (name + '.lib')}"
+              + (f"; left out: {', '.join(left_out)}" if left_out else ""))
+    print(f"{len(made)} method B librar{'y' if len(made) == 1 else 'ies'} made in {elapsed * 1e3:.0f} ms")
 
 
 def command_fit(arguments):

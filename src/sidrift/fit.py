@@ -1237,15 +1237,33 @@ def probabilities_of(words, cells, inputs, duty):
     return {cell: tuple(values) for cell, values in chosen.items()}
 
 
-def fitted_library(mission, settings, pair, age, name, cells, out, probabilities=None, scope=None):
-    """Text of one method B library of the chosen cells at one age, and the cells left out with their reasons."""
-    out = Path(out)
-    fresh_path = out / "lib" / f"sidrift_{fresh_corner(mission, pair)}.lib"
+@dataclass(frozen=True)
+class Fresh:
+    """A pair's t = 0 library, read back once for every library written from it."""
+    path: Path
+    models: dict
+    digest: str
+
+
+def fresh_library(mission, pair, out):
+    path = Path(out) / "lib" / f"sidrift_{fresh_corner(mission, pair)}.lib"
     try:
-        fresh = readback.cell_models(fresh_path)
+        models = readback.cell_models(path)
     except readback.ReadbackError as error:
         raise FitError(str(error)) from None
-    digest = sha256(fresh_path)
+    return Fresh(path, models, sha256(path))
+
+
+def fitted_library(mission, settings, pair, age, name, cells, out, probabilities=None, scope=None, fresh=None,
+                   origin=None):
+    """Text of one method B library of the chosen cells at one age, and the cells left out with their reasons.
+
+    The pair's t = 0 library and the generator's origin are read here unless they are given.
+    """
+    out = Path(out)
+    fresh = fresh or fresh_library(mission, pair, out)
+    origin = origin or liberty.origin(mission)
+    fresh_path, digest = fresh.path, fresh.digest
     probabilities = probabilities or {}
 
     models, dvrefs, workload, left_out, notes = [], {}, {}, {}, []
@@ -1265,13 +1283,14 @@ def fitted_library(mission, settings, pair, age, name, cells, out, probabilities
             left_out[cell] = (f"delay {entry.shares['delay']:.2f} and slew {entry.shares['slew']:.2f} of the "
                               "unseen-point bound")
             continue
-        if cell not in fresh:
+        if cell not in fresh.models:
             raise FitError(f"{fresh_path}: no cell {cell}")
-        if tuple(fresh[cell].inputs) != entry.inputs:
-            raise FitError(f"{path}: inputs {list(entry.inputs)} differ from {fresh_path}'s {fresh[cell].inputs}")
+        model = fresh.models[cell]
+        if tuple(model.inputs) != entry.inputs:
+            raise FitError(f"{path}: inputs {list(entry.inputs)} differ from {fresh_path}'s {model.inputs}")
         dvrefs[cell] = age.of(entry)
         workload[cell] = probabilities.get(cell, (mission.duty,) * len(entry.inputs))
-        models.append(aged_model(fresh[cell], entry, dvrefs[cell], workload[cell]))
+        models.append(aged_model(model, entry, dvrefs[cell], workload[cell]))
         if entry.shares["power"] > 1.0:
             notes.append(f"{cell}: study power missed the unseen-point bound ({entry.shares['power']:.2f} of it); "
                          "no Liberty group holds the study power, so its tables are kept.")
@@ -1279,7 +1298,6 @@ def fitted_library(mission, settings, pair, age, name, cells, out, probabilities
         raise FitError(f"{pair.name} at {age.label}: no chosen cell has a fit whose timing passed; nothing written")
 
     # Header
-    origin = liberty.origin(mission)
     when = (f"dVref {age.dvref * 1e3:.2f} mV at every cell's reference pMOS" if age.dvref is not None
             else f"mission time {age.label} ({age.seconds:.0f} s)")
     signals = "; ".join(f"{model.name} " + ", ".join(f"{pin} {value:g}" for pin, value in

@@ -16,12 +16,12 @@ ENVIRONMENT  = $(VENV)/installed
 export PYTHONPATH := src
 
 .PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study \
-        fit-liberty-ci fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine kit-report signoff \
-        kit-signoff pending clean
+        fit-liberty-ci fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine kit-report paths \
+        paths-ci signoff kit-signoff pending clean
 
 # Main job
 
-study: sweep libs fit kit map sta fit-read derate
+study: sweep libs fit kit map sta fit-read derate paths
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -58,6 +58,17 @@ derate: $(ENVIRONMENT)
 # the SDC is judged this way
 derate-test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests/test_derate_sta.py
+
+# Path study: ten sd_inv into each shifter, direct runs against every
+# estimate on the log time grid to 15 y, the crossing times and the
+# timed-path gate; needs make fit and make derate
+paths: $(ENVIRONMENT)
+	$(SIDRIFT) paths --grid
+
+# The timed-path gate at the mission corners, method B on the CI cells;
+# CORNERS names some corners, each timed with its pair's t = 0
+paths-ci: $(ENVIRONMENT)
+	$(SIDRIFT) paths --ci $(if $(CORNERS),--corners $(CORNERS))
 
 # Method B: samples of every cell at both pairs, the fit and its score on
 # unseen points against method A's libraries and the held-out samples, then
@@ -122,7 +133,7 @@ kit-report: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci kit map sta fit-read-ci derate signoff fit-signoff kit-signoff pending
+test: unit sweep libs fit-ci kit map sta fit-read-ci derate paths-ci signoff fit-signoff kit-signoff pending
 
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests

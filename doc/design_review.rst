@@ -581,3 +581,86 @@ findings and rows 51 to 53 the faults found on the way. The table below gives ea
      - ``make fit-read`` maps method B's libraries of every cell in ``make study``; CI reads back and
        times the CI cells' libraries only.
      - ``plan:map-fit-ci`` in ``signoff/pending``.
+
+
+10. Path study
+==============
+
+The path study was built against findings 15 to 19 of "Design review of the Sidrift plan", third design
+review. Rows 54 to 58 are those findings as the path study covers them, and row 59 is a fault found while
+building it. The figures are from ``make paths`` and ``make paths-ci`` on the build of ``make study`` named
+in "Sidrift path study", section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - Every path holds ten sd_inv, and CI fitted no sd_inv, so the method B half of the timed-path gate had
+       no path in CI (third design review, finding 15).
+     - high
+     - sd_inv is a CI cell of ``config/fit.toml`` (row 48). ``make paths-ci`` gates the method B paths whose
+       cells CI fits, sd_lhstd at both pairs, and names the method B paths that it does not build with the
+       reason.
+     - ``make paths-ci`` in ``make test``, whose method B line counts 32 edges at 16 corners and names the
+       sd_ndls and sd_dsls paths; ``test_the_gate_cannot_run_without_a_delay_at_a_mission_corner``.
+   * - 55
+     - A study-power miss left a method B part out whole, and with it three of the six method B paths
+       (third design review, finding 16).
+     - high
+     - Only a timing miss leaves a cell out of a method B library (row 49). The path study times every path
+       whose inverter and shifter the library holds, and a path whose cell is left out is missing from the
+       study with the reason, never filled from another method.
+     - ``make paths`` in ``make study``, which builds method B on all six paths;
+       ``test_crossing_rows_name_a_missing_estimate_with_its_reason``.
+   * - 56
+     - A path of five rising and five falling inverter outputs gives nearly the same delay with sd_inv's
+       cell_rise and cell_fall swapped, so the 10 % gate cannot see it (third design review, finding 17).
+     - medium
+     - Method B's libraries are signed off on a configuration of their own (row 50). The path study times
+       libraries whose tables equal the signed-off ones at every mission corner, and compares OpenSTA's
+       delay of every path with a sum of the library's own stage delays on each edge.
+     - ``signoff/sidrift_fit.toml`` in CI; the table comparison and the hand sum of ``sidrift paths``, 0.1 ps
+       at most, on every library it times; ``test_opensta_times_the_path_as_the_hand_sum``, where swapped
+       inverter tables move the fall path by 2.5 ps and the rise path not at all.
+   * - 57
+     - Normalised delay grows about as t^(1/6), so a crossing time scales as (0.3 / (D(10 y) - 1))^6. With
+       direct SPICE at 1.22 at 10 y (crossing near 64 y), an estimate 10 % high passes the gate and crosses
+       at 4.6 y (third design review, finding 18).
+     - medium
+     - Each estimate's normalised error against direct SPICE is printed at every time where both exist, and
+       each crossing is given with the range where a curve within its largest error crosses. Estimates whose
+       ranges overlap are reported as not resolved from each other.
+     - ``test_range_of_a_curve_with_a_known_error``,
+       ``test_the_range_takes_the_largest_normalised_error_in_either_order`` and
+       ``test_crossings_inside_each_others_range_are_not_resolved``; ``build/results/path/crossings.csv``.
+   * - 58
+     - Method A STA and the derate SDC exist only at the mission times, which end at 10 y, and the path load
+       taken from each corner's library moved by about 0.9 fF at lo_10y and was undefined between corners
+       (third design review, finding 19).
+     - low
+     - Those two estimates report "no crossing within 10 y". The load is four sd_inv input capacitances of
+       the pair's t = 0 library at every time, in OpenSTA and in the direct run alike.
+     - ``test_a_curve_that_never_crosses_has_no_crossing`` and ``test_range_past_the_window_ends_at_infinity``;
+       ``test_deck_times_every_stage_on_its_own_edge`` for the fixed load; the loads stated in
+       ``build/path/report.md``.
+   * - 59
+     - OpenSTA times every path 5.0 to 8.8 % faster than the direct run, at t = 0 as at 10 y, so method A's
+       worst path (sd_dsls rise at lo_1mo, -8.78 %) has 1.2 % left to the specification's 10 %. In the direct
+       run of the sd_lhstd path at lo_0, each inverter stage switched 8 to 12 % later than its own table at
+       the slew that the run gave it. The tables were taken from a ramp, while in the chain each stage is
+       driven by the curved edge of the stage before it. A probe of the same path with a zero-volt source
+       before each inverter input found the charge into the next gate up to the driver's 50 % point equal
+       to 1.45 to 1.68 fF over the half swing, below the 1.81 fF pin capacitance, so a larger load does not
+       explain it.
+     - medium
+     - None within a table model of one slew and one load. The margin is printed by every run of the gate,
+       and the direct run at t = 0 is held from 0 to 10 % above the sum of the cells' own delays at its
+       slews, which measured 4.6 to 8.6 %.
+     - ``make paths-ci`` in ``make test``; the cell-sum check of ``sidrift paths``, with
+       ``test_cell_sum_takes_the_slews_of_the_run``.

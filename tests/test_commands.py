@@ -281,6 +281,75 @@ def test_derate_writes_both_sdcs_and_times_the_alu(built, tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------
+# Path study
+# ----------------------------------------------------------------------
+
+def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_path, capsys):
+    # A copy of the small build with its derate SDC, and a fit configuration
+    # that leaves the inverter out, so that method B builds no path here
+    out = tmp_path / "build"
+    for folder in ("lib", "results", "aged"):
+        shutil.copytree(built / folder, out / folder)
+    assert mapping.main([str(path) for path in sorted((out / "lib").glob("*.lib"))]) == 0
+    assert sidrift(out, "derate", "--pending", str(listing(tmp_path))) == 0
+    settings = tmp_path / "fit.toml"
+    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 3.2 of the bound at held_10y_0.9"\n')
+    capsys.readouterr()
+    assert sidrift(out, "paths", "--grid", "--ci", "--fit-config", str(settings)) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-2].startswith("paths: Method A STA within 10 % of direct SPICE on 4 of 4 edges at 2 corners")
+    assert printed[-1] == (f"paths: Method B STA built no path; not built: sd_lhstd at lo (sd_inv left out by "
+                           f"{settings}: slew 3.2 of the bound at held_10y_0.9)")
+
+    # Every estimate on its own times: the grid for direct SPICE and method C
+    table = rows(out / "results" / "path" / "lo_sd_lhstd.csv")
+    counts = {name: sum(row["estimate"] == name for row in table) for name in ("spice", "method_a", "method_c",
+                                                                              "derate_sdc", "method_b")}
+    assert counts == {"spice": 19, "method_a": 2, "method_c": 19, "derate_sdc": 2, "method_b": 0}
+    value = {(row["time"], row["estimate"]): row for row in table}
+
+    # Normalised delay and method C by hand from the same table and the study
+    # tables, whose d(t) the grid's own runs give within 0.02 ps of tau_prop
+    spice = [float(value[(time, "spice")]["delay_ps"]) for time in ("0", "10y")]
+    assert float(value[("10y", "spice")]["normalised"]) == pytest.approx(spice[1] / spice[0], abs=1e-5)
+    factor = (study_figure(out, "lo_10y", "sd_inv", "tau_prop_ps")
+              / study_figure(out, "lo_0", "sd_inv", "tau_prop_ps"))
+    assert factor > 1.05
+    for edge in ("rise", "fall"):
+        fresh = float(value[("0", "method_a")][f"{edge}_ps"])
+        assert float(value[("10y", "method_c")][f"{edge}_ps"]) == pytest.approx(fresh * factor, rel=2e-4)
+
+    # The derate SDC by hand: each fresh stage delay times its cell's late
+    # derate for the stage's input edge
+    from sidrift import build, pathstudy
+    mission = config.load(MISSION)
+    library = build.Library.load(mission, ["sd_inv", "sd_lhstd"])
+    path = pathstudy.chain(library, "sd_lhstd")
+    load = 4 * readback.timing_tables(out / "lib" / "sidrift_lo_0.lib")[1]["sd_inv"].capacitance["A"]
+    fresh = pathstudy.time_library([path], out / "lib" / "sidrift_lo_0.lib", tmp_path / "sta",
+                                   mission.slews_ns[pathstudy.SLEW_INDEX], load)
+    lines = (out / "sdc" / "sidrift_lo_10y.sdc").read_text().splitlines()
+    late = {}
+    for line in lines:
+        found = re.fullmatch(r"set_timing_derate -late -cell_delay -(rise|fall) ([0-9.]+) "
+                             r"\[get_lib_cells sidrift_lo_0/(\w+)\]", line)
+        if found:
+            late[(found.group(3), found.group(1))] = float(found.group(2))
+    for edge in ("rise", "fall"):
+        inputs = path.edges(path.input_edge(edge))[:-1]
+        expected = sum(delay * late[(stage.cell, input_edge)] for delay, stage, input_edge
+                       in zip(fresh["sd_lhstd"].stages[edge], path.stages, inputs))
+        assert float(value[("10y", "derate_sdc")][f"{edge}_ps"]) == pytest.approx(expected * 1e3, abs=0.02)
+
+    # Crossings on the grid, and the path report
+    crossings = {row["estimate"]: row for row in rows(out / "results" / "path" / "crossings.csv")}
+    assert crossings["method_b"]["missing"].startswith("sd_inv left out by")
+    assert crossings["spice"]["largest_normalised_error_pct"] == "0.000"
+    assert crossings["method_a"]["crossing"].startswith(("no crossing within 10 y", "at or before"))
+    assert "## Crossings of the margin" in (out / "path" / "report.md").read_text()
+
+
+# ----------------------------------------------------------------------
 # Kit cells
 # ----------------------------------------------------------------------
 

@@ -11,14 +11,14 @@ import time
 from pathlib import Path
 
 from . import (bti, build, characterise, config, derate, fit, kit, kitcells, kitlib, liberty, logic, netlist,
-               readback, refine, spice, stress, study, sweep)
+               pathstudy, readback, refine, spice, stress, study, sweep)
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError, fit.FitError, derate.DerateError)
+          readback.ReadbackError, fit.FitError, derate.DerateError, pathstudy.PathError)
 
 
 def workers(arguments):
@@ -319,6 +319,37 @@ def command_derate(arguments):
     print(f"derate: {len(findings)} findings, each on {arguments.pending}")
 
 
+def command_paths(arguments):
+    """Ten inverters into each shifter: direct runs, every estimate, the crossings and the timed-path gate."""
+    mission = config.load(arguments.config)
+    settings = fit.load(arguments.fit_config, mission)
+    bound = pathstudy.path_bound(arguments.bounds)
+    found = pathstudy.run(mission, settings, bound, arguments.out, workers(arguments), grid=arguments.grid,
+                          ci=arguments.ci, corners=arguments.corners)
+    rows = pathstudy.write(found, arguments.out)
+    for result in found.results.values():
+        print("\n".join(pathstudy.error_lines(found, result)))
+    if rows is not None:
+        print(f"first crossing of normalised delay {pathstudy.MARGIN:.2f}, with the range its error allows:")
+        for row in rows:
+            print(f"  {row.result.pair.name:<3} {row.result.shifter:<9} {pathstudy.ESTIMATES[row.estimate]:<13} "
+                  f"{row.describe()}")
+    for line in pathstudy.check_lines(found):
+        print(f"paths: {line}")
+    print(f"report: {Path(arguments.out) / 'path' / 'report.md'}")
+    for line in pathstudy.gate_lines(found):
+        print(line)
+    if found.problems:
+        raise pathstudy.PathError("; ".join(found.problems))
+    missed = [item for items in found.comparisons.values() for item in pathstudy.misses(items)]
+    if missed:
+        raise pathstudy.PathError(f"timed-path gate missed on {len(missed)} edges, each outside "
+                                  f"{bound:g} % of direct SPICE: "
+                                  + "; ".join(f"{pathstudy.ESTIMATES[item.estimate]} {item.describe()}"
+                                              for item in missed[:6])
+                                  + (f" and {len(missed) - 6} more" if len(missed) > 6 else ""))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sidrift", description="ageing-aware cell characteriser")
     parser.add_argument("--config", default="config/mission.toml", help="mission configuration")
@@ -391,6 +422,18 @@ def main(argv=None):
     derate_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
     derate_command.add_argument("--pending", default="signoff/pending", help="list of unmet figures")
     derate_command.set_defaults(run=command_derate)
+
+    paths_command = commands.add_parser("paths", help="path study: ten inverters into each shifter, and the "
+                                                      "timed-path gate")
+    paths_command.add_argument("--grid", action="store_true",
+                               help="the log time grid to 15 y with every estimate and the crossing times "
+                                    "(default: the mission times)")
+    paths_command.add_argument("--ci", action="store_true", help="method B of the configuration's CI cells only")
+    paths_command.add_argument("--corners", nargs="*", default=None,
+                               help="mission corners such as lo_10y, each with its pair's t = 0 (default: every one)")
+    paths_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
+    paths_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
+    paths_command.set_defaults(run=command_paths)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")

@@ -111,6 +111,7 @@ class CellTiming:
     arcs: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
+    edge_capacitance: dict = field(default_factory=dict)
 
 
 def _table_array(library, group, kind, where):
@@ -148,6 +149,17 @@ def timing_tables(path):
                 except ValueError:
                     raise ReadbackError(f"{path}: {name}/{pin.args[0]} capacitance {capacitance!r} is not a "
                                         f"number") from None
+
+                # Static timing loads a driver with the rise or fall value of each edge, else the mean
+                edges = {}
+                for edge in ("rise", "fall"):
+                    text = attribute_value(pin, f"{edge}_capacitance")
+                    try:
+                        edges[edge] = float(capacitance if text is None else text)
+                    except ValueError:
+                        raise ReadbackError(f"{path}: {name}/{pin.args[0]} {edge}_capacitance {text!r} is not a "
+                                            f"number") from None
+                timing.edge_capacitance[str(pin.args[0])] = edges
             for group in pin.get_groups("timing"):
                 related = attribute_value(group, "related_pin")
                 sense = attribute_value(group, "timing_sense")

@@ -1,0 +1,29 @@
+* sidrift path study {{path}} at {{corner}}
+* ----------------------------------------------------------------------
+* path.spice  Inverter chain into one shifter, rise then fall
+* ----------------------------------------------------------------------
+
+{{models}}
+
+{{netlists}}
+.temp {{temp}}
+.options reltol=1e-3 method=gear
+
+* Supplies
+{{supplies}}
+
+* Ideal VDDL ramp at the path input: rise, settle, fall, settle
+VIN {{input}} 0 PWL({{waveform}})
+
+* Path and its fixed load
+{{stages}}
+CLOAD {{output}} 0 {{load}}
+
+.control
+tran {{step}} {{stop}} 0 {{maxstep}}
+
+* Whole path and every stage, each edge after its own input edge
+{{measures}}
+echo "@@path {{values}}"
+.endc
+.end

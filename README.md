@@ -21,8 +21,8 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner |
-| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, and the pending list |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner, and the path study on its log time grid with the timed-path gate |
+| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only and the path study at the mission times, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, and the pending list |
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
@@ -83,6 +83,15 @@ each SDC against the aged library. It fails unless its findings and the `derate-
 against hand values. The method and its results are in "Sidrift method C and the per-cell derate SDC",
 under `doc/`.
 
+The path study has two targets. `make paths` needs `make fit` and `make derate`. It runs ten sd_inv into
+each shifter at transistor level on a log time grid of three points per decade from 1 h to 15 y with every
+mission time added, times the same paths with OpenSTA on method A's and method B's libraries and the derate
+SDC, scales the fresh path by method C's d(t), and writes the normalised delay of every estimate and the
+first time each one reaches 1.30. `make paths-ci` does the same at the mission times with method B on the CI
+cells, and with `CORNERS=lo_10y` at the named corners only. Both fail when a path of method A or method B
+lies outside the specification's 10 % of the direct run. The method and its results are in "Sidrift path
+study", under `doc/`.
+
 The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
 `signoff extract signoff/kit.toml` and characterises the extracted cells into one library per kit corner,
 leaving out the parts that `config/kit.toml` lists. `make kit-all` builds those parts too, to measure them
@@ -127,6 +136,11 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `derate/derates.csv`                  | every derate with its slew limit, shortfall and pessimism        |
 | `derate/paths.csv`                    | every path of the test ALU: fresh, aged, per-cell SDC and flat SDC |
 | `derate/sta/CORNER/`                  | OpenSTA scripts and logs of those paths                         |
+| `results/path/PAIR_SHIFTER.csv`       | path delay, normalised delay and error against direct SPICE of every estimate at every time |
+| `results/path/crossings.csv`          | first crossing of 1.30 of every estimate, with its range (`make paths`) |
+| `results/path/gate.csv`               | every edge of the timed-path gate at the mission corners          |
+| `path/report.md`                      | the gate, the crossings and the normalised delay of every path   |
+| `path/aged/PAIR_TIME/`, `path/lib/fit/`, `path/sta/` | the path study's aged netlists, method B libraries and OpenSTA runs |
 | `lib/kit/sidrift_kit_CORNER.lib`      | Liberty of the kit cells at one kit corner                      |
 | `kit/schematic/CELL.spice`            | kit schematic with the nets its layout joins, for extraction    |
 | `extracted/CELL.spice`                | kit cell extracted by `signoff extract`, the netlist characterised |
@@ -182,6 +196,7 @@ The table below lists the steps of a corner build, the module of each and what i
 | Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
 | OpenSTA checks      | `sidrift.sta`             | report_power, report_checks and the slew and load limits |
 | Method C, derates   | `sidrift.derate`          | `sdc/`, `derate/`                        |
+| Path study          | `sidrift.pathstudy`       | `results/path/`, `path/`                 |
 
 Deck templates are in `decks/`, the OpenSTA scripts in `sta/`, the Yosys script in `synth/`, and the cells
 and their Verilog models in `cells/`. The committed aged netlists under `cells/aged` are the definition of
@@ -234,3 +249,13 @@ cell after `make study`. The planted fault of the first writes each arc's cell_f
 other way round, which a path of inverters would not see. `sidrift fit liberty` refuses an age or
 probability outside the fit's trained span, a fit of another configuration or t = 0 library, and a missing
 or garbled model file.
+
+Whole timed paths are held to the specification's timed-path gate by `sidrift paths`: at every mission
+corner, OpenSTA's delay of each shifter's path on method A's library and on method B's library must lie
+within the 10 % of `[paths]` in `config/bounds.toml` of the direct run, on the rise and the fall edge apart.
+`make test` gates method A at all sixteen corners and method B on the paths whose cells CI fits (sd_inv and
+sd_lhstd), and names the method B paths it does not build. The same step compares OpenSTA's delay with a sum
+of the library's own stage delays at every corner, and the direct run at t = 0 with the sum of the cells' own
+method A delays at the slews that the run gives each stage. Its planted fault, which times the aged paths
+with the pair's fresh library, is a `[[fault]]` entry of `signoff/sidrift.toml` run at lo_10y. Method C and
+the derate SDC are compared with the direct runs and gate nothing.

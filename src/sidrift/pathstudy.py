@@ -1209,6 +1209,15 @@ def report(study, rows):
             lines.append(f"| {ESTIMATES[estimate]} | {top.corner} | {top.shifter} | {top.edge} | "
                          f"{top.sta * 1e3:.1f} | {top.spice * 1e3:.1f} | {top.error * 100:+.2f} |")
     lines += ["", "## Checks", ""] + [f"- {line}" for line in check_lines(study)]
+    lines += ["", "Direct SPICE at t = 0 against the sum of the cells' own method A delays at the run's slews, "
+              "and against the sum of the other edge's tables:", "",
+              "| Path | Edge | Direct (ps) | Sum (ps) | Above the sum (%) | Other edge's sum (ps) |",
+              "|---|---|---|---|---|---|"]
+    sums = {(where, edge): total for where, edge, _, total in study.cell_sums}
+    for where, edge, direct_delay, total in study.cell_sums:
+        other = sums[(where, OTHER[edge])]
+        lines.append(f"| {where} | {edge} | {direct_delay * 1e3:.1f} | {total * 1e3:.1f} | "
+                     f"{(direct_delay / total - 1) * 100:+.2f} | {other * 1e3:.1f} |")
     if rows is not None:
         lines += ["", "## Crossings of the margin", "",
                   f"First time at which each estimate's normalised delay reaches {MARGIN:.2f}, linear in log time "

@@ -158,7 +158,7 @@ all six edges of the three paths.
 The figures of this section and of sections 3 and 4 are from ``make study`` on a clean clone of commit
 4af7c3b, whose path step (``make paths``) ran the direct runs and the estimates on the log grid. The table
 of the direct runs against the cell sums in ``path/report.md`` was written by ``make paths`` at commit
-COMMIT on the same build.
+de9d34a on the same build.
 
 The normalised delay at 10 y is listed below, with each estimate's normalised error against direct SPICE
 in percent in parentheses.

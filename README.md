@@ -30,6 +30,9 @@ seven cells at both pairs. `.ci/run` took 50 min 14 s on two cores (`taskset -c 
 clone of commit 41657bf, while a clean clone of the earlier commit 2731d4a ran beside it on two other cores
 and took 47 min 59 s.
 
+In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
+work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.
+
 A long build prints one line per cell and corner on stderr as each finishes, with the count done, the total
 and the elapsed time, and one line per corner when its files are written.
 

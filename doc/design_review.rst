@@ -587,8 +587,8 @@ findings and rows 51 to 53 the faults found on the way. The table below gives ea
 ==============
 
 The path study was built against findings 15 to 19 of "Design review of the Sidrift plan", third design
-review. Rows 54 to 58 are those findings as the path study covers them, and row 59 is a fault found while
-building it. The figures are from ``make paths`` and ``make paths-ci`` on the build of ``make study`` named
+review. Rows 54 to 58 are those findings as the path study covers them, and rows 59 and 60 are faults found
+while building it. The figures are from ``make paths`` and ``make paths-ci`` on the build of ``make study`` named
 in "Sidrift path study", section 5.
 
 .. list-table::
@@ -634,11 +634,12 @@ in "Sidrift path study", section 5.
        at 4.6 y (third design review, finding 18).
      - medium
      - Each estimate's normalised error against direct SPICE is printed at every time where both exist, and
-       each crossing is given with the range where a curve within its largest error crosses. Estimates whose
-       ranges overlap are reported as not resolved from each other.
+       each crossing is given with the range between the crossings of its curve divided by 1 plus the least
+       and by 1 plus the largest of those errors, 0 included. Another estimate whose crossing lies inside the
+       range is reported as not resolved from it.
      - ``test_range_of_a_curve_with_a_known_error``,
-       ``test_the_range_takes_the_largest_normalised_error_in_either_order`` and
-       ``test_crossings_inside_each_others_range_are_not_resolved``; ``build/results/path/crossings.csv``.
+       ``test_the_range_takes_the_least_and_largest_normalised_error_in_either_order`` and
+       ``test_a_crossing_inside_another_range_is_not_resolved_from_it``; ``build/results/path/crossings.csv``.
    * - 58
      - Method A STA and the derate SDC exist only at the mission times, which end at 10 y, and the path load
        taken from each corner's library moved by about 0.9 fF at lo_10y and was undefined between corners
@@ -664,3 +665,16 @@ in "Sidrift path study", section 5.
        slews, which measured 4.6 to 8.6 %.
      - ``make paths-ci`` in ``make test``; the cell-sum check of ``sidrift paths``, with
        ``test_cell_sum_takes_the_slews_of_the_run``.
+   * - 60
+     - The clean-clone ``.ci/run`` on two cores, with other work on the rest of the machine, took 53.4 min at
+       commit 0692e8a and 59.5 min at commit 4af7c3b, which adds the path study: above the plan's 40 min and
+       within 0.5 min of the specification's 60. Method B's 232 whole-grid runs took 28.5 and 30.9 min of
+       them and the path step 22 s, and sign-off's faults check went from 110 to 165 s with the path study's
+       fault.
+     - high
+     - sd_nand2 leaves the CI cells of ``config/fit.toml``, as the plan allows for a CI sample that holds
+       the path gate's sd_inv and sd_lhstd and one two-input cell: 60 fewer whole-grid runs. sd_nor2 stays,
+       because its power change sets the logic bound (row 26), and ``fit_ignores_probability`` still misses
+       in all six CI parts. ``make study`` trains sd_nand2 as before. The cheaper decks of the plan's speed
+       step are left to that step.
+     - The timed ``.ci/run`` on two cores in the issue's closing note.

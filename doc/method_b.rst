@@ -425,16 +425,21 @@ A whole library is compared in section 8.
 7. CI
 =====
 
-CI trains and scores sd_inv, sd_nand2, sd_nor2 and sd_lhstd at both pairs with the configuration that
-``make study`` uses for all seven cells, and writes and signs off their library of every mission corner
-(section 8). That is 24 training draws and 4 or 6 held-out samples per part, 232 whole-grid runs in all,
-against 400 for all seven cells. sd_inv is among them because the path study times ten of them.
+CI trains and scores sd_inv, sd_nor2 and sd_lhstd at both pairs with the configuration that ``make study``
+uses for all seven cells, and writes and signs off their library of every mission corner (section 8). That
+is 24 training draws and 4 or 6 held-out samples per part, 172 whole-grid runs in all, against 400 for all
+seven cells. sd_inv and sd_lhstd are among them because the path study's gate times them, and sd_nor2 is the
+two-input cell because its power change sets the logic power bound. sd_nand2 was a CI cell up to commit
+b4ba940 and is trained by ``make study`` only since, to keep CI within its time.
 
 Three planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries. Two in
 ``signoff/sidrift.toml`` refit the stored samples of the CI cells with ``make fit-score`` and must make the
 gate fail. The table below gives their misses in ``sidrift fit score --ci`` in a copy of commit 4d5c4d3
 with each patch applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in
-the clean-clone CI run of commit bf6f860. The third, in ``signoff/sidrift_fit.toml``, is given in section 8.
+the clean-clone CI run of commit bf6f860. With sd_inv, sd_nor2 and sd_lhstd as the CI cells,
+fit_ignores_probability misses the delay bound in all six parts, by 2.35 to 3.81 times, in
+``sidrift fit score --ci`` with the patch applied to a copy holding the samples of ``make study`` at commit
+0692e8a. The third, in ``signoff/sidrift_fit.toml``, is given in section 8.
 
 ``make fit-ci`` took 1195 s at commit bf6f860 and 1198 s at commit 20f3886, each in its own clean clone on two
 cores (``taskset``), run at the same time on separate cores with the same libraries copied in. With sd_inv

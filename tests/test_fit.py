@@ -43,7 +43,8 @@ def table(first):
 
 def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     assert settings.degree >= 1 and settings.samples >= 1
-    assert set(settings.ci_cells) >= {"sd_inv", "sd_nand2", "sd_nor2", "sd_lhstd"}
+    # The path gate's cells, and the two-input cell whose power change sets the logic bound
+    assert set(settings.ci_cells) >= {"sd_inv", "sd_nor2", "sd_lhstd"}
     assert settings.held_out[1] == ((0.1,), (0.9,))
     assert {(0.1, 0.9), (0.9, 0.1), (0.2, 0.3)} <= set(settings.held_out[2])
     assert (limits.delay_pct, limits.delay_ps) == (5.0, 2.0)
@@ -60,7 +61,7 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     ("span         = [0.5, 1.1]", "span         = [1.1, 0.5]", "rising"),
     ("one   = [[0.1], [0.9]]", "one   = [[0.1, 0.2]]", "must hold 1"),
     ("two   = [[0.1, 0.9], [0.9, 0.1], [0.2, 0.3]]", "two   = [[0.1, 1.9]]", "outside"),
-    ('cells = ["sd_inv", "sd_nand2", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
+    ('cells = ["sd_inv", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
     ("[left_out]", '[left_out]\n"sd_inv" = "no pair"', "CELL/PAIR"),
     ("seed         = 20261220", "seed         = 20261220\nwindow = 3", "unknown key"),
     ("seed         = 20261220", "", "seed is missing"),

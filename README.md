@@ -26,9 +26,10 @@ itself runs from `src/`.
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
-seven cells at both pairs. `.ci/run` took 50 min 14 s on two cores (`taskset -c 2,3`, empty HOME) in a clean
-clone of commit 41657bf, while a clean clone of the earlier commit 2731d4a ran beside it on two other cores
-and took 47 min 59 s.
+seven cells at both pairs. `.ci/run` took 59 min 31 s on two cores (`taskset -c 2,3`, empty HOME) in a clean
+clone of commit 4af7c3b, which adds the path study, and 53 min 26 s in a clean clone of the commit before it,
+0692e8a (`taskset -c 0,1`), each with other work on the rest of the machine. CI has trained method B on
+sd_inv, sd_nor2 and sd_lhstd since, 172 whole-grid runs against 232.
 
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.

@@ -308,7 +308,7 @@ def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_pat
     assert counts == {"spice": 19, "method_a": 2, "method_c": 19, "derate_sdc": 2, "method_b": 0}
     value = {(row["time"], row["estimate"]): row for row in table}
 
-    # Normalised delay and method C by hand from the same table and the study
+    # Normalised delay and method C computed here from the same table and the study
     # tables, whose d(t) the grid's own runs give within 0.02 ps of tau_prop
     spice = [float(value[(time, "spice")]["delay_ps"]) for time in ("0", "10y")]
     assert float(value[("10y", "spice")]["normalised"]) == pytest.approx(spice[1] / spice[0], abs=1e-5)
@@ -319,7 +319,7 @@ def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_pat
         fresh = float(value[("0", "method_a")][f"{edge}_ps"])
         assert float(value[("10y", "method_c")][f"{edge}_ps"]) == pytest.approx(fresh * factor, rel=2e-4)
 
-    # The derate SDC by hand: each fresh stage delay times its cell's late
+    # The derate SDC computed here: each fresh stage delay times its cell's late
     # derate for the stage's input edge
     from sidrift import build, pathstudy
     mission = config.load(MISSION)

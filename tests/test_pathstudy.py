@@ -345,14 +345,16 @@ def test_opensta_times_the_path_as_the_hand_sum(mission, library, tmp_path):
         assert timed.delay[edge] == pytest.approx(total, abs=1e-6), edge
         assert timed.stages[edge] == pytest.approx(stages, abs=1e-6), edge
     _, cells = readback.timing_tables(path)
-    assert pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy") == []
+    sums, problems = pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy")
+    assert problems == [] and sums == {"rise": pytest.approx(0.2275, abs=1e-6), "fall": pytest.approx(0.203078,
+                                                                                                    abs=1e-6)}
 
     # The same run against tables with the inverter's rise and fall swapped.
     # On the rise path both inverter stages sit at the centre of their
     # tables, whose means add up to the same either way, so only the fall
     # path sees it, by 2.5 ps.
     _, swapped = readback.timing_tables(toy_library(mission, tmp_path, swap=True))
-    problems = pathstudy.check_hand_sum(short, swapped, timed, SLEW, LOAD, "toy")
+    _, problems = pathstudy.check_hand_sum(short, swapped, timed, SLEW, LOAD, "toy")
     assert len(problems) == 1 and "fall delay 203.078 ps differs from the hand sum 205.578 ps" in problems[0]
 
 
@@ -366,9 +368,9 @@ def test_hand_sum_just_past_its_tolerance(library):
                                                     for table, values in tables.items()})
         cells[name].edge_capacitance["A"] = dict(zip(("rise", "fall"), capacitance))
     timed = pathstudy.Timed({"rise": 0.2275 + 0.99e-4, "fall": 0.203078 - 0.99e-4}, {}, ())
-    assert pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4) == []
+    assert pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)[1] == []
     timed = pathstudy.Timed({"rise": 0.2275 + 1.01e-4, "fall": 0.203078}, {}, ())
-    assert len(pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)) == 1
+    assert len(pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)[1]) == 1
     del cells["sd_lhstd"].edge_capacitance["A"]
     with pytest.raises(pathstudy.PathError, match="sd_lhstd/A has no rise capacitance"):
         pathstudy.table_sum(short, cells, "rise", SLEW, LOAD)

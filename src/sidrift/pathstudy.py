@@ -506,12 +506,13 @@ def time_library(chains, library_path, folder, input_slew, load, sdc=None):
 def check_hand_sum(chain, cells, timed, input_slew, load, where, tolerance=HAND_SUM_NS):
     """OpenSTA's path delay against the sum of the library's stage delays."""
     problems = []
+    sums = {}
     for edge in EDGES:
-        total, delays = table_sum(chain, cells, edge, input_slew, load)
-        if abs(timed.delay[edge] - total) > tolerance:
+        sums[edge], _ = table_sum(chain, cells, edge, input_slew, load)
+        if abs(timed.delay[edge] - sums[edge]) > tolerance:
             problems.append(f"{where}: OpenSTA's {edge} delay {timed.delay[edge] * 1e3:.3f} ps differs from the "
-                            f"hand sum {total * 1e3:.3f} ps of the library's stage delays")
-    return problems
+                            f"hand sum {sums[edge] * 1e3:.3f} ps of the library's stage delays")
+    return sums, problems
 
 
 # ----------------------------------------------------------------------
@@ -923,11 +924,10 @@ def time_all(found, chains, fresh, libraries, out, workers):
             _, cells = derate.read_library(path)
             for name in timed:
                 where = f"{ESTIMATES[estimate]} {name} at {corner}"
-                found.problems += check_hand_sum(chains[name], cells, timing[name], found.slew, found.loads[pair.name],
-                                                 where)
-                for edge in EDGES:
-                    total, _ = table_sum(chains[name], cells, edge, found.slew, found.loads[pair.name])
-                    found.hand_sums.append((where, edge, timing[name].delay[edge], total))
+                sums, problems = check_hand_sum(chains[name], cells, timing[name], found.slew, found.loads[pair.name],
+                                                where)
+                found.problems += problems
+                found.hand_sums += [(where, edge, timing[name].delay[edge], sums[edge]) for edge in EDGES]
         for name in timed:
             found.results[(pair.name, name)].delays.setdefault(estimate, {})[time.label] = dict(timing[name].delay)
             if timing[name].warnings:

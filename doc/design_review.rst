@@ -652,9 +652,9 @@ in "Sidrift path study", section 5.
        ``build/path/report.md``.
    * - 59
      - OpenSTA times every path 5.0 to 8.8 % faster than the direct run, at t = 0 as at 10 y, so method A's
-       worst path (sd_dsls rise at lo_1mo, -8.78 %) has 1.2 % left to the specification's 10 %. In the direct
-       run of the sd_lhstd path at lo_0, each inverter stage switched 8 to 12 % later than its own table at
-       the slew that the run gave it. The tables were taken from a ramp, while in the chain each stage is
+       worst path (sd_dsls rise at lo_1mo, -8.78 %) has 1.2 % left to the specification's 10 %. In a probe of
+       the sd_lhstd path at lo_0, run with the path study's own deck and code outside ``make paths``, each
+       inverter stage switched 8 to 12 % later than its own table at the slew that the run gave it. The tables were taken from a ramp, while in the chain each stage is
        driven by the curved edge of the stage before it. A probe of the same path with a zero-volt source
        before each inverter input found the charge into the next gate up to the driver's 50 % point equal
        to 1.45 to 1.68 fF over the half swing, below the 1.81 fF pin capacitance, so a larger load does not

@@ -680,11 +680,7 @@ def worst(comparisons):
     """The comparison of largest share of the bound; the first of equals."""
     if not comparisons:
         raise PathError("no path was compared")
-    chosen = comparisons[0]
-    for item in comparisons[1:]:
-        if item.share > chosen.share:
-            chosen = item
-    return chosen
+    return fit.largest(comparisons, lambda item: item.share, "path")
 
 
 def misses(comparisons):
@@ -1001,10 +997,13 @@ def run(mission, settings, bound_pct, out, workers, grid=False, ci=False, corner
     out = Path(out)
     if grid and corners:
         raise PathError("the log time grid covers every corner; give no corners with it")
-    names = shifters(build.Library.load(mission))
-    if not names:
-        raise PathError(f"{mission.path} holds no level shifter")
-    library = build.Library.load(mission, [INVERTER] + names)
+    whole = build.Library.load(mission)
+    names = shifters(whole)
+    if not names or INVERTER not in whole.cells:
+        raise PathError(f"{mission.path} holds no level shifter or no {INVERTER}")
+    chosen = [INVERTER] + names
+    library = build.Library({name: whole.cells[name] for name in chosen},
+                            {name: whole.functions[name] for name in chosen}, True)
     chains = {name: chain(library, name) for name in names}
     times = time_grid(mission) if grid else mission_grid(mission, corners)
     pairs = ([pair for pair in mission.pairs if any(mission.corner(name).pair == pair for name in corners)]

@@ -17,11 +17,13 @@ export PYTHONPATH := src
 
 .PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study \
         fit-liberty-ci fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine kit-report paths \
-        paths-ci signoff kit-signoff pending clean
+        paths-ci breakdown report report-ci signoff kit-signoff pending clean
 
 # Main job
 
-study: sweep libs fit kit map sta fit-read derate paths
+# The path study's planted fault reads the CI cells' method B libraries,
+# which fit-liberty-ci writes from the stored fits before sign-off
+study: sweep libs fit kit map sta fit-read derate paths breakdown fit-liberty-ci signoff report
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -69,6 +71,19 @@ paths: $(ENVIRONMENT)
 # CORNERS names some corners, each timed with its pair's t = 0
 paths-ci: $(ENVIRONMENT)
 	$(SIDRIFT) paths --ci $(if $(CORNERS),--corners $(CORNERS))
+
+# Each shifter at 10 y with one device aged at a time, then all together,
+# at the study's reference point; needs the corner builds
+breakdown: $(ENVIRONMENT)
+	$(SIDRIFT) breakdown
+
+# Study report and its figures from the files of this build, method A's
+# errors from sign-off's report; report-ci reads a make test build
+report: $(ENVIRONMENT)
+	$(SIDRIFT) report
+
+report-ci: $(ENVIRONMENT)
+	$(SIDRIFT) report --ci
 
 # Method B: samples of every cell at both pairs, the fit and its score on
 # unseen points against method A's libraries and the held-out samples, then
@@ -133,7 +148,8 @@ kit-report: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci kit map sta fit-read-ci derate paths-ci signoff fit-signoff kit-signoff pending
+test: unit sweep libs fit-ci kit map sta fit-read-ci derate paths-ci breakdown signoff fit-signoff kit-signoff \
+      report-ci pending
 
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests

@@ -678,3 +678,53 @@ in "Sidrift path study", section 5.
        in all six CI parts. ``make study`` trains sd_nand2 as before. The cheaper decks of the plan's speed
        step are left to that step.
      - The timed ``.ci/run`` on two cores in the issue's closing note.
+
+11. Study report
+================
+
+The study report was built from "Sidrift architecture", section 10. Rows 61 to 64 are faults found while
+building it. The figures are from the report of the ``make study`` build named in "Ageing study results",
+section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - ``make study`` ran no sign-off, so the report had no ``report.json`` to take method A's errors from.
+       Run there, sign-off failed on the clean run of the path study's planted fault, because
+       ``make paths-ci`` reads the CI cells' method B libraries and ``make study`` wrote only those of every
+       cell.
+     - medium
+     - ``make study`` writes the CI cells' method B libraries from the stored fits (``make fit-liberty-ci``,
+       no simulation) and then runs ``signoff run signoff/sidrift.toml`` before the report.
+     - ``make study``, whose sign-off ends in ``SIGNOFF PASS`` with 7 of 7 faults caught.
+   * - 62
+     - Sign-off's arcs items give delay and slew as figures (``table_ps``, ``ngspice_ps``) but energy only in
+       their text, so method A's power histogram has no figure to read.
+     - low
+     - The report reads the two energies from the item's text with a fixed pattern, and an item whose text
+       does not match stops the report with its name. The error is the log of their ratio over the log of
+       sign-off's factor of 1.35.
+     - ``test_garbled_sign_off_reports_fail`` and ``test_method_a_shares_from_sign_off_items``.
+   * - 63
+     - The findings first named method C's most optimistic entry by its percent error, which read -6747 % on
+       an sd_dsls cell_fall entry at 1.5 ns whose method A delay is near zero.
+     - low
+     - The most optimistic entry is the one of least signed share of the 5 % or 2 ps bound, given in ps with
+       both delays.
+     - ``test_normalised_degradation_against_a_hand_division``.
+   * - 64
+     - The shifter breakdown runs one grid point alone, with the window that point has in the whole grid. A
+       grid whose other points needed a doubled window would simulate the point with a longer stop time than
+       the breakdown, which can move the last digits.
+     - low
+     - Every breakdown run compares its fresh and all-device runs with the corner builds' study tables to
+       their printed 0.01 ps and stops on a difference. All twelve agreed in the ``make study`` build.
+     - ``test_breakdown_equals_the_corner_builds_and_names_a_difference``; ``make breakdown`` in
+       ``make study`` and ``make test``.

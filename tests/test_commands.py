@@ -349,6 +349,28 @@ def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_pat
     assert "## Crossings of the margin" in (out / "path" / "report.md").read_text()
 
 
+def test_breakdown_equals_the_corner_builds_and_names_a_difference(built, tmp_path, capsys, caplog):
+    out = tmp_path / "build"
+    for folder in ("results", "aged"):
+        shutil.copytree(built / folder, out / folder)
+    assert sidrift(out, "breakdown") == 0
+    table = {row["aged"]: row for row in rows(out / "results" / "breakdown.csv")}
+    assert list(table) == ["none", "XMPI1", "XMPI2", "XMP1", "XMP2", "XMPO", "all"]
+    for aged, corner in (("none", "lo_0"), ("all", "lo_10y")):
+        for column in ("tau_01_ps", "tau_10_ps", "tau_prop_ps"):
+            assert table[aged][column] == f"{study_figure(out, corner, 'sd_lhstd', column):.2f}"
+    assert float(table["all"]["change_ps"]) > 10
+    assert capsys.readouterr().out.splitlines()[-1].startswith("breakdown: 7 runs written to")
+
+    # The corner build's figure a hundredth of a picosecond off stops it
+    path = out / "results" / "study" / "lo_10y.csv"
+    row = next(row for row in rows(path) if row["cell"] == "sd_lhstd")
+    path.write_text(path.read_text().replace(f"sd_lhstd,lo_10y,{row['tau_01_ps']},",
+                                             f"sd_lhstd,lo_10y,{float(row['tau_01_ps']) + 0.01:.2f},"))
+    assert sidrift(out, "breakdown") == 1
+    assert "sd_lhstd lo all: tau_01, tau_10, tau_prop" in caplog.text
+
+
 # ----------------------------------------------------------------------
 # Kit cells
 # ----------------------------------------------------------------------

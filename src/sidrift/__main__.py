@@ -10,15 +10,16 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bti, build, characterise, config, derate, fit, kit, kitcells, kitlib, liberty, logic, netlist,
-               pathstudy, readback, refine, spice, stress, study, sweep)
+from . import (breakdown, bti, build, characterise, config, derate, fit, kit, kitcells, kitlib, liberty, logic,
+               netlist, pathstudy, readback, refine, report, spice, stress, study, sweep)
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError, fit.FitError, derate.DerateError, pathstudy.PathError)
+          readback.ReadbackError, fit.FitError, derate.DerateError, pathstudy.PathError, breakdown.BreakdownError,
+          report.ReportError)
 
 
 def workers(arguments):
@@ -289,6 +290,7 @@ def command_fit(arguments):
             fresh = out / "lib" / f"sidrift_{fit.fresh_corner(mission, part.pair)}.lib"
             build.write_file(path, fit.stored(part, model, settings, result, fresh).to_json() + "\n")
     build.write_file(out / "fit" / "score.csv", fit.score_table(scores))
+    build.write_file(out / "fit" / "errors.csv", fit.error_table(scores))
     text = fit.report(scores, settings, limits, settings.left_out)
     build.write_file(out / "fit" / "report.md", text)
     print(text, end="")
@@ -348,6 +350,27 @@ def command_paths(arguments):
                                   + "; ".join(f"{pathstudy.ESTIMATES[item.estimate]} {item.describe()}"
                                               for item in missed[:6])
                                   + (f" and {len(missed) - 6} more" if len(missed) > 6 else ""))
+
+
+def command_breakdown(arguments):
+    """Each shifter at 10 y with one device aged at a time, then all together."""
+    mission = config.load(arguments.config)
+    found = breakdown.run(mission, arguments.out, workers(arguments), arguments.cells)
+    print(f"{'pair':<4} {'cell':<9} {'aged':<6} {'dVth mV':>8} {'tau_prop ps':>12} {'change ps':>10} "
+          f"{'change %':>9} {'share %':>8}")
+    for row in found:
+        print(f"{row['pair']:<4} {row['cell']:<9} {row['aged']:<6} {row['dvth_mv']:>8} {row['tau_prop_ps']:>12} "
+              f"{row['change_ps']:>10} {row['change_pct']:>9} {row['share_pct']:>8}")
+    print(f"breakdown: {len(found)} runs written to {Path(arguments.out) / 'results' / 'breakdown.csv'}")
+
+
+def command_report(arguments):
+    """The study report and its figures from the files of one build."""
+    mission = config.load(arguments.config)
+    settings = fit.load(arguments.fit_config, mission)
+    path = report.run(mission, settings, arguments.out, ci=arguments.ci, signoff=arguments.signoff,
+                      reference=arguments.reference)
+    print(f"report: {path}")
 
 
 def main(argv=None):
@@ -434,6 +457,20 @@ def main(argv=None):
     paths_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
     paths_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
     paths_command.set_defaults(run=command_paths)
+
+    breakdown_command = commands.add_parser("breakdown", help="each shifter's delay change at 10 y by aged device")
+    breakdown_command.add_argument("--cells", nargs="*", default=None, help="shifters (default: every one)")
+    breakdown_command.set_defaults(run=command_breakdown)
+
+    report_command = commands.add_parser("report", help="the study report and its figures from one build")
+    report_command.add_argument("--ci", action="store_true",
+                                help="a CI build: method B of the CI cells and the path gate's mission times")
+    report_command.add_argument("--signoff", default=None,
+                                help="sign-off's report.json of method A (default: BUILD/signoff/sidrift)")
+    report_command.add_argument("--reference", default="config/study.toml",
+                                help="the level-shifter study's own figures")
+    report_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
+    report_command.set_defaults(run=command_report)
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="sidrift: %(message)s")

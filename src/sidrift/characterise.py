@@ -291,8 +291,12 @@ def _leakage_block(cell, state, conditions, supplies):
     return spice.fill(spice.template("leakage_state.spice"), values, "leakage_state.spice")
 
 
-def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
-    """The whole deck for one cell and corner, and what each point needs to decode."""
+def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only=None):
+    """The whole deck for one cell and corner, and what each point needs to decode.
+
+    With only, a (slew index, load index) pair, the deck holds that grid point
+    alone, with the window it has in the whole grid, and no leakage states.
+    """
     supplies = conditions.measured(cell)
     arcs = []
     for pin in cell.inputs:
@@ -307,11 +311,15 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns):
     timings = {}
     for arc in arcs:
         for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
+            if only is not None and (i, j) != only:
+                continue
             window = settle_ns * (SETTLE_FLOOR + (1 - SETTLE_FLOOR) * load / loads[-1])
             block, timing = _point(cell, function, arc, i, j, slew, load, conditions, window, supplies)
             points.append(block)
             timings[(arc.pin, i, j)] = timing
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    if only is not None:
+        states = []
     leakage = [_leakage_block(cell, state, conditions, supplies) for state in states]
 
     # Deck around them
@@ -349,15 +357,37 @@ def characterise(cell, function, netlist_path, conditions, slews, loads, settle_
                 raise
 
 
+def point_delays(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, slew_index, load_index):
+    """cell_rise and cell_fall of the first input at one grid point, in ns, run as in the whole grid.
+
+    The window doubles only while this point does not settle, so a grid whose
+    other points needed a longer window can differ in the last digits.
+    """
+    if not (0 <= slew_index < len(slews) and 0 <= load_index < len(loads)):
+        raise CharacterisationError(f"{cell.name}: grid point ({slew_index}, {load_index}) is outside the "
+                                    f"{len(slews)} x {len(loads)} grid")
+    only = (slew_index, load_index)
+    for doubling in range(SETTLE_DOUBLINGS + 1):
+        try:
+            model = _characterise(cell, function, netlist_path, conditions, slews, loads,
+                                  settle_ns * 2 ** doubling, folder, only)
+            break
+        except NotSettledError:
+            if doubling == SETTLE_DOUBLINGS:
+                raise
+    tables = model.arcs[cell.inputs[0]].tables
+    return float(tables["cell_rise"][only]), float(tables["cell_fall"][only])
+
+
 def _edge_rows(output, tag):
     return {(words[0].upper(), int(words[1]), int(words[2])): words[3:]
             for words in spice.tagged(output, tag) if len(words) >= 3
             and words[1].isdigit() and words[2].isdigit()}
 
 
-def _characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder):
+def _characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, only=None):
     text, arcs, states, timings, supplies = deck(cell, function, netlist_path, conditions,
-                                                 slews, loads, settle_ns)
+                                                 slews, loads, settle_ns, only)
     where = f"{cell.name} at {conditions.corner}"
     output = spice.run(text, folder, f"arcs_{cell.name}_{conditions.corner}")
     rows = {run: _edge_rows(output, f"@@edge{run}") for run in (1, 2)}
@@ -389,10 +419,11 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
 
     # Timing and power tables
     for arc in arcs:
-        tables = {name: numpy.zeros(shape) for name in
+        tables = {name: numpy.full(shape, numpy.nan) for name in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         rising_first = arc.sense == "positive_unate"
-        for i, j in itertools.product(range(shape[0]), range(shape[1])):
+        indices = [only] if only is not None else itertools.product(range(shape[0]), range(shape[1]))
+        for i, j in indices:
             point = f"{where}, arc {arc.pin}->{function.output}, slew {slews[i]:g} ns, load {loads[j]:g} pF"
             key = (arc.pin.upper(), i, j)
             window = timings[key]["stop"] - timings[key]["t1"]

@@ -908,6 +908,22 @@ def score_table(scores):
     return text.getvalue()
 
 
+def error_table(scores):
+    """Every compared entry of every part on its unseen points, for the study report's histograms."""
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(["part", "class", "point", "kind", "table", "pin", "slew_ns", "load_pf", "predicted",
+                     "reference", "error", "unit", "bound", "share_of_bound"])
+    for entry in scores:
+        for item in entry.entries:
+            scale, unit = (1.0, "uW") if item.kind == "power" else (1e3, "ps")
+            writer.writerow([entry.part, entry.cell_class, item.point, item.kind, item.table, item.pin,
+                             f"{item.slew:g}", f"{item.load:g}", f"{item.predicted * scale:.4f}",
+                             f"{item.reference * scale:.4f}", f"{item.error * scale:.4f}", unit,
+                             f"{item.bound * scale:.4f}", f"{item.share:.4f}"])
+    return text.getvalue()
+
+
 def report(scores, settings, limits, left_out):
     lines = ["# Method B on unseen points", "",
              f"Degree {settings.degree}, {settings.samples} training samples per cell and pair, seed "

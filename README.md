@@ -21,8 +21,8 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner, and the path study on its log time grid with the timed-path gate |
-| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only and the path study at the mission times, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, and the pending list |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner, the path study on its log time grid with the timed-path gate, the shifter breakdown, `signoff run` of `signoff/sidrift.toml`, and the study report with its figures |
+| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only and the path study at the mission times, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, the study report from those outputs, and the pending list |
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
@@ -131,6 +131,7 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `lib/fit/ci/sidrift_fit_CORNER.lib`   | the same of the CI cells (`make fit-ci`)                         |
 | `map/fit/`, `sta/fit/`                | Yosys mapping and OpenSTA checks of method B's libraries         |
 | `fit/score.csv`, `fit/report.md`      | method B's worst error of each kind on unseen points, the power change and the speed ratio |
+| `fit/errors.csv`                      | method B's error of every table entry and study power on every unseen point |
 | `fit/study.csv`                       | method B's error against degree and sample count (`make fit-study`) |
 | `sdc/sidrift_CORNER.sdc`              | per-cell late and early cell delay derates of one corner, for the pair's fresh library |
 | `sdc/sidrift_CORNER_flat.sdc`         | method C's flat derate d(t) of one corner                        |
@@ -145,6 +146,10 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `results/path/gate.csv`               | every edge of the timed-path gate at the mission corners          |
 | `path/report.md`                      | the gate, the crossings and the normalised delay of every path   |
 | `path/aged/PAIR_TIME/`, `path/lib/fit/`, `path/sta/` | the path study's aged netlists, method B libraries and OpenSTA runs |
+| `results/breakdown.csv`               | each shifter's tau_prop at 10 y with no device, one device and every device aged |
+| `breakdown/PAIR/CELL/AGED.spice`      | the netlist of each of those runs                               |
+| `report/report.md`                    | the study report: findings, tables and the figures beside it    |
+| `report/*.png`, `report/histograms.csv` | the report's figures, and the counts of its error histograms  |
 | `lib/kit/sidrift_kit_CORNER.lib`      | Liberty of the kit cells at one kit corner                      |
 | `kit/schematic/CELL.spice`            | kit schematic with the nets its layout joins, for extraction    |
 | `extracted/CELL.spice`                | kit cell extracted by `signoff extract`, the netlist characterised |
@@ -201,6 +206,8 @@ The table below lists the steps of a corner build, the module of each and what i
 | OpenSTA checks      | `sidrift.sta`             | report_power, report_checks and the slew and load limits |
 | Method C, derates   | `sidrift.derate`          | `sdc/`, `derate/`                        |
 | Path study          | `sidrift.pathstudy`       | `results/path/`, `path/`                 |
+| Shifter breakdown   | `sidrift.breakdown`       | `results/breakdown.csv`                  |
+| Study report        | `sidrift.report`          | `report/`                                |
 
 Deck templates are in `decks/`, the OpenSTA scripts in `sta/`, the Yosys script in `synth/`, and the cells
 and their Verilog models in `cells/`. The committed aged netlists under `cells/aged` are the definition of
@@ -263,3 +270,11 @@ of the library's own stage delays at every corner, and the direct run at t = 0 w
 method A delays at the slews that the run gives each stage. Its planted fault, which times the aged paths
 with the pair's fresh library, is a `[[fault]]` entry of `signoff/sidrift.toml` run at lo_10y. Method C and
 the derate SDC are compared with the direct runs and gate nothing.
+
+`sidrift breakdown` ages one device of each shifter at a time by its own 10 y shift, then every device, and
+simulates each netlist at the study's reference point through the method A deck. It fails unless the fresh
+and the all-device runs equal the corner builds' study figures to their printed 0.01 ps. `sidrift report`
+writes `report/report.md` and its figures from the files of one build, method A's errors from the arcs items
+of sign-off's `report.json`. A missing or garbled input, an unread sign-off item or an empty histogram stops
+it with the file's name, and `--ci` (`make report-ci`) names the parts that `make test` does not build. The
+results and the runs behind them are in "Ageing study results", under `doc/`.

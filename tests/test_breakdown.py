@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sidrift import breakdown, build, config
+from sidrift import aged, breakdown, build, characterise, config, pathstudy
 
 ROOT    = Path(__file__).resolve().parents[1]
 MISSION = ROOT / "tests" / "cases" / "mission_commands.toml"
@@ -23,11 +23,6 @@ def mission():
 @pytest.fixture
 def shifter(mission):
     return build.Library.load(mission, ["sd_lhstd"]).cells["sd_lhstd"]
-
-
-def shift_rows(cell, value=0.2):
-    return "".join(f"lo_10y,{cell.name},{device.name},p,1.6,,0.45,0.5,315576000,75,{value:.7f},no\n"
-                   for device in cell.devices if device.polarity == "p")
 
 
 def result(aged, rise, fall, shifts=None):
@@ -54,28 +49,41 @@ def test_one_device_netlist_shifts_that_device_alone(mission, shifter):
     assert not [line for line in fresh.splitlines() if line.startswith("VBTI_")]
 
 
-def test_read_shifts_takes_every_aged_device(tmp_path, shifter):
-    path = tmp_path / "lo_10y.csv"
-    path.write_text(SHIFT_HEADER + shift_rows(shifter))
-    shifts = breakdown.read_shifts(path, shifter)
-    assert list(shifts) == [device.name for device in shifter.devices if device.polarity == "p"]
-    assert set(shifts.values()) == {0.2}
+def write_stress_table(out, cell):
+    path = out / "results" / "shifts" / "lo_0.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(SHIFT_HEADER + "".join(f"lo_0,{cell.name},{device.name},p,1.6000,,0.4266,0.5000,0,75,0.0000000,"
+                                           f"no\n" for device in cell.devices if device.polarity == "p"))
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: None, "no such file"),
-    (lambda text: text.replace(",0.2000000,", ",0.2x,", 1), "unreadable row"),
-    (lambda text: text.replace(",0.2000000,", ",-0.0010000,", 1), "shift or polarity does not fit"),
-    (lambda text: text + text.splitlines()[-1] + "\n", "appears twice"),
-    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "no row for sd_lhstd/"),
-])
-def test_read_shifts_refuses_a_missing_or_garbled_table(tmp_path, shifter, change, message):
-    path = tmp_path / "lo_10y.csv"
-    text = change(SHIFT_HEADER + shift_rows(shifter))
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(breakdown.BreakdownError, match=message):
-        breakdown.read_shifts(path, shifter)
+def test_plan_ages_each_device_by_the_corner_shift(tmp_path, mission, shifter):
+    library = build.Library.load(mission, ["sd_lhstd"])
+    write_stress_table(tmp_path, shifter)
+    corner = mission.corner("lo_10y")
+    stresses = pathstudy.stresses(tmp_path, mission, mission.pair("lo"), library)
+    ages = build.corner_ages(mission, corner, stresses["sd_lhstd"])
+    built = tmp_path / "aged" / "lo_10y" / "sd_lhstd.spice"
+    built.parent.mkdir(parents=True)
+    built.write_text(aged.netlist(shifter, corner, ages, mission, "cells/sd_lhstd.spice"))
+
+    jobs = breakdown.plan(mission, library, tmp_path)
+    assert [run.aged for run, _, _ in jobs] == ["none", "XMPI1", "XMPI2", "XMP1", "XMP2", "XMPO", "all"]
+    shift = next(age.shift for age in ages if age.device == "XMP1")
+    assert shift > 0.1
+    alone = (tmp_path / "breakdown" / "lo" / "sd_lhstd" / "XMP1.spice").read_text()
+    assert [line for line in alone.splitlines() if line.startswith("VBTI_")] == [
+        f"VBTI_XMP1 bti_XMP1 {shifter.device('XMP1').gate} {shift:.7f}"]
+
+    # Method A's netlist of the corner must be the all-device one
+    built.write_text(built.read_text().replace(f"{shift:.7f}", f"{shift + 1e-7:.7f}"))
+    with pytest.raises(breakdown.BreakdownError, match="method A's netlist differs from every device aged"):
+        breakdown.plan(mission, library, tmp_path)
+    built.unlink()
+    with pytest.raises(breakdown.BreakdownError, match="sd_lhstd.spice: no such file"):
+        breakdown.plan(mission, library, tmp_path)
+    (tmp_path / "results" / "shifts" / "lo_0.csv").unlink()
+    with pytest.raises(breakdown.BreakdownError, match="lo_0.csv: no such file"):
+        breakdown.plan(mission, library, tmp_path)
 
 
 def test_the_study_point_in_a_grid_with_added_slews(mission):
@@ -83,6 +91,14 @@ def test_the_study_point_in_a_grid_with_added_slews(mission):
     added = dataclasses.replace(mission, extra_slews_ns={"sd_lhstd": [0.05]})
     assert breakdown.centre_point(added, "sd_lhstd") == (2, 1)
     assert breakdown.centre_point(added, "sd_inv") == (1, 1)
+
+
+def test_a_point_outside_the_grid_is_refused(shifter):
+    for point in ((3, 0), (0, 3), (-1, 0)):
+        with pytest.raises(characterise.CharacterisationError, match=rf"sd_lhstd: grid point \({point[0]}, "
+                                                                     rf"{point[1]}\) is outside the 3 x 3 grid"):
+            characterise.point_delays(shifter, None, None, None, [0.01, 0.1, 1.0], [0.001, 0.01, 0.1], 10.0, None,
+                                      *point)
 
 
 # ----------------------------------------------------------------------

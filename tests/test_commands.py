@@ -371,6 +371,12 @@ def test_breakdown_equals_the_corner_builds_and_names_a_difference(built, tmp_pa
     assert "sd_lhstd lo all: tau_01, tau_10, tau_prop" in caplog.text
 
 
+def test_report_of_an_empty_build_exits_with_the_missing_file(tmp_path, caplog):
+    assert sidrift(tmp_path / "build", "report", "--fit-config", FIT) == 1
+    assert f"{tmp_path / 'build' / 'lib' / 'sidrift_lo_0.lib'}: no such file" in caplog.text
+    assert not (tmp_path / "build" / "report").exists()
+
+
 # ----------------------------------------------------------------------
 # Kit cells
 # ----------------------------------------------------------------------

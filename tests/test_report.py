@@ -227,7 +227,7 @@ def test_one_histogram_against_a_hand_count(reported):
 def test_normalised_degradation_against_a_hand_division(reported):
     _, text = reported
 
-    # 590.89 / 484.19 = 1.22036, by hand; method C is the inverter's 112 / 100
+    # tau_prop at 10 y over t = 0 is 590.89 / 484.19 = 1.22036; method C is the inverter's 112 / 100
     row = next(line for line in text.splitlines() if line.startswith("| sd_lhstd | lo_10y |"))
     assert row.split(" | ")[2:4] == ["1.2204", "1.2204"]
     assert row.split(" | ")[4] == "1.1200"

@@ -4,11 +4,10 @@
 
 import csv
 import io
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import aged, build, characterise, netlist, readback, study
+from . import aged, build, characterise, pathstudy, readback, study
 
 TIME = "10y"
 FRESH = "none"
@@ -64,36 +63,6 @@ def fresh_corner(mission, pair):
     raise BreakdownError(f"{mission.path}: no mission time 0 gives the fresh shifter")
 
 
-def read_shifts(path, cell):
-    """dVth of every aged device of one cell, as the corner build wrote it."""
-    path = Path(path)
-    try:
-        text = readback.text_of(path)
-    except readback.ReadbackError as error:
-        raise BreakdownError(str(error)) from None
-    found = {}
-    for number, row in enumerate(csv.DictReader(io.StringIO(text)), start=2):
-        if row.get("cell") != cell.name:
-            continue
-        try:
-            device = cell.device(row["device"])
-            value = float(row["dvth_v"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise BreakdownError(f"{path}:{number}: unreadable row ({error})") from None
-        except netlist.NetlistError as error:
-            raise BreakdownError(f"{path}:{number}: {error}") from None
-        if not math.isfinite(value) or value < 0 or row.get("polarity") != device.polarity:
-            raise BreakdownError(f"{path}:{number}: {cell.name}/{device.name} shift or polarity does not fit")
-        if device.name in found:
-            raise BreakdownError(f"{path}:{number}: {cell.name}/{device.name} appears twice")
-        found[device.name] = value
-    wanted = [device.name for device in cell.devices if device.polarity in aged.AGED_POLARITIES]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise BreakdownError(f"{path}: no row for {cell.name}/{missing[0]}")
-    return {name: found[name] for name in wanted}
-
-
 def runs_of(pair, cell, shifts):
     """Fresh, each device alone at its own shift, then every device."""
     found = [Run(pair, cell, FRESH, {})]
@@ -139,9 +108,13 @@ def plan(mission, library, out, cells=None):
     jobs = []
     for pair in mission.pairs:
         corner = corner_of(mission, pair, TIME)
+        try:
+            stresses = pathstudy.stresses(out, mission, pair, library)
+        except pathstudy.PathError as error:
+            raise BreakdownError(str(error)) from None
         for name in names:
             cell = library.cells[name]
-            shifts = read_shifts(out / "results" / "shifts" / f"{corner.name}.csv", cell)
+            shifts = {age.device: age.shift for age in build.corner_ages(mission, corner, stresses[name])}
             built = out / "aged" / corner.name / f"{name}.spice"
             try:
                 built_text = readback.text_of(built)

@@ -277,4 +277,6 @@ and the all-device runs equal the corner builds' study figures to their printed 
 writes `report/report.md` and its figures from the files of one build, method A's errors from the arcs items
 of sign-off's `report.json`. A missing or garbled input, an unread sign-off item or an empty histogram stops
 it with the file's name, and `--ci` (`make report-ci`) names the parts that `make test` does not build. The
-results and the runs behind them are in "Ageing study results", under `doc/`.
+level-shifter study's own percentages, which the report sets beside this build's, are in `config/study.toml`
+with the place in the study that gives each. The results and the runs behind them are in "Ageing study
+results", under `doc/`.

@@ -363,6 +363,10 @@ def test_largest_share_and_farthest_value_in_both_orders():
     assert report.largest_share([1.0, -1.0]) == 1.0
     assert report.farthest(10.0, [9.0, 9.5]) == 9.0
     assert report.farthest(10.0, [9.5, 9.0]) == 9.0
+    low, high = (report.Error("method_c", "sd_inv", "logic", "delay", "lo_10y", share, 0.0, "", 0.0, 0.0)
+                 for share in (-2.0, 0.5))
+    assert report.least_share([low, high]) is low
+    assert report.least_share([high, low]) is low
     assert report.median([3.0, 1.0, 2.0]) == 2.0
     assert report.median([4.0, 1.0, 2.0, 3.0]) == 2.5
 

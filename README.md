@@ -31,6 +31,10 @@ clone of commit 4af7c3b, which adds the path study, and 53 min 26 s in a clean c
 0692e8a (`taskset -c 0,1`), each with other work on the rest of the machine. CI has trained method B on
 sd_inv, sd_nor2 and sd_lhstd since, 172 whole-grid runs against 232.
 
+A clean-clone `make study` of commit 0153bbf on six cores (`SIDRIFT_WORKERS=6`, `.ci/run` on two other cores
+beside it) took 28 min 52 s, of which the shifter breakdown took 9 s, sign-off 2 min 19 s and the report
+28 s.
+
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.
 
@@ -275,8 +279,9 @@ the derate SDC are compared with the direct runs and gate nothing.
 simulates each netlist at the study's reference point through the method A deck. It fails unless the fresh
 and the all-device runs equal the corner builds' study figures to their printed 0.01 ps. `sidrift report`
 writes `report/report.md` and its figures from the files of one build, method A's errors from the arcs items
-of sign-off's `report.json`. A missing or garbled input, an unread sign-off item or an empty histogram stops
-it with the file's name, and `--ci` (`make report-ci`) names the parts that `make test` does not build. The
+of sign-off's `report.json`. A missing or garbled input or an unread sign-off item stops it with the file's
+name, an empty histogram stops it with the method, cell class and kind, and `--ci` (`make report-ci`) names
+the parts that `make test` does not build. The
 level-shifter study's own percentages, which the report sets beside this build's, are in `config/study.toml`
 with the place in the study that gives each. The results and the runs behind them are in "Ageing study
 results", under `doc/`.

@@ -367,8 +367,6 @@ def test_largest_share_and_farthest_value_in_both_orders():
                  for share in (-2.0, 0.5))
     assert report.least_share([low, high]) is low
     assert report.least_share([high, low]) is low
-    assert report.median([3.0, 1.0, 2.0]) == 2.0
-    assert report.median([4.0, 1.0, 2.0, 3.0]) == 2.5
 
 
 def test_signed_share_refuses_a_bound_that_is_not_positive():

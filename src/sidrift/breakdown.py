@@ -7,7 +7,7 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import aged, build, characterise, pathstudy, readback, study
+from . import aged, build, characterise, fit, pathstudy, readback, study
 
 TIME = "10y"
 FRESH = "none"
@@ -57,10 +57,10 @@ def corner_of(mission, pair, label):
 
 
 def fresh_corner(mission, pair):
-    for entry in mission.times:
-        if entry.seconds == 0:
-            return mission.corner(f"{pair.name}_{entry.name}")
-    raise BreakdownError(f"{mission.path}: no mission time 0 gives the fresh shifter")
+    try:
+        return mission.corner(fit.fresh_corner(mission, pair))
+    except fit.FitError as error:
+        raise BreakdownError(str(error)) from None
 
 
 def runs_of(pair, cell, shifts):
@@ -97,7 +97,7 @@ def centre_point(mission, name):
 def plan(mission, library, out, cells=None):
     """Every run of every shifter at both pairs, with its netlist written."""
     out = Path(out)
-    names = [name for name, cell in library.cells.items() if cell.input_supply != cell.output_supply]
+    names = pathstudy.shifters(library)
     if cells:
         unknown = [name for name in cells if name not in names]
         if unknown:

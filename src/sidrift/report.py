@@ -8,6 +8,7 @@ import io
 import json
 import math
 import re
+import statistics
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from . import bti, breakdown, build, pathstudy, study  # noqa: E402
+from . import bti, breakdown, build, fit, pathstudy, readback, study  # noqa: E402
 
 KINDS   = ("delay", "slew", "power")
 CLASSES = ("logic", "shifter")
@@ -67,14 +68,11 @@ class Inputs:
         self.read = []
 
     def text(self, path):
-        path = Path(path)
         try:
-            text = path.read_text(encoding="utf-8")
-        except FileNotFoundError:
-            raise ReportError(f"{path}: no such file") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise ReportError(f"{path}: unreadable ({error})") from None
-        self.read.append(path)
+            text = readback.text_of(path)
+        except readback.ReadbackError as error:
+            raise ReportError(str(error)) from None
+        self.read.append(Path(path))
         return text
 
     def rows(self, path, columns):
@@ -159,10 +157,10 @@ def read_study(inputs, mission):
 
 
 def fresh_name(mission, pair):
-    for entry in mission.times:
-        if entry.seconds == 0:
-            return f"{pair.name}_{entry.name}"
-    raise ReportError(f"{mission.path}: no mission time 0 gives the fresh figures")
+    try:
+        return fit.fresh_corner(mission, pair)
+    except fit.FitError as error:
+        raise ReportError(str(error)) from None
 
 
 def aged_corners(mission, pair):
@@ -263,11 +261,7 @@ def entry_place(row):
 
 def farthest(table, values):
     """The ngspice value furthest from the table's; the first of equals."""
-    chosen = values[0]
-    for value in values[1:]:
-        if abs(value - table) > abs(chosen - table):
-            chosen = value
-    return chosen
+    return fit.largest(values, lambda value: abs(value - table), "ngspice value")
 
 
 def read_method_a(inputs, library, path):
@@ -316,8 +310,7 @@ def read_method_a(inputs, library, path):
 
 
 def class_of(library, cell):
-    model = library.cells[cell]
-    return "shifter" if model.input_supply != model.output_supply else "logic"
+    return fit.cell_class(library.cells[cell])
 
 
 # ----------------------------------------------------------------------
@@ -366,28 +359,14 @@ def histogram_table(found):
     return text.getvalue()
 
 
-def median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
 def least_share(errors):
     """The error of least signed share, the most optimistic; the first of equals."""
-    chosen = errors[0]
-    for error in errors[1:]:
-        if error.share < chosen.share:
-            chosen = error
-    return chosen
+    return fit.largest(errors, lambda error: -error.share, "error")
 
 
 def largest_share(shares):
     """The share of largest size, with its sign; the first of equals."""
-    chosen = shares[0]
-    for share in shares[1:]:
-        if abs(share) > abs(chosen):
-            chosen = share
-    return chosen
+    return fit.largest(shares, abs, "share")
 
 
 # ----------------------------------------------------------------------
@@ -460,9 +439,7 @@ def read_paths(inputs, mission, library):
     """Normalised delay of every estimate of every path, by pair and shifter."""
     found = {}
     for pair in mission.pairs:
-        for name in library.cells:
-            if class_of(library, name) != "shifter":
-                continue
+        for name in pathstudy.shifters(library):
             path = inputs.out / "results" / "path" / f"{pair.name}_{name}.csv"
             points = {}
             for line, row in inputs.rows(path, CURVE_COLUMNS):
@@ -488,7 +465,7 @@ def read_crossings(inputs, mission, library):
         if row["estimate"] not in pathstudy.ESTIMATES:
             raise ReportError(f"{path}:{line}: estimate {row['estimate']!r}")
         found[(row["pair"], row["shifter"], row["estimate"])] = row
-    shifters = [name for name in library.cells if class_of(library, name) == "shifter"]
+    shifters = pathstudy.shifters(library)
     for pair in mission.pairs:
         for name in shifters:
             if (pair.name, name, "spice") not in found:
@@ -515,9 +492,7 @@ def read_breakdown(inputs, mission, library):
                   for column in ("tau_prop_ps", "change_ps", "change_pct", "share_pct")}
         found.setdefault((row["pair"], row["cell"]), []).append((row["aged"], row["dvth_mv"], values))
     for pair in mission.pairs:
-        for name in library.cells:
-            if class_of(library, name) != "shifter":
-                continue
+        for name in pathstudy.shifters(library):
             runs = [aged for aged, _, _ in found.get((pair.name, name), [])]
             if breakdown.ALL not in runs or breakdown.FRESH not in runs:
                 raise ReportError(f"{path}: no fresh and all-device runs of {name} at {pair.name}")
@@ -750,7 +725,7 @@ def findings(data):
     """The build's answer, in a few sentences and one table."""
     mission = data.mission
     inverter = pathstudy.INVERTER
-    shifters = [name for name in mission.cells if class_of(data.library, name) == "shifter"]
+    shifters = pathstudy.shifters(data.library)
     lines = []
     rows = []
     faster = {}
@@ -934,7 +909,7 @@ def error_lines(data, found):
     for (method, cell_class, kind), (counts, shares) in found.items():
         within = sum(abs(share) <= 1 for share in shares)
         rows.append([METHODS[method], cell_class, kind, len(shares), within,
-                     f"{median([abs(share) for share in shares]):.3f}", f"{largest_share(shares):+.3f}"])
+                     f"{statistics.median(abs(share) for share in shares):.3f}", f"{largest_share(shares):+.3f}"])
     lines += table(["Method", "Class", "Kind", "Figures", "Within bound", "Median of abs(error / bound)",
                     "Largest error / bound"], rows)
     return lines
@@ -1023,7 +998,7 @@ def quoted_lines(data):
 
 def text(data, found, read):
     mission = data.mission
-    shifters = [name for name in mission.cells if class_of(data.library, name) == "shifter"]
+    shifters = pathstudy.shifters(data.library)
     kind = "CI build (make test)" if data.ci else "study build (make study)"
     lines = ["# Ageing study of the Sidrift cells", "",
              f"Written by sidrift.report from the files of one {kind}, whose libraries name generator commit "
@@ -1087,7 +1062,7 @@ def run(mission, settings, out, ci=False, signoff=None, reference="config/study.
     data = Build(mission, library, ci, commit, shifts, errors, verdict, degraded, curves, crossings, gate, parts,
                  quoted, not_built)
     folder = out / "report"
-    shifters = [name for name in mission.cells if class_of(library, name) == "shifter"]
+    shifters = pathstudy.shifters(library)
     shift_figure(shifts, mission, folder / "shifts.png")
     degradation_figure(degraded, mission, 0, "tau_prop", folder / "degradation_delay.png")
     degradation_figure(degraded, mission, 1, "power", folder / "degradation_power.png")

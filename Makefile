@@ -17,7 +17,7 @@ export PYTHONPATH := src
 
 .PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study \
         fit-liberty-ci fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine kit-report paths \
-        paths-ci breakdown report report-ci signoff kit-signoff pending clean
+        paths-ci breakdown report report-ci signoff kit-signoff pending timing clean
 
 # Main job
 
@@ -174,6 +174,11 @@ pending: $(ENVIRONMENT)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PYTHON) -m sidrift.pending signoff/pending
+
+# Cost of one method A cell job and one method B run, split by ngspice run;
+# TIMING gives options, such as --cell sd_inv --corner hi_0 --pair hi
+timing: $(ENVIRONMENT)
+	$(PYTHON) -m sidrift.timing --config $(CONFIG) --out $(BUILD)/timing $(TIMING)
 
 # Python environment
 # Only the dependencies are installed, and the package runs from src/, so

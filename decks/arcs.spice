@@ -19,6 +19,10 @@ XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 {{load}}
 
 .control
+* Waveform files of the settling probe: one time column, named vectors
+set wr_singlescale
+set wr_vecnames
+
 {{points}}
 
 * Leakage per input state at gmin 1e-15

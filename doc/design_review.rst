@@ -728,3 +728,90 @@ section 1.
        their printed 0.01 ps and stops on a difference. All twelve agreed in the ``make study`` build.
      - ``test_breakdown_equals_the_corner_builds_and_names_a_difference``; ``make breakdown`` in
        ``make study`` and ``make test``.
+
+12. Fourth review of the plan and the run-time step
+===================================================
+
+The fourth review of the plan worked the sections on the derate SDC, the budgets, process variation, PBTI
+and sg13g2 through concrete corners and cells, with small ngspice runs. Rows 65 to 69 give its five
+findings. Rows 70 to 72 are faults found while making the characterisation runs cheaper, with the figures of
+"Characterisation run time".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 65
+     - Every device is drawn at the smallest model bin's L of 0.15 um, and most nMOS at its W of 0.42 um. A
+       pfet at L 0.135 um or an nfet at W 0.378 um stops ngspice with "could not find a valid modelname",
+       so 36 of the 90 planned variation corners could not be simulated.
+     - high
+     - The threshold family moves |Vth| through the gate-series source of the aged netlists. The foundry's
+       joint variation comes from the kit's ss, ff, sf and fs sections.
+     - Not built yet: the process-variation step, ``plan:process-variation`` in ``signoff/pending``.
+   * - 66
+     - The budget rows summed to about 57.5 minutes on two cores without sg13g2, whose smallest sample that
+       still runs every gate costs about 18 minutes more.
+     - high
+     - The cost per run is cut in a step of its own before sg13g2 enters, with the results unchanged, and
+       each kit gets a fixed CI sample that still runs every gate.
+     - The run-time step measured the cost of each part and landed the settled windows of row 70. The
+       measured gain is below the step's targets, and ``speed:cell-job``, ``speed:sample-run`` and
+       ``speed:ci`` stand on ``signoff/pending`` with their figures. sg13g2 is ``plan:sg13g2``.
+   * - 67
+     - A derate taken at one aged slew is optimistic where the aged delay falls as the slew grows. At
+       lo_1h an sd_dsls stage fed at its fresh slew reads 68.7 ps against 81.6 ps aged.
+     - medium
+     - The late derate is the largest ratio over every input slew from k_min s to k_max s, the early
+       derate the least.
+     - Not built yet: the path-safe derate step, which clears the ``derate-sdc:late`` rows of
+       ``signoff/pending``.
+   * - 68
+     - With simultaneous updates the slew-factor iteration stops at the second step of an inverting arc,
+       so k_fall at hi_10y stops at 1.615 against its limit of 1.786.
+     - medium
+     - k is the least fixed point over both edges, found by bisection, rounded up and checked with
+       f(k) <= k. A corner with no fixed point below 4 fails with its name.
+     - Not built yet: the path-safe derate step, with the ``derate-sdc:late`` rows.
+   * - 69
+     - The sd_dsls input pMOS sees |Vgs| of 0.40 V while its input is high, within 16 mV of its |Vth0| at a
+       -10 % threshold corner, so a hard cut at |Vth0| moves its alpha from 0.50 to about 1.0.
+     - medium
+     - The stress of a device is the mean of its overdrive cubed, which equals the study's form for a
+       square wave. The DSLS condition and static current are reported at every corner.
+     - Not built yet: the process-variation step, ``plan:process-variation``.
+   * - 70
+     - The plan took model loading and one transient per edge for the main costs. Measured, ngspice's time
+       points at the 5 ps step limit take 75 to 85 % of a cell job, most of them in the settling windows
+       that the energy tails need, and model loading and transient set-up about 10 %.
+     - medium
+     - Settled windows: the first slew of each arc runs its whole window and writes its currents, every
+       other point stops 1.2 times later after its ramp than that edge's energy and input charge needed, and
+       a stop whose tail has not decayed runs again with its whole window. The levers that did not pay are
+       listed with their figures in "Characterisation run time", section 2.
+     - ``test_shortened_grid_reads_back_every_point_in_its_place``,
+       ``test_failed_measure_of_a_shortened_edge_runs_its_whole_window`` and the comparison runs of
+       "Characterisation run time", section 4.
+   * - 71
+     - The results depend on the time-step sequence at the 0.1 ps level. Pausing a transient and resuming it
+       moved an sd_lhstd lo_10y slew by 0.27 ps, and a 10 ps step limit at slews from 0.283 ns moved slews
+       by 0.7 % and edge charge by 1.8 %.
+     - medium
+     - A shortened edge keeps the whole window's step, step limit and breakpoints and only stops earlier,
+       so its waveform up to the stop is the one of the whole window. No pause, resume or larger step is
+       used.
+     - Every delay and slew of the comparison runs is unchanged to the printed digit, and
+       ``test_shortened_grid_reads_back_every_point_in_its_place`` holds them equal to single-point runs.
+   * - 72
+     - A stack node that charges below threshold keeps drawing supply current to the end of the window. On
+       an sd_nand2 rise at lo_10y the edge energy still grew by 4 % over its last 2 ns, so that entry's
+       internal power depends on the window.
+     - low
+     - Such an edge keeps its whole window: a stop passes only when the last of two equal steps of its
+       energy and charge is below 3e-4 of the value and at most half the step before.
+     - ``test_tail_step_just_either_side_of_the_decay`` and ``test_tail_steps_at_the_noise_floor_need_no_decay``.

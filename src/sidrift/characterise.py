@@ -5,6 +5,7 @@
 import itertools
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy
 
@@ -27,6 +28,18 @@ MAXSTEP          = 5e-12
 # Static currents are probed just before a window ends, because a find at
 # the very last time point can fall outside the computed range.
 PROBE_BEFORE     = 1e-12
+
+# Settled windows. An edge of the first slew runs its whole window, and
+# every other point at its load stops SETTLE_MARGIN times later after its
+# own ramp than that edge's energy and input charge needed to come within
+# SETTLE_EPSILON of their end values. The stop is checked over the last two
+# of CHECK_INTERVALS steps back to the ramp.
+SETTLE_EPSILON   = 3e-4
+SETTLE_MARGIN    = 1.2
+SETTLE_LEAST_NS  = 0.05
+CHECK_INTERVALS  = 8
+DECAY            = 0.5
+NOISE            = 1e-6
 
 
 class CharacterisationError(Exception):
@@ -131,19 +144,22 @@ def state_label(inputs, state):
 
 @dataclass(frozen=True)
 class Edge:
+    stop: float
     end: float
     charge: float
     integral: dict
     static: dict
     delay: float
     slew: float
+    checks: tuple = ()
 
-    def energy(self, conditions, window):
-        """Supply energy of the edge, less each supply's static current over the window."""
-        total = 0.0
-        for supply, integral in self.integral.items():
-            total += -conditions.rail(supply) * (integral - self.static[supply] * window)
-        return total
+    def energy(self, conditions, start):
+        """Supply energy of the edge, less each supply's static current over its window."""
+        return _energy(conditions, self.integral, self.static, self.stop - start)
+
+
+def _energy(conditions, integral, static, window):
+    return sum(-conditions.rail(supply) * (integral[supply] - static[supply] * window) for supply in integral)
 
 
 def _number(text):
@@ -154,10 +170,20 @@ def _number(text):
     return value if math.isfinite(value) else None
 
 
-def edge_measures(supplies):
+CHECKS = ("a", "b")
+
+
+def check_measures(supplies):
+    """Names of a shortened edge's checks: steps of each supply's integral and input charge, and currents."""
+    names = [f"{kind}{check}_{supply.lower()}" for check in CHECKS for supply in supplies for kind in ("dq", "i")]
+    names += [f"dcharge{check}" for check in CHECKS]
+    return names
+
+
+def edge_measures(supplies, checked=False):
     """Names that one edge's echo line gives its measures."""
     per_supply = [f"{kind}_{supply.lower()}" for supply in supplies for kind in ("q", "i")]
-    return ["end", "charge", *per_supply, "delay", "slew"]
+    return ["end", "charge", *per_supply, *(check_measures(supplies) if checked else ()), "delay", "slew"]
 
 
 def read_measures(words, names):
@@ -180,11 +206,97 @@ def read_measures(words, names):
     return values, stray
 
 
-def _edge(values, supplies):
-    return Edge(values["end"], values["charge"],
+def _edge(values, supplies, stop):
+    checks = {name: values[name] for name in check_measures(supplies) if name in values}
+    return Edge(stop, values["end"], values["charge"],
                 {supply: values[f"q_{supply.lower()}"] for supply in supplies},
                 {supply: values[f"i_{supply.lower()}"] for supply in supplies},
-                values["delay"], values["slew"])
+                values["delay"], values["slew"], tuple(sorted(checks.items())))
+
+
+# ----------------------------------------------------------------------
+# Settled windows
+# ----------------------------------------------------------------------
+
+def converged(before, after, reference, epsilon=SETTLE_EPSILON):
+    """True when the last of two equal steps of a tail adds at most epsilon of the reference.
+
+    The step must also fall to DECAY of the one before, so that a geometric
+    tail adds no more than the last step again. A tail that creeps (a stack
+    node charging below threshold) fails the decay test and keeps its window.
+    Steps below NOISE of the reference pass, since they are the integration's own.
+    """
+    reference = abs(reference)
+    if reference == 0:
+        return False
+    before, after = abs(before), abs(after)
+    if max(before, after) <= NOISE * reference:
+        return True
+    return after <= epsilon * reference and after <= DECAY * before
+
+
+def tail_steps(checks, static, times, start, rails):
+    """Steps of edge energy and input charge over the last two check intervals.
+
+    checks holds a shortened edge's echoed check measures, static each
+    supply's current at the stop, times the two check times and the stop.
+    The energy at time t is the one of the tables with the window ending at t.
+    """
+    currents = [{supply: checks[f"i{check}_{supply.lower()}"] for supply in rails} for check in CHECKS] + [static]
+    energy_steps = []
+    for index, check in enumerate(CHECKS):
+        step = 0.0
+        for supply, volts in rails.items():
+            flow = checks[f"dq{check}_{supply.lower()}"]
+            before = currents[index][supply] * (times[index] - start)
+            after = currents[index + 1][supply] * (times[index + 1] - start)
+            step -= volts * (flow - (after - before))
+        energy_steps.append(step)
+    return energy_steps, [checks[f"dcharge{check}"] for check in CHECKS]
+
+
+def settled_after(waveform, start, ramp_end, rails, load_energy, epsilon=SETTLE_EPSILON):
+    """Time after the ramp from which energy and input charge stay within epsilon of their end values.
+
+    waveform holds the time column and then, by name, each supply's current
+    and the switching input's current, as the probe writes them.
+    """
+    time = waveform["time"]
+    keep = time >= start
+    if keep.sum() < 2:
+        raise CharacterisationError("settling probe: waveform ends before the edge starts")
+    time = time[keep]
+
+    def running(current):
+        current = current[keep]
+        total = numpy.zeros_like(current)
+        total[1:] = numpy.cumsum(0.5 * (current[1:] + current[:-1]) * numpy.diff(time))
+        return total, current
+
+    energy = numpy.full_like(time, -load_energy)
+    for supply, volts in rails.items():
+        integral, current = running(waveform[supply])
+        energy -= volts * (integral - current * (time - start))
+    charge, _ = running(waveform["input"])
+    last = start
+    for series in (energy, charge):
+        outside = numpy.nonzero(numpy.abs(series - series[-1]) > epsilon * abs(series[-1]))[0]
+        if len(outside):
+            last = max(last, time[min(outside[-1] + 1, len(time) - 1)])
+    return max(0.0, last - ramp_end)
+
+
+def read_waveform(path, names):
+    """Columns of a wrdata file with one time column, by the given names in order."""
+    try:
+        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CharacterisationError(f"settling probe: {path} is unreadable ({error})") from None
+    if table.shape[1] != len(names) + 1 or table.shape[0] < 2:
+        raise CharacterisationError(f"settling probe: {path} has {table.shape[1]} columns, not {len(names) + 1}")
+    if not numpy.isfinite(table).all():
+        raise CharacterisationError(f"settling probe: {path} holds a value that is not finite")
+    return {"time": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(names)}}
 
 
 # ----------------------------------------------------------------------
@@ -211,69 +323,96 @@ def _levels(cell, pin, side, conditions, rising, ramp):
     return "\n".join(lines)
 
 
-def _point(cell, function, arc, slew_index, load_index, slew_ns, load_pf, conditions, settle_ns, supplies):
-    """Two transients, one per input edge, each from the DC state before it.
+@dataclass(frozen=True)
+class Window:
+    """One edge's transient: edge start, ramp end and stop time, and whether the stop is the whole window's."""
+    start: float
+    ramp_end: float
+    stop: float
+    whole: bool = True
 
-    A stack node that floats (the NOR2 pull-up, say) holds its charge from an
-    earlier edge, so an edge that follows another in one transient reads up to
-    5 % fast; the DC state is the slow one.
-    """
+
+def windows(slews, loads, conditions, settle_ns):
+    """Whole window of every grid point, growing with the load to settle_ns at the largest."""
+    start = EDGE_START_NS * 1e-9
+    result = {}
+    for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
+        ramp = slew * conditions.thresholds.ramp_per_slew * 1e-9
+        window = settle_ns * (SETTLE_FLOOR + (1 - SETTLE_FLOOR) * load / loads[-1]) * 1e-9
+        result[(i, j)] = Window(start, start + ramp, start + ramp + window)
+    return result
+
+
+def check_times(window):
+    """Two and one of CHECK_INTERVALS steps back from the stop towards the ramp."""
+    step = (window.stop - window.ramp_end) / CHECK_INTERVALS
+    return [window.stop - (len(CHECKS) - index) * step for index in range(len(CHECKS))]
+
+
+def _edge_block(cell, function, arc, key, run, window, conditions, supplies, dump):
+    """One input edge from its DC state: transient, measures and echo line."""
+    pin, slew_index, load_index = key
     thresholds = conditions.thresholds
-    ramp = slew_ns * thresholds.ramp_per_slew * 1e-9
-    t1 = EDGE_START_NS * 1e-9
-    stop = t1 + ramp + settle_ns * 1e-9
     vin = conditions.rail(cell.input_supply)
     vout = conditions.rail(cell.output_supply)
-    rising_first = arc.sense == "positive_unate"
-    edge1, edge2 = ("rise", "fall") if rising_first else ("fall", "rise")
-    out = function.output.lower()
+    input_rises = run == 1
+    output_rises = input_rises == (arc.sense == "positive_unate")
+    low, high = thresholds.slew_lower * vout, thresholds.slew_upper * vout
+    slew_from, slew_to = (low, high) if output_rises else (high, low)
+    name = pin.lower()
+    stop, probe = f"{window.stop:.6e}", f"{window.stop - PROBE_BEFORE:.6e}"
 
-    def slew_levels(edge):
-        low, high = thresholds.slew_lower * vout, thresholds.slew_upper * vout
-        return (low, high) if edge == "rise" else (high, low)
+    energy, values = [], []
+    for supply in supplies:
+        source, label = f"V{supply}", supply.lower()
+        energy.append(f"meas tran q{run}_{label} integ i({source}) from={window.start:.6e} to={stop}")
+        energy.append(f"meas tran i{run}_{label} find i({source}) at={probe}")
+        values += [f"q_{label}=$&q{run}_{label}", f"i_{label}=$&i{run}_{label}"]
 
-    # Energy measures per supply
-    energy = {1: [], 2: []}
-    energy_values = {1: [], 2: []}
-    for run in (1, 2):
-        for supply in supplies:
-            source = f"V{supply}"
-            name = supply.lower()
-            energy[run].append(f"meas tran q{run}_{name} integ i({source}) from={t1:.6e} to={stop:.6e}")
-            energy[run].append(f"meas tran i{run}_{name} find i({source}) at={stop - PROBE_BEFORE:.6e}")
-        energy[run].append(f"meas tran end{run} find v({out}) at={stop - PROBE_BEFORE:.6e}")
-        energy_values[run] = [f"{kind}_{supply.lower()}=$&{kind}{run}_{supply.lower()}"
-                              for supply in supplies for kind in ("q", "i")]
+    # Checks of a shortened edge: each supply's integral and the input charge
+    # over the last two steps, and the currents where they start
+    checks = []
+    if not window.whole:
+        times = [f"{moment:.6e}" for moment in check_times(window)] + [stop]
+        for index, check in enumerate(CHECKS):
+            begin, end = times[index], times[index + 1]
+            for supply in supplies:
+                source, label = f"V{supply}", supply.lower()
+                checks.append(f"meas tran dq{check}{run}_{label} integ i({source}) from={begin} to={end}")
+                checks.append(f"meas tran i{check}{run}_{label} find i({source}) at={begin}")
+                values += [f"dq{check}_{label}=$&dq{check}{run}_{label}", f"i{check}_{label}=$&i{check}{run}_{label}"]
+            checks.append(f"meas tran dcharge{check}{run} integ i(V{name}) from={begin} to={end}")
+            values.append(f"dcharge{check}=$&dcharge{check}{run}")
 
-    slew1, slew2 = slew_levels(edge1), slew_levels(edge2)
-    values = {
-        "label":          f"{arc.pin} slew {slew_ns:g} ns load {load_pf:g} pF",
-        "t1":             f"{t1:.6e}",
-        "load":           f"{load_pf * 1e-12:.6e}",
-        "levels1":        _levels(cell, arc.pin, arc.side, conditions, True, ramp),
-        "levels2":        _levels(cell, arc.pin, arc.side, conditions, False, ramp),
-        "step":           f"{STEP_NS * 1e-9:.3e}",
-        "stop":           f"{stop:.6e}",
-        "maxstep":        f"{MAXSTEP:.3e}",
-        "pin":            arc.pin.lower(),
-        "output":         out,
-        "input_mid":      f"{thresholds.input * vin:g}",
-        "output_mid":     f"{thresholds.output * vout:g}",
-        "edge1":          edge1,
-        "edge2":          edge2,
-        "slew1_from":     f"{slew1[0]:g}",
-        "slew1_to":       f"{slew1[1]:g}",
-        "slew2_from":     f"{slew2[0]:g}",
-        "slew2_to":       f"{slew2[1]:g}",
-        "energy1":        "\n".join(energy[1]),
-        "energy2":        "\n".join(energy[2]),
-        "energy_values1": " ".join(energy_values[1]),
-        "energy_values2": " ".join(energy_values[2]),
-        "slew_index":     slew_index,
-        "load_index":     load_index,
+    wrdata = ""
+    if dump is not None:
+        vectors = " ".join([f"i(V{supply})" for supply in supplies] + [f"i(V{name})"])
+        wrdata = f"wrdata {dump} {vectors}"
+    values_text = {
+        "direction":   "rises" if input_rises else "falls",
+        "levels":      _levels(cell, pin, arc.side, conditions, input_rises, window.ramp_end - window.start),
+        "step":        f"{STEP_NS * 1e-9:.3e}",
+        "stop":        stop,
+        "maxstep":     f"{MAXSTEP:.3e}",
+        "run":         run,
+        "probe":       probe,
+        "pin":         name,
+        "output":      function.output.lower(),
+        "input_mid":   f"{thresholds.input * vin:g}",
+        "input_edge":  "rise" if input_rises else "fall",
+        "output_mid":  f"{thresholds.output * vout:g}",
+        "edge":        "rise" if output_rises else "fall",
+        "slew_from":   f"{slew_from:g}",
+        "slew_to":     f"{slew_to:g}",
+        "energy":      "\n".join(energy),
+        "t1":          f"{window.start:.6e}",
+        "checks":      "".join(line + "\n" for line in checks),
+        "values":      " ".join(values),
+        "slew_index":  slew_index,
+        "load_index":  load_index,
+        "dump":        wrdata,
     }
-    timing = {"t1": t1, "stop": stop}
-    return spice.fill(spice.template("arcs_point.spice"), values, "arcs_point.spice"), timing
+    return spice.fill(spice.template("arcs_edge.spice"), values_text, "arcs_edge.spice")
 
 
 def _leakage_block(cell, state, conditions, supplies):
@@ -291,13 +430,7 @@ def _leakage_block(cell, state, conditions, supplies):
     return spice.fill(spice.template("leakage_state.spice"), values, "leakage_state.spice")
 
 
-def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only=None):
-    """The whole deck for one cell and corner, and what each point needs to decode.
-
-    With only, a (slew index, load index) pair, the deck holds that grid point
-    alone, with the window it has in the whole grid, and no leakage states.
-    """
-    supplies = conditions.measured(cell)
+def arcs_of(cell, function):
     arcs = []
     for pin in cell.inputs:
         sides = function.side_states(pin)
@@ -305,24 +438,61 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only
             raise CharacterisationError(
                 f"{cell.name}: pin {pin} has {len(sides)} sensitising side states; one is supported")
         arcs.append(Arc(pin, function.sense(pin, sides[0]), sides[0], {}))
+    return arcs
 
-    # Grid points and leakage states
+
+def dump_name(key, run):
+    pin, slew_index, load_index = key
+    return f"settle_{pin.lower()}_{slew_index}_{load_index}_{run}.txt"
+
+
+def remove_dumps(folder):
+    for path in Path(folder).glob(dump_name(("*", "*", "*"), "*")):
+        path.unlink()
+
+
+def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only=None, keys=None, stops=None,
+         dumps=False, leakage=True):
+    """The deck for one cell and corner, and what each point needs to decode.
+
+    By default the deck holds the whole grid with whole windows and every
+    leakage state. With only, a (slew index, load index) pair, it holds that
+    grid point alone, with the window it has in the whole grid, and no
+    leakage states. keys chooses (pin, slew index, load index) points, stops
+    gives an edge an earlier stop time by (key, run), and dumps writes each
+    edge's supply and input currents for the settling probe.
+    """
+    supplies = conditions.measured(cell)
+    arcs = arcs_of(cell, function)
+    full = windows(slews, loads, conditions, settle_ns)
+    if keys is None:
+        keys = [(arc.pin, i, j) for arc in arcs for i, j in itertools.product(range(len(slews)), range(len(loads)))
+                if only is None or (i, j) == only]
+    by_pin = {arc.pin: arc for arc in arcs}
+    stops = stops or {}
+
+    # Grid points
     points = []
-    timings = {}
-    for arc in arcs:
-        for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-            if only is not None and (i, j) != only:
-                continue
-            window = settle_ns * (SETTLE_FLOOR + (1 - SETTLE_FLOOR) * load / loads[-1])
-            block, timing = _point(cell, function, arc, i, j, slew, load, conditions, window, supplies)
-            points.append(block)
-            timings[(arc.pin, i, j)] = timing
-    states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
-    if only is not None:
-        states = []
-    leakage = [_leakage_block(cell, state, conditions, supplies) for state in states]
+    plans = {}
+    for key in keys:
+        pin, i, j = key
+        block = [f"* {pin} slew {slews[i]:g} ns load {loads[j]:g} pF", f"alter cload {loads[j] * 1e-12:.6e}"]
+        for run in (1, 2):
+            window = full[(i, j)]
+            stop = stops.get((key, run))
+            if stop is not None and stop < window.stop:
+                window = Window(window.start, window.ramp_end, stop, whole=False)
+            plans[(key, run)] = window
+            block.append(_edge_block(cell, function, by_pin[pin], key, run, window, conditions, supplies,
+                                     dump_name(key, run) if dumps else None))
+        points.append("\n".join(block))
 
-    # Deck around them
+    # Leakage states
+    states = []
+    if leakage and only is None:
+        states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    blocks = [_leakage_block(cell, state, conditions, supplies) for state in states]
+
     first = slews[0] * conditions.thresholds.ramp_per_slew * 1e-9
     sources = [f"V{name} {name.lower()} 0 PWL(0 0 {EDGE_START_NS * 1e-9:.6e} 0 "
                f"{EDGE_START_NS * 1e-9 + first:.6e} 0)" for name in cell.inputs]
@@ -332,10 +502,10 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only
         "sources": "\n".join(sources),
         "output":  function.output.lower(),
         "points":  "\n\n".join(points),
-        "leakage": "\n\n".join(leakage),
+        "leakage": "\n\n".join(blocks),
     }
     text = spice.fill(spice.template("arcs.spice"), values, "arcs.spice")
-    return text, arcs, states, timings, supplies
+    return text, arcs, states, plans, supplies
 
 
 # ----------------------------------------------------------------------
@@ -385,74 +555,171 @@ def _edge_rows(output, tag):
             and words[1].isdigit() and words[2].isdigit()}
 
 
+class _Pass:
+    """One ngspice run over chosen points, decoded edge by edge."""
+
+    def __init__(self, cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, name, **choice):
+        self.cell, self.conditions, self.slews, self.loads = cell, conditions, slews, loads
+        self.folder = Path(folder)
+        text, self.arcs, self.states, self.plans, self.supplies = deck(cell, function, netlist_path, conditions,
+                                                                       slews, loads, settle_ns, **choice)
+        remove_dumps(folder)
+        self.output = spice.run(text, folder, name)
+        self.rows = {run: _edge_rows(self.output, f"@@edge{run}") for run in (1, 2)}
+        self.senses = {arc.pin: arc.sense for arc in self.arcs}
+        self.where = f"{cell.name} at {conditions.corner}"
+        self.output_name = function.output
+
+    def point(self, key):
+        pin, i, j = key
+        return (f"{self.where}, arc {pin}->{self.output_name}, slew {self.slews[i]:g} ns, "
+                f"load {self.loads[j]:g} pF")
+
+    def level(self, key, run):
+        """Output level that edge run of the point settles to."""
+        output_rises = (run == 1) == (self.senses[key[0]] == "positive_unate")
+        return self.conditions.rail(self.cell.output_supply) if output_rises else 0.0
+
+    def edge(self, key, run):
+        point = self.point(key)
+        plan = self.plans[(key, run)]
+        rail_out = self.conditions.rail(self.cell.output_supply)
+        words = self.rows[run].get(key)
+        if words is None:
+            raise CharacterisationError(f"{point}: no result for input edge {run}; "
+                                        f"ngspice said {spice.errors(self.output)[:2]}")
+        values, stray = read_measures(words, edge_measures(self.supplies, not plan.whole))
+        end = values["end"]
+        if end is not None and abs(end - self.level(key, run)) > SETTLED * rail_out:
+            raise NotSettledError(f"{point}: output at {end:.3f} V has not settled to "
+                                  f"{self.level(key, run):g} V at the end of its window")
+        if stray or any(value is None for value in values.values()):
+            raise CharacterisationError(f"{point}: a measure of input edge {run} failed "
+                                        f"({' '.join(words) or 'nothing'}); "
+                                        f"ngspice said {spice.errors(self.output)[:2]}")
+        result = _edge(values, self.supplies, plan.stop)
+        if result.slew <= 0:
+            raise CharacterisationError(f"{point}: output slew {result.slew:g} s is not positive")
+        return result
+
+    def load_energy(self, key, run):
+        rail_out = self.conditions.rail(self.cell.output_supply)
+        rises = self.level(key, run) != 0
+        return self.loads[key[2]] * 1e-12 * rail_out ** 2 if rises else 0.0
+
+    def settled(self, key, run, edge):
+        """True when a shortened edge's energy and input charge had stopped changing at its stop."""
+        window = self.plans[(key, run)]
+        rails = {supply: self.conditions.rail(supply) for supply in self.supplies}
+        energy_steps, charge_steps = tail_steps(dict(edge.checks), edge.static, check_times(window) + [window.stop],
+                                                window.start, rails)
+        energy = edge.energy(self.conditions, window.start) - self.load_energy(key, run)
+        return converged(*energy_steps, energy) and converged(*charge_steps, edge.charge)
+
+    def waveform(self, key, run):
+        names = [*self.supplies, "input"]
+        return read_waveform(self.folder / dump_name(key, run), names)
+
+
 def _characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, only=None):
-    text, arcs, states, timings, supplies = deck(cell, function, netlist_path, conditions,
-                                                 slews, loads, settle_ns, only)
-    where = f"{cell.name} at {conditions.corner}"
-    output = spice.run(text, folder, f"arcs_{cell.name}_{conditions.corner}")
-    rows = {run: _edge_rows(output, f"@@edge{run}") for run in (1, 2)}
-    names = edge_measures(supplies)
+    """Method A in up to three runs of one ngspice process each.
+
+    The first slew of every arc runs with its whole window and writes its
+    currents, from which each load and edge gets the time that its energy and
+    input charge need to settle after the ramp. Every other point stops
+    SETTLE_MARGIN times that time after its own ramp. A shortened edge whose
+    energy or charge was still moving at its stop, or whose output had not
+    settled, runs again with its whole window.
+    """
+    arguments = (cell, function, netlist_path, conditions, slews, loads, settle_ns, folder)
+    name = f"arcs_{cell.name}_{conditions.corner}"
+    arcs = arcs_of(cell, function)
+    if only is not None:
+        keys = [(arc.pin, *only) for arc in arcs]
+        first = _Pass(*arguments, name, only=only)
+        edges = {(key, run): first.edge(key, run) for key in keys for run in (1, 2)}
+        return _model(cell, function, conditions, slews, loads, first, edges, keys)
+
+    keys = [(arc.pin, i, j) for arc in arcs for i, j in itertools.product(range(len(slews)), range(len(loads)))]
+    probe_keys = [key for key in keys if key[1] == 0]
+    rest = [key for key in keys if key[1] != 0]
+    probe = _Pass(*arguments, name, keys=probe_keys, dumps=bool(rest))
+    edges = {(key, run): probe.edge(key, run) for key in probe_keys for run in (1, 2)}
+
+    # Stop of every other point from the probe's settling time at its load
+    rails = {supply: conditions.rail(supply) for supply in probe.supplies}
+    full = windows(slews, loads, conditions, settle_ns)
+    stops = {}
+    for pin, i, j in rest:
+        for run in (1, 2):
+            window = probe.plans[((pin, 0, j), run)]
+            after = settled_after(probe.waveform((pin, 0, j), run), window.start, window.ramp_end, rails,
+                                  probe.load_energy((pin, 0, j), run))
+            stops[((pin, i, j), run)] = full[(i, j)].ramp_end + max(SETTLE_MARGIN * after, SETTLE_LEAST_NS * 1e-9)
+    remove_dumps(folder)
+
+    rerun = []
+    if rest:
+        short = _Pass(*arguments, f"{name}_short", keys=rest, stops=stops, leakage=False)
+        for key in rest:
+            try:
+                found = {run: short.edge(key, run) for run in (1, 2)}
+            except CharacterisationError:
+                rerun.append(key)
+                continue
+            if all(short.plans[(key, run)].whole or short.settled(key, run, found[run]) for run in (1, 2)):
+                edges.update({(key, run): found[run] for run in (1, 2)})
+            else:
+                rerun.append(key)
+    if rerun:
+        whole = _Pass(*arguments, f"{name}_whole", keys=rerun, leakage=False)
+        edges.update({(key, run): whole.edge(key, run) for key in rerun for run in (1, 2)})
+    return _model(cell, function, conditions, slews, loads, probe, edges, keys)
+
+
+def _model(cell, function, conditions, slews, loads, probe, edges, keys):
+    """Tables, capacitance and leakage from the decoded edges and the probe's leakage states."""
     rail_in = conditions.rail(cell.input_supply)
     rail_out = conditions.rail(cell.output_supply)
     derate = conditions.thresholds.slew_derate
     shape = (len(slews), len(loads))
     model = CellModel(cell.name, function.liberty, function.output, list(cell.inputs), cell.input_supply,
                       cell.output_supply, list(cell.supplies), cell.ground, list(slews), list(loads))
-
-    def edge(run, key, point, settled_level):
-        words = rows[run].get(key)
-        if words is None:
-            raise CharacterisationError(f"{point}: no result for input edge {run}; "
-                                        f"ngspice said {spice.errors(output)[:2]}")
-        values, stray = read_measures(words, names)
-        end = values["end"]
-        if end is not None and abs(end - settled_level) > SETTLED * rail_out:
-            raise NotSettledError(f"{point}: output at {end:.3f} V has not settled to "
-                                  f"{settled_level:g} V at the end of its window")
-        if stray or any(value is None for value in values.values()):
-            raise CharacterisationError(f"{point}: a measure of input edge {run} failed "
-                                        f"({' '.join(words) or 'nothing'}); ngspice said {spice.errors(output)[:2]}")
-        result = _edge(values, supplies)
-        if result.slew <= 0:
-            raise CharacterisationError(f"{point}: output slew {result.slew:g} s is not positive")
-        return result
+    start = EDGE_START_NS * 1e-9
 
     # Timing and power tables
-    for arc in arcs:
+    for arc in probe.arcs:
         tables = {name: numpy.full(shape, numpy.nan) for name in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         rising_first = arc.sense == "positive_unate"
-        indices = [only] if only is not None else itertools.product(range(shape[0]), range(shape[1]))
-        for i, j in indices:
-            point = f"{where}, arc {arc.pin}->{function.output}, slew {slews[i]:g} ns, load {loads[j]:g} pF"
-            key = (arc.pin.upper(), i, j)
-            window = timings[key]["stop"] - timings[key]["t1"]
-            first = edge(1, key, point, rail_out if rising_first else 0.0)
-            second = edge(2, key, point, 0.0 if rising_first else rail_out)
+        for key in [key for key in keys if key[0] == arc.pin]:
+            _, i, j = key
+            first, second = edges[(key, 1)], edges[(key, 2)]
             rise, fall = (first, second) if rising_first else (second, first)
             load_energy = loads[j] * 1e-12 * rail_out ** 2
             tables["cell_rise"][i, j] = rise.delay * 1e9
             tables["rise_transition"][i, j] = rise.slew / derate * 1e9
-            tables["rise_power"][i, j] = (rise.energy(conditions, window) - load_energy) * 1e12
+            tables["rise_power"][i, j] = (rise.energy(conditions, start) - load_energy) * 1e12
             tables["cell_fall"][i, j] = fall.delay * 1e9
             tables["fall_transition"][i, j] = fall.slew / derate * 1e9
-            tables["fall_power"][i, j] = fall.energy(conditions, window) * 1e12
+            tables["fall_power"][i, j] = fall.energy(conditions, start) * 1e12
             if i == len(slews) // 2 and j == len(loads) // 2:
                 model.capacitance[arc.pin] = (-first.charge / rail_in * 1e12, second.charge / rail_in * 1e12)
         arc.tables = tables
         model.arcs[arc.pin] = arc
 
     # Leakage per input state
+    output = probe.output
     leakage_rows = {words[0]: words[1:] for words in spice.tagged(output, "@@leakage") if words}
-    for state in states:
+    for state in probe.states:
         label = state_label(cell.inputs, state)
         words = leakage_rows.get(label)
         numbers = [_number(word) for word in words or []]
-        if words is None or len(numbers) != len(supplies) or any(value is None for value in numbers):
-            raise CharacterisationError(f"{where}: leakage in state {label} failed ({words}); "
+        if words is None or len(numbers) != len(probe.supplies) or any(value is None for value in numbers):
+            raise CharacterisationError(f"{probe.where}: leakage in state {label} failed ({words}); "
                                         f"ngspice said {spice.errors(output)[:2]}")
-        power = sum(-current * conditions.rail(supply) for current, supply in zip(numbers, supplies))
+        power = sum(-current * conditions.rail(supply) for current, supply in zip(numbers, probe.supplies))
         model.leakage[label] = power * 1e9
     if [] not in spice.tagged(output, "@@done"):
-        raise CharacterisationError(f"{where}: deck did not finish; ngspice said {spice.errors(output)[:2]}")
+        raise CharacterisationError(f"{probe.where}: deck did not finish; ngspice said {spice.errors(output)[:2]}")
     return model

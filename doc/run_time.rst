@@ -1,0 +1,268 @@
+==========================
+Characterisation run time
+==========================
+
+Every figure of Sidrift comes from ngspice transients of the cells with a 5 ps step limit, one input edge
+per transient from its DC state. Two units of work set the run time of ``make study`` and of CI. A method A
+cell job characterises one cell at one corner: its whole grid, leakage in every input state and the study
+power. A method B run is one training or held-out sample of one cell at one pair: the stress run, the device
+sweeps, the whole grid and the study power. ``make timing`` times one of each and splits the time by ngspice
+run (``python -m sidrift.timing``, with ``TIMING="--cell sd_inv --corner hi_0 --pair hi"`` for another part).
+
+1. Cost of a run
+================
+
+The table below gives the split of the two units before this step, from ``make timing`` on commit b94065e
+with the machine otherwise idle, one run per core (section 5 names the runs). ngspice's own account of the
+sd_inv and sd_nand2 grid decks at lo_10y (``rusage all``) puts 81 % and 75 % of the cell job in the
+transients' time points, on average 1000 points per edge at about 30 us each, and a further 2 ms per
+transient in its set-up and 0.36 ms per ``meas``. Loading the models takes 0.4 to 0.55 s per ngspice process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part of the unit
+     - Cell job, sd_lhstd
+     - Cell job, sd_inv
+     - Sample, sd_lhstd
+     - Sample, sd_inv
+   * - Device sweeps, 1 or 2 runs
+     - none
+     - none
+     - 0.87 s
+     - 0.32 s
+   * - Stress run
+     - none
+     - none
+     - 1.35 s
+     - 0.56 s
+   * - Grid transients and leakage, one process
+     - 14.52 s
+     - 4.23 s
+     - 13.86 s
+     - 3.86 s
+   * - Study power
+     - 0.53 s
+     - 0.38 s
+     - 0.52 s
+     - 0.41 s
+   * - Python outside ngspice
+     - 0.05 s
+     - 0.04 s
+     - 0.47 s
+     - 0.11 s
+   * - Whole unit
+     - 15.09 s
+     - 4.66 s
+     - 17.08 s
+     - 5.25 s
+
+The cell jobs are at lo_10y and the samples are the first training draw at pair lo. The two leakage states
+of an inverter are operating points of about 1 ms each, so nearly all of the grid process is transients.
+In these runs and the sd_nand2 ones of section 5 the grid process took 91 to 97 % of a cell job and 74 to
+81 % of a sample.
+
+2. Levers
+=========
+
+Each lever of the plan was tried on the grid decks of sd_inv, sd_nand2 and sd_lhstd at lo_10y before it was
+built. The table below gives what each did. Only the settled windows of section 3 keep every table entry
+within the step's tolerance of 0.1 ps or 0.1 % and save time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 24
+
+   * - Lever
+     - Measured
+     - Outcome
+   * - Both edges of a point in one transient
+     - Saves one transient set-up, about 2 ms of the 30 to 130 ms that an edge costs. When both edges
+       shared a transient, the floating stack node of sd_nor2 made its second edge read up to 5 % fast
+       (design review row 10).
+     - not built
+   * - The grid in one ngspice process
+     - Method A has run each cell and corner in one process since the first release.
+     - already so
+   * - All samples of a method B part in one process
+     - Saves one model load, 0.4 to 0.55 s of a 15 to 20 s run.
+     - not built
+   * - A stop time per point
+     - With the whole window's step, step limit and breakpoints and an earlier stop, the waveform up to
+       the stop is the whole window's, and halving every window cut the grid time by 41 to 47 %. The energy tails
+       need most of the window at the larger loads, so the stop is taken per point from a probe (section 3).
+     - built
+   * - A pause and resume in one transient (``stop when``, ``resume``)
+     - Costs about 7 ms per pause and moved an sd_lhstd slew by 0.27 ps, because the resumed run takes
+       other steps. The grid ran slower than before.
+     - not built
+   * - A 10 ps step limit from the 0.283 ns slew up
+     - 12 % faster on sd_nand2, and moved slews by up to 0.7 % and edge charge by 1.8 %.
+     - beyond tolerance
+   * - ``.options bypass=1`` or the KLU solver
+     - bypass was 10 % faster and moved a static current by 95 %. KLU was 19 % slower.
+     - not built
+   * - Shared runs
+     - Method B draws no sample at t = 0 and no held-out sample equals a training draw, so no run repeats.
+     - none to share
+
+3. Settled windows
+==================
+
+A cell job runs in up to three ngspice processes. The first, the probe, holds the first slew of every arc
+with the whole window of each load, as before, and the leakage states, and writes each edge's supply and
+input currents. From them each load and edge gets the time after the ramp at which the edge energy and the
+input charge came within ``SETTLE_EPSILON`` of their end values for good. The second process runs every
+other point with its stop ``SETTLE_MARGIN`` times that time after its own ramp, never later than its whole
+window. Each shortened edge also measures its energy and charge over the last two of ``CHECK_INTERVALS``
+equal steps back to the ramp. The stop stands only when the last step is below ``SETTLE_EPSILON`` of the
+value and at most ``DECAY`` of the step before, so that a geometric tail adds no more than the last step
+again, or when both steps are below ``NOISE`` of the value. Any other point, and any point whose output has
+not settled or whose measure failed, runs in a third process with its whole window. A failure there fails
+the cell and corner with the point's name, and a window that does not settle doubles as before.
+
+The constants are set in ``src/sidrift/characterise.py``, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Constant
+     - Value
+     - Role
+   * - ``SETTLE_EPSILON``
+     - 3e-4
+     - share of an edge's energy or charge that its tail may still add, against the tolerance of 1e-3
+   * - ``SETTLE_MARGIN``
+     - 1.2
+     - stop after the ramp over the probe's settling time
+   * - ``SETTLE_LEAST_NS``
+     - 0.05
+     - least stop after the ramp, in ns
+   * - ``CHECK_INTERVALS``
+     - 8
+     - steps from the ramp's end to the stop; the last two are checked
+   * - ``DECAY``
+     - 0.5
+     - largest ratio of the last step to the one before
+   * - ``NOISE``
+     - 1e-6
+     - steps below this share pass without the decay test
+
+An edge whose tail creeps, such as a stack node charging below threshold, fails the decay test and keeps its
+whole window, so its entry is the whole window's as before (design review row 72).
+
+4. Results
+==========
+
+Every cell was characterised again at lo_0, lo_10y, hi_0 and hi_10y with the settled windows, and sd_lhstd's
+56 method B samples at both pairs were simulated again, on the sources of this step. Each output was
+compared with the clean-clone ``make study`` build of commit b94065e by ``python -m sidrift.compare``, and
+every entry lay within 0.1 ps or 0.1 %. The table below gives the largest change of each kind over the four
+libraries, as a share of the change allowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 20 46
+
+   * - Kind
+     - Entries
+     - Largest change
+     - Place
+   * - cell_rise, cell_fall, rise_transition, fall_transition
+     - 9296
+     - none
+     - every entry equal to its six printed digits
+   * - rise_power
+     - 2324
+     - 0.41 of 0.1 %
+     - sd_dsls at lo_0, slew 0.283 ns, load 0.08 pF: 0.00387182 to 0.0038734 pJ
+   * - fall_power
+     - 2324
+     - 0.039 of 0.1 %
+     - sd_lhstd at hi_0, slew 0.023 ns, load 0.08 pF: 0.048769 to 0.0487671 pJ
+   * - capacitance
+     - 72
+     - 0.006 of 0.1 %
+     - sd_nand2 at lo_10y, A fall: 0.00170509 to 0.00170508 pF
+   * - leakage
+     - 72
+     - none
+     - every state equal
+   * - method B samples, sd_lhstd at lo and hi
+     - 14560
+     - none
+     - every table entry, study power, leakage and shift equal
+
+The largest changes are internal powers at the largest load, where the internal power is a few per cent of
+the load's C V^2 and the tolerance on it is tightest. The committed aged netlists are untouched, because the
+step changes only the transients.
+
+5. Times
+========
+
+The table below gives the two units before and after this step, each pair run back to back on one core of
+an otherwise idle machine with ``make timing`` (``taskset -c 2``), old sources first, in two rounds. Old is
+commit b94065e, new the sources of this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Unit
+     - Old, 1
+     - New, 1
+     - Old, 2
+     - New, 2
+     - Ratio, 1
+     - Ratio, 2
+   * - Cell job, sd_inv at lo_10y
+     - 4.66 s
+     - 4.54 s
+     - 5.07 s
+     - 4.98 s
+     - 1.03
+     - 1.02
+   * - Cell job, sd_nand2 at hi_0
+     - 16.03 s
+     - 13.67 s
+     - 16.52 s
+     - 12.73 s
+     - 1.17
+     - 1.30
+   * - Cell job, sd_lhstd at lo_10y
+     - 15.09 s
+     - 12.35 s
+     - 15.85 s
+     - 13.09 s
+     - 1.22
+     - 1.21
+   * - Sample, sd_inv at lo
+     - 5.25 s
+     - 6.24 s
+     - 6.76 s
+     - 6.75 s
+     - 0.84
+     - 1.00
+   * - Sample, sd_nand2 at hi
+     - 18.57 s
+     - 14.50 s
+     - 18.34 s
+     - 13.82 s
+     - 1.28
+     - 1.33
+   * - Sample, sd_lhstd at lo
+     - 17.08 s
+     - 15.07 s
+     - 18.24 s
+     - 14.88 s
+     - 1.13
+     - 1.23
+
+The same old run took 5.25 s and 6.76 s in the two rounds, so a single ratio is good to about 20 %. The
+settled windows gain 1.2 to 1.3 times on sd_nand2 and sd_lhstd and nothing on sd_inv, whose larger loads
+need their whole windows and which pays for one more model load and the probe's column. That is below the
+step's target of two, and ``speed:cell-job`` and ``speed:sample-run`` stand on ``signoff/pending``.
+
+{{ci}}

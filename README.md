@@ -109,6 +109,13 @@ the typical corner's library holds inv_1, nand2_1 and nor2_1 and its median pass
 `python -m sidrift kit probe CORNER CELL SLEW_NS LOAD_PF` simulates one point again with the pull-up as
 pfet_01v8 and with the models of libs.tech/ngspice.
 
+Run time has two tools. `make timing` times one method A cell job and one method B run (sd_lhstd at lo_10y
+and pair lo, or the part that `TIMING` names) and splits the time by ngspice run.
+`PYTHONPATH=src .venv/bin/python -m sidrift.compare BEFORE AFTER` compares two Liberty files, two method B
+samples files or two folders of either, prints the largest change of each table kind, and fails when an
+entry moved by more than 0.1 ps or 0.1 % (every energy, capacitance and leakage by 0.1 %). The method, the
+levers tried and the measured times are in "Characterisation run time", under `doc/`.
+
 ## 2. Outputs
 
 The build writes the files below under `BUILD`. A corner's aged netlists, shift and study tables and
@@ -127,6 +134,7 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `map/sidrift_CORNER/`                 | Yosys mapping of the test ALU, its log and netlist              |
 | `sta/sidrift_CORNER/`                 | OpenSTA power, timing and limit checks, script and log          |
 | `run/workerN/`                        | ngspice decks and logs, one folder per worker                   |
+| `timing/`                             | decks and logs of `make timing`'s two runs                      |
 | `signoff/sidrift/`                    | sign-off's report.json and the logs of its tools                |
 | `signoff/sidrift_fit/`                | the same for method B's libraries of the CI cells               |
 | `fit/samples/PAIR/CELL.csv`           | method B's training and held-out runs: dVref, probabilities, the shift of every aged pMOS, study power, every table entry and the leakage of every input state |
@@ -201,7 +209,7 @@ The table below lists the steps of a corner build, the module of each and what i
 | Stress run          | `sidrift.stress`          | alpha and stress voltage of every pMOS, 100 ns workload period |
 | Threshold shift     | `sidrift.bti`             | dVth per device and corner               |
 | Aged netlist        | `sidrift.aged`            | `aged/CORNER/CELL.spice`                 |
-| Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage |
+| Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage, in a settling probe and shortened windows |
 | Study figures       | `sidrift.study`           | `results/study/CORNER.csv`               |
 | Method B            | `sidrift.fit`             | `fit/`, the fit scored on unseen points, and `lib/fit/` |
 | Liberty             | `sidrift.liberty`         | `lib/sidrift_CORNER.lib`                 |

@@ -648,15 +648,17 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
 
     # Stop of every other point from the probe's settling time at its load
     rails = {supply: conditions.rail(supply) for supply in probe.supplies}
-    full = windows(slews, loads, conditions, settle_ns)
-    stops = {}
-    for pin, i, j in rest:
+    settling = {}
+    for key in probe_keys if rest else []:
         for run in (1, 2):
-            window = probe.plans[((pin, 0, j), run)]
-            after = settled_after(probe.waveform((pin, 0, j), run), window.start, window.ramp_end, rails,
-                                  probe.load_energy((pin, 0, j), run))
-            stops[((pin, i, j), run)] = full[(i, j)].ramp_end + max(SETTLE_MARGIN * after, SETTLE_LEAST_NS * 1e-9)
+            window = probe.plans[(key, run)]
+            settling[(key, run)] = settled_after(probe.waveform(key, run), window.start, window.ramp_end, rails,
+                                                 probe.load_energy(key, run))
     remove_dumps(folder)
+    full = windows(slews, loads, conditions, settle_ns)
+    stops = {((pin, i, j), run): full[(i, j)].ramp_end + max(SETTLE_MARGIN * settling[((pin, 0, j), run)],
+                                                             SETTLE_LEAST_NS * 1e-9)
+             for pin, i, j in rest for run in (1, 2)}
 
     rerun = []
     if rest:

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import readback
+from . import characterise, readback
 
 # A change of a delay or slew passes within 0.1 ps or 0.1 %, whichever is
 # larger; every energy, capacitance and leakage within 0.1 %
@@ -111,12 +111,9 @@ def _rows(path):
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CompareError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CompareError(f"{where}: {text!r} is not finite")
+    value = characterise._number(text)
+    if value is None:
+        raise CompareError(f"{where}: {text!r} is not a finite number")
     return value
 
 

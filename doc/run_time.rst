@@ -13,9 +13,9 @@ run (``python -m sidrift.timing``, with ``TIMING="--cell sd_inv --corner hi_0 --
 ================
 
 The table below gives the split of the two units before this step, from ``make timing`` on commit b94065e
-with the machine otherwise idle, one run per core (section 5 names the runs). ngspice's own account of the
+on one core (``taskset -c 2``) of an otherwise idle machine. ngspice's own account of the
 sd_inv and sd_nand2 grid decks at lo_10y (``rusage all``) puts 81 % and 75 % of the cell job in the
-transients' time points, on average 1000 points per edge at about 30 us each, and a further 2 ms per
+transients' time points, on average 1000 points per edge at 30 to 50 us each, and a further 2 ms per
 transient in its set-up and 0.36 ms per ``meas``. Loading the models takes 0.4 to 0.55 s per ngspice process.
 
 .. list-table::
@@ -60,15 +60,15 @@ transient in its set-up and 0.36 ms per ``meas``. Loading the models takes 0.4 t
 
 The cell jobs are at lo_10y and the samples are the first training draw at pair lo. The two leakage states
 of an inverter are operating points of about 1 ms each, so nearly all of the grid process is transients.
-In these runs and the sd_nand2 ones of section 5 the grid process took 91 to 97 % of a cell job and 74 to
-81 % of a sample.
+In these runs and the sd_nand2 ones of the same series (a cell job at hi_0 and a sample at pair hi), the grid
+process took 91 to 97 % of a cell job and 74 to 85 % of a sample.
 
 2. Levers
 =========
 
-Each lever of the plan was tried on the grid decks of sd_inv, sd_nand2 and sd_lhstd at lo_10y before it was
-built. The table below gives what each did. Only the settled windows of section 3 keep every table entry
-within the step's tolerance of 0.1 ps or 0.1 % and save time.
+Each lever of the plan was measured on the grid decks of sd_inv, sd_nand2 and sd_lhstd at lo_10y, or found
+by reading the code, before any was built. The table below gives what each did. Only the settled windows of
+section 3 keep every table entry within the step's tolerance of 0.1 ps or 0.1 % and save time.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,9 @@ within the step's tolerance of 0.1 ps or 0.1 % and save time.
      - Method A has run each cell and corner in one process since the first release.
      - already so
    * - All samples of a method B part in one process
-     - Saves one model load, 0.4 to 0.55 s of a 15 to 20 s run.
+     - Saves the model loads of the probe, the shortened grid and the study power, 0.4 to 0.55 s each, of
+       a 15 to 20 s run. The samples of a part would then share one worker, which leaves cores idle at the
+       end of ``make study``'s 14 parts.
      - not built
    * - A stop time per point
      - With the whole window's step, step limit and breakpoints and an earlier stop, the waveform up to
@@ -202,9 +204,9 @@ step changes only the transients.
 5. Times
 ========
 
-The table below gives the two units before and after this step, each pair run back to back on one core of
-an otherwise idle machine with ``make timing`` (``taskset -c 2``), old sources first, in two rounds. Old is
-commit b94065e, new the sources of this step.
+The table below gives the two units before and after this step, each pair run back to back on one core with
+``make timing`` (``taskset -c 4``, with ``.ci/run`` on cores 0 and 1), old sources first, in two rounds. Old
+is commit b94065e, new commit de95dcd.
 
 .. list-table::
    :header-rows: 1
@@ -218,51 +220,101 @@ commit b94065e, new the sources of this step.
      - Ratio, 1
      - Ratio, 2
    * - Cell job, sd_inv at lo_10y
-     - 4.66 s
-     - 4.54 s
-     - 5.07 s
-     - 4.98 s
-     - 1.03
-     - 1.02
-   * - Cell job, sd_nand2 at hi_0
-     - 16.03 s
-     - 13.67 s
-     - 16.52 s
-     - 12.73 s
-     - 1.17
-     - 1.30
-   * - Cell job, sd_lhstd at lo_10y
-     - 15.09 s
-     - 12.35 s
-     - 15.85 s
-     - 13.09 s
-     - 1.22
-     - 1.21
-   * - Sample, sd_inv at lo
-     - 5.25 s
-     - 6.24 s
-     - 6.76 s
-     - 6.75 s
-     - 0.84
+     - 4.40 s
+     - 4.39 s
+     - 5.17 s
+     - 4.26 s
      - 1.00
+     - 1.21
+   * - Cell job, sd_nand2 at hi_0
+     - 14.15 s
+     - 11.12 s
+     - 15.21 s
+     - 11.38 s
+     - 1.27
+     - 1.34
+   * - Cell job, sd_lhstd at lo_10y
+     - 13.85 s
+     - 11.43 s
+     - 13.00 s
+     - 13.14 s
+     - 1.21
+     - 0.99
+   * - Sample, sd_inv at lo
+     - 5.86 s
+     - 5.38 s
+     - 6.52 s
+     - 5.51 s
+     - 1.09
+     - 1.18
    * - Sample, sd_nand2 at hi
-     - 18.57 s
-     - 14.50 s
-     - 18.34 s
-     - 13.82 s
-     - 1.28
-     - 1.33
-   * - Sample, sd_lhstd at lo
-     - 17.08 s
-     - 15.07 s
-     - 18.24 s
-     - 14.88 s
+     - 17.55 s
+     - 13.99 s
+     - 17.34 s
+     - 15.29 s
+     - 1.25
      - 1.13
+   * - Sample, sd_lhstd at lo
+     - 17.35 s
+     - 14.38 s
+     - 15.65 s
+     - 14.46 s
+     - 1.21
+     - 1.08
+
+The same old sd_inv job took 4.40 s and 5.17 s in the two rounds, so a single ratio is good to about 20 %.
+The whole runs below, which hold hundreds of units each, give the steadier figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run, clean clone, empty HOME
+     - Before, b94065e
+     - After, de95dcd
+     - Ratio
+   * - ``.ci/run``, ``taskset -c 0,1``
+     - 50 min 18 s
+     - 43 min 19 s
+     - 1.16
+   * - its method A corners, 112 cell jobs
+     - 12 min 4 s
+     - 9 min 48 s
      - 1.23
+   * - its method B samples, 172 runs
+     - 19 min 33 s
+     - 15 min 31 s
+     - 1.26
+   * - its kit cells, 6 jobs
+     - 2 min 3 s
+     - 1 min 22 s
+     - 1.50
+   * - its unit tests
+     - 4 min 21 s, 886 tests
+     - 5 min 0 s, 944 tests
+     -
+   * - ``make study``, six cores (``SIDRIFT_WORKERS=6``, ``taskset -c 2-7``)
+     - 28 min 58 s
+     - 24 min 29 s
+     - 1.18
+   * - its method A corners
+     - 4 min 16 s
+     - 3 min 15 s
+     - 1.31
+   * - its method B samples, 400 runs
+     - 15 min 37 s
+     - 13 min 32 s
+     - 1.15
 
-The same old run took 5.25 s and 6.76 s in the two rounds, so a single ratio is good to about 20 %. The
-settled windows gain 1.2 to 1.3 times on sd_nand2 and sd_lhstd and nothing on sd_inv, whose larger loads
-need their whole windows and which pays for one more model load and the probe's column. That is below the
-step's target of two, and ``speed:cell-job`` and ``speed:sample-run`` stand on ``signoff/pending``.
+The ``make study`` after ran beside the ``.ci/run`` after, and the one before had unit-test runs on cores 0
+and 1 for part of its time. Both ``.ci/run`` passed with ``SIGNOFF PASS`` on ``signoff/sidrift.toml`` (7 of 7
+faults) and ``signoff/sidrift_fit.toml``, and both ``make study`` with ``SIGNOFF PASS`` on
+``signoff/sidrift.toml``. Every library and method B sample of the ``make study`` after lies within 0.1 ps or
+0.1 % of the one before: of 193160 entries the largest change is a rise_power of sd_buf at hi_1h, slew 0.651
+ns and load 0.08 pF, at 0.47 of the 0.1 %, and every delay, slew, leakage, shift and study power is
+unchanged. The kit libraries of the two builds agree the same way, the largest change 0.135 of the 0.1 %.
 
-{{ci}}
+The settled windows gain 1.2 to 1.3 times on the whole runs. That is below the step's target of two for a
+cell job and a method B run, and ``.ci/run`` stays above the plan's 40 minutes, so ``speed:cell-job``,
+``speed:sample-run`` and ``speed:ci`` stand on ``signoff/pending``. A further gain needs either a change of the
+measurement that the tables show within tolerance, which none of the levers of section 2 gave, or fewer runs.

@@ -34,6 +34,11 @@ sd_inv, sd_nor2 and sd_lhstd since, 172 whole-grid runs against 232.
 A clean-clone `make study` of commit 0153bbf on six cores (`SIDRIFT_WORKERS=6`, `.ci/run` on two other cores
 beside it) took 28 min 52 s, of which the shifter breakdown took 9 s, sign-off 2 min 19 s and the report
 28 s.
+A clean-clone `make study` with an empty HOME on six cores (`SIDRIFT_WORKERS=6`, `taskset -c 2-7`) took
+24 min 29 s on commit de95dcd, which adds the settled windows, with `.ci/run` on cores 0 and 1 beside it,
+against 28 min 58 s on commit b94065e before them, with unit-test runs on cores 0 and 1 for part of that run.
+`.ci/run` took 43 min 19 s on a clean clone of commit de95dcd under `taskset -c 0,1` with an empty HOME,
+against 50 min 18 s on commit b94065e.
 
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.

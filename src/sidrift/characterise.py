@@ -155,11 +155,9 @@ class Edge:
 
     def energy(self, conditions, start):
         """Supply energy of the edge, less each supply's static current over its window."""
-        return _energy(conditions, self.integral, self.static, self.stop - start)
-
-
-def _energy(conditions, integral, static, window):
-    return sum(-conditions.rail(supply) * (integral[supply] - static[supply] * window) for supply in integral)
+        window = self.stop - start
+        return sum(-conditions.rail(supply) * (integral - self.static[supply] * window)
+                   for supply, integral in self.integral.items())
 
 
 def _number(text):

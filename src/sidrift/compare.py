@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, readback
+from . import characterise, fit, readback
 
 # A change of a delay or slew passes within 0.1 ps or 0.1 %, whichever is
 # larger; every energy, capacitance and leakage within 0.1 %
@@ -47,11 +47,9 @@ class Change:
 
 def largest(changes):
     """Largest change of each kind, the first one where two are equal."""
-    found = {}
-    for change in changes:
-        if change.kind not in found or change.share > found[change.kind].share:
-            found[change.kind] = change
-    return found
+    kinds = dict.fromkeys(change.kind for change in changes)
+    return {kind: fit.largest([change for change in changes if change.kind == kind], lambda change: change.share,
+                              kind) for kind in kinds}
 
 
 # ----------------------------------------------------------------------

@@ -273,10 +273,14 @@ The whole runs below, which hold hundreds of units each, give the steadier figur
      - Before, b94065e
      - After, de95dcd
      - Ratio
-   * - ``.ci/run``, ``taskset -c 0,1``
+   * - ``.ci/run``, ``taskset -c 0,1``, beside ``make study``
      - 50 min 18 s
      - 43 min 19 s
      - 1.16
+   * - ``.ci/run``, ``taskset -c 0,1``, rest of the machine idle, commit 23022b7
+     - 50 min 18 s
+     - 39 min 31 s
+     - 1.27
    * - its method A corners, 112 cell jobs
      - 12 min 4 s
      - 9 min 48 s
@@ -306,8 +310,9 @@ The whole runs below, which hold hundreds of units each, give the steadier figur
      - 13 min 32 s
      - 1.15
 
-The ``make study`` after ran beside the ``.ci/run`` after, and the one before had unit-test runs on cores 0
-and 1 for part of its time. Both ``.ci/run`` passed with ``SIGNOFF PASS`` on ``signoff/sidrift.toml`` (7 of 7
+The ``make study`` after ran beside the first ``.ci/run`` after, and the one before had unit-test runs on
+cores 0 and 1 for part of its time. Commit 23022b7 changes only the comparison tool and documents, and its
+``.ci/run`` took 9 min 27 s for method A's corners and 13 min 26 s for method B's samples. Every ``.ci/run`` passed with ``SIGNOFF PASS`` on ``signoff/sidrift.toml`` (7 of 7
 faults) and ``signoff/sidrift_fit.toml``, and both ``make study`` with ``SIGNOFF PASS`` on
 ``signoff/sidrift.toml``. Every library and method B sample of the ``make study`` after lies within 0.1 ps or
 0.1 % of the one before: of 193160 entries the largest change is a rise_power of sd_buf at hi_1h, slew 0.651
@@ -315,6 +320,7 @@ ns and load 0.08 pF, at 0.47 of the 0.1 %, and every delay, slew, leakage, shift
 unchanged. The kit libraries of the two builds agree the same way, the largest change 0.135 of the 0.1 %.
 
 The settled windows gain 1.2 to 1.3 times on the whole runs. That is below the step's target of two for a
-cell job and a method B run, and ``.ci/run`` stays above the plan's 40 minutes, so ``speed:cell-job``,
-``speed:sample-run`` and ``speed:ci`` stand on ``signoff/pending``. A further gain needs either a change of the
+cell job and a method B run. ``.ci/run`` ended 29 s under the plan's 40 minutes with the machine otherwise
+idle and 3 min 19 s over it beside ``make study``, so it keeps none of the margin that the plan holds for a
+shared machine. ``speed:cell-job``, ``speed:sample-run`` and ``speed:ci`` stand on ``signoff/pending``. A further gain needs either a change of the
 measurement that the tables show within tolerance, which none of the levers of section 2 gave, or fewer runs.

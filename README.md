@@ -37,8 +37,9 @@ beside it) took 28 min 52 s, of which the shifter breakdown took 9 s, sign-off 2
 A clean-clone `make study` with an empty HOME on six cores (`SIDRIFT_WORKERS=6`, `taskset -c 2-7`) took
 24 min 29 s on commit de95dcd, which adds the settled windows, with `.ci/run` on cores 0 and 1 beside it,
 against 28 min 58 s on commit b94065e before them, with unit-test runs on cores 0 and 1 for part of that run.
-`.ci/run` took 43 min 19 s on a clean clone of commit de95dcd under `taskset -c 0,1` with an empty HOME,
-against 50 min 18 s on commit b94065e.
+`.ci/run` on a clean clone under `taskset -c 0,1` with an empty HOME took 39 min 31 s on commit 23022b7 with
+the rest of the machine idle, 43 min 19 s on commit de95dcd beside that `make study`, and 50 min 18 s on
+commit b94065e.
 
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.

@@ -13,8 +13,8 @@ run (``python -m sidrift.timing``, with ``TIMING="--cell sd_inv --corner hi_0 --
 ================
 
 The table below gives the split of the two units before this step, from ``make timing`` on commit b94065e
-on one core (``taskset -c 2``) of an otherwise idle machine. ngspice's own account of the
-sd_inv and sd_nand2 grid decks at lo_10y (``rusage all``) puts 81 % and 75 % of the cell job in the
+on one core (``taskset -c 2``) of an otherwise idle machine. ngspice's own account (``rusage all``) of the
+sd_inv and sd_nand2 grid decks at lo_10y that commit b94065e writes puts 81 % and 75 % of the cell job in the
 transients' time points, on average 1000 points per edge at 30 to 50 us each, and a further 2 ms per
 transient in its set-up and 0.36 ms per ``meas``. Loading the models takes 0.4 to 0.55 s per ngspice process.
 
@@ -66,8 +66,9 @@ process took 91 to 97 % of a cell job and 74 to 85 % of a sample.
 2. Levers
 =========
 
-Each lever of the plan was measured on the grid decks of sd_inv, sd_nand2 and sd_lhstd at lo_10y, or found
-by reading the code, before any was built. The table below gives what each did. Only the settled windows of
+Each lever of the plan was measured on the grid decks of sd_inv, sd_nand2 and sd_lhstd at lo_10y that commit
+b94065e writes, each trial a scripted edit of those decks run with ngspice, or found by reading the code,
+before any was built. The table below gives what each did. Only the settled windows of
 section 3 keep every table entry within the step's tolerance of 0.1 ps or 0.1 % and save time.
 
 .. list-table::
@@ -159,7 +160,7 @@ whole window, so its entry is the whole window's as before (design review row 72
 ==========
 
 Every cell was characterised again at lo_0, lo_10y, hi_0 and hi_10y with the settled windows, and sd_lhstd's
-56 method B samples at both pairs were simulated again, on the sources of this step. Each output was
+56 method B samples at both pairs were simulated again, on the sources committed as 1ed2f20. Each output was
 compared with the clean-clone ``make study`` build of commit b94065e by ``python -m sidrift.compare``, and
 every entry lay within 0.1 ps or 0.1 %. The table below gives the largest change of each kind over the four
 libraries, as a share of the change allowed.

@@ -347,16 +347,26 @@ def check_times(window):
     return [window.stop - (len(CHECKS) - index) * step for index in range(len(CHECKS))]
 
 
+def output_rises(sense, run):
+    """True when edge run of a point, the input rising in run 1 and falling in run 2, makes the output rise."""
+    return (run == 1) == (sense == "positive_unate")
+
+
 def _edge_block(cell, function, arc, key, run, window, conditions, supplies, dump):
-    """One input edge from its DC state: transient, measures and echo line."""
+    """One input edge in a transient of its own, from the DC state before it.
+
+    A stack node that floats (the NOR2 pull-up, say) holds its charge from an
+    earlier edge, so an edge that follows another in one transient reads up to
+    5 % fast; the DC state is the slow one.
+    """
     pin, slew_index, load_index = key
     thresholds = conditions.thresholds
     vin = conditions.rail(cell.input_supply)
     vout = conditions.rail(cell.output_supply)
     input_rises = run == 1
-    output_rises = input_rises == (arc.sense == "positive_unate")
+    rises = output_rises(arc.sense, run)
     low, high = thresholds.slew_lower * vout, thresholds.slew_upper * vout
-    slew_from, slew_to = (low, high) if output_rises else (high, low)
+    slew_from, slew_to = (low, high) if rises else (high, low)
     name = pin.lower()
     stop, probe = f"{window.stop:.6e}", f"{window.stop - PROBE_BEFORE:.6e}"
 
@@ -399,7 +409,7 @@ def _edge_block(cell, function, arc, key, run, window, conditions, supplies, dum
         "input_mid":   f"{thresholds.input * vin:g}",
         "input_edge":  "rise" if input_rises else "fall",
         "output_mid":  f"{thresholds.output * vout:g}",
-        "edge":        "rise" if output_rises else "fall",
+        "edge":        "rise" if rises else "fall",
         "slew_from":   f"{slew_from:g}",
         "slew_to":     f"{slew_to:g}",
         "energy":      "\n".join(energy),
@@ -575,8 +585,7 @@ class _Pass:
 
     def level(self, key, run):
         """Output level that edge run of the point settles to."""
-        output_rises = (run == 1) == (self.senses[key[0]] == "positive_unate")
-        return self.conditions.rail(self.cell.output_supply) if output_rises else 0.0
+        return self.conditions.rail(self.cell.output_supply) if output_rises(self.senses[key[0]], run) else 0.0
 
     def edge(self, key, run):
         point = self.point(key)
@@ -691,11 +700,10 @@ def _model(cell, function, conditions, slews, loads, probe, edges, keys):
     for arc in probe.arcs:
         tables = {name: numpy.full(shape, numpy.nan) for name in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        rising_first = arc.sense == "positive_unate"
         for key in [key for key in keys if key[0] == arc.pin]:
             _, i, j = key
             first, second = edges[(key, 1)], edges[(key, 2)]
-            rise, fall = (first, second) if rising_first else (second, first)
+            rise, fall = (first, second) if output_rises(arc.sense, 1) else (second, first)
             load_energy = loads[j] * 1e-12 * rail_out ** 2
             tables["cell_rise"][i, j] = rise.delay * 1e9
             tables["rise_transition"][i, j] = rise.slew / derate * 1e9

@@ -178,7 +178,7 @@ pending: $(ENVIRONMENT)
 # Cost of one method A cell job and one method B run, split by ngspice run;
 # TIMING gives options, such as --cell sd_inv --corner hi_0 --pair hi
 timing: $(ENVIRONMENT)
-	$(PYTHON) -m sidrift.timing --config $(CONFIG) --out $(BUILD)/timing $(TIMING)
+	$(PYTHON) -m sidrift.tools.timing --config $(CONFIG) --out $(BUILD)/timing $(TIMING)
 
 # Python environment
 # Only the dependencies are installed, and the package runs from src/, so

@@ -7,7 +7,7 @@ per transient from its DC state. Two units of work set the run time of ``make st
 cell job characterises one cell at one corner: its whole grid, leakage in every input state and the study
 power. A method B run is one training or held-out sample of one cell at one pair: the stress run, the device
 sweeps, the whole grid and the study power. ``make timing`` times one of each and splits the time by ngspice
-run (``python -m sidrift.timing``, with ``TIMING="--cell sd_inv --corner hi_0 --pair hi"`` for another part).
+run (``python -m sidrift.tools.timing``, with ``TIMING="--cell sd_inv --corner hi_0 --pair hi"`` for another part).
 
 1. Cost of a run
 ================

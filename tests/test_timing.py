@@ -6,7 +6,8 @@ import time
 
 import pytest
 
-from sidrift import spice, timing
+from sidrift import spice
+from sidrift.tools import timing
 
 
 @pytest.mark.parametrize("name, kind", [

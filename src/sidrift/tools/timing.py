@@ -8,7 +8,7 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from . import build, bti, characterise, config, fit, netlist, spice, stress, study, sweep
+from .. import build, bti, characterise, config, fit, netlist, spice, stress, study, sweep
 
 # Run names start with the deck's kind; characterisation's later runs add a suffix
 KINDS  = ("sweep", "stress", "arcs", "study")
@@ -94,7 +94,7 @@ def table(label, total, spent, counts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sidrift.timing",
+    parser = argparse.ArgumentParser(prog="python -m sidrift.tools.timing",
                                      description="time one method A cell job and one method B run")
     parser.add_argument("--config", default="config/mission.toml")
     parser.add_argument("--fit-config", default="config/fit.toml")

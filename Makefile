@@ -16,8 +16,8 @@ ENVIRONMENT  = $(VENV)/installed
 export PYTHONPATH := src
 
 .PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study \
-        fit-liberty-ci fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine kit-report paths \
-        paths-ci breakdown report report-ci signoff kit-signoff pending timing clean
+        fit-liberty-ci fit-corner-test fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine \
+        kit-report paths paths-ci breakdown report report-ci signoff kit-signoff pending timing clean
 
 # Main job
 
@@ -121,9 +121,10 @@ fit-read-ci: $(ENVIRONMENT)
 fit-score: $(ENVIRONMENT)
 	$(SIDRIFT) fit score --ci
 
-# Error against degree and sample count, on a larger draw of every cell
+# Error against degree and sample count, on a larger draw of every cell,
+# with the box design at the study's levels held back from every fit
 fit-study: $(ENVIRONMENT)
-	$(SIDRIFT) fit samples --samples $(FIT_STUDY_SAMPLES)
+	$(SIDRIFT) fit samples --samples $(FIT_STUDY_SAMPLES) --check
 	$(SIDRIFT) fit study
 
 # Kit cells on the netlists that sign-off extracts from the kit's layouts,
@@ -148,11 +149,17 @@ kit-report: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci kit map sta fit-read-ci derate paths-ci breakdown signoff fit-signoff kit-signoff \
-      report-ci pending
+test: unit sweep libs fit-ci fit-corner-test kit map sta fit-read-ci derate paths-ci breakdown signoff fit-signoff \
+      kit-signoff report-ci pending
 
+# The tests under tests/flow read a make test build and run after it
 unit: $(ENVIRONMENT)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/flow
+
+# One entry of a method B library at a corner of the probability box against
+# the fit and the held-out direct run there; needs make fit-ci
+fit-corner-test: $(ENVIRONMENT)
+	SIDRIFT_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/flow
 
 signoff:
 	signoff run signoff/sidrift.toml

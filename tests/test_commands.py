@@ -198,14 +198,44 @@ def test_fit_score_passes_with_the_miss_left_out_and_listed(samples, tmp_path, c
                            "sd_inv/lo\n")
 
 
-def test_fit_study_skips_what_the_stored_draws_cannot_fit(samples, capsys):
-    # One draw is held back, so three remain: degree 2 needs four, and a count of four is one too many
-    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "2",
-                   "--counts", "3", "4", "--validation", "1") == 0
+def test_fit_study_skips_what_the_stored_draws_cannot_fit(built, tmp_path, capsys):
+    # Six draws and the box design at the study's two levels, in a copy. One draw is held back, so
+    # five remain: a count of three cuts into the fixed design of four, six is one too many, and
+    # degree 3 needs six
+    samples = tmp_path / "build"
+    for folder in ("lib", "results"):
+        shutil.copytree(built / folder, samples / folder)
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "samples", "--samples", "6", "--check") == 0
+    stored = rows(samples / "fit" / "samples" / "lo" / "sd_inv.csv")
+    assert [row["label"] for row in stored if row["kind"] == "check"] == ["check00", "check01", "check02", "check03"]
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "2", "3",
+                   "--counts", "3", "4", "5", "6", "--validation", "1") == 0
     found = rows(samples / "fit" / "study.csv")
-    assert [(row["part"], row["degree"], row["samples"]) for row in found] == [("sd_inv/lo", "1", "3")]
-    assert all(float(found[0][column]) >= 0 for column in ("validation_delay", "delay_share", "power_share"))
-    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 1    3 samples  validation delay")
+    assert [(row["part"], row["degree"], row["samples"]) for row in found] == [
+        ("sd_inv/lo", "1", "4"), ("sd_inv/lo", "1", "5"), ("sd_inv/lo", "2", "4"), ("sd_inv/lo", "2", "5")]
+    assert all(float(row[column]) >= 0 for row in found
+               for column in ("validation_delay", "delay_share", "power_share"))
+    assert all(row["uncovered"] == "0" for row in found)
+    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 1    4 samples  validation delay")
+
+
+def test_fit_study_needs_the_box_design(samples, caplog):
+    # The samples of the module's build were simulated without --check
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "4",
+                   "--validation", "1") == 1
+    assert "sd_inv/lo: the stored runs hold no box design at the study's levels" in caplog.text
+
+
+def test_fit_study_fails_when_no_count_can_be_tried(built, tmp_path, caplog):
+    samples = tmp_path / "build"
+    for folder in ("lib", "results"):
+        shutil.copytree(built / folder, samples / folder)
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "samples", "--check") == 0
+    # Four draws with one held back leave three, fewer than the fixed design
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "3",
+                   "4", "--validation", "1") == 1
+    assert "no degree and count could be tried on the stored draws" in caplog.text
+    assert not (samples / "fit" / "study.csv").exists()
 
 
 def test_fit_liberty_entry_against_the_fit_and_method_a(built, tmp_path, capsys):
@@ -236,7 +266,7 @@ def test_fit_liberty_entry_against_the_fit_and_method_a(built, tmp_path, capsys)
     seconds = config.parse_time("10y", "test")
     tables = {("A", name): fresh.arcs["A"].tables[name] for name in fit.TABLES}
     evaluated, _ = fit.evaluate(stored.model, tables, 0.0, stored.reference.shift(seconds), (0.5,))
-    assert value == pytest.approx(evaluated[("A", "cell_rise")][0, -1], abs=1e-6)
+    assert value == pytest.approx(evaluated[("A", "cell_rise")][0, -1], rel=5e-6)
 
     # Method A within a quarter of the change: a swapped rise and fall or a
     # change of the wrong sign is off by the whole change or more
@@ -248,6 +278,22 @@ def test_fit_liberty_entry_against_the_fit_and_method_a(built, tmp_path, capsys)
     for name, table in fresh.arcs["A"].tables.items():
         assert numpy.array_equal(unaged.arcs["A"].tables[name], table)
     assert unaged.leakage == fresh.leakage
+
+    # At the box corner A = 0.05, the library entry against the fit and against the held-out direct run
+    # there, within a quarter of the change from t = 0
+    assert sidrift(samples, "fit", "--fit-config", str(EIGHT), "--ci", "liberty", "--pair", "lo", "--age", "10y",
+                   "--probability", "sd_inv/A=0.05", "--name", "sidrift_fit_corner") == 0
+    corner = readback.cell_models(samples / "lib" / "fit" / "ci" / "sidrift_fit_corner.lib")["sd_inv"]
+    evaluated, _ = fit.evaluate(stored.model, tables, 0.0, stored.reference.shift(seconds), (0.05,))
+    direct = next(row for row in rows(samples / "fit" / "samples" / "lo" / "sd_inv.csv")
+                  if row["label"] == "held_10y_0.05")
+    for name, i, j in (("cell_rise", 0, 2), ("rise_transition", 0, 2)):
+        value = corner.arcs["A"].tables[name][i, j]
+        assert value == pytest.approx(evaluated[("A", name)][i, j], rel=5e-6)
+        reference = float(direct[f"A/{name}/{i}/{j}"])
+        change = reference - fresh.arcs["A"].tables[name][i, j]
+        assert change > 0.01
+        assert abs(value - reference) < 0.25 * change
 
 
 # ----------------------------------------------------------------------

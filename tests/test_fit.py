@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import itertools
 import math
 
 import numpy
@@ -45,8 +46,12 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     assert settings.degree >= 1 and settings.samples >= 1
     # The path gate's cells, and the two-input cell whose power change sets the logic bound
     assert set(settings.ci_cells) >= {"sd_inv", "sd_nor2", "sd_lhstd"}
-    assert settings.held_out[1] == ((0.1,), (0.9,))
+    # Unequal probabilities away from 0.5, and every corner of the accepted box
+    first, last = settings.probability
+    assert {(0.1,), (0.9,), (first,), (last,)} <= set(settings.held_out[1])
     assert {(0.1, 0.9), (0.9, 0.1), (0.2, 0.3)} <= set(settings.held_out[2])
+    assert set(itertools.product((first, last), repeat=2)) <= set(settings.held_out[2])
+    assert settings.design_levels == (0.0, 1.0)
     assert (limits.delay_pct, limits.delay_ps) == (5.0, 2.0)
     assert limits.power_uw == {"logic": 0.015, "shifter": 0.14}
 
@@ -59,8 +64,16 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     ("components   = 2", "", "components is missing"),
     ("probability  = [0.05, 0.95]", "probability  = [0.05, 1.0]", "inside"),
     ("span         = [0.5, 1.1]", "span         = [1.1, 0.5]", "rising"),
-    ("one   = [[0.1], [0.9]]", "one   = [[0.1, 0.2]]", "must hold 1"),
-    ("two   = [[0.1, 0.9], [0.9, 0.1], [0.2, 0.3]]", "two   = [[0.1, 1.9]]", "outside"),
+    ("one   = [[0.1], [0.9], [0.05], [0.95]]", "one   = [[0.1, 0.2]]", "must hold 1"),
+    ("two   = [[0.1, 0.9], [0.9, 0.1],", "two   = [[0.1, 1.9], [0.9, 0.1],", "outside"),
+    ("design_levels = [0.0, 1.0]", "design_levels = [1.0, 0.0]", "rising places"),
+    ("design_levels = [0.0, 1.0]", "design_levels = [0.0, 1.01]", "rising places"),
+    ("design_levels = [0.0, 1.0]", "design_levels = []", "rising places"),
+    ("design_levels = [0.0, 1.0]", "design_levels = [0.0, 0.9]", "both ends of the span"),
+    ("design_levels = [0.0, 1.0]", "design_levels = [0.1, 1.0]", "both ends of the span"),
+    ("design_levels = [0.0, 1.0]", "", "design_levels must be"),
+    ("check_levels = [0.3, 0.7]", "check_levels = [0.3, \"high\"]", "rising places"),
+    ("[study]", "[checks]", "checks"),
     ('cells = ["sd_inv", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
     ("[left_out]", '[left_out]\n"sd_inv" = "no pair"', "CELL/PAIR"),
     ("seed         = 20261220", "seed         = 20261220\nwindow = 3", "unknown key"),
@@ -250,6 +263,69 @@ def test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens(root, missio
     assert tables[("A", "cell_fall")][0, 0] - fresh[("A", "cell_fall")][0, 0] == pytest.approx(0.097114, abs=1e-6)
 
 
+def hinge_runs(devices):
+    """Runs whose stress ratio to the sixth is 0.55 - p up to p = 0.55 and zero above, for every device."""
+    runs = []
+    for index, probability in enumerate(numpy.linspace(0.05, 0.95, 10)):
+        sixth = max(0.55 - probability, 0.0)
+        runs.append(fit.Run(fit.Point("train", f"train{index:02d}", 0.1, 0.0, (float(probability),)), {}, None, 1.0,
+                            {name: 0.1 * sixth ** bti.EXPONENT for name in devices}))
+    return runs
+
+
+def test_a_ratio_that_a_quadratic_takes_below_zero_stays_at_or_above_it(root, mission):
+    part = part_of(root, mission, "sd_buf")
+    runs = hinge_runs(["XMP1", "XMP2"])
+    probabilities = numpy.array([run.point.probabilities[0] for run in runs])
+    sixth = numpy.maximum(0.55 - probabilities, 0.0)
+    box = numpy.linspace(0.05, 0.95, 901)
+
+    # A plain least-squares quadratic dips below zero inside the box
+    assert numpy.polyval(numpy.polyfit(probabilities, sixth, 2), box).min() < -0.01
+    ratios = fit.fit_ratios(part, runs, 2, 2)
+    fitted = ratios.ratios(box.reshape(-1, 1))
+    assert numpy.all(fitted >= 0) and numpy.all(numpy.isfinite(fitted))
+    assert numpy.all(ratios.coefficients >= 0)
+    # It still follows the ratio where the device is stressed
+    assert ratios.ratios([(0.05,)])[0, 0] ** 6 == pytest.approx(0.5, abs=0.05)
+
+
+def test_a_ratio_below_zero_or_outside_the_unit_box_is_refused(root, mission):
+    ratios = fit.Ratios(["XMP"], 1, numpy.array([[0.2], [-0.1]]), numpy.zeros(1), numpy.eye(1), numpy.zeros((2, 1)))
+    # (1 - p) 0.2 - 0.1 p is 0.05 at p = 0.5 and below zero past p = 2/3
+    assert ratios.ratios([(0.5,)])[0, 0] == pytest.approx(0.05 ** bti.EXPONENT, rel=1e-12)
+    with pytest.raises(fit.FitError, match="stress ratio below zero at probabilities"):
+        ratios.ratios([(0.7,)])
+    with pytest.raises(fit.FitError, match="not rows of values from 0 to 1"):
+        fit.bernstein([(1.01,)], 2)
+
+
+def test_the_bernstein_basis_against_a_hand_calculation():
+    # Degree 2 at p = 0.3 and q = 0.6, orders (i, j) in row-major order
+    row = fit.bernstein([(0.3, 0.6)], 2)[0]
+    first = [0.7 ** 2, 2 * 0.3 * 0.7, 0.3 ** 2]
+    second = [0.4 ** 2, 2 * 0.6 * 0.4, 0.6 ** 2]
+    assert row == pytest.approx([a * b for a in first for b in second], rel=1e-12)
+    assert row.sum() == pytest.approx(1.0, rel=1e-12)
+
+
+def test_the_covered_range_is_that_of_the_training_coordinates(root, mission):
+    part = part_of(root, mission, "sd_buf")
+    runs = []
+    for index, probability in enumerate((0.05, 0.3, 0.6, 0.95)):
+        shifts = {"XMP1": 0.1 * (1 - probability) ** bti.EXPONENT, "XMP2": 0.1 * (0.5 * probability) ** bti.EXPONENT}
+        runs.append(fit.Run(fit.Point("train", f"train{index:02d}", 0.1, 0.0, (probability,)), {}, None, 1.0, shifts))
+    ratios = fit.fit_ratios(part, runs, 2, 1)
+    coordinates = ratios.coordinates([run.point.probabilities for run in runs])[:, 0]
+    assert ratios.covered.tolist() == [[coordinates.min()], [coordinates.max()]]
+    # The ends of the draw give the ends of the range, either way round
+    assert {float(coordinates[0]), float(coordinates[-1])} == {coordinates.min(), coordinates.max()}
+    fit.check_covered(ratios, "sd_buf/lo", ["A"], (0.05,))
+    fit.check_covered(ratios, "sd_buf/lo", ["A"], (0.95,))
+    with pytest.raises(fit.FitError, match="sd_buf/lo: workload A 0.04 puts stress-ratio coordinate z1 at"):
+        fit.check_covered(ratios, "sd_buf/lo", ["A"], (0.04,))
+
+
 def test_the_ratio_model_against_a_hand_calculation(root, mission):
     # Two devices whose ratios raised to the sixth are 1 - p and 0.5 p; at p = 0.5
     # the ratios are 0.5 ** (1/6) = 0.8909 and 0.25 ** (1/6) = 0.7937
@@ -260,6 +336,7 @@ def test_the_ratio_model_against_a_hand_calculation(root, mission):
         runs.append(fit.Run(fit.Point("train", f"train{index:02d}", 0.1, 0.0, (probability,)), {}, None, 1.0, shifts))
     ratios = fit.fit_ratios(part, runs, 2, 2)
     assert ratios.devices == ["XMP1", "XMP2"]
+    assert ratios.degree == 2 and ratios.coefficients.shape == (3, 2)
     assert ratios.ratios([(0.5,)])[0] == pytest.approx([0.890899, 0.793701], abs=1e-6)
     # Sixth powers are affine in p, so the ratios lie on a curve and both axes are kept
     assert ratios.axes.shape == (2, 2)
@@ -346,7 +423,9 @@ def test_training_draw_avoids_scoring_points_and_keeps_its_prefix(root, mission,
     scoring = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
     drawn = fit.training_points(settings, part.cell, REFERENCE, scoring, 40)
     assert len(drawn) == 40
-    assert fit.training_points(settings, part.cell, REFERENCE, scoring, 12) == drawn[:12]
+    assert fit.training_points(settings, part.cell, REFERENCE, scoring, 20) == drawn[:20]
+    with pytest.raises(fit.FitError, match="15 training samples are fewer than the 16 points of the fixed design"):
+        fit.training_points(settings, part.cell, REFERENCE, scoring, 15)
     low, high = fit.span(settings, REFERENCE)
     first, last = settings.probability
     for point in drawn:
@@ -366,11 +445,43 @@ def test_a_draw_near_a_scoring_point_is_dropped(root, mission, settings):
 
 
 def test_a_draw_that_every_margin_covers_fails(root, mission, settings):
+    # Two scoring points whose margins cover the whole span but its two ends, where the fixed design lies
     part = part_of(root, mission)
-    wide = dataclasses.replace(settings, margin_pct=1000.0, margin_probability=1.0)
-    centre = fit.Point("corner", "lo_1y", 0.15, 0.0, (0.5,))
+    low, high = fit.span(settings, REFERENCE)
+    wide = dataclasses.replace(settings, margin_pct=60.0, margin_probability=1.0)
+    scoring = [fit.Point("corner", "lo_1y", low * (1 + 1e-9) / 0.4, 0.0, (0.5,)),
+               fit.Point("corner", "lo_10y", high * (1 - 1e-9) / 1.6, 0.0, (0.5,))]
     with pytest.raises(fit.FitError, match="only 0 of 3 draws"):
-        fit.training_points(wide, part.cell, REFERENCE, [centre], 3)
+        fit.training_points(wide, part.cell, REFERENCE, scoring, 7)
+
+
+def test_a_design_point_near_a_scoring_point_fails(root, mission, settings):
+    part = two_input_part(root, mission)
+    low, _ = fit.span(settings, REFERENCE)
+    clash = fit.Point("held", "held_1h_0.05_0.95", low * 1.04, 0.0, (0.08, 0.92))
+    with pytest.raises(fit.FitError, match="train point at 0 of the dVref span and probabilities "
+                                           r"\(0.05, 0.95\) lies within the margins of scoring point "
+                                           "held_1h_0.05_0.95"):
+        fit.training_points(settings, part.cell, REFERENCE, [clash], 24)
+    with pytest.raises(fit.FitError, match="check point"):
+        fit.check_points(dataclasses.replace(settings, check_levels=(0.0,)), part.cell, REFERENCE, [clash])
+
+
+def test_the_fixed_design_holds_every_corner_and_edge_midpoint_of_the_box(root, mission, settings):
+    for name, rows in (("sd_inv", [(0.05,), (0.95,)]),
+                       ("sd_nand2", [(0.05, 0.05), (0.05, 0.5), (0.05, 0.95), (0.5, 0.05), (0.5, 0.95),
+                                     (0.95, 0.05), (0.95, 0.5), (0.95, 0.95)])):
+        part = part_of(root, mission, name)
+        scoring = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
+        drawn = fit.training_points(settings, part.cell, REFERENCE, scoring, 24)
+        low, high = fit.span(settings, REFERENCE)
+        design = [(point.dvref, point.probabilities) for point in drawn[:2 * len(rows)]]
+        assert design == [(low, row) for row in rows] + [(high, row) for row in rows]
+        checks = fit.check_points(settings, part.cell, REFERENCE, scoring)
+        assert [point.probabilities for point in checks] == rows * 2
+        assert [point.dvref for point in checks] == pytest.approx([low + 0.3 * (high - low)] * len(rows)
+                                                                  + [low + 0.7 * (high - low)] * len(rows))
+        assert [point.label for point in checks] == [f"check{index:02d}" for index in range(2 * len(rows))]
 
 
 @pytest.mark.parametrize("dvref, probabilities, expected", [
@@ -415,7 +526,7 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("train,", "trian,"), "neither train nor held"),
+    (lambda text: text.replace("train,", "trian,"), "not train, held or check"),
     (lambda text: text.replace("2.75", "2.7S", 1), "not a number"),
     (lambda text: text.replace("2.75", "nan", 1), "not finite"),
     (lambda text: text.rsplit(",", 1)[0] + "\n", "fields, expected"),

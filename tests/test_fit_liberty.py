@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import itertools
 import json
 import math
 import signal
@@ -22,7 +23,8 @@ LOADS = [0.001, 0.01]
 ORIGIN = liberty.Origin("0123456789ab", "ngspice-test", "sky130A test build")
 
 # Stress-ratio polynomials of the stored fits: each device's ratio to the
-# sixth is 1 - p of its own input, and the axes are the devices themselves
+# sixth is 1 - p of its own input, and the axes are the devices themselves.
+# The covered range is that of the probability box's corners.
 MEAN = 0.8
 
 # The lo pair's sd_inv pull-up stressed at DC, as in the fit tests, and
@@ -72,9 +74,13 @@ def coefficients(keys, terms, pair):
 def stored_fit(cell, pair, settings, fresh_path, shares=None):
     inputs = ("A",) if cell == "sd_inv" else ("A", "B")
     devices = [f"XMP{number}" for number in range(len(inputs))]
-    powers = numpy.vstack([numpy.zeros(len(inputs), dtype=int), numpy.eye(len(inputs), dtype=int)])
-    ratio_coefficients = numpy.vstack([numpy.ones(len(inputs)), -numpy.eye(len(inputs))])
-    ratios = fit.Ratios(devices, powers, ratio_coefficients, numpy.full(len(inputs), MEAN), numpy.eye(len(inputs)))
+    orders = list(itertools.product((0, 1), repeat=len(inputs)))
+    ratio_coefficients = numpy.array([[1.0 if order[device] == 0 else 0.0 for device in range(len(inputs))]
+                                      for order in orders])
+    ratios = fit.Ratios(devices, 1, ratio_coefficients, numpy.full(len(inputs), MEAN), numpy.eye(len(inputs)),
+                        numpy.zeros((2, len(inputs))))
+    corners = ratios.coordinates(list(itertools.product(settings.probability, repeat=len(inputs))))
+    ratios.covered = numpy.vstack([corners.min(axis=0), corners.max(axis=0)])
     keys = sorted((pin, table) for pin in inputs for table in fit.TABLES)
     terms = 1 + len(inputs)
     states = list(fresh_model(cell, pair).leakage)
@@ -215,6 +221,51 @@ def test_probability_just_outside_the_span_is_refused(mission, settings, out, pr
             write(mission, settings, out, age, probabilities=probabilities)
 
 
+def narrow(out, pair, low, high):
+    """Shrink sd_nand2's covered range to the coordinates of the probabilities low and high of A and of B."""
+    path = fit.model_path(out, pair, "sd_nand2")
+    data = json.loads(path.read_text())
+    stored = fit.read_stored(path, "sd_nand2", pair)
+    ends = stored.model.ratios.coordinates([low, high])
+    data["ratios"]["covered"] = [numpy.minimum(*ends).tolist(), numpy.maximum(*ends).tolist()]
+    path.write_text(json.dumps(data))
+    return ends
+
+
+# sd_nand2's covered range shrunk to A from 0.2 to 0.8 and B from 0.3 to 0.6,
+# so the two coordinates have unequal ranges; each coordinate falls as its
+# own input's probability rises
+@pytest.mark.parametrize("workload, refused", [
+    ((0.2, 0.45), None), ((0.1999, 0.45), "z1"), ((0.8, 0.45), None), ((0.8001, 0.45), "z1"),
+    ((0.5, 0.3), None), ((0.5, 0.2999), "z2"), ((0.5, 0.6), None), ((0.5, 0.6001), "z2"),
+    ((0.45, 0.2), "z2"), ((0.3, 0.45), None),
+])
+def test_a_workload_outside_the_covered_coordinates_is_refused(mission, settings, out, workload, refused):
+    narrow(out, "lo", (0.8, 0.6), (0.2, 0.3))
+    age = fit.Age("dvref", dvref=0.2)
+    probabilities = {"sd_nand2": workload}
+    if refused is None:
+        text, _ = write(mission, settings, out, age, probabilities=probabilities)
+        assert "cell (sd_nand2)" in text
+        return
+    stored = fit.read_stored(fit.model_path(out, "lo", "sd_nand2"), "sd_nand2", "lo")
+    index = int(refused[1]) - 1
+    low, high = stored.model.ratios.covered[:, index]
+    with pytest.raises(fit.FitError, match=f"sd_nand2/lo: workload A {workload[0]:g}, B {workload[1]:g} puts "
+                                           f"stress-ratio coordinate {refused} at .*, outside the range "
+                                           f"{low:.6g} to {high:.6g} that the training draws cover"):
+        write(mission, settings, out, age, probabilities=probabilities)
+
+
+def test_the_box_corners_lie_inside_the_covered_range(mission, settings, out):
+    # The stored fit's range is that of the box's corners, so every corner is accepted, at t = 0 too
+    first, last = settings.probability
+    for workload in itertools.product((first, last), repeat=2):
+        for age in (fit.Age("dvref", dvref=0.2), fit.Age("0", seconds=0.0)):
+            text, _ = write(mission, settings, out, age, probabilities={"sd_nand2": workload})
+            assert "cell (sd_nand2)" in text
+
+
 @pytest.mark.parametrize("words, message", [
     (["sd_inv/B=0.3"], "not an input"),
     (["sd_nokit/A=0.3"], "not an input"),
@@ -259,7 +310,11 @@ def garble(path, change):
     (lambda data: data["power_uw"].append(1.0), "do not fit"),
     (lambda data: [row.append(0.0) for row in data["ratios"]["axes"]], "do not fit"),
     (lambda data: data["ratios"]["mean"].__setitem__(0, "x"), "not an array of numbers"),
-    (lambda data: data["ratios"]["powers"][1].__setitem__(0, 0.5), "not an array of integers"),
+    (lambda data: data["ratios"].update(degree=1.5), "ratios: degree must be an integer"),
+    (lambda data: data["ratios"]["coefficients"][1].__setitem__(0, -0.01), "ratio coefficient is negative"),
+    (lambda data: data["ratios"]["covered"].reverse(), "least first"),
+    (lambda data: data["ratios"]["covered"].pop(), "least and the greatest"),
+    (lambda data: data["ratios"].pop("covered"), "ratios must give"),
     (lambda data: data["coefficients_ns"][3].__setitem__(1, float("nan")), "finite"),
     (lambda data: data["entries"].__setitem__(0, "Z/cell_rise"), "not one table of an input"),
     (lambda data: data["span_v"].reverse(), "rising"),

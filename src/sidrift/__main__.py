@@ -237,6 +237,8 @@ def command_fit(arguments):
             scoring = fit.scoring_points(settings, mission, part.cell, part.pair, part.reference)
             points[part.name] = (fit.training_points(settings, part.cell, part.reference, scoring, count)
                                  + [point for point in scoring if point.kind == "held"])
+            if arguments.check:
+                points[part.name] += fit.check_points(settings, part.cell, part.reference, scoring)
         keys = [(part, point) for part in parts for point in points[part.name]]
         runs = pool.map([lambda folder, part=part, point=point: fit.simulate(part, point, thresholds, folder)
                          for part, point in keys], [f"{part.name} {point.label}" for part, point in keys], "samples")
@@ -248,16 +250,21 @@ def command_fit(arguments):
         return
 
     if arguments.action == "study":
-        # The last stored draws are held back from every fit and choose the degree and count
-        rows = ["part,degree,samples,validation_delay,validation_slew,validation_power,delay_share,slew_share,"
-                "power_share"]
+        # The last stored draws and the box design at the study's levels are held back from every fit
+        # and choose the degree and count; a count that cuts into the fixed design is not tried
+        rows = ["part,degree,samples,validation_delay,validation_slew,validation_power,uncovered,delay_share,"
+                "slew_share,power_share"]
         cache = {}
         for part in parts:
             runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
+            if not any(run.point.kind == "check" for run in runs):
+                raise fit.FitError(f"{part.name}: the stored runs hold no box design at the study's levels; "
+                                   "simulate them with 'sidrift fit samples --check'")
             available = sum(run.point.kind == "train" for run in runs) - arguments.validation
+            design = len(fit.box_boundary(settings, len(part.cell.inputs))) * len(settings.design_levels)
             for degree in arguments.degrees:
                 for count in arguments.counts:
-                    if count > available:
+                    if not design <= count <= available:
                         continue
                     try:
                         result, _ = fit.score(part, runs, settings, limits, out, degree, count, cache,
@@ -268,11 +275,14 @@ def command_fit(arguments):
                         continue
                     shares = [fit.worst([entry for entry in result.validation if entry.kind == kind]).share
                               for kind in ("delay", "slew", "power")]
-                    shares += [result.worst(kind).share for kind in ("delay", "slew", "power")]
-                    rows.append(f"{part.name},{degree},{count}," + ",".join(f"{value:.4f}" for value in shares))
+                    scoring = [result.worst(kind).share for kind in ("delay", "slew", "power")]
+                    rows.append(f"{part.name},{degree},{count}," + ",".join(f"{value:.4f}" for value in shares)
+                                + f",{result.uncovered}," + ",".join(f"{value:.4f}" for value in scoring))
                     print(f"{part.name:<14} degree {degree}  {count:3d} samples  validation delay {shares[0]:6.3f}  "
-                          f"slew {shares[1]:6.3f}  power {shares[2]:6.3f}   scoring delay {shares[3]:6.3f}  "
-                          f"slew {shares[4]:6.3f}  power {shares[5]:6.3f}")
+                          f"slew {shares[1]:6.3f}  power {shares[2]:6.3f}  uncovered {result.uncovered:2d}   "
+                          f"scoring delay {scoring[0]:6.3f}  slew {scoring[1]:6.3f}  power {scoring[2]:6.3f}")
+        if len(rows) == 1:
+            raise fit.FitError("no degree and count could be tried on the stored draws")
         build.write_file(out / "fit" / "study.csv", "\n".join(rows) + "\n")
         return
 
@@ -427,6 +437,8 @@ def main(argv=None):
     fit_command.add_argument("--degrees", type=int, nargs="*", default=[2, 3, 4], help="study: degrees")
     fit_command.add_argument("--counts", type=int, nargs="*", default=[10, 12, 14, 16, 18, 20, 24, 28, 32],
                              help="study: sample counts")
+    fit_command.add_argument("--check", action="store_true",
+                             help="samples: also simulate the study's box design, held back from every fit")
     fit_command.add_argument("--validation", type=int, default=16,
                              help="study: last stored draws held back from every fit")
     fit_command.add_argument("--pair", default=None, help="liberty: supply pair (default: every pair)")

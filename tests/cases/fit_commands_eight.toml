@@ -16,13 +16,18 @@ span         = [0.5, 1.1]
 span_times   = ["1h", "15y"]
 probability  = [0.05, 0.95]
 
+design_levels = [0.0, 1.0]
+
 margin_pct         = 5.0
 margin_probability = 0.05
 
 [held_out]
 times = ["10y"]
-one   = [[0.9]]
+one   = [[0.9], [0.05]]
 two   = [[0.9, 0.1]]
+
+[study]
+check_levels = [0.3, 0.7]
 
 [ci]
 cells = ["sd_inv"]

@@ -10,6 +10,7 @@ import numpy
 
 from .. import bti, characterise, config, liberty, readback
 from .settings import FitError, TABLES
+from .ratios import check_covered
 from .training import evaluate, evaluate_leakage
 from .scoring import fresh_corner
 from .storage import configuration, model_path, read_stored, sha256
@@ -30,7 +31,8 @@ class Age:
 
 
 def check_request(entry, dvref, probabilities):
-    """Refuse a point outside the trained span; t = 0 is exact and always allowed."""
+    """Refuse a point outside the trained span and box, or whose stress-ratio coordinates the training does not
+    cover; t = 0 is exact and allowed at any covered workload."""
     low, high = entry.span
     if dvref != 0 and not low <= dvref <= high:
         raise FitError(f"{entry.part}: dVref {dvref * 1e3:.3f} mV is outside the trained span "
@@ -40,6 +42,7 @@ def check_request(entry, dvref, probabilities):
         if not first <= value <= last:
             raise FitError(f"{entry.part}: probability {value:g} of {pin} is outside the trained span "
                            f"{first:g} to {last:g}; method B does not extrapolate")
+    check_covered(entry.model.ratios, entry.part, entry.inputs, probabilities)
 
 
 def aged_model(fresh, entry, dvref, probabilities):

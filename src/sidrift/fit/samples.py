@@ -77,8 +77,8 @@ def read_runs(path, part):
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(expected):
             raise FitError(f"{path}:{number}: {len(row)} fields, expected {len(expected)}")
-        if row[0] not in ("train", "held"):
-            raise FitError(f"{path}:{number}: kind {row[0]!r} is neither train nor held")
+        if row[0] not in ("train", "held", "check"):
+            raise FitError(f"{path}:{number}: kind {row[0]!r} is not train, held or check")
         # An empty study power marks a sample whose output did not return in the study window
         words = row[2:]
         power_word = words.pop(2 + inputs + len(devices))

@@ -11,8 +11,9 @@ import numpy
 
 from .. import readback, study
 from .settings import FitError, KINDS, TABLES, cell_class
-from .draw import scoring_points, span, training_points
+from .draw import check_points, scoring_points, span, training_points
 from .samples import leakage_states
+from .ratios import check_covered
 from .training import evaluate, evaluate_leakage, train
 
 # Evaluations of one cell's tables averaged for the speed figure
@@ -145,6 +146,7 @@ class Score:
     validation: list = field(default_factory=list)
     power_samples: int = 0
     leakage: list = field(default_factory=list)
+    uncovered: int = 0
 
     def worst(self, kind, points=None):
         chosen = [entry for entry in self.entries if entry.kind == kind
@@ -171,8 +173,11 @@ def fresh_corner(mission, pair):
 def score(part, runs, settings, limits, out, degree=None, count=None, cache=None, validation=0):
     """Fit on the stored training runs and score on the mission corners and held-out runs.
 
-    With validation, the last stored training runs are held back from the
-    fit and compared too, apart from the scoring points.
+    With validation, the last stored training runs and every stored run of
+    the study's box design are held back from the fit and compared too,
+    apart from the scoring points. A held-back run whose workload the
+    training does not cover is counted and not compared, as the product
+    would refuse it.
     """
     mission = part.mission
     out = Path(out)
@@ -199,6 +204,16 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
                 or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
             raise FitError(f"{part.name}: stored sample {run.point.label} is not the configured draw; "
                            f"simulate the samples again")
+    if validation:
+        stored_checks = [run for run in runs if run.point.kind == "check"]
+        configured = check_points(settings, part.cell, part.reference, scoring)
+        if len(stored_checks) != len(configured) or any(
+                run.point.label != point.label or not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
+                or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)
+                for run, point in zip(stored_checks, configured)):
+            raise FitError(f"{part.name}: the stored runs do not hold the study's box design of "
+                           f"{len(configured)} points; simulate them with 'sidrift fit samples --check'")
+        checked += stored_checks
     held = {run.point.label: run for run in runs if run.point.kind == "held"}
     wanted = [point for point in scoring if point.kind == "held"]
     missing = [point.label for point in wanted if point.label not in held]
@@ -221,6 +236,7 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     changes = []
     leakage = []
     for point in scoring:
+        check_covered(model.ratios, f"{part.name} scoring point {point.label}", part.cell.inputs, point.probabilities)
         predicted, predicted_power = evaluate(model, fresh, fresh_power, point.dvref, point.probabilities)
         if point.kind == "corner":
             reference, reference_power, reference_leakage = tables(point.label)
@@ -237,7 +253,13 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
         values = evaluate_leakage(model, fresh_leakage, point.dvref, point.probabilities)
         leakage += [Leakage(point.label, state, values[state], reference_leakage[state]) for state in model.states]
     held_back = []
+    uncovered = 0
     for run in checked:
+        try:
+            check_covered(model.ratios, part.name, part.cell.inputs, run.point.probabilities)
+        except FitError:
+            uncovered += 1
+            continue
         predicted, predicted_power = evaluate(model, fresh, fresh_power, run.point.dvref, run.point.probabilities)
         held_back += compare(part, run.point.label, predicted, run.tables, predicted_power, run.power_uw, limits)
 
@@ -250,5 +272,5 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     method_a_s = float(numpy.mean([run.characterise_s for run in held.values()]))
     largest = largest_change(changes)
     result = Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s, held_back,
-                   model.power_samples, leakage)
+                   model.power_samples, leakage, uncovered)
     return result, model

@@ -27,6 +27,8 @@ class Settings:
     span: tuple
     span_times: tuple
     probability: tuple
+    design_levels: tuple
+    check_levels: tuple
     margin_pct: float
     margin_probability: float
     held_out_times: tuple
@@ -77,17 +79,27 @@ def _probabilities(rows, inputs, where):
     return tuple(result)
 
 
+def _levels(values, where):
+    """Rising places in the dVref span, 0 at its low end and 1 at its high end."""
+    if (not isinstance(values, list) or not values
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values)
+            or not all(0 <= value <= 1 for value in values) or sorted(set(values)) != values):
+        raise FitError(f"{where} must be rising places in the span from 0 to 1, got {values!r}")
+    return tuple(float(value) for value in values)
+
+
 def load(path, mission):
     path = Path(path)
     try:
-        data = config.read_toml(path, ("training", "held_out", "ci", "left_out"),
-                                ("training", "held_out", "ci", "left_out"))
+        data = config.read_toml(path, ("training", "held_out", "study", "ci", "left_out"),
+                                ("training", "held_out", "study", "ci", "left_out"))
     except config.ConfigError as error:
         raise FitError(str(error)) from None
-    training, held, ci = data["training"], data["held_out"], data["ci"]
+    training, held, study, ci = data["training"], data["held_out"], data["study"], data["ci"]
     _known(training, ("degree", "components", "ratio_degree", "samples", "seed", "span", "span_times",
-                      "probability", "margin_pct", "margin_probability"), f"{path}: [training]")
+                      "probability", "design_levels", "margin_pct", "margin_probability"), f"{path}: [training]")
     _known(held, ("times", "one", "two"), f"{path}: [held_out]")
+    _known(study, ("check_levels",), f"{path}: [study]")
     _known(ci, ("cells",), f"{path}: [ci]")
 
     degree = _number(training, "degree", f"{path}: [training]", int)
@@ -113,6 +125,11 @@ def load(path, mission):
     if (not isinstance(probability, list) or len(probability) != 2
             or not all(isinstance(v, (int, float)) for v in probability) or not 0 < probability[0] < probability[1] < 1):
         raise FitError(f"{path}: probability must be two rising values inside (0, 1)")
+    design_levels = _levels(training.get("design_levels"), f"{path}: [training] design_levels")
+    if design_levels[0] != 0 or design_levels[-1] != 1:
+        raise FitError(f"{path}: [training] design_levels must hold both ends of the span, 0 and 1, so that the "
+                       "box's corners are trained at the least and the greatest dVref")
+    check_levels = _levels(study.get("check_levels"), f"{path}: [study] check_levels")
     margin_pct = _number(training, "margin_pct", f"{path}: [training]")
     margin_probability = _number(training, "margin_probability", f"{path}: [training]")
     if margin_pct < 0 or margin_probability < 0:
@@ -140,7 +157,8 @@ def load(path, mission):
             raise FitError(f"{path}: left_out item {item!r} must be CELL/PAIR with a reason")
         left_out[item] = reason
     return Settings(path, degree, components, ratio_degree, samples, seed, (float(span[0]), float(span[1])),
-                    span_times, (float(probability[0]), float(probability[1])), margin_pct, margin_probability,
+                    span_times, (float(probability[0]), float(probability[1])), design_levels, check_levels,
+                    margin_pct, margin_probability,
                     held_out_times, held_out, tuple(cells), left_out)
 
 

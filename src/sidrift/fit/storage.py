@@ -20,7 +20,7 @@ from .training import Model
 STORED_KEYS = ("cell", "pair", "inputs", "configuration", "reference", "span_v", "probability", "fresh_library",
                "fresh_sha256", "shares", "degree", "scale_v", "ratios", "entries", "coefficients_ns", "power_uw",
                "power_samples", "states", "leakage_log")
-RATIO_KEYS  = ("devices", "powers", "coefficients", "mean", "axes")
+RATIO_KEYS  = ("devices", "degree", "coefficients", "mean", "axes", "covered")
 SHARE_KINDS = ("delay", "slew", "power")
 
 
@@ -29,7 +29,7 @@ def configuration(settings):
     return {"degree": settings.degree, "components": settings.components,
             "ratio_degree": settings.ratio_degree, "samples": settings.samples, "seed": settings.seed,
             "span": list(settings.span), "span_times_s": list(settings.span_times),
-            "probability": list(settings.probability)}
+            "probability": list(settings.probability), "design_levels": list(settings.design_levels)}
 
 
 def sha256(path):
@@ -157,14 +157,25 @@ def read_stored(path, cell, pair):
     devices = ratios["devices"]
     if not isinstance(devices, list) or not devices or not all(isinstance(name, str) for name in devices):
         raise FitError(f"{path}: ratios devices must name the aged pMOS")
-    powers = _array(ratios["powers"], f"{path}: ratios powers", 2, int)
+    ratio_degree = _number(ratios, "degree", f"{path}: ratios", int)
+    if ratio_degree < 1:
+        raise FitError(f"{path}: ratios degree must be at least 1")
     coefficients = _array(ratios["coefficients"], f"{path}: ratios coefficients", 2)
     mean = _array(ratios["mean"], f"{path}: ratios mean", 1)
     axes = _array(ratios["axes"], f"{path}: ratios axes", 2) if ratios["axes"] else numpy.zeros((0, len(devices)))
-    if (powers.shape[1] != len(inputs) or coefficients.shape != (len(powers), len(devices))
-            or mean.shape != (len(devices),) or axes.shape[1] != len(devices) or len(axes) > len(devices)):
+    terms = (ratio_degree + 1) ** len(inputs)
+    if (coefficients.shape != (terms, len(devices)) or mean.shape != (len(devices),)
+            or axes.shape[1] != len(devices) or len(axes) > len(devices)):
         raise FitError(f"{path}: ratio polynomials and axes do not fit {len(inputs)} inputs and "
                        f"{len(devices)} devices")
+    if numpy.any(coefficients < 0):
+        raise FitError(f"{path}: a ratio coefficient is negative, so a stress ratio could fall below zero")
+
+    # Range of the coordinates that the training draws cover
+    covered = _array(ratios["covered"], f"{path}: ratios covered", 2)
+    if covered.shape != (2, len(axes)) or numpy.any(covered[0] > covered[1]):
+        raise FitError(f"{path}: ratios covered must give the least and the greatest of each of the "
+                       f"{len(axes)} coordinates, least first")
 
     # Coefficients of the tables and the power
     degree = _number(data, "degree", str(path), int)
@@ -192,7 +203,7 @@ def read_stored(path, cell, pair):
         raise FitError(f"{path}: leakage_log does not fit {len(states)} states of {terms} terms")
 
     model = Model(cell, pair, degree, scale, keys, table_coefficients, power,
-                  Ratios(devices, powers, coefficients, mean, axes), power_samples, states, leakage)
+                  Ratios(devices, ratio_degree, coefficients, mean, axes, covered), power_samples, states, leakage)
     return Stored(model, tuple(inputs), Reference(stress_entry, numbers["ageing_c"]),
                   _range(data["span_v"], f"{path}: span_v"),
                   _range(data["probability"], f"{path}: probability", 0.0, 1.0), data["configuration"],

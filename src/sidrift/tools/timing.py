@@ -69,11 +69,14 @@ def cell_job(mission, library, name, corner, folder):
 
 
 def sample_run(mission, settings, library, name, pair, folder):
-    """Method B's first training sample of one part: stress run, sweeps, whole grid and study power."""
+    """Method B's first drawn training sample of one part: stress run, sweeps, whole grid and study power."""
     thresholds = fit.Thresholds(mission)
     part = fit.prepare(mission, library, name, pair, thresholds, folder)
     scoring = fit.scoring_points(settings, mission, part.cell, part.pair, part.reference)
-    point = fit.training_points(settings, part.cell, part.reference, scoring, 1)[0]
+
+    # The first sample past the fixed design, the one timed before the design was added
+    design = len(fit.box_boundary(settings, len(part.cell.inputs))) * len(settings.design_levels)
+    point = fit.training_points(settings, part.cell, part.reference, scoring, design + 1)[design]
     fit.simulate(part, point, thresholds, folder)
 
 

@@ -79,15 +79,30 @@ does the same for the CI cells of `config/fit.toml`, and `make fit-score` fits a
 again without simulating. `make fit-read` reads back, maps and times method B's libraries of every cell as
 `make map sta` does method A's, and `make fit-read-ci` reads back and times those of the CI cells.
 `make fit-signoff` and `make fit-signoff-all` run their sign-off. `make fit-study` simulates a larger draw
-and writes the error against degree and sample count to `build/fit/study.csv`. The method and its results
-are in "Sidrift method B", under `doc/`.
+and the box design at the study's levels of `config/fit.toml`, holds both back from every fit, and writes the
+error against degree and sample count to `build/fit/study.csv`. `make fit-corner-test`, part of `make test`,
+writes one method B library of sd_nor2 at two corners of the probability box and holds three of its entries
+to the fit's own value and to the held-out direct run there. The method and its results are in "Sidrift
+method B", under `doc/`.
 
-A library at any age and workload inside the fit's trained span is written in about 0.1 s by
+A library at any age and workload that the fit's training covers is written in about 0.1 s by
 
     PYTHONPATH=src .venv/bin/python -m sidrift fit liberty --pair lo --age 7y --probability sd_nand2/A=0.2
 
 which writes `build/lib/fit/sidrift_fit_lo_7y.lib` (`--name` sets another name, `--dvref` gives the
-reference shift in volts in place of an age, and `--cells` or `--ci` choose the cells).
+reference shift in volts in place of an age, and `--cells` or `--ci` choose the cells). The command accepts
+a point only when all three of the conditions below hold for every cell, and refuses any other point with
+the cell, the pair and the quantity that lies outside, and the range that the training covers.
+
+| Quantity                    | Accepted                                                                          |
+|-----------------------------|-----------------------------------------------------------------------------------|
+| dVref                       | 0, or from 0.5 times the cell's dVref at 1 h to 1.1 times that at 15 y (26.6 y)   |
+| Signal probability          | 0.05 to 0.95 on each input                                                        |
+| Stress-ratio coordinates    | each within its least and greatest value over the cell's training draws           |
+
+The training draws hold every corner and edge midpoint of the probability box at both ends of the dVref
+span, so every corner of the box is accepted; a workload inside the box whose stress ratios no draw
+reaches is refused.
 
 Method C and the derate SDC have two targets. `make derate` needs the libraries and `make map`. It scores
 method C against method A on every table entry of every aged corner, writes the per-cell derate SDC and
@@ -275,9 +290,9 @@ stored samples with `make fit-score`.
 Method B's libraries are signed off like method A's, against the same committed aged netlists, by
 `signoff/sidrift_fit.toml` for the CI cells in `make test` and by `signoff/sidrift_fit_all.toml` for every
 cell after `make study`. The planted fault of the first writes each arc's cell_fall as its cell_rise and the
-other way round, which a path of inverters would not see. `sidrift fit liberty` refuses an age or
-probability outside the fit's trained span, a fit of another configuration or t = 0 library, and a missing
-or garbled model file.
+other way round, which a path of inverters would not see. `sidrift fit liberty` refuses an age,
+probability or stress-ratio coordinate outside what the fit's training covers, a fit of another
+configuration or t = 0 library, and a missing or garbled model file.
 
 Whole timed paths are held to the specification's timed-path gate by `sidrift paths`: at every mission
 corner, OpenSTA's delay of each shifter's path on method A's library and on method B's library must lie

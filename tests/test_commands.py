@@ -166,9 +166,10 @@ def samples(built):
 
 def test_fit_samples_store_the_draw_and_the_held_out_run(samples):
     found = rows(samples / "fit" / "samples" / "lo" / "sd_inv.csv")
-    assert [(row["kind"], row["label"]) for row in found] == [
-        ("train", "train00"), ("train", "train01"), ("train", "train02"), ("train", "train03"),
+    # The fixed design of the box's three probabilities at both ends of the span, and the held-out run
+    assert [(row["kind"], row["label"]) for row in found] == [("train", f"train{index:02d}") for index in range(6)] + [
         ("held", "held_10y_0.9")]
+    assert [float(row["p_A"]) for row in found[:6]] == [0.05, 0.5, 0.95] * 2
     held = found[-1]
     assert (float(held["seconds"]), float(held["p_A"])) == (pytest.approx(config.parse_time("10y", FIT)), 0.9)
     assert all(0.05 <= float(row["p_A"]) <= 0.95 and float(row["power_uw"]) > 0 for row in found)
@@ -176,21 +177,22 @@ def test_fit_samples_store_the_draw_and_the_held_out_run(samples):
 
 
 def test_fit_score_fails_on_the_miss_of_an_undersampled_fit(samples, tmp_path, capsys, caplog):
-    # Four samples fit the four terms of degree 2 exactly and miss the slew bound at the held-out point
+    # The fixed design alone, at the two ends of the span, leaves its middle untrained, and the fit misses
+    # the slew bound at the aged mission corner
     assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "--pending", str(listing(tmp_path)),
                    "score") == 1
     assert re.search(r"^\| sd_inv/lo \|.*\| MISS \|$", capsys.readouterr().out, re.MULTILINE)
     slew = next(row for row in rows(samples / "fit" / "score.csv")
-                if (row["points"], row["kind"]) == ("held", "slew"))
-    assert float(slew["share_of_bound"]) > 1.0 and slew["point"] == "held_10y_0.9"
+                if (row["points"], row["kind"]) == ("corners", "slew"))
+    assert float(slew["share_of_bound"]) > 1.0 and slew["point"] == "lo_10y"
     assert "sd_inv/lo slew misses the unseen-point bound" in caplog.text
     assert not (samples / "fit" / "model" / "lo" / "sd_inv.json").exists()
 
 
 def test_fit_score_passes_with_the_miss_left_out_and_listed(samples, tmp_path, capsys):
     settings = tmp_path / "fit.toml"
-    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 3.2 of the bound at held_10y_0.9"\n')
-    pending = listing(tmp_path, "method-b:left-out:sd_inv/lo  slew 3.2 of the bound at held_10y_0.9\n")
+    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 1.17 of the bound at lo_10y"\n')
+    pending = listing(tmp_path, "method-b:left-out:sd_inv/lo  slew 1.17 of the bound at lo_10y\n")
     assert sidrift(samples, "fit", "--fit-config", str(settings), "--ci", "--pending", str(pending), "score") == 0
     output = capsys.readouterr().out
     assert re.search(r"^\| sd_inv/lo \|.*\| miss, left out \|$", output, re.MULTILINE)
@@ -199,30 +201,31 @@ def test_fit_score_passes_with_the_miss_left_out_and_listed(samples, tmp_path, c
 
 
 def test_fit_study_skips_what_the_stored_draws_cannot_fit(built, tmp_path, capsys):
-    # Six draws and the box design at the study's two levels, in a copy. One draw is held back, so
-    # five remain: a count of three cuts into the fixed design of four, six is one too many, and
-    # degree 3 needs six
+    # The fixed design of six, three Halton draws and the box design at the study's two levels, in a copy.
+    # One draw is held back, so two remain: a count of three is one too many, and degree 4 needs eight
+    # samples, the design and two draws
     samples = tmp_path / "build"
     for folder in ("lib", "results"):
         shutil.copytree(built / folder, samples / folder)
-    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "samples", "--samples", "6", "--check") == 0
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "samples", "--samples", "3", "--check") == 0
     stored = rows(samples / "fit" / "samples" / "lo" / "sd_inv.csv")
-    assert [row["label"] for row in stored if row["kind"] == "check"] == ["check00", "check01", "check02", "check03"]
-    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "2", "3",
-                   "--counts", "3", "4", "5", "6", "--validation", "1") == 0
+    assert [row["label"] for row in stored if row["kind"] == "check"] == [f"check{index:02d}" for index in range(6)]
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "4",
+                   "--coordinate-degrees", "1", "--counts", "0", "1", "2", "3", "--validation", "1") == 0
     found = rows(samples / "fit" / "study.csv")
-    assert [(row["part"], row["degree"], row["samples"]) for row in found] == [
-        ("sd_inv/lo", "1", "4"), ("sd_inv/lo", "1", "5"), ("sd_inv/lo", "2", "4"), ("sd_inv/lo", "2", "5")]
+    assert [(row["part"], row["degree"], row["coordinate_degree"], row["draws"]) for row in found] == [
+        ("sd_inv/lo", "1", "1", "0"), ("sd_inv/lo", "1", "1", "1"), ("sd_inv/lo", "1", "1", "2"),
+        ("sd_inv/lo", "4", "1", "2")]
     assert all(float(row[column]) >= 0 for row in found
                for column in ("validation_delay", "delay_share", "power_share"))
     assert all(row["uncovered"] == "0" for row in found)
-    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 1    4 samples  validation delay")
+    assert capsys.readouterr().out.startswith("sd_inv/lo      degree 1  order 1    0 draws  validation delay")
 
 
 def test_fit_study_needs_the_box_design(samples, caplog):
     # The samples of the module's build were simulated without --check
-    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "4",
-                   "--validation", "1") == 1
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "0",
+                   "--validation", "0") == 1
     assert "sd_inv/lo: the stored runs hold no box design at the study's levels" in caplog.text
 
 
@@ -231,9 +234,9 @@ def test_fit_study_fails_when_no_count_can_be_tried(built, tmp_path, caplog):
     for folder in ("lib", "results"):
         shutil.copytree(built / folder, samples / folder)
     assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "samples", "--check") == 0
-    # Four draws with one held back leave three, fewer than the fixed design
-    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "3",
-                   "4", "--validation", "1") == 1
+    # No Halton draw past the fixed design, so none can be held back
+    assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "0",
+                   "--validation", "1") == 1
     assert "no degree and count could be tried on the stored draws" in caplog.text
     assert not (samples / "fit" / "study.csv").exists()
 
@@ -339,13 +342,13 @@ def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_pat
     assert mapping.main([str(path) for path in sorted((out / "lib").glob("*.lib"))]) == 0
     assert sidrift(out, "derate", "--pending", str(listing(tmp_path))) == 0
     settings = tmp_path / "fit.toml"
-    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 3.2 of the bound at held_10y_0.9"\n')
+    settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 1.17 of the bound at lo_10y"\n')
     capsys.readouterr()
     assert sidrift(out, "paths", "--grid", "--ci", "--fit-config", str(settings)) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[-2].startswith("paths: Method A STA within 10 % of direct SPICE on 4 of 4 edges at 2 corners")
     assert printed[-1] == (f"paths: Method B STA built no path; not built: sd_lhstd at lo (sd_inv left out by "
-                           f"{settings}: slew 3.2 of the bound at held_10y_0.9)")
+                           f"{settings}: slew 1.17 of the bound at lo_10y)")
 
     # Every estimate on its own times: the grid for direct SPICE and method C
     table = rows(out / "results" / "path" / "lo_sd_lhstd.csv")

@@ -51,7 +51,7 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     assert {(0.1,), (0.9,), (first,), (last,)} <= set(settings.held_out[1])
     assert {(0.1, 0.9), (0.9, 0.1), (0.2, 0.3)} <= set(settings.held_out[2])
     assert set(itertools.product((first, last), repeat=2)) <= set(settings.held_out[2])
-    assert settings.design_levels == (0.0, 1.0)
+    assert settings.design_levels[0] == 0.0 and settings.design_levels[-1] == 1.0 and len(settings.design_levels) >= 3
     assert (limits.delay_pct, limits.delay_ps) == (5.0, 2.0)
     assert limits.power_uw == {"logic": 0.015, "shifter": 0.14}
 
@@ -61,18 +61,22 @@ def test_the_configuration_and_the_specification_bounds_load(settings, limits):
     ("degree       = 3", "degree       = 2.5", "integer"),
     ("ratio_degree = 2", "ratio_degree = 0", "at least 1"),
     ("components   = 2", "components   = -1", "may not be negative"),
+    ("samples      = 8", "samples      = -1", "may not be negative"),
+    ("coordinate_degree = {one = 1, two = 2}", "coordinate_degree = {one = 1}", "must give one and two"),
+    ("coordinate_degree = {one = 1, two = 2}", "coordinate_degree = {one = 0, two = 2}", "at least 1"),
+    ("coordinate_degree = {one = 1, two = 2}", "coordinate_degree = {one = 1, two = 1.5}", "integer"),
     ("components   = 2", "", "components is missing"),
     ("probability  = [0.05, 0.95]", "probability  = [0.05, 1.0]", "inside"),
     ("span         = [0.5, 1.1]", "span         = [1.1, 0.5]", "rising"),
     ("one   = [[0.1], [0.9], [0.05], [0.95]]", "one   = [[0.1, 0.2]]", "must hold 1"),
     ("two   = [[0.1, 0.9], [0.9, 0.1],", "two   = [[0.1, 1.9], [0.9, 0.1],", "outside"),
-    ("design_levels = [0.0, 1.0]", "design_levels = [1.0, 0.0]", "rising places"),
-    ("design_levels = [0.0, 1.0]", "design_levels = [0.0, 1.01]", "rising places"),
-    ("design_levels = [0.0, 1.0]", "design_levels = []", "rising places"),
-    ("design_levels = [0.0, 1.0]", "design_levels = [0.0, 0.9]", "both ends of the span"),
-    ("design_levels = [0.0, 1.0]", "design_levels = [0.1, 1.0]", "both ends of the span"),
-    ("design_levels = [0.0, 1.0]", "", "design_levels must be"),
-    ("check_levels = [0.3, 0.7]", "check_levels = [0.3, \"high\"]", "rising places"),
+    ("design_levels = [0.0, 0.68, 1.0]", "design_levels = [1.0, 0.68, 0.0]", "rising places"),
+    ("design_levels = [0.0, 0.68, 1.0]", "design_levels = [0.0, 0.68, 1.01]", "rising places"),
+    ("design_levels = [0.0, 0.68, 1.0]", "design_levels = []", "rising places"),
+    ("design_levels = [0.0, 0.68, 1.0]", "design_levels = [0.0, 0.68, 0.9]", "both ends of the span"),
+    ("design_levels = [0.0, 0.68, 1.0]", "design_levels = [0.1, 0.68, 1.0]", "both ends of the span"),
+    ("design_levels = [0.0, 0.68, 1.0]", "", "design_levels must be"),
+    ("check_levels = [0.4, 0.9]", "check_levels = [0.4, \"high\"]", "rising places"),
     ("[study]", "[checks]", "checks"),
     ('cells = ["sd_inv", "sd_nor2", "sd_lhstd"]', 'cells = ["sd_nokit"]', "must be cells"),
     ("[left_out]", '[left_out]\n"sd_inv" = "no pair"', "CELL/PAIR"),
@@ -203,6 +207,46 @@ def test_every_term_carries_dvref():
     # x = 0.5 and coordinate 0.4: x, x z, x ** 2, x ** 2 z
     assert fit.features([0.1], [(0.4,)], 2, 0.2).tolist() == [[0.5, 0.2, 0.25, 0.1]]
     assert fit.features([0.1], numpy.zeros((1, 0)), 1, 0.2).tolist() == [[0.5]]
+    rows = fit.features([0.0, 0.0], [(0.1, 0.9), (0.7, 0.2)], 3, 0.2, 2)
+    assert rows.shape == (2, fit.terms(3, 2, 2)) and not rows.any()
+
+
+def test_products_of_the_coordinates_against_a_hand_calculation():
+    # x = 0.5, z1 = 0.4 and z2 = -0.2 at order 2: x (1, z1, z2), then x ** 2 and x ** 3 each times
+    # (1, z1, z2, z1 z1, z1 z2, z2 z2); no x z1 z1, whose order in the shifts would exceed that of x
+    row = fit.features([0.1], [(0.4, -0.2)], 3, 0.2, 2)[0]
+    products = [1, 0.4, -0.2, 0.16, -0.08, 0.04]
+    expected = [0.5, 0.2, -0.1] + [0.25 * value for value in products] + [0.125 * value for value in products]
+    assert row.tolist() == pytest.approx(expected, rel=1e-12)
+    assert fit.terms(3, 2, 2) == 15 and fit.terms(3, 2, 1) == 9 and fit.terms(2, 1, 5) == 5
+    # Order 1 is the basis x ** k times (1, z1, z2)
+    assert fit.features([0.1], [(0.4, -0.2)], 2, 0.2, 1)[0].tolist() == pytest.approx([0.5, 0.2, -0.1, 0.25, 0.1,
+                                                                                          -0.05], rel=1e-12)
+
+
+def test_a_surface_quadratic_in_the_shifts_is_recovered_only_at_order_2(root, mission):
+    # Two devices whose change goes as the product of their shifts: order 1 cannot follow it
+    part = part_of(root, mission, "sd_nand2")
+    fresh = {(pin, name): table(0.1 * (index + 1)) for pin in ("A", "B")
+             for index, name in enumerate(fit.TABLES)}
+    runs = []
+    rng = numpy.random.default_rng(3)
+    for index in range(30):
+        dvref, first, second = 0.02 + 0.2 * rng.random(), 0.05 + 0.9 * rng.random(), 0.05 + 0.9 * rng.random()
+        shifts = {"XMPA": dvref * (1 - first) ** bti.EXPONENT, "XMPB": dvref * (1 - second) ** bti.EXPONENT}
+        change = 40 * shifts["XMPA"] * shifts["XMPB"]
+        tables = {key: values + change for key, values in fresh.items()}
+        runs.append(fit.Run(fit.Point("train", f"train{index:02d}", dvref, 0.0, (first, second)), tables, 2.7,
+                            1.0, shifts, {"!A&!B": 0.01, "!A&B": 0.02, "A&!B": 0.03, "A&B": 60.0}))
+    leakage = {"!A&!B": 0.01, "!A&B": 0.02, "A&!B": 0.03, "A&B": 60.0}
+    point = (0.2, 0.85)
+    change = 40 * (0.15 * 0.8 ** bti.EXPONENT) * (0.15 * 0.15 ** bti.EXPONENT)
+    errors = {}
+    for order in (1, 2):
+        model = fit.train(part, runs, fresh, 2.7, leakage, 2, 0.25, 2, 1, order)
+        tables, _ = fit.evaluate(model, fresh, 2.7, 0.15, point)
+        errors[order] = abs(tables[("A", "cell_rise")][0, 0] - fresh[("A", "cell_rise")][0, 0] - change)
+    assert errors[2] < 1e-9 < 1e-4 < errors[1]
 
 
 def inverter_ratio(probability):
@@ -421,11 +465,12 @@ def test_every_scoring_point_lies_inside_the_training_span(root, mission, settin
 def test_training_draw_avoids_scoring_points_and_keeps_its_prefix(root, mission, settings):
     part = two_input_part(root, mission)
     scoring = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
+    size = fit.design_size(settings, part.cell)
+    assert size == 27
     drawn = fit.training_points(settings, part.cell, REFERENCE, scoring, 40)
-    assert len(drawn) == 40
-    assert fit.training_points(settings, part.cell, REFERENCE, scoring, 20) == drawn[:20]
-    with pytest.raises(fit.FitError, match="15 training samples are fewer than the 16 points of the fixed design"):
-        fit.training_points(settings, part.cell, REFERENCE, scoring, 15)
+    assert len(drawn) == size + 40
+    assert fit.training_points(settings, part.cell, REFERENCE, scoring, 12) == drawn[:size + 12]
+    assert fit.training_points(settings, part.cell, REFERENCE, scoring, 0) == drawn[:size]
     low, high = fit.span(settings, REFERENCE)
     first, last = settings.probability
     for point in drawn:
@@ -441,18 +486,18 @@ def test_a_draw_near_a_scoring_point_is_dropped(root, mission, settings):
     centre = fit.Point("corner", "lo_1y", 0.15, 0.0, (0.5,))
     drawn = fit.training_points(settings, part.cell, REFERENCE, [centre], 60)
     assert not any(fit.near(point, centre, settings) for point in drawn)
-    assert len({point.label for point in drawn}) == 60
+    assert len({point.label for point in drawn}) == fit.design_size(settings, part.cell) + 60
 
 
 def test_a_draw_that_every_margin_covers_fails(root, mission, settings):
     # Two scoring points whose margins cover the whole span but its two ends, where the fixed design lies
     part = part_of(root, mission)
     low, high = fit.span(settings, REFERENCE)
-    wide = dataclasses.replace(settings, margin_pct=60.0, margin_probability=1.0)
+    wide = dataclasses.replace(settings, margin_pct=60.0, margin_probability=1.0, design_levels=(0.0, 1.0))
     scoring = [fit.Point("corner", "lo_1y", low * (1 + 1e-9) / 0.4, 0.0, (0.5,)),
                fit.Point("corner", "lo_10y", high * (1 - 1e-9) / 1.6, 0.0, (0.5,))]
     with pytest.raises(fit.FitError, match="only 0 of 3 draws"):
-        fit.training_points(wide, part.cell, REFERENCE, scoring, 7)
+        fit.training_points(wide, part.cell, REFERENCE, scoring, 3)
 
 
 def test_a_design_point_near_a_scoring_point_fails(root, mission, settings):
@@ -467,23 +512,23 @@ def test_a_design_point_near_a_scoring_point_fails(root, mission, settings):
         fit.check_points(dataclasses.replace(settings, check_levels=(0.0,)), part.cell, REFERENCE, [clash])
 
 
-def test_the_fixed_design_holds_every_corner_and_edge_midpoint_of_the_box(root, mission, settings):
-    for name, rows in (("sd_inv", [(0.05,), (0.95,)]),
-                       ("sd_nand2", [(0.05, 0.05), (0.05, 0.5), (0.05, 0.95), (0.5, 0.05), (0.5, 0.95),
+def test_the_fixed_design_holds_every_corner_edge_midpoint_and_the_centre_of_the_box(root, mission, settings):
+    for name, rows in (("sd_inv", [(0.05,), (0.5,), (0.95,)]),
+                       ("sd_nand2", [(0.05, 0.05), (0.05, 0.5), (0.05, 0.95), (0.5, 0.05), (0.5, 0.5), (0.5, 0.95),
                                      (0.95, 0.05), (0.95, 0.5), (0.95, 0.95)])):
         part = part_of(root, mission, name)
         scoring = fit.scoring_points(settings, mission, part.cell, part.pair, REFERENCE)
-        drawn = fit.training_points(settings, part.cell, REFERENCE, scoring, 24)
+        drawn = fit.training_points(settings, part.cell, REFERENCE, scoring, 4)
         low, high = fit.span(settings, REFERENCE)
-        design = [(point.dvref, point.probabilities) for point in drawn[:2 * len(rows)]]
-        assert design == [(low, row) for row in rows] + [(high, row) for row in rows]
+        levels = [low + level * (high - low) for level in settings.design_levels]
+        design = [(point.dvref, point.probabilities) for point in drawn[:len(levels) * len(rows)]]
+        assert design == [(level, row) for level in levels for row in rows]
+        assert len(drawn) == len(design) + 4
         checks = fit.check_points(settings, part.cell, REFERENCE, scoring)
-        assert [point.probabilities for point in checks] == rows * 2
-        assert [point.dvref for point in checks] == pytest.approx([low + 0.3 * (high - low)] * len(rows)
-                                                                  + [low + 0.7 * (high - low)] * len(rows))
-        assert [point.label for point in checks] == [f"check{index:02d}" for index in range(2 * len(rows))]
-
-
+        assert [point.probabilities for point in checks] == rows * len(settings.check_levels)
+        assert [point.dvref for point in checks] == pytest.approx(
+            [low + level * (high - low) for level in settings.check_levels for _ in rows])
+        assert [point.label for point in checks] == [f"check{index:02d}" for index in range(len(checks))]
 @pytest.mark.parametrize("dvref, probabilities, expected", [
     (0.1049, (0.549, 0.451), True),
     (0.1051, (0.549, 0.451), False),

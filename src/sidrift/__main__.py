@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import itertools
 import logging
 import os
 import signal
@@ -251,36 +252,36 @@ def command_fit(arguments):
 
     if arguments.action == "study":
         # The last stored draws and the box design at the study's levels are held back from every fit
-        # and choose the degree and count; a count that cuts into the fixed design is not tried
-        rows = ["part,degree,samples,validation_delay,validation_slew,validation_power,uncovered,delay_share,"
-                "slew_share,power_share"]
+        # and choose the degree and the count of draws past the fixed design
+        rows = ["part,degree,coordinate_degree,draws,validation_delay,validation_slew,validation_power,uncovered,"
+                "delay_share,slew_share,power_share"]
         cache = {}
         for part in parts:
             runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
             if not any(run.point.kind == "check" for run in runs):
                 raise fit.FitError(f"{part.name}: the stored runs hold no box design at the study's levels; "
                                    "simulate them with 'sidrift fit samples --check'")
-            available = sum(run.point.kind == "train" for run in runs) - arguments.validation
-            design = len(fit.box_boundary(settings, len(part.cell.inputs))) * len(settings.design_levels)
-            for degree in arguments.degrees:
-                for count in arguments.counts:
-                    if not design <= count <= available:
-                        continue
-                    try:
-                        result, _ = fit.score(part, runs, settings, limits, out, degree, count, cache,
-                                              arguments.validation)
-                    except fit.FitError as error:
-                        if "cannot fit" not in str(error):
-                            raise
-                        continue
-                    shares = [fit.worst([entry for entry in result.validation if entry.kind == kind]).share
-                              for kind in ("delay", "slew", "power")]
-                    scoring = [result.worst(kind).share for kind in ("delay", "slew", "power")]
-                    rows.append(f"{part.name},{degree},{count}," + ",".join(f"{value:.4f}" for value in shares)
-                                + f",{result.uncovered}," + ",".join(f"{value:.4f}" for value in scoring))
-                    print(f"{part.name:<14} degree {degree}  {count:3d} samples  validation delay {shares[0]:6.3f}  "
-                          f"slew {shares[1]:6.3f}  power {shares[2]:6.3f}  uncovered {result.uncovered:2d}   "
-                          f"scoring delay {scoring[0]:6.3f}  slew {scoring[1]:6.3f}  power {scoring[2]:6.3f}")
+            available = (sum(run.point.kind == "train" for run in runs) - fit.design_size(settings, part.cell)
+                         - arguments.validation)
+            for degree, order, count in itertools.product(arguments.degrees, arguments.coordinate_degrees,
+                                                          arguments.counts):
+                if count > available:
+                    continue
+                try:
+                    result, _ = fit.score(part, runs, settings, limits, out, degree, count, cache,
+                                          arguments.validation, order)
+                except fit.FitError as error:
+                    if "cannot fit" not in str(error):
+                        raise
+                    continue
+                shares = [fit.worst([entry for entry in result.validation if entry.kind == kind]).share
+                          for kind in ("delay", "slew", "power")]
+                scoring = [result.worst(kind).share for kind in ("delay", "slew", "power")]
+                rows.append(f"{part.name},{degree},{order},{count}," + ",".join(f"{value:.4f}" for value in shares)
+                            + f",{result.uncovered}," + ",".join(f"{value:.4f}" for value in scoring))
+                print(f"{part.name:<14} degree {degree}  order {order}  {count:3d} draws  validation delay "
+                      f"{shares[0]:6.3f}  slew {shares[1]:6.3f}  power {shares[2]:6.3f}  uncovered "
+                      f"{result.uncovered:2d}   scoring delay {scoring[0]:6.3f}  slew {scoring[1]:6.3f}  power {scoring[2]:6.3f}")
         if len(rows) == 1:
             raise fit.FitError("no degree and count could be tried on the stored draws")
         build.write_file(out / "fit" / "study.csv", "\n".join(rows) + "\n")
@@ -433,10 +434,13 @@ def main(argv=None):
     fit_command.add_argument("--cells", nargs="*", default=None, help="cells (default: every cell)")
     fit_command.add_argument("--ci", action="store_true", help="the configuration's CI cells")
     fit_command.add_argument("--samples", type=int, default=None,
-                             help="samples: training samples to simulate (default: the configuration's)")
+                             help="samples: Halton draws to simulate past the fixed design (default: the "
+                                  "configuration's)")
     fit_command.add_argument("--degrees", type=int, nargs="*", default=[2, 3, 4], help="study: degrees")
-    fit_command.add_argument("--counts", type=int, nargs="*", default=[10, 12, 14, 16, 18, 20, 24, 28, 32],
-                             help="study: sample counts")
+    fit_command.add_argument("--coordinate-degrees", type=int, nargs="*", default=[1, 2],
+                             help="study: degrees in the stress-ratio coordinates")
+    fit_command.add_argument("--counts", type=int, nargs="*", default=[0, 4, 8, 12, 16],
+                             help="study: counts of Halton draws past the fixed design")
     fit_command.add_argument("--check", action="store_true",
                              help="samples: also simulate the study's box design, held back from every fit")
     fit_command.add_argument("--validation", type=int, default=16,

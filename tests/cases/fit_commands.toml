@@ -4,9 +4,10 @@
 
 [training]
 degree       = 2
+coordinate_degree = {one = 1, two = 2}
 components   = 2
 ratio_degree = 2
-samples      = 4
+samples      = 0
 seed         = 20261220
 
 span         = [0.5, 1.1]

@@ -2,14 +2,15 @@
 # fit_commands_eight.toml  Method B draw of one cell that passes
 # ----------------------------------------------------------------------
 
-# Eight draws, whose first four are those of fit_commands.toml; degree 2
-# fits them by least squares and passes on the small grid
+# Eight draws, the fixed design of fit_commands.toml and two Halton draws;
+# degree 2 fits them by least squares and passes on the small grid
 
 [training]
 degree       = 2
+coordinate_degree = {one = 1, two = 2}
 components   = 2
 ratio_degree = 2
-samples      = 8
+samples      = 2
 seed         = 20261220
 
 span         = [0.5, 1.1]

@@ -6,11 +6,11 @@
 
 from .settings import TABLES, KINDS, FitError, Settings, Bounds, load, bounds, cell_class
 from .draw import (DRAW_LIMIT, PRIMES, Reference, reference_device, Point, scoring_points, near, halton, span,
-                   box_boundary, design, training_points, check_points)
+                   box_grid, design_size, design, training_points, check_points)
 from .simulation import Run, Thresholds, Part, prepare, simulate
 from .samples import entries, aged_devices, leakage_states, header, samples_path, write_runs, read_runs
 from .ratios import Ratios, bernstein, AXIS_FLOOR, fit_ratios, check_covered
-from .training import Model, features, train, evaluate_leakage, evaluate
+from .training import Model, features, terms, train, evaluate_leakage, evaluate
 from .scoring import (EVALUATIONS, method_a, study_power, Entry, largest, worst, compare, Leakage, worst_leakage,
                       Score, largest_change, fresh_corner, score)
 from .reports import describe, score_table, error_table, report, pending_key, check_left_out, gate_summary

@@ -87,20 +87,24 @@ def span(settings, reference):
             settings.span[1] * reference.shift(settings.span_times[1]))
 
 
-def box_boundary(settings, inputs):
-    """Every point of the probability box's three-level grid that lies on the box's boundary."""
+def box_grid(settings, inputs):
+    """The probability box's three-level grid: every corner, every edge midpoint and the centre."""
     first, last = settings.probability
-    levels = (first, round((first + last) / 2, 6), last)
-    return [row for row in itertools.product(levels, repeat=inputs) if any(value in (first, last) for value in row)]
+    return list(itertools.product((first, round((first + last) / 2, 6), last), repeat=inputs))
+
+
+def design_size(settings, cell):
+    """Points of the fixed design ahead of the Halton draws."""
+    return len(box_grid(settings, len(cell.inputs))) * len(settings.design_levels)
 
 
 def design(settings, cell, reference, scoring, levels, kind):
-    """The box's boundary grid at each level of the dVref span; a point near a scoring point is an error."""
+    """The box's grid at each level of the dVref span; a point near a scoring point is an error."""
     low, high = span(settings, reference)
     points = []
     for level in levels:
         dvref = low + level * (high - low)
-        for row in box_boundary(settings, len(cell.inputs)):
+        for row in box_grid(settings, len(cell.inputs)):
             candidate = Point(kind, f"{kind}{len(points):02d}", dvref, reference.age(dvref), row)
             clash = [other.label for other in scoring if near(candidate, other, settings)]
             if clash:
@@ -110,32 +114,28 @@ def design(settings, cell, reference, scoring, levels, kind):
     return points
 
 
-def training_points(settings, cell, reference, scoring, count=None):
-    """The fixed design on the box's boundary, then the draws of a shifted Halton sequence that lie near no
-    scoring point, count in all.
+def training_points(settings, cell, reference, scoring, draws=None):
+    """The fixed design on the box's grid, then the first draws of a shifted Halton sequence that lie near no
+    scoring point.
 
     Every prefix of the stream past the design is itself the draw of a
-    smaller count, so a study of the sample count scores the configured
-    draw and its prefixes.
+    smaller count, so a study of the count scores the configured draw and
+    its prefixes.
     """
-    count = settings.samples if count is None else count
+    draws = settings.samples if draws is None else draws
     dimensions = 1 + len(cell.inputs)
     if dimensions > len(PRIMES):
         raise FitError(f"{cell.name}: too many inputs for the draw")
     points = design(settings, cell, reference, scoring, settings.design_levels, "train")
-    if count < len(points):
-        raise FitError(f"{cell.name}: {count} training samples are fewer than the {len(points)} points of the "
-                       "fixed design")
     shift = numpy.random.default_rng(settings.seed).random(dimensions)
     low, high = span(settings, reference)
     first, last = settings.probability
-    wanted = count - len(points)
     drawn = 0
     index = 0
-    while drawn < wanted:
+    while drawn < draws:
         index += 1
-        if index > DRAW_LIMIT * count:
-            raise FitError(f"{cell.name}: only {drawn} of {wanted} draws lie outside the scoring margins")
+        if index > DRAW_LIMIT * draws:
+            raise FitError(f"{cell.name}: only {drawn} of {draws} draws lie outside the scoring margins")
         unit = [(halton(index, PRIMES[axis]) + shift[axis]) % 1.0 for axis in range(dimensions)]
         dvref = low + unit[0] * (high - low)
         probabilities = tuple(round(first + value * (last - first), 6) for value in unit[1:])
@@ -147,5 +147,5 @@ def training_points(settings, cell, reference, scoring, count=None):
 
 
 def check_points(settings, cell, reference, scoring):
-    """The box's boundary grid at the study's levels, held back from every fit of the degree and count study."""
+    """The box's grid at the study's levels, held back from every fit of the degree and count study."""
     return design(settings, cell, reference, scoring, settings.check_levels, "check")

@@ -11,7 +11,7 @@ import numpy
 
 from .. import readback, study
 from .settings import FitError, KINDS, TABLES, cell_class
-from .draw import check_points, scoring_points, span, training_points
+from .draw import check_points, design_size, scoring_points, span, training_points
 from .samples import leakage_states
 from .ratios import check_covered
 from .training import evaluate, evaluate_leakage, train
@@ -170,8 +170,10 @@ def fresh_corner(mission, pair):
     raise FitError(f"{mission.path}: no mission time 0 gives the fresh tables")
 
 
-def score(part, runs, settings, limits, out, degree=None, count=None, cache=None, validation=0):
-    """Fit on the stored training runs and score on the mission corners and held-out runs.
+def score(part, runs, settings, limits, out, degree=None, count=None, cache=None, validation=0,
+          coordinate_degree=None):
+    """Fit on the fixed design and the first count Halton draws, and score on the mission corners and held-out
+    runs.
 
     With validation, the last stored training runs and every stored run of
     the study's box design are held back from the fit and compared too,
@@ -191,14 +193,20 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
         return cache[(name, part.cell.name)]
 
     degree = settings.degree if degree is None else degree
+    if coordinate_degree is None:
+        coordinate_degree = settings.coordinate_degree.get(len(part.cell.inputs))
+    if coordinate_degree is None:
+        raise FitError(f"{part.name}: no coordinate degree for a cell of {len(part.cell.inputs)} inputs")
     count = settings.samples if count is None else count
     scoring = scoring_points(settings, mission, part.cell, part.pair, part.reference)
     stored = [run for run in runs if run.point.kind == "train"]
-    training = stored[:count]
+    size = design_size(settings, part.cell)
+    training = stored[:size + count]
     checked = stored[len(stored) - validation:] if validation else []
-    if len(training) < count or count + validation > len(stored):
-        raise FitError(f"{part.name}: {len(stored)} stored training samples, {count + validation} needed")
-    expected = training_points(settings, part.cell, part.reference, scoring, len(stored))
+    if size + count + validation > len(stored):
+        raise FitError(f"{part.name}: {len(stored)} stored training samples, {size + count + validation} needed, "
+                       f"the fixed design's {size} among them")
+    expected = training_points(settings, part.cell, part.reference, scoring, len(stored) - size)
     for run, point in zip(stored, expected):
         if (run.point.label != point.label or not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
                 or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
@@ -223,7 +231,7 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     fresh_name = fresh_corner(mission, part.pair)
     fresh, fresh_power, fresh_leakage = tables(fresh_name)
     model = train(part, training, fresh, fresh_power, fresh_leakage, degree, span(settings, part.reference)[1],
-                  settings.components, settings.ratio_degree)
+                  settings.components, settings.ratio_degree, coordinate_degree)
 
     # At t = 0 method B is method A's unaged corner, entry for entry
     duty = (mission.duty,) * len(part.cell.inputs)

@@ -20,6 +20,7 @@ class FitError(Exception):
 class Settings:
     path: Path
     degree: int
+    coordinate_degree: dict
     components: int
     ratio_degree: int
     samples: int
@@ -96,21 +97,30 @@ def load(path, mission):
     except config.ConfigError as error:
         raise FitError(str(error)) from None
     training, held, study, ci = data["training"], data["held_out"], data["study"], data["ci"]
-    _known(training, ("degree", "components", "ratio_degree", "samples", "seed", "span", "span_times",
-                      "probability", "design_levels", "margin_pct", "margin_probability"), f"{path}: [training]")
+    _known(training, ("degree", "coordinate_degree", "components", "ratio_degree", "samples", "seed", "span",
+                      "span_times", "probability", "design_levels", "margin_pct", "margin_probability"),
+           f"{path}: [training]")
     _known(held, ("times", "one", "two"), f"{path}: [held_out]")
     _known(study, ("check_levels",), f"{path}: [study]")
     _known(ci, ("cells",), f"{path}: [ci]")
 
     degree = _number(training, "degree", f"{path}: [training]", int)
+    orders = training.get("coordinate_degree")
+    if not isinstance(orders, dict) or set(orders) != {"one", "two"}:
+        raise FitError(f"{path}: [training] coordinate_degree must give one and two, for cells of one and two "
+                       "inputs")
+    coordinate_degree = {1: _number(orders, "one", f"{path}: [training] coordinate_degree", int),
+                         2: _number(orders, "two", f"{path}: [training] coordinate_degree", int)}
+    if min(coordinate_degree.values()) < 1:
+        raise FitError(f"{path}: [training] coordinate_degree must be at least 1")
     components = _number(training, "components", f"{path}: [training]", int)
     ratio_degree = _number(training, "ratio_degree", f"{path}: [training]", int)
     samples = _number(training, "samples", f"{path}: [training]", int)
     seed = _number(training, "seed", f"{path}: [training]", int)
-    if degree < 1 or samples < 1 or ratio_degree < 1:
-        raise FitError(f"{path}: degree, ratio_degree and samples must be at least 1")
-    if components < 0:
-        raise FitError(f"{path}: components may not be negative")
+    if degree < 1 or ratio_degree < 1:
+        raise FitError(f"{path}: degree and ratio_degree must be at least 1")
+    if components < 0 or samples < 0:
+        raise FitError(f"{path}: components and samples may not be negative")
     span = training.get("span")
     if (not isinstance(span, list) or len(span) != 2 or not all(isinstance(v, (int, float)) for v in span)
             or not 0 < span[0] < span[1]):
@@ -156,10 +166,10 @@ def load(path, mission):
         if cell not in mission.cells or pair not in pairs or not isinstance(reason, str) or not reason.strip():
             raise FitError(f"{path}: left_out item {item!r} must be CELL/PAIR with a reason")
         left_out[item] = reason
-    return Settings(path, degree, components, ratio_degree, samples, seed, (float(span[0]), float(span[1])),
-                    span_times, (float(probability[0]), float(probability[1])), design_levels, check_levels,
-                    margin_pct, margin_probability,
-                    held_out_times, held_out, tuple(cells), left_out)
+    return Settings(path, degree, coordinate_degree, components, ratio_degree, samples, seed,
+                    (float(span[0]), float(span[1])), span_times, (float(probability[0]), float(probability[1])),
+                    design_levels, check_levels, margin_pct, margin_probability, held_out_times, held_out,
+                    tuple(cells), left_out)
 
 
 def bounds(path):

@@ -14,19 +14,21 @@ from .. import bti, readback
 from .settings import FitError, TABLES, _number
 from .draw import Reference, span
 from .ratios import Ratios
-from .training import Model
+from .training import Model, terms as basis_terms
 
 
 STORED_KEYS = ("cell", "pair", "inputs", "configuration", "reference", "span_v", "probability", "fresh_library",
-               "fresh_sha256", "shares", "degree", "scale_v", "ratios", "entries", "coefficients_ns", "power_uw",
-               "power_samples", "states", "leakage_log")
+               "fresh_sha256", "shares", "degree", "coordinate_degree", "scale_v", "ratios", "entries",
+               "coefficients_ns", "power_uw", "power_samples", "states", "leakage_log")
 RATIO_KEYS  = ("devices", "degree", "coefficients", "mean", "axes", "covered")
 SHARE_KINDS = ("delay", "slew", "power")
 
 
 def configuration(settings):
     """What a stored fit was made with, wherever the file lies; a fit made otherwise is stale."""
-    return {"degree": settings.degree, "components": settings.components,
+    return {"degree": settings.degree, "coordinate_degree": {"one": settings.coordinate_degree[1],
+                                                             "two": settings.coordinate_degree[2]},
+            "components": settings.components,
             "ratio_degree": settings.ratio_degree, "samples": settings.samples, "seed": settings.seed,
             "span": list(settings.span), "span_times_s": list(settings.span_times),
             "probability": list(settings.probability), "design_levels": list(settings.design_levels)}
@@ -70,7 +72,8 @@ class Stored:
                           "ageing_c": self.reference.ageing_c},
             "span_v": list(self.span), "probability": list(self.probability),
             "fresh_library": self.fresh_library, "fresh_sha256": self.fresh_sha256, "shares": self.shares,
-            "degree": model.degree, "scale_v": model.scale, "ratios": model.ratios.to_dict(),
+            "degree": model.degree, "coordinate_degree": model.coordinate_degree, "scale_v": model.scale,
+            "ratios": model.ratios.to_dict(),
             "entries": ["/".join(map(str, key)) for key in model.keys],
             "coefficients_ns": model.coefficients.tolist(), "power_uw": model.power.tolist(),
             "power_samples": model.power_samples, "states": model.states,
@@ -179,16 +182,17 @@ def read_stored(path, cell, pair):
 
     # Coefficients of the tables and the power
     degree = _number(data, "degree", str(path), int)
+    coordinate_degree = _number(data, "coordinate_degree", str(path), int)
     scale = _number(data, "scale_v", str(path))
-    if degree < 1 or scale <= 0:
-        raise FitError(f"{path}: degree must be at least 1 and scale_v positive")
+    if degree < 1 or coordinate_degree < 1 or scale <= 0:
+        raise FitError(f"{path}: degree and coordinate_degree must be at least 1 and scale_v positive")
     keys = []
     for text in data["entries"] if isinstance(data["entries"], list) else [None]:
         pin, _, table = str(text).partition("/")
         if pin not in inputs or table not in TABLES or (pin, table) in keys:
             raise FitError(f"{path}: entry {text!r} is not one table of an input")
         keys.append((pin, table))
-    terms = degree * (1 + len(axes))
+    terms = basis_terms(degree, len(axes), coordinate_degree)
     table_coefficients = _array(data["coefficients_ns"], f"{path}: coefficients_ns", 2)
     power = _array(data["power_uw"], f"{path}: power_uw", 1)
     if table_coefficients.shape[1] != terms or power.shape != (terms,) or len(table_coefficients) % len(keys):
@@ -203,7 +207,8 @@ def read_stored(path, cell, pair):
         raise FitError(f"{path}: leakage_log does not fit {len(states)} states of {terms} terms")
 
     model = Model(cell, pair, degree, scale, keys, table_coefficients, power,
-                  Ratios(devices, ratio_degree, coefficients, mean, axes, covered), power_samples, states, leakage)
+                  Ratios(devices, ratio_degree, coefficients, mean, axes, covered), power_samples, states, leakage,
+                  coordinate_degree)
     return Stored(model, tuple(inputs), Reference(stress_entry, numbers["ageing_c"]),
                   _range(data["span_v"], f"{path}: span_v"),
                   _range(data["probability"], f"{path}: probability", 0.0, 1.0), data["configuration"],

@@ -2,6 +2,7 @@
 # training.py  Method B least-squares fit and its evaluation
 # ----------------------------------------------------------------------
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -26,16 +27,34 @@ class Model:
     power_samples: int
     states: list
     leakage: numpy.ndarray
+    coordinate_degree: int = 1
 
 
-def features(dvref, coordinates, degree, scale):
-    """x ** k and x ** k times each ratio coordinate, for k from 1 to degree, with x = dvref / scale."""
-    x = numpy.asarray(dvref, dtype=float).reshape(-1, 1) / scale
-    factors = numpy.hstack([numpy.ones_like(x), numpy.asarray(coordinates, dtype=float).reshape(len(x), -1)])
-    return numpy.hstack([x ** power * factors for power in range(1, degree + 1)])
+def features(dvref, coordinates, degree, scale, coordinate_degree=1):
+    """x ** k times every product of the ratio coordinates of order up to the lesser of k and coordinate_degree,
+    for k from 1 to degree, with x = dvref / scale.
+
+    Each device's shift is x times its ratio, so a term of order j in the
+    coordinates is of order j in the shifts and needs x ** j at least.
+    """
+    x = numpy.asarray(dvref, dtype=float).reshape(-1) / scale
+    coordinates = numpy.asarray(coordinates, dtype=float).reshape(len(x), -1)
+    columns = []
+    for power in range(1, degree + 1):
+        for order in range(min(power, coordinate_degree) + 1):
+            for chosen in itertools.combinations_with_replacement(range(coordinates.shape[1]), order):
+                columns.append(x ** power * numpy.prod(coordinates[:, list(chosen)], axis=1))
+    return numpy.column_stack(columns)
 
 
-def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, components, ratio_degree):
+def terms(degree, components, coordinate_degree):
+    """Count of the basis terms of features."""
+    return sum(math.comb(components + order - 1, order) for power in range(1, degree + 1)
+               for order in range(min(power, coordinate_degree) + 1))
+
+
+def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, components, ratio_degree,
+          coordinate_degree=1):
     """Least squares of every entry's aged-minus-fresh difference, the power's and the leakage's, with no intercept.
 
     Leakage falls by orders of magnitude as the pMOS threshold rises, so
@@ -47,7 +66,7 @@ def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, componen
         raise FitError(f"{part.name}: no training samples")
     ratios = fit_ratios(part, runs, ratio_degree, components)
     matrix = features([run.point.dvref for run in runs],
-                      ratios.coordinates([run.point.probabilities for run in runs]), degree, scale)
+                      ratios.coordinates([run.point.probabilities for run in runs]), degree, scale, coordinate_degree)
     if len(runs) < matrix.shape[1]:
         raise FitError(f"{part.name}: {len(runs)} samples cannot fit {matrix.shape[1]} terms of degree {degree}")
     targets = numpy.array([numpy.concatenate([(run.tables[key] - fresh[key]).ravel() for key in keys])
@@ -72,19 +91,22 @@ def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, componen
     logs = numpy.array([[math.log(run.leakage[state] / fresh_leakage[state]) for state in states] for run in runs])
     leakage = LinearRegression(fit_intercept=False).fit(matrix, logs)
     return Model(part.cell.name, part.pair.name, degree, scale, keys, numpy.atleast_2d(timing.coef_),
-                 numpy.ravel(power.coef_), ratios, len(measured), states, numpy.atleast_2d(leakage.coef_))
+                 numpy.ravel(power.coef_), ratios, len(measured), states, numpy.atleast_2d(leakage.coef_),
+                 coordinate_degree)
 
 
 def evaluate_leakage(model, fresh_leakage, dvref, probabilities):
     """Method B's leakage of every state at one point: the fresh leakage times the fitted ratio."""
-    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale)[0]
+    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale,
+                   model.coordinate_degree)[0]
     return {state: fresh_leakage[state] * math.exp(float(model.leakage[index] @ row))
             for index, state in enumerate(model.states)}
 
 
 def evaluate(model, fresh, fresh_power, dvref, probabilities):
     """Method B's tables and power at one point: the fresh values plus the fitted differences."""
-    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale)[0]
+    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale,
+                   model.coordinate_degree)[0]
     differences = model.coefficients @ row
     tables = {}
     offset = 0

@@ -74,9 +74,8 @@ def sample_run(mission, settings, library, name, pair, folder):
     part = fit.prepare(mission, library, name, pair, thresholds, folder)
     scoring = fit.scoring_points(settings, mission, part.cell, part.pair, part.reference)
 
-    # The first sample past the fixed design, the one timed before the design was added
-    design = len(fit.box_boundary(settings, len(part.cell.inputs))) * len(settings.design_levels)
-    point = fit.training_points(settings, part.cell, part.reference, scoring, design + 1)[design]
+    # The first Halton draw past the fixed design, the sample timed before the design was added
+    point = fit.training_points(settings, part.cell, part.reference, scoring, 1)[-1]
     fit.simulate(part, point, thresholds, folder)
 
 

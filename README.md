@@ -54,7 +54,7 @@ The make variables and options below change what is built and where.
 | `CONFIG`                | `config/mission.toml` | mission configuration: pairs, times, grid and cells          |
 | `BUILD`                 | `build`               | build folder                                                 |
 | `KIT_CONFIG`            | `config/kit.toml`     | kit cells, kit corners, their grid and the parts left out    |
-| `FIT_STUDY_SAMPLES`     | `48`                  | training draws that `make fit-study` simulates per cell and pair |
+| `FIT_STUDY_SAMPLES`     | `32`                  | Halton draws past the fixed design that `make fit-study` simulates per cell and pair |
 | `CORNER`                |                       | corner of `make corner`, such as `lo_10y`                    |
 | `FIGURES`               | `yes`                 | `no` leaves the study figures out of `make corner`           |
 | `CELLS`                 | every cell            | cells of `make corner`, which then writes a partial library  |

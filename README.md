@@ -100,9 +100,9 @@ the cell, the pair and the quantity that lies outside, and the range that the tr
 | Signal probability          | 0.05 to 0.95 on each input                                                        |
 | Stress-ratio coordinates    | each within its least and greatest value over the cell's training draws           |
 
-The training draws hold every corner and edge midpoint of the probability box at both ends of the dVref
-span, so every corner of the box is accepted; a workload inside the box whose stress ratios no draw
-reaches is refused.
+The training draws hold every corner, every edge midpoint and the centre of the probability box at three
+places in the dVref span, so every corner of the box and the reference workload of 0.5 are accepted. A
+workload inside the box whose stress-ratio coordinates no draw reaches is refused.
 
 Method C and the derate SDC have two targets. `make derate` needs the libraries and `make map`. It scores
 method C against method A on every table entry of every aged corner, writes the per-cell derate SDC and

@@ -815,3 +815,59 @@ findings. Rows 70 to 72 are faults found while making the characterisation runs 
      - Such an edge keeps its whole window: a stop passes only when the last of two equal steps of its
        energy and charge is below 3e-4 of the value and at most half the step before.
      - ``test_tail_step_just_either_side_of_the_decay`` and ``test_tail_steps_at_the_noise_floor_need_no_decay``.
+
+
+13. Method B across its accepted workload
+=========================================
+
+A user's request inside the accepted probabilities, with both inputs of a two-input cell near the same end,
+showed that method B's training did not cover what ``sidrift fit liberty`` accepted. Rows 73 to 76 give that
+finding and the faults found while mending it. The figures are from "Sidrift method B", sections 3 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 73
+     - The 24 Halton draws never reached the corners of the probability box, and the quadratic of a stress
+       ratio went below zero there and was clamped to zero. The fit of commit 3495feb, scored in a scratch
+       script on direct runs at the box's corners at 1 y and 10 y, missed sd_nor2/lo by 4.76, 5.66 and 4.43
+       times the bound on delay, slew and power at (0.95, 0.95) and 10 y, sd_nor2/hi by 2.40, 2.81 and
+       1.21, the slew of sd_inv/lo and sd_nand2/lo by 1.22, and the power of sd_lhstd/lo by 1.33.
+     - high
+     - The training starts with the box's three-level grid at three places in the dVref span. Each ratio's
+       sixth power is a Bernstein polynomial with no negative coefficient, so it cannot fall below zero
+       in the box, and a negative one is refused, never clamped. The held-out samples of the gate hold the
+       box's corners at 1 y and 10 y for every part.
+     - The unseen-point gate of ``sidrift fit score`` in ``make test`` and ``make study``,
+       ``test_a_ratio_that_a_quadratic_takes_below_zero_stays_at_or_above_it`` and
+       ``test_fit_liberty_entry_against_the_fit_and_method_a``.
+   * - 74
+     - ``sidrift fit liberty`` checked each probability on its own, so it accepted a workload whose
+       stress-ratio coordinates no training draw reached.
+     - high
+     - The fit stores the least and greatest value of each coordinate over its training draws, and a
+       workload outside them is refused with the part, the coordinate and the range.
+     - ``test_a_workload_outside_the_covered_coordinates_is_refused`` and
+       ``test_the_box_corners_lie_inside_the_covered_range``.
+   * - 75
+     - A matrix product rounded one workload's coordinates differently from the same workload in a block
+       of training points, so a box corner that the training holds was refused by one unit in the last
+       place.
+     - low
+     - The coordinates are summed in a fixed order whatever the number of workloads.
+     - ``test_the_covered_range_is_that_of_the_training_coordinates``.
+   * - 76
+     - A design of the box's corners and edge midpoints at the two ends of the span left the reference
+       workload of sd_buf and the shifters outside the covered range, because their second coordinate peaks
+       inside the box, and a fit linear in the coordinates still missed sd_nor2 at (0.95, 0.95) by up to
+       3.46 times the bound.
+     - high
+     - The design holds the box's centre and a third place in the span, 0.68, and the cells of two inputs
+       fit products of the coordinates up to order 2.
+     - The degree, order and count study of "Sidrift method B", section 3, and the unseen-point gate.

@@ -37,19 +37,36 @@ costs no simulation.
 The workload enters the fit through the stress ratios of the aged devices. A device's stress ratio is its
 shift over dVref, which the sample's own stress run gives for every pMOS. The model's shift goes as the
 sixth root of alpha t, so each ratio raised to the sixth is nearly affine in alpha, and alpha is nearly
-multilinear in the input probabilities. The sixth power of each ratio is therefore fitted by least squares
-as a quadratic in the probabilities (``ratio_degree``), and the fitted ratio is its sixth root. The
-quadratic term is needed for sd_nor2, where the series pMOS B is stressed at a lower |Vgs| when A is high.
+multilinear in the input probabilities. The sixth power of each ratio is therefore fitted as a polynomial
+of degree 2 in each probability (``ratio_degree``), and the fitted ratio is its sixth root. The quadratic
+term is needed for sd_nor2, where the series pMOS B is stressed at a lower |Vgs| when A is high.
+
+A stress ratio is never negative, because a shift only grows with stress time. The polynomial is
+therefore written in the Bernstein basis of its degree in each probability on 0 to 1, and fitted by least
+squares with every coefficient held at zero or above (``scipy.optimize.nnls``). Each basis term is at least
+zero on the unit box and the terms sum to one, so the fitted sixth power lies between the least and the
+greatest coefficient at every workload, with no clamp. A stored fit with a negative coefficient is refused
+as garbled, and a sixth power below zero at a requested point is refused, not set to zero. A plain least
+squares quadratic has no such floor. With the earlier draw, which never reached the corners of the
+probability box, it went negative near a corner where a pMOS is almost never stressed, and the clamp to zero
+then predicted no ageing for a device that the direct run aged.
 
 The ratios of a cell lie close to a surface of the inputs' dimension, with one family of devices stressed
 when an input is low and another when it is high. Their two leading principal axes over the training draw
 (``components``) give the coordinates z1 and z2. Each entry then has its own least-squares fit on the basis
 
-    x ** k and x ** k z_j, for k = 1 to 3 and j = 1, 2, with x = dVref / dVref_max,
+    x ** k times every product of z1 and z2 of order up to the lesser of k and q, for k = 1 to 3,
+    with x = dVref / dVref_max,
 
-which is 9 terms, or 6 for sd_inv with its single pMOS. Every term carries a factor x and there is no
-intercept, so the fit returns the fresh tables and power exactly at t = 0. The model holds the ratio
-polynomials and the axes, so a new workload needs no simulation.
+where q is the order in the coordinates (``coordinate_degree``), 1 for a cell of one input and 2 for a cell
+of two. A device's shift is x times its ratio, so a product of order j in the coordinates is of order j in
+the shifts and comes with x ** j at least. At q = 1 the basis is x ** k and x ** k z_j, 9 terms, or 6 for
+sd_inv with its single pMOS. At q = 2 it adds x ** k z_i z_j for k = 2 and 3, 15 terms. The series pull-up
+of sd_nor2 needs the products: its delay over the whole probability box goes with the two shifts together,
+and the fit linear in the coordinates missed at the box's corner (0.95, 0.95) by up to 1.74 times the bound
+(section 3). Every term carries a factor x and there is no intercept, so the fit returns the fresh tables
+and power exactly at t = 0. The model holds the ratio polynomials and the axes, so a new workload needs no
+simulation.
 
 The earlier basis was a polynomial of degree 4 in (x, p1, p2). Near the ends of the probability span one
 cross-coupled pMOS of a shifter is stressed almost all the time and the other almost never, and the sixth
@@ -57,15 +74,30 @@ root makes the shift steepest where alpha is small. A polynomial in p does not f
 sd_lhstd and sd_ndls at lo and of sd_nor2 at lo missed at 0.1 and 0.9. The ratios carry that shape, so a
 fit that is linear in them does.
 
-The training draws are a shifted Halton sequence, with the shift taken from the configured seed. dVref
-spans 0.5 times its value at 1 h to 1.1 times its value at 15 y, and each probability spans 0.05 to 0.95. A
-draw is dropped when it lies within 5 % in dVref and 0.05 in every probability of a scoring point. Every
-prefix of the stream is itself the draw of a smaller count, so the study of section 3 fits the configured
-draw and its prefixes.
+dVref spans 0.5 times its value at 1 h to 1.1 times its value at 15 y, and each probability spans 0.05 to
+0.95. The training draw starts with a fixed design: the probability box's three-level grid (every corner,
+every edge midpoint and the centre, at 0.05, 0.5 and 0.95) at three places in the dVref span, its two ends
+and 0.68 of the way up (``design_levels``). That is 9 points for a cell of one input and 27 for one of two.
+The middle place lies between the margins of the 2 y and 5 y scoring points, so no design point is near a
+scoring point. After the design come 8 draws of a shifted Halton sequence (``samples``), with the shift taken
+from the configured seed, and a Halton draw is dropped when it lies within 5 % in dVref and 0.05 in every
+probability of a scoring point. A design point that lies so near a scoring point is an error of the
+configuration, because dropping it would leave a corner of the box untrained. Every prefix of the Halton
+stream is itself the draw of a smaller count, so the study of section 3 fits the configured draw and its
+prefixes.
+
+The fit accepts only what its training covers. Each stress-ratio coordinate of a requested workload must lie
+between its least and greatest value over the training draws, which are stored with the fit, and dVref and
+every probability must lie inside their spans. Because the design holds every corner of the box, every
+corner's coordinates lie inside that range. A workload inside the box whose coordinates no draw reaches is
+refused with the part, the coordinate and the range, as section 8 gives. The coordinates are summed in a
+fixed order whatever the number of workloads evaluated together, so a training point's own workload is
+accepted bit for bit.
 
 A draw can age a cell so far that its output has not returned within the study's 4 ns window. Such a draw
 has no study power, and it still trains the tables. The power fit then uses the other draws, and the report
-gives their count. Of the 48 draws of section 3, only sd_nor2 at lo, draw 46, has no study power.
+gives their count. In the ``make study`` run of section 4 only sd_nor2 at lo has such draws, the design's
+points (0.05, 0.05) and (0.05, 0.5) at the top of the span, so its power is fitted on 33 of 35.
 
 2. Scoring
 ==========
@@ -87,130 +119,217 @@ within 0.015 uW for a logic cell and 0.14 uW for a shifter. The scoring points a
    * - Held-out samples at 1 y and 10 y
      - 0.1 and 0.9 for one input; (0.1, 0.9), (0.9, 0.1) and (0.2, 0.3) for two
      - A direct run of the whole grid at that point
+   * - Held-out samples at the box corners, 1 y and 10 y
+     - 0.05 and 0.95 for one input; (0.05, 0.05), (0.05, 0.95), (0.95, 0.05) and (0.95, 0.95) for two
+     - A direct run of the whole grid at that point
 
 ``sidrift fit score`` fails unless every part passes, or is left out in ``config/fit.toml`` and listed in
 ``signoff/pending``. It also fails when a left-out part passes.
 
-3. Degree and sample count
+3. Degree, order and count
 ==========================
 
-Degree and count were chosen on draws that no gate scores. ``make fit-study`` simulates 48 draws of every
-cell at both pairs. Each fit uses a prefix of at most 32 draws, and the last 16 draws are held back from
-every fit and compared like a scoring point. Section 1's draws cover the probability span to 0.05 and 0.95,
-so they are harder than the held-out samples at 0.1 and 0.9.
+Degree, order and count were chosen on points that no gate scores. ``make fit-study`` simulates the fixed
+design, 32 Halton draws and the box's grid at 0.4 and 0.9 of the dVref span (``check_levels``) of every cell
+at both pairs. Each fit uses the design and a prefix of at most 16 draws. The last 16 draws and the whole
+grid at the study's two places are held back from every fit and compared like a scoring point. The place at
+0.9 lies above the design's middle place, where the ageing is largest, and both keep clear of every scoring
+point's margin.
 
-The table below gives the worst share of the bound over the held-back draws and over all 14 parts, with
-power now judged for the shifters too. It is taken from ``build/fit/study.csv`` of ``sidrift fit samples
---samples 48`` and ``sidrift fit study --degrees 2 3 4 --counts 16 20 24 28 32`` with the sources of commit
-4d5c4d3, in the main worktree. The degree is the highest power of x.
+The table below gives the worst share of the bound over the held-back points of every part of each class,
+ten parts of one input and four of two. It is taken from ``build/fit/study.csv`` of ``sidrift fit study
+--degrees 2 3 4 --coordinate-degrees 1 2 --counts 0 4 8 12 16`` with the sources of commit 76ecf1a. Its
+samples were gathered in a build folder of the main worktree: the runs at points that the first study below
+had simulated already were taken over with their new labels, and the 226 points that it lacked were
+simulated. Draws count the Halton draws past the design.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 14 14 14 38
+   :widths: 12 8 8 8 10 10 10 34
 
-   * - Degree
-     - Samples
+   * - Inputs
+     - Degree
+     - Order
+     - Draws
      - Delay
      - Slew
      - Power
      - Parts that miss
-   * - 2
-     - 16
-     - 1.40
-     - 3.93
-     - 7.40
-     - 10 of 14
-   * - 2
-     - 20
-     - 1.25
-     - 3.92
-     - 7.08
-     - 10 of 14
-   * - 2
-     - 24
-     - 0.75
-     - 1.24
-     - 2.61
-     - 4 of 14
-   * - 2
-     - 32
+   * - one
+     - 2
+     - 1
+     - 8
      - 0.80
-     - 1.28
-     - 2.95
-     - 7 of 14
-   * - 3
-     - 16
-     - 1.30
-     - 2.80
-     - 3.43
-     - 11 of 14
-   * - 3
-     - 20
-     - 0.79
-     - 2.39
-     - 1.65
-     - 8 of 14
-   * - 3
-     - 24
-     - 0.46
-     - 0.74
-     - 0.55
-     - none
-   * - 3
-     - 28
-     - 0.48
-     - 0.67
-     - 0.50
-     - none
-   * - 3
-     - 32
-     - 0.50
-     - 0.70
-     - 0.45
-     - none
-   * - 4
-     - 16
-     - 2.50
-     - 10.98
-     - 5.00
-     - 12 of 14
-   * - 4
-     - 20
-     - 0.84
-     - 5.69
-     - 2.40
-     - 10 of 14
-   * - 4
-     - 24
-     - 0.31
+     - 1.01
+     - 1.77
+     - sd_ndls/lo
+   * - one
+     - 3
+     - 1
+     - 0
+     - 0.34
      - 0.51
-     - 0.84
+     - 0.52
      - none
-   * - 4
-     - 32
+   * - one
+     - 3
+     - 1
+     - 4
+     - 0.30
+     - 0.45
+     - 0.51
+     - none
+   * - one
+     - 3
+     - 1
+     - 8
+     - 0.25
+     - 0.38
+     - 0.38
+     - none
+   * - one
+     - 3
+     - 1
+     - 16
+     - 0.28
+     - 0.43
+     - 0.40
+     - none
+   * - one
+     - 3
+     - 2
+     - 8
+     - 0.17
+     - 1.42
+     - 1.67
+     - 5 of 10
+   * - one
+     - 4
+     - 1
+     - 8
+     - 0.73
+     - 0.73
+     - 1.79
+     - sd_lhstd/lo
+   * - two
+     - 2
+     - 2
+     - 8
+     - 0.90
+     - 1.42
+     - 1.32
+     - sd_nand2/lo, sd_nor2/lo
+   * - two
+     - 3
+     - 1
+     - 8
+     - 1.60
+     - 1.27
+     - 0.94
+     - sd_nor2/lo, sd_nor2/hi
+   * - two
+     - 3
+     - 2
+     - 0
+     - 0.39
+     - 0.53
+     - 1.02
+     - sd_nor2/lo
+   * - two
+     - 3
+     - 2
+     - 4
+     - 0.39
      - 0.46
-     - 0.49
-     - 0.81
+     - 0.86
      - none
+   * - two
+     - 3
+     - 2
+     - 8
+     - 0.34
+     - 0.44
+     - 0.71
+     - none
+   * - two
+     - 3
+     - 2
+     - 16
+     - 0.37
+     - 0.40
+     - 0.69
+     - none
+   * - two
+     - 4
+     - 2
+     - 8
+     - 4.11
+     - 2.11
+     - 3.17
+     - all four
 
-Degree 3 with 24 samples is the smallest count at which every part stays within the bound on the held-back
-draws, and it keeps the most margin on power, so ``config/fit.toml`` holds it. Below 24 draws the training
-covers the top of the dVref span only at middle and high probabilities, and the held-back draw at the top
-with a probability of 0.09 lies outside it. The same 24 draws were used before, so CI simulates as many
-samples as it did.
+Degree 3 with order 1 for one input and order 2 for two, and 8 draws, is the least count at which every part
+of both classes stays within the bound with a margin on power, so ``config/fit.toml`` holds it. At 4 draws
+the power of sd_nor2/lo is 0.86 of its bound, and more draws gain little. Order 2 overfits the cells of one
+input, whose two coordinates follow one curve, and order 1 cannot follow sd_nor2's two shifts together.
+
+The first design held the box's corners and edge midpoints at the two ends of the span only, and the fit was
+linear in the coordinates. Its study, with the sources of commit c6f4b86 and ``--counts`` counting the 4 or
+16 design points, stopped at sd_buf with
+
+    sd_buf/lo scoring point lo_1h: workload A 0.5 puts stress-ratio coordinate z2 at 0.0516258, outside the
+    range -0.0790995 to 0.0515848 that the training draws cover; method B does not extrapolate
+
+because the second coordinate of a cell of one input peaks inside the box, near 0.5. The centre therefore
+joined the design. Before it stopped, the two-input parts missed at every count: at degree 3 and 32 samples
+sd_nor2 reached 2.01, 1.78 and 0.39 of the bound on delay, slew and power at lo and 3.46, 1.18 and 1.96 at
+hi, always at the box's corner (0.95, 0.95), and sd_nand2/lo reached 1.01 on slew. The levers below were
+then tried on the same stored samples in a scratch script, each as a change of that fit at 32 samples,
+with the held-back draws and the study's grid at 0.3 and 0.7 of the span; the last row moved the grid at
+0.7 into the training and held back the grid at 0.3 and the last 8 draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Change
+     - sd_nor2/lo delay, slew, power
+     - sd_nor2/hi delay, slew, power
+   * - None
+     - 2.01, 1.78, 0.39
+     - 3.46, 1.18, 1.96
+   * - Ratio fit weighted to the error of the ratio, not of its sixth power
+     - 2.49, 1.56, 0.70
+     - 6.08, 1.10, 3.28
+   * - Ratios interpolated linearly between the training points
+     - 2.40, 3.12, 1.81
+     - 1.85, 2.09, 1.15
+   * - Products of the coordinates, order 2
+     - 1.13, 1.43, 2.50
+     - 2.20, 0.69, 1.25
+   * - A third place in the span, 0.7, in the training
+     - 0.56, 0.37, 0.46
+     - 0.87, 0.25, 0.47
+
+The stress ratio of sd_nor2's lower pMOS falls from 0.59 at (0.05, 0.95) to 0.097 at (0.95, 0.95) at hi,
+because with A high its source floats and it is stressed at a far lower |Vgs|, so its sixth power spans
+six decades over the box. No low polynomial follows that, but the timing fit needs only coordinates that
+order the workloads, and it follows the shifts once the box's corners are trained at three places in the
+span. The design and order above combine the last two rows.
 
 4. Results
 ==========
 
-The table below gives each part's worst error over all its scoring points, in shares of the bound. It comes
-from ``sidrift fit score`` with the sources of commit 4d5c4d3, on the 24 draws of section 3 and the
-libraries of ``make sweep libs`` in the same worktree. The power change is the largest change of the study
-power from t = 0 over the scoring points, beside the class bound, so a reader sees where the power gate
-tests something. The figures of the earlier basis, from commit 4322027, stand beside them.
+The table below gives each part's worst error over all its scoring points, in shares of the bound, with the
+design, order and count of section 3. It comes from ``make study`` in a clean clone of commit 2605dc2 with an
+empty HOME (``SIDRIFT_WORKERS=4``, ``taskset -c 4-7``), whose method B step simulated 446 whole-grid runs. The
+power change is the largest change of the study power from t = 0 over the scoring points, beside the class
+bound, so a reader sees where the power gate tests something. The shares equal those of the study build of
+section 3 scored with the same configuration to the printed digit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 11 11 14 14 12 24
+   :widths: 16 12 12 20 20 20
 
    * - Part
      - Delay
@@ -218,190 +337,263 @@ tests something. The figures of the earlier basis, from commit 4322027, stand be
      - Power error (uW)
      - Power change (uW)
      - Bound (uW)
-     - Earlier delay, slew, power
    * - sd_inv/lo
-     - 0.36
-     - 0.56
-     - +0.0004
+     - 0.23
+     - 0.34
+     - -0.0003
      - +0.0025
      - 0.015
-     - 0.19, 0.22, 0.01
    * - sd_inv/hi
-     - 0.21
-     - 0.29
-     - +0.0002
-     - +0.0109
+     - 0.12
+     - 0.18
+     - +0.0003
+     - +0.0110
      - 0.015
-     - 0.21, 0.20, 0.01
    * - sd_nand2/lo
-     - 0.32
-     - 0.47
-     - +0.0002
+     - 0.07
+     - 0.30
+     - -0.0001
      - +0.0030
      - 0.015
-     - 0.39, 0.48, 0.01
    * - sd_nand2/hi
-     - 0.18
-     - 0.27
-     - +0.0002
-     - +0.0108
+     - 0.07
+     - 0.16
+     - -0.0002
+     - +0.0109
      - 0.015
-     - 0.42, 0.54, 0.03
    * - sd_nor2/lo
-     - 0.25
+     - 0.17
      - 0.35
-     - -0.0081
-     - -0.1828
+     - -0.0095
+     - -0.2176
      - 0.015
-     - 0.50, 0.71, 1.27 (left out)
    * - sd_nor2/hi
-     - 0.52
-     - 0.33
-     - +0.0068
-     - -0.1673
+     - 0.24
+     - 0.25
+     - +0.0028
+     - -0.1829
      - 0.015
-     - 0.47, 0.48, 0.45
    * - sd_buf/lo
-     - 0.11
-     - 0.40
-     - +0.0001
-     - -0.0443
-     - 0.015
-     - 0.13, 0.31, 0.03
-   * - sd_buf/hi
-     - 0.06
-     - 0.16
-     - +0.0003
-     - -0.0588
-     - 0.015
-     - 0.14, 0.14, 0.03
-   * - sd_lhstd/lo
      - 0.12
+     - 0.39
+     - -0.0001
+     - -0.0459
+     - 0.015
+   * - sd_buf/hi
+     - 0.07
+     - 0.18
+     - -0.0003
+     - -0.0611
+     - 0.015
+   * - sd_lhstd/lo
+     - 0.07
      - 0.16
-     - -0.0432
+     - +0.0746
      - -2.1415
      - 0.14
-     - 0.09, 0.20, 1.03 (left out)
    * - sd_lhstd/hi
-     - 0.05
-     - 0.17
-     - -0.0228
+     - 0.04
+     - 0.24
+     - -0.0204
      - -2.0149
      - 0.14
-     - 0.11, 0.22, 0.43
    * - sd_ndls/lo
-     - 0.12
-     - 0.14
-     - -0.0355
+     - 0.09
+     - 0.24
+     - -0.0278
      - -7.1233
      - 0.14
-     - 0.13, 0.16, 1.12 (left out)
    * - sd_ndls/hi
-     - 0.07
-     - 0.08
-     - -0.0262
+     - 0.03
+     - 0.11
+     - +0.0098
      - -5.1640
      - 0.14
-     - 0.11, 0.11, 0.82
    * - sd_dsls/lo
-     - 0.23
-     - 0.16
-     - -0.0014
+     - 0.11
+     - 0.13
+     - +0.0017
      - -0.2155
      - 0.14
-     - 0.97, 0.17, 0.01
    * - sd_dsls/hi
-     - 0.10
+     - 0.26
      - 0.20
-     - -0.0047
+     - -0.0037
      - -0.6582
      - 0.14
-     - 1.94 (left out), 0.20, 0.04
 
-Every part passes, and none is left out. Every worst entry lies at a held-out sample except sd_nor2/lo's
-power, whose worst error of -0.0081 uW (0.54 of the bound) is at lo_10y. On the aged mission corners the
-worst delay share is 0.15 and the worst slew share 0.29, both sd_nor2/lo at lo_10y.
+Every part passes, and none is left out. The worst share is sd_nor2/lo's power, 0.63 of its bound at 10 y
+and (0.2, 0.3).
+
+The table below sets the worst share of the bound on the held-out samples, delay, slew and power, beside
+those of the fit of commit 3495feb, before the box design, split into the samples at 0.1 to 0.9 that the
+gate held then and the new ones at the box's corners. The old fit's figures at 0.1 to 0.9 are those of its own
+``sidrift fit score`` in a worktree of that commit, after ``make sweep libs fit``. Its figures at the box's
+corners come from a scratch script that evaluated its stored fits, with that commit's code, at the direct
+runs of the box's corners that section 3's first study simulated, and they were never part of a gate. The
+new fit's figures come from the ``make study`` run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Part
+     - Old fit, 0.1 to 0.9
+     - Old fit, box corners
+     - New fit, 0.1 to 0.9
+     - New fit, box corners
+   * - sd_inv/lo
+     - 0.36, 0.56, 0.03
+     - 0.83, 1.22, 0.05
+     - 0.11, 0.21, 0.01
+     - 0.23, 0.34, 0.02
+   * - sd_inv/hi
+     - 0.21, 0.29, 0.02
+     - 0.43, 0.61, 0.04
+     - 0.06, 0.15, 0.02
+     - 0.12, 0.18, 0.02
+   * - sd_nand2/lo
+     - 0.32, 0.47, 0.01
+     - 0.85, 1.22, 0.02
+     - 0.07, 0.29, 0.00
+     - 0.07, 0.30, 0.01
+   * - sd_nand2/hi
+     - 0.18, 0.27, 0.02
+     - 0.47, 0.69, 0.02
+     - 0.07, 0.15, 0.01
+     - 0.07, 0.16, 0.01
+   * - sd_nor2/lo
+     - 0.25, 0.35, 0.33
+     - 4.76, 5.66, 4.43
+     - 0.16, 0.31, 0.63
+     - 0.16, 0.35, 0.59
+   * - sd_nor2/hi
+     - 0.52, 0.32, 0.46
+     - 2.40, 2.81, 1.21
+     - 0.13, 0.19, 0.12
+     - 0.24, 0.25, 0.19
+   * - sd_buf/lo
+     - 0.10, 0.40, 0.00
+     - 0.34, 0.53, 0.00
+     - 0.12, 0.30, 0.01
+     - 0.08, 0.39, 0.01
+   * - sd_buf/hi
+     - 0.06, 0.16, 0.02
+     - 0.20, 0.27, 0.03
+     - 0.07, 0.14, 0.02
+     - 0.04, 0.18, 0.02
+   * - sd_lhstd/lo
+     - 0.11, 0.16, 0.31
+     - 0.30, 0.32, 1.33
+     - 0.07, 0.15, 0.53
+     - 0.06, 0.16, 0.17
+   * - sd_lhstd/hi
+     - 0.05, 0.17, 0.16
+     - 0.11, 0.29, 0.30
+     - 0.03, 0.15, 0.13
+     - 0.03, 0.24, 0.15
+   * - sd_ndls/lo
+     - 0.12, 0.14, 0.25
+     - 0.36, 0.30, 0.52
+     - 0.08, 0.24, 0.14
+     - 0.09, 0.24, 0.13
+   * - sd_ndls/hi
+     - 0.07, 0.08, 0.19
+     - 0.16, 0.19, 0.40
+     - 0.03, 0.10, 0.07
+     - 0.03, 0.11, 0.04
+   * - sd_dsls/lo
+     - 0.23, 0.16, 0.01
+     - 0.17, 0.21, 0.03
+     - 0.11, 0.12, 0.01
+     - 0.04, 0.13, 0.01
+   * - sd_dsls/hi
+     - 0.10, 0.20, 0.03
+     - 0.73, 0.23, 0.09
+     - 0.26, 0.17, 0.03
+     - 0.07, 0.20, 0.02
+
+The old fit reached the corners only by extrapolation, and missed sd_nor2 at (0.95, 0.95), where the
+quadratic of its lower pMOS's ratio went below zero and was clamped, and the slew of sd_inv/lo and
+sd_nand2/lo and the power of sd_lhstd/lo at 0.95. The new fit keeps every part within 0.63 of the bound at
+every held-out sample.
 
 The table below gives each part's worst entry over its held-out samples, as a share of its bound, from the
 same run. A negative error means that method B is below the direct run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 13 8 14 65
+   :widths: 13 8 16 63
 
    * - Part
      - Share
      - Point
      - Worst entry
    * - sd_inv/lo
-     - 0.56
-     - 10 y, 0.9
-     - A rise_transition at 0.123 ns and 1.17 fF, 58.09 against 59.76 ps (-1.66 ps, -2.78 %)
+     - 0.34
+     - 10 y, 0.95
+     - A rise_transition at 0.123 ns and 1.17 fF, 55.73 against 56.70 ps (-0.97 ps, -1.71 %)
    * - sd_inv/hi
-     - 0.29
-     - 10 y, 0.9
-     - A rise_transition at 0.123 ns and 2.72 fF, 60.51 against 61.38 ps (-0.88 ps, -1.43 %)
+     - 0.18
+     - 10 y, 0.95
+     - A rise_transition at 0.123 ns and 1.17 fF, 42.21 against 42.60 ps (-0.38 ps, -0.90 %)
    * - sd_nand2/lo
-     - 0.47
-     - 10 y, (0.1, 0.9)
-     - B rise_transition at 0.283 ns and 2.32 fF, 119.42 against 122.28 ps (-2.86 ps, -2.34 %)
+     - 0.30
+     - 10 y, (0.05, 0.05)
+     - B rise_transition at 0.651 ns and 1.08 fF, 159.51 against 157.13 ps (+2.38 ps, +1.52 %)
    * - sd_nand2/hi
-     - 0.27
-     - 10 y, (0.1, 0.9)
-     - B rise_transition at 0.123 ns and 2.32 fF, 68.54 against 69.48 ps (-0.95 ps, -1.36 %)
-   * - sd_nor2/lo
-     - 0.35
-     - 10 y, (0.2, 0.3)
-     - A rise_transition at 0.651 ns and 1.02 fF, 205.05 against 208.75 ps (-3.69 ps, -1.77 %)
-   * - sd_nor2/hi
-     - 0.52
-     - 10 y, (0.1, 0.9)
-     - B cell_rise at 1.5 ns and 0.5 fF, 512.74 against 526.35 ps (-13.61 ps, -2.59 %)
-   * - sd_buf/lo
-     - 0.40
-     - 10 y, 0.1
-     - A fall_transition at 0.651 ns and 0.5 fF, 38.73 against 37.94 ps (+0.79 ps, +2.08 %)
-   * - sd_buf/hi
      - 0.16
-     - 10 y, 0.1
-     - A fall_transition at 0.283 ns and 0.5 fF, 23.71 against 23.40 ps (+0.31 ps, +1.34 %)
-   * - sd_lhstd/lo
-     - 0.31
-     - 10 y, 0.9
-     - study power, 26.9948 against 27.0380 uW (-0.0432 uW)
-   * - sd_lhstd/hi
-     - 0.17
-     - 10 y, 0.9
-     - A rise_transition at 1.5 ns and 0.5 fF, 25.63 against 25.29 ps (+0.35 ps, +1.37 %)
-   * - sd_ndls/lo
+     - 10 y, (0.05, 0.05)
+     - B rise_transition at 0.283 ns and 1.08 fF, 82.02 against 81.38 ps (+0.65 ps, +0.80 %)
+   * - sd_nor2/lo
+     - 0.63
+     - 10 y, (0.2, 0.3)
+     - study power, 2.4313 against 2.4408 uW (-0.0095 uW)
+   * - sd_nor2/hi
      - 0.25
+     - 1 y, (0.05, 0.05)
+     - B rise_transition at 0.283 ns and 0.5 fF, 96.76 against 97.99 ps (-1.23 ps, -1.25 %)
+   * - sd_buf/lo
+     - 0.39
+     - 10 y, 0.05
+     - A fall_transition at 0.651 ns and 0.5 fF, 38.76 against 37.97 ps (+0.79 ps, +2.08 %)
+   * - sd_buf/hi
+     - 0.18
+     - 10 y, 0.05
+     - A fall_transition at 0.283 ns and 0.5 fF, 23.68 against 23.32 ps (+0.36 ps, +1.55 %)
+   * - sd_lhstd/lo
+     - 0.53
+     - 10 y, 0.9
+     - study power, 27.1126 against 27.0380 uW (+0.0746 uW)
+   * - sd_lhstd/hi
+     - 0.24
+     - 1 y, 0.05
+     - A fall_transition at 0.01 ns and 0.5 fF, 15.94 against 16.43 ps (-0.49 ps, -2.98 %)
+   * - sd_ndls/lo
+     - 0.24
      - 10 y, 0.1
-     - study power, 34.9715 against 35.0070 uW (-0.0355 uW)
+     - A fall_transition at 1.5 ns and 0.5 fF, 194.53 against 192.20 ps (+2.33 ps, +1.21 %)
    * - sd_ndls/hi
-     - 0.19
-     - 10 y, 0.9
-     - study power, 39.2002 against 39.2264 uW (-0.0262 uW)
+     - 0.11
+     - 1 y, 0.05
+     - A fall_transition at 0.45 ns and 0.5 fF, 88.28 against 88.75 ps (-0.47 ps, -0.53 %)
    * - sd_dsls/lo
-     - 0.23
-     - 1 y, 0.9
-     - A cell_fall at 1.5 ns and 0.5 fF, 51.49 against 50.91 ps (+0.58 ps, +1.15 %)
+     - 0.13
+     - 1 y, 0.95
+     - A fall_transition at 0.053 ns and 0.5 fF, 19.07 against 19.34 ps (-0.26 ps, -1.37 %)
    * - sd_dsls/hi
-     - 0.20
+     - 0.26
      - 10 y, 0.9
-     - A fall_transition at 0.01 ns and 0.5 fF, 16.21 against 16.61 ps (-0.40 ps, -2.42 %)
+     - A cell_fall at 1.5 ns and 0.5 fF, 46.60 against 46.01 ps (+0.59 ps, +1.29 %)
 
 The leakage is reported and not gated, because the specification gives it no unseen-point bound, and
-sign-off compares the written libraries' leakage with ngspice (section 8). Over the same points its worst
-factor is 1.33 (sd_nand2/hi, state A&B at 10 y and (0.1, 0.9), 4.34 against 5.77 pW), where both pMOS are
-off and one is aged far more than the other. sd_nand2/lo gives 1.28 at the same point, every other part
-lies within a factor of 1.20, and the shifters within 1.07. These come from ``sidrift fit score`` with the
-sources of commit 41657bf, on new runs of the same 48 draws, whose tables and power gave the same scores as
-above.
+sign-off compares the written libraries' leakage with ngspice (section 8). Over the same points of the same
+run its worst factor is 1.131 (sd_dsls/hi, state !A at 10 y and 0.9, 7.687 against 8.691 pW), and every
+part lies within a factor of 1.14.
 
 The sd_dsls fall at the slowest slew and smallest load is the entry where the output falls before the
-input's midpoint. Its fresh value at hi is -144.7 ps and the direct run at 10 y and 0.9 gives +46.0 ps,
-where the earlier basis was 4.45 ps too high (1.94 of the bound). With the stress ratios the worst delay
-entry of sd_dsls/hi is 0.10 of its bound, so that entry now lies within it.
+input's midpoint. Its fresh value at hi is -144.7 ps and the direct run at 10 y and 0.9 gives +46.0 ps, and
+method B gives +46.60 ps there (0.26 of the bound).
 
 5. Parts left out
 =================
@@ -415,10 +607,10 @@ No part is left out. ``sidrift fit score`` still fails when a part misses unless
 
 The time of method A is the mean wall time of ``characterise`` over the part's held-out runs, one ngspice
 process each. The time of method B is the mean of 200 evaluations of the part's whole tables and power at
-its 10 y corner, from the fitted model in memory, with its ratio polynomials. Method A's time comes from
-the samples step of section 3, which ran five workers on eight cores beside other jobs, and method B's from
-the score step of section 4. Method A took 3.5 to 15.6 s and method B 76 to 216 us. The ratio was 21668
-(sd_inv/lo) to 180034 (sd_lhstd/hi), above the goal of 1000 for every part.
+its 10 y corner, from the fitted model in memory, with its ratio polynomials. Both come from the ``make
+study`` run of section 4, whose samples step ran four workers on four cores beside two CI runs. Method A
+took 2.83 to 10.37 s and method B 128 to 449 us. The ratio was 17916 (sd_dsls/hi) to 47111 (sd_ndls/lo),
+above the goal of 1000 for every part.
 
 A whole library is compared in section 8.
 
@@ -427,26 +619,17 @@ A whole library is compared in section 8.
 
 CI trains and scores sd_inv, sd_nor2 and sd_lhstd at both pairs with the configuration that ``make study``
 uses for all seven cells, and writes and signs off their library of every mission corner (section 8). That
-is 24 training draws and 4 or 6 held-out samples per part, 172 whole-grid runs in all, against 400 for all
-seven cells. sd_inv and sd_lhstd are among them because the path study's gate times them, and sd_nor2 is the
+is the fixed design of 9 or 27 points, 8 Halton draws and 8 or 14 held-out samples per part, 198 whole-grid
+runs in all, against 446 for all seven cells. Up to commit 3495feb it was 24 draws and 4 or 6 held-out
+samples, 172 runs against 400. sd_inv and sd_lhstd are among them because the path study's gate times them, and sd_nor2 is the
 two-input cell because its power change sets the logic power bound. sd_nand2 was a CI cell up to commit
 b4ba940 and is trained by ``make study`` only since, to keep CI within its time.
 
 Three planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries. Two in
 ``signoff/sidrift.toml`` refit the stored samples of the CI cells with ``make fit-score`` and must make the
-gate fail. The table below gives their misses in ``sidrift fit score --ci`` in a copy of commit 4d5c4d3
-with each patch applied, refitting the first 24 draws of section 3. Sign-off's faults check caught both in
-the clean-clone CI run of commit bf6f860. With sd_inv, sd_nor2 and sd_lhstd as the CI cells,
-fit_ignores_probability misses the delay bound in all six parts, by 2.35 to 3.81 times, in
-``sidrift fit score --ci`` with the patch applied to a copy holding the samples of ``make study`` at commit
-0692e8a. The third, in ``signoff/sidrift_fit.toml``, is given in section 8.
-
-``make fit-ci`` took 1195 s at commit bf6f860 and 1198 s at commit 20f3886, each in its own clean clone on two
-cores (``taskset``), run at the same time on separate cores with the same libraries copied in. With sd_inv
-added it took 25.1 min in the clean-clone CI run of commit 41657bf, against 21.8 min for the three cells in
-the run of commit 2731d4a beside it. The two ``.ci/run`` took 3014 s and 2879 s. The sign-off of method B's
-libraries added 1.7 min, and the planted faults' corner builds, which now remake sd_inv alone, took sign-off's
-faults check from 314 s to 152 s.
+gate fail. Sign-off's faults check caught both in the clean-clone CI run of commit 2605dc2 below. The table
+below gives their misses in ``sidrift fit score --ci`` in a copy of that run's tree and build with each
+patch applied. The third, in ``signoff/sidrift_fit.toml``, is given in section 8.
 
 .. list-table::
    :header-rows: 1
@@ -455,10 +638,18 @@ faults check from 314 s to 152 s.
    * - Fault
      - Miss
    * - fit_ignores_probability
-     - delay and slew of all six parts and the power of sd_nor2 and sd_lhstd at both pairs, up to 4.19 of
-       the bound (sd_nand2/lo B rise_transition at 10 y, (0.1, 0.9))
+     - delay and slew of all six parts and the power of sd_nor2 and sd_lhstd at both pairs, up to 13.55 of
+       the bound (sd_nor2/hi B cell_rise at 10 y, (0.95, 0.95))
    * - fit_power_zero
-     - power of sd_nor2/lo (12.2 of the bound), sd_nor2/hi (11.2), sd_lhstd/lo (15.3) and sd_lhstd/hi (14.4)
+     - power of sd_nor2/lo (14.51 of the bound), sd_nor2/hi (12.19), sd_lhstd/lo (15.30) and sd_lhstd/hi
+       (14.39)
+
+The two ``.ci/run`` below ran side by side in clean clones with an empty HOME, each on two cores of its own
+(``taskset -c 0,1`` and ``2,3``), while the ``make study`` of section 4 used the other four. The run of
+commit 3495feb, before the box design, took 1600 s (26 min 40 s) and the run of commit 2605dc2 1757 s
+(29 min 17 s).
+Method B's samples step grew from 10 min 26 s for 172 runs to 12 min 54 s for 198, and the test of a
+library entry at the box's corners (``make fit-corner-test``) took 2.7 s.
 
 8. Aged Liberty from the fit
 ============================
@@ -479,9 +670,21 @@ aged transition tables as in method A. The writer derives every mean and limit f
 so at t = 0 the library equals method A's in everything after its header.
 
 The stored fit, ``build/fit/model/PAIR/CELL.json``, holds the span that it was trained on, the reference
-pMOS, the configuration and the SHA-256 of the t = 0 library. The command refuses a dVref outside 0.5 times
-the cell's dVref at 1 h to 1.1 times that at 15 y, and a probability outside 0.05 to 0.95, with the span in
-the message; t = 0 itself is exact and allowed. With these constants, 26.6 y is the last age inside the span.
+pMOS, the configuration, the SHA-256 of the t = 0 library and the least and greatest value of each
+stress-ratio coordinate over the training draws. The command refuses a dVref outside 0.5 times the cell's
+dVref at 1 h to 1.1 times that at 15 y, a probability outside 0.05 to 0.95, and a workload whose
+stress-ratio coordinates lie outside that range, each with the part, the quantity and the range in the
+message; dVref 0 (t = 0) is exact and allowed at any workload that is accepted otherwise. With these
+constants, 26.6 y is the last age inside the span. On a grid of the box of 0.005 for one input and 0.01
+for two, the fits of the ``make study`` run of section 4 refuse only sd_lhstd at A from 0.47 to 0.495 at
+both pairs, where its second coordinate peaks just past its value at the design's centre. The refusal below
+is one of
+``test_a_workload_outside_the_covered_coordinates_is_refused``, on a stored fit of the test whose covered
+range was narrowed to A from 0.2 to 0.8.
+
+    sd_nand2/lo: workload A 0.1999, B 0.45 puts stress-ratio coordinate z1 at 0.163513, outside the range
+    -0.0352755 to 0.163492 that the training draws cover; method B does not extrapolate
+
 It also refuses a fit made with another configuration or on another t = 0 library, and a missing, cut or
 garbled model file stops it with the file's name before any library is written.
 
@@ -495,7 +698,9 @@ The method B libraries are signed off like method A's, against the committed age
 corner, by ``signoff/sidrift_fit.toml`` for the CI cells and ``signoff/sidrift_fit_all.toml`` for every
 cell. The table below gives both runs on the libraries of the sources of commit 41657bf in the main
 worktree. The shares are taken from the ``table_ps`` and ``ngspice_ps`` of each arcs item of
-``report.json`` against 5 % or 2 ps.
+``report.json`` against 5 % or 2 ps. On the libraries of the new fit of section 4, ``make
+fit-signoff-all`` after the ``make study`` run of that section ended in ``SIGNOFF PASS sidrift_fit_all``,
+and the CI run of commit 2605dc2 in ``SIGNOFF PASS sidrift_fit``.
 
 .. list-table::
    :header-rows: 1
@@ -536,7 +741,7 @@ every item passes. The largest leakage difference left is a factor of 1.08 (sd_n
 The planted fault ``tests/faults/fit_liberty_rise_fall.patch`` writes each arc's fitted cell_fall as its
 cell_rise and the other way round, with the fit and its score untouched. Its build writes the CI cells'
 library of lo_10y, and sign-off caught it on ``arcs:sd_inv/lo_10y/delay/A-Y/rise`` (180.8 ps in the table
-against 375.2 ps in ngspice at 10 ps and 14.8 fF). A path of five rising and five falling inverter outputs
+against 375.2 ps in ngspice at 10 ps and 14.8 fF), the same figures in the CI run of commit 2605dc2. A path of five rising and five falling inverter outputs
 would not see this fault.
 
 A library takes about 0.1 s. In one run at commit 41657bf on two cores (``taskset``), while two CI runs used

@@ -41,6 +41,10 @@ Every figure of this document comes from the run listed below.
 ``config/fit.toml`` and the path study at the mission times, and names there the parts that it does not
 build. No figure of this document comes from a CI run.
 
+Method B was trained again after this run, on a design that holds the corners of the probability box, with
+held-out samples there too. Its figures below are those of commit 0153bbf. The new fit's errors are in
+"Sidrift method B", section 4, from a run that names its commit.
+
 2. Cell ageing
 ==============
 

@@ -41,6 +41,12 @@ against 28 min 58 s on commit b94065e before them, with unit-test runs on cores 
 the rest of the machine idle, 43 min 19 s on commit de95dcd beside that `make study`, and 50 min 18 s on
 commit b94065e.
 
+Method B's training draw holds the probability box's grid since commit 76ecf1a, so `make study` simulates
+446 whole-grid runs for method B and CI 198. On commit 2605dc2, `.ci/run` in a clean clone with an empty HOME
+took 29 min 17 s under `taskset -c 2,3`, beside the same run of commit 3495feb under `taskset -c 0,1`, which
+took 26 min 40 s, and beside a clean-clone `make study` of 2605dc2 on the other four cores
+(`SIDRIFT_WORKERS=4`), which took 22 min 45 s.
+
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.
 
@@ -102,7 +108,10 @@ the cell, the pair and the quantity that lies outside, and the range that the tr
 
 The training draws hold every corner, every edge midpoint and the centre of the probability box at three
 places in the dVref span, so every corner of the box and the reference workload of 0.5 are accepted. A
-workload inside the box whose stress-ratio coordinates no draw reaches is refused.
+workload inside the box whose stress-ratio coordinates no draw reaches is refused. With the fits of the
+`make study` run of commit 2605dc2, that is sd_lhstd at A from 0.47 to 0.495, at both pairs, where its
+second coordinate peaks just past its value at 0.5; every other workload in the box, on a grid of 0.005
+for one input and 0.01 for two, is accepted.
 
 Method C and the derate SDC have two targets. `make derate` needs the libraries and `make map`. It scores
 method C against method A on every table entry of every aged corner, writes the per-cell derate SDC and

@@ -226,7 +226,7 @@ def test_fit_study_needs_the_box_design(samples, caplog):
     # The samples of the module's build were simulated without --check
     assert sidrift(samples, "fit", "--fit-config", str(FIT), "--ci", "study", "--degrees", "1", "--counts", "0",
                    "--validation", "0") == 1
-    assert "sd_inv/lo: the stored runs hold no box design at the study's levels" in caplog.text
+    assert "sd_inv/lo: the stored runs do not hold the study's box design of 6 points" in caplog.text
 
 
 def test_fit_study_fails_when_no_count_can_be_tried(built, tmp_path, caplog):

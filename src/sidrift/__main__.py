@@ -258,9 +258,6 @@ def command_fit(arguments):
         cache = {}
         for part in parts:
             runs = fit.read_runs(fit.samples_path(out, part.pair.name, part.cell.name), part)
-            if not any(run.point.kind == "check" for run in runs):
-                raise fit.FitError(f"{part.name}: the stored runs hold no box design at the study's levels; "
-                                   "simulate them with 'sidrift fit samples --check'")
             available = (sum(run.point.kind == "train" for run in runs) - fit.design_size(settings, part.cell)
                          - arguments.validation)
             for degree, order, count in itertools.product(arguments.degrees, arguments.coordinate_degrees,
@@ -281,7 +278,8 @@ def command_fit(arguments):
                             + f",{result.uncovered}," + ",".join(f"{value:.4f}" for value in scoring))
                 print(f"{part.name:<14} degree {degree}  order {order}  {count:3d} draws  validation delay "
                       f"{shares[0]:6.3f}  slew {shares[1]:6.3f}  power {shares[2]:6.3f}  uncovered "
-                      f"{result.uncovered:2d}   scoring delay {scoring[0]:6.3f}  slew {scoring[1]:6.3f}  power {scoring[2]:6.3f}")
+                      f"{result.uncovered:2d}   scoring delay {scoring[0]:6.3f}  slew {scoring[1]:6.3f}  "
+                      f"power {scoring[2]:6.3f}")
         if len(rows) == 1:
             raise fit.FitError("no degree and count could be tried on the stored draws")
         build.write_file(out / "fit" / "study.csv", "\n".join(rows) + "\n")

@@ -61,7 +61,8 @@ def report(scores, settings, limits, left_out):
              f"Degree {settings.degree}, of {settings.coordinate_degree[1]} in the stress-ratio coordinates for "
              f"one input and {settings.coordinate_degree[2]} for two. Training on the probability box's corners, "
              f"edge midpoints and centre at {len(settings.design_levels)} places in the dVref span and "
-             f"{settings.samples} Halton draws per cell and pair, seed {settings.seed}. Bounds: {limits.delay_pct:g} % or {limits.delay_ps:g} ps for delay and slew, "
+             f"{settings.samples} Halton draws per cell and pair, seed {settings.seed}. Bounds: "
+             f"{limits.delay_pct:g} % or {limits.delay_ps:g} ps for delay and slew, "
              f"power {limits.power_uw['logic']:g} uW (logic) and {limits.power_uw['shifter']:g} uW (shifters). "
              "Power samples counts the training samples whose output returned within the study's window.", "",
              "| Part | Delay, share of bound | Slew, share of bound | Power error (uW) | Largest power change (uW) | "

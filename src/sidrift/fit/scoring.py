@@ -170,14 +170,22 @@ def fresh_corner(mission, pair):
     raise FitError(f"{mission.path}: no mission time 0 gives the fresh tables")
 
 
-def score(part, runs, settings, limits, out, degree=None, count=None, cache=None, validation=0,
+def same_point(stored, configured, label=True):
+    """True when a stored run lies at the configured point, to the digits that the samples file keeps."""
+    return ((not label or stored.label == configured.label)
+            and math.isclose(stored.dvref, configured.dvref, rel_tol=1e-6)
+            and numpy.allclose(stored.probabilities, configured.probabilities, atol=1e-6))
+
+
+def score(part, runs, settings, limits, out, degree=None, count=None, cache=None, validation=None,
           coordinate_degree=None):
     """Fit on the fixed design and the first count Halton draws, and score on the mission corners and held-out
     runs.
 
-    With validation, the last stored training runs and every stored run of
-    the study's box design are held back from the fit and compared too,
-    apart from the scoring points. A held-back run whose workload the
+    With validation, a count for the study, the last validation stored
+    training runs and every stored run of the study's box design are held
+    back from the fit and compared too, apart from the scoring points. A
+    held-back run whose workload the
     training does not cover is counted and not compared, as the product
     would refuse it.
     """
@@ -202,23 +210,21 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     stored = [run for run in runs if run.point.kind == "train"]
     size = design_size(settings, part.cell)
     training = stored[:size + count]
-    checked = stored[len(stored) - validation:] if validation else []
-    if size + count + validation > len(stored):
-        raise FitError(f"{part.name}: {len(stored)} stored training samples, {size + count + validation} needed, "
+    kept = validation or 0
+    checked = stored[len(stored) - kept:] if kept else []
+    if size + count + kept > len(stored):
+        raise FitError(f"{part.name}: {len(stored)} stored training samples, {size + count + kept} needed, "
                        f"the fixed design's {size} among them")
     expected = training_points(settings, part.cell, part.reference, scoring, len(stored) - size)
     for run, point in zip(stored, expected):
-        if (run.point.label != point.label or not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
-                or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
+        if not same_point(run.point, point):
             raise FitError(f"{part.name}: stored sample {run.point.label} is not the configured draw; "
                            f"simulate the samples again")
-    if validation:
+    if validation is not None:
         stored_checks = [run for run in runs if run.point.kind == "check"]
         configured = check_points(settings, part.cell, part.reference, scoring)
-        if len(stored_checks) != len(configured) or any(
-                run.point.label != point.label or not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
-                or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)
-                for run, point in zip(stored_checks, configured)):
+        if len(stored_checks) != len(configured) or not all(
+                same_point(run.point, point) for run, point in zip(stored_checks, configured)):
             raise FitError(f"{part.name}: the stored runs do not hold the study's box design of "
                            f"{len(configured)} points; simulate them with 'sidrift fit samples --check'")
         checked += stored_checks
@@ -250,8 +256,7 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
             reference, reference_power, reference_leakage = tables(point.label)
         else:
             run = held[point.label]
-            if (not math.isclose(run.point.dvref, point.dvref, rel_tol=1e-6)
-                    or not numpy.allclose(run.point.probabilities, point.probabilities, atol=1e-6)):
+            if not same_point(run.point, point, label=False):
                 raise FitError(f"{part.name}: stored held-out run {point.label} is not at the configured point")
             if run.power_uw is None:
                 raise FitError(f"{part.name}: held-out run {point.label} has no study power")

@@ -618,11 +618,11 @@ A whole library is compared in section 8.
 =====
 
 CI trains and scores sd_inv, sd_nor2 and sd_lhstd at both pairs with the configuration that ``make study``
-uses for all seven cells, and writes and signs off their library of every mission corner (section 8). That
-is the fixed design of 9 or 27 points, 8 Halton draws and 8 or 14 held-out samples per part, 198 whole-grid
-runs in all, against 446 for all seven cells. Up to commit 3495feb it was 24 draws and 4 or 6 held-out
-samples, 172 runs against 400. sd_inv and sd_lhstd are among them because the path study's gate times them, and sd_nor2 is the
-two-input cell because its power change sets the logic power bound. sd_nand2 was a CI cell up to commit
+uses for all seven cells, and writes and signs off their library of every mission corner (section 8). That is
+the fixed design of 9 or 27 points, 8 Halton draws and 8 or 14 held-out samples per part, 198 whole-grid runs
+in all, against 446 for all seven cells. Up to commit 3495feb it was 24 draws and 4 or 6 held-out samples, 172
+runs against 400. sd_inv and sd_lhstd are among them because the path study's gate times them, and sd_nor2 is
+the two-input cell because its power change sets the logic power bound. sd_nand2 was a CI cell up to commit
 b4ba940 and is trained by ``make study`` only since, to keep CI within its time.
 
 Three planted faults, patches under ``tests/faults``, are ``[[fault]]`` entries. Two in
@@ -741,8 +741,8 @@ every item passes. The largest leakage difference left is a factor of 1.08 (sd_n
 The planted fault ``tests/faults/fit_liberty_rise_fall.patch`` writes each arc's fitted cell_fall as its
 cell_rise and the other way round, with the fit and its score untouched. Its build writes the CI cells'
 library of lo_10y, and sign-off caught it on ``arcs:sd_inv/lo_10y/delay/A-Y/rise`` (180.8 ps in the table
-against 375.2 ps in ngspice at 10 ps and 14.8 fF), the same figures in the CI run of commit 2605dc2. A path of five rising and five falling inverter outputs
-would not see this fault.
+against 375.2 ps in ngspice at 10 ps and 14.8 fF), the same figures in the CI run of commit 2605dc2. A path of
+five rising and five falling inverter outputs would not see this fault.
 
 A library takes about 0.1 s. In one run at commit 41657bf on two cores (``taskset``), while two CI runs used
 four others, ``sidrift corners lo_10y`` characterised the seven cells of that corner in 52.2 s, and

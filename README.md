@@ -79,17 +79,17 @@ aged netlists under `cells/aged` and the specify delays of the Verilog models.
 `python -m sidrift refine CORNER...` (with `PYTHONPATH=src`) simulates every grid midpoint of built corners
 and reports the interpolation error against the 5 % or 2 ps bound in `build/results/refine.csv`.
 
-Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell at
-both pairs, fits and scores them, and writes a library of every mission corner from the fit. `make fit-ci`
-does the same for the CI cells of `config/fit.toml`, and `make fit-score` fits and scores the stored samples
-again without simulating. `make fit-read` reads back, maps and times method B's libraries of every cell as
-`make map sta` does method A's, and `make fit-read-ci` reads back and times those of the CI cells.
-`make fit-signoff` and `make fit-signoff-all` run their sign-off. `make fit-study` simulates a larger draw
-and the box design at the study's levels of `config/fit.toml`, holds both back from every fit, and writes the
-error against degree and sample count to `build/fit/study.csv`. `make fit-corner-test`, part of `make test`,
-writes one method B library of sd_nor2 at two corners of the probability box and holds three of its entries
-to the fit's own value and to the held-out direct run there. The method and its results are in "Sidrift
-method B", under `doc/`.
+Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell at both
+pairs, fits and scores them, and writes a library of every mission corner from the fit. `make fit-ci` does the
+same for the CI cells of `config/fit.toml`, and `make fit-score` fits and scores the stored samples again
+without simulating. `make fit-read` reads back, maps and times method B's libraries of every cell as `make map
+sta` does method A's, and `make fit-read-ci` reads back and times those of the CI cells. `make fit-signoff`
+and `make fit-signoff-all` run their sign-off. `make fit-study` simulates a larger draw and the box design at
+the study's levels of `config/fit.toml`, holds both back from every fit, and writes the error against degree,
+order in the stress-ratio coordinates and count of draws to `build/fit/study.csv`. `make fit-corner-test`,
+part of `make test`, writes one method B library of sd_nor2 at two corners of the probability box and holds
+three of its entries to the fit's own value and to the held-out direct run there. The method and its results
+are in "Sidrift method B", under `doc/`.
 
 A library at any age and workload that the fit's training covers is written in about 0.1 s by
 
@@ -174,7 +174,7 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `map/fit/`, `sta/fit/`                | Yosys mapping and OpenSTA checks of method B's libraries         |
 | `fit/score.csv`, `fit/report.md`      | method B's worst error of each kind on unseen points, the power change and the speed ratio |
 | `fit/errors.csv`                      | method B's error of every table entry and study power on every unseen point |
-| `fit/study.csv`                       | method B's error against degree and sample count (`make fit-study`) |
+| `fit/study.csv`                       | method B's error against degree, order and count of draws (`make fit-study`) |
 | `sdc/sidrift_CORNER.sdc`              | per-cell late and early cell delay derates of one corner, for the pair's fresh library |
 | `sdc/sidrift_CORNER_flat.sdc`         | method C's flat derate d(t) of one corner                        |
 | `derate/report.md`                    | method C's error, the derates and the test ALU's paths of every aged corner |

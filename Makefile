@@ -45,7 +45,7 @@ aged: libs
 	cp $(BUILD)/verilog/*.v cells/
 
 map: $(ENVIRONMENT)
-	$(PYTHON) -m sidrift.readback $(BUILD)/lib/*.lib
+	$(PYTHON) -m sidrift.characterisation.readback $(BUILD)/lib/*.lib
 	$(PYTHON) -m sidrift.mapping $(BUILD)/lib/*.lib
 
 sta: $(ENVIRONMENT)
@@ -108,12 +108,12 @@ fit-liberty-ci: $(ENVIRONMENT)
 # cells hold no buffer, and ABC's mapper stops without one, so only the
 # libraries of every cell are mapped.
 fit-read: $(ENVIRONMENT)
-	$(PYTHON) -m sidrift.readback $(BUILD)/lib/fit/*.lib
+	$(PYTHON) -m sidrift.characterisation.readback $(BUILD)/lib/fit/*.lib
 	$(PYTHON) -m sidrift.mapping --out $(BUILD)/map/fit $(BUILD)/lib/fit/*.lib
 	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta/fit $(BUILD)/lib/fit/*.lib
 
 fit-read-ci: $(ENVIRONMENT)
-	$(PYTHON) -m sidrift.readback $(BUILD)/lib/fit/ci/*.lib
+	$(PYTHON) -m sidrift.characterisation.readback $(BUILD)/lib/fit/ci/*.lib
 	$(PYTHON) -m sidrift.sta --out $(BUILD)/sta/fit/ci $(BUILD)/lib/fit/ci/*.lib
 
 # Fit and score the stored samples again without simulating; a planted

@@ -125,7 +125,7 @@ again, or when both steps are below ``NOISE`` of the value. Any other point, and
 not settled or whose measure failed, runs in a third process with its whole window. A failure there fails
 the cell and corner with the point's name, and a window that does not settle doubles as before.
 
-The constants are set in ``src/sidrift/characterise.py``, as listed below.
+The constants are set in ``src/sidrift/characterisation/characterise.py``, as listed below.
 
 .. list-table::
    :header-rows: 1

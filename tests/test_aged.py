@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from sidrift import aged, bti, build, netlist, stress
+from sidrift import aged, bti, netlist, stress
+from sidrift.characterisation import build
 from sidrift.config import Corner, MissionTime
 
 

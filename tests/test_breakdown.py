@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from sidrift import aged, breakdown, build, characterise, config, pathstudy
+from sidrift import aged, breakdown, config, paths
+from sidrift.characterisation import build, characterise
 
 ROOT    = Path(__file__).resolve().parents[1]
 MISSION = ROOT / "tests" / "cases" / "mission_commands.toml"
@@ -60,7 +61,7 @@ def test_plan_ages_each_device_by_the_corner_shift(tmp_path, mission, shifter):
     library = build.Library.load(mission, ["sd_lhstd"])
     write_stress_table(tmp_path, shifter)
     corner = mission.corner("lo_10y")
-    stresses = pathstudy.stresses(tmp_path, mission, mission.pair("lo"), library)
+    stresses = paths.stresses(tmp_path, mission, mission.pair("lo"), library)
     ages = build.corner_ages(mission, corner, stresses["sd_lhstd"])
     built = tmp_path / "aged" / "lo_10y" / "sd_lhstd.spice"
     built.parent.mkdir(parents=True)

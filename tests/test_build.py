@@ -10,7 +10,8 @@ import sys
 import pytest
 from liberty.parser import parse_liberty
 
-from sidrift import build, config, spice, study
+from sidrift import config
+from sidrift.characterisation import build, spice, study
 
 SMALL = "tests/cases/mission_small.toml"
 CORNERS = ("lo_0", "lo_10y")
@@ -201,7 +202,7 @@ def test_corner_without_figures_writes_no_study_table(root, tmp_path):
     stale = out / "results" / "study" / "lo_10y.csv"
     stale.parent.mkdir(parents=True)
     stale.write_text("earlier build\n")
-    from sidrift import spice
+    from sidrift.characterisation import spice
     build.build(small, [small.corner("lo_10y")], out, spice.Workers(out / "run", 2), figures=False)
     assert (out / "lib" / "sidrift_lo_10y.lib").is_file()
     assert (out / "results" / "shifts" / "lo_10y.csv").is_file()

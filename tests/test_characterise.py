@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sidrift import build, characterise, logic, netlist, spice
+from sidrift import logic, netlist
+from sidrift.characterisation import build, characterise, spice
 
 SLEWS = [0.01, 0.123, 1.5]
 LOADS = [0.0005, 0.00634, 0.08]

@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sidrift import config, fit, kitcells, mapping, netlist, readback
+from sidrift import config, fit, kitcells, mapping, netlist
+from sidrift.characterisation import readback
 from sidrift.__main__ import main
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -370,13 +371,14 @@ def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_pat
 
     # The derate SDC computed here: each fresh stage delay times its cell's late
     # derate for the stage's input edge
-    from sidrift import build, pathstudy
+    from sidrift import paths
+    from sidrift.characterisation import build
     mission = config.load(MISSION)
     library = build.Library.load(mission, ["sd_inv", "sd_lhstd"])
-    path = pathstudy.chain(library, "sd_lhstd")
+    path = paths.chain(library, "sd_lhstd")
     load = 4 * readback.timing_tables(out / "lib" / "sidrift_lo_0.lib")[1]["sd_inv"].capacitance["A"]
-    fresh = pathstudy.time_library([path], out / "lib" / "sidrift_lo_0.lib", tmp_path / "sta",
-                                   mission.slews_ns[pathstudy.SLEW_INDEX], load)
+    fresh = paths.time_library([path], out / "lib" / "sidrift_lo_0.lib", tmp_path / "sta",
+                               mission.slews_ns[paths.SLEW_INDEX], load)
     lines = (out / "sdc" / "sidrift_lo_10y.sdc").read_text().splitlines()
     late = {}
     for line in lines:

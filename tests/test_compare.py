@@ -5,8 +5,9 @@
 import numpy
 import pytest
 
-from sidrift import compare, liberty
-from sidrift.characterise import Arc, CellModel
+from sidrift import compare
+from sidrift.characterisation import liberty
+from sidrift.characterisation.characterise import Arc, CellModel
 from sidrift.config import Corner, MissionTime
 
 ORIGIN = liberty.Origin("0123456789ab", "ngspice-test", "sky130A test build")

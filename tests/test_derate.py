@@ -6,7 +6,8 @@ import dataclasses
 
 import pytest
 
-from sidrift import derate, fit, liberty, readback
+from sidrift import derate, fit
+from sidrift.characterisation import liberty, readback
 
 SLEWS = [0.01, 0.1, 0.5]
 LOADS = [0.001, 0.004]

@@ -5,8 +5,9 @@
 import numpy
 import pytest
 
-from sidrift import derate, liberty
-from sidrift.characterise import Arc, CellModel
+from sidrift import derate
+from sidrift.characterisation import liberty
+from sidrift.characterisation.characterise import Arc, CellModel
 
 SLEWS = [0.01, 0.1]
 LOADS = [0.001, 0.01]

@@ -9,7 +9,8 @@ import math
 import numpy
 import pytest
 
-from sidrift import bti, build, fit, netlist
+from sidrift import bti, fit, netlist
+from sidrift.characterisation import build
 
 SLEWS = [0.1, 0.2]
 LOADS = [0.001, 0.002]
@@ -708,7 +709,7 @@ def test_reference_shift_at_ten_years_against_a_hand_calculation():
 
 
 def test_a_table_index_is_its_own_or_its_templates(root):
-    from sidrift import readback
+    from sidrift.characterisation import readback
     text = (root / "tests" / "cases" / "fit_inv.lib").read_text()
     library = readback.parse(text)
     timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]

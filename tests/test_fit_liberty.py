@@ -13,9 +13,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sidrift import bti, config, fit, liberty, readback
+from sidrift import bti, config, fit
+from sidrift.characterisation import liberty, readback
 from sidrift.__main__ import main
-from sidrift.characterise import Arc, CellModel
+from sidrift.characterisation.characterise import Arc, CellModel
 
 ROOT  = Path(__file__).resolve().parents[1]
 SLEWS = [0.01, 1.0]

@@ -10,7 +10,8 @@ import pytest
 from conftest import listed_miss, not_listed
 from liberty.parser import parse_liberty
 
-from sidrift import characterise, config, kitcells, kitlib, liberty, logic, netlist, readback
+from sidrift import config, kitcells, kitlib, logic, netlist
+from sidrift.characterisation import characterise, liberty, readback
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CONFIG = ROOT / "config" / "kit.toml"

@@ -10,9 +10,10 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from sidrift import characterise, kit, liberty, readback, spice
+from sidrift import kit
+from sidrift.characterisation import characterise, liberty, readback, spice
 from sidrift.aged import DeviceAge
-from sidrift.characterise import Arc, CellModel
+from sidrift.characterisation.characterise import Arc, CellModel
 from sidrift.config import Corner, MissionTime
 
 # Every corner of every cell differs

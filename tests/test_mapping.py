@@ -15,7 +15,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from sidrift import mapping, spice  # noqa: E402
+from sidrift import mapping  # noqa: E402
+from sidrift.characterisation import spice  # noqa: E402
 
 VECTORS = 1 << 14
 

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sidrift import build, characterise, config, liberty, pathstudy, readback
-from sidrift.characterise import Arc, CellModel
+from sidrift import config, paths
+from sidrift.characterisation import build, characterise, liberty, readback
+from sidrift.characterisation.characterise import Arc, CellModel
 from sidrift.config import Corner, MissionTime
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -31,7 +32,7 @@ def library():
 # ----------------------------------------------------------------------
 
 def test_grid_holds_three_points_a_decade_every_mission_time_and_the_last(mission):
-    times = pathstudy.time_grid(mission)
+    times = paths.time_grid(mission)
     seconds = [time.seconds for time in times]
     assert seconds == sorted(seconds) and len(set(seconds)) == len(seconds)
     assert [time.label for time in times if time.mission] == [entry.name for entry in mission.times]
@@ -46,18 +47,18 @@ def test_grid_holds_three_points_a_decade_every_mission_time_and_the_last(missio
 
 
 def test_grid_refuses_an_empty_span(mission):
-    with pytest.raises(pathstudy.PathError, match="empty"):
-        pathstudy.time_grid(mission, first="15y", last="1h")
+    with pytest.raises(paths.PathError, match="empty"):
+        paths.time_grid(mission, first="15y", last="1h")
     with pytest.raises(config.ConfigError, match="no unit"):
-        pathstudy.time_grid(mission, first="5")
+        paths.time_grid(mission, first="5")
 
 
 def test_mission_grid_of_named_corners_keeps_t0(mission):
-    times = pathstudy.mission_grid(mission, ["lo_10y"])
+    times = paths.mission_grid(mission, ["lo_10y"])
     assert [(time.label, time.mission) for time in times] == [("0", True), ("10y", True)]
-    assert len(pathstudy.mission_grid(mission)) == len(mission.times)
+    assert len(paths.mission_grid(mission)) == len(mission.times)
     with pytest.raises(config.ConfigError, match="no corner named"):
-        pathstudy.mission_grid(mission, ["nokit_10y"])
+        paths.mission_grid(mission, ["nokit_10y"])
 
 
 # ----------------------------------------------------------------------
@@ -67,36 +68,36 @@ def test_mission_grid_of_named_corners_keeps_t0(mission):
 def test_crossing_against_a_hand_calculation():
     # 1.20 at 1 y and 1.40 at 10 y bracket 1.30 halfway, so in log time the
     # crossing is at 10 ** 0.5 y = 3.1623 y
-    found = pathstudy.crossing([0.0, YEAR, 10 * YEAR], [1.0, 1.20, 1.40])
+    found = paths.crossing([0.0, YEAR, 10 * YEAR], [1.0, 1.20, 1.40])
     assert found.seconds / YEAR == pytest.approx(3.16228, rel=1e-5)
     assert not found.first
 
 
 def test_a_curve_that_never_crosses_has_no_crossing():
-    assert pathstudy.crossing([0.0, HOUR, YEAR, 15 * YEAR], [1.0, 1.1, 1.2, 1.2999]).seconds is None
+    assert paths.crossing([0.0, HOUR, YEAR, 15 * YEAR], [1.0, 1.1, 1.2, 1.2999]).seconds is None
 
 
 def test_a_crossing_exactly_at_a_grid_point_is_that_point():
-    found = pathstudy.crossing([0.0, HOUR, YEAR, 10 * YEAR], [1.0, 1.1, 1.30, 1.35])
+    found = paths.crossing([0.0, HOUR, YEAR, 10 * YEAR], [1.0, 1.1, 1.30, 1.35])
     assert found.seconds == YEAR
 
 
 def test_a_curve_that_crosses_and_falls_back_is_given_its_first_crossing():
     # 1.25 at 1 y and 1.35 at 10 y cross halfway; the curve then falls to 1.2
-    found = pathstudy.crossing([HOUR, YEAR, 10 * YEAR, 12 * YEAR, 15 * YEAR], [1.1, 1.25, 1.35, 1.2, 1.4])
+    found = paths.crossing([HOUR, YEAR, 10 * YEAR, 12 * YEAR, 15 * YEAR], [1.1, 1.25, 1.35, 1.2, 1.4])
     assert found.seconds / YEAR == pytest.approx(10 ** 0.5, rel=1e-9)
 
 
 def test_a_crossing_in_the_last_interval():
     # 1.29 at 10 y and 1.31 at 15 y: halfway in log time is sqrt(150) y
-    found = pathstudy.crossing([0.0, HOUR, 10 * YEAR, 15 * YEAR], [1.0, 1.1, 1.29, 1.31])
+    found = paths.crossing([0.0, HOUR, 10 * YEAR, 15 * YEAR], [1.0, 1.1, 1.29, 1.31])
     assert found.seconds / YEAR == pytest.approx(150 ** 0.5, rel=1e-9)
 
 
 def test_a_curve_at_the_margin_at_its_first_time_crossed_at_or_before_it():
-    found = pathstudy.crossing([0.0, HOUR, YEAR], [1.0, 1.31, 1.4])
-    assert found == pathstudy.Crossing(HOUR, True)
-    assert pathstudy.describe_crossing(found, 15 * YEAR) == "at or before 1 h"
+    found = paths.crossing([0.0, HOUR, YEAR], [1.0, 1.31, 1.4])
+    assert found == paths.Crossing(HOUR, True)
+    assert paths.describe_crossing(found, 15 * YEAR) == "at or before 1 h"
 
 
 @pytest.mark.parametrize("times, values, message", [
@@ -106,8 +107,8 @@ def test_a_curve_at_the_margin_at_its_first_time_crossed_at_or_before_it():
     ([0.0], [1.0], "no positive time"),
 ])
 def test_a_garbled_curve_fails(times, values, message):
-    with pytest.raises(pathstudy.PathError, match=message):
-        pathstudy.crossing(times, values)
+    with pytest.raises(paths.PathError, match=message):
+        paths.crossing(times, values)
 
 
 # Direct SPICE grows by 0.1 a decade from 1 h, so it reaches 1.30 at
@@ -120,7 +121,7 @@ def test_range_of_a_curve_with_a_known_error():
     # An estimate 5 % high: 1.05 (1 + 0.1 x) = 1.30 at x = 2.3810, 240.5 h.
     # Over 1.05 it is direct SPICE itself and crosses at 1000 h.
     estimate = [1.05 * value for value in REFERENCE]
-    item = pathstudy.span([0.0] + DECADES, [1.0] + estimate, 0.0, 0.05)
+    item = paths.span([0.0] + DECADES, [1.0] + estimate, 0.0, 0.05)
     assert item.crossing.seconds / HOUR == pytest.approx(10 ** 2.380952, rel=1e-5)
     assert item.low == item.crossing
     assert item.high.seconds / HOUR == pytest.approx(1000.0, rel=1e-9)
@@ -131,46 +132,46 @@ def test_range_of_a_curve_with_a_known_error():
 def test_range_of_a_curve_with_errors_of_both_signs():
     # Over 1 - 0.05 the curve 1.05 (1 + 0.1 x) crosses at x = 1.7619, 57.8 h
     estimate = [1.05 * value for value in REFERENCE]
-    item = pathstudy.span(DECADES, estimate, -0.05, 0.05)
+    item = paths.span(DECADES, estimate, -0.05, 0.05)
     assert item.low.seconds / HOUR == pytest.approx(10 ** 1.761905, rel=1e-5)
     assert item.high.seconds / HOUR == pytest.approx(1000.0, rel=1e-9)
-    assert pathstudy.describe_span(item) == "2.41 d to 1.37 mo"
+    assert paths.describe_span(item) == "2.41 d to 1.37 mo"
 
 
 def test_range_past_the_window_ends_at_infinity():
     # 0.7 of the reference never reaches 1.30; over 1 - 0.3 it is the reference
-    item = pathstudy.span(DECADES, [0.7 * value for value in REFERENCE], -0.3, 0.0)
+    item = paths.span(DECADES, [0.7 * value for value in REFERENCE], -0.3, 0.0)
     assert item.crossing.seconds is None and item.high.seconds is None
     assert item.low.seconds / HOUR == pytest.approx(1000.0, rel=1e-9)
     assert item.interval == (pytest.approx(1000.0 * HOUR), math.inf)
-    assert pathstudy.describe_span(item) == "1.37 mo to beyond 11.4 y"
-    assert pathstudy.describe_crossing(item.crossing, item.window) == "no crossing within 11.4 y"
+    assert paths.describe_span(item) == "1.37 mo to beyond 11.4 y"
+    assert paths.describe_crossing(item.crossing, item.window) == "no crossing within 11.4 y"
 
 
 def test_a_crossing_inside_another_range_is_not_resolved_from_it():
     # The reference crosses at 1000 h: inside the range of an estimate 2 %
     # high (over 1.03 it crosses later than the reference), outside the
     # range of one 20 % low that never crosses
-    close = pathstudy.span(DECADES, [1.02 * value for value in REFERENCE], 0.0, 0.03)
-    near = pathstudy.span(DECADES, REFERENCE, 0.0, 0.0)
-    far = pathstudy.span(DECADES, [0.8 * value for value in REFERENCE], -0.01, 0.0)
-    assert not pathstudy.resolved(close, near) and pathstudy.resolved(near, close)
-    assert pathstudy.resolved(near, far) and pathstudy.resolved(far, near)
+    close = paths.span(DECADES, [1.02 * value for value in REFERENCE], 0.0, 0.03)
+    near = paths.span(DECADES, REFERENCE, 0.0, 0.0)
+    far = paths.span(DECADES, [0.8 * value for value in REFERENCE], -0.01, 0.0)
+    assert not paths.resolved(close, near) and paths.resolved(near, close)
+    assert paths.resolved(near, far) and paths.resolved(far, near)
 
 
 def test_errors_that_do_not_bracket_zero_fail_and_minus_one_opens_the_range():
-    item = pathstudy.span(DECADES, REFERENCE, -1.0, 0.0)
-    assert item.low == pathstudy.Crossing(HOUR, True) and item.interval[0] == 0.0
+    item = paths.span(DECADES, REFERENCE, -1.0, 0.0)
+    assert item.low == paths.Crossing(HOUR, True) and item.interval[0] == 0.0
     for least, largest in ((0.01, 0.02), (-0.02, -0.01), (math.nan, 0.0)):
-        with pytest.raises(pathstudy.PathError, match="do not bracket 0"):
-            pathstudy.span(DECADES, REFERENCE, least, largest)
+        with pytest.raises(paths.PathError, match="do not bracket 0"):
+            paths.span(DECADES, REFERENCE, least, largest)
 
 
 def study_of(times, estimates):
     """A study of one path whose estimates give the same delay on both edges."""
-    grid = [pathstudy.GridTime(f"t{index}", seconds, True) for index, seconds in enumerate(times)]
-    found = pathstudy.Study(None, grid, [], True, False, 10.0, 0.053)
-    result = pathstudy.PathResult(config.Pair("lo", 1.2, 1.6), "sd_lhstd")
+    grid = [paths.GridTime(f"t{index}", seconds, True) for index, seconds in enumerate(times)]
+    found = paths.Study(None, grid, [], True, False, 10.0, 0.053)
+    result = paths.PathResult(config.Pair("lo", 1.2, 1.6), "sd_lhstd")
     for estimate, values in estimates.items():
         result.delays[estimate] = {time.label: {"rise": value, "fall": value} for time, value in zip(grid, values)}
     found.results[("lo", "sd_lhstd")] = result
@@ -181,7 +182,7 @@ def study_of(times, estimates):
 def test_the_range_takes_the_least_and_largest_normalised_error_in_either_order(first, second):
     found, result = study_of([0.0, HOUR, YEAR], {"spice": [1.0, 1.1, 1.2], "method_b": [2.0, 2.2 * first,
                                                                                         2.4 * second]})
-    spans = pathstudy.spans(found, result)
+    spans = paths.spans(found, result)
     assert (spans["method_b"].least, spans["method_b"].largest) == (pytest.approx(-0.02), pytest.approx(0.03))
     assert (spans["spice"].least, spans["spice"].largest) == (0.0, 0.0)
 
@@ -189,23 +190,23 @@ def test_the_range_takes_the_least_and_largest_normalised_error_in_either_order(
 def test_the_range_of_errors_of_one_sign_still_holds_zero():
     found, result = study_of([0.0, HOUR, YEAR], {"spice": [1.0, 1.1, 1.2], "method_b": [2.0, 2.2 * 1.01,
                                                                                         2.4 * 1.02]})
-    item = pathstudy.spans(found, result)["method_b"]
+    item = paths.spans(found, result)["method_b"]
     assert (item.least, item.largest) == (0.0, pytest.approx(0.02))
 
 
 def test_normalised_delay_needs_a_positive_value_at_t0():
     found, result = study_of([0.0, HOUR], {"spice": [1.0, 1.1], "method_a": [0.0, 1.2]})
-    assert pathstudy.normalised(result, "spice", found.times) == {"t0": 1.0, "t1": pytest.approx(1.1)}
-    with pytest.raises(pathstudy.PathError, match="not positive"):
-        pathstudy.normalised(result, "method_a", found.times)
-    with pytest.raises(pathstudy.PathError, match="no value at t = 0"):
-        pathstudy.normalised(result, "method_c", found.times)
+    assert paths.normalised(result, "spice", found.times) == {"t0": 1.0, "t1": pytest.approx(1.1)}
+    with pytest.raises(paths.PathError, match="not positive"):
+        paths.normalised(result, "method_a", found.times)
+    with pytest.raises(paths.PathError, match="no value at t = 0"):
+        paths.normalised(result, "method_c", found.times)
 
 
 def test_crossing_rows_name_a_missing_estimate_with_its_reason():
     found, result = study_of([0.0, HOUR, YEAR], {"spice": [1.0, 1.2, 1.4], "method_a": [1.0, 1.21, 1.39]})
     result.missing["method_b"] = "sd_lhstd not among the CI cells"
-    rows = pathstudy.crossing_rows(found)
+    rows = paths.crossing_rows(found)
     assert [row.estimate for row in rows] == ["spice", "method_a", "method_b"]
     assert rows[2].describe() == "missing: sd_lhstd not among the CI cells"
     assert rows[1].close == ("spice",)
@@ -216,26 +217,26 @@ def test_crossing_rows_name_a_missing_estimate_with_its_reason():
 # ----------------------------------------------------------------------
 
 def comparisons(sta_rise, sta_fall):
-    return pathstudy.compare("method_a", "lo", "sd_lhstd", "10y", {"rise": sta_rise, "fall": sta_fall},
-                             {"rise": 1.0, "fall": 2.0}, 10.0)
+    return paths.compare("method_a", "lo", "sd_lhstd", "10y", {"rise": sta_rise, "fall": sta_fall},
+                         {"rise": 1.0, "fall": 2.0}, 10.0)
 
 
 def test_an_edge_just_past_the_bound_misses_and_one_just_inside_passes():
     inside = comparisons(1.0999, 1.8002)
-    assert pathstudy.misses(inside) == []
+    assert paths.misses(inside) == []
     past = comparisons(1.1001, 1.7998)
-    assert [(item.edge, round(item.error * 100, 2)) for item in pathstudy.misses(past)] == [("rise", 10.01),
-                                                                                          ("fall", -10.01)]
+    assert [(item.edge, round(item.error * 100, 2)) for item in paths.misses(past)] == [("rise", 10.01),
+                                                                                      ("fall", -10.01)]
 
 
 def test_the_worst_edge_is_found_in_either_order():
     first = comparisons(1.05, 1.9)[0]
     second = comparisons(1.0, 1.7)[1]
-    assert pathstudy.worst([first, second]) is second
-    assert pathstudy.worst([second, first]) is second
+    assert paths.worst([first, second]) is second
+    assert paths.worst([second, first]) is second
     assert second.describe() == "sd_lhstd fall at lo_10y: 1700.0 ps against 2000.0 ps direct (-15.00 %)"
-    with pytest.raises(pathstudy.PathError, match="no path was compared"):
-        pathstudy.worst([])
+    with pytest.raises(paths.PathError, match="no path was compared"):
+        paths.worst([])
 
 
 @pytest.mark.parametrize("sta, spice, message", [
@@ -244,8 +245,8 @@ def test_the_worst_edge_is_found_in_either_order():
     ({"rise": 1.0, "fall": 1.0}, {"rise": 0.0, "fall": 1.0}, "not positive"),
 ])
 def test_a_missing_or_garbled_delay_fails(sta, spice, message):
-    with pytest.raises(pathstudy.PathError, match=message):
-        pathstudy.compare("method_b", "hi", "sd_dsls", "5y", sta, spice, 10.0)
+    with pytest.raises(paths.PathError, match=message):
+        paths.compare("method_b", "hi", "sd_dsls", "5y", sta, spice, 10.0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -260,12 +261,12 @@ def test_a_missing_or_garbled_bound_fails(tmp_path, text, message):
     path = tmp_path / "bounds.toml"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(pathstudy.PathError, match=message):
-        pathstudy.path_bound(path)
+    with pytest.raises(paths.PathError, match=message):
+        paths.path_bound(path)
 
 
 def test_the_specification_bound_is_read():
-    assert pathstudy.path_bound(ROOT / "config" / "bounds.toml") == 10.0
+    assert paths.path_bound(ROOT / "config" / "bounds.toml") == 10.0
 
 
 # ----------------------------------------------------------------------
@@ -329,23 +330,23 @@ def toy_library(mission, folder, swap=False):
 
 
 def test_table_sum_against_a_hand_calculation(mission, library, tmp_path):
-    short = pathstudy.chain(library, "sd_lhstd", count=2)
+    short = paths.chain(library, "sd_lhstd", count=2)
     _, cells = readback.timing_tables(toy_library(mission, tmp_path))
     for edge, (stages, total) in HAND.items():
-        found, delays = pathstudy.table_sum(short, cells, edge, SLEW, LOAD)
+        found, delays = paths.table_sum(short, cells, edge, SLEW, LOAD)
         assert delays == pytest.approx(stages, abs=1e-6), edge
         assert found == pytest.approx(total, abs=1e-6), edge
 
 
 def test_opensta_times_the_path_as_the_hand_sum(mission, library, tmp_path):
-    short = pathstudy.chain(library, "sd_lhstd", count=2)
+    short = paths.chain(library, "sd_lhstd", count=2)
     path = toy_library(mission, tmp_path)
-    timed = pathstudy.time_library([short], path, tmp_path / "sta", SLEW, LOAD)["sd_lhstd"]
+    timed = paths.time_library([short], path, tmp_path / "sta", SLEW, LOAD)["sd_lhstd"]
     for edge, (stages, total) in HAND.items():
         assert timed.delay[edge] == pytest.approx(total, abs=1e-6), edge
         assert timed.stages[edge] == pytest.approx(stages, abs=1e-6), edge
     _, cells = readback.timing_tables(path)
-    sums, problems = pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy")
+    sums, problems = paths.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy")
     assert problems == [] and sums == {"rise": pytest.approx(0.2275, abs=1e-6), "fall": pytest.approx(0.203078,
                                                                                                     abs=1e-6)}
 
@@ -354,12 +355,12 @@ def test_opensta_times_the_path_as_the_hand_sum(mission, library, tmp_path):
     # tables, whose means add up to the same either way, so only the fall
     # path sees it, by 2.5 ps.
     _, swapped = readback.timing_tables(toy_library(mission, tmp_path, swap=True))
-    _, problems = pathstudy.check_hand_sum(short, swapped, timed, SLEW, LOAD, "toy")
+    _, problems = paths.check_hand_sum(short, swapped, timed, SLEW, LOAD, "toy")
     assert len(problems) == 1 and "fall delay 203.078 ps differs from the hand sum 205.578 ps" in problems[0]
 
 
 def test_hand_sum_just_past_its_tolerance(library):
-    short = pathstudy.chain(library, "sd_lhstd", count=2)
+    short = paths.chain(library, "sd_lhstd", count=2)
     cells = {name: readback.CellTiming(name, name != "sd_inv") for name in ("sd_inv", "sd_lhstd")}
     for name, tables, capacitance in (("sd_inv", INVERTER, INVERTER_CAPACITANCE),
                                       ("sd_lhstd", SHIFTER, SHIFTER_CAPACITANCE)):
@@ -367,30 +368,30 @@ def test_hand_sum_just_past_its_tolerance(library):
                                                    {table: liberty.Table(SLEWS, LOADS, values)
                                                     for table, values in tables.items()})
         cells[name].edge_capacitance["A"] = dict(zip(("rise", "fall"), capacitance))
-    timed = pathstudy.Timed({"rise": 0.2275 + 0.99e-4, "fall": 0.203078 - 0.99e-4}, {}, ())
-    assert pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)[1] == []
-    timed = pathstudy.Timed({"rise": 0.2275 + 1.01e-4, "fall": 0.203078}, {}, ())
-    assert len(pathstudy.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)[1]) == 1
+    timed = paths.Timed({"rise": 0.2275 + 0.99e-4, "fall": 0.203078 - 0.99e-4}, {}, ())
+    assert paths.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)[1] == []
+    timed = paths.Timed({"rise": 0.2275 + 1.01e-4, "fall": 0.203078}, {}, ())
+    assert len(paths.check_hand_sum(short, cells, timed, SLEW, LOAD, "toy", tolerance=1e-4)[1]) == 1
     del cells["sd_lhstd"].edge_capacitance["A"]
-    with pytest.raises(pathstudy.PathError, match="sd_lhstd/A has no rise capacitance"):
-        pathstudy.table_sum(short, cells, "rise", SLEW, LOAD)
+    with pytest.raises(paths.PathError, match="sd_lhstd/A has no rise capacitance"):
+        paths.table_sum(short, cells, "rise", SLEW, LOAD)
 
 
 def test_cell_sum_takes_the_slews_of_the_run(mission, library, tmp_path):
     # With the run's slews equal to the ones the tables hand on, the cell sum
     # is the hand sum; the direct delay may lie from it to 10 % above
-    short = pathstudy.chain(library, "sd_lhstd", count=2)
+    short = paths.chain(library, "sd_lhstd", count=2)
     _, cells = readback.timing_tables(toy_library(mission, tmp_path))
     slews = {"rise": (0.055, 0.055, 0.07), "fall": (0.046, 0.059, 0.05)}
 
     def run(rise, fall):
-        return pathstudy.Direct({"rise": rise, "fall": fall}, {}, slews)
+        return paths.Direct({"rise": rise, "fall": fall}, {}, slews)
 
-    sums, problems = pathstudy.check_cell_sum(short, cells, run(0.2275, 0.203078 * 1.0999), SLEW, LOAD, "toy")
+    sums, problems = paths.check_cell_sum(short, cells, run(0.2275, 0.203078 * 1.0999), SLEW, LOAD, "toy")
     assert sums == {"rise": pytest.approx(0.2275, abs=1e-6), "fall": pytest.approx(0.203078, abs=1e-6)}
     assert problems == []
-    _, problems = pathstudy.check_cell_sum(short, cells, run(0.2275 * 0.9999, 0.203078 * 1.1001), SLEW, LOAD,
-                                           "toy")
+    _, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9999, 0.203078 * 1.1001), SLEW, LOAD,
+                                       "toy")
     assert [problem.split(":")[1].split()[1] for problem in problems] == ["rise", "fall"]
 
 
@@ -399,7 +400,7 @@ def test_cell_sum_takes_the_slews_of_the_run(mission, library, tmp_path):
 # ----------------------------------------------------------------------
 
 def test_chain_edges_alternate_through_the_inverters(library):
-    path = pathstudy.chain(library, "sd_lhstd")
+    path = paths.chain(library, "sd_lhstd")
     assert [stage.cell for stage in path.stages] == ["sd_inv"] * 10 + ["sd_lhstd"]
     assert path.edges("rise") == ["rise", "fall"] * 5 + ["rise", "rise"]
     assert path.input_edge("fall") == "fall"
@@ -407,14 +408,14 @@ def test_chain_edges_alternate_through_the_inverters(library):
 
 
 def test_a_chain_that_inverts_or_has_no_shifter_is_refused(library):
-    with pytest.raises(pathstudy.PathError, match="inverts"):
-        pathstudy.chain(library, "sd_lhstd", count=9)
-    with pytest.raises(pathstudy.PathError, match="not a level shifter"):
-        pathstudy.chain(library, "sd_inv")
+    with pytest.raises(paths.PathError, match="inverts"):
+        paths.chain(library, "sd_lhstd", count=9)
+    with pytest.raises(paths.PathError, match="not a level shifter"):
+        paths.chain(library, "sd_inv")
 
 
 def test_verilog_names_each_path_after_its_shifter(library):
-    text = pathstudy.verilog([pathstudy.chain(library, "sd_lhstd")])
+    text = paths.verilog([paths.chain(library, "sd_lhstd")])
     assert text.startswith("module path_study (a_sd_lhstd, x_sd_lhstd);")
     assert "  sd_inv sd_lhstd_u01 (.A(a_sd_lhstd), .Y(sd_lhstd_n1));" in text
     assert "  sd_inv sd_lhstd_u10 (.A(sd_lhstd_n9), .Y(sd_lhstd_n10));" in text
@@ -427,9 +428,9 @@ def conditions(mission):
 
 
 def test_deck_times_every_stage_on_its_own_edge(mission, library):
-    path = pathstudy.chain(library, "sd_lhstd")
+    path = paths.chain(library, "sd_lhstd")
     netlists = {name: (Path(f"/aged/{name}.spice"), library.cells[name].ports) for name in ("sd_inv", "sd_lhstd")}
-    text, names = pathstudy.deck(path, conditions(mission), netlists, 0.0072, 0.053, 5.0, "lo_0")
+    text, names = paths.deck(path, conditions(mission), netlists, 0.0072, 0.053, 5.0, "lo_0")
     assert "XS01 n0 n1 vddl vss sd_inv" in text and "XS11 n10 x vddl vddh vss sd_lhstd" in text
     assert "VVDDH vddh 0 1.6" in text and "VVDDL vddl 0 1.2" in text and "VVSS vss 0 0" in text
     assert "meas tran path_rise trig v(n0) val=0.6 rise=1 targ v(x) val=0.8 rise=1" in text
@@ -457,9 +458,9 @@ def direct_values(path):
 
 
 def test_direct_result_is_read_from_its_echo_line(library):
-    path = pathstudy.chain(library, "sd_lhstd")
-    names = pathstudy.measure_names(path)
-    run = pathstudy.read_direct(echo(direct_values(path)), path, names, 1.6, "toy")
+    path = paths.chain(library, "sd_lhstd")
+    names = paths.measure_names(path)
+    run = paths.read_direct(echo(direct_values(path)), path, names, 1.6, "toy")
     assert run.delay == {"rise": pytest.approx(1.1), "fall": pytest.approx(1.1)}
     assert len(run.stages["fall"]) == 11 and run.slews["rise"][0] == pytest.approx(0.05)
 
@@ -472,20 +473,20 @@ def test_direct_result_is_read_from_its_echo_line(library):
     ({"path_fall": -1.1e-9}, "not positive"),
 ])
 def test_a_garbled_or_unsettled_direct_run_fails(library, change, message):
-    path = pathstudy.chain(library, "sd_lhstd")
+    path = paths.chain(library, "sd_lhstd")
     values = direct_values(path)
     values.update(change)
-    with pytest.raises(pathstudy.PathError, match=message):
-        pathstudy.read_direct(echo(values), path, pathstudy.measure_names(path), 1.6, "toy")
+    with pytest.raises(paths.PathError, match=message):
+        paths.read_direct(echo(values), path, paths.measure_names(path), 1.6, "toy")
 
 
 def test_a_direct_run_without_its_line_or_with_a_stray_word_fails(library):
-    path = pathstudy.chain(library, "sd_lhstd")
-    names = pathstudy.measure_names(path)
-    with pytest.raises(pathstudy.PathError, match="no single result line"):
-        pathstudy.read_direct("Error: no such vector\n", path, names, 1.6, "toy")
-    with pytest.raises(pathstudy.PathError, match="measure extra=1 failed"):
-        pathstudy.read_direct(echo({**direct_values(path), "extra": 1}), path, names, 1.6, "toy")
+    path = paths.chain(library, "sd_lhstd")
+    names = paths.measure_names(path)
+    with pytest.raises(paths.PathError, match="no single result line"):
+        paths.read_direct("Error: no such vector\n", path, names, 1.6, "toy")
+    with pytest.raises(paths.PathError, match="measure extra=1 failed"):
+        paths.read_direct(echo({**direct_values(path), "extra": 1}), path, names, 1.6, "toy")
 
 
 # ----------------------------------------------------------------------
@@ -509,20 +510,20 @@ def shift_table(folder, rows):
 
 def test_shifts_at_any_time_follow_from_the_t0_table(mission, library, tmp_path):
     shift_table(tmp_path, ROWS)
-    found = pathstudy.stresses(tmp_path, mission, mission.pairs[0], library)
+    found = paths.stresses(tmp_path, mission, mission.pairs[0], library)
     assert [entry.device for entry in found["sd_lhstd"]] == ["XMPI1", "XMPI2", "XMP1", "XMP2", "XMPO"]
     assert found["sd_inv"][0].alpha == 0.5002 and found["sd_lhstd"][3].vgs == 1.5984
 
     # The committed lo_10y netlists were made from the same figures
-    time = pathstudy.GridTime("10y", 10 * YEAR, True)
-    texts = pathstudy.aged_texts(mission, mission.pairs[0], time, library, found)
+    time = paths.GridTime("10y", 10 * YEAR, True)
+    texts = paths.aged_texts(mission, mission.pairs[0], time, library, found)
     for name in ("sd_inv", "sd_lhstd"):
         assert texts[name] == (ROOT / "cells" / "aged" / "lo_10y" / f"{name}.spice").read_text(), name
 
 
 def test_a_device_never_stressed_has_no_vgs(mission, library, tmp_path):
     shift_table(tmp_path, ROWS[:-1] + [ROWS[-1].replace("1.5974,0.4266", ",0.4266")])
-    assert pathstudy.stresses(tmp_path, mission, mission.pairs[0], library)["sd_lhstd"][-1].vgs is None
+    assert paths.stresses(tmp_path, mission, mission.pairs[0], library)["sd_lhstd"][-1].vgs is None
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -534,13 +535,13 @@ def test_a_device_never_stressed_has_no_vgs(mission, library, tmp_path):
 ])
 def test_a_missing_or_garbled_shift_table_fails(mission, library, tmp_path, rows, message):
     shift_table(tmp_path, rows)
-    with pytest.raises(pathstudy.PathError, match=message):
-        pathstudy.stresses(tmp_path, mission, mission.pairs[0], library)
+    with pytest.raises(paths.PathError, match=message):
+        paths.stresses(tmp_path, mission, mission.pairs[0], library)
 
 
 def test_no_shift_table_fails(mission, library, tmp_path):
-    with pytest.raises(pathstudy.PathError, match="lo_0.csv"):
-        pathstudy.stresses(tmp_path, mission, mission.pairs[0], library)
+    with pytest.raises(paths.PathError, match="lo_0.csv"):
+        paths.stresses(tmp_path, mission, mission.pairs[0], library)
 
 
 # ----------------------------------------------------------------------
@@ -549,19 +550,19 @@ def test_no_shift_table_fails(mission, library, tmp_path):
 
 def test_the_gate_cannot_run_without_a_delay_at_a_mission_corner():
     found, result = study_of([0.0, HOUR], {"spice": [1.0, 1.1], "method_a": [0.9, 1.0], "method_b": [0.9]})
-    with pytest.raises(pathstudy.PathError, match="Method B STA has no delay at lo_t1; the gate cannot run"):
-        pathstudy.gate(found)
+    with pytest.raises(paths.PathError, match="Method B STA has no delay at lo_t1; the gate cannot run"):
+        paths.gate(found)
     result.missing["method_b"] = "sd_lhstd not among the CI cells"
     del result.delays["method_b"]
-    pathstudy.gate(found)
+    paths.gate(found)
     assert len(found.comparisons["method_a"]) == 4 and found.comparisons["method_b"] == []
-    lines = pathstudy.gate_lines(found)
+    lines = paths.gate_lines(found)
     assert lines[0].startswith("paths: Method A STA within 10 % of direct SPICE on 4 of 4 edges at 2 corners")
     assert lines[1] == ("paths: Method B STA built no path; not built: sd_lhstd at lo (sd_lhstd not among the "
                         "CI cells)")
     del result.missing["method_b"]
-    with pytest.raises(pathstudy.PathError, match="Method B STA: no path was compared"):
-        pathstudy.gate_lines(found)
+    with pytest.raises(paths.PathError, match="Method B STA: no path was compared"):
+        paths.gate_lines(found)
 
 
 def test_ci_leaves_out_the_cells_it_does_not_fit(mission, tmp_path):
@@ -569,14 +570,14 @@ def test_ci_leaves_out_the_cells_it_does_not_fit(mission, tmp_path):
     settings = fit.load(ROOT / "config" / "fit.toml", mission)
     cells = ["sd_inv", "sd_lhstd", "sd_ndls", "sd_dsls"]
     pair = mission.pairs[0]
-    assert pathstudy.fit_left_out(settings, cells, False, tmp_path, pair) == {}
-    assert sorted(pathstudy.fit_left_out(settings, cells, True, tmp_path, pair)) == ["sd_dsls", "sd_ndls"]
+    assert paths.fit_left_out(settings, cells, False, tmp_path, pair) == {}
+    assert sorted(paths.fit_left_out(settings, cells, True, tmp_path, pair)) == ["sd_dsls", "sd_ndls"]
 
     # A part that the configuration leaves out, without a stored fit
     left = dataclasses.replace(settings, left_out={"sd_lhstd/lo": "delay 1.2 of the bound"})
-    assert pathstudy.fit_left_out(left, cells, False, tmp_path, pair) == {
+    assert paths.fit_left_out(left, cells, False, tmp_path, pair) == {
         "sd_lhstd": f"left out by {settings.path}: delay 1.2 of the bound"}
-    assert pathstudy.fit_left_out(left, cells, False, tmp_path, mission.pairs[1]) == {}
+    assert paths.fit_left_out(left, cells, False, tmp_path, mission.pairs[1]) == {}
 
 
 def test_method_b_tables_must_equal_the_signed_off_library(mission, tmp_path):
@@ -584,9 +585,9 @@ def test_method_b_tables_must_equal_the_signed_off_library(mission, tmp_path):
     other = tmp_path / "other"
     other.mkdir()
     signed = toy_library(mission, other)
-    pathstudy.same_tables(written, signed, ["sd_inv", "sd_lhstd"], "toy")
+    paths.same_tables(written, signed, ["sd_inv", "sd_lhstd"], "toy")
     signed.write_text(signed.read_text().replace('"0.1, 0.16"', '"0.1, 0.161"', 1))
-    with pytest.raises(pathstudy.PathError, match="differs from"):
-        pathstudy.same_tables(written, signed, ["sd_inv", "sd_lhstd"], "toy")
-    with pytest.raises(pathstudy.PathError, match="has no sd_buf"):
-        pathstudy.same_tables(written, written, ["sd_buf"], "toy")
+    with pytest.raises(paths.PathError, match="differs from"):
+        paths.same_tables(written, signed, ["sd_inv", "sd_lhstd"], "toy")
+    with pytest.raises(paths.PathError, match="has no sd_buf"):
+        paths.same_tables(written, written, ["sd_buf"], "toy")

@@ -5,8 +5,8 @@
 import numpy
 import pytest
 
-from sidrift import refine
-from sidrift.characterise import Arc, CellModel, CharacterisationError
+from sidrift.characterisation import refine
+from sidrift.characterisation.characterise import Arc, CellModel, CharacterisationError
 
 
 def model(slews, loads, function):

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from sidrift import build, config, fit, report
+from sidrift import config, fit, report
+from sidrift.characterisation import build
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"

@@ -4,7 +4,8 @@
 
 import pytest
 
-from sidrift import build, characterise, logic, netlist, spice, stress, study
+from sidrift import logic, netlist, stress
+from sidrift.characterisation import build, characterise, spice, study
 
 SHIFTERS = ("sd_lhstd", "sd_ndls", "sd_dsls")
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from sidrift import spice
+from sidrift.characterisation import spice
 
 
 def test_fill_replaces_every_key():

@@ -7,7 +7,8 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from sidrift import build, characterise, config, liberty, logic, netlist, sta
+from sidrift import config, logic, netlist, sta
+from sidrift.characterisation import build, characterise, liberty
 from sidrift.config import Corner, MissionTime
 
 SLEWS = [0.01, 0.123, 1.5]

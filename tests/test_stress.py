@@ -4,7 +4,8 @@
 
 import pytest
 
-from sidrift import build, netlist, spice, stress
+from sidrift import netlist, stress
+from sidrift.characterisation import build, spice
 
 # A trapezoid of period 10: low 0..4, rise 4..5, high 5..9, fall 9..10
 TIME = [0.0, 4.0, 5.0, 9.0, 10.0]

@@ -9,7 +9,8 @@ import subprocess
 import numpy
 import pytest
 
-from sidrift import spice, sweep
+from sidrift import sweep
+from sidrift.characterisation import spice
 from sidrift.netlist import Device
 
 PFET = sweep.Flavour.of(Device("XM", "D", "G", "S", "B", "sky130_fd_pr__pfet_01v8",

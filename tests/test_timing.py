@@ -6,7 +6,7 @@ import time
 
 import pytest
 
-from sidrift import spice
+from sidrift.characterisation import spice
 from sidrift.tools import timing
 
 

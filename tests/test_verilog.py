@@ -6,8 +6,8 @@ import numpy
 import pytest
 
 from sidrift import verilog
-from sidrift.characterise import Arc, CellModel
-from sidrift.liberty import LibertyError
+from sidrift.characterisation.characterise import Arc, CellModel
+from sidrift.characterisation.liberty import LibertyError
 
 SOURCE = """`timescale 1ns / 1ps
 

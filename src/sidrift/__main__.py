@@ -11,15 +11,15 @@ import sys
 import time
 from pathlib import Path
 
-from . import (breakdown, bti, build, characterise, config, derate, fit, kit, kitcells, kitlib, liberty, logic,
-               netlist, pathstudy, readback, refine, report, spice, stress, study, sweep)
+from . import breakdown, bti, config, derate, fit, kit, kitcells, kitlib, logic, netlist, paths, report, stress, sweep
+from .characterisation import build, characterise, liberty, readback, refine, spice, study
 
 log = logging.getLogger("sidrift")
 
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError, fit.FitError, derate.DerateError, pathstudy.PathError, breakdown.BreakdownError,
+          readback.ReadbackError, fit.FitError, derate.DerateError, paths.PathError, breakdown.BreakdownError,
           report.ReportError)
 
 
@@ -334,31 +334,31 @@ def command_paths(arguments):
     """Ten inverters into each shifter: direct runs, every estimate, the crossings and the timed-path gate."""
     mission = config.load(arguments.config)
     settings = fit.load(arguments.fit_config, mission)
-    bound = pathstudy.path_bound(arguments.bounds)
-    found = pathstudy.run(mission, settings, bound, arguments.out, workers(arguments), grid=arguments.grid,
-                          ci=arguments.ci, corners=arguments.corners)
-    rows = pathstudy.write(found, arguments.out)
+    bound = paths.path_bound(arguments.bounds)
+    found = paths.run(mission, settings, bound, arguments.out, workers(arguments), grid=arguments.grid,
+                      ci=arguments.ci, corners=arguments.corners)
+    rows = paths.write(found, arguments.out)
     for result in found.results.values():
-        print("\n".join(pathstudy.error_lines(found, result)))
+        print("\n".join(paths.error_lines(found, result)))
     if rows is not None:
-        print(f"first crossing of normalised delay {pathstudy.MARGIN:.2f}, with the range its error allows:")
+        print(f"first crossing of normalised delay {paths.MARGIN:.2f}, with the range its error allows:")
         for row in rows:
-            print(f"  {row.result.pair.name:<3} {row.result.shifter:<9} {pathstudy.ESTIMATES[row.estimate]:<13} "
+            print(f"  {row.result.pair.name:<3} {row.result.shifter:<9} {paths.ESTIMATES[row.estimate]:<13} "
                   f"{row.describe()}")
-    for line in pathstudy.check_lines(found):
+    for line in paths.check_lines(found):
         print(f"paths: {line}")
     print(f"report: {Path(arguments.out) / 'path' / 'report.md'}")
-    for line in pathstudy.gate_lines(found):
+    for line in paths.gate_lines(found):
         print(line)
     if found.problems:
-        raise pathstudy.PathError("; ".join(found.problems))
-    missed = [item for items in found.comparisons.values() for item in pathstudy.misses(items)]
+        raise paths.PathError("; ".join(found.problems))
+    missed = [item for items in found.comparisons.values() for item in paths.misses(items)]
     if missed:
-        raise pathstudy.PathError(f"timed-path gate missed on {len(missed)} edges, each outside "
-                                  f"{bound:g} % of direct SPICE: "
-                                  + "; ".join(f"{pathstudy.ESTIMATES[item.estimate]} {item.describe()}"
-                                              for item in missed[:6])
-                                  + (f" and {len(missed) - 6} more" if len(missed) > 6 else ""))
+        raise paths.PathError(f"timed-path gate missed on {len(missed)} edges, each outside "
+                              f"{bound:g} % of direct SPICE: "
+                              + "; ".join(f"{paths.ESTIMATES[item.estimate]} {item.describe()}"
+                                          for item in missed[:6])
+                              + (f" and {len(missed) - 6} more" if len(missed) > 6 else ""))
 
 
 def command_breakdown(arguments):

@@ -7,7 +7,8 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import aged, build, characterise, fit, pathstudy, readback, study
+from . import aged, fit, paths
+from .characterisation import build, characterise, readback, study
 
 TIME = "10y"
 FRESH = "none"
@@ -97,7 +98,7 @@ def centre_point(mission, name):
 def plan(mission, library, out, cells=None):
     """Every run of every shifter at both pairs, with its netlist written."""
     out = Path(out)
-    names = pathstudy.shifters(library)
+    names = paths.shifters(library)
     if cells:
         unknown = [name for name in cells if name not in names]
         if unknown:
@@ -109,8 +110,8 @@ def plan(mission, library, out, cells=None):
     for pair in mission.pairs:
         corner = corner_of(mission, pair, TIME)
         try:
-            stresses = pathstudy.stresses(out, mission, pair, library)
-        except pathstudy.PathError as error:
+            stresses = paths.stresses(out, mission, pair, library)
+        except paths.PathError as error:
             raise BreakdownError(str(error)) from None
         for name in names:
             cell = library.cells[name]

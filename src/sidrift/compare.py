@@ -10,7 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, fit, readback
+from . import fit
+from .characterisation import characterise, readback
 
 # A change of a delay or slew passes within 0.1 ps or 0.1 %, whichever is
 # larger; every energy, capacitance and leakage within 0.1 %

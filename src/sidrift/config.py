@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterise import CharacterisationError, Thresholds
+from .characterisation.characterise import CharacterisationError, Thresholds
 
 log = logging.getLogger("sidrift")
 

@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy
 
-from . import build, fit, liberty, mapping, pending, readback, sta, study
+from . import fit, mapping, pending, sta
+from .characterisation import build, liberty, readback, study
 
 ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "derate_paths.tcl"

@@ -11,7 +11,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import build, characterise, kitlib, liberty, logic, netlist, readback, refine, spice
+from . import kitlib, logic, netlist
+from .characterisation import build, characterise, liberty, readback, refine, spice
 from .config import ConfigError, _positive_ascending, _typed, read_toml
 
 log = logging.getLogger("sidrift")

@@ -5,7 +5,7 @@
 import re
 from dataclasses import dataclass
 
-from . import characterise, readback
+from .characterisation import characterise, readback
 
 TIME_UNIT     = "1ns"
 LOAD_UNIT     = (1.0, "pf")

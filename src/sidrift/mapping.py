@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import readback, spice
+from .characterisation import readback, spice
 
 ROOT     = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "synth" / "map.ys.in"

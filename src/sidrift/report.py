@@ -18,7 +18,8 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from . import bti, breakdown, build, fit, pathstudy, readback, study  # noqa: E402
+from . import bti, breakdown, fit, paths  # noqa: E402
+from .characterisation import build, readback, study  # noqa: E402
 
 KINDS   = ("delay", "slew", "power")
 CLASSES = ("logic", "shifter")
@@ -439,11 +440,11 @@ def read_paths(inputs, mission, library):
     """Normalised delay of every estimate of every path, by pair and shifter."""
     found = {}
     for pair in mission.pairs:
-        for name in pathstudy.shifters(library):
+        for name in paths.shifters(library):
             path = inputs.out / "results" / "path" / f"{pair.name}_{name}.csv"
             points = {}
             for line, row in inputs.rows(path, CURVE_COLUMNS):
-                if row["estimate"] not in pathstudy.ESTIMATES:
+                if row["estimate"] not in paths.ESTIMATES:
                     raise ReportError(f"{path}:{line}: estimate {row['estimate']!r}")
                 error = row["normalised_error_pct"].strip()
                 points.setdefault(row["estimate"], []).append(
@@ -452,7 +453,7 @@ def read_paths(inputs, mission, library):
                      number(path, line, row, "normalised_error_pct") if error else None))
             for estimate in ("spice", "method_a"):
                 if estimate not in points:
-                    raise ReportError(f"{path}: no {pathstudy.ESTIMATES[estimate]} rows")
+                    raise ReportError(f"{path}: no {paths.ESTIMATES[estimate]} rows")
             found[(pair.name, name)] = [Curve(estimate, *(list(column) for column in zip(*values)))
                                         for estimate, values in points.items()]
     return found
@@ -462,10 +463,10 @@ def read_crossings(inputs, mission, library):
     path = inputs.out / "results" / "path" / "crossings.csv"
     found = {}
     for line, row in inputs.rows(path, CROSSING_COLUMNS):
-        if row["estimate"] not in pathstudy.ESTIMATES:
+        if row["estimate"] not in paths.ESTIMATES:
             raise ReportError(f"{path}:{line}: estimate {row['estimate']!r}")
         found[(row["pair"], row["shifter"], row["estimate"])] = row
-    shifters = pathstudy.shifters(library)
+    shifters = paths.shifters(library)
     for pair in mission.pairs:
         for name in shifters:
             if (pair.name, name, "spice") not in found:
@@ -492,7 +493,7 @@ def read_breakdown(inputs, mission, library):
                   for column in ("tau_prop_ps", "change_ps", "change_pct", "share_pct")}
         found.setdefault((row["pair"], row["cell"]), []).append((row["aged"], row["dvth_mv"], values))
     for pair in mission.pairs:
-        for name in pathstudy.shifters(library):
+        for name in paths.shifters(library):
             runs = [aged for aged, _, _ in found.get((pair.name, name), [])]
             if breakdown.ALL not in runs or breakdown.FRESH not in runs:
                 raise ReportError(f"{path}: no fresh and all-device runs of {name} at {pair.name}")
@@ -560,7 +561,7 @@ def save(figure, path):
 
 
 def years(seconds):
-    return seconds / pathstudy.YEAR
+    return seconds / paths.YEAR
 
 
 def shift_figure(shifts, mission, path):
@@ -651,8 +652,8 @@ def path_figure(curves, mission, shifters, path):
             for curve in curves[(pair.name, name)]:
                 points = [(x, y) for x, y in zip(curve.years, curve.normalised) if x > 0]
                 axis.plot([x for x, _ in points], [y for _, y in points], marker="o", markersize=3,
-                          label=pathstudy.ESTIMATES[curve.estimate])
-            axis.axhline(pathstudy.MARGIN, color="black", linestyle=":", linewidth=1, label="30 % margin")
+                          label=paths.ESTIMATES[curve.estimate])
+            axis.axhline(paths.MARGIN, color="black", linestyle=":", linewidth=1, label="30 % margin")
             axis.set_xscale("log")
             axis.set_title(f"10 x sd_inv + {name}, {pair.name}")
             axis.set_xlabel("age (years)")
@@ -724,8 +725,8 @@ class Build:
 def findings(data):
     """The build's answer, in a few sentences and one table."""
     mission = data.mission
-    inverter = pathstudy.INVERTER
-    shifters = pathstudy.shifters(data.library)
+    inverter = paths.INVERTER
+    shifters = paths.shifters(data.library)
     lines = []
     rows = []
     faster = {}
@@ -744,7 +745,7 @@ def findings(data):
     for pair in mission.pairs:
         corner = last_corner(mission, pair)
         header += [f"tau_prop at {corner.name}", "over sd_inv's"]
-    last = pathstudy.duration(last_corner(mission, mission.pairs[0]).time.seconds)
+    last = paths.duration(last_corner(mission, mission.pairs[0]).time.seconds)
     lines.append(f"The table below gives each cell's tau_prop change at {last} from method A, and that change "
                  f"over the inverter's.")
     lines += [""] + table(header, rows) + [""]
@@ -926,16 +927,16 @@ def path_lines(data, shifters):
         rows = []
         for pair in mission.pairs:
             for name in shifters:
-                for estimate in pathstudy.ESTIMATES:
+                for estimate in paths.ESTIMATES:
                     row = data.crossings.get((pair.name, name, estimate))
                     if row is None:
                         continue
                     if row["missing"]:
-                        rows.append([pair.name, name, pathstudy.ESTIMATES[estimate], "not built", row["missing"],
+                        rows.append([pair.name, name, paths.ESTIMATES[estimate], "not built", row["missing"],
                                      ""])
                     else:
-                        others = [pathstudy.ESTIMATES.get(item, item) for item in row["not_resolved_from"].split()]
-                        rows.append([pair.name, name, pathstudy.ESTIMATES[estimate], row["crossing"], row["range"],
+                        others = [paths.ESTIMATES.get(item, item) for item in row["not_resolved_from"].split()]
+                        rows.append([pair.name, name, paths.ESTIMATES[estimate], row["crossing"], row["range"],
                                      ", ".join(others) or "none"])
         lines += table(["Pair", "Shifter", "Estimate", "Crossing", "Range", "Not resolved from"], rows)
         lines.append("")
@@ -947,7 +948,7 @@ def path_lines(data, shifters):
         items = [item for item in data.gate if item[0] == estimate]
         top = max(items, key=lambda item: abs(item[6]))
         passed = sum(item[7] == "pass" for item in items)
-        rows.append([pathstudy.ESTIMATES.get(estimate, estimate), f"{passed} of {len(items)}",
+        rows.append([paths.ESTIMATES.get(estimate, estimate), f"{passed} of {len(items)}",
                      f"{top[2]} {top[3]} at {top[1]}", f"{top[4]:.1f} ps against {top[5]:.1f} ps",
                      f"{top[6]:+.2f} %"])
     return lines + table(["Estimate", "Edges within the bound", "Worst edge", "Delay", "Error"], rows)
@@ -998,7 +999,7 @@ def quoted_lines(data):
 
 def text(data, found, read):
     mission = data.mission
-    shifters = pathstudy.shifters(data.library)
+    shifters = paths.shifters(data.library)
     kind = "CI build (make test)" if data.ci else "study build (make study)"
     lines = ["# Ageing study of the Sidrift cells", "",
              f"Written by sidrift.report from the files of one {kind}, whose libraries name generator commit "
@@ -1062,7 +1063,7 @@ def run(mission, settings, out, ci=False, signoff=None, reference="config/study.
     data = Build(mission, library, ci, commit, shifts, errors, verdict, degraded, curves, crossings, gate, parts,
                  quoted, not_built)
     folder = out / "report"
-    shifters = pathstudy.shifters(library)
+    shifters = paths.shifters(library)
     shift_figure(shifts, mission, folder / "shifts.png")
     degradation_figure(degraded, mission, 0, "tau_prop", folder / "degradation_delay.png")
     degradation_figure(degraded, mission, 1, "power", folder / "degradation_power.png")

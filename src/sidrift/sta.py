@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import readback
+from .characterisation import readback
 
 ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "library_checks.tcl"

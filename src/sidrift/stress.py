@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import bti, spice
+from . import bti
+from .characterisation import spice
 
 ALPHA_RESOLUTION = 1e-4
 VGS_RESOLUTION   = 1e-4

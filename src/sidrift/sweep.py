@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import aged, spice
+from . import aged
+from .characterisation import spice
 from .netlist import Cell, Device
 
 CURRENT_PER_SQUARE = 100e-9

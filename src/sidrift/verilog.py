@@ -4,7 +4,7 @@
 
 import re
 
-from .liberty import LibertyError
+from .characterisation.liberty import LibertyError
 
 BEGIN = "  // specify: written by sidrift.verilog from the unaged grid centre"
 

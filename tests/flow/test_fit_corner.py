@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sidrift import build, config, fit, readback
+from sidrift import config, fit
+from sidrift.characterisation import build, readback
 
 ROOT  = Path(__file__).resolve().parents[2]
 BUILD = ROOT / os.environ.get("SIDRIFT_BUILD", "build")

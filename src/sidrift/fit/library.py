@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from .. import bti, characterise, config, liberty, readback
+from .. import bti, config
+from ..characterisation import characterise, liberty, readback
 from .settings import FitError, TABLES
 from .ratios import check_covered
 from .training import evaluate, evaluate_leakage

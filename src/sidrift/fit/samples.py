@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from .. import aged, build, characterise, readback
+from .. import aged
+from ..characterisation import build, characterise, readback
 from .settings import FitError, TABLES
 from .draw import Point
 from .simulation import Run

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from .. import readback, study
+from ..characterisation import readback, study
 from .settings import FitError, KINDS, TABLES, cell_class
 from .draw import check_points, design_size, scoring_points, span, training_points
 from .samples import leakage_states

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from .. import aged, bti, build, characterise, config, kit, stress, study, sweep
+from .. import aged, bti, config, kit, stress, sweep
+from ..characterisation import build, characterise, study
 from .settings import TABLES
 from .draw import Point, Reference, reference_device
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from .. import bti, readback
+from .. import bti
+from ..characterisation import readback
 from .settings import FitError, TABLES, _number
 from .draw import Reference, span
 from .ratios import Ratios

@@ -8,7 +8,8 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from .. import build, bti, characterise, config, fit, netlist, spice, stress, study, sweep
+from .. import bti, config, fit, netlist, stress, sweep
+from ..characterisation import build, characterise, spice, study
 
 # Run names start with the deck's kind; characterisation's later runs add a suffix
 KINDS  = ("sweep", "stress", "arcs", "study")

@@ -14,9 +14,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 DECKS = ROOT / "decks"
 
 # The combined models need HSPICE compatibility; model checks are skipped

@@ -9,7 +9,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import bti, kit, spice
+from .. import bti, kit
+from . import spice
 
 TIME_UNIT        = "1ns"
 CAPACITANCE_UNIT = "(1, pf)"

@@ -366,7 +366,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sidrift.readback")
+    parser = argparse.ArgumentParser(prog="python -m sidrift.characterisation.readback")
     parser.add_argument("libraries", nargs="+")
     arguments = parser.parse_args(argv)
     failed = 0

@@ -10,7 +10,8 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import aged, bti, characterise, kit, liberty, logic, netlist, spice, stress, study, sweep, verilog
+from .. import aged, bti, kit, logic, netlist, stress, sweep, verilog
+from . import characterise, liberty, spice, study
 
 log = logging.getLogger("sidrift")
 

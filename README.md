@@ -232,24 +232,24 @@ the average supply power over one input rise and one fall in a fixed 4 ns window
 
 The table below lists the steps of a corner build, the module of each and what it gives.
 
-| Step                | Code                      | Output                                   |
-|---------------------|---------------------------|------------------------------------------|
-| Mission and grid    | `config/mission.toml`     | corners `PAIR_TIME`, such as `lo_10y`    |
-| Device threshold    | `sidrift.sweep`           | \|Vth0\| at T_A and \|Vds\| = Vstress    |
-| Stress run          | `sidrift.stress`          | alpha and stress voltage of every pMOS, 100 ns workload period |
-| Threshold shift     | `sidrift.bti`             | dVth per device and corner               |
-| Aged netlist        | `sidrift.aged`            | `aged/CORNER/CELL.spice`                 |
-| Method A            | `sidrift.characterise`    | delay, slew, energy, capacitance, leakage, in a settling probe and shortened windows |
-| Study figures       | `sidrift.study`           | `results/study/CORNER.csv`               |
-| Method B            | `sidrift.fit`             | `fit/`, the fit scored on unseen points, and `lib/fit/` |
-| Liberty             | `sidrift.liberty`         | `lib/sidrift_CORNER.lib`                 |
-| Read-back           | `sidrift.readback`        | required Liberty groups and attributes   |
-| Yosys mapping       | `sidrift.mapping`         | a 74181-style ALU mapped on every library |
-| OpenSTA checks      | `sidrift.sta`             | report_power, report_checks and the slew and load limits |
-| Method C, derates   | `sidrift.derate`          | `sdc/`, `derate/`                        |
-| Path study          | `sidrift.pathstudy`       | `results/path/`, `path/`                 |
-| Shifter breakdown   | `sidrift.breakdown`       | `results/breakdown.csv`                  |
-| Study report        | `sidrift.report`          | `report/`                                |
+| Step                | Code                                    | Output                                   |
+|---------------------|-----------------------------------------|------------------------------------------|
+| Mission and grid    | `config/mission.toml`                   | corners `PAIR_TIME`, such as `lo_10y`    |
+| Device threshold    | `sidrift.sweep`                         | \|Vth0\| at T_A and \|Vds\| = Vstress    |
+| Stress run          | `sidrift.stress`                        | alpha and stress voltage of every pMOS, 100 ns workload period |
+| Threshold shift     | `sidrift.bti`                           | dVth per device and corner               |
+| Aged netlist        | `sidrift.aged`                          | `aged/CORNER/CELL.spice`                 |
+| Method A            | `sidrift.characterisation.characterise` | delay, slew, energy, capacitance, leakage, in a settling probe and shortened windows |
+| Study figures       | `sidrift.characterisation.study`        | `results/study/CORNER.csv`               |
+| Method B            | `sidrift.fit`                           | `fit/`, the fit scored on unseen points, and `lib/fit/` |
+| Liberty             | `sidrift.characterisation.liberty`      | `lib/sidrift_CORNER.lib`                 |
+| Read-back           | `sidrift.characterisation.readback`     | required Liberty groups and attributes   |
+| Yosys mapping       | `sidrift.mapping`                       | a 74181-style ALU mapped on every library |
+| OpenSTA checks      | `sidrift.sta`                           | report_power, report_checks and the slew and load limits |
+| Method C, derates   | `sidrift.derate`                        | `sdc/`, `derate/`                        |
+| Path study          | `sidrift.paths`                         | `results/path/`, `path/`                 |
+| Shifter breakdown   | `sidrift.breakdown`                     | `results/breakdown.csv`                  |
+| Study report        | `sidrift.report`                        | `report/`                                |
 
 Deck templates are in `decks/`, the OpenSTA scripts in `sta/`, the Yosys script in `synth/`, and the cells
 and their Verilog models in `cells/`. The committed aged netlists under `cells/aged` are the definition of

@@ -63,7 +63,8 @@ derate-test: $(ENVIRONMENT)
 
 # Path study: ten sd_inv into each shifter, direct runs against every
 # estimate on the log time grid to 15 y, the crossing times and the
-# timed-path gate; needs make fit and make derate
+# timed-path gate, which also times the logic paths of config/paths.toml at
+# their pairs' mission times; needs make fit and make derate
 paths: $(ENVIRONMENT)
 	$(SIDRIFT) paths --grid
 

@@ -1,6 +1,6 @@
-* sidrift path study {{path}} at {{corner}}
+* sidrift path {{path}} at {{corner}}
 * ----------------------------------------------------------------------
-* path.spice  Inverter chain into one shifter, rise then fall
+* path.spice  Chain of cells from one input, rise then fall
 * ----------------------------------------------------------------------
 
 {{models}}
@@ -15,9 +15,9 @@
 * Ideal VDDL ramp at the path input: rise, settle, fall, settle
 VIN {{input}} 0 PWL({{waveform}})
 
-* Path and its fixed load
+* Path and its load
 {{stages}}
-CLOAD {{output}} 0 {{load}}
+{{load}}
 
 .control
 tran {{step}} {{stop}} 0 {{maxstep}}

@@ -470,6 +470,7 @@ def test_direct_result_is_read_from_its_echo_line(library):
     ({"end_rise": 1.58}, "has not settled after its rise edge"),
     ({"end_fall": 0.017}, "has not settled after its fall edge"),
     ({"stage_rise_05": 2e-10}, "stage delays add up"),
+    ({"stage_rise_05": 1.1e-9 / 11 + 1.2e-14}, "stage delays add up"),
     ({"path_fall": -1.1e-9}, "not positive"),
 ])
 def test_a_garbled_or_unsettled_direct_run_fails(library, change, message):
@@ -478,6 +479,15 @@ def test_a_garbled_or_unsettled_direct_run_fails(library, change, message):
     values.update(change)
     with pytest.raises(paths.PathError, match=message):
         paths.read_direct(echo(values), path, paths.measure_names(path), 1.6, "toy")
+
+
+def test_stage_delays_may_differ_from_the_path_by_its_rounding(library):
+    # 1.1 ns rounds by up to 5.5 fs in its sixth digit, and so may the sum
+    path = paths.chain(library, "sd_lhstd")
+    values = direct_values(path)
+    values["stage_rise_05"] = 1.1e-9 / 11 + 1.0e-14
+    run = paths.read_direct(echo(values), path, paths.measure_names(path), 1.6, "toy")
+    assert sum(run.stages["rise"]) == pytest.approx(1.1 + 1e-5, abs=1e-9)
 
 
 def test_a_direct_run_without_its_line_or_with_a_stray_word_fails(library):
@@ -591,3 +601,136 @@ def test_method_b_tables_must_equal_the_signed_off_library(mission, tmp_path):
         paths.same_tables(written, signed, ["sd_inv", "sd_lhstd"], "toy")
     with pytest.raises(paths.PathError, match="has no sd_buf"):
         paths.same_tables(written, written, ["sd_buf"], "toy")
+
+
+# ----------------------------------------------------------------------
+# Logic paths
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def logic_library():
+    mission = config.load(ROOT / "config" / "mission.toml")
+    return build.Library.load(mission, ["sd_inv", "sd_nand2", "sd_nor2", "sd_lhstd"])
+
+
+def test_a_logic_chain_holds_each_side_input_at_its_non_controlling_level(logic_library):
+    path = paths.logic_chain(logic_library, "nand_nor", ["sd_nand2", "sd_nor2"], 3)
+    assert [stage.cell for stage in path.stages] == ["sd_nand2", "sd_nor2", "sd_nand2"]
+    assert [stage.held for stage in path.stages] == [(("B", "VDDL"),), (("B", "VSS"),), (("B", "VDDL"),)]
+    assert path.load.cell == "sd_inv" and path.load.held == ()
+    assert path.cells == ["sd_nand2", "sd_nor2", "sd_inv"]
+    assert path.edges("rise") == ["rise", "fall", "rise", "fall"]
+    assert path.title == "nand_nor, 3 stages loaded by sd_inv"
+
+
+def test_a_logic_chain_across_domains_or_without_stages_is_refused(logic_library):
+    with pytest.raises(paths.PathError, match="stays in one domain"):
+        paths.logic_chain(logic_library, "mixed", ["sd_inv", "sd_lhstd"], 2)
+    with pytest.raises(paths.PathError, match="no stages"):
+        paths.logic_chain(logic_library, "empty", ["sd_inv"], 0)
+    with pytest.raises(paths.PathError, match="needs sd_buf"):
+        paths.logic_chain(logic_library, "buffers", ["sd_buf"], 2)
+
+
+def test_logic_verilog_ties_side_inputs_and_places_the_load(logic_library):
+    text = paths.verilog([paths.logic_chain(logic_library, "nn", ["sd_nand2", "sd_nor2"], 2)])
+    assert text.startswith("module path_study (a_nn, x_nn);")
+    assert "  wire nn_n1, nn_xl;" in text
+    assert "  sd_nand2 nn_u01 (.A(a_nn), .Y(nn_n1), .B(1'b1));" in text
+    assert "  sd_nor2 nn_u02 (.A(nn_n1), .Y(x_nn), .B(1'b0));" in text
+    assert "  sd_inv nn_load (.A(x_nn), .Y(nn_xl));" in text
+
+
+def test_logic_deck_ties_side_inputs_to_their_supplies_and_loads_the_output(mission, logic_library):
+    path = paths.logic_chain(logic_library, "nn", ["sd_nand2", "sd_nor2"], 2)
+    netlists = {name: (Path(f"/aged/{name}.spice"), logic_library.cells[name].ports) for name in path.cells}
+    text, names = paths.deck(path, conditions(mission), netlists, 0.0, 0.053, 5.0, "lo_0")
+    assert "XS01 n0 vddl n1 vddl vss sd_nand2" in text and "XS02 n1 vss x vddl vss sd_nor2" in text
+    assert "XLOAD x x_load vddl vss sd_inv" in text
+    assert "CLOAD" not in text and "VVDDH" not in text
+    assert ".include /aged/sd_inv.spice" in text
+    assert "meas tran path_rise trig v(n0) val=0.6 rise=1 targ v(x) val=0.6 rise=1" in text
+    assert len(names) == 2 * (2 + 2 * 2)
+
+
+# Two sd_inv loaded by a third, no port load. Rise: u1 falls at slew 0.055
+# into u2's fall capacitance 0.0055 (both axes 0.5), 0.035 ns and slew
+# 0.055; u2 rises into the load's rise capacitance 0.0028 (load axis 0.2),
+# 0.032 ns. Fall: u1 rises into 0.0028, 0.032 ns and slew 0.046 (slew axis
+# 0.4); u2 falls into 0.0055 at slew axis 0.4, 0.0335 ns.
+LOGIC_HAND = {"rise": ([0.035, 0.032], 0.067), "fall": ([0.032, 0.0335], 0.0655)}
+
+
+def test_logic_table_sum_and_opensta_against_a_hand_calculation(mission, library, tmp_path):
+    path = paths.logic_chain(library, "two", ["sd_inv"], 2)
+    toy = toy_library(mission, tmp_path)
+    _, cells = readback.timing_tables(toy)
+    timed = paths.time_library([path], toy, tmp_path / "sta", SLEW, 0.0)["two"]
+    for edge, (stages, total) in LOGIC_HAND.items():
+        found, delays = paths.table_sum(path, cells, edge, SLEW, 0.0)
+        assert delays == pytest.approx(stages, abs=1e-6), edge
+        assert found == pytest.approx(total, abs=1e-6), edge
+        assert timed.delay[edge] == pytest.approx(total, abs=1e-6), edge
+
+    # A port load adds to the load cell's pin
+    found, delays = paths.table_sum(path, cells, "rise", SLEW, 0.0027)
+    assert delays[1] == pytest.approx(0.5 * 0.020 * 0.5 + 0.5 * 0.050 * 0.5 + 0.5 * 0.030 * 0.5 + 0.5 * 0.070 * 0.5,
+                                      abs=1e-6)
+
+
+PATHS = """
+[[path]]
+name    = "nand_nor_4"
+pattern = ["sd_nand2", "sd_nor2"]
+stages  = 4
+pairs   = ["lo"]
+
+[[path]]
+name    = "inv_3"
+pattern = ["sd_inv"]
+stages  = 3
+pairs   = ["lo", "hi"]
+"""
+
+
+def test_logic_paths_are_read(mission, tmp_path):
+    path = tmp_path / "paths.toml"
+    path.write_text(PATHS)
+    found = paths.logic.read_paths(path, mission)
+    assert found == [paths.logic.LogicPath("nand_nor_4", ("sd_nand2", "sd_nor2"), 4, ("lo",)),
+                     paths.logic.LogicPath("inv_3", ("sd_inv",), 3, ("lo", "hi"))]
+    assert [entry.name for entry in paths.logic.read_paths(ROOT / "config" / "paths.toml", mission)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("stages  = 4", "stages  = 0"), "must be a positive count"),
+    (("stages  = 4", "stages  = true"), "must be a positive count"),
+    (("stages  = 4", "stages  = 4\ncount = 2"), "unknown key 'count'"),
+    (('"sd_nor2"]', '"sd_xor2"]'), "must list cells"),
+    (('pairs   = ["lo"]', 'pairs   = ["nokit"]'), "no pair named 'nokit'"),
+    (('pairs   = ["lo"]', "pairs   = []"), "at least one pair"),
+    (('name    = "inv_3"', 'name    = "nand_nor_4"'), "path names repeat"),
+    (('name    = "inv_3"', 'name    = "Inv 3"'), "lower-case"),
+    (("[[path]]", "[[paths]]"), "path"),
+    (("stages  = 4", "stages  = "), "Invalid value"),
+])
+def test_a_garbled_logic_path_fails(mission, tmp_path, change, message):
+    path = tmp_path / "paths.toml"
+    path.write_text(PATHS.replace(*change))
+    with pytest.raises(paths.PathError, match=message):
+        paths.logic.read_paths(path, mission)
+
+
+def test_a_missing_paths_file_fails(mission, tmp_path):
+    with pytest.raises(paths.PathError, match="paths.toml"):
+        paths.logic.read_paths(tmp_path / "paths.toml", mission)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_the_worst_edge_of_each_path_is_found_in_either_order(order):
+    items = [paths.Comparison("method_a", "lo", "one", "10y", "rise", 0.95, 1.0, 10.0),
+             paths.Comparison("method_a", "lo", "two", "10y", "fall", 0.80, 1.0, 10.0),
+             paths.Comparison("method_a", "lo", "one", "5y", "fall", 0.91, 1.0, 10.0)]
+    found = paths.worst_by_path([items[index] for index in order])
+    assert {item.path: (item.time, item.edge) for item in found} == {"one": ("5y", "fall"), "two": ("10y", "fall")}
+

@@ -331,7 +331,8 @@ def command_derate(arguments):
 
 
 def command_paths(arguments):
-    """Ten inverters into each shifter: direct runs, every estimate, the crossings and the timed-path gate."""
+    """Ten inverters into each shifter and the logic paths: direct runs, every estimate, the crossings and the
+    timed-path gate."""
     mission = config.load(arguments.config)
     settings = fit.load(arguments.fit_config, mission)
     bound = paths.path_bound(arguments.bounds)
@@ -343,16 +344,23 @@ def command_paths(arguments):
     if rows is not None:
         print(f"first crossing of normalised delay {paths.MARGIN:.2f}, with the range its error allows:")
         for row in rows:
-            print(f"  {row.result.pair.name:<3} {row.result.shifter:<9} {paths.ESTIMATES[row.estimate]:<13} "
+            print(f"  {row.result.pair.name:<3} {row.result.path:<9} {paths.ESTIMATES[row.estimate]:<13} "
                   f"{row.describe()}")
-    for line in paths.check_lines(found):
-        print(f"paths: {line}")
-    print(f"report: {Path(arguments.out) / 'path' / 'report.md'}")
-    for line in paths.gate_lines(found):
-        print(line)
-    if found.problems:
-        raise paths.PathError("; ".join(found.problems))
-    missed = [item for items in found.comparisons.values() for item in paths.misses(items)]
+    logic, chains = paths.logic.run(mission, settings, bound, arguments.out, workers(arguments), arguments.paths,
+                                    ci=arguments.ci, corners=arguments.corners)
+    paths.logic.write(logic, chains, arguments.out)
+    for study in (found, logic):
+        for line in paths.check_lines(study):
+            print(f"paths: {line}")
+    print(f"report: {Path(arguments.out) / 'path' / 'report.md'} and {Path(arguments.out) / paths.logic.FOLDER}"
+          f"/report.md")
+    for study, kind in ((found, "shifter paths"), (logic, "logic paths")):
+        for line in paths.gate_lines(study):
+            print(line.replace("paths: ", f"paths: {kind}: ", 1))
+    problems = found.problems + logic.problems
+    if problems:
+        raise paths.PathError("; ".join(problems))
+    missed = [item for study in (found, logic) for items in study.comparisons.values() for item in paths.misses(items)]
     if missed:
         raise paths.PathError(f"timed-path gate missed on {len(missed)} edges, each outside "
                               f"{bound:g} % of direct SPICE: "
@@ -460,8 +468,8 @@ def main(argv=None):
     derate_command.add_argument("--pending", default="signoff/pending", help="list of unmet figures")
     derate_command.set_defaults(run=command_derate)
 
-    paths_command = commands.add_parser("paths", help="path study: ten inverters into each shifter, and the "
-                                                      "timed-path gate")
+    paths_command = commands.add_parser("paths", help="path study: ten inverters into each shifter, the logic "
+                                                      "paths, and the timed-path gate")
     paths_command.add_argument("--grid", action="store_true",
                                help="the log time grid to 15 y with every estimate and the crossing times "
                                     "(default: the mission times)")
@@ -470,6 +478,7 @@ def main(argv=None):
                                help="mission corners such as lo_10y, each with its pair's t = 0 (default: every one)")
     paths_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
     paths_command.add_argument("--bounds", default="config/bounds.toml", help="the specification's bounds")
+    paths_command.add_argument("--paths", default="config/paths.toml", help="logic paths of the gate")
     paths_command.set_defaults(run=command_paths)
 
     breakdown_command = commands.add_parser("breakdown", help="each shifter's delay change at 10 y by aged device")

@@ -31,23 +31,36 @@ class PathError(Exception):
 
 @dataclass(frozen=True)
 class Stage:
+    """One cell of a path: its timed pin and output, and the supply that holds each other input."""
     cell: str
     input: str
     output: str
     sense: str
     input_supply: str
     supply: str
+    held: tuple = ()
 
 
 @dataclass(frozen=True)
 class Chain:
-    """Ten inverters into one shifter; nodes n0 (the path input) to x."""
-    shifter: str
+    """Stages from the path input n0 to its output x, and the cell that loads x, if any."""
+    name: str
     stages: tuple
+    load: Stage = None
 
     @property
     def nodes(self):
         return ["n0"] + [f"n{index}" for index in range(1, len(self.stages))] + ["x"]
+
+    @property
+    def cells(self):
+        return list(dict.fromkeys([stage.cell for stage in self.stages] + ([self.load.cell] if self.load else [])))
+
+    @property
+    def title(self):
+        if self.load is None:
+            return f"{self.stages[0].cell} x{len(self.stages) - 1} into {self.name}"
+        return f"{self.name}, {len(self.stages)} stages loaded by {self.load.cell}"
 
     def edges(self, input_edge):
         """Edge of every node after an input edge."""
@@ -61,17 +74,24 @@ class Chain:
         for edge in EDGES:
             if self.edges(edge)[-1] == output_edge:
                 return edge
-        raise PathError(f"{self.shifter}: no input edge gives an output {output_edge}")
+        raise PathError(f"{self.name}: no input edge gives an output {output_edge}")
 
 
 def stage_of(library, name):
+    """The cell timed from its first input, every other input held at its non-controlling level."""
+    if name not in library.cells:
+        raise PathError(f"the path needs {name} in the library")
     cell = library.cells[name]
     function = library.functions[name]
-    if len(cell.inputs) != 1 or len(cell.outputs) != 1:
-        raise PathError(f"{name}: a path stage needs one input and one output")
+    if len(cell.outputs) != 1:
+        raise PathError(f"{name}: a path stage needs one output")
     pin = cell.inputs[0]
-    sense = function.sense(pin, {})
-    return Stage(name, pin, cell.outputs[0], sense, cell.input_supply, cell.output_supply)
+    sides = function.side_states(pin)
+    if len(sides) != 1:
+        raise PathError(f"{name}: pin {pin} has {len(sides)} sensitising side states; a path stage needs one")
+    held = tuple((other, cell.input_supply if level else cell.ground) for other, level in sorted(sides[0].items()))
+    return Stage(name, pin, cell.outputs[0], function.sense(pin, sides[0]), cell.input_supply, cell.output_supply,
+                 held)
 
 
 def chain(library, shifter, count=STAGES):
@@ -84,6 +104,18 @@ def chain(library, shifter, count=STAGES):
     if found.edges("rise")[-1] != "rise":
         raise PathError(f"{shifter}: the path of {count} inverters and the shifter inverts")
     return found
+
+
+def logic_chain(library, name, pattern, count):
+    """count stages of the pattern's cells in turn, all in one domain, loaded by one inverter."""
+    if not pattern or count < 1:
+        raise PathError(f"path {name}: no stages")
+    stages = tuple(stage_of(library, pattern[index % len(pattern)]) for index in range(count))
+    load = stage_of(library, INVERTER)
+    domains = {supply for stage in stages + (load,) for supply in (stage.input_supply, stage.supply)}
+    if len(domains) != 1:
+        raise PathError(f"path {name}: a logic path stays in one domain, not {sorted(domains)}")
+    return Chain(name, stages, load)
 
 
 def shifters(library):
@@ -154,9 +186,9 @@ def aged_texts(mission, pair, time, library, device_stresses):
     return texts
 
 
-def write_netlists(out, mission, pair, time, library, device_stresses):
+def write_netlists(out, mission, pair, time, library, device_stresses, root="path"):
     """Aged netlists of one time for the direct runs; at a mission corner they must be method A's own."""
-    folder = Path(out) / "path" / "aged" / f"{pair.name}_{time.label}"
+    folder = Path(out) / root / "aged" / f"{pair.name}_{time.label}"
     texts = aged_texts(mission, pair, time, library, device_stresses)
     if time.mission:
         for name, text in texts.items():

@@ -5,17 +5,20 @@
 from dataclasses import dataclass
 
 from ..characterisation import characterise, spice
-from .chain import EDGES, INVERTER, PathError
+from .chain import EDGES, PathError
 
-# Each edge settles in its own window, doubled a fixed number of times
-# when the output has not reached its rail by the window's end
+# Each edge settles in its own window, at least WINDOW_STAGE_NS per stage,
+# doubled a fixed number of times when the output has not reached its rail
+# by the window's end
 WINDOW_NS        = 5.0
+WINDOW_STAGE_NS  = 0.3
 WINDOW_DOUBLINGS = 3
 SETTLED          = 0.01
 
 # The stage delays of one run add up to its path delay, as both come from
-# the same crossings; ngspice echoes each to six digits
-TELESCOPE_NS = 1e-5
+# the same crossings; ngspice echoes each to six digits, so the sum and the
+# path delay each round by up to half a unit in the sixth digit of the path
+TELESCOPE_SHARE = 1e-5
 
 
 @dataclass(frozen=True)
@@ -53,15 +56,18 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
     nodes = chain.nodes
     rails = [vin] + [conditions.rail(stage.supply) for stage in chain.stages]
 
-    # Instances in each cell's own port order
-    ports = {stage.cell: netlists[stage.cell][1] for stage in chain.stages}
+    # Instances in each cell's own port order, held inputs on their supply
+    placed = [(f"XS{index + 1:02d}", stage, nodes[index], nodes[index + 1]) for index, stage in enumerate(chain.stages)]
+    if chain.load is not None:
+        placed.append(("XLOAD", chain.load, nodes[-1], f"{nodes[-1]}_load"))
+    ports = {stage.cell: netlists[stage.cell][1] for _, stage, _, _ in placed}
     lines = []
-    for index, stage in enumerate(chain.stages):
-        nets = {stage.input: nodes[index], stage.output: nodes[index + 1]}
+    for name, stage, driven_by, drives in placed:
+        nets = {stage.input: driven_by, stage.output: drives, **{pin: supply.lower() for pin, supply in stage.held}}
         words = [nets.get(port, port.lower()) for port in ports[stage.cell]]
-        lines.append(f"XS{index + 1:02d} {' '.join(words)} {stage.cell}")
-    supplies = sorted({port for stage in chain.stages for port in ports[stage.cell]
-                       if port not in (stage.input, stage.output)})
+        lines.append(f"{name} {' '.join(words)} {stage.cell}")
+    supplies = sorted({port for _, stage, _, _ in placed for port in ports[stage.cell]
+                       if port not in (stage.input, stage.output, *dict(stage.held))})
 
     # Measures: the first input edge, then the second after its start
     measures = []
@@ -86,19 +92,17 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
     names = measure_names(chain)
     low, high = (0.0, vin) if chain.input_edge("rise") == "rise" else (vin, 0.0)
     values = {
-        "path":     f"{INVERTER} x{len(chain.stages) - 1} into {chain.shifter}",
+        "path":     chain.title,
         "corner":   label,
         "models":   conditions.models or spice.models(conditions.kit, conditions.section),
-        "netlists": "\n".join(f".include {netlists[name][0]}" for name in dict.fromkeys(
-                              stage.cell for stage in chain.stages)),
+        "netlists": "\n".join(f".include {netlists[name][0]}" for name in chain.cells),
         "temp":     conditions.temperature_c,
         "supplies": "\n".join(f"V{port} {port.lower()} 0 {conditions.rail(port):g}" for port in supplies),
         "input":    nodes[0],
         "waveform": f"0 {low:g} {first:.6e} {low:g} {first + ramp:.6e} {high:g} {second:.6e} {high:g} "
                     f"{second + ramp:.6e} {low:g}",
         "stages":   "\n".join(lines),
-        "output":   nodes[-1],
-        "load":     f"{load_pf * 1e-12:.6e}",
+        "load":     f"CLOAD {nodes[-1]} 0 {load_pf * 1e-12:.6e}" if load_pf else "* Loaded by its last cell alone",
         "step":     f"{characterise.STEP_NS * 1e-9:.3e}",
         "stop":     f"{stop:.6e}",
         "maxstep":  f"{characterise.MAXSTEP:.3e}",
@@ -130,7 +134,7 @@ def read_direct(output, chain, names, rail_out, where, slew_derate=1.0):
                                    for index in range(1, count + 1))
         if result.delay[edge] <= 0 or min(result.slews[edge]) <= 0:
             raise PathError(f"{where}: {edge} delay or a stage slew is not positive")
-        if abs(sum(result.stages[edge]) - result.delay[edge]) > TELESCOPE_NS:
+        if abs(sum(result.stages[edge]) - result.delay[edge]) > TELESCOPE_SHARE * result.delay[edge]:
             raise PathError(f"{where}: {edge} stage delays add up to {sum(result.stages[edge]):.6f} ns against "
                             f"the path's {result.delay[edge]:.6f} ns")
     return result
@@ -138,11 +142,12 @@ def read_direct(output, chain, names, rail_out, where, slew_derate=1.0):
 
 def direct(chain, conditions, netlists, load_pf, slew_ns, folder, label):
     """One direct run of the path, both edges; the window doubles until the output settles."""
-    where = f"{chain.shifter} path at {label}"
+    where = f"{chain.name} path at {label}"
     rail_out = conditions.rail(chain.stages[-1].supply)
     for doubling in range(WINDOW_DOUBLINGS + 1):
-        text, names = deck(chain, conditions, netlists, load_pf, slew_ns, WINDOW_NS * 2 ** doubling, label)
-        output = spice.run(text, folder, f"path_{chain.shifter}_{label}")
+        window = max(WINDOW_NS, WINDOW_STAGE_NS * len(chain.stages))
+        text, names = deck(chain, conditions, netlists, load_pf, slew_ns, window * 2 ** doubling, label)
+        output = spice.run(text, folder, f"path_{chain.name}_{label}")
         try:
             return read_direct(output, chain, names, rail_out, where, conditions.thresholds.slew_derate)
         except NotSettledError:

@@ -14,7 +14,7 @@ from .crossing import finite
 class Comparison:
     estimate: str
     pair: str
-    shifter: str
+    path: str
     time: str
     edge: str
     sta: float
@@ -35,20 +35,20 @@ class Comparison:
         return f"{self.pair}_{self.time}"
 
     def describe(self):
-        return (f"{self.shifter} {self.edge} at {self.corner}: {self.sta * 1e3:.1f} ps against "
+        return (f"{self.path} {self.edge} at {self.corner}: {self.sta * 1e3:.1f} ps against "
                 f"{self.spice * 1e3:.1f} ps direct ({self.error * 100:+.2f} %)")
 
 
-def compare(estimate, pair, shifter, time, sta, spice, bound_pct):
+def compare(estimate, pair, path, time, sta, spice, bound_pct):
     """Both edges of one estimate at one mission corner against direct SPICE."""
     result = []
     for edge in EDGES:
         if edge not in sta or edge not in spice:
-            raise PathError(f"{estimate} {shifter} at {pair}_{time}: no {edge} delay to compare")
-        values = finite([sta[edge], spice[edge]], f"{estimate} {shifter} {edge} at {pair}_{time}")
+            raise PathError(f"{estimate} {path} at {pair}_{time}: no {edge} delay to compare")
+        values = finite([sta[edge], spice[edge]], f"{estimate} {path} {edge} at {pair}_{time}")
         if values[1] <= 0:
-            raise PathError(f"{shifter} {edge} at {pair}_{time}: direct delay {values[1]!r} is not positive")
-        result.append(Comparison(estimate, pair, shifter, time, edge, values[0], values[1], bound_pct))
+            raise PathError(f"{path} {edge} at {pair}_{time}: direct delay {values[1]!r} is not positive")
+        result.append(Comparison(estimate, pair, path, time, edge, values[0], values[1], bound_pct))
     return result
 
 
@@ -57,6 +57,12 @@ def worst(comparisons):
     if not comparisons:
         raise PathError("no path was compared")
     return fit.largest(comparisons, lambda item: item.share, "path")
+
+
+def worst_by_path(comparisons):
+    """The worst comparison of each path, in the order the paths first appear."""
+    names = dict.fromkeys(item.path for item in comparisons)
+    return [worst([item for item in comparisons if item.path == name]) for name in names]
 
 
 def misses(comparisons):

@@ -92,7 +92,7 @@ def crossing_table(rows):
                      "range_high_years", "least_normalised_error_pct", "largest_normalised_error_pct",
                      "not_resolved_from", "missing"])
     for row in rows:
-        head = [row.result.pair.name, row.result.shifter, row.estimate]
+        head = [row.result.pair.name, row.result.path, row.estimate]
         if row.span is None:
             writer.writerow(head + [""] * 8 + [row.missing])
             continue
@@ -106,14 +106,14 @@ def crossing_table(rows):
     return text.getvalue()
 
 
-def gate_table(study):
+def gate_table(study, column="shifter"):
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
-    writer.writerow(["estimate", "corner", "shifter", "edge", "sta_ps", "spice_ps", "error_pct", "share_of_bound",
+    writer.writerow(["estimate", "corner", column, "edge", "sta_ps", "spice_ps", "error_pct", "share_of_bound",
                      "result"])
     for estimate, items in study.comparisons.items():
         for item in items:
-            writer.writerow([estimate, item.corner, item.shifter, item.edge, f"{item.sta * 1e3:.2f}",
+            writer.writerow([estimate, item.corner, item.path, item.edge, f"{item.sta * 1e3:.2f}",
                              f"{item.spice * 1e3:.2f}", f"{item.error * 100:.3f}", f"{item.share:.4f}",
                              "miss" if item.share > 1 else "pass"])
     return text.getvalue()
@@ -123,7 +123,7 @@ def gate_lines(study):
     """One line per gated estimate: the count within the bound, the worst edge, and the paths not built."""
     lines = []
     for estimate, items in study.comparisons.items():
-        missing = sorted({f"{result.shifter} at {result.pair.name} ({result.missing[estimate]})"
+        missing = sorted({f"{result.path} at {result.pair.name} ({result.missing[estimate]})"
                           for result in study.results.values() if estimate in result.missing})
         if not items:
             if not missing:
@@ -196,7 +196,7 @@ def report(study, rows):
     for estimate, items in study.comparisons.items():
         if items:
             top = worst(items)
-            lines.append(f"| {ESTIMATES[estimate]} | {top.corner} | {top.shifter} | {top.edge} | "
+            lines.append(f"| {ESTIMATES[estimate]} | {top.corner} | {top.path} | {top.edge} | "
                          f"{top.sta * 1e3:.1f} | {top.spice * 1e3:.1f} | {top.error * 100:+.2f} |")
     lines += ["", "## Checks", ""] + [f"- {line}" for line in check_lines(study)]
     lines += ["", "Direct SPICE at t = 0 against the sum of the cells' own method A delays at the run's slews, "
@@ -218,7 +218,7 @@ def report(study, rows):
                   "| Pair | Shifter | Estimate | Crossing | Range | Normalised error (%) | Not resolved from |",
                   "|---|---|---|---|---|---|---|"]
         for row in rows:
-            head = f"| {row.result.pair.name} | {row.result.shifter} | {ESTIMATES[row.estimate]} |"
+            head = f"| {row.result.pair.name} | {row.result.path} | {ESTIMATES[row.estimate]} |"
             if row.span is None:
                 lines.append(f"{head} missing: {row.missing} | | | |")
                 continue

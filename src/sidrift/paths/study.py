@@ -32,14 +32,14 @@ STUDY_NS = 2e-5
 class PathResult:
     """Every estimate of one path, by estimate and time label: output edge to delay in ns."""
     pair: object
-    shifter: str
+    path: str
     delays: dict = field(default_factory=dict)
     missing: dict = field(default_factory=dict)
     direct: dict = field(default_factory=dict)
 
     @property
     def name(self):
-        return f"{self.pair.name}_{self.shifter}"
+        return f"{self.pair.name}_{self.path}"
 
 
 @dataclass
@@ -52,6 +52,8 @@ class Study:
     ci: bool
     bound_pct: float
     slew: float
+    folder: str = "path"
+    load_inputs: int = LOAD_INPUTS
     loads: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
     comparisons: dict = field(default_factory=dict)
@@ -137,10 +139,10 @@ def prepare(found, mission, library, out):
         pin = library.cells[INVERTER].inputs[0]
         if INVERTER not in cells or pin not in cells[INVERTER].capacitance:
             raise PathError(f"{fresh[pair.name]}: {INVERTER}/{pin} has no capacitance")
-        found.loads[pair.name] = LOAD_INPUTS * cells[INVERTER].capacitance[pin]
+        found.loads[pair.name] = found.load_inputs * cells[INVERTER].capacitance[pin]
         device_stresses = stresses(out, mission, pair, library)
         for time in found.times:
-            paths = write_netlists(out, mission, pair, time, library, device_stresses)
+            paths = write_netlists(out, mission, pair, time, library, device_stresses, found.folder)
             netlists[(pair.name, time.label)] = {name: (path, library.cells[name].ports)
                                                  for name, path in paths.items()}
     return netlists, fresh
@@ -148,7 +150,8 @@ def prepare(found, mission, library, out):
 
 def simulate(found, mission, library, chains, netlists, workers):
     """Direct runs of every path, and on the grid the inverter's tau_prop for method C."""
-    keys = [(pair, time, name) for pair in found.pairs for time in found.times for name in chains]
+    keys = [(pair, time, name) for pair in found.pairs for time in found.times for name in chains
+            if (pair.name, name) in found.results]
     jobs = [lambda work, pair=pair, time=time, name=name: direct(
                 chains[name], build.conditions(mission, corner_of(pair, time)), netlists[(pair.name, time.label)],
                 found.loads[pair.name], found.slew, work, f"{pair.name}_{time.label}")
@@ -168,11 +171,11 @@ def simulate(found, mission, library, chains, netlists, workers):
     return {(pair.name, time.label): tau for (pair, time), tau in zip(points, results[len(keys):])}
 
 
-def method_b_libraries(found, mission, settings, names, out):
-    """Method B's library of the path's cells at every pair and time, with the cells it leaves out."""
-    folder = out / "path" / "lib" / "fit"
+def method_b_libraries(found, mission, settings, chains, out):
+    """Method B's library of the paths' cells at every pair and time, with the cells it leaves out."""
+    folder = out / found.folder / "lib" / "fit"
     origin = liberty.origin(mission)
-    wanted = [INVERTER] + names
+    wanted = list(dict.fromkeys(cell for path in chains.values() for cell in path.cells))
     libraries = {}
     for pair in found.pairs:
         skipped = fit_left_out(settings, wanted, found.ci, out, pair)
@@ -200,17 +203,17 @@ def method_b_libraries(found, mission, settings, names, out):
 
     for (pair, name), result in found.results.items():
         reasons = libraries[(pair, found.zero.label)][2]
-        cell = INVERTER if INVERTER in reasons else name
-        if cell in reasons:
+        cell = next((cell for cell in chains[name].cells if cell in reasons), None)
+        if cell is not None:
             result.missing["method_b"] = f"{cell} {reasons[cell]}"
     return libraries
 
 
 def time_all(found, chains, fresh, libraries, out, workers):
     """OpenSTA on method A's library and the derate SDC at the mission times, and on method B's at every time."""
-    names = list(chains)
     jobs = []
     for pair in found.pairs:
+        names = [name for name in chains if (pair.name, name) in found.results]
         for time in found.times:
             corner = f"{pair.name}_{time.label}"
             if time.mission:
@@ -220,12 +223,12 @@ def time_all(found, chains, fresh, libraries, out, workers):
                     raise PathError(f"{sdc} missing; run 'sidrift derate' first")
                 jobs.append(("derate_sdc", pair, time, fresh[pair.name], names, sdc))
             path, present, _ = libraries[(pair.name, time.label)]
-            timed = [name for name in names if name in present and INVERTER in present]
+            timed = [name for name in names if all(cell in present for cell in chains[name].cells)]
             if timed:
                 jobs.append(("method_b", pair, time, path, timed, None))
     timings = workers.map([lambda _, estimate=estimate, pair=pair, time=time, path=path, timed=timed, sdc=sdc:
                            time_library([chains[name] for name in timed], path,
-                                        out / "path" / "sta" / estimate / f"{pair.name}_{time.label}", found.slew,
+                                        out / found.folder / "sta" / estimate / f"{pair.name}_{time.label}", found.slew,
                                         found.loads[pair.name], sdc)
                            for estimate, pair, time, path, timed, sdc in jobs],
                           [f"{estimate} {pair.name}_{time.label}" for estimate, pair, time, _, _, _ in jobs], "sta")
@@ -252,6 +255,8 @@ def check_direct(found, chains, fresh):
     for pair in found.pairs:
         _, cells = derate.read_library(fresh[pair.name])
         for name, path in chains.items():
+            if (pair.name, name) not in found.results:
+                continue
             where = f"{name} path at {pair.name}_{found.zero.label}"
             run_ = found.results[(pair.name, name)].direct[found.zero.label]
             sums, problems = check_cell_sum(path, cells, run_, found.slew, found.loads[pair.name], where)
@@ -284,6 +289,8 @@ def method_c(found, chains, taus, out):
                 found.problems.append(f"{INVERTER} tau_prop at {pair.name}_{time.label}: {run_ * 1e3:.3f} ps in the "
                                       f"path study's run against {tau * 1e3:.2f} ps in {aged_study}")
         for name in chains:
+            if (pair.name, name) not in found.results:
+                continue
             result = found.results[(pair.name, name)]
             fresh_sta = result.delays["method_a"][zero.label]
             result.delays["method_c"] = {label: {edge: fresh_sta[edge] * factor for edge in EDGES}
@@ -304,7 +311,7 @@ def gate(found):
                         continue
                     raise PathError(f"{result.name}: {ESTIMATES[estimate]} has no delay at "
                                     f"{result.pair.name}_{time.label}; the gate cannot run")
-                found.comparisons[estimate] += compare(estimate, result.pair.name, result.shifter, time.label,
+                found.comparisons[estimate] += compare(estimate, result.pair.name, result.path, time.label,
                                                        values[time.label], result.delays["spice"][time.label],
                                                        found.bound_pct)
 
@@ -330,7 +337,7 @@ def run(mission, settings, bound_pct, out, workers, grid=False, ci=False, corner
 
     netlists, fresh = prepare(found, mission, library, out)
     taus = simulate(found, mission, library, chains, netlists, workers)
-    libraries = method_b_libraries(found, mission, settings, names, out)
+    libraries = method_b_libraries(found, mission, settings, chains, out)
     time_all(found, chains, fresh, libraries, out, workers)
     check_direct(found, chains, fresh)
     method_c(found, chains, taus, out)

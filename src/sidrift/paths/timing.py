@@ -28,9 +28,10 @@ CELL_SUM_SHARE = 0.10
 def table_sum(chain, cells, output_edge, input_slew, load, slews=None):
     """Path delay from the library's own tables, and each stage's delay.
 
-    Each stage is looked up at the load of the pin it drives (the fixed load
-    for the last) and at its input slew: the slew that the tables hand on,
-    as static timing takes it, or the given slews of the stages before it.
+    Each stage is looked up at the load of the pin it drives (the fixed load,
+    and the input of the path's load cell if it has one, for the last) and at
+    its input slew: the slew that the tables hand on, as static timing takes
+    it, or the given slews of the stages before it.
     """
     edges = chain.edges(chain.input_edge(output_edge))
     slew = input_slew
@@ -44,13 +45,15 @@ def table_sum(chain, cells, output_edge, input_slew, load, slews=None):
         if arc is None:
             raise PathError(f"{stage.cell} has no arc from {stage.input}")
         edge = edges[index + 1]
-        if index + 1 < len(chain.stages):
-            following = chain.stages[index + 1]
-            driven = cells[following.cell].edge_capacitance.get(following.input, {}).get(edges[index + 1])
-            if driven is None:
+        following = chain.stages[index + 1] if index + 1 < len(chain.stages) else chain.load
+        driven = load if index + 1 == len(chain.stages) else 0.0
+        if following is not None:
+            if following.cell not in cells:
+                raise PathError(f"the library has no {following.cell}")
+            pin = cells[following.cell].edge_capacitance.get(following.input, {}).get(edges[index + 1])
+            if pin is None:
                 raise PathError(f"{following.cell}/{following.input} has no {edges[index + 1]} capacitance")
-        else:
-            driven = load
+            driven += pin
         if slews is not None and index > 0:
             slew = slews[index - 1]
         delay = arc.tables[f"cell_{edge}"].lookup(slew, driven)
@@ -79,19 +82,23 @@ def check_cell_sum(chain, cells, run, input_slew, load, where, share=CELL_SUM_SH
 # ----------------------------------------------------------------------
 
 def verilog(chains, top=TOP):
-    """One input and one output port per path, nets and instances named after its shifter."""
+    """One input and one output port per path, nets and instances named after the path."""
     ports = []
     lines = []
     for found in chains:
-        tag = found.shifter
+        tag = found.name
         nets = [f"a_{tag}"] + [f"{tag}_n{index}" for index in range(1, len(found.stages))] + [f"x_{tag}"]
         ports += [nets[0], nets[-1]]
         lines.append(f"  input {nets[0]};")
         lines.append(f"  output {nets[-1]};")
-        lines.append(f"  wire {', '.join(nets[1:-1])};")
-        for index, stage in enumerate(found.stages):
-            lines.append(f"  {stage.cell} {tag}_u{index + 1:02d} (.{stage.input}({nets[index]}), "
-                         f".{stage.output}({nets[index + 1]}));")
+        placed = [(f"{tag}_u{index + 1:02d}", stage, nets[index], nets[index + 1])
+                  for index, stage in enumerate(found.stages)]
+        if found.load is not None:
+            placed.append((f"{tag}_load", found.load, nets[-1], f"{tag}_xl"))
+        lines.append(f"  wire {', '.join(nets[1:-1] + ([placed[-1][3]] if found.load is not None else []))};")
+        for name, stage, driven_by, drives in placed:
+            held = "".join(f", .{pin}(1'b{int(supply == stage.input_supply)})" for pin, supply in stage.held)
+            lines.append(f"  {stage.cell} {name} (.{stage.input}({driven_by}), .{stage.output}({drives}){held});")
     return "\n".join([f"module {top} ({', '.join(ports)});"] + lines + ["endmodule"]) + "\n"
 
 
@@ -116,17 +123,17 @@ def time_library(chains, library_path, folder, input_slew, load, sdc=None):
     for found in chains:
         delays, stages = {}, {}
         for edge in EDGES:
-            key = (f"a_{found.shifter}", f"x_{found.shifter}", edge, "max")
+            key = (f"a_{found.name}", f"x_{found.name}", edge, "max")
             if key not in timing.paths:
-                raise PathError(f"{folder}: OpenSTA gave no {edge} path through {found.shifter}")
+                raise PathError(f"{folder}: OpenSTA gave no {edge} path through {found.name}")
             path = timing.paths[key]
             delays[edge] = path.arrival
             steps = derate.stages(path, timing.instances)
             if [cell for _, cell, _ in steps] != [stage.cell for stage in found.stages]:
-                raise PathError(f"{folder}: the {edge} path through {found.shifter} passes "
+                raise PathError(f"{folder}: the {edge} path through {found.name} passes "
                                 f"{[cell for _, cell, _ in steps]}")
             stages[edge] = tuple(delay for _, _, delay in steps)
-        result[found.shifter] = Timed(delays, stages, tuple(timing.warnings))
+        result[found.name] = Timed(delays, stages, tuple(timing.warnings))
     return result
 
 

@@ -126,9 +126,11 @@ each shifter at transistor level on a log time grid of three points per decade f
 mission time added, times the same paths with OpenSTA on method A's and method B's libraries and the derate
 SDC, scales the fresh path by method C's d(t), and writes the normalised delay of every estimate and the
 first time each one reaches 1.30. `make paths-ci` does the same at the mission times with method B on the CI
-cells, and with `CORNERS=lo_10y` at the named corners only. Both fail when a path of method A or method B
-lies outside the specification's 10 % of the direct run. The method and its results are in "Sidrift path
-study", under `doc/`.
+cells, and with `CORNERS=lo_10y` at the named corners only. Both also time the logic paths of
+`config/paths.toml` at every mission time of their pairs, chains of 40 and 60 alternating sd_nand2 and
+sd_nor2, 60 sd_nand2 and 60 sd_inv at the lo pair, each loaded by one sd_inv, and write them under
+`build/path/logic`. Both fail when a path of method A or method B lies outside the specification's 10 % of
+the direct run. The method and its results are in "Sidrift path study", under `doc/`.
 
 The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
 `signoff extract signoff/kit.toml` and characterises the extracted cells into one library per kit corner,

@@ -15,7 +15,7 @@ ENVIRONMENT  = $(VENV)/installed
 
 export PYTHONPATH := src
 
-.PHONY: study test unit sweep libs corner aged map sta derate derate-test fit fit-ci fit-score fit-study \
+.PHONY: study test unit sweep libs corner edge aged map sta derate derate-test fit fit-ci fit-score fit-study \
         fit-liberty-ci fit-corner-test fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine \
         kit-report paths paths-ci breakdown report report-ci signoff kit-signoff pending timing clean
 
@@ -38,6 +38,11 @@ libs: $(ENVIRONMENT)
 corner: $(ENVIRONMENT)
 	@test -n "$(CORNER)" || { echo "make corner needs CORNER=NAME"; exit 1; }
 	$(SIDRIFT) corners $(if $(filter no,$(FIGURES)),--no-figures) $(CORNER) $(if $(CELLS),--cells $(CELLS))
+
+# Input edge of the own-cell tables: sd_inv's fixed point at every slew of
+# both pairs, its tails cut on sd_inv's own grid, written to config/edge.toml
+edge: $(ENVIRONMENT)
+	$(SIDRIFT) edge
 
 # Refresh the committed aged netlists from a full build
 aged: libs

@@ -12,6 +12,6 @@ module sd_buf (A, X);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => X) = (0.3078, 0.3149);
+    (A => X) = (0.3238, 0.3234);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module sd_dsls (A, X);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => X) = (0.3480, 0.1247);
+    (A => X) = (0.3630, 0.1261);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module sd_inv (A, Y);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => Y) = (0.2449, 0.2435);
+    (A => Y) = (0.2594, 0.2701);
   endspecify
 endmodule

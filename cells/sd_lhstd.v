@@ -12,6 +12,6 @@ module sd_lhstd (A, X);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => X) = (0.4975, 0.4709);
+    (A => X) = (0.5236, 0.4959);
   endspecify
 endmodule

@@ -13,7 +13,7 @@ module sd_nand2 (A, B, Y);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => Y) = (0.2369, 0.3040);
-    (B => Y) = (0.2450, 0.3191);
+    (A => Y) = (0.2488, 0.3378);
+    (B => Y) = (0.2598, 0.3450);
   endspecify
 endmodule

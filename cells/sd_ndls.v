@@ -12,6 +12,6 @@ module sd_ndls (A, X);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => X) = (0.5490, 0.3634);
+    (A => X) = (0.5770, 0.3849);
   endspecify
 endmodule

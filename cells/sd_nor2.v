@@ -13,7 +13,7 @@ module sd_nor2 (A, B, Y);
 
   // specify: written by sidrift.verilog from the unaged grid centre
   specify
-    (A => Y) = (0.3569, 0.2421);
-    (B => Y) = (0.2995, 0.2249);
+    (A => Y) = (0.3735, 0.2694);
+    (B => Y) = (0.3171, 0.2442);
   endspecify
 endmodule

@@ -12,7 +12,7 @@
 * Supplies
 {{supplies}}
 
-* Ideal VDDL ramp at the path input: rise, settle, fall, settle
+* Input edge of the tables at the path input: rise, settle, fall, settle
 VIN {{input}} 0 PWL({{waveform}})
 
 * Path and its load

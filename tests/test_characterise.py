@@ -162,7 +162,7 @@ def decode(root, mission, tmp_path, monkeypatch, first=EDGE_WORDS[1], second=EDG
 def test_echo_line_decodes_by_name_to_hand_values(root, mission, tmp_path, monkeypatch):
     model = decode(root, mission, tmp_path, monkeypatch, first=EDGE_WORDS[1][::-1], second=EDGE_WORDS[2][::-1])
     tables = model.arcs["A"].tables
-    window = (0.01 / 0.6 + 10.0 * (0.2 + 0.8 * 0.0005 / 0.08)) * 1e-9
+    window = (lo_conditions(mission).ramp(0.01) + 10.0 * (0.2 + 0.8 * 0.0005 / 0.08)) * 1e-9
     assert tables["cell_fall"][0, 0] == pytest.approx(0.02)
     assert tables["fall_transition"][0, 0] == pytest.approx(0.03)
     assert tables["cell_rise"][0, 0] == pytest.approx(0.04)

@@ -345,11 +345,18 @@ def test_paths_on_the_grid_with_every_estimate_method_b_not_built(built, tmp_pat
     settings = tmp_path / "fit.toml"
     settings.write_text(FIT.read_text() + '"sd_inv/lo" = "slew 1.17 of the bound at lo_10y"\n')
     capsys.readouterr()
-    assert sidrift(out, "paths", "--grid", "--ci", "--fit-config", str(settings)) == 0
+    assert sidrift(out, "paths", "--grid", "--ci", "--fit-config", str(settings), "--paths",
+                   str(CASES / "paths_commands.toml")) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[-2].startswith("paths: Method A STA within 10 % of direct SPICE on 4 of 4 edges at 2 corners")
-    assert printed[-1] == (f"paths: Method B STA built no path; not built: sd_lhstd at lo (sd_inv left out by "
-                           f"{settings}: slew 1.17 of the bound at lo_10y)")
+    reason = f"sd_inv left out by {settings}: slew 1.17 of the bound at lo_10y"
+    assert printed[-4].startswith("paths: shifter paths: Method A STA within 10 % of direct SPICE on 4 of 4 edges "
+                                  "at 2 corners")
+    assert printed[-3] == f"paths: shifter paths: Method B STA built no path; not built: sd_lhstd at lo ({reason})"
+    assert printed[-2].startswith("paths: logic paths: Method A STA within 10 % of direct SPICE on 4 of 4 edges "
+                                  "at 2 corners")
+    assert printed[-1] == f"paths: logic paths: Method B STA built no path; not built: inv_4 at lo ({reason})"
+    gate = rows(out / "results" / "path" / "logic" / "gate.csv")
+    assert {(row["path"], row["corner"]) for row in gate} == {("inv_4", "lo_0"), ("inv_4", "lo_10y")}
 
     # Every estimate on its own times: the grid for direct SPICE and method C
     table = rows(out / "results" / "path" / "lo_sd_lhstd.csv")

@@ -73,7 +73,11 @@ def test_swing_just_inside_tolerance_passes(tmp_path, root):
 
 def test_vddl_just_below_vddh_passes(tmp_path, root):
     edit = lambda text: replace("vddl = 1.4\n", "vddl = 1.799\n")(replace("vddl = 1.2\n", "vddl = 1.599\n")(text))
-    assert config.load(write(tmp_path, root, edit)).pairs[0].vddl == 1.599
+    assert config.load(write(tmp_path, root, edit), edges=False).pairs[0].vddl == 1.599
+
+    # The edge file was made at VDDL 1.2 V, so it cannot serve this pair
+    with pytest.raises(config.ConfigError, match="was made at VDDL 1.2 V, not 1.599 V"):
+        config.load(write(tmp_path, root, edit))
 
 
 def slew_edit(slew):
@@ -164,7 +168,11 @@ def test_thresholds_come_from_the_configuration(mission):
 def test_wider_slew_thresholds_give_a_longer_ramp(tmp_path, root):
     edit = lambda text: replace("slew_lower_pct = 20", "slew_lower_pct = 10")(
         replace("slew_upper_pct = 80", "slew_upper_pct = 90")(text))
-    assert config.load(write(tmp_path, root, edit)).thresholds.ramp_per_slew == pytest.approx(1 / 0.8)
+    assert config.load(write(tmp_path, root, edit), edges=False).thresholds.ramp_per_slew == pytest.approx(1 / 0.8)
+
+    # Rows of the edge file are normalised between the 20 and 80 % points
+    with pytest.raises(config.ConfigError, match="between its slew trip points, not 1"):
+        config.load(write(tmp_path, root, edit))
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -177,3 +185,18 @@ def test_wider_slew_thresholds_give_a_longer_ramp(tmp_path, root):
 def test_bad_thresholds_are_refused(tmp_path, root, edit, message):
     with pytest.raises(config.ConfigError, match=message):
         config.load(write(tmp_path, root, edit))
+
+
+def test_an_edge_file_without_a_row_at_a_grid_slew_is_refused(tmp_path, root):
+    edit = replace("slew_ns    = [0.01, 0.023,", "slew_ns    = [0.01, 0.02, 0.023,")
+    with pytest.raises(config.ConfigError, match="input edge of pair lo has no row at 0.02 ns"):
+        config.load(write(tmp_path, root, edit))
+
+
+def test_a_missing_edge_file_or_key_is_refused(tmp_path, root):
+    edit = replace('input_edge = "config/edge.toml"', 'input_edge = "config/absent.toml"')
+    with pytest.raises(config.ConfigError, match="absent.toml: unreadable"):
+        config.load(write(tmp_path, root, edit))
+    with pytest.raises(config.ConfigError, match=r"\[grid\] lacks 'input_edge'"):
+        config.load(write(tmp_path, root, replace('input_edge = "config/edge.toml"\n', "")))
+

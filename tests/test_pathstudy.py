@@ -379,7 +379,7 @@ def test_hand_sum_just_past_its_tolerance(library):
 
 def test_cell_sum_takes_the_slews_of_the_run(mission, library, tmp_path):
     # With the run's slews equal to the ones the tables hand on, the cell sum
-    # is the hand sum; the direct delay may lie from it to 10 % above
+    # is the hand sum; the direct delay may lie from 3 % below it to the sum
     short = paths.chain(library, "sd_lhstd", count=2)
     _, cells = readback.timing_tables(toy_library(mission, tmp_path))
     slews = {"rise": (0.055, 0.055, 0.07), "fall": (0.046, 0.059, 0.05)}
@@ -387,12 +387,14 @@ def test_cell_sum_takes_the_slews_of_the_run(mission, library, tmp_path):
     def run(rise, fall):
         return paths.Direct({"rise": rise, "fall": fall}, {}, slews)
 
-    sums, problems = paths.check_cell_sum(short, cells, run(0.2275, 0.203078 * 1.0999), SLEW, LOAD, "toy")
+    sums, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9701, 0.203078 * 0.9999), SLEW, LOAD,
+                                          "toy")
     assert sums == {"rise": pytest.approx(0.2275, abs=1e-6), "fall": pytest.approx(0.203078, abs=1e-6)}
     assert problems == []
-    _, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9999, 0.203078 * 1.1001), SLEW, LOAD,
+    _, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9699, 0.203078 * 1.0001), SLEW, LOAD,
                                        "toy")
     assert [problem.split(":")[1].split()[1] for problem in problems] == ["rise", "fall"]
+    assert "outside -3 to +0 % of the sum" in problems[0]
 
 
 # ----------------------------------------------------------------------
@@ -437,9 +439,17 @@ def test_deck_times_every_stage_on_its_own_edge(mission, library):
     assert "meas tran stage_rise_01 trig v(n0) val=0.6 rise=1 targ v(n1) val=0.6 fall=1" in text
     assert "meas tran stage_rise_11 trig v(n10) val=0.6 rise=1 targ v(x) val=0.8 rise=1" in text
     assert "meas tran slew_rise_11 trig v(x) val=0.32 rise=1 targ v(x) val=1.28 rise=1" in text
-    assert "meas tran slew_fall_01 trig v(n1) val=0.24 td=5.138333e-09 rise=1" in text
+    second = 0.05 + conditions(mission).ramp(0.053) + 5.0
+    assert f"meas tran slew_fall_01 trig v(n1) val=0.24 td={second * 1e-9:.6e} rise=1" in text
     assert "CLOAD x 0 7.200000e-15" in text
     assert len(names) == 2 * (2 + 2 * 11)
+
+    # The input is the tables' own edge at 0.053 ns, rising first: its row of
+    # the edge file puts the input trip point 0.818507 slews after its start
+    pwl = [float(word) for word in text.split("PWL(")[1].split(")")[0].split()]
+    times, volts = pwl[0::2], pwl[1::2]
+    assert len(times) == 1 + 2 * 31 and volts[:2] == [0, 0] and volts[31] == 1.2 and volts[-1] == 0
+    assert times[volts.index(0.6)] == pytest.approx((0.05 + 0.818507 * 0.053) * 1e-9, rel=1e-6)
 
 
 def echo(values):
@@ -733,4 +743,28 @@ def test_the_worst_edge_of_each_path_is_found_in_either_order(order):
              paths.Comparison("method_a", "lo", "one", "5y", "fall", 0.91, 1.0, 10.0)]
     found = paths.worst_by_path([items[index] for index in order])
     assert {item.path: (item.time, item.edge) for item in found} == {"one": ("5y", "fall"), "two": ("10y", "fall")}
+
+
+def test_the_cell_sum_range_is_read(tmp_path):
+    assert paths.logic.read_cell_sum(ROOT / "config" / "paths.toml") == pytest.approx((-0.03, 0.0))
+    path = tmp_path / "paths.toml"
+    path.write_text(PATHS + "[cell_sum]\nbelow_pct = 2.5\nabove_pct = 1\n")
+    assert paths.logic.read_cell_sum(path) == pytest.approx((-0.025, 0.01))
+
+
+@pytest.mark.parametrize("table, message", [
+    ("below_pct = -1\nabove_pct = 1\n", "below_pct of 0 or more"),
+    ("below_pct = 1\nabove_pct = -1\n", "above_pct above -below_pct"),
+    ("below_pct = true\nabove_pct = 1\n", "below_pct of 0 or more"),
+    ("below_pct = 1\n", "below_pct of 0 or more"),
+    ("below_pct = 1\nabove_pct = 1\nspread = 2\n", "unknown key 'spread'"),
+])
+def test_a_garbled_cell_sum_range_fails(tmp_path, table, message):
+    path = tmp_path / "paths.toml"
+    path.write_text(PATHS + "[cell_sum]\n" + table)
+    with pytest.raises(paths.PathError, match=message):
+        paths.logic.read_cell_sum(path)
+    path.write_text(PATHS)
+    with pytest.raises(paths.PathError, match=r"missing \[cell_sum\]"):
+        paths.logic.read_cell_sum(path)
 

@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from . import breakdown, bti, config, derate, fit, kit, kitcells, kitlib, logic, netlist, paths, report, stress, sweep
-from .characterisation import build, characterise, liberty, readback, refine, spice, study
+from .characterisation import build, characterise, edge, liberty, readback, refine, spice, study
 
 log = logging.getLogger("sidrift")
 
@@ -64,6 +64,33 @@ def command_sweep(arguments):
     if failed:
         raise sweep.SweepError(f"{failed} device sweeps missed the applied shift by more than "
                                f"{sweep.SHIFT_TOLERANCE * 1e3:g} mV or took the wrong sign")
+
+
+def command_edge(arguments):
+    """The input edge of every pair: sd_inv's fixed point at every slew, its tails cut on sd_inv's own grid."""
+    mission = config.load(arguments.config, edges=False)
+    library = build.Library.load(mission, [edge.DRIVER])
+    cell = library.cells[edge.DRIVER]
+    zero = next((time for time in mission.times if time.seconds == 0), None)
+    if zero is None:
+        raise config.ConfigError(f"{mission.path}: no mission time 0 gives the fresh {edge.DRIVER}")
+    pairs = {pair: build.conditions(mission, config.Corner(pair, zero)) for pair in mission.pairs}
+    tables, sources, loads, cut, moves = edge.generate((cell, build.CELLS / f"{edge.DRIVER}.spice"),
+                                                       library.functions[edge.DRIVER], pairs, mission.all_slews,
+                                                       mission.slews(edge.DRIVER), mission.loads_pf[edge.DRIVER],
+                                                       mission.settle_ns, workers(arguments))
+    for move in moves:
+        print(f"edge: {move.pair} cut {move.cut:<6g} largest move of {edge.DRIVER} {move.table} at "
+              f"{move.slew_ns:g} ns, {move.load_pf:g} pF: {(move.moved_ns - move.reference_ns) * 1e3:+.4f} ps "
+              f"({move.share:.2f} of the limit)")
+    for name, table in sources.items():
+        borrowed = [f"{slew:g}" for slew, source in table.items() if source != slew]
+        if borrowed:
+            print(f"edge: {name} has no fixed point at {', '.join(borrowed)} ns; the shape of "
+                  f"{min(set(table.values())):g} ns stands in")
+    text = edge.text(tables, sources, loads, cut, f"python -m sidrift --config {arguments.config} edge")
+    build.write_file(mission.edge_path, text)
+    print(f"edge: tails cut at {cut:g}; {mission.edge_path} written")
 
 
 def command_refine(arguments):
@@ -337,7 +364,7 @@ def command_paths(arguments):
     settings = fit.load(arguments.fit_config, mission)
     bound = paths.path_bound(arguments.bounds)
     found = paths.run(mission, settings, bound, arguments.out, workers(arguments), grid=arguments.grid,
-                      ci=arguments.ci, corners=arguments.corners)
+                      ci=arguments.ci, corners=arguments.corners, cell_sum=paths.logic.read_cell_sum(arguments.paths))
     rows = paths.write(found, arguments.out)
     for result in found.results.values():
         print("\n".join(paths.error_lines(found, result)))
@@ -409,6 +436,10 @@ def main(argv=None):
     sweep_command = commands.add_parser("sweep", help="device sweep with a gate-series source of known value")
     sweep_command.add_argument("--shift", type=float, default=0.1, help="applied source in volts")
     sweep_command.set_defaults(run=command_sweep)
+
+    edge_command = commands.add_parser("edge", help="input edge of the own-cell tables, written into the "
+                                                    "configuration's edge file")
+    edge_command.set_defaults(run=command_edge)
 
     refine_command = commands.add_parser("refine", help="interpolation error at every grid midpoint of built corners")
     refine_command.add_argument("corners", nargs="*", help="built corners (default: every corner)")

@@ -9,9 +9,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .characterisation import edge as input_edge
 from .characterisation.characterise import CharacterisationError, Thresholds
 
 log = logging.getLogger("sidrift")
+
+ROOT = Path(__file__).resolve().parents[2]
 
 AGEING_MODEL_RANGE_C = (-40.0, 125.0)
 SWING_TOLERANCE_V = 1e-3
@@ -29,7 +32,7 @@ SCHEMA = {
     "pair": {"name": str, "vddl": float, "vddh": float},
     "ageing": {"temperature_c": float, "times": list},
     "workload": {"duty": float, "period_ns": float, "slew_ns": float, "periods": int},
-    "grid": {"slew_ns": list, "extra_slew_ns": dict, "settle_ns": float, "load_pf": dict},
+    "grid": {"slew_ns": list, "extra_slew_ns": dict, "settle_ns": float, "load_pf": dict, "input_edge": str},
     "library": {"cells": list, "sites": dict},
     "thresholds": {"input_pct": float, "output_pct": float, "slew_lower_pct": float, "slew_upper_pct": float,
                    "slew_derate": float},
@@ -83,6 +86,8 @@ class Mission:
     cells: list
     sites: dict
     thresholds: Thresholds
+    edge_path: Path = None
+    edges: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
 
     @property
@@ -104,11 +109,22 @@ class Mission:
         """The cell's slew index: the common grid and its own added points."""
         return sorted(set(self.slews_ns) | set(self.extra_slews_ns.get(cell, [])))
 
+    @property
+    def all_slews(self):
+        """Every slew of every cell's index."""
+        return sorted({slew for cell in self.cells for slew in self.slews(cell)})
+
     def pair(self, name):
         for pair in self.pairs:
             if pair.name == name:
                 return pair
         raise ConfigError(f"{self.path}: no pair named {name!r}")
+
+    def edge(self, pair):
+        """The input edge of a pair's own-cell tables."""
+        if pair.name not in self.edges:
+            raise ConfigError(f"{self.path}: no input edge for pair {pair.name}")
+        return self.edges[pair.name]
 
 
 def parse_time(text, where):
@@ -187,7 +203,8 @@ def read_toml(path, known, required):
     return data
 
 
-def load(path):
+def load(path, edges=True):
+    """The mission of a configuration file; with edges False its input edge is not read, as its generator needs."""
     path = Path(path)
     data = read_toml(path, SCHEMA, SCHEMA)
 
@@ -302,6 +319,17 @@ def load(path):
         sites=sites,
         thresholds=thresholds,
     )
+
+    # Input edge of every pair, with a row at every slew of every cell
+    mission.edge_path = Path(grid["input_edge"])
+    if not mission.edge_path.is_absolute():
+        mission.edge_path = ROOT / mission.edge_path
+    try:
+        tables = input_edge.read(mission.edge_path, (thresholds.slew_lower, thresholds.slew_upper)) if edges else {}
+        mission.edges = {pair.name: input_edge.covering(tables, pair, mission.all_slews, path) for pair in pairs
+                         if edges}
+    except input_edge.EdgeError as error:
+        raise ConfigError(str(error)) from None
     if mission.extrapolated:
         note = (f"ageing temperature {mission.ageing_temperature_c:g} C is outside "
                 f"{AGEING_MODEL_RANGE_C[0]:g}..{AGEING_MODEL_RANGE_C[1]:g} C: model extrapolation")

@@ -25,8 +25,9 @@ periods   = 2
 # Three slews, because the derate step times the ALU at the third
 
 [grid]
-slew_ns   = [0.01, 0.123, 1.5]
-settle_ns = 10.0
+slew_ns    = [0.01, 0.123, 1.5]
+settle_ns  = 10.0
+input_edge = "config/edge.toml"
 
 [grid.extra_slew_ns]
 

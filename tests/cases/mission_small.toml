@@ -23,8 +23,9 @@ slew_ns   = 0.05
 periods   = 2
 
 [grid]
-slew_ns   = [0.01, 0.123, 1.5]
-settle_ns = 10.0
+slew_ns    = [0.01, 0.123, 1.5]
+settle_ns  = 10.0
+input_edge = "config/edge.toml"
 
 [grid.extra_slew_ns]
 

@@ -119,10 +119,17 @@ def corner_ages(mission, corner, stresses):
     return ages
 
 
-def conditions(mission, corner):
+def conditions(mission, corner, edge=None):
+    """A corner's conditions, with the pair's input edge unless another is given.
+
+    A mission read without its edge file, as the edge's own generator reads
+    it, gives a straight ramp.
+    """
     rails = (("VDDL", corner.pair.vddl), ("VDDH", corner.pair.vddh), ("VSS", 0.0))
+    if edge is None and mission.edges:
+        edge = mission.edge(corner.pair)
     return characterise.Conditions(corner.name, mission.kit, mission.section, mission.temperature_c, rails,
-                                   mission.thresholds)
+                                   mission.thresholds, edge=edge)
 
 
 # ----------------------------------------------------------------------

@@ -86,6 +86,7 @@ class Thresholds:
 
 @dataclass(frozen=True)
 class Conditions:
+    """A corner's models, temperature and rails, and the input edge of its tables (None: a straight ramp)."""
     corner: str
     kit: str
     section: str
@@ -93,6 +94,22 @@ class Conditions:
     rails: tuple
     thresholds: Thresholds
     models: str = ""
+    edge: object = None
+
+    def ramp(self, slew_ns):
+        """Length of an input edge at a table slew, in ns."""
+        if self.edge is None:
+            return slew_ns * self.thresholds.ramp_per_slew
+        return self.edge.duration(slew_ns, self.thresholds.slew_derate)
+
+    def input_points(self, slew_ns, start_ns, low, high, rises):
+        """(time in s, volts) of one input edge at a table slew from start_ns."""
+        if self.edge is None:
+            ramp = self.ramp(slew_ns)
+            before, after = (low, high) if rises else (high, low)
+            return [(start_ns * 1e-9, before), ((start_ns + ramp) * 1e-9, after)]
+        return self.edge.points("rise" if rises else "fall", slew_ns, start_ns, low, high,
+                                self.thresholds.slew_derate)
 
     def rail(self, supply):
         for name, volts in self.rails:
@@ -301,23 +318,23 @@ def read_waveform(path, names):
 # Deck
 # ----------------------------------------------------------------------
 
-def _waveform(name, before, after, ramp):
-    """alter line that sets an input's ramp from one level to another at EDGE_START_NS."""
-    start = EDGE_START_NS * 1e-9
-    return (f"alter @v{name.lower()}[pwl] = [ 0 {before:g} {start:.6e} {before:g} {start + ramp:.6e} "
-            f"{after:g} ]")
+def _waveform(name, points):
+    """alter line that sets an input's PWL: its first level from time 0, then the edge's points."""
+    text = " ".join(f"{time:.9e} {volts:.9g}" for time, volts in points)
+    return f"alter @v{name.lower()}[pwl] = [ 0 {points[0][1]:.9g} {text} ]"
 
 
-def _levels(cell, pin, side, conditions, rising, ramp):
-    """alter lines for every input: the pin switches, side inputs hold."""
+def _levels(cell, pin, side, conditions, rising, slew_ns):
+    """alter lines for every input: the pin switches on the corner's input edge, side inputs hold."""
     high = conditions.rail(cell.input_supply)
     lines = []
     for name in cell.inputs:
         if name == pin:
-            before, after = (0.0, high) if rising else (high, 0.0)
+            points = conditions.input_points(slew_ns, EDGE_START_NS, 0.0, high, rising)
         else:
-            before = after = high * side[name]
-        lines.append(_waveform(name, before, after, ramp))
+            level = high * side[name]
+            points = [(EDGE_START_NS * 1e-9, level), ((EDGE_START_NS + STEP_NS) * 1e-9, level)]
+        lines.append(_waveform(name, points))
     return "\n".join(lines)
 
 
@@ -335,7 +352,7 @@ def windows(slews, loads, conditions, settle_ns):
     start = EDGE_START_NS * 1e-9
     result = {}
     for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-        ramp = slew * conditions.thresholds.ramp_per_slew * 1e-9
+        ramp = conditions.ramp(slew) * 1e-9
         window = settle_ns * (SETTLE_FLOOR + (1 - SETTLE_FLOOR) * load / loads[-1]) * 1e-9
         result[(i, j)] = Window(start, start + ramp, start + ramp + window)
     return result
@@ -352,7 +369,7 @@ def output_rises(sense, run):
     return (run == 1) == (sense == "positive_unate")
 
 
-def _edge_block(cell, function, arc, key, run, window, conditions, supplies, dump):
+def _edge_block(cell, function, arc, key, slew_ns, run, window, conditions, supplies, dump, maxstep=MAXSTEP):
     """One input edge in a transient of its own, from the DC state before it.
 
     A stack node that floats (the NOR2 pull-up, say) holds its charge from an
@@ -398,10 +415,10 @@ def _edge_block(cell, function, arc, key, run, window, conditions, supplies, dum
         wrdata = f"wrdata {dump} {vectors}"
     values_text = {
         "direction":   "rises" if input_rises else "falls",
-        "levels":      _levels(cell, pin, arc.side, conditions, input_rises, window.ramp_end - window.start),
+        "levels":      _levels(cell, pin, arc.side, conditions, input_rises, slew_ns),
         "step":        f"{STEP_NS * 1e-9:.3e}",
         "stop":        stop,
-        "maxstep":     f"{MAXSTEP:.3e}",
+        "maxstep":     f"{maxstep:.3e}",
         "run":         run,
         "probe":       probe,
         "pin":         name,
@@ -427,7 +444,7 @@ def _leakage_block(cell, state, conditions, supplies):
     lines = []
     for name in cell.inputs:
         level = conditions.rail(cell.input_supply) * state[name]
-        lines.append(_waveform(name, level, level, STEP_NS * 1e-9))
+        lines.append(_waveform(name, [(EDGE_START_NS * 1e-9, level), ((EDGE_START_NS + STEP_NS) * 1e-9, level)]))
     currents = [f"let leak_{supply.lower()} = i(V{supply})" for supply in supplies]
     values = {
         "state":    state_label(cell.inputs, state),
@@ -460,7 +477,7 @@ def remove_dumps(folder):
 
 
 def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only=None, keys=None, stops=None,
-         dumps=False, leakage=True):
+         dumps=False, leakage=True, maxstep=MAXSTEP):
     """The deck for one cell and corner, and what each point needs to decode.
 
     By default the deck holds the whole grid with whole windows and every
@@ -491,8 +508,8 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only
             if stop is not None and stop < window.stop:
                 window = Window(window.start, window.ramp_end, stop, whole=False)
             plans[(key, run)] = window
-            block.append(_edge_block(cell, function, by_pin[pin], key, run, window, conditions, supplies,
-                                     dump_name(key, run) if dumps else None))
+            block.append(_edge_block(cell, function, by_pin[pin], key, slews[i], run, window, conditions, supplies,
+                                     dump_name(key, run) if dumps else None, maxstep))
         points.append("\n".join(block))
 
     # Leakage states
@@ -520,7 +537,7 @@ def deck(cell, function, netlist_path, conditions, slews, loads, settle_ns, only
 # Runs
 # ----------------------------------------------------------------------
 
-def characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder):
+def characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, maxstep=MAXSTEP):
     """Run method A for one cell at one corner and return its model.
 
     A heavily aged cell can switch slower than the configured window allows, so
@@ -529,7 +546,7 @@ def characterise(cell, function, netlist_path, conditions, slews, loads, settle_
     for doubling in range(SETTLE_DOUBLINGS + 1):
         try:
             return _characterise(cell, function, netlist_path, conditions, slews, loads,
-                                 settle_ns * 2 ** doubling, folder)
+                                 settle_ns * 2 ** doubling, folder, maxstep=maxstep)
         except NotSettledError:
             if doubling == SETTLE_DOUBLINGS:
                 raise
@@ -628,7 +645,8 @@ class _Pass:
         return read_waveform(self.folder / dump_name(key, run), names)
 
 
-def _characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, only=None):
+def _characterise(cell, function, netlist_path, conditions, slews, loads, settle_ns, folder, only=None,
+                  maxstep=MAXSTEP):
     """Method A in up to three runs of one ngspice process each.
 
     The first slew of every arc runs with its whole window and writes its
@@ -643,14 +661,14 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
     arcs = arcs_of(cell, function)
     if only is not None:
         keys = [(arc.pin, *only) for arc in arcs]
-        first = _Pass(*arguments, name, only=only)
+        first = _Pass(*arguments, name, only=only, maxstep=maxstep)
         edges = {(key, run): first.edge(key, run) for key in keys for run in (1, 2)}
         return _model(cell, function, conditions, slews, loads, first, edges, keys)
 
     keys = [(arc.pin, i, j) for arc in arcs for i, j in itertools.product(range(len(slews)), range(len(loads)))]
     probe_keys = [key for key in keys if key[1] == 0]
     rest = [key for key in keys if key[1] != 0]
-    probe = _Pass(*arguments, name, keys=probe_keys, dumps=bool(rest))
+    probe = _Pass(*arguments, name, keys=probe_keys, dumps=bool(rest), maxstep=maxstep)
     edges = {(key, run): probe.edge(key, run) for key in probe_keys for run in (1, 2)}
 
     # Stop of every other point from the probe's settling time at its load
@@ -669,7 +687,7 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
 
     rerun = []
     if rest:
-        short = _Pass(*arguments, f"{name}_short", keys=rest, stops=stops, leakage=False)
+        short = _Pass(*arguments, f"{name}_short", keys=rest, stops=stops, leakage=False, maxstep=maxstep)
         for key in rest:
             try:
                 found = {run: short.edge(key, run) for run in (1, 2)}
@@ -681,7 +699,7 @@ def _characterise(cell, function, netlist_path, conditions, slews, loads, settle
             else:
                 rerun.append(key)
     if rerun:
-        whole = _Pass(*arguments, f"{name}_whole", keys=rerun, leakage=False)
+        whole = _Pass(*arguments, f"{name}_whole", keys=rerun, leakage=False, maxstep=maxstep)
         edges.update({(key, run): whole.edge(key, run) for key in rerun for run in (1, 2)})
     return _model(cell, function, conditions, slews, loads, probe, edges, keys)
 

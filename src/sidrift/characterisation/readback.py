@@ -313,6 +313,24 @@ def _problems(library, name):
     if not cells:
         problems.append(f"{name}: no cell")
 
+    # Input edge: a waveform per direction, each rising in time and share
+    waveforms = {}
+    for group in library.get_groups("normalized_driver_waveform"):
+        label = attribute_value(group, "driver_waveform_name")
+        if label is None:
+            problems.append(f"{name}: a normalized_driver_waveform has no driver_waveform_name")
+            continue
+        try:
+            shares = index(library, group, "index_2")
+            rows = numpy.array(group.get_array("values"), dtype=float)
+        except (ReadbackError, TypeError, ValueError) as error:
+            problems.append(f"{name}: waveform {label} is unreadable ({error})")
+            continue
+        if (shares[0], shares[-1]) != (0, 1) or numpy.any(numpy.diff(shares) <= 0) or \
+                rows.ndim != 2 or rows.shape[1] != len(shares) or numpy.any(numpy.diff(rows, axis=1) <= 0):
+            problems.append(f"{name}: waveform {label} does not rise from share 0 to 1 in every row")
+        waveforms[label] = group
+
     for cell in cells:
         where = f"{name}/{cell.args[0]}"
         supplies = {}
@@ -332,6 +350,11 @@ def _problems(library, name):
                 value = _require(problems, pin_where, pin, attribute)
                 if attribute.startswith("related") and value is not None and value not in supplies:
                     problems.append(f"{pin_where}: {attribute} {value} names no pg_pin")
+            if attribute_value(pin, "direction") == "input":
+                for attribute in ("driver_waveform_rise", "driver_waveform_fall"):
+                    value = _require(problems, pin_where, pin, attribute)
+                    if value is not None and value not in waveforms:
+                        problems.append(f"{pin_where}: {attribute} {value} names no normalized_driver_waveform")
             if attribute_value(pin, "direction") == "output":
                 _require(problems, pin_where, pin, "max_capacitance")
             for power in pin.get_groups("internal_power"):

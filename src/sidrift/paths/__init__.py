@@ -12,7 +12,8 @@ from .chain import (INVERTER, STAGES, LOAD_INPUTS, SLEW_INDEX, TOP, EDGES, OTHER
                     chain, logic_chain, shifters, corner_of, stresses, aged_texts, write_netlists)
 from .direct import (WINDOW_NS, WINDOW_STAGE_NS, WINDOW_DOUBLINGS, SETTLED, TELESCOPE_SHARE, Direct, NotSettledError,
                      measure_names, deck, read_direct, direct)
-from .timing import HAND_SUM_NS, CELL_SUM_SHARE, table_sum, check_cell_sum, verilog, Timed, time_library, check_hand_sum
+from .timing import (HAND_SUM_NS, CELL_SUM_RANGE, table_sum, check_cell_sum, verilog, Timed, time_library,
+                     check_hand_sum)
 from .crossing import (PER_DECADE, GRID_FIRST, GRID_LAST, MARGIN, YEAR, GridTime, time_grid, mission_grid, finite,
                        Crossing, crossing, Span, span, resolved, duration, describe_crossing, describe_span)
 from .gate import Comparison, compare, worst, worst_by_path, misses, path_bound

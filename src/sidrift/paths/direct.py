@@ -49,7 +49,7 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
         raise PathError("the path delay is the sum of its stage delays only where the input and output "
                         "thresholds are equal")
     vin = conditions.rail(chain.stages[0].input_supply)
-    ramp = slew_ns * thresholds.ramp_per_slew * 1e-9
+    ramp = conditions.ramp(slew_ns) * 1e-9
     first = characterise.EDGE_START_NS * 1e-9
     second = first + ramp + window_ns * 1e-9
     stop = second + ramp + window_ns * 1e-9
@@ -90,7 +90,9 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
                             f"{node_edges[index]}=1 targ v({nodes[index]}) val={finish:g}{after} "
                             f"{node_edges[index]}=1")
     names = measure_names(chain)
-    low, high = (0.0, vin) if chain.input_edge("rise") == "rise" else (vin, 0.0)
+    rises = chain.input_edge("rise") == "rise"
+    points = (conditions.input_points(slew_ns, first * 1e9, 0.0, vin, rises)
+              + conditions.input_points(slew_ns, second * 1e9, 0.0, vin, not rises))
     values = {
         "path":     chain.title,
         "corner":   label,
@@ -99,8 +101,7 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
         "temp":     conditions.temperature_c,
         "supplies": "\n".join(f"V{port} {port.lower()} 0 {conditions.rail(port):g}" for port in supplies),
         "input":    nodes[0],
-        "waveform": f"0 {low:g} {first:.6e} {low:g} {first + ramp:.6e} {high:g} {second:.6e} {high:g} "
-                    f"{second + ramp:.6e} {low:g}",
+        "waveform": " ".join(f"{time:.9e} {volts:.9g}" for time, volts in [(0.0, points[0][1])] + points),
         "stages":   "\n".join(lines),
         "load":     f"CLOAD {nodes[-1]} 0 {load_pf * 1e-12:.6e}" if load_pf else "* Loaded by its last cell alone",
         "step":     f"{characterise.STEP_NS * 1e-9:.3e}",

@@ -26,10 +26,28 @@ class LogicPath:
     pairs: tuple
 
 
+def read_cell_sum(path):
+    """Range of the direct run at t = 0 against the cells' own sum, as shares of the sum."""
+    try:
+        data = config.read_toml(path, ("path", "cell_sum"), ("cell_sum",))
+    except config.ConfigError as error:
+        raise PathError(str(error)) from None
+    table = data["cell_sum"]
+    unknown = sorted(set(table) - {"below_pct", "above_pct"})
+    if unknown:
+        raise PathError(f"{path}: unknown key {unknown[0]!r} in [cell_sum]")
+    values = [table.get(key) for key in ("below_pct", "above_pct")]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values) or \
+            values[0] < 0 or values[1] <= -values[0]:
+        raise PathError(f"{path}: [cell_sum] needs below_pct of 0 or more and above_pct above -below_pct, "
+                        f"not {values}")
+    return -values[0] / 100, values[1] / 100
+
+
 def read_paths(path, mission):
     """The logic paths of a paths file, each checked against the mission's cells and pairs."""
     try:
-        data = config.read_toml(path, ("path",), ("path",))
+        data = config.read_toml(path, ("path", "cell_sum"), ("path",))
     except config.ConfigError as error:
         raise PathError(str(error)) from None
     entries = data["path"]
@@ -73,7 +91,7 @@ def run(mission, settings, bound_pct, out, workers, paths_file, ci=False, corner
         wanted &= {mission.corner(name).pair.name for name in corners}
     pairs = [pair for pair in mission.pairs if pair.name in wanted]
     found = Study(mission, mission_grid(mission, corners), pairs, False, ci, bound_pct, mission.slews_ns[SLEW_INDEX],
-                  folder=FOLDER, load_inputs=0)
+                  folder=FOLDER, load_inputs=0, cell_sum=read_cell_sum(paths_file))
     found.results = {(pair.name, entry.name): PathResult(pair, entry.name) for entry in entries
                      for pair in pairs if pair.name in entry.pairs}
     if not found.results:

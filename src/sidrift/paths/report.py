@@ -13,7 +13,7 @@ from .chain import EDGES, INVERTER, LOAD_INPUTS, OTHER, PathError
 from .crossing import MARGIN, YEAR, Span, describe_crossing, describe_span, resolved, span
 from .gate import worst
 from .study import ESTIMATES, STUDY_NS, PathResult, mean, normalised
-from .timing import CELL_SUM_SHARE, HAND_SUM_NS
+from .timing import HAND_SUM_NS
 
 
 def curve_table(study, result):
@@ -173,8 +173,8 @@ def check_lines(study):
     if study.cell_sums:
         shares = [direct_delay / total - 1 for _, _, direct_delay, total in study.cell_sums]
         lines.append(f"Direct SPICE at t = 0 against the sum of the cells' own method A delays at the run's slews, "
-                     f"{len(shares)} edges: {min(shares) * 100:+.2f} to {max(shares) * 100:+.2f} %, limit 0 to "
-                     f"+{CELL_SUM_SHARE * 100:g} %.")
+                     f"{len(shares)} edges: {min(shares) * 100:+.2f} to {max(shares) * 100:+.2f} %, limit "
+                     f"{study.cell_sum[0] * 100:+g} to {study.cell_sum[1] * 100:+g} %.")
     if study.study_taus:
         corner, run_, tau = max(study.study_taus, key=lambda item: abs(item[1] - item[2]))
         lines.append(f"{INVERTER} tau_prop of the grid's runs against the study tables at "
@@ -187,8 +187,8 @@ def report(study, rows):
     lines = ["# Path study", "",
              f"Ten {INVERTER} in the low domain drive each shifter, whose output drives a fixed load of "
              f"{LOAD_INPUTS} {INVERTER} inputs taken from the pair's t = 0 library "
-             f"({', '.join(f'{pair} {load * 1e3:.3f} fF' for pair, load in study.loads.items())}). The input is an "
-             f"ideal VDDL ramp of {study.slew:g} ns. Normalised delay is the mean of the rise and fall path delays "
+             f"({', '.join(f'{pair} {load * 1e3:.3f} fF' for pair, load in study.loads.items())}). The input is the "
+             f"tables' own input edge at {study.slew:g} ns. Normalised delay is the mean of the rise and fall path delays "
              f"over its own value at t = 0.", ""]
     lines += ["## Timed-path gate", ""] + [f"- {line.removeprefix('paths: ')}" for line in gate_lines(study)]
     lines += ["", "| Estimate | Corner | Shifter | Edge | STA (ps) | SPICE (ps) | Error (%) |",

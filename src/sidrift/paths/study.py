@@ -12,7 +12,7 @@ from .chain import (EDGES, INVERTER, LOAD_INPUTS, SLEW_INDEX, PathError, chain, 
 from .crossing import mission_grid, time_grid
 from .direct import direct
 from .gate import compare
-from .timing import check_cell_sum, check_hand_sum, time_library
+from .timing import CELL_SUM_RANGE, check_cell_sum, check_hand_sum, time_library
 
 ESTIMATES = {
     "spice":      "Direct SPICE",
@@ -54,6 +54,7 @@ class Study:
     slew: float
     folder: str = "path"
     load_inputs: int = LOAD_INPUTS
+    cell_sum: tuple = CELL_SUM_RANGE
     loads: dict = field(default_factory=dict)
     results: dict = field(default_factory=dict)
     comparisons: dict = field(default_factory=dict)
@@ -259,7 +260,8 @@ def check_direct(found, chains, fresh):
                 continue
             where = f"{name} path at {pair.name}_{found.zero.label}"
             run_ = found.results[(pair.name, name)].direct[found.zero.label]
-            sums, problems = check_cell_sum(path, cells, run_, found.slew, found.loads[pair.name], where)
+            sums, problems = check_cell_sum(path, cells, run_, found.slew, found.loads[pair.name], where,
+                                            found.cell_sum)
             found.problems += problems
             found.cell_sums += [(where, edge, run_.delay[edge], sums[edge]) for edge in EDGES]
 
@@ -316,7 +318,7 @@ def gate(found):
                                                        found.bound_pct)
 
 
-def run(mission, settings, bound_pct, out, workers, grid=False, ci=False, corners=None):
+def run(mission, settings, bound_pct, out, workers, grid=False, ci=False, corners=None, cell_sum=CELL_SUM_RANGE):
     """Direct runs and every estimate of every path, the checks of each, and the gate's comparisons."""
     out = Path(out)
     if grid and corners:
@@ -332,7 +334,7 @@ def run(mission, settings, bound_pct, out, workers, grid=False, ci=False, corner
     times = time_grid(mission) if grid else mission_grid(mission, corners)
     pairs = ([pair for pair in mission.pairs if any(mission.corner(name).pair == pair for name in corners)]
              if corners else list(mission.pairs))
-    found = Study(mission, times, pairs, grid, ci, bound_pct, mission.slews_ns[SLEW_INDEX])
+    found = Study(mission, times, pairs, grid, ci, bound_pct, mission.slews_ns[SLEW_INDEX], cell_sum=cell_sum)
     found.results = {(pair.name, name): PathResult(pair, name) for pair in pairs for name in names}
 
     netlists, fresh = prepare(found, mission, library, out)

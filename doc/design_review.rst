@@ -654,15 +654,15 @@ in "Sidrift path study", section 5.
      - OpenSTA times every path 5.0 to 8.8 % faster than the direct run, at t = 0 as at 10 y, so method A's
        worst path (sd_dsls rise at lo_1mo, -8.78 %) has 1.2 % left to the specification's 10 %. In a probe of
        the sd_lhstd path at lo_0, run with the path study's own deck and code outside ``make paths``, each
-       inverter stage switched 8 to 12 % later than its own table at the slew that the run gave it. The tables were taken from a ramp, while in the chain each stage is
-       driven by the curved edge of the stage before it. A probe of the same path with a zero-volt source
+       inverter stage switched 8 to 12 % later than its own table at the slew that the run gave it. The
+       tables were taken from a ramp, while in the chain each stage is driven by the curved edge of the stage
+       before it. A probe of the same path with a zero-volt source
        before each inverter input found the charge into the next gate up to the driver's 50 % point equal
        to 1.45 to 1.68 fF over the half swing, below the 1.81 fF pin capacitance, so a larger load does not
        explain it.
      - medium
-     - None within a table model of one slew and one load. The margin is printed by every run of the gate,
-       and the direct run at t = 0 is held from 0 to 10 % above the sum of the cells' own delays at its
-       slews, which measured 4.6 to 8.6 %.
+     - The tables are made with the input edge of row 77, and the direct run at t = 0 is held from 3 %
+       below the sum of the cells' own delays at its slews to the sum.
      - ``make paths-ci`` in ``make test``; the cell-sum check of ``sidrift paths``, with
        ``test_cell_sum_takes_the_slews_of_the_run``.
    * - 60
@@ -871,3 +871,24 @@ finding and the faults found while mending it. The figures are from "Sidrift met
      - The design holds the box's centre and a third place in the span, 0.68, and the cells of two inputs
        fit products of the coordinates up to order 2.
      - The degree, order and count study of "Sidrift method B", section 3, and the unseen-point gate.
+
+14. Input edge
+==============
+
+The row below gives the finding that made the tables take the input edge of a stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 77
+     - Logic chains at lo ran up to 11.5 % fast in OpenSTA (60 alternating sd_nand2 and sd_nor2 at lo_10y),
+       and no such path was timed.
+     - high
+     - Tables use sd_inv's fixed-point input edge, stated as normalized_driver_waveform.
+     - Logic paths of the timed-path gate.

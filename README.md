@@ -189,6 +189,7 @@ whole corners only, and a configuration that does not load leaves the earlier bu
 | `results/path/crossings.csv`          | first crossing of 1.30 of every estimate, with its range (`make paths`) |
 | `results/path/gate.csv`               | every edge of the timed-path gate at the mission corners          |
 | `path/report.md`                      | the gate, the crossings and the normalised delay of every path   |
+| `results/path/logic/`, `path/logic/`  | the same of the logic paths of `config/paths.toml`               |
 | `path/aged/PAIR_TIME/`, `path/lib/fit/`, `path/sta/` | the path study's aged netlists, method B libraries and OpenSTA runs |
 | `results/breakdown.csv`               | each shifter's tau_prop at 10 y with no device, one device and every device aged |
 | `breakdown/PAIR/CELL/AGED.spice`      | the netlist of each of those runs                               |
@@ -227,8 +228,26 @@ attributes and `dont_use`, so logic mapping never picks them. A shifter's intern
 both supplies in one group, whose `related_pg_pin` is the output's rail VDDH. The header names the generator's
 commit, the ngspice release and the kit's open_pdks build.
 
+Every table of an own cell is made with the input edge that sd_inv hands to a stage like itself, because
+a table made with a straight ramp runs fast in a chain, where each stage is driven by the curved edge of the
+stage before it. At each slew of any cell's grid, sd_inv at its pair and t = 0 is driven with the edge and
+loaded so that its output slew equals the slew. Its output, normalised to the slew and the swing, drives
+the next round until the shape moves by less than 0.5 % of the slew. Rising and falling edges are solved
+together, because the inverter hands each on as the other. The slew of 0.01 ns has no fixed point, since
+sd_inv hands on more than 10 ps with no load, and takes the shape of 0.023 ns scaled to its own slew. The
+tails are cut at 0.2 % and 99.8 % of the swing and continued straight to the rails. Against a cut at
+0.1 % and 99.9 %, on sd_inv's whole grid at a 1 ps step limit, that cut moves no delay or slew entry by more
+than 0.64 of 0.1 % or 0.1 ps, where a cut at 0.5 % moves one by 2.36 times that. `make edge`
+(`python -m sidrift edge`) writes the result into `config/edge.toml`, one row of time against share of
+the swing per pair, edge and slew, and the configuration's `input_edge` names that file. Every own-cell
+Liberty states the edge as two `normalized_driver_waveform` groups named on every input pin by
+`driver_waveform_rise` and `driver_waveform_fall`, and sign-off's arcs check takes its input edge from
+them. The table index stays the 20 to 80 % slew. The kit cells keep the straight ramp that the kit's own
+tables declare.
+
 The study's own figures are tau_prop, the mean of the output rise and fall delay at the grid centre, and
-the average supply power over one input rise and one fall in a fixed 4 ns window.
+the average supply power over one input rise and one fall in a fixed 4 ns window, driven by a straight
+ramp as the study defines it.
 
 ## 4. Flow
 
@@ -237,6 +256,7 @@ The table below lists the steps of a corner build, the module of each and what i
 | Step                | Code                                    | Output                                   |
 |---------------------|-----------------------------------------|------------------------------------------|
 | Mission and grid    | `config/mission.toml`                   | corners `PAIR_TIME`, such as `lo_10y`    |
+| Input edge          | `sidrift.characterisation.edge`         | `config/edge.toml`, made once by `make edge` |
 | Device threshold    | `sidrift.sweep`                         | \|Vth0\| at T_A and \|Vds\| = Vstress    |
 | Stress run          | `sidrift.stress`                        | alpha and stress voltage of every pMOS, 100 ns workload period |
 | Threshold shift     | `sidrift.bti`                           | dVth per device and corner               |

@@ -5,8 +5,11 @@ Ageing study results
 The study ages the seven Sidrift cells by NBTI at both supply pairs and compares three ageing methods with
 direct transistor-level runs. Method A characterises each aged netlist, method B fits the ageing of every
 table entry to the reference shift and the input probabilities, and method C multiplies every fresh table by
-the inverter's tau_prop ratio d(t). The figures below are quoted from ``build/report/report.md`` of the run of
-section 1, whose figures and tables they repeat, and the report names the files it was made from.
+the inverter's tau_prop ratio d(t). Methods A and B make every own-cell table with the input edge that sd_inv
+hands on, the fixed point of sd_inv at its pair and t = 0, and every Liberty states that edge as
+``normalized_driver_waveform``. The study power keeps the study's straight ramp. The figures below are quoted
+from ``build/report/report.md`` of the run of section 1, whose figures and tables they repeat, and the report
+names the files it was made from.
 
 The model's constants K, n and Ea were fitted to a 32 nm high-k process, so the shifts are a study of the
 method and not a prediction for sky130. This release ages the pMOS only, so the nMOS pull-downs of the
@@ -24,15 +27,17 @@ Every figure of this document comes from the run listed below.
    * - Item
      - Value
    * - Command
-     - ``make study`` on a clean clone, ``SIDRIFT_WORKERS=6``, ``taskset -c 2-7``, with ``.ci/run`` on cores 0
-       and 1 beside it
+     - ``make study`` on a clean clone with an empty HOME, ``SIDRIFT_WORKERS=4``, ``taskset -c 4-7``, with
+       ``.ci/run`` on cores 0 and 1 beside it
    * - Commit
-     - 0153bbf
+     - d98b84d. The run stopped at ``make derate``, because that step requires the ``derate-sdc`` rows of
+       ``signoff/pending`` to equal its findings and the new tables changed them. The same build was resumed
+       with ``make derate paths breakdown fit-liberty-ci signoff report`` and the list of commit 61706a0,
+       which holds this run's findings and changes no code.
    * - Time
-     - 28 min 52 s in all, of which making ``.venv`` took 65 s, the shifter breakdown 9 s, sign-off 2 min
-       19 s and the report 28 s
+     - 28 min 12 s up to the stop, and 8 min 41 s for the resumed steps
    * - Sign-off
-     - ``SIGNOFF PASS sidrift``, 7 of 7 faults caught
+     - ``SIGNOFF PASS sidrift``, 7 of 7 faults caught. Method B's unseen-point gate passed on all 14 parts.
    * - Conditions
      - tt at 25 C, ageing at T_A 75 C and 50 % duty. Pair lo is VDDL 1.2 V and VDDH 1.6 V, pair hi 1.4 V
        and 1.8 V.
@@ -40,10 +45,6 @@ Every figure of this document comes from the run listed below.
 ``make test`` builds the same report from the outputs of CI, with method B on the CI cells of
 ``config/fit.toml`` and the path study at the mission times, and names there the parts that it does not
 build. No figure of this document comes from a CI run.
-
-Method B was trained again after this run, on a design that holds the corners of the probability box, with
-held-out samples there too. Its figures below are those of commit 0153bbf. The new fit's errors are in
-"Sidrift method B", section 4, from a run that names its commit.
 
 2. Cell ageing
 ==============
@@ -61,53 +62,53 @@ same corner. tau_prop is the mean of the output rise and fall delays at the grid
      - hi_10y
      - Over sd_inv's
    * - sd_inv
-     - +21.7 %
+     - +24.7 %
      - 1.00
-     - +17.9 %
+     - +22.8 %
      - 1.00
    * - sd_nand2
-     - +18.1 %
-     - 0.84
-     - +16.4 %
-     - 0.92
+     - +21.2 %
+     - 0.86
+     - +20.3 %
+     - 0.89
    * - sd_nor2
-     - +38.2 %
-     - 1.76
-     - +25.6 %
-     - 1.43
-   * - sd_buf
-     - +27.5 %
+     - +38.9 %
+     - 1.58
+     - +28.9 %
      - 1.27
-     - +23.5 %
-     - 1.31
+   * - sd_buf
+     - +30.9 %
+     - 1.25
+     - +26.5 %
+     - 1.16
    * - sd_lhstd
-     - +22.0 %
-     - 1.01
-     - +17.8 %
-     - 0.99
+     - +23.0 %
+     - 0.93
+     - +21.2 %
+     - 0.93
    * - sd_ndls
-     - +19.8 %
-     - 0.91
-     - +17.0 %
-     - 0.95
+     - +21.2 %
+     - 0.86
+     - +20.0 %
+     - 0.88
    * - sd_dsls
-     - +27.8 %
-     - 1.28
-     - +27.5 %
-     - 1.53
+     - +26.7 %
+     - 1.08
+     - +26.4 %
+     - 1.16
 
-At the grid centre sd_dsls is the only shifter that ages clearly faster than the inverter, by 1.28 and 1.53
-times its change, and sd_nor2, whose pull-up is two pMOS in series, ages fastest of all cells. The two
-cross-coupled shifters age within 10 % of the inverter's change. Their study power falls with age (sd_lhstd
-by 7.5 % and sd_ndls by 17.4 % at lo_10y), while the inverter's rises by 0.04 %.
+At the grid centre sd_dsls is the only shifter that ages faster than the inverter, by 1.08 and 1.16 times its
+change, and sd_nor2, whose pull-up is two pMOS in series, ages fastest of all cells. The two cross-coupled
+shifters age by 0.86 to 0.93 times the inverter's change. Their study power falls with age (sd_lhstd by 7.5 %
+and sd_ndls by 17.4 % at lo_10y), while the inverter's rises by 0.04 %.
 
 3. The flat inverter derate
 ===========================
 
-The error of method C against method A is listed below for each shifter, where a negative error is
-optimistic. The path columns give the normalised delay of the path of ten sd_inv and one shifter against
-direct SPICE, and the last column the most optimistic table entry of the shifter at any aged corner, taken
-by its share of the 5 % or 2 ps bound.
+The error of method C against method A is listed below for each shifter, where a negative error is optimistic.
+The path columns give the normalised delay of the path of ten sd_inv and one shifter, driven with the tables'
+input edge at 0.053 ns, against direct SPICE, and the last column the most optimistic table entry of the
+shifter at any aged corner, taken by its share of the 5 % or 2 ps bound.
 
 .. list-table::
    :header-rows: 1
@@ -120,31 +121,32 @@ by its share of the 5 % or 2 ps bound.
      - Path, hi_10y
      - Most optimistic entry
    * - sd_lhstd
-     - -0.3 %
-     - +0.1 %
-     - -12.4 %
-     - -6.9 %
-     - -222.9 ps, cell_fall at 1.5 ns and 0.5 fF, hi_10y (778.7 against 1001.6 ps)
+     - +1.3 %
+     - +1.4 %
+     - -10.1 %
+     - -3.0 %
+     - -206.1 ps, cell_fall at 1.5 ns and 0.5 fF, hi_10y (794.0 against 1000.1 ps)
    * - sd_ndls
-     - +1.6 %
-     - +0.8 %
-     - -12.1 %
-     - -6.6 %
-     - -202.2 ps, cell_fall at 1.5 ns and 0.5 fF, hi_10y (689.9 against 892.1 ps)
+     - +2.9 %
+     - +2.3 %
+     - -9.8 %
+     - -2.7 %
+     - -186.6 ps, cell_fall at 1.5 ns and 0.5 fF, hi_10y (701.7 against 888.3 ps)
    * - sd_dsls
-     - -4.8 %
-     - -7.5 %
-     - -13.7 %
-     - -7.0 %
-     - -187.4 ps, cell_fall at 1.5 ns and 1.17 fF, hi_1y (-149.9 against 37.6 ps)
+     - -1.6 %
+     - -2.8 %
+     - -11.4 %
+     - -3.1 %
+     - -184.1 ps, cell_fall at 1.5 ns and 0.5 fF, hi_1y (-151.8 against 32.2 ps)
 
-The flat derate is optimistic on every shifter path at 10 y, by 12.1 to 13.7 % at lo and 6.6 to 7.0 % at
-hi, although at the grid centre it is within 1.6 % of the cross-coupled shifters' tau_prop. The derate d(t)
-is the inverter's ratio at the grid centre, while the path's stages switch at a faster input slew and a
-smaller load. In direct SPICE the path grows by 38.4 to 41.1 % at lo_10y (``results/path`` of the run), where no cell's tau_prop at the grid
-centre grows by more than 28 % except sd_nor2's, which the path does not hold. On single table entries the
-derate is optimistic by up to 223 ps, at the slowest input slew, where sd_lhstd's fall delay at hi_10y grows
-by 52 % against d(t)'s 18 %.
+The flat derate is optimistic on every shifter path at 10 y, by 9.8 to 11.4 % at lo and 2.7 to 3.1 % at hi,
+although at the grid centre it is within 2.9 % of every shifter's tau_prop. The derate d(t) is the
+inverter's ratio at the grid centre, while the path's stages switch at a faster input slew and a smaller
+load. In direct SPICE the path grows by 38.1 to 40.7 % at lo_10y (``results/path`` of the run), where no
+cell's tau_prop at the grid centre grows by more than 31 % except sd_nor2's, which the path does not hold.
+On single table entries the derate is optimistic by up to 387 ps (sd_dsls's fall delay at lo_10y, -141.1
+against 245.7 ps), at the slowest input slew, where sd_lhstd's fall delay at hi_10y grows by 55 % against
+d(t)'s 23 %.
 
 4. Crossings of the 30 % margin
 ===============================
@@ -165,23 +167,23 @@ study", section 5.
      - Method C
      - Derate SDC
    * - sd_lhstd
-     - 3.65 y
-     - 3.6 y
-     - 2.61 y
-     - none within 15 y
-     - 1.84 y
-   * - sd_ndls
-     - 3.97 y
-     - 3.98 y
-     - 2.83 y
-     - none within 15 y
-     - 2 y
-   * - sd_dsls
-     - 2.91 y
+     - 3.74 y
+     - 4.03 y
      - 2.84 y
-     - 1.9 y
      - none within 15 y
-     - 4 mo
+     - 1.62 y
+   * - sd_ndls
+     - 4.07 y
+     - 4.42 y
+     - 3.05 y
+     - none within 15 y
+     - 1.89 y
+   * - sd_dsls
+     - 3 y
+     - 3.3 y
+     - 2.2 y
+     - none within 15 y
+     - 5.41 mo
 
 5. Shifter breakdown
 ====================
@@ -201,43 +203,43 @@ change.
      - hi: change
      - hi: share
    * - XMPI1 (first VDDL inverter)
-     - +77.59 ps
-     - 72.7 %
-     - +37.11 ps
-     - 61.8 %
+     - +87.77 ps
+     - 74.7 %
+     - +49.67 ps
+     - 68.8 %
    * - XMPI2 (second VDDL inverter)
-     - +43.23 ps
-     - 40.5 %
-     - +16.81 ps
-     - 28.0 %
+     - +43.72 ps
+     - 37.2 %
+     - +17.23 ps
+     - 23.9 %
    * - XMP1 (cross-coupled)
-     - +18.56 ps
-     - 17.4 %
-     - -3.15 ps
-     - -5.3 %
+     - +14.86 ps
+     - 12.6 %
+     - -3.70 ps
+     - -5.1 %
    * - XMP2 (cross-coupled)
-     - +16.51 ps
-     - 15.5 %
-     - +9.59 ps
-     - 16.0 %
+     - +17.73 ps
+     - 15.1 %
+     - +10.49 ps
+     - 14.5 %
    * - XMPO (VDDH output inverter)
-     - +14.17 ps
-     - 13.3 %
-     - +9.16 ps
-     - 15.3 %
+     - +14.16 ps
+     - 12.1 %
+     - +9.15 ps
+     - 12.7 %
    * - Every pMOS
-     - +106.70 ps (+22.04 %)
+     - +117.48 ps (+23.05 %)
      - 100 %
-     - +60.01 ps (+17.82 %)
+     - +72.24 ps (+21.16 %)
      - 100 %
 
-The pMOS of the two VDDL input inverters carry most of sd_lhstd's change, and the cross-coupled loads
-MP1 and MP2 about a sixth each at lo and less at hi. The single-device shares sum to 159.4 % at lo and 115.8 % at hi, so the
-devices do not add. sd_ndls follows the same pattern (XMPI1 80.6 % at lo), and its MP2 aged alone makes it
-5.57 % faster at lo. In sd_dsls the front pMOS MP1 gives 73.9 % at lo and 77.5 % at hi, and the always-on
-MPX, which has the largest shift, 6.2 and 4.9 %. The study puts the ageing of its standard shifter down to
-the resolution time of the cross-coupled node. The runs here measure the delay of each aged netlist only,
-not the internal nodes, so they do not show why the input inverters dominate in this build.
+The pMOS of the two VDDL input inverters carry most of sd_lhstd's change, and the cross-coupled loads MP1 and
+MP2 12.6 and 15.1 % at lo and less at hi. The single-device shares sum to 151.7 % at lo and 114.8 % at hi, so
+the devices do not add. sd_ndls follows the same pattern (XMPI1 82.4 % at lo), and its MP2 aged alone makes it
+5.27 % faster at lo. In sd_dsls the front pMOS MP1 gives 72.5 % at lo and 76.0 % at hi, and the always-on MPX,
+which has the largest shift, 6.2 and 4.9 %. The study puts the ageing of its standard shifter down to the
+resolution time of the cross-coupled node. The runs here measure the delay of each aged netlist only, not the
+internal nodes, so they do not show why the input inverters dominate in this build.
 
 6. Error of each method
 =======================
@@ -266,99 +268,99 @@ on none.
      - delay
      - 384
      - 384
-     - 0.037
-     - -0.459
+     - 0.024
+     - -0.474
    * - A
      - logic
      - slew
      - 384
      - 384
-     - 0.052
-     - +0.733
+     - 0.038
+     - -0.437
    * - A
      - logic
      - power
      - 64
      - 64
-     - 0.024
-     - -0.111
+     - 0.004
+     - -0.040
    * - A
      - shifter
      - delay
      - 192
      - 192
-     - 0.025
-     - -0.603
+     - 0.014
+     - -0.568
    * - A
      - shifter
      - slew
      - 192
      - 192
-     - 0.047
-     - +0.529
+     - 0.039
+     - +0.540
    * - A
      - shifter
      - power
      - 48
      - 48
      - 0.006
-     - -0.012
+     - -0.011
    * - B
      - logic
      - delay
-     - 18648
-     - 18648
-     - 0.001
-     - -0.517
-   * - B
-     - logic
-     - slew
-     - 18648
-     - 18648
-     - 0.005
-     - -0.557
-   * - B
-     - logic
-     - power
-     - 96
-     - 96
-     - 0.007
-     - -0.540
-   * - B
-     - shifter
-     - delay
-     - 8932
-     - 8932
+     - 28728
+     - 28728
      - 0.003
-     - +0.229
+     - -0.235
+   * - B
+     - logic
+     - slew
+     - 28728
+     - 28728
+     - 0.005
+     - -0.286
+   * - B
+     - logic
+     - power
+     - 144
+     - 144
+     - 0.007
+     - -0.633
+   * - B
+     - shifter
+     - delay
+     - 12180
+     - 12180
+     - 0.004
+     - +0.200
    * - B
      - shifter
      - slew
-     - 8932
-     - 8932
-     - 0.007
-     - -0.201
+     - 12180
+     - 12180
+     - 0.009
+     - -0.193
    * - B
      - shifter
      - power
-     - 66
-     - 66
-     - 0.024
-     - -0.309
+     - 90
+     - 90
+     - 0.026
+     - +0.533
    * - C
      - logic
      - delay
      - 10584
      - 1837
-     - 2.633
-     - -11.183
+     - 2.926
+     - -10.701
    * - C
      - logic
      - slew
      - 10584
-     - 1784
-     - 2.658
-     - -8.148
+     - 2144
+     - 2.783
+     - -7.860
    * - C
      - logic
      - power
@@ -370,16 +372,16 @@ on none.
      - shifter
      - delay
      - 5684
-     - 3152
-     - 0.874
-     - -93.720
+     - 2784
+     - 1.028
+     - -92.043
    * - C
      - shifter
      - slew
      - 5684
-     - 2051
-     - 1.522
-     - +11.633
+     - 1832
+     - 1.652
+     - +8.769
    * - C
      - shifter
      - power
@@ -409,23 +411,23 @@ check of agreement.
    * - sd_inv
      - tau_prop
      - slightly lower than 16 %, inverter chain at 1.2 V (section 4.2)
-     - +18.3 %
-     - +15.7 %
+     - +21.0 %
+     - +19.9 %
    * - sd_lhstd
      - tau_prop
      - around 200 %, 0.8/1.1 V (section 4.2)
-     - +18.4 %
-     - +15.4 %
+     - +19.3 %
+     - +18.3 %
    * - sd_ndls
      - tau_prop
      - 200 % or higher at 0.8/1.1 V, around 110 % at 0.9/1.2 V (section 4.2)
-     - +16.1 %
-     - +14.6 %
+     - +17.5 %
+     - +17.2 %
    * - sd_dsls
      - tau_prop
      - 40 % (section 4.2)
-     - +24.4 %
-     - +24.0 %
+     - +23.3 %
+     - +22.9 %
    * - sd_lhstd
      - power
      - reaches 180 % (abstract and section 5)
@@ -442,9 +444,9 @@ check of agreement.
      - -2.9 %
      - -6.7 %
 
-The inverter's change is close to the study's, while the cross-coupled shifters age about as the inverter
-does here and not ten times faster, and their study power falls where the study's rises. sd_dsls is the
-fastest-ageing shifter here, where the study finds it the most robust.
+The inverter's change is above the study's but of the same order, while the cross-coupled shifters age about
+as the inverter does here and not ten times faster, and their study power falls where the study's rises.
+sd_dsls is the fastest-ageing shifter here, where the study finds it the most robust.
 
 8. What was not run
 ===================

@@ -120,8 +120,7 @@ def test_study_figures_against_a_second_simulation(root, mission, tmp_path):
     tau_01, tau_10 = study.tau_prop(model, slew, load)
 
     ramp = slew / 0.6
-    edge = " ".join(f"{time:.9e} {volts:.9g}" for time, volts in [(0.0, 0.0)]
-                    + conditions.input_points(slew, 0.5, 0.0, 1.2, True))
+    edge = spice.pwl([(0.0, 0.0)] + conditions.input_points(slew, 0.5, 0.0, 1.2, True))
     values = {"models": spice.models(mission.kit, mission.section), "netlist": path, "ramp": f"{ramp:.6g}",
               "width": f"{2.0 - ramp:.6g}", "load": load, "edge": edge}
     deck = spice.fill((root / "tests" / "cases" / "sd_lhstd_study.spice").read_text(), values, "sd_lhstd_study.spice")

@@ -320,8 +320,12 @@ def read_waveform(path, names):
 
 def _waveform(name, points):
     """alter line that sets an input's PWL: its first level from time 0, then the edge's points."""
-    text = " ".join(f"{time:.9e} {volts:.9g}" for time, volts in points)
-    return f"alter @v{name.lower()}[pwl] = [ 0 {points[0][1]:.9g} {text} ]"
+    return f"alter @v{name.lower()}[pwl] = [ 0 {points[0][1]:.9g} {spice.pwl(points)} ]"
+
+
+def _held(level):
+    """PWL points of an input that holds its level."""
+    return [(EDGE_START_NS * 1e-9, level), ((EDGE_START_NS + STEP_NS) * 1e-9, level)]
 
 
 def _levels(cell, pin, side, conditions, rising, slew_ns):
@@ -332,8 +336,7 @@ def _levels(cell, pin, side, conditions, rising, slew_ns):
         if name == pin:
             points = conditions.input_points(slew_ns, EDGE_START_NS, 0.0, high, rising)
         else:
-            level = high * side[name]
-            points = [(EDGE_START_NS * 1e-9, level), ((EDGE_START_NS + STEP_NS) * 1e-9, level)]
+            points = _held(high * side[name])
         lines.append(_waveform(name, points))
     return "\n".join(lines)
 
@@ -444,7 +447,7 @@ def _leakage_block(cell, state, conditions, supplies):
     lines = []
     for name in cell.inputs:
         level = conditions.rail(cell.input_supply) * state[name]
-        lines.append(_waveform(name, [(EDGE_START_NS * 1e-9, level), ((EDGE_START_NS + STEP_NS) * 1e-9, level)]))
+        lines.append(_waveform(name, _held(level)))
     currents = [f"let leak_{supply.lower()} = i(V{supply})" for supply in supplies]
     values = {
         "state":    state_label(cell.inputs, state),

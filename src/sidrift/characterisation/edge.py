@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import characterise, spice
+from .refine import TIMING_TABLES
 
 EDGES    = ("rise", "fall")
 DRIVER   = "sd_inv"
@@ -98,10 +99,6 @@ class InputEdge:
         volts = low + shares * (high - low) if edge == "rise" else high - shares * (high - low)
         times = (start_ns + self.times(edge, slew_ns, derate)) * 1e-9
         return list(zip(times.tolist(), volts.tolist()))
-
-
-def pwl(points):
-    return " ".join(f"{time:.9e} {volts:.9g}" for time, volts in points)
 
 
 def check_rows(shares, slews, rows, thresholds, where):
@@ -235,7 +232,7 @@ def _output(driver, conditions, slew_ns, load_pf, output_edge, shape, folder):
         f".temp {conditions.temperature_c}",
         ".options reltol=1e-3 method=gear",
         *(f"V{port} {port.lower()} 0 {conditions.rail(port):g}" for port in cell.supplies),
-        f"V{cell.inputs[0]} {cell.inputs[0].lower()} 0 PWL({pwl(points)})",
+        f"V{cell.inputs[0]} {cell.inputs[0].lower()} 0 PWL({spice.pwl(points)})",
         f"XDUT {' '.join(port.lower() for port in cell.ports)} {cell.name}",
         f"CLOAD {cell.outputs[0].lower()} 0 {load_pf * 1e-12:.6e}",
         ".control",
@@ -342,9 +339,6 @@ def text(tables, sources, loads, cut, generator):
 # ----------------------------------------------------------------------
 # Generator
 # ----------------------------------------------------------------------
-
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
 
 @dataclass(frozen=True)
 class CutMove:

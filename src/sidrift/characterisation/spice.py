@@ -90,6 +90,11 @@ def fill(text, values, name="deck"):
     return result
 
 
+def pwl(points):
+    """PWL source values of (time in s, volts) points."""
+    return " ".join(f"{time:.9e} {volts:.9g}" for time, volts in points)
+
+
 def models(kit_name, section):
     return "\n".join(kit.section_lines(kit_name, section))
 

@@ -101,7 +101,7 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
         "temp":     conditions.temperature_c,
         "supplies": "\n".join(f"V{port} {port.lower()} 0 {conditions.rail(port):g}" for port in supplies),
         "input":    nodes[0],
-        "waveform": " ".join(f"{time:.9e} {volts:.9g}" for time, volts in [(0.0, points[0][1])] + points),
+        "waveform": spice.pwl([(0.0, points[0][1])] + points),
         "stages":   "\n".join(lines),
         "load":     f"CLOAD {nodes[-1]} 0 {load_pf * 1e-12:.6e}" if load_pf else "* Loaded by its last cell alone",
         "step":     f"{characterise.STEP_NS * 1e-9:.3e}",

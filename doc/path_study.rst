@@ -238,7 +238,8 @@ corners. It gates method B on the paths whose cells ``config/fit.toml`` fits in 
 sd_lhstd: the sd_lhstd paths at both pairs and inv_60, and names the other method B paths as not built;
 ``make study`` builds and gates them. A planted fault (``tests/faults/path_fresh_library.patch``) times the
 aged paths with the pair's fresh library. Run at lo_10y by sign-off's fault check in the clean-clone CI run
-of commit 4af7c3b, it missed on all six edges of the three paths, by 31.2 to 35.1 %.
+of commit 61706a0, it missed on all six edges of the three shifter paths, by 24.4 to 27.1 %, and on all
+eight edges of the logic paths, by up to 33.9 % (nand_nor_60 rise).
 
 5. Results
 ==========

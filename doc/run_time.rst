@@ -115,15 +115,16 @@ section 3 keep every table entry within the step's tolerance of 0.1 ps or 0.1 % 
 
 A cell job runs in up to three ngspice processes. The first, the probe, holds the first slew of every arc
 with the whole window of each load, as before, and the leakage states, and writes each edge's supply and
-input currents. From them each load and edge gets the time after the ramp at which the edge energy and the
-input charge came within ``SETTLE_EPSILON`` of their end values for good. The second process runs every
-other point with its stop ``SETTLE_MARGIN`` times that time after its own ramp, never later than its whole
-window. Each shortened edge also measures its energy and charge over the last two of ``CHECK_INTERVALS``
-equal steps back to the ramp. The stop stands only when the last step is below ``SETTLE_EPSILON`` of the
-value and at most ``DECAY`` of the step before, so that a geometric tail adds no more than the last step
-again, or when both steps are below ``NOISE`` of the value. Any other point, and any point whose output has
-not settled or whose measure failed, runs in a third process with its whole window. A failure there fails
-the cell and corner with the point's name, and a window that does not settle doubles as before.
+input currents. From them each load and edge gets the time after the input edge at which the edge energy
+and the input charge came within ``SETTLE_EPSILON`` of their end values for good. The second process runs
+every other point with its stop ``SETTLE_MARGIN`` times that time after its own input edge, never later
+than its whole window. Each shortened edge also measures its energy and charge over the last two of
+``CHECK_INTERVALS`` equal steps back to the input edge. The stop stands only when the last step is below
+``SETTLE_EPSILON`` of the value and at most ``DECAY`` of the step before, so that a geometric tail adds no
+more than the last step again, or when both steps are below ``NOISE`` of the value. Any other point, and
+any point whose output has not settled or whose measure failed, runs in a third process with its whole
+window. A failure there fails the cell and corner with the point's name, and a window that does not settle
+doubles as before.
 
 The constants are set in ``src/sidrift/characterisation/characterise.py``, as listed below.
 
@@ -139,13 +140,13 @@ The constants are set in ``src/sidrift/characterisation/characterise.py``, as li
      - share of an edge's energy or charge that its tail may still add, against the tolerance of 1e-3
    * - ``SETTLE_MARGIN``
      - 1.2
-     - stop after the ramp over the probe's settling time
+     - stop after the input edge over the probe's settling time
    * - ``SETTLE_LEAST_NS``
      - 0.05
-     - least stop after the ramp, in ns
+     - least stop after the input edge, in ns
    * - ``CHECK_INTERVALS``
      - 8
-     - steps from the ramp's end to the stop; the last two are checked
+     - steps from the input edge's end to the stop; the last two are checked
    * - ``DECAY``
      - 0.5
      - largest ratio of the last step to the one before

@@ -47,6 +47,16 @@ took 29 min 17 s under `taskset -c 2,3`, beside the same run of commit 3495feb u
 took 26 min 40 s, and beside a clean-clone `make study` of 2605dc2 on the other four cores
 (`SIDRIFT_WORKERS=4`), which took 22 min 45 s.
 
+Every own-cell table takes the input edge of section 3 since commit 43805c3, and the timed-path gate times
+the logic paths of `config/paths.toml`. A clean-clone `make study` of commit d98b84d with an empty HOME on
+four cores (`SIDRIFT_WORKERS=4`, `taskset -c 4-7`) took 28 min 12 s up to `make derate`, where it stopped
+because the new tables changed the derate rows of `signoff/pending`, and 8 min 41 s from `make derate` on
+with the rows of commit 61706a0. Its 112 method A cell jobs took 4 min 27 s, against 4 min 13 s with ramp
+tables on the same cores in a CI build of commit 04184aa, and its 446 method B runs 20 min 51 s. `.ci/run`
+on a clean clone with an empty HOME took 44 min 3 s on commit ba0c7a1 under `taskset -c 0,1` with the rest
+of the machine idle, of which the logic paths' 32 direct runs took 4 min 53 s and method B's 198 runs
+16 min 0 s. `make edge` took 1 min 27 s on six cores.
+
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.
 
@@ -126,7 +136,8 @@ each shifter at transistor level on a log time grid of three points per decade f
 mission time added, times the same paths with OpenSTA on method A's and method B's libraries and the derate
 SDC, scales the fresh path by method C's d(t), and writes the normalised delay of every estimate and the
 first time each one reaches 1.30. `make paths-ci` does the same at the mission times with method B on the CI
-cells, and with `CORNERS=lo_10y` at the named corners only. Both also time the logic paths of
+cells, and with `CORNERS=lo_10y` at the named corners only, which must hold a lo corner because the logic
+paths run at lo. Both also time the logic paths of
 `config/paths.toml` at every mission time of their pairs, chains of 40 and 60 alternating sd_nand2 and
 sd_nor2, 60 sd_nand2 and 60 sd_inv at the lo pair, each loaded by one sd_inv, and write them under
 `build/path/logic`. Both fail when a path of method A or method B lies outside the specification's 10 % of

@@ -9,6 +9,7 @@ CONFIG      ?= config/mission.toml
 BUILD       ?= build
 KIT_CONFIG  ?= config/kit.toml
 FIT_STUDY_SAMPLES ?= 32
+REFINE_CI_CORNERS ?= lo_0 lo_10y hi_0 hi_10y
 SIDRIFT      = $(PYTHON) -m sidrift --config $(CONFIG) --out $(BUILD)
 KIT          = $(PYTHON) -m sidrift --out $(BUILD) kit --kit-config $(KIT_CONFIG)
 ENVIRONMENT  = $(VENV)/installed
@@ -16,14 +17,14 @@ ENVIRONMENT  = $(VENV)/installed
 export PYTHONPATH := src
 
 .PHONY: study test unit sweep libs corner edge aged map sta derate derate-test fit fit-ci fit-score fit-study \
-        fit-liberty-ci fit-corner-test fit-read fit-read-ci fit-signoff fit-signoff-all kit kit-all kit-refine \
-        kit-report paths paths-ci breakdown report report-ci signoff kit-signoff pending timing clean
+        fit-liberty-ci fit-corner-test fit-read fit-read-ci fit-signoff fit-signoff-all refine refine-ci kit kit-all \
+        kit-refine kit-report paths paths-ci breakdown report report-ci signoff kit-signoff pending timing clean
 
 # Main job
 
 # The path study's planted fault reads the CI cells' method B libraries,
 # which fit-liberty-ci writes from the stored fits before sign-off
-study: sweep libs fit kit map sta fit-read derate paths breakdown fit-liberty-ci signoff report
+study: sweep libs fit refine kit map sta fit-read derate paths breakdown fit-liberty-ci signoff report
 
 sweep: $(ENVIRONMENT)
 	$(SIDRIFT) sweep
@@ -110,6 +111,18 @@ fit-ci: $(ENVIRONMENT)
 fit-liberty-ci: $(ENVIRONMENT)
 	$(SIDRIFT) fit liberty --ci $(if $(CORNER),--corners $(CORNER))
 
+# Interpolation testbench: every grid midpoint of method A's and method B's
+# libraries at every mission corner, and the points of config/refine.toml,
+# against ngspice with the specification's arc error bound; needs make libs
+# and make fit
+refine: $(ENVIRONMENT)
+	$(SIDRIFT) refine
+
+# The same at four corners, t = 0 and 10 y of both pairs, where method B
+# holds the CI cells
+refine-ci: $(ENVIRONMENT)
+	$(SIDRIFT) refine --ci $(REFINE_CI_CORNERS)
+
 # Method B libraries read back, mapped and timed like method A's. The CI
 # cells hold no buffer, and ABC's mapper stops without one, so only the
 # libraries of every cell are mapped.
@@ -155,7 +168,7 @@ kit-report: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci fit-corner-test kit map sta fit-read-ci derate paths-ci breakdown signoff fit-signoff \
+test: unit sweep libs fit-ci refine-ci fit-corner-test kit map sta fit-read-ci derate paths-ci breakdown signoff fit-signoff \
       kit-signoff report-ci pending
 
 # The tests under tests/flow read a make test build and run after it

@@ -129,18 +129,70 @@ def test_partial_build_of_every_corner_is_refused(tmp_path, caplog):
 # Grid midpoints
 # ----------------------------------------------------------------------
 
-def test_refine_names_the_worst_midpoint_of_a_coarse_grid(built, capsys, caplog):
+def refine_build(built, tmp_path, method_b=True):
+    """The corner builds, with method A's library of lo_0 standing in as method B's."""
+    out = tmp_path / "build"
+    for folder in ("lib", "aged"):
+        shutil.copytree(built / folder, out / folder)
+    if method_b:
+        (out / "lib" / "fit").mkdir()
+        shutil.copy(out / "lib" / "sidrift_lo_0.lib", out / "lib" / "fit" / "sidrift_fit_lo_0.lib")
+    return out
+
+
+def refine(out, *arguments):
+    return sidrift(out, "refine", "lo_0", "--cells", "sd_inv", "--points", CASES / "refine_commands.toml",
+                   *arguments)
+
+
+def test_refine_names_the_worst_midpoint_of_a_coarse_grid(built, tmp_path, capsys, caplog):
     # Three points per axis leave the midpoints of the case outside the bound
-    assert sidrift(built, "refine", "lo_0", "--cells", "sd_inv") == 1
-    found = rows(built / "results" / "refine.csv")
-    assert len(found) == 4 * 2 * 2
-    assert {(row["slew_ns"], row["load_pf"]) for row in found} == {
-        (slew, load) for slew in ("0.0665", "0.8115") for load in ("0.00342", "0.04317")}
+    out = refine_build(built, tmp_path)
+    assert refine(out) == 1
+    found = rows(out / "results" / "refine.csv")
+    midpoints = [row for row in found if row["kind"] == "midpoint"]
+    assert len(midpoints) == 2 * 4 * (3 * 2 + 2 * 3 + 2 * 2)
+    assert {(row["slew_ns"], row["load_pf"]) for row in midpoints} == {
+        (slew, load) for slew in ("0.01", "0.0665", "0.123", "0.8115", "1.5")
+        for load in ("0.0005", "0.00342", "0.00634", "0.04317", "0.08")} - {
+        (slew, load) for slew in ("0.01", "0.123", "1.5") for load in ("0.0005", "0.00634", "0.08")}
+    assert {row["method"] for row in found} == {"A", "B"}
     worst = max(float(row["share_of_bound"]) for row in found)
     assert worst > 1.0
-    printed = re.search(r"^worst midpoint error: ([\d.]+) of the bound$", capsys.readouterr().out, re.MULTILINE)
-    assert float(printed.group(1)) == pytest.approx(worst, abs=0.006)
-    assert "a grid midpoint misses the interpolation bound" in caplog.text
+    printed = capsys.readouterr().out
+    assert float(re.search(r"^worst midpoint error: ([\d.]+) of the bound$", printed, re.MULTILINE).group(1)) == \
+        pytest.approx(worst, abs=0.006)
+    assert re.search(r"^B lo_0     sd_inv    point    worst ", printed, re.MULTILINE)
+    assert "a point between grid points misses the interpolation bound" in caplog.text
+
+    # Interpolated by hand from the library's four entries around the centre
+    tables = readback.cell_models(out / "lib" / "sidrift_lo_0.lib")["sd_inv"].arcs["A"].tables
+    for name in ("cell_rise", "fall_transition"):
+        row = next(row for row in midpoints if (row["method"], row["table"], row["slew_ns"], row["load_pf"]) ==
+                   ("A", name, "0.0665", "0.00342"))
+        assert float(row["interpolated_ns"]) == pytest.approx(tables[name][:2, :2].mean(), rel=1e-5)
+
+    # A second run of that centre, the testbench's point, in a deck of its own
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        mid, point = (float(next(row for row in found if (row["method"], row["kind"], row["table"], row["slew_ns"],
+                                                          row["load_pf"]) == ("A", kind, name, "0.0665", "0.00342"))
+                                 ["simulated_ns"]) for kind in ("midpoint", "point"))
+        assert point == pytest.approx(mid, rel=0.005)
+
+    # At a grid slew each simulated value lies between the table's two entries of its load interval, which a
+    # swapped edge or table misses
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        row = next(row for row in midpoints if (row["method"], row["table"], row["slew_ns"], row["load_pf"]) ==
+                   ("A", name, "0.123", "0.00342"))
+        low, high = tables[name][1, 0], tables[name][1, 1]
+        assert low < float(row["simulated_ns"]) < high
+
+
+def test_refine_without_method_b_fails_with_the_missing_library(built, tmp_path, caplog):
+    out = refine_build(built, tmp_path, method_b=False)
+    assert refine(out) == 1
+    assert "method B's library of lo_0 is not built" in caplog.text
+    assert not (out / "results" / "refine.csv").exists()
 
 
 # ----------------------------------------------------------------------

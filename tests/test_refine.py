@@ -2,6 +2,8 @@
 # test_refine.py  Interpolation error at grid midpoints
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -81,3 +83,120 @@ def test_report_of_nothing_fails(tmp_path):
     from sidrift.__main__ import write_refine
     with pytest.raises(CharacterisationError, match="no midpoint was compared"):
         write_refine(tmp_path / "refine.csv", [])
+
+
+# ----------------------------------------------------------------------
+# Grids of every midpoint
+# ----------------------------------------------------------------------
+
+def test_between_holds_every_midpoint_once_and_no_grid_point():
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1, 0.2]
+    points = [(slew, load) for grid_slews, grid_loads in refine.between(slews, loads)
+              for slew in grid_slews for load in grid_loads]
+    assert len(points) == len(set(points)) == 5 * 7 - 3 * 4
+    assert not set(points) & {(slew, load) for slew in slews for load in loads}
+    # The last interval of each index, at a grid slew, a grid load and the centre
+    for slew, load in ((0.55, 0.15), (1.0, 0.15), (0.55, 0.2)):
+        assert any(found == pytest.approx((slew, load)) for found in points)
+
+
+def test_edge_midpoint_finds_a_bend_the_centre_hides():
+    # Opposite bends in slew and load cancel at the centre of each square grid cell
+    bent = lambda slew, load: 0.02 + slew ** 2 - load ** 2
+    grid = model(SLEWS, SLEWS, bent)
+    found = []
+    for slews, loads in refine.between(SLEWS, SLEWS):
+        found += refine.compare(grid, model(slews, loads, bent), 5.0, 0.002)
+    centre = max(miss.ratio for miss in found if miss.slew in (0.055, 0.55) and miss.load == miss.slew)
+    edge = max(miss.ratio for miss in found if miss.slew in SLEWS)
+    assert centre == pytest.approx(0.0, abs=1e-9) and edge > 1.0
+
+
+def test_same_grid_takes_the_printed_digits():
+    configured = ([0.01, 0.203], [0.0005, 0.000835])
+    assert refine.same_grid(([0.01, 0.2030001], [0.0005, 0.000835]), configured)
+    assert not refine.same_grid(([0.01, 0.2031], [0.0005, 0.000835]), configured)
+    assert not refine.same_grid(([0.01, 0.203], [0.0005, 0.000835, 0.001]), configured)
+
+
+# ----------------------------------------------------------------------
+# Testbench files
+# ----------------------------------------------------------------------
+
+class Mission:
+    path = "mission.toml"
+    cells = {"sd_inv": None}
+    corners = [type("Corner", (), {"name": "lo_0"})]
+    loads_pf = {"sd_inv": [0.0005, 0.08]}
+
+    @staticmethod
+    def slews(cell):
+        return [0.01, 1.5]
+
+
+def points_file(tmp_path, text):
+    path = tmp_path / "refine.toml"
+    path.write_text(text)
+    return path
+
+
+def point(slew=0.203, load=0.000835, corner="lo_0", cell="sd_inv"):
+    return f'[[point]]\ncorner = "{corner}"\ncell = "{cell}"\nslew_ns = {slew}\nload_pf = {load}\n'
+
+
+def test_points_are_read(tmp_path):
+    text = point() + point(slew=1.5, load=0.08)
+    found = refine.read_points(points_file(tmp_path, text), Mission)
+    assert found == [refine.Point("lo_0", "sd_inv", 0.203, 0.000835), refine.Point("lo_0", "sd_inv", 1.5, 0.08)]
+
+
+@pytest.mark.parametrize("slew, load", [(0.0099, 0.001), (1.5001, 0.001), (0.1, 0.000499), (0.1, 0.08001)])
+def test_point_just_outside_the_grid_is_refused(tmp_path, slew, load):
+    with pytest.raises(refine.RefineError, match="outside the cell's grid"):
+        refine.read_points(points_file(tmp_path, point(slew, load)), Mission)
+
+
+@pytest.mark.parametrize("text, message", [
+    (point(corner="hi_0"), "needs a corner and a cell"),
+    (point(cell="sd_xor2"), "needs a corner and a cell"),
+    (point(slew='"fast"'), "must be numbers"),
+    (point() + "edge = 1\n", "unknown key 'edge'"),
+    ("point = []\n", "at least one point"),
+    ("[[point]\n", "refine.toml"),
+])
+def test_garbled_points_fail(tmp_path, text, message):
+    with pytest.raises(refine.RefineError, match=message):
+        refine.read_points(points_file(tmp_path, text), Mission)
+
+
+def test_missing_points_file_fails(tmp_path):
+    with pytest.raises(refine.RefineError, match="no such file"):
+        refine.read_points(tmp_path / "refine.toml", Mission)
+
+
+def limits_file(tmp_path, text):
+    path = tmp_path / "sidrift.limits.toml"
+    path.write_text(f'kind = "models"\nkit = "sky130"\n{text}')
+    return path
+
+
+def test_bound_is_the_specifications():
+    percent, floor_ns = refine.read_bound(Path(__file__).resolve().parents[1] / "signoff" / "sidrift.limits.toml")
+    assert (percent, floor_ns) == (5.0, pytest.approx(0.002))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[limits]\narc_error_pct = 5\n", "positive arc_error_pct and arc_error_ps"),
+    ("[limits]\narc_error_pct = 0\narc_error_ps = 2\n", "positive arc_error_pct"),
+    ("[limits]\narc_error_pct = 5\narc_error_ps = true\n", "positive arc_error_pct"),
+    ("", "missing \\[limits\\]"),
+    ("[limits\n", "sidrift.limits.toml"),
+])
+def test_garbled_limits_fail(tmp_path, text, message):
+    with pytest.raises(refine.RefineError, match=message):
+        refine.read_bound(limits_file(tmp_path, text))
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(refine.RefineError, match="no such file"):
+        refine.read_bound(tmp_path / "sidrift.limits.toml")

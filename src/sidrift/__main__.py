@@ -19,7 +19,7 @@ log = logging.getLogger("sidrift")
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError, fit.FitError, derate.DerateError, paths.PathError, breakdown.BreakdownError,
+          readback.ReadbackError, refine.RefineError, fit.FitError, derate.DerateError, paths.PathError, breakdown.BreakdownError,
           report.ReportError)
 
 
@@ -94,46 +94,84 @@ def command_edge(arguments):
 
 
 def command_refine(arguments):
-    """Simulate every grid midpoint of built corners and compare with the table."""
+    """Every grid midpoint of method A's and method B's written libraries, and the testbench's points, against
+    ngspice on the corner's aged netlists."""
     mission = config.load(arguments.config)
     library = build.Library.load(mission)
+    percent, floor_ns = refine.read_bound(arguments.limits)
     corners = chosen_corners(arguments, mission)
-    pool = workers(arguments)
-    cells = arguments.cells or list(library.cells)
-    keys = [(corner, cell) for corner in corners for cell in cells]
+    cells = arguments.cells or list(mission.cells)
+    unknown = [cell for cell in cells if cell not in mission.cells]
+    if unknown:
+        raise refine.RefineError(f"{unknown[0]} is not a cell of {mission.path}")
+    judged = {"A": cells, "B": cells}
+    if arguments.ci:
+        ci_cells = fit.load(arguments.fit_config, mission).ci_cells
+        judged["B"] = [cell for cell in cells if cell in ci_cells]
+    out = Path(arguments.out)
+    folders = {"A": out / "lib", "B": out / "lib" / "fit" / ("ci" if arguments.ci else "")}
+    prefixes = {"A": "sidrift", "B": "sidrift_fit"}
 
-    def job(corner, cell, grid):
-        path = (Path(arguments.out) / "aged" / corner.name / f"{cell}.spice").resolve()
+    # Each method's written model of every judged cell, on the mission's grid of the cell
+    models = {}
+    for corner, method in itertools.product(corners, refine.METHODS):
+        path = folders[method] / f"{prefixes[method]}_{corner.name}.lib"
+        if not path.is_file():
+            raise refine.RefineError(f"{path}: method {method}'s library of {corner.name} is not built")
+        written = readback.cell_models(path)
+        for cell in judged[method]:
+            if cell not in written:
+                raise refine.RefineError(f"{path}: method {method}'s library holds no {cell}")
+            model = written[cell]
+            if not refine.same_grid((model.slews, model.loads), (mission.slews(cell), mission.loads_pf[cell])):
+                raise refine.RefineError(f"{path}: {cell} is not on the grid of {mission.path}")
+            models[(method, corner.name, cell)] = model
+
+    names = {corner.name for corner in corners}
+    points = [point for point in refine.read_points(arguments.points, mission)
+              if point.corner in names and point.cell in cells]
+    runs = [(corner.name, cell, "midpoint", slews, loads) for corner in corners for cell in cells
+            for slews, loads in refine.between(mission.slews(cell), mission.loads_pf[cell])]
+    runs += [(point.corner, point.cell, "point", [point.slew], [point.load]) for point in points]
+
+    def job(corner, cell, slews, loads):
+        path = (out / "aged" / corner / f"{cell}.spice").resolve()
         if not path.is_file():
             raise netlist.NetlistError(f"{path}: build the corner first")
-        slews = mission.slews(cell) if grid else refine.midpoints(mission.slews(cell))
-        loads = mission.loads_pf[cell] if grid else refine.midpoints(mission.loads_pf[cell])
         return lambda folder: characterise.characterise(
-            library.cells[cell], library.functions[cell], path, build.conditions(mission, corner), slews, loads,
-            mission.settle_ns, folder)
+            library.cells[cell], library.functions[cell], path, build.conditions(mission, mission.corner(corner)),
+            slews, loads, mission.settle_ns, folder)
 
-    grids = pool.map([job(corner, cell, True) for corner, cell in keys])
-    mids = pool.map([job(corner, cell, False) for corner, cell in keys])
+    results = workers(arguments).map([job(corner, cell, slews, loads) for corner, cell, _, slews, loads in runs],
+                                     [f"{corner} {cell} {kind}s {len(slews)} x {len(loads)}"
+                                      for corner, cell, kind, slews, loads in runs], "refine runs")
     rows = []
-    for (corner, cell), grid, mid in zip(keys, grids, mids):
-        rows += [(corner.name, cell, miss)
-                 for miss in refine.compare(grid, mid, arguments.percent, arguments.floor_ps * 1e-3)]
-    write_refine(Path(arguments.out) / "results" / "refine.csv", rows)
+    for (corner, cell, kind, _, _), result in zip(runs, results):
+        for method in refine.METHODS:
+            if cell in judged[method]:
+                rows += [(method, corner, cell, kind, miss)
+                         for miss in refine.compare(models[(method, corner, cell)], result, percent, floor_ns)]
+    write_refine(out / "results" / "refine.csv", rows, ("method", "corner", "cell", "kind"))
 
 
-def write_refine(path, rows):
-    """Every midpoint's error, and each cell's worst on the terminal; a miss fails."""
+def write_refine(path, rows, columns=("corner", "cell")):
+    """Every compared point's error, and the worst of each group of labels on the terminal; a miss fails."""
     path.parent.mkdir(parents=True, exist_ok=True)
     worst = {}
     with open(path, "w") as handle:
-        handle.write("corner,cell,table,pin,slew_ns,load_pf,interpolated_ns,simulated_ns,share_of_bound\n")
-        for corner, cell, miss in rows:
-            handle.write(f"{corner},{cell},{miss.table},{miss.pin},{miss.slew:g},{miss.load:g},"
+        handle.write(",".join(columns) + ",table,pin,slew_ns,load_pf,interpolated_ns,simulated_ns,share_of_bound\n")
+        for *labels, miss in rows:
+            if len(labels) != len(columns):
+                raise characterise.CharacterisationError(f"{path}: row {labels} does not give {columns}")
+            handle.write(",".join(labels) + f",{miss.table},{miss.pin},{miss.slew:g},{miss.load:g},"
                          f"{miss.interpolated:.6g},{miss.simulated:.6g},{miss.ratio:.3f}\n")
-            if (corner, cell) not in worst or miss.ratio > worst[(corner, cell)].ratio:
-                worst[(corner, cell)] = miss
-    for (corner, cell), top in worst.items():
-        print(f"{corner:<8} {cell:<9} worst {top.ratio:5.2f} of bound: {top.table} {top.pin} at "
+            key = tuple(labels)
+            if key not in worst or miss.ratio > worst[key].ratio:
+                worst[key] = miss
+    widths = {"method": 1, "corner": 8, "cell": 9, "kind": 8}
+    for labels, top in worst.items():
+        prefix = " ".join(f"{label:<{widths.get(column, 8)}}" for column, label in zip(columns, labels))
+        print(f"{prefix} worst {top.ratio:5.2f} of bound: {top.table} {top.pin} at "
               f"slew {top.slew:g} ns, load {top.load:g} pF ({top.interpolated * 1e3:.1f} ps against "
               f"{top.simulated * 1e3:.1f} ps)")
     largest = max((miss.ratio for miss in worst.values()), default=None)
@@ -142,7 +180,7 @@ def write_refine(path, rows):
     print(f"worst midpoint error: {largest:.2f} of the bound")
     if largest > 1.0:
         raise characterise.CharacterisationError(
-            f"a grid midpoint misses the interpolation bound; add a point there ({path})")
+            f"a point between grid points misses the interpolation bound; add grid points there ({path})")
 
 
 def command_kit(arguments):
@@ -441,11 +479,16 @@ def main(argv=None):
                                                     "configuration's edge file")
     edge_command.set_defaults(run=command_edge)
 
-    refine_command = commands.add_parser("refine", help="interpolation error at every grid midpoint of built corners")
+    refine_command = commands.add_parser("refine", help="interpolation error of method A's and method B's libraries "
+                                                        "at every grid midpoint of built corners")
     refine_command.add_argument("corners", nargs="*", help="built corners (default: every corner)")
     refine_command.add_argument("--cells", nargs="*", default=None, help="cells to check (default: every cell)")
-    refine_command.add_argument("--percent", type=float, default=5.0, help="relative bound in percent")
-    refine_command.add_argument("--floor-ps", type=float, default=2.0, help="absolute bound in ps")
+    refine_command.add_argument("--ci", action="store_true",
+                                help="method B's libraries of the CI cells, as make fit-liberty-ci writes them")
+    refine_command.add_argument("--points", default="config/refine.toml", help="testbench's points between grid points")
+    refine_command.add_argument("--limits", default="signoff/sidrift.limits.toml",
+                                help="the specification's limits, whose arc error bound is judged")
+    refine_command.add_argument("--fit-config", default="config/fit.toml", help="method B configuration")
     refine_command.set_defaults(run=command_refine)
 
     kit_command = commands.add_parser("kit", help="kit cells against the kit's own tables")

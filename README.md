@@ -21,8 +21,8 @@ itself runs from `src/`.
 
 | Command      | Does                                                                                   |
 |--------------|----------------------------------------------------------------------------------------|
-| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner, the path study on its log time grid with the timed-path gate, the shifter breakdown, `signoff run` of `signoff/sidrift.toml`, and the study report with its figures |
-| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only and the path study at the mission times, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, the study report from those outputs, and the pending list |
+| `make study` | device sweep, aged netlists, Liberty and study figures of every corner of `config/mission.toml`, method B on every cell with its library of every mission corner, the interpolation error of both methods' libraries at every grid midpoint, the kit-cell libraries of `config/kit.toml`, Liberty read-back, Yosys mapping, OpenSTA checks, method C and the derate SDC of every corner, the path study on its log time grid with the timed-path gate, the shifter breakdown, `signoff run` of `signoff/sidrift.toml`, and the study report with its figures |
+| `make test`  | unit tests, then `make study` afresh with method B on the CI cells of `config/fit.toml` only, the midpoints at four corners and the path study at the mission times, `signoff run` of `signoff/sidrift.toml`, `signoff/sidrift_fit.toml` and `signoff/kit.toml`, the study report from those outputs, and the pending list |
 
 `make study` took 7 min 53 s on eight cores, on a fresh worktree of commit 4322027 with the environment
 already made. Making `.venv` adds about a minute. Its method B step simulates 400 whole-grid runs of the
@@ -86,8 +86,10 @@ and shift table then hold those cells alone, the Liberty header says that the li
 Verilog models are not written. The planted faults' builds use it, because each fault is judged on sd_inv
 alone. A partial build needs its corners named. `make aged` rebuilds every corner and refreshes the committed
 aged netlists under `cells/aged` and the specify delays of the Verilog models.
-`python -m sidrift refine CORNER...` (with `PYTHONPATH=src`) simulates every grid midpoint of built corners
-and reports the interpolation error against the 5 % or 2 ps bound in `build/results/refine.csv`.
+`make refine` simulates every grid midpoint of method A's and method B's libraries at every mission corner,
+halfway along each index and at the centre of each grid cell, and the points of `config/refine.toml`, and
+writes each error against the bound in `build/results/refine.csv`. `python -m sidrift refine CORNER...
+--cells CELL...` (with `PYTHONPATH=src`) does the same for some built corners and cells.
 
 Method B has targets of its own. `make fit` simulates the training and held-out samples of every cell at both
 pairs, fits and scores them, and writes a library of every mission corner from the fit. `make fit-ci` does the
@@ -345,6 +347,14 @@ of the library's own stage delays at every corner, and the direct run at t = 0 w
 method A delays at the slews that the run gives each stage. Its planted fault, which times the aged paths
 with the pair's fresh library, is a `[[fault]]` entry of `signoff/sidrift.toml` run at lo_10y. Method C and
 the derate SDC are compared with the direct runs and gate nothing.
+
+Tables between grid points are held to the specification's arc error bound (5 % or 2 ps, whichever is
+larger, in `signoff/sidrift.limits.toml`) by `sidrift refine`. It reads each written library as OpenSTA
+does, bilinearly, at every grid midpoint and at the points of `config/refine.toml`, and compares with
+ngspice on the corner's aged netlist, driven by the library's own input edge. It fails on a miss, on a
+missing library or cell, and on a library off the mission's grid. `make study` runs it on method A and
+method B at all sixteen corners. `make test` runs it at lo_0, lo_10y, hi_0 and hi_10y, on method A's seven
+cells and method B's CI cells.
 
 `sidrift breakdown` ages one device of each shifter at a time by its own 10 y shift, then every device, and
 simulates each netlist at the study's reference point through the method A deck. It fails unless the fresh

@@ -892,3 +892,24 @@ The row below gives the finding that made the tables take the input edge of a st
      - high
      - Tables use sd_inv's fixed-point input edge, stated as normalized_driver_waveform.
      - Logic paths of the timed-path gate.
+
+15. Tables between grid points
+==============================
+
+The row below gives the finding behind the check of both methods' tables at every grid midpoint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 78
+     - sd_dsls cell_fall missed 2 ps between 2.72 and 14.8 fF at slow slews (1.19 of the bound at lo_0); no
+       CI step judged every grid midpoint.
+     - high
+     - sd_dsls loads 4.15 and 9.69 fF.
+     - ``make refine``, and ``make refine-ci`` in CI.

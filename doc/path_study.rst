@@ -161,9 +161,9 @@ error, as for every accuracy check. The worst edge of each estimate is listed be
      - hi_0
      - sd_dsls
      - fall
-     - 591.4
+     - 591.5
      - 569.6
-     - +3.83
+     - +3.85
    * - Method A STA
      - 64
      - lo_0
@@ -177,9 +177,9 @@ error, as for every accuracy check. The worst edge of each estimate is listed be
      - hi_10y
      - sd_dsls
      - fall
-     - 773.1
+     - 773.3
      - 723.0
-     - +6.94
+     - +6.96
    * - Method B STA
      - 64
      - lo_10y
@@ -190,7 +190,7 @@ error, as for every accuracy check. The worst edge of each estimate is listed be
      - +7.52
 
 OpenSTA is now slower than the direct run on every path and edge. Method A lies 2.0 to 3.8 % above it on the
-shifter paths at lo, 2.6 to 3.8 % at hi, and 1.7 to 4.1 % on the logic paths. Method B lies 2.5 to 6.9 %
+shifter paths at lo, 2.6 to 3.8 % at hi, and 1.7 to 4.1 % on the logic paths. Method B lies 2.5 to 7.0 %
 above on the shifter paths and 1.9 to 7.5 % on the logic paths, because its normalised delay runs above
 direct SPICE by up to 3.2 % at the mission corners.
 
@@ -213,7 +213,7 @@ by the tables' edge.
    * - Shifter paths, 16 corners
      - Method B STA
      - worst -8.62 %, sd_dsls rise at lo_0
-     - +2.5 to +6.9 %
+     - +2.5 to +7.0 %
    * - Logic paths, lo
      - Method A STA
      - 32 of 80 edges past the bound, worst -11.54 %, nand_nor_60 fall at lo_10y
@@ -245,11 +245,9 @@ eight edges of the logic paths, by up to 33.9 % (nand_nor_60 rise).
 ==========
 
 The figures of this section and of sections 1, 3 and 4, except the ramp figures of section 4 that name their
-own runs, are from ``make study`` on a clean clone of commit d98b84d with an empty HOME on four cores
-(``SIDRIFT_WORKERS=4``, ``taskset -c 4-7``). It stopped at ``make derate``, because the new tables changed
-that step's findings on the list of unmet figures, and the same build went on from ``make derate`` with the
-list of commit 61706a0, whose path step (``make paths``) ran the direct runs and the estimates on the log
-grid.
+own runs, are from ``make study`` on a clean clone of commit 433f04c with an empty HOME on six cores
+(``SIDRIFT_WORKERS=6``, ``taskset -c 2-7``), whose path step (``make paths``) ran the direct runs and the
+estimates on the log grid.
 
 The normalised delay at 10 y is listed below, with each estimate's normalised error against direct SPICE
 in percent in parentheses.
@@ -410,8 +408,8 @@ the derate SDC exist at the mission times only, which end at 10 y.
    * - lo
      - sd_dsls
      - Derate SDC
-     - 5.41 mo
-     - 5.41 mo to 5.2 y
+     - 5.4 mo
+     - 5.4 mo to 5.2 y
      - 0 to +8.96
    * - hi
      - sd_lhstd
@@ -500,15 +498,15 @@ the derate SDC exist at the mission times only, which end at 10 y.
    * - hi
      - sd_dsls
      - Derate SDC
-     - 4.63 d
-     - 4.63 d to beyond 10 y
+     - 4.62 d
+     - 4.62 d to beyond 10 y
      - 0 to +36.53
 
 At lo every path crosses the margin within 4.1 y, sd_dsls first at 3 y. Method A crosses 0.3 y later than
 direct SPICE on each lo path, and the crossing of direct SPICE lies inside its range. Method B crosses 0.8 to
 1.0 y early, and the crossing of direct SPICE lies inside its range, so that difference is not resolved.
 Method C does not cross within 15 y on any path, while direct SPICE crosses at lo within 4.1 y. The derate SDC
-crosses early, at 5.41 mo to 1.89 y at lo and at 4.63 d to 1.43 mo at hi. At hi no direct run reaches the
+crosses early, at 5.4 mo to 1.89 y at lo and at 4.62 d to 1.43 mo at hi. At hi no direct run reaches the
 margin within 15 y, and method B crosses at 9.27 to 10.8 y, with ranges that reach beyond 15 y.
 
 No estimate is missing from this run. In CI, method B of the sd_ndls and sd_dsls paths and of the logic paths

@@ -27,15 +27,12 @@ Every figure of this document comes from the run listed below.
    * - Item
      - Value
    * - Command
-     - ``make study`` on a clean clone with an empty HOME, ``SIDRIFT_WORKERS=4``, ``taskset -c 4-7``, with
+     - ``make study`` on a clean clone with an empty HOME, ``SIDRIFT_WORKERS=6``, ``taskset -c 2-7``, with
        ``.ci/run`` on cores 0 and 1 beside it
    * - Commit
-     - d98b84d. The run stopped at ``make derate``, because that step requires the ``derate-sdc`` rows of
-       ``signoff/pending`` to equal its findings and the new tables changed them. The same build was resumed
-       with ``make derate paths breakdown fit-liberty-ci signoff report`` and the list of commit 61706a0,
-       which holds this run's findings and changes no code.
+     - 433f04c
    * - Time
-     - 28 min 12 s up to the stop, and 8 min 41 s for the resumed steps
+     - 37 min 38 s
    * - Sign-off
      - ``SIGNOFF PASS sidrift``, 7 of 7 faults caught. Method B's unseen-point gate passed on all 14 parts.
    * - Conditions
@@ -183,7 +180,7 @@ study", section 5.
      - 3.3 y
      - 2.2 y
      - none within 15 y
-     - 5.41 mo
+     - 5.4 mo
 
 5. Shifter breakdown
 ====================
@@ -296,7 +293,7 @@ on none.
      - slew
      - 192
      - 192
-     - 0.039
+     - 0.036
      - +0.540
    * - A
      - shifter
@@ -329,15 +326,15 @@ on none.
    * - B
      - shifter
      - delay
-     - 12180
-     - 12180
+     - 13500
+     - 13500
      - 0.004
      - +0.200
    * - B
      - shifter
      - slew
-     - 12180
-     - 12180
+     - 13500
+     - 13500
      - 0.009
      - -0.193
    * - B
@@ -371,16 +368,16 @@ on none.
    * - C
      - shifter
      - delay
-     - 5684
-     - 2784
-     - 1.028
+     - 6300
+     - 2976
+     - 1.088
      - -92.043
    * - C
      - shifter
      - slew
-     - 5684
-     - 1832
-     - 1.652
+     - 6300
+     - 2039
+     - 1.647
      - +8.769
    * - C
      - shifter

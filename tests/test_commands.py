@@ -165,7 +165,7 @@ def test_refine_names_the_worst_midpoint_of_a_coarse_grid(built, tmp_path, capsy
     assert re.search(r"^B lo_0     sd_inv    point    worst ", printed, re.MULTILINE)
     assert "a point between grid points misses the interpolation bound" in caplog.text
 
-    # Interpolated by hand from the library's four entries around the centre
+    # At a grid cell's centre the bilinear value is the mean of the library's four entries around it
     tables = readback.cell_models(out / "lib" / "sidrift_lo_0.lib")["sd_inv"].arcs["A"].tables
     for name in ("cell_rise", "fall_transition"):
         row = next(row for row in midpoints if (row["method"], row["table"], row["slew_ns"], row["load_pf"]) ==

@@ -79,6 +79,28 @@ def test_report_fails_just_past_the_bound(tmp_path, ratio, fails):
         write_refine(tmp_path / "refine.csv", rows)
 
 
+@pytest.mark.parametrize("ratios", [(0.3, 0.7), (0.7, 0.3)])
+def test_report_gives_each_method_and_kind_its_own_worst(tmp_path, capsys, ratios):
+    from sidrift.__main__ import write_refine
+    columns = ("method", "corner", "cell", "kind")
+    rows = [("A", "lo_0", "sd_dsls", "midpoint", miss(ratios[0])), ("B", "lo_0", "sd_dsls", "midpoint", miss(0.5)),
+            ("A", "lo_0", "sd_dsls", "midpoint", miss(ratios[1])), ("A", "lo_0", "sd_dsls", "point", miss(0.9))]
+    write_refine(tmp_path / "refine.csv", rows, columns)
+    printed = capsys.readouterr().out.splitlines()
+    assert [line[:42] for line in printed[:3]] == [
+        "A lo_0     sd_dsls   midpoint worst  0.70 ", "B lo_0     sd_dsls   midpoint worst  0.50 ",
+        "A lo_0     sd_dsls   point    worst  0.90 "]
+    assert printed[3] == "worst midpoint error: 0.90 of the bound"
+    header = (tmp_path / "refine.csv").read_text().splitlines()[0]
+    assert header.startswith("method,corner,cell,kind,table,")
+
+
+def test_report_row_without_its_labels_fails(tmp_path):
+    from sidrift.__main__ import write_refine
+    with pytest.raises(CharacterisationError, match="does not give"):
+        write_refine(tmp_path / "refine.csv", [("lo_0", "sd_inv", miss(0.2))], ("method", "corner", "cell", "kind"))
+
+
 def test_report_of_nothing_fails(tmp_path):
     from sidrift.__main__ import write_refine
     with pytest.raises(CharacterisationError, match="no midpoint was compared"):

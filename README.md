@@ -57,6 +57,12 @@ on a clean clone with an empty HOME took 44 min 3 s on commit ba0c7a1 under `tas
 of the machine idle, of which the logic paths' 32 direct runs took 4 min 53 s and method B's 198 runs
 16 min 0 s. `make edge` took 1 min 27 s on six cores.
 
+A clean-clone `make study` of commit 433f04c, which judges every grid midpoint of both methods (`make
+refine`) and gives sd_dsls two more loads, took 37 min 38 s with an empty HOME on six cores
+(`SIDRIFT_WORKERS=6`, `taskset -c 2-7`), of which `make refine`'s 344 runs took 8 min 11 s. `.ci/run` of the
+same commit on a clean clone with an empty HOME under `taskset -c 0,1`, beside that `make study` for its
+first 38 minutes, took 54 min 43 s, of which `make refine-ci`'s 89 runs took 4 min 39 s.
+
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.
 

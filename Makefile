@@ -168,8 +168,8 @@ kit-report: $(ENVIRONMENT)
 
 # Tests and sign-off
 
-test: unit sweep libs fit-ci refine-ci fit-corner-test kit map sta fit-read-ci derate paths-ci breakdown signoff fit-signoff \
-      kit-signoff report-ci pending
+test: unit sweep libs fit-ci refine-ci fit-corner-test kit map sta fit-read-ci derate paths-ci breakdown signoff \
+      fit-signoff kit-signoff report-ci pending
 
 # The tests under tests/flow read a make test build and run after it
 unit: $(ENVIRONMENT)

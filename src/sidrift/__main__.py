@@ -19,8 +19,8 @@ log = logging.getLogger("sidrift")
 ERRORS = (config.ConfigError, netlist.NetlistError, logic.LogicError, bti.ShiftError, kit.KitError,
           spice.SpiceError, sweep.SweepError, stress.StressError, characterise.CharacterisationError,
           study.StudyError, liberty.LibertyError, build.BuildError, kitcells.KitError, kitlib.KitLibraryError,
-          readback.ReadbackError, refine.RefineError, fit.FitError, derate.DerateError, paths.PathError, breakdown.BreakdownError,
-          report.ReportError)
+          readback.ReadbackError, refine.RefineError, fit.FitError, derate.DerateError, paths.PathError,
+          breakdown.BreakdownError, report.ReportError)
 
 
 def workers(arguments):

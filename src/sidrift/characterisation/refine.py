@@ -44,9 +44,9 @@ def midpoints(index):
 def between(slews, loads):
     """Grids that together hold every midpoint of a table's grid.
 
-    Static timing reads a table bilinearly, so its error peaks halfway
-    between grid values: halfway along an edge of a grid cell, where one
-    index is on the grid, and at the cell's centre.
+    Static timing reads a table bilinearly, so its error is largest near
+    halfway between grid values: halfway along an edge of a grid cell,
+    where one index is on the grid, and at the cell's centre.
     """
     mid_slews, mid_loads = midpoints(slews), midpoints(loads)
     return [(list(slews), mid_loads), (mid_slews, list(loads)), (mid_slews, mid_loads)]

@@ -908,8 +908,8 @@ The row below gives the finding behind the check of both methods' tables at ever
      - Fix
      - Covered by
    * - 78
-     - sd_dsls cell_fall missed 2 ps between 2.72 and 14.8 fF at slow slews (1.19 of the bound at lo_0); no
-       CI step judged every grid midpoint.
+     - sd_dsls cell_fall missed 2 ps between 2.72 and 14.8 fF at slow slews (1.19 of the bound, lo_0,
+       study d98b84d); no CI step judged every grid midpoint.
      - high
-     - sd_dsls loads 4.15 and 9.69 fF.
-     - ``make refine``, and ``make refine-ci`` in CI.
+     - Loads 4.15 and 9.69 fF added.
+     - ``make refine`` and ``make refine-ci``.

@@ -61,7 +61,10 @@ A clean-clone `make study` of commit 433f04c, which judges every grid midpoint o
 refine`) and gives sd_dsls two more loads, took 37 min 38 s with an empty HOME on six cores
 (`SIDRIFT_WORKERS=6`, `taskset -c 2-7`), of which `make refine`'s 344 runs took 8 min 11 s. `.ci/run` of the
 same commit on a clean clone with an empty HOME under `taskset -c 0,1`, beside that `make study` for its
-first 38 minutes, took 54 min 43 s, of which `make refine-ci`'s 89 runs took 4 min 39 s.
+first 38 minutes, took 54 min 43 s, of which `make refine-ci`'s 89 runs took 4 min 39 s. On commit 4072c95,
+which changes only line breaks and a docstring, it took 51 min 20 s with the rest of the machine idle, of
+which the 112 method A cell jobs took 9 min 47 s (7 min 42 s on commit d653f04 before the two loads),
+method B's 198 runs 17 min 29 s and `make refine-ci` 5 min 6 s.
 
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.

@@ -6,5 +6,6 @@ meas tran slew{{run}} trig v({{output}}) val={{slew_from}} {{edge}}=1 targ v({{o
 {{energy}}
 meas tran end{{run}} find v({{output}}) at={{probe}}
 meas tran charge{{run}} integ i(V{{pin}}) from={{t1}} to={{stop}}
-{{checks}}echo "@@edge{{run}} {{pin}} {{slew_index}} {{load_index}} end=$&end{{run}} charge=$&charge{{run}} {{values}} delay=$&delay{{run}} slew=$&slew{{run}}"
+meas tran midcharge{{run}} integ i(V{{pin}}) from={{t1}} to={{input_mid_time}}
+{{checks}}echo "@@edge{{run}} {{pin}} {{slew_index}} {{load_index}} end=$&end{{run}} charge=$&charge{{run}} midcharge=$&midcharge{{run}} {{values}} delay=$&delay{{run}} slew=$&slew{{run}}"
 {{dump}}

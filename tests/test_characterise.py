@@ -98,9 +98,47 @@ def test_leakage_against_a_second_simulation(root, mission, tmp_path, inverter):
     assert inverter.leakage["A"] > 100 * inverter.leakage["!A"]
 
 
-def test_capacitance_rise_and_fall_are_charge_over_swing(inverter):
+def test_capacitance_is_the_charge_up_to_the_delay_threshold_against_a_second_simulation(root, mission, tmp_path,
+                                                                                        inverter):
+    # The grid centre, slew 0.123 ns and load 6.34 fF, on the tables' input
+    # edge from 1 ns: a current-controlled source copies the input source's
+    # current into a 1 F capacitor, read where the input crosses 0.6 V and
+    # at the end of 20 ns
+    (tmp_path / "sd_inv.spice").write_text((root / "cells" / "sd_inv.spice").read_text())
+    conditions = lo_conditions(mission)
+    found = {}
+    for edge, rises in (("rise", True), ("fall", False)):
+        points = conditions.input_points(0.123, 1.0, 0.0, 1.2, rises)
+        deck = second_deck("sd_inv_input_charge.spice", mission, waveform=spice.pwl([(0.0, points[0][1])] + points),
+                           edge=edge, stop="21n", end="20.9n")
+        words = spice.tagged(spice.run(deck, tmp_path, f"charge_{edge}"), "@@charge")[0]
+        found[edge] = [abs(float(word)) / 0.6 * 1e12 for word in words]
     rise, fall = inverter.capacitance["A"]
-    assert 1.0e-3 < rise < 3.0e-3 and 1.0e-3 < fall < 3.0e-3
+    assert rise == pytest.approx(found["rise"][0], rel=0.01)
+    assert fall == pytest.approx(found["fall"][0], rel=0.01)
+
+    # Up to the threshold a falling input takes a sixth less than over its
+    # whole swing, and a rising one a little less
+    assert fall < 0.9 * found["fall"][1] / 2 and rise < found["rise"][1] / 2
+
+
+@pytest.mark.parametrize("points, level, expected", [
+    ([(1.0, 0.0), (2.0, 0.3), (4.0, 1.2)], 0.6, 2.0 + 2.0 * 0.3 / 0.9),
+    ([(1.0, 1.2), (3.0, 0.9), (4.0, 0.0)], 0.6, 3.0 + 0.3 / 0.9),
+    ([(1.0, 0.0), (2.0, 1.2)], 1.2, 2.0),
+])
+def test_threshold_crossing_of_an_edge_against_hand_values(points, level, expected):
+    assert characterise.crossing_time(points, level) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("points, level", [
+    ([(1.0, 0.0), (2.0, 1.2)], 1.3),
+    ([(1.0, 1.2), (2.0, 0.0)], -0.1),
+    ([(1.0, 0.0), (2.0, 0.9), (3.0, 0.5), (4.0, 1.2)], 0.6),
+])
+def test_an_edge_that_does_not_cross_its_threshold_once_fails(points, level):
+    with pytest.raises(characterise.CharacterisationError, match="does not cross"):
+        characterise.crossing_time(points, level)
 
 
 # ----------------------------------------------------------------------
@@ -140,8 +178,10 @@ def test_missing_netlist_fails(root, mission, tmp_path):
 # sd_inv at lo_0: input edge 1 rises, so the output falls and settles at 0 V.
 # One slew, so the deck is the settling probe alone.
 EDGE_WORDS = {
-    1: ["end=0.0001", "charge=-2e-15", "q_vddl=-8e-16", "i_vddl=-2e-07", "delay=2e-11", "slew=3e-11"],
-    2: ["end=1.2", "charge=2.5e-15", "q_vddl=-1.6e-14", "i_vddl=-1e-12", "delay=4e-11", "slew=5e-11"],
+    1: ["end=0.0001", "charge=-2e-15", "midcharge=-9e-16", "q_vddl=-8e-16", "i_vddl=-2e-07", "delay=2e-11",
+        "slew=3e-11"],
+    2: ["end=1.2", "charge=2.5e-15", "midcharge=8e-16", "q_vddl=-1.6e-14", "i_vddl=-1e-12", "delay=4e-11",
+        "slew=5e-11"],
 }
 
 
@@ -170,7 +210,8 @@ def test_echo_line_decodes_by_name_to_hand_values(root, mission, tmp_path, monke
     assert tables["fall_power"][0, 0] == pytest.approx(-1.2 * (-8e-16 + 2e-07 * window) * 1e12, rel=1e-9)
     assert tables["rise_power"][0, 0] == pytest.approx((-1.2 * (-1.6e-14 + 1e-12 * window)
                                                         - 0.0005e-12 * 1.44) * 1e12, rel=1e-9)
-    assert model.capacitance["A"] == pytest.approx((2e-15 / 1.2 * 1e12, 2.5e-15 / 1.2 * 1e12))
+    # Charge up to the 0.6 V threshold over the 0.6 V it swings by then
+    assert model.capacitance["A"] == pytest.approx((9e-16 / 0.6 * 1e12, 8e-16 / 0.6 * 1e12))
     assert model.leakage == pytest.approx({"!A": 1.2e-3, "A": 36e-3})
 
 

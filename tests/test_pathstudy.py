@@ -379,7 +379,7 @@ def test_hand_sum_just_past_its_tolerance(library):
 
 def test_cell_sum_takes_the_slews_of_the_run(mission, library, tmp_path):
     # With the run's slews equal to the ones the tables hand on, the cell sum
-    # is the hand sum; the direct delay may lie from 3 % below it to the sum
+    # is the hand sum; the direct delay may lie within 2 % of it
     short = paths.chain(library, "sd_lhstd", count=2)
     _, cells = readback.timing_tables(toy_library(mission, tmp_path))
     slews = {"rise": (0.055, 0.055, 0.07), "fall": (0.046, 0.059, 0.05)}
@@ -387,14 +387,14 @@ def test_cell_sum_takes_the_slews_of_the_run(mission, library, tmp_path):
     def run(rise, fall):
         return paths.Direct({"rise": rise, "fall": fall}, {}, slews)
 
-    sums, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9701, 0.203078 * 0.9999), SLEW, LOAD,
+    sums, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9801, 0.203078 * 1.0199), SLEW, LOAD,
                                           "toy")
     assert sums == {"rise": pytest.approx(0.2275, abs=1e-6), "fall": pytest.approx(0.203078, abs=1e-6)}
     assert problems == []
-    _, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9699, 0.203078 * 1.0001), SLEW, LOAD,
+    _, problems = paths.check_cell_sum(short, cells, run(0.2275 * 0.9799, 0.203078 * 1.0201), SLEW, LOAD,
                                        "toy")
     assert [problem.split(":")[1].split()[1] for problem in problems] == ["rise", "fall"]
-    assert "outside -3 to +0 % of the sum" in problems[0]
+    assert "outside -2 to +2 % of the sum" in problems[0]
 
 
 # ----------------------------------------------------------------------
@@ -688,6 +688,57 @@ def test_logic_table_sum_and_opensta_against_a_hand_calculation(mission, library
                                       abs=1e-6)
 
 
+def test_a_fanout_chain_places_each_load_with_a_load_of_its_own(logic_library):
+    path = paths.logic_chain(logic_library, "fan", ["sd_inv", "sd_nand2"], 2, fanout=3)
+    assert [stage.cell for stage in path.stages] == ["sd_inv", "sd_nand2"]
+    assert path.load_inputs == 3 and paths.logic_chain(logic_library, "one", ["sd_inv"], 2).load_inputs == 1
+    assert path.title == "fan, 2 stages driving 3 sd_inv, each loaded by one more"
+    assert [(suffix, driven_by, drives) for suffix, _, driven_by, drives in path.loads("x")] == [
+        ("load01", "x", "x_load01"), ("next01", "x_load01", "x_next01"),
+        ("load02", "x", "x_load02"), ("next02", "x_load02", "x_next02"),
+        ("load03", "x", "x_load03"), ("next03", "x_load03", "x_next03")]
+    for fanout in (-1, True, 2.0):
+        with pytest.raises(paths.PathError, match="is not a count"):
+            paths.logic_chain(logic_library, "fan", ["sd_inv"], 2, fanout=fanout)
+
+
+def test_fanout_verilog_and_deck_place_every_load(mission, logic_library):
+    path = paths.logic_chain(logic_library, "fan", ["sd_inv", "sd_nand2"], 2, fanout=2)
+    text = paths.verilog([path])
+    assert "  wire fan_n1, x_fan_load01, x_fan_next01, x_fan_load02, x_fan_next02;" in text
+    assert "  sd_nand2 fan_u02 (.A(fan_n1), .Y(x_fan), .B(1'b1));" in text
+    assert "  sd_inv fan_load02 (.A(x_fan), .Y(x_fan_load02));" in text
+    assert "  sd_inv fan_next02 (.A(x_fan_load02), .Y(x_fan_next02));" in text
+    netlists = {name: (Path(f"/aged/{name}.spice"), logic_library.cells[name].ports) for name in path.cells}
+    deck, _ = paths.deck(path, conditions(mission), netlists, 0.0, 0.053, 5.0, "lo_0")
+    assert "XLOAD01 x x_load01 vddl vss sd_inv" in deck and "XNEXT01 x_load01 x_next01 vddl vss sd_inv" in deck
+    assert "XLOAD02 x x_load02 vddl vss sd_inv" in deck and "XNEXT02 x_load02 x_next02 vddl vss sd_inv" in deck
+    assert "XLOAD " not in deck and "XLOAD03" not in deck and "CLOAD" not in deck
+
+
+# Two sd_inv driving two more, each loaded by one more, no port load. Rise:
+# u1 as in LOGIC_HAND, 0.035 ns and slew 0.055; u2 rises into twice the rise
+# capacitance, 0.0056 (load axis 0.5111), 0.5 * (0.020 + 0.030 * 0.5111)
+# + 0.5 * (0.030 + 0.040 * 0.5111) = 0.0428889 ns. Fall: u1 as in LOGIC_HAND,
+# 0.032 ns and slew 0.046; u2 falls into twice the fall capacitance, 0.011,
+# past the last load (load axis 1.1111, the last interval extended), at
+# slew axis 0.4: 0.6 * (0.015 + 0.025 * 1.1111) + 0.4 * (0.025 + 0.035 *
+# 1.1111) = 0.0512222 ns.
+FANOUT_HAND = {"rise": ([0.035, 0.0428889], 0.0778889), "fall": ([0.032, 0.0512222], 0.0832222)}
+
+
+def test_fanout_table_sum_and_opensta_against_a_hand_calculation(mission, library, tmp_path):
+    path = paths.logic_chain(library, "fan", ["sd_inv"], 2, fanout=2)
+    toy = toy_library(mission, tmp_path)
+    _, cells = readback.timing_tables(toy)
+    timed = paths.time_library([path], toy, tmp_path / "sta", SLEW, 0.0)["fan"]
+    for edge, (stages, total) in FANOUT_HAND.items():
+        found, delays = paths.table_sum(path, cells, edge, SLEW, 0.0)
+        assert delays == pytest.approx(stages, abs=1e-6), edge
+        assert found == pytest.approx(total, abs=1e-6), edge
+        assert timed.delay[edge] == pytest.approx(total, abs=1e-6), edge
+
+
 PATHS = """
 [[path]]
 name    = "nand_nor_4"
@@ -710,11 +761,25 @@ def test_logic_paths_are_read(mission, tmp_path):
     assert found == [paths.logic.LogicPath("nand_nor_4", ("sd_nand2", "sd_nor2"), 4, ("lo",)),
                      paths.logic.LogicPath("inv_3", ("sd_inv",), 3, ("lo", "hi"))]
     assert [entry.name for entry in paths.logic.read_paths(ROOT / "config" / "paths.toml", mission)]
+    path.write_text(PATHS.replace("stages  = 3", "stages  = 3\nfanout  = 8"))
+    assert paths.logic.read_paths(path, mission)[1].fanout == 8
+
+
+def test_the_fanout_paths_of_the_gate_cover_each_logic_cell_at_both_pairs(mission):
+    found = {entry.name: entry for entry in paths.logic.read_paths(ROOT / "config" / "paths.toml", mission)
+             if entry.fanout}
+    for cell in ("sd_inv", "sd_nand2", "sd_nor2"):
+        chosen = [entry for entry in found.values() if entry.pattern[-1] == cell and entry.stages == 2]
+        assert sorted(entry.fanout for entry in chosen) == [4, 8, 16], cell
+        assert all(set(entry.pairs) == {"lo", "hi"} for entry in chosen if entry.fanout < 16), cell
 
 
 @pytest.mark.parametrize("change, message", [
     (("stages  = 4", "stages  = 0"), "must be a positive count"),
     (("stages  = 4", "stages  = true"), "must be a positive count"),
+    (("stages  = 4", "stages  = 4\nfanout  = 0"), "fanout 0 must be a positive count"),
+    (("stages  = 4", "stages  = 4\nfanout  = false"), "fanout False must be a positive count"),
+    (("stages  = 4", 'stages  = 4\nfanout  = "4"'), "fanout '4' must be a positive count"),
     (("stages  = 4", "stages  = 4\ncount = 2"), "unknown key 'count'"),
     (('"sd_nor2"]', '"sd_xor2"]'), "must list cells"),
     (('pairs   = ["lo"]', 'pairs   = ["nokit"]'), "no pair named 'nokit'"),
@@ -746,7 +811,7 @@ def test_the_worst_edge_of_each_path_is_found_in_either_order(order):
 
 
 def test_the_cell_sum_range_is_read(tmp_path):
-    assert paths.logic.read_cell_sum(ROOT / "config" / "paths.toml") == pytest.approx((-0.03, 0.0))
+    assert paths.logic.read_cell_sum(ROOT / "config" / "paths.toml") == pytest.approx((-0.02, 0.02))
     path = tmp_path / "paths.toml"
     path.write_text(PATHS + "[cell_sum]\nbelow_pct = 2.5\nabove_pct = 1\n")
     assert paths.logic.read_cell_sum(path) == pytest.approx((-0.025, 0.01))

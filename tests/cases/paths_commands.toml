@@ -9,8 +9,9 @@ stages  = 4
 pairs   = ["lo"]
 
 # The small build's three slews interpolate coarsely, so its paths lie
-# 2.2 to 3.9 % above the cells' own sum
+# 4.7 to 5.7 % above the cells' own sum in the paths command test, where
+# each stage is loaded by the next input's charge up to its delay threshold
 
 [cell_sum]
-below_pct = 3.0
-above_pct = 5.0
+below_pct = 1.0
+above_pct = 7.0

@@ -161,9 +161,12 @@ def state_label(inputs, state):
 
 @dataclass(frozen=True)
 class Edge:
+    """One input edge's measures; charge is the input's over the whole window, mid_charge up to the input's
+    delay threshold."""
     stop: float
     end: float
     charge: float
+    mid_charge: float
     integral: dict
     static: dict
     delay: float
@@ -198,7 +201,7 @@ def check_measures(supplies):
 def edge_measures(supplies, checked=False):
     """Names that one edge's echo line gives its measures."""
     per_supply = [f"{kind}_{supply.lower()}" for supply in supplies for kind in ("q", "i")]
-    return ["end", "charge", *per_supply, *(check_measures(supplies) if checked else ()), "delay", "slew"]
+    return ["end", "charge", "midcharge", *per_supply, *(check_measures(supplies) if checked else ()), "delay", "slew"]
 
 
 def read_measures(words, names):
@@ -223,7 +226,7 @@ def read_measures(words, names):
 
 def _edge(values, supplies, stop):
     checks = {name: values[name] for name in check_measures(supplies) if name in values}
-    return Edge(stop, values["end"], values["charge"],
+    return Edge(stop, values["end"], values["charge"], values["midcharge"],
                 {supply: values[f"q_{supply.lower()}"] for supply in supplies},
                 {supply: values[f"i_{supply.lower()}"] for supply in supplies},
                 values["delay"], values["slew"], tuple(sorted(checks.items())))
@@ -367,6 +370,19 @@ def check_times(window):
     return [window.stop - (len(CHECKS) - index) * step for index in range(len(CHECKS))]
 
 
+def crossing_time(points, level):
+    """Time in s at which a monotonic PWL edge of (time, volts) points crosses level, linear between points."""
+    times = [time for time, _ in points]
+    volts = [value for _, value in points]
+    if volts[-1] < volts[0]:
+        volts = [-value for value in volts]
+        level = -level
+    if not volts[0] <= level <= volts[-1] or any(b < a for a, b in zip(volts, volts[1:])):
+        raise CharacterisationError(f"input edge from {abs(volts[0]):g} to {abs(volts[-1]):g} V does not cross "
+                                    f"{abs(level):g} V once")
+    return float(numpy.interp(level, volts, times))
+
+
 def output_rises(sense, run):
     """True when edge run of a point, the input rising in run 1 and falling in run 2, makes the output rise."""
     return (run == 1) == (sense == "positive_unate")
@@ -412,6 +428,10 @@ def _edge_block(cell, function, arc, key, slew_ns, run, window, conditions, supp
             checks.append(f"meas tran dcharge{check}{run} integ i(V{name}) from={begin} to={end}")
             values.append(f"dcharge{check}=$&dcharge{check}{run}")
 
+    # The input charge up to the input's delay threshold is the load that the pin states
+    mid_time = crossing_time(conditions.input_points(slew_ns, EDGE_START_NS, 0.0, vin, input_rises),
+                             thresholds.input * vin)
+
     wrdata = ""
     if dump is not None:
         vectors = " ".join([f"i(V{supply})" for supply in supplies] + [f"i(V{name})"])
@@ -427,6 +447,7 @@ def _edge_block(cell, function, arc, key, slew_ns, run, window, conditions, supp
         "pin":         name,
         "output":      function.output.lower(),
         "input_mid":   f"{thresholds.input * vin:g}",
+        "input_mid_time": f"{mid_time:.6e}",
         "input_edge":  "rise" if input_rises else "fall",
         "output_mid":  f"{thresholds.output * vout:g}",
         "edge":        "rise" if rises else "fall",
@@ -732,8 +753,12 @@ def _model(cell, function, conditions, slews, loads, probe, edges, keys):
             tables["cell_fall"][i, j] = fall.delay * 1e9
             tables["fall_transition"][i, j] = fall.slew / derate * 1e9
             tables["fall_power"][i, j] = fall.energy(conditions, start) * 1e12
+            # A gate's 50 % delay sees only the charge that its loads take up to that point, which is less
+            # than the charge over the whole swing, most of all on a falling input
             if i == len(slews) // 2 and j == len(loads) // 2:
-                model.capacitance[arc.pin] = (-first.charge / rail_in * 1e12, second.charge / rail_in * 1e12)
+                rising = conditions.thresholds.input * rail_in
+                model.capacitance[arc.pin] = (-first.mid_charge / rising * 1e12,
+                                              second.mid_charge / (rail_in - rising) * 1e12)
         arc.tables = tables
         model.arcs[arc.pin] = arc
 

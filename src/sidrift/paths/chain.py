@@ -43,10 +43,16 @@ class Stage:
 
 @dataclass(frozen=True)
 class Chain:
-    """Stages from the path input n0 to its output x, and the cell that loads x, if any."""
+    """Stages from the path input n0 to its output x, and the cell that loads x, if any.
+
+    With no fan-out one load cell with a bare output loads x. A fan-out of N
+    places N load cells on x, each loaded by one more load cell, so that every
+    gate on x switches into a load as it does in a netlist.
+    """
     name: str
     stages: tuple
     load: Stage = None
+    fanout: int = 0
 
     @property
     def nodes(self):
@@ -60,7 +66,27 @@ class Chain:
     def title(self):
         if self.load is None:
             return f"{self.stages[0].cell} x{len(self.stages) - 1} into {self.name}"
+        if self.fanout:
+            return (f"{self.name}, {len(self.stages)} stages driving {self.fanout} {self.load.cell}, each loaded by "
+                    f"one more")
         return f"{self.name}, {len(self.stages)} stages loaded by {self.load.cell}"
+
+    @property
+    def load_inputs(self):
+        """Inputs of the load cell on x."""
+        return 0 if self.load is None else max(self.fanout, 1)
+
+    def loads(self, output):
+        """(instance suffix, cell stage, input net, output net) of every load cell, the output x named output."""
+        if self.load is None:
+            return []
+        if not self.fanout:
+            return [("load", self.load, output, f"{output}_load")]
+        found = []
+        for index in range(1, self.fanout + 1):
+            found.append((f"load{index:02d}", self.load, output, f"{output}_load{index:02d}"))
+            found.append((f"next{index:02d}", self.load, f"{output}_load{index:02d}", f"{output}_next{index:02d}"))
+        return found
 
     def edges(self, input_edge):
         """Edge of every node after an input edge."""
@@ -106,16 +132,19 @@ def chain(library, shifter, count=STAGES):
     return found
 
 
-def logic_chain(library, name, pattern, count):
-    """count stages of the pattern's cells in turn, all in one domain, loaded by one inverter."""
+def logic_chain(library, name, pattern, count, fanout=0):
+    """count stages of the pattern's cells in turn, all in one domain, loaded by one inverter or by a fan-out of
+    inverters, each loaded by one more."""
     if not pattern or count < 1:
         raise PathError(f"path {name}: no stages")
+    if isinstance(fanout, bool) or not isinstance(fanout, int) or fanout < 0:
+        raise PathError(f"path {name}: fan-out {fanout!r} is not a count")
     stages = tuple(stage_of(library, pattern[index % len(pattern)]) for index in range(count))
     load = stage_of(library, INVERTER)
     domains = {supply for stage in stages + (load,) for supply in (stage.input_supply, stage.supply)}
     if len(domains) != 1:
         raise PathError(f"path {name}: a logic path stays in one domain, not {sorted(domains)}")
-    return Chain(name, stages, load)
+    return Chain(name, stages, load, fanout)
 
 
 def shifters(library):

@@ -58,8 +58,8 @@ def deck(chain, conditions, netlists, load_pf, slew_ns, window_ns, label):
 
     # Instances in each cell's own port order, held inputs on their supply
     placed = [(f"XS{index + 1:02d}", stage, nodes[index], nodes[index + 1]) for index, stage in enumerate(chain.stages)]
-    if chain.load is not None:
-        placed.append(("XLOAD", chain.load, nodes[-1], f"{nodes[-1]}_load"))
+    placed += [(f"X{suffix.upper()}", stage, driven_by, drives) for suffix, stage, driven_by, drives
+               in chain.loads(nodes[-1])]
     ports = {stage.cell: netlists[stage.cell][1] for _, stage, _, _ in placed}
     lines = []
     for name, stage, driven_by, drives in placed:

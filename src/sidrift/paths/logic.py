@@ -24,6 +24,7 @@ class LogicPath:
     pattern: tuple
     stages: int
     pairs: tuple
+    fanout: int = 0
 
 
 def read_cell_sum(path):
@@ -55,7 +56,7 @@ def read_paths(path, mission):
         raise PathError(f"{path}: [[path]] must hold at least one path")
     found = []
     for entry in entries:
-        unknown = sorted(set(entry) - {"name", "pattern", "stages", "pairs"})
+        unknown = sorted(set(entry) - {"name", "pattern", "stages", "pairs", "fanout"})
         if unknown:
             raise PathError(f"{path}: unknown key {unknown[0]!r} in [[path]]")
         name, pattern, stages, pairs = (entry.get(key) for key in ("name", "pattern", "stages", "pairs"))
@@ -65,6 +66,9 @@ def read_paths(path, mission):
             raise PathError(f"{path}: path {name}: pattern {pattern!r} must list cells of {mission.path}")
         if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
             raise PathError(f"{path}: path {name}: stages {stages!r} must be a positive count")
+        fanout = entry.get("fanout", 0)
+        if "fanout" in entry and (isinstance(fanout, bool) or not isinstance(fanout, int) or fanout < 1):
+            raise PathError(f"{path}: path {name}: fanout {fanout!r} must be a positive count")
         if not isinstance(pairs, list) or not pairs:
             raise PathError(f"{path}: path {name}: pairs must name at least one pair")
         for pair in pairs:
@@ -72,7 +76,7 @@ def read_paths(path, mission):
                 mission.pair(pair)
             except config.ConfigError as error:
                 raise PathError(f"{path}: path {name}: {error}") from None
-        found.append(LogicPath(name, tuple(pattern), stages, tuple(pairs)))
+        found.append(LogicPath(name, tuple(pattern), stages, tuple(pairs), fanout))
     if len({entry.name for entry in found}) != len(found):
         raise PathError(f"{path}: path names repeat")
     return found
@@ -85,7 +89,8 @@ def run(mission, settings, bound_pct, out, workers, paths_file, ci=False, corner
     entries = read_paths(paths_file, mission)
     chosen = sorted({cell for entry in entries for cell in entry.pattern} | {INVERTER})
     whole = build.Library.load(mission, chosen)
-    chains = {entry.name: logic_chain(whole, entry.name, entry.pattern, entry.stages) for entry in entries}
+    chains = {entry.name: logic_chain(whole, entry.name, entry.pattern, entry.stages, entry.fanout)
+              for entry in entries}
     wanted = {pair for entry in entries for pair in entry.pairs}
     if corners:
         wanted &= {mission.corner(name).pair.name for name in corners}
@@ -109,14 +114,15 @@ def run(mission, settings, bound_pct, out, workers, paths_file, ci=False, corner
 
 def report(study, chains):
     lines = ["# Logic paths of the timed-path gate", "",
-             f"Each path is a chain of low-domain cells, each stage driving only the next stage's input and the "
-             f"last loaded by one {INVERTER}. Other inputs hold their non-controlling level. The input edge has a "
-             f"slew of {study.slew:g} ns.", "",
-             "| Path | Stages | Pairs |", "|---|---|---|"]
+             f"Each path is a chain of cells of one domain, each stage driving only the next stage's input. The last "
+             f"drives one {INVERTER}, or a fan-out of {INVERTER} each loaded by one more. Other inputs hold their "
+             f"non-controlling level. The input edge has a slew of {study.slew:g} ns.", "",
+             "| Path | Stages | Load | Pairs |", "|---|---|---|---|"]
     for name, path in chains.items():
         pairs = sorted({pair for pair, key in study.results if key == name})
         lines.append(f"| {name} | {len(path.stages)} ({', '.join(dict.fromkeys(stage.cell for stage in path.stages))})"
-                     f" | {', '.join(pairs)} |")
+                     f" | {f'{path.fanout} {path.load.cell}, each loaded' if path.fanout else path.load.cell} | "
+                     f"{', '.join(pairs)} |")
     lines += ["", "## Gate", ""] + [f"- {line.removeprefix('paths: ')}" for line in gate_lines(study)]
     lines += ["", "| Estimate | Corner | Path | Edge | STA (ps) | SPICE (ps) | Error (%) |", "|---|---|---|---|---|---|---|"]
     for estimate, items in study.comparisons.items():

@@ -16,7 +16,7 @@ HAND_SUM_NS = 1e-4
 # Direct SPICE at t = 0 against the sum of the cells' own method A delays
 # at the slews and loads the path gives them, as shares of the sum; the
 # paths file sets the range that the mission's grid and edge give
-CELL_SUM_RANGE = (-0.03, 0.0)
+CELL_SUM_RANGE = (-0.02, 0.02)
 
 
 # ----------------------------------------------------------------------
@@ -51,7 +51,7 @@ def table_sum(chain, cells, output_edge, input_slew, load, slews=None):
             pin = cells[following.cell].edge_capacitance.get(following.input, {}).get(edges[index + 1])
             if pin is None:
                 raise PathError(f"{following.cell}/{following.input} has no {edges[index + 1]} capacitance")
-            driven += pin
+            driven += pin * (1 if index + 1 < len(chain.stages) else chain.load_inputs)
         if slews is not None and index > 0:
             slew = slews[index - 1]
         delay = arc.tables[f"cell_{edge}"].lookup(slew, driven)
@@ -92,9 +92,10 @@ def verilog(chains, top=TOP):
         lines.append(f"  output {nets[-1]};")
         placed = [(f"{tag}_u{index + 1:02d}", stage, nets[index], nets[index + 1])
                   for index, stage in enumerate(found.stages)]
-        if found.load is not None:
-            placed.append((f"{tag}_load", found.load, nets[-1], f"{tag}_xl"))
-        lines.append(f"  wire {', '.join(nets[1:-1] + ([placed[-1][3]] if found.load is not None else []))};")
+        loads = [(f"{tag}_{suffix}", stage, driven_by, drives if found.fanout else f"{tag}_xl")
+                 for suffix, stage, driven_by, drives in found.loads(nets[-1])]
+        placed += loads
+        lines.append(f"  wire {', '.join(nets[1:-1] + [drives for _, _, _, drives in loads])};")
         for name, stage, driven_by, drives in placed:
             held = "".join(f", .{pin}(1'b{int(supply == stage.input_supply)})" for pin, supply in stage.held)
             lines.append(f"  {stage.cell} {name} (.{stage.input}({driven_by}), .{stage.output}({drives}){held});")

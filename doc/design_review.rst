@@ -661,8 +661,8 @@ in "Sidrift path study", section 5.
        to 1.45 to 1.68 fF over the half swing, below the 1.81 fF pin capacitance, so a larger load does not
        explain it.
      - medium
-     - The tables are made with the input edge of row 77, and the direct run at t = 0 is held from 3 %
-       below the sum of the cells' own delays at its slews to the sum.
+     - The tables are made with the input edge of row 77, and the direct run at t = 0 is held within 2 % of
+       the sum of the cells' own delays at its slews.
      - ``make paths-ci`` in ``make test``; the cell-sum check of ``sidrift paths``, with
        ``test_cell_sum_takes_the_slews_of_the_run``.
    * - 60
@@ -913,3 +913,23 @@ The row below gives the finding behind the check of both methods' tables at ever
      - high
      - Loads 4.15 and 9.69 fF added.
      - ``make refine`` and ``make refine-ci``.
+
+16. Input pin capacitance
+=========================
+
+The row below gives the finding behind the input pins' charge up to the driver's delay threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 79
+     - Gates driving 4 to 16 inputs ran up to 16.6 % slow in OpenSTA (lo_0); no timed path had fan-out.
+     - high
+     - Pin capacitance: charge to the driver's 50 % point, also fitted by method B.
+     - Fan-out paths in the timed-path gate.

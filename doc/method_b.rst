@@ -32,7 +32,11 @@ rise_transition and fall_transition, in ns, and of the study power, in uW. The f
 at the pair's t = 0 corner. The leakage of every input state is fitted too, as the log of aged over fresh
 leakage, because an aged pMOS that is off leaks tens of times less than a fresh one and a difference would
 need many terms to follow that. Method A measures the leakage of each state in every sample's run, so it
-costs no simulation.
+costs no simulation. So is the rise_capacitance and fall_capacitance of every input pin, in pF, the charge up
+to the driver's delay threshold at the grid centre, which method A measures in the same run. It moves with
+the receiving gate's thresholds: sd_inv's A rise_capacitance at lo is 1.769 fF at t = 0 and 1.605 fF at
+10 y in method A's libraries of the ``make study`` run of commit 09d55c1, so a fan-out of sixteen inputs
+timed with the t = 0 value ran 10.6 % slow against direct SPICE at lo_10y.
 
 The workload enters the fit through the stress ratios of the aged devices. A device's stress ratio is its
 shift over dVref, which the sample's own stress run gives for every pMOS. The model's shift goes as the
@@ -663,8 +667,9 @@ library is written for every mission corner at the reference workload, as
 ``build/lib/fit/ci``. ``make study`` writes the first set and ``make test`` the second.
 
 Each cell starts from its model at the pair's t = 0 corner, read back from method A's library of that
-corner. Every delay and slew entry gets its fitted change, and the leakage of each state is multiplied by its
-fitted ratio. Capacitance and internal power are the t = 0 library's, unaged. Pins, pg_pins, level-shifter
+corner. Every delay and slew entry and every input pin's rise_capacitance and fall_capacitance gets its fitted
+change, and the leakage of each state is multiplied by its fitted ratio. Internal power is the t = 0
+library's, unaged. Pins, pg_pins, level-shifter
 attributes, area and limits are written by method A's own writer, and ``max_capacitance`` follows from the
 aged transition tables as in method A. The writer derives every mean and limit from the values as written,
 so at t = 0 the library equals method A's in everything after its header.

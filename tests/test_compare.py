@@ -129,27 +129,37 @@ def test_folder_without_the_same_files_fails(mission, tmp_path):
         compare.compare(tmp_path / "before", tmp_path / "after")
 
 
-SAMPLES = ("kind,label,dvref_v,seconds,p_A,dvth_XMP,power_uw,characterise_s,A/cell_rise/0/0,leakage_nw/!A\n"
-           "train,train00,0.05,3600,0.5,0.04,2.5,{seconds},{delay},0.02\n"
-           "held,held_1y_0.1,0.06,3e7,0.1,0.05,,3.0,0.2,0.03\n")
+SAMPLES = ("kind,label,dvref_v,seconds,p_A,dvth_XMP,power_uw,characterise_s,A/cell_rise/0/0,leakage_nw/!A,"
+           "capacitance_pf/A/rise\n"
+           "train,train00,0.05,3600,0.5,0.04,2.5,{seconds},{delay},0.02,{capacitance}\n"
+           "held,held_1y_0.1,0.06,3e7,0.1,0.05,,3.0,0.2,0.03,0.0016\n")
 
 
 @pytest.mark.parametrize("delay, passes", [(0.10009, True), (0.10011, False)])
 def test_sample_change_ignores_run_time_and_judges_each_entry(tmp_path, delay, passes):
-    (tmp_path / "before.csv").write_text(SAMPLES.format(seconds=12.0, delay=0.1))
-    (tmp_path / "after.csv").write_text(SAMPLES.format(seconds=6.0, delay=delay))
+    (tmp_path / "before.csv").write_text(SAMPLES.format(seconds=12.0, delay=0.1, capacitance=0.0017))
+    (tmp_path / "after.csv").write_text(SAMPLES.format(seconds=6.0, delay=delay, capacitance=0.0017))
     found = compare.largest(compare.compare(tmp_path / "before.csv", tmp_path / "after.csv"))
-    assert set(found) == {"cell_rise", "leakage", "study power", "shift"}
+    assert set(found) == {"cell_rise", "leakage", "study power", "shift", "capacitance"}
     assert (found["cell_rise"].share <= 1) is passes
 
 
+@pytest.mark.parametrize("capacitance, passes", [(0.0017016, True), (0.0017018, False)])
+def test_sample_capacitance_change_is_judged_within_a_tenth_of_a_percent(tmp_path, capacitance, passes):
+    (tmp_path / "before.csv").write_text(SAMPLES.format(seconds=12.0, delay=0.1, capacitance=0.0017))
+    (tmp_path / "after.csv").write_text(SAMPLES.format(seconds=6.0, delay=0.1, capacitance=capacitance))
+    found = compare.largest(compare.compare(tmp_path / "before.csv", tmp_path / "after.csv"))
+    assert (found["capacitance"].share <= 1) is passes
+
+
 @pytest.mark.parametrize("after", [
-    SAMPLES.format(seconds=6.0, delay="x"),
-    SAMPLES.format(seconds=6.0, delay=0.1).replace("train00", "train01"),
-    SAMPLES.format(seconds=6.0, delay="0.1,0.1"),
+    SAMPLES.format(seconds=6.0, delay="x", capacitance=0.0017),
+    SAMPLES.format(seconds=6.0, delay=0.1, capacitance=0.0017).replace("train00", "train01"),
+    SAMPLES.format(seconds=6.0, delay="0.1,0.1", capacitance=0.0017),
+    SAMPLES.format(seconds=6.0, delay=0.1, capacitance="1.7f"),
 ])
 def test_garbled_or_mismatched_samples_fail(tmp_path, after):
-    (tmp_path / "before.csv").write_text(SAMPLES.format(seconds=12.0, delay=0.1))
+    (tmp_path / "before.csv").write_text(SAMPLES.format(seconds=12.0, delay=0.1, capacitance=0.0017))
     (tmp_path / "after.csv").write_text(after)
     with pytest.raises(compare.CompareError):
         compare.compare(tmp_path / "before.csv", tmp_path / "after.csv")

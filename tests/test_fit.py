@@ -238,13 +238,15 @@ def test_a_surface_quadratic_in_the_shifts_is_recovered_only_at_order_2(root, mi
         change = 40 * shifts["XMPA"] * shifts["XMPB"]
         tables = {key: values + change for key, values in fresh.items()}
         runs.append(fit.Run(fit.Point("train", f"train{index:02d}", dvref, 0.0, (first, second)), tables, 2.7,
-                            1.0, shifts, {"!A&!B": 0.01, "!A&B": 0.02, "A&!B": 0.03, "A&B": 60.0}))
+                            1.0, shifts, {"!A&!B": 0.01, "!A&B": 0.02, "A&!B": 0.03, "A&B": 60.0},
+                            {"A": (0.0018 - change, 0.0015), "B": (0.0017, 0.0016 - change)}))
     leakage = {"!A&!B": 0.01, "!A&B": 0.02, "A&!B": 0.03, "A&B": 60.0}
     point = (0.2, 0.85)
     change = 40 * (0.15 * 0.8 ** bti.EXPONENT) * (0.15 * 0.15 ** bti.EXPONENT)
     errors = {}
     for order in (1, 2):
-        model = fit.train(part, runs, fresh, 2.7, leakage, 2, 0.25, 2, 1, order)
+        model = fit.train(part, runs, fresh, 2.7, leakage, {"A": (0.0018, 0.0015), "B": (0.0017, 0.0016)}, 2, 0.25,
+                          2, 1, order)
         tables, _ = fit.evaluate(model, fresh, 2.7, 0.15, point)
         errors[order] = abs(tables[("A", "cell_rise")][0, 0] - fresh[("A", "cell_rise")][0, 0] - change)
     assert errors[2] < 1e-9 < 1e-4 < errors[1]
@@ -259,6 +261,10 @@ def inverter_ratio(probability):
 # exp(-20 change), and that of !A stays
 LEAKAGE = {"!A": 0.02, "A": 80.0}
 
+# Fresh rise and fall capacitance in pF; the synthetic runs' rise falls by
+# 0.002 change and their fall by 0.001 change
+CAPACITANCE = {"A": (0.0018, 0.0015)}
+
 
 def synthetic_runs(part, fresh, count, rule):
     runs = []
@@ -269,7 +275,8 @@ def synthetic_runs(part, fresh, count, rule):
         tables = {key: values + change * (1 + offset) for offset, (key, values) in enumerate(sorted(fresh.items()))}
         runs.append(fit.Run(fit.Point("train", f"train{index:02d}", dvref, 0.0, (probability,)), tables,
                             2.7 + 10 * change, 1.0, {"XMP": dvref * inverter_ratio(probability)},
-                            {"!A": 0.02, "A": 80.0 * math.exp(-20 * change)}))
+                            {"!A": 0.02, "A": 80.0 * math.exp(-20 * change)},
+                            {"A": (0.0018 - 0.002 * change, 0.0015 - 0.001 * change)}))
     return runs
 
 
@@ -280,7 +287,7 @@ def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
     def rule(dvref, ratio):
         return dvref * (0.3 - 0.2 * ratio + 1.5 * dvref * ratio)
 
-    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, LEAKAGE, 2, 0.25, 2, 2)
+    model = fit.train(part, synthetic_runs(part, fresh, 8, rule), fresh, 2.7, LEAKAGE, CAPACITANCE, 2, 0.25, 2, 2)
     tables, power = fit.evaluate(model, fresh, 2.7, 0.123, (0.37,))
     change = rule(0.123, inverter_ratio(0.37))
     for offset, key in enumerate(sorted(fresh)):
@@ -288,12 +295,15 @@ def test_a_polynomial_in_the_basis_is_recovered_and_t0_is_exact(root, mission):
     assert power == pytest.approx(2.7 + 10 * change, abs=1e-12)
     leakage = fit.evaluate_leakage(model, LEAKAGE, 0.123, (0.37,))
     assert leakage == pytest.approx({"!A": 0.02, "A": 80.0 * math.exp(-20 * change)}, rel=1e-12)
+    rise, fall = fit.evaluate_capacitance(model, CAPACITANCE, 0.123, (0.37,))["A"]
+    assert (rise, fall) == pytest.approx((0.0018 - 0.002 * change, 0.0015 - 0.001 * change), abs=1e-15)
 
     # No age, no change: the fresh tables come back exactly
     tables, power = fit.evaluate(model, fresh, 2.7, 0.0, (0.37,))
     assert all(numpy.array_equal(tables[key], fresh[key]) for key in fresh)
     assert power == 2.7
     assert fit.evaluate_leakage(model, LEAKAGE, 0.0, (0.37,)) == LEAKAGE
+    assert fit.evaluate_capacitance(model, CAPACITANCE, 0.0, (0.37,)) == CAPACITANCE
 
 
 def test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens(root, mission):
@@ -302,7 +312,7 @@ def test_the_fit_follows_the_ratio_where_a_polynomial_in_p_flattens(root, missio
     part = part_of(root, mission)
     fresh = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
     model = fit.train(part, synthetic_runs(part, fresh, 8, lambda dvref, ratio: 0.8 * dvref * ratio), fresh, 2.7,
-                      LEAKAGE, 1, 0.25, 2, 2)
+                      LEAKAGE, CAPACITANCE, 1, 0.25, 2, 2)
     tables, _ = fit.evaluate(model, fresh, 2.7, 0.2, (0.95,))
     # 0.8 x 0.2 V x 0.05 ** (1/6) = 0.16 x 0.60696 = 0.097114 ns on cell_fall, the first key
     assert tables[("A", "cell_fall")][0, 0] - fresh[("A", "cell_fall")][0, 0] == pytest.approx(0.097114, abs=1e-6)
@@ -410,7 +420,7 @@ def test_samples_without_study_power_train_the_tables_only(root, mission, tmp_pa
 
     runs = synthetic_runs(part, fresh, 6, rule)
     runs[2].power_uw = None
-    model = fit.train(part, runs, fresh, 2.7, LEAKAGE, 1, 0.25, 2, 2)
+    model = fit.train(part, runs, fresh, 2.7, LEAKAGE, CAPACITANCE, 1, 0.25, 2, 2)
     assert model.power_samples == 5
     _, power = fit.evaluate(model, fresh, 2.7, 0.1, (0.4,))
     assert power == pytest.approx(2.7 + 10 * rule(0.1, inverter_ratio(0.4)), abs=1e-12)
@@ -421,7 +431,7 @@ def test_samples_without_study_power_train_the_tables_only(root, mission, tmp_pa
     for run in runs[:5]:
         run.power_uw = None
     with pytest.raises(fit.FitError, match="1 samples with a study power cannot fit 2 terms"):
-        fit.train(part, runs, fresh, 2.7, LEAKAGE, 1, 0.25, 2, 2)
+        fit.train(part, runs, fresh, 2.7, LEAKAGE, CAPACITANCE, 1, 0.25, 2, 2)
 
 
 def test_too_few_samples_for_the_degree_fail(root, mission):
@@ -429,9 +439,33 @@ def test_too_few_samples_for_the_degree_fail(root, mission):
     fresh = {("A", name): table(0.1) for name in fit.TABLES}
     runs = synthetic_runs(part, fresh, 5, lambda dvref, ratio: dvref)
     with pytest.raises(fit.FitError, match="5 samples cannot fit 6 terms"):
-        fit.train(part, runs, fresh, 2.7, LEAKAGE, 3, 0.25, 2, 2)
+        fit.train(part, runs, fresh, 2.7, LEAKAGE, CAPACITANCE, 3, 0.25, 2, 2)
     with pytest.raises(fit.FitError, match="no training"):
-        fit.train(part, [], fresh, 2.7, LEAKAGE, 1, 0.25, 2, 2)
+        fit.train(part, [], fresh, 2.7, LEAKAGE, CAPACITANCE, 1, 0.25, 2, 2)
+
+
+@pytest.mark.parametrize("fresh_capacitance, change, message", [
+    ({"A": (0.0018, 0.0)}, None, "fresh capacitance must be positive on every input"),
+    ({"B": (0.0018, 0.0015)}, None, "fresh capacitance must be positive on every input"),
+    (CAPACITANCE, lambda run: run.capacitance.clear(), "sample train02 does not give the capacitance"),
+])
+def test_a_missing_or_garbled_capacitance_fails(root, mission, fresh_capacitance, change, message):
+    part = part_of(root, mission)
+    fresh = {("A", name): table(0.1) for name in fit.TABLES}
+    runs = synthetic_runs(part, fresh, 6, lambda dvref, ratio: dvref)
+    if change:
+        change(runs[2])
+    with pytest.raises(fit.FitError, match=message):
+        fit.train(part, runs, fresh, 2.7, LEAKAGE, fresh_capacitance, 1, 0.25, 2, 2)
+
+
+def test_capacitance_of_other_inputs_than_the_fit_is_refused(root, mission):
+    part = part_of(root, mission)
+    fresh = {("A", name): table(0.1) for name in fit.TABLES}
+    model = fit.train(part, synthetic_runs(part, fresh, 6, lambda dvref, ratio: dvref), fresh, 2.7, LEAKAGE,
+                      CAPACITANCE, 1, 0.25, 2, 2)
+    with pytest.raises(fit.FitError, match="fresh capacitance's inputs differ from the fit's"):
+        fit.evaluate_capacitance(model, {"B": (0.0018, 0.0015)}, 0.1, (0.5,))
 
 
 # ----------------------------------------------------------------------
@@ -551,9 +585,9 @@ def stored(root, mission, tmp_path):
     part = part_of(root, mission)
     tables = {("A", name): table(0.1 * (index + 1)) for index, name in enumerate(fit.TABLES)}
     runs = [fit.Run(fit.Point("train", "train00", 0.12, 3.0e7, (0.3,)), tables, 2.75, 1.5, {"XMP": 0.1137},
-                    {"!A": 0.0213, "A": 31.5}),
+                    {"!A": 0.0213, "A": 31.5}, {"A": (0.00171, 0.00145)}),
             fit.Run(fit.Point("held", "held_1y_0.1", 0.15, 3.1e7, (0.1,)), tables, 2.76, 1.25, {"XMP": 0.1474},
-                    {"!A": 0.0214, "A": 12.25})]
+                    {"!A": 0.0214, "A": 12.25}, {"A": (0.00168, 0.00146)})]
     path = tmp_path / "sd_inv.csv"
     fit.write_runs(path, part, runs)
     return part, path, runs
@@ -566,6 +600,7 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     assert back[1].power_uw == 2.76 and back[1].characterise_s == 1.25
     assert [run.shifts for run in back] == [{"XMP": 0.1137}, {"XMP": 0.1474}]
     assert [run.leakage for run in back] == [{"!A": 0.0213, "A": 31.5}, {"!A": 0.0214, "A": 12.25}]
+    assert [run.capacitance for run in back] == [{"A": (0.00171, 0.00145)}, {"A": (0.00168, 0.00146)}]
     # Nine significant digits are stored
     for key, values in runs[0].tables.items():
         assert numpy.allclose(back[0].tables[key], values, rtol=1e-9, atol=0)
@@ -580,8 +615,10 @@ def test_runs_are_stored_and_read_back(root, mission, tmp_path):
     (lambda text: text.replace("dvth_XMP", "dvth_XMN"), "header"),
     (lambda text: text.replace(",0.1137,", ",-0.1137,"), "shift is negative"),
     (lambda text: text.replace("train,train00,0.12,", "train,train00,0,"), "dVref is not positive"),
-    (lambda text: text.replace(",31.5\n", ",0\n"), "leakage is not positive"),
+    (lambda text: text.replace(",31.5,", ",0,"), "leakage is not positive"),
     (lambda text: text.replace("leakage_nw/A", "leakage_nw/B"), "header"),
+    (lambda text: text.replace(",0.00145\n", ",-0.00145\n"), "capacitance is not positive"),
+    (lambda text: text.replace("capacitance_pf/A/rise,capacitance_pf/A/fall", "capacitance_pf/A/fall,capacitance_pf/A/rise"), "header"),
     (lambda text: "", "header"),
 ])
 def test_a_garbled_run_file_fails(root, mission, tmp_path, change, message):
@@ -601,10 +638,11 @@ def test_a_missing_run_file_fails(root, mission, tmp_path):
 # ----------------------------------------------------------------------
 
 def test_method_a_tables_are_read_from_a_library(root, mission):
-    tables, leakage = fit.method_a(root / "tests" / "cases" / "fit_inv.lib", part_of(root, mission))
+    tables, leakage, capacitance = fit.method_a(root / "tests" / "cases" / "fit_inv.lib", part_of(root, mission))
     assert tables[("A", "cell_rise")].tolist() == [[0.011, 0.012], [0.013, 0.014]]
     assert tables[("A", "fall_transition")][1, 0] == 0.043
     assert leakage == {"!A": 0.0213, "A": 79.5}
+    assert capacitance == {"A": (0.0018, 0.0015)}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -618,6 +656,10 @@ def test_method_a_tables_are_read_from_a_library(root, mission):
     (lambda text: text.replace("value : 79.5;", "value : 0;"), "positive leakage of each state"),
     (lambda text: text.replace('when : "!A";', 'when : "!B";'), "positive leakage of each state"),
     (lambda text: text.replace("value : 79.5;", "value : x;"), "not a number"),
+    (lambda text: text.replace("fall_capacitance : 0.0015;", "fall_capacitance : 0;"),
+     "positive capacitance of each input"),
+    (lambda text: text.replace("rise_capacitance : 0.0018;", "rise_capacitance : x;"), "not a number"),
+    (lambda text: text.replace("capacitance : 0.00165;", ""), "positive capacitance of each input"),
 ])
 def test_a_garbled_library_fails(root, mission, tmp_path, change, message):
     path = tmp_path / "sidrift_lo_1y.lib"

@@ -72,6 +72,16 @@ def coefficients(keys, terms, pair):
     return numpy.array(rows)
 
 
+# Capacitance change in pF per unit of each term, times the row number
+# counted from 1 over (pin, edge), rise before fall; doubled at hi
+CAPACITANCE_TERMS = (-1e-4, -2e-4, -4e-4)
+
+
+def capacitance_coefficients(pins, terms, pair):
+    return numpy.array([[(2.0 if pair == "hi" else 1.0) * CAPACITANCE_TERMS[term] * row for term in range(terms)]
+                        for row in range(1, len(pins) + 1)])
+
+
 def stored_fit(cell, pair, settings, fresh_path, shares=None):
     inputs = ("A",) if cell == "sd_inv" else ("A", "B")
     devices = [f"XMP{number}" for number in range(len(inputs))]
@@ -86,8 +96,9 @@ def stored_fit(cell, pair, settings, fresh_path, shares=None):
     terms = 1 + len(inputs)
     states = list(fresh_model(cell, pair).leakage)
     leakage = numpy.array([[-2.0 * index, -5.0 * index, -1.0 * index][:terms] for index in range(len(states))])
+    pins = fit.capacitance_keys({pin: None for pin in inputs})
     model = fit.Model(cell, pair, 1, SCALE, keys, coefficients(keys, terms, pair), numpy.full(terms, 0.01),
-                      ratios, 24, states, leakage)
+                      ratios, 24, states, leakage, pins, capacitance_coefficients(pins, terms, pair))
     return fit.Stored(model, inputs, REFERENCE, SPAN, settings.probability, fit.configuration(settings),
                       str(fresh_path), fit.sha256(fresh_path),
                       shares or {"delay": 0.4, "slew": 0.5, "power": 0.3})
@@ -164,6 +175,29 @@ def test_leakage_against_a_hand_calculation(mission, settings, out):
     # 0.140353 on the fresh 80 nW, so 11.2282 nW. State !A has none and stays.
     text, _ = write(mission, settings, out, fit.Age("dvref", dvref=0.2))
     assert readback.cell_models_of(text)["sd_inv"].leakage == pytest.approx({"!A": 0.02, "A": 11.2282}, rel=1e-5)
+
+
+def test_capacitance_against_a_hand_calculation(mission, settings, out):
+    # sd_inv's A rise is row 1 of the capacitance change: -1e-4 pF per x and
+    # -2e-4 per x z, so at x = 0.8 and z = 0.090899 the fresh 1.8 fF falls by
+    # 0.0945438 fF to 1.705456 fF. A fall is row 2, -2e-4 and -4e-4: 1.7 fF
+    # falls by 0.1890877 fF to 1.510912 fF. Rise and fall swapped would give
+    # 1.610912 and 1.605456 fF, and the hi pair's doubled change 1.61091 fF.
+    text, _ = write(mission, settings, out, fit.Age("dvref", dvref=0.2))
+    rise, fall = readback.cell_models_of(text)["sd_inv"].capacitance["A"]
+    assert rise == pytest.approx(0.001705456, abs=5e-9)
+    assert fall == pytest.approx(0.001510912, abs=5e-9)
+    assert "rise_capacitance and fall_capacitance are those of sidrift_lo_0.lib plus the fitted change" in text
+
+
+def test_a_fitted_capacitance_that_is_not_positive_is_refused(mission, settings, out):
+    path = fit.model_path(out, "lo", "sd_inv")
+    data = json.loads(path.read_text())
+    data["capacitance_pf"][1] = [-0.003, 0.0]
+    path.write_text(json.dumps(data))
+    with pytest.raises(fit.FitError, match="sd_inv/lo: the fitted input capacitance at dVref 200.000 mV is not "
+                                           "positive"):
+        write(mission, settings, out, fit.Age("dvref", dvref=0.2))
 
 
 def test_each_input_takes_its_own_probability(mission, settings, out):
@@ -325,6 +359,11 @@ def garble(path, change):
     (lambda data: data["shares"].update(delay=-1), "negative"),
     (lambda data: data["reference"].pop("vth0_v"), "reference must give"),
     (lambda data: data.update(fresh_sha256="abc"), "SHA-256"),
+    (lambda data: data.pop("capacitance_pf"), "capacitance_pf is missing"),
+    (lambda data: data["capacitance_pf"].pop(), "capacitance_pf does not fit 4 capacitances"),
+    (lambda data: data["capacitance_pf"][2].__setitem__(0, "x"), "capacitance_pf is not an array of numbers"),
+    (lambda data: data["capacitance_pins"].reverse(), "capacitance_pins must give the rise and fall"),
+    (lambda data: data["capacitance_pins"].__setitem__(0, "A/rising"), "capacitance_pins must give"),
 ])
 def test_a_garbled_model_fails_with_its_name(mission, settings, out, change, message):
     path = fit.model_path(out, "lo", "sd_nand2")

@@ -671,16 +671,21 @@ def test_logic_deck_ties_side_inputs_to_their_supplies_and_loads_the_output(miss
 LOGIC_HAND = {"rise": ([0.035, 0.032], 0.067), "fall": ([0.032, 0.0335], 0.0655)}
 
 
-def test_logic_table_sum_and_opensta_against_a_hand_calculation(mission, library, tmp_path):
-    path = paths.logic_chain(library, "two", ["sd_inv"], 2)
-    toy = toy_library(mission, tmp_path)
+def check_against_hand(path, toy, hand, folder):
+    """The table sum of each edge, stage by stage, and OpenSTA's path delay against the hand values."""
     _, cells = readback.timing_tables(toy)
-    timed = paths.time_library([path], toy, tmp_path / "sta", SLEW, 0.0)["two"]
-    for edge, (stages, total) in LOGIC_HAND.items():
+    timed = paths.time_library([path], toy, folder, SLEW, 0.0)[path.name]
+    for edge, (stages, total) in hand.items():
         found, delays = paths.table_sum(path, cells, edge, SLEW, 0.0)
         assert delays == pytest.approx(stages, abs=1e-6), edge
         assert found == pytest.approx(total, abs=1e-6), edge
         assert timed.delay[edge] == pytest.approx(total, abs=1e-6), edge
+    return cells
+
+
+def test_logic_table_sum_and_opensta_against_a_hand_calculation(mission, library, tmp_path):
+    path = paths.logic_chain(library, "two", ["sd_inv"], 2)
+    cells = check_against_hand(path, toy_library(mission, tmp_path), LOGIC_HAND, tmp_path / "sta")
 
     # A port load adds to the load cell's pin
     found, delays = paths.table_sum(path, cells, "rise", SLEW, 0.0027)
@@ -729,14 +734,7 @@ FANOUT_HAND = {"rise": ([0.035, 0.0428889], 0.0778889), "fall": ([0.032, 0.05122
 
 def test_fanout_table_sum_and_opensta_against_a_hand_calculation(mission, library, tmp_path):
     path = paths.logic_chain(library, "fan", ["sd_inv"], 2, fanout=2)
-    toy = toy_library(mission, tmp_path)
-    _, cells = readback.timing_tables(toy)
-    timed = paths.time_library([path], toy, tmp_path / "sta", SLEW, 0.0)["fan"]
-    for edge, (stages, total) in FANOUT_HAND.items():
-        found, delays = paths.table_sum(path, cells, edge, SLEW, 0.0)
-        assert delays == pytest.approx(stages, abs=1e-6), edge
-        assert found == pytest.approx(total, abs=1e-6), edge
-        assert timed.delay[edge] == pytest.approx(total, abs=1e-6), edge
+    check_against_hand(path, toy_library(mission, tmp_path), FANOUT_HAND, tmp_path / "sta")
 
 
 PATHS = """

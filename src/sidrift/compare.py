@@ -122,6 +122,8 @@ def sample_kind(column):
         return column.split("/")[1]
     if column.startswith("leakage_nw/"):
         return "leakage"
+    if column.startswith("capacitance_pf/"):
+        return "capacitance"
     if column == "power_uw":
         return "study power"
     if column.startswith("dvth_"):

@@ -20,6 +20,9 @@ library (fit_inv) {
     }
     pin (A) {
       direction : input;
+      capacitance : 0.00165;
+      rise_capacitance : 0.0018;
+      fall_capacitance : 0.0015;
     }
     pin (Y) {
       direction : output;

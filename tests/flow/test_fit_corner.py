@@ -68,3 +68,17 @@ def test_an_entry_at_a_box_corner_against_the_fit_and_a_direct_run(setting, corn
         assert abs(value - reference) <= limits.timing(reference), (
             f"{CELL}/{PAIR} {pin} {name}[{i}][{j}] at {corner}: {value * 1e3:.2f} ps written against "
             f"{reference * 1e3:.2f} ps direct")
+
+    # Input capacitance: the written value is the fit's, and lies within 1 %
+    # of the direct run's. In the make study run of the capacitance fit, rise
+    # and fall of one pin differed by 11 to 18 % in these runs and the t = 0
+    # values by 1.7 % or more, so a swapped edge or an unaged value misses.
+    capacitance = fit.evaluate_capacitance(stored.model, fresh.capacitance, age.of(stored), corner)
+    for pin in fresh.inputs:
+        for index, edge in enumerate(fit.EDGES):
+            value = written.capacitance[pin][index]
+            assert value == pytest.approx(capacitance[pin][index], rel=1e-5)
+            reference = direct.capacitance[pin][index]
+            assert abs(value / reference - 1) <= 0.01, (
+                f"{CELL}/{PAIR} {pin} {edge}_capacitance at {corner}: {value * 1e3:.4f} fF written against "
+                f"{reference * 1e3:.4f} fF direct")

@@ -12,7 +12,7 @@ from .. import bti, config
 from ..characterisation import characterise, liberty, readback
 from .settings import FitError, TABLES
 from .ratios import check_covered
-from .training import evaluate, evaluate_leakage
+from .training import capacitance_keys, evaluate, evaluate_capacitance, evaluate_leakage
 from .scoring import fresh_corner
 from .storage import configuration, model_path, read_stored, sha256
 
@@ -47,25 +47,30 @@ def check_request(entry, dvref, probabilities):
 
 
 def aged_model(fresh, entry, dvref, probabilities):
-    """A copy of the t = 0 cell with fitted delay, slew and leakage; capacitance and energy stay."""
+    """A copy of the t = 0 cell with fitted delay, slew, leakage and input capacitance; energy stays."""
     tables = {(pin, name): numpy.asarray(arc.tables[name], dtype=float) for pin, arc in fresh.arcs.items()
               for name in TABLES}
     size = sum(tables[key].size for key in entry.model.keys)
     if (sorted(tables) != sorted(entry.model.keys) or size != len(entry.model.coefficients)
-            or sorted(fresh.leakage) != sorted(entry.model.states) or min(fresh.leakage.values()) <= 0):
-        raise FitError(f"{entry.part}: the stored fit's tables or leakage states differ from {fresh.name}'s at "
-                       "t = 0; run 'sidrift fit score' again")
+            or sorted(fresh.leakage) != sorted(entry.model.states) or min(fresh.leakage.values()) <= 0
+            or capacitance_keys(fresh.capacitance) != entry.model.pins):
+        raise FitError(f"{entry.part}: the stored fit's tables, leakage states or inputs differ from "
+                       f"{fresh.name}'s at t = 0; run 'sidrift fit score' again")
     check_request(entry, dvref, probabilities)
     values, _ = evaluate(entry.model, tables, 0.0, dvref, probabilities)
     leakage = evaluate_leakage(entry.model, fresh.leakage, dvref, probabilities)
-    if dvref == 0 and (leakage != fresh.leakage
+    capacitance = evaluate_capacitance(entry.model, fresh.capacitance, dvref, probabilities)
+    if dvref == 0 and (leakage != fresh.leakage or capacitance != fresh.capacitance
                        or not all(numpy.array_equal(values[key], tables[key]) for key in tables)):
         raise FitError(f"{entry.part}: method B at t = 0 differs from the unaged tables")
+    if min(value for values in capacitance.values() for value in values) <= 0:
+        raise FitError(f"{entry.part}: the fitted input capacitance at dVref {dvref * 1e3:.3f} mV is not positive")
     arcs = {pin: characterise.Arc(arc.pin, arc.sense, dict(arc.side),
                                   {name: (values[(pin, name)] if name in TABLES else arc.tables[name])
                                    for name in arc.tables})
             for pin, arc in fresh.arcs.items()}
-    return dataclasses.replace(fresh, arcs=arcs, leakage={state: leakage[state] for state in fresh.leakage})
+    return dataclasses.replace(fresh, arcs=arcs, leakage={state: leakage[state] for state in fresh.leakage},
+                               capacitance={pin: capacitance[pin] for pin in fresh.capacitance})
 
 
 def probabilities_of(words, cells, inputs, duty):
@@ -161,8 +166,9 @@ def fitted_library(mission, settings, pair, age, name, cells, out, probabilities
               f"{when}.",
               "dVref: " + ", ".join(f"{cell} {value * 1e3:.2f} mV" for cell, value in dvrefs.items()) + ".",
               f"Signal probabilities: {signals}.",
-              f"Delay and slew tables are those of {fresh_path.name} plus the fitted change, and leakage is its "
-              "leakage times the fitted ratio; capacitance and internal power are that library's, unaged.",
+              f"Delay and slew tables and input pins' rise_capacitance and fall_capacitance are those of "
+              f"{fresh_path.name} plus the fitted change, and leakage is its leakage times the fitted ratio; "
+              "internal power is that library's, unaged.",
               f"Ageing: NBTI at T_A {mission.ageing_temperature_c:g} C, K {bti.K:g}, n {bti.EXPONENT:.6f}, "
               f"Ea {bti.ACTIVATION_EV:g} eV, constants of a 32 nm process.",
               f"Model extrapolation: {'yes, T_A is outside -40..125 C' if mission.extrapolated else 'no'}."]

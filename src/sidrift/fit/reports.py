@@ -8,7 +8,7 @@ import math
 
 from .. import pending
 from .settings import FitError
-from .scoring import worst, worst_leakage
+from .scoring import worst, worst_capacitance, worst_leakage
 
 
 def describe(entry):
@@ -90,6 +90,14 @@ def report(scores, settings, limits, left_out):
         top = worst_leakage(entry.leakage)
         lines.append(f"- {entry.part}: worst factor {top.factor:.3f} at {top.point}, state {top.state} "
                      f"({top.predicted * 1e3:.4g} against {top.reference * 1e3:.4g} pW)")
+    lines += ["", "Input pins' rise_capacitance and fall_capacitance at the same points, the charge up to the "
+              "driver's delay threshold, fitted as the tables are. It is reported here and not gated; the timed-path "
+              "gate's fan-out paths time method B's libraries with it, and sign-off checks it against the charge "
+              "over the whole swing.", ""]
+    for entry in scores:
+        top = worst_capacitance(entry.capacitance)
+        lines.append(f"- {entry.part}: worst {top.error_pct:+.2f} % at {top.point}, {top.pin} {top.edge} "
+                     f"({top.predicted * 1e3:.4f} against {top.reference * 1e3:.4f} fF)")
     return "\n".join(lines) + "\n"
 
 

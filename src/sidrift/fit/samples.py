@@ -32,11 +32,17 @@ def leakage_states(cell):
             for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
+def capacitances(cell):
+    """(pin, edge) of every input's rise and fall capacitance, in the order that characterise gives them."""
+    return [(pin, edge) for pin in cell.inputs for edge in ("rise", "fall")]
+
+
 def header(cell, slews, loads):
     return (["kind", "label", "dvref_v", "seconds"] + [f"p_{pin}" for pin in cell.inputs]
             + [f"dvth_{name}" for name in aged_devices(cell)] + ["power_uw", "characterise_s"]
             + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)]
-            + [f"leakage_nw/{state}" for state in leakage_states(cell)])
+            + [f"leakage_nw/{state}" for state in leakage_states(cell)]
+            + [f"capacitance_pf/{pin}/{edge}" for pin, edge in capacitances(cell)])
 
 
 def samples_path(out, pair, cell):
@@ -55,7 +61,8 @@ def write_runs(path, part, runs):
                         + ["" if run.power_uw is None else f"{run.power_uw:.9g}", f"{run.characterise_s:.4f}"]
                         + [f"{run.tables[(pin, table)][i, j]:.9g}"
                            for pin, table, i, j in entries(part.cell, part.slews, part.loads)]
-                        + [f"{run.leakage[state]:.9g}" for state in leakage_states(part.cell)])
+                        + [f"{run.leakage[state]:.9g}" for state in leakage_states(part.cell)]
+                        + [f"{run.capacitance[pin][index]:.9g}" for pin in part.cell.inputs for index in (0, 1)])
     build.write_file(Path(path), text.getvalue())
 
 
@@ -102,9 +109,14 @@ def read_runs(path, part):
         tables = {}
         for (pin, table, i, j), value in zip(keys, values):
             tables.setdefault((pin, table), numpy.zeros((len(part.slews), len(part.loads))))[i, j] = value
-        leakage = dict(zip(states, values[len(keys):]))
+        leakage = dict(zip(states, values[len(keys):len(keys) + len(states)]))
         if any(value <= 0 for value in leakage.values()):
             raise FitError(f"{path}:{number}: a leakage is not positive")
+        charges = values[len(keys) + len(states):]
+        if any(value <= 0 for value in charges):
+            raise FitError(f"{path}:{number}: a capacitance is not positive")
+        capacitance = {pin: (charges[2 * index], charges[2 * index + 1])
+                       for index, pin in enumerate(part.cell.inputs)}
         runs.append(Run(Point(row[0], row[1], dvref, seconds, probabilities), tables, power, elapsed, shifts,
-                        leakage))
+                        leakage, capacitance))
     return runs

@@ -14,7 +14,7 @@ from .settings import FitError, KINDS, TABLES, cell_class
 from .draw import check_points, design_size, scoring_points, span, training_points
 from .samples import leakage_states
 from .ratios import check_covered
-from .training import evaluate, evaluate_leakage, train
+from .training import EDGES, evaluate, evaluate_capacitance, evaluate_leakage, train
 
 # Evaluations of one cell's tables averaged for the speed figure
 EVALUATIONS = 200
@@ -25,7 +25,8 @@ EVALUATIONS = 200
 # ----------------------------------------------------------------------
 
 def method_a(path, part):
-    """Delay and slew tables of one cell in a written library, in ns, and its leakage of each state in nW."""
+    """Delay and slew tables of one cell in a written library, in ns, its leakage of each state in nW and the
+    rise and fall capacitance of each input in pF."""
     path = Path(path)
     try:
         _, cells = readback.timing_tables(path)
@@ -49,7 +50,11 @@ def method_a(path, part):
     states = leakage_states(part.cell)
     if sorted(leakage) != sorted(states) or any(leakage[state] <= 0 for state in states):
         raise FitError(f"{path}: {part.cell.name} does not give a positive leakage of each state {states}")
-    return tables, leakage
+    edges = cells[part.cell.name].edge_capacitance
+    if sorted(edges) != sorted(part.cell.inputs) or any(edges[pin][edge] <= 0 for pin in edges for edge in EDGES):
+        raise FitError(f"{path}: {part.cell.name} does not give a positive capacitance of each input "
+                       f"{part.cell.inputs}")
+    return tables, leakage, {pin: tuple(edges[pin][edge] for edge in EDGES) for pin in part.cell.inputs}
 
 
 def study_power(path, cell):
@@ -135,6 +140,30 @@ def worst_leakage(entries):
     return largest(entries, lambda entry: entry.factor, "leakage")
 
 
+@dataclass(frozen=True)
+class Capacitance:
+    """One input's rise or fall capacitance at one point, in pF; reported, not gated."""
+    point: str
+    pin: str
+    edge: str
+    predicted: float
+    reference: float
+
+    @property
+    def error_pct(self):
+        return 100 * (self.predicted - self.reference) / self.reference
+
+
+def worst_capacitance(entries):
+    """The capacitance furthest from its reference in per cent, either way; the first of equals."""
+    return largest(entries, lambda entry: abs(entry.error_pct), "capacitance")
+
+
+def compare_capacitance(point, predicted, reference):
+    return [Capacitance(point, pin, edge, predicted[pin][index], reference[pin][index])
+            for pin in sorted(reference) for index, edge in enumerate(EDGES)]
+
+
 @dataclass
 class Score:
     part: str
@@ -147,6 +176,7 @@ class Score:
     power_samples: int = 0
     leakage: list = field(default_factory=list)
     uncovered: int = 0
+    capacitance: list = field(default_factory=list)
 
     def worst(self, kind, points=None):
         chosen = [entry for entry in self.entries if entry.kind == kind
@@ -195,9 +225,9 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
 
     def tables(name):
         if (name, part.cell.name) not in cache:
-            timing, leakage = method_a(out / "lib" / f"sidrift_{name}.lib", part)
+            timing, leakage, capacitance = method_a(out / "lib" / f"sidrift_{name}.lib", part)
             cache[(name, part.cell.name)] = (timing, study_power(out / "results" / "study" / f"{name}.csv",
-                                                                 part.cell.name), leakage)
+                                                                 part.cell.name), leakage, capacitance)
         return cache[(name, part.cell.name)]
 
     degree = settings.degree if degree is None else degree
@@ -235,25 +265,27 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
         raise FitError(f"{part.name}: no stored held-out run {missing[0]}")
 
     fresh_name = fresh_corner(mission, part.pair)
-    fresh, fresh_power, fresh_leakage = tables(fresh_name)
-    model = train(part, training, fresh, fresh_power, fresh_leakage, degree, span(settings, part.reference)[1],
-                  settings.components, settings.ratio_degree, coordinate_degree)
+    fresh, fresh_power, fresh_leakage, fresh_capacitance = tables(fresh_name)
+    model = train(part, training, fresh, fresh_power, fresh_leakage, fresh_capacitance, degree,
+                  span(settings, part.reference)[1], settings.components, settings.ratio_degree, coordinate_degree)
 
     # At t = 0 method B is method A's unaged corner, entry for entry
     duty = (mission.duty,) * len(part.cell.inputs)
     unaged, unaged_power = evaluate(model, fresh, fresh_power, 0.0, duty)
     if (unaged_power != fresh_power or not all(numpy.array_equal(unaged[key], fresh[key]) for key in fresh)
-            or evaluate_leakage(model, fresh_leakage, 0.0, duty) != fresh_leakage):
+            or evaluate_leakage(model, fresh_leakage, 0.0, duty) != fresh_leakage
+            or evaluate_capacitance(model, fresh_capacitance, 0.0, duty) != fresh_capacitance):
         raise FitError(f"{part.name}: method B at {fresh_name} differs from method A's unaged tables")
 
     found = []
     changes = []
     leakage = []
+    capacitance = []
     for point in scoring:
         check_covered(model.ratios, f"{part.name} scoring point {point.label}", part.cell.inputs, point.probabilities)
         predicted, predicted_power = evaluate(model, fresh, fresh_power, point.dvref, point.probabilities)
         if point.kind == "corner":
-            reference, reference_power, reference_leakage = tables(point.label)
+            reference, reference_power, reference_leakage, reference_capacitance = tables(point.label)
         else:
             run = held[point.label]
             if not same_point(run.point, point, label=False):
@@ -261,10 +293,14 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
             if run.power_uw is None:
                 raise FitError(f"{part.name}: held-out run {point.label} has no study power")
             reference, reference_power, reference_leakage = run.tables, run.power_uw, run.leakage
+            reference_capacitance = run.capacitance
         changes.append(reference_power - fresh_power)
         found += compare(part, point.label, predicted, reference, predicted_power, reference_power, limits)
         values = evaluate_leakage(model, fresh_leakage, point.dvref, point.probabilities)
         leakage += [Leakage(point.label, state, values[state], reference_leakage[state]) for state in model.states]
+        capacitance += compare_capacitance(point.label, evaluate_capacitance(model, fresh_capacitance, point.dvref,
+                                                                             point.probabilities),
+                                           reference_capacitance)
     held_back = []
     uncovered = 0
     for run in checked:
@@ -285,5 +321,5 @@ def score(part, runs, settings, limits, out, degree=None, count=None, cache=None
     method_a_s = float(numpy.mean([run.characterise_s for run in held.values()]))
     largest = largest_change(changes)
     result = Score(part.name, cell_class(part.cell), found, largest, method_a_s, method_b_s, held_back,
-                   model.power_samples, leakage, uncovered)
+                   model.power_samples, leakage, uncovered, capacitance)
     return result, model

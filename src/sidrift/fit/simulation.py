@@ -26,6 +26,7 @@ class Run:
     characterise_s: float
     shifts: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
 
 
 class Thresholds:
@@ -110,4 +111,5 @@ def simulate(part, point, thresholds, folder):
         log.warning("%s: no study power, %s", part.name, error)
         power = None
     tables = {(pin, table): numpy.array(arc.tables[table]) for pin, arc in model.arcs.items() for table in TABLES}
-    return Run(point, tables, power, elapsed, {entry.device: entry.shift for entry in ages}, dict(model.leakage))
+    return Run(point, tables, power, elapsed, {entry.device: entry.shift for entry in ages}, dict(model.leakage),
+               dict(model.capacitance))

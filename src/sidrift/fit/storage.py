@@ -15,12 +15,13 @@ from ..characterisation import readback
 from .settings import FitError, TABLES, _number
 from .draw import Reference, span
 from .ratios import Ratios
-from .training import Model, terms as basis_terms
+from .training import Model, capacitance_keys, terms as basis_terms
 
 
 STORED_KEYS = ("cell", "pair", "inputs", "configuration", "reference", "span_v", "probability", "fresh_library",
                "fresh_sha256", "shares", "degree", "coordinate_degree", "scale_v", "ratios", "entries",
-               "coefficients_ns", "power_uw", "power_samples", "states", "leakage_log")
+               "coefficients_ns", "power_uw", "power_samples", "states", "leakage_log", "capacitance_pins",
+               "capacitance_pf")
 RATIO_KEYS  = ("devices", "degree", "coefficients", "mean", "axes", "covered")
 SHARE_KINDS = ("delay", "slew", "power")
 
@@ -78,7 +79,9 @@ class Stored:
             "entries": ["/".join(map(str, key)) for key in model.keys],
             "coefficients_ns": model.coefficients.tolist(), "power_uw": model.power.tolist(),
             "power_samples": model.power_samples, "states": model.states,
-            "leakage_log": model.leakage.tolist()}, indent=1)
+            "leakage_log": model.leakage.tolist(),
+            "capacitance_pins": ["/".join(key) for key in model.pins],
+            "capacitance_pf": model.capacitance.tolist()}, indent=1)
 
 
 def stored(part, model, settings, result, fresh_library):
@@ -207,9 +210,18 @@ def read_stored(path, cell, pair):
     if leakage.shape != (len(states), terms):
         raise FitError(f"{path}: leakage_log does not fit {len(states)} states of {terms} terms")
 
+    # Rise and fall capacitance of every input, in the order of capacitance_keys
+    pins = [tuple(str(text).split("/")) for text in
+            (data["capacitance_pins"] if isinstance(data["capacitance_pins"], list) else [None])]
+    if pins != capacitance_keys({pin: None for pin in inputs}):
+        raise FitError(f"{path}: capacitance_pins must give the rise and fall of every input, in order")
+    capacitance = _array(data["capacitance_pf"], f"{path}: capacitance_pf", 2)
+    if capacitance.shape != (len(pins), terms):
+        raise FitError(f"{path}: capacitance_pf does not fit {len(pins)} capacitances of {terms} terms")
+
     model = Model(cell, pair, degree, scale, keys, table_coefficients, power,
                   Ratios(devices, ratio_degree, coefficients, mean, axes, covered), power_samples, states, leakage,
-                  coordinate_degree)
+                  pins, capacitance, coordinate_degree)
     return Stored(model, tuple(inputs), Reference(stress_entry, numbers["ageing_c"]),
                   _range(data["span_v"], f"{path}: span_v"),
                   _range(data["probability"], f"{path}: probability", 0.0, 1.0), data["configuration"],

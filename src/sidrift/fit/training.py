@@ -13,6 +13,9 @@ from .settings import FitError
 from .samples import leakage_states
 from .ratios import Ratios, fit_ratios
 
+# Order of the two capacitances of an input pin, as characterise and readback give them
+EDGES = ("rise", "fall")
+
 
 @dataclass
 class Model:
@@ -27,6 +30,8 @@ class Model:
     power_samples: int
     states: list
     leakage: numpy.ndarray
+    pins: list
+    capacitance: numpy.ndarray
     coordinate_degree: int = 1
 
 
@@ -53,13 +58,21 @@ def terms(degree, components, coordinate_degree):
                for order in range(min(power, coordinate_degree) + 1))
 
 
-def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, components, ratio_degree,
-          coordinate_degree=1):
-    """Least squares of every entry's aged-minus-fresh difference, the power's and the leakage's, with no intercept.
+def capacitance_keys(capacitance):
+    """(pin, edge) of every input's rise and fall capacitance, in the order that the fit stores them."""
+    return [(pin, edge) for pin in sorted(capacitance) for edge in EDGES]
+
+
+def train(part, runs, fresh, fresh_power, fresh_leakage, fresh_capacitance, degree, scale, components,
+          ratio_degree, coordinate_degree=1):
+    """Least squares of every entry's aged-minus-fresh difference, the power's, the leakage's and the input
+    capacitance's, with no intercept.
 
     Leakage falls by orders of magnitude as the pMOS threshold rises, so
     the log of aged over fresh leakage is fitted; it stays positive and
-    is exact at t = 0 as the tables are.
+    is exact at t = 0 as the tables are. The input capacitance is the
+    charge up to the driver's delay threshold, which moves with the
+    receiving gate's thresholds, so it is fitted as the tables are.
     """
     keys = sorted(fresh)
     if not runs:
@@ -90,9 +103,21 @@ def train(part, runs, fresh, fresh_power, fresh_leakage, degree, scale, componen
         raise FitError(f"{part.name}: the fresh leakage must be positive in every state {states}")
     logs = numpy.array([[math.log(run.leakage[state] / fresh_leakage[state]) for state in states] for run in runs])
     leakage = LinearRegression(fit_intercept=False).fit(matrix, logs)
+
+    # Rise and fall capacitance of every input pin, in pF
+    pins = capacitance_keys(fresh_capacitance)
+    if sorted(fresh_capacitance) != sorted(part.cell.inputs) or min(
+            value for values in fresh_capacitance.values() for value in values) <= 0:
+        raise FitError(f"{part.name}: the fresh capacitance must be positive on every input {part.cell.inputs}")
+    missing = [run.point.label for run in runs if sorted(run.capacitance) != sorted(fresh_capacitance)]
+    if missing:
+        raise FitError(f"{part.name}: sample {missing[0]} does not give the capacitance of every input")
+    changes = numpy.array([[run.capacitance[pin][EDGES.index(edge)] - fresh_capacitance[pin][EDGES.index(edge)]
+                            for pin, edge in pins] for run in runs])
+    capacitance = LinearRegression(fit_intercept=False).fit(matrix, changes)
     return Model(part.cell.name, part.pair.name, degree, scale, keys, numpy.atleast_2d(timing.coef_),
-                 numpy.ravel(power.coef_), ratios, len(measured), states, numpy.atleast_2d(leakage.coef_),
-                 coordinate_degree)
+                 numpy.ravel(power.coef_), ratios, len(measured), states, numpy.atleast_2d(leakage.coef_), pins,
+                 numpy.atleast_2d(capacitance.coef_), coordinate_degree)
 
 
 def evaluate_leakage(model, fresh_leakage, dvref, probabilities):
@@ -101,6 +126,20 @@ def evaluate_leakage(model, fresh_leakage, dvref, probabilities):
                    model.coordinate_degree)[0]
     return {state: fresh_leakage[state] * math.exp(float(model.leakage[index] @ row))
             for index, state in enumerate(model.states)}
+
+
+def evaluate_capacitance(model, fresh_capacitance, dvref, probabilities):
+    """Method B's rise and fall capacitance of every input at one point: the fresh values plus the fitted
+    differences, in pF."""
+    if capacitance_keys(fresh_capacitance) != model.pins:
+        raise FitError(f"{model.cell}/{model.pair}: the fresh capacitance's inputs differ from the fit's")
+    row = features([dvref], model.ratios.coordinates([probabilities]), model.degree, model.scale,
+                   model.coordinate_degree)[0]
+    changes = model.capacitance @ row
+    found = {pin: list(values) for pin, values in fresh_capacitance.items()}
+    for (pin, edge), change in zip(model.pins, changes):
+        found[pin][EDGES.index(edge)] += float(change)
+    return {pin: tuple(values) for pin, values in found.items()}
 
 
 def evaluate(model, fresh, fresh_power, dvref, probabilities):

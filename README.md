@@ -150,8 +150,9 @@ first time each one reaches 1.30. `make paths-ci` does the same at the mission t
 cells, and with `CORNERS=lo_10y` at the named corners only, which must hold a lo corner because the logic
 paths run at lo. Both also time the logic paths of
 `config/paths.toml` at every mission time of their pairs, chains of 40 and 60 alternating sd_nand2 and
-sd_nor2, 60 sd_nand2 and 60 sd_inv at the lo pair, each loaded by one sd_inv, and write them under
-`build/path/logic`. Both fail when a path of method A or method B lies outside the specification's 10 % of
+sd_nor2, 60 sd_nand2 and 60 sd_inv at the lo pair, each loaded by one sd_inv, and fan-out paths at both
+pairs, in which sd_inv, sd_nand2 and sd_nor2 each drive 4, 8 and 16 sd_inv that each drive one more (sd_nor2
+drives 16 at hi only), and write them under `build/path/logic`. Both fail when a path of method A or method B lies outside the specification's 10 % of
 the direct run. The method and its results are in "Sidrift path study", under `doc/`.
 
 The kit cells have targets of their own. `make kit` writes the mended kit schematics, runs
@@ -245,7 +246,12 @@ and `sd_ndls` are about twice the least width that resolves at lo_0, the hardest
 Every Liberty cell has pg_pin groups, and every pin a related power and ground pin, a
 `power_down_function` and a `max_transition` equal to the top of the slew index. An output's
 `max_capacitance` is the largest load at which no output transition of its tables exceeds that limit, so
-a driven input never reads its tables beyond their last slew. The shifters carry the level-shifter
+a driven input never reads its tables beyond their last slew. An input pin's `rise_capacitance` and
+`fall_capacitance` are the charge that it takes from the start of its edge up to the driver's delay
+threshold, over that share of the swing, at the grid centre, because the driver's 50 % delay depends on that
+charge and not on the rest of the swing; `capacitance` is their mean. In the `make study` run of commit
+09d55c1, sd_inv's A took 1.769 fF rising and 1.491 fF falling this way at lo_0, against 1.81 fF over the
+whole swing in the libraries of commit a082a6f. The shifters carry the level-shifter
 attributes and `dont_use`, so logic mapping never picks them. A shifter's internal power holds the energy of
 both supplies in one group, whose `related_pg_pin` is the output's rail VDDH. The header names the generator's
 commit, the ngspice release and the kit's open_pdks build.

@@ -595,6 +595,13 @@ sign-off compares the written libraries' leakage with ngspice (section 8). Over 
 run its worst factor is 1.131 (sd_dsls/hi, state !A at 10 y and 0.9, 7.687 against 8.691 pW), and every
 part lies within a factor of 1.14.
 
+The rise_capacitance and fall_capacitance of every input are reported in the same way and not gated, because
+the specification gives them no unseen-point bound. The fan-out paths of the timed-path gate time method B's
+libraries with them ("Sidrift path study", section 1), and sign-off checks them against the charge over the
+whole swing. In ``make study`` on a clean clone of commit 35bb901, the worst over every scoring point of every
+part was +0.16 % (sd_nor2/hi, B rise at 10 y and probabilities 0.05 and 0.95, 1.7683 against 1.7655 fF), and
+no other part exceeded 0.13 %.
+
 The sd_dsls fall at the slowest slew and smallest load is the entry where the output falls before the
 input's midpoint. Its fresh value at hi is -144.7 ps and the direct run at 10 y and 0.9 gives +46.0 ps, and
 method B gives +46.60 ps there (0.26 of the bound).

@@ -30,9 +30,9 @@ Every figure of this document comes from the run listed below.
      - ``make study`` on a clean clone with an empty HOME, ``SIDRIFT_WORKERS=6``, ``taskset -c 2-7``, with
        ``.ci/run`` on cores 0 and 1 beside it
    * - Commit
-     - 433f04c
+     - 35bb901
    * - Time
-     - 37 min 38 s
+     - 22 min 20 s
    * - Sign-off
      - ``SIGNOFF PASS sidrift``, 7 of 7 faults caught. Method B's unseen-point gate passed on all 14 parts.
    * - Conditions
@@ -120,7 +120,7 @@ shifter at any aged corner, taken by its share of the 5 % or 2 ps bound.
    * - sd_lhstd
      - +1.3 %
      - +1.4 %
-     - -10.1 %
+     - -10.2 %
      - -3.0 %
      - -206.1 ps, cell_fall at 1.5 ns and 0.5 fF, hi_10y (794.0 against 1000.1 ps)
    * - sd_ndls
@@ -132,14 +132,14 @@ shifter at any aged corner, taken by its share of the 5 % or 2 ps bound.
    * - sd_dsls
      - -1.6 %
      - -2.8 %
-     - -11.4 %
-     - -3.1 %
+     - -11.5 %
+     - -3.2 %
      - -184.1 ps, cell_fall at 1.5 ns and 0.5 fF, hi_1y (-151.8 against 32.2 ps)
 
-The flat derate is optimistic on every shifter path at 10 y, by 9.8 to 11.4 % at lo and 2.7 to 3.1 % at hi,
+The flat derate is optimistic on every shifter path at 10 y, by 9.8 to 11.5 % at lo and 2.7 to 3.2 % at hi,
 although at the grid centre it is within 2.9 % of every shifter's tau_prop. The derate d(t) is the
 inverter's ratio at the grid centre, while the path's stages switch at a faster input slew and a smaller
-load. In direct SPICE the path grows by 38.1 to 40.7 % at lo_10y (``results/path`` of the run), where no
+load. In direct SPICE the path grows by 38.2 to 40.8 % at lo_10y (``results/path`` of the run), where no
 cell's tau_prop at the grid centre grows by more than 31 % except sd_nor2's, which the path does not hold.
 On single table entries the derate is optimistic by up to 387 ps (sd_dsls's fall delay at lo_10y, -141.1
 against 245.7 ps), at the slowest input slew, where sd_lhstd's fall delay at hi_10y grows by 55 % against
@@ -164,23 +164,23 @@ study", section 5.
      - Method C
      - Derate SDC
    * - sd_lhstd
-     - 3.74 y
-     - 4.03 y
-     - 2.84 y
-     - none within 15 y
-     - 1.62 y
-   * - sd_ndls
+     - 3.72 y
      - 4.07 y
-     - 4.42 y
-     - 3.05 y
+     - 3.95 y
      - none within 15 y
-     - 1.89 y
+     - 1.57 y
+   * - sd_ndls
+     - 4.04 y
+     - 4.47 y
+     - 4.3 y
+     - none within 15 y
+     - 1.84 y
    * - sd_dsls
-     - 3 y
+     - 2.98 y
      - 3.3 y
-     - 2.2 y
+     - 3.22 y
      - none within 15 y
-     - 5.4 mo
+     - 5.2 mo
 
 5. Shifter breakdown
 ====================

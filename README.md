@@ -66,6 +66,15 @@ which changes only line breaks and a docstring, it took 51 min 20 s with the res
 which the 112 method A cell jobs took 9 min 47 s (7 min 42 s on commit d653f04 before the two loads),
 method B's 198 runs 17 min 29 s and `make refine-ci` 5 min 6 s.
 
+A clean-clone `make study` of commit 35bb901, whose timed-path gate holds the fan-out paths and whose
+method B fits the input pins' capacitance, took 22 min 20 s with an empty HOME on six cores
+(`SIDRIFT_WORKERS=6`, `taskset -c 2-7`), with `.ci/run` on cores 0 and 1 beside it. Its 112 method A cell
+jobs took 2 min 13 s, its 446 method B runs 9 min 28 s, `make refine`'s 344 runs 4 min 58 s and the 168
+direct runs of the logic paths 1 min 1 s. `.ci/run` of the same commit on a clean clone with an empty HOME
+under `taskset -c 0,1`, beside that `make study` for its first 22 minutes, took 36 min 28 s, of which the
+112 method A cell jobs took 6 min 0 s, method B's 198 runs 12 min 24 s, `make refine-ci` 3 min 47 s and the
+168 direct runs of the logic paths 3 min 21 s.
+
 In the clean-clone `make study` of commit 4af7c3b on four cores (`SIDRIFT_WORKERS=4`, 37 min in all, other
 work on the machine), the path study's 192 direct and inverter runs took 51 s and its 80 OpenSTA runs 2 s.
 

@@ -161,6 +161,27 @@ def test_worst_leakage_takes_the_larger_factor_either_way_and_order():
         fit.worst_leakage([])
 
 
+def test_worst_capacitance_takes_the_larger_error_either_way_and_order():
+    # 1.62 against 1.60 fF is 1.25 % above; 1.57 against 1.60 fF is 1.875 % below
+    above = fit.Capacitance("lo_1y", "A", "rise", 0.00162, 0.0016)
+    below = fit.Capacitance("lo_10y", "B", "fall", 0.00157, 0.0016)
+    assert above.error_pct == pytest.approx(1.25) and below.error_pct == pytest.approx(-1.875)
+    assert fit.worst_capacitance([above, below]) is below
+    assert fit.worst_capacitance([below, above]) is below
+    with pytest.raises(fit.FitError, match="no capacitance"):
+        fit.worst_capacitance([])
+
+
+def test_capacitance_is_compared_pin_by_pin_and_edge_by_edge():
+    predicted = {"B": (0.0017, 0.0014), "A": (0.0016, 0.0015)}
+    reference = {"A": (0.0015, 0.0016), "B": (0.0017, 0.0016)}
+    found = fit.compare_capacitance("lo_10y", predicted, reference)
+    assert [(entry.pin, entry.edge, entry.predicted, entry.reference) for entry in found] == [
+        ("A", "rise", 0.0016, 0.0015), ("A", "fall", 0.0015, 0.0016),
+        ("B", "rise", 0.0017, 0.0017), ("B", "fall", 0.0014, 0.0016)]
+    assert fit.worst_capacitance(found).error_pct == pytest.approx(-12.5)
+
+
 def test_the_largest_power_change_keeps_its_sign_in_either_order():
     assert fit.largest_change([0.01, -0.02, 0.015]) == -0.02
     assert fit.largest_change([0.015, -0.02, 0.01]) == -0.02

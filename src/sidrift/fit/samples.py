@@ -12,7 +12,7 @@ import numpy
 
 from .. import aged
 from ..characterisation import build, characterise, readback
-from .settings import FitError, TABLES
+from .settings import EDGES, FitError, TABLES
 from .draw import Point
 from .simulation import Run
 
@@ -32,9 +32,9 @@ def leakage_states(cell):
             for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
-def capacitances(cell):
-    """(pin, edge) of every input's rise and fall capacitance, in the order that characterise gives them."""
-    return [(pin, edge) for pin in cell.inputs for edge in ("rise", "fall")]
+def capacitances(pins):
+    """(pin, edge) of the rise and fall capacitance of every pin given, in that order."""
+    return [(pin, edge) for pin in pins for edge in EDGES]
 
 
 def header(cell, slews, loads):
@@ -42,7 +42,7 @@ def header(cell, slews, loads):
             + [f"dvth_{name}" for name in aged_devices(cell)] + ["power_uw", "characterise_s"]
             + [f"{pin}/{table}/{i}/{j}" for pin, table, i, j in entries(cell, slews, loads)]
             + [f"leakage_nw/{state}" for state in leakage_states(cell)]
-            + [f"capacitance_pf/{pin}/{edge}" for pin, edge in capacitances(cell)])
+            + [f"capacitance_pf/{pin}/{edge}" for pin, edge in capacitances(cell.inputs)])
 
 
 def samples_path(out, pair, cell):
@@ -62,7 +62,8 @@ def write_runs(path, part, runs):
                         + [f"{run.tables[(pin, table)][i, j]:.9g}"
                            for pin, table, i, j in entries(part.cell, part.slews, part.loads)]
                         + [f"{run.leakage[state]:.9g}" for state in leakage_states(part.cell)]
-                        + [f"{run.capacitance[pin][index]:.9g}" for pin in part.cell.inputs for index in (0, 1)])
+                        + [f"{run.capacitance[pin][EDGES.index(edge)]:.9g}"
+                           for pin, edge in capacitances(part.cell.inputs)])
     build.write_file(Path(path), text.getvalue())
 
 

@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy
 
 from ..characterisation import readback, study
-from .settings import FitError, KINDS, TABLES, cell_class
+from .settings import EDGES, FitError, KINDS, TABLES, cell_class
 from .draw import check_points, design_size, scoring_points, span, training_points
 from .samples import leakage_states
 from .ratios import check_covered
-from .training import EDGES, evaluate, evaluate_capacitance, evaluate_leakage, train
+from .training import evaluate, evaluate_capacitance, evaluate_leakage, train
 
 # Evaluations of one cell's tables averaged for the speed figure
 EVALUATIONS = 200

@@ -11,6 +11,9 @@ from .. import config
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KINDS  = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 
+# Order of an input pin's two capacitances, as characterise and readback give them
+EDGES  = ("rise", "fall")
+
 
 class FitError(Exception):
     pass

@@ -9,12 +9,9 @@ from dataclasses import dataclass
 import numpy
 from sklearn.linear_model import LinearRegression
 
-from .settings import FitError
-from .samples import leakage_states
+from .settings import EDGES, FitError
+from .samples import capacitances, leakage_states
 from .ratios import Ratios, fit_ratios
-
-# Order of the two capacitances of an input pin, as characterise and readback give them
-EDGES = ("rise", "fall")
 
 
 @dataclass
@@ -60,7 +57,7 @@ def terms(degree, components, coordinate_degree):
 
 def capacitance_keys(capacitance):
     """(pin, edge) of every input's rise and fall capacitance, in the order that the fit stores them."""
-    return [(pin, edge) for pin in sorted(capacitance) for edge in EDGES]
+    return capacitances(sorted(capacitance))
 
 
 def train(part, runs, fresh, fresh_power, fresh_leakage, fresh_capacitance, degree, scale, components,

@@ -929,7 +929,7 @@ The row below gives the finding behind the input pins' charge up to the driver's
      - Fix
      - Covered by
    * - 79
-     - Gates driving 4 to 16 inputs ran up to 16.6 % slow in OpenSTA (lo_0); no timed path had fan-out.
+     - Gates with fan-out ran up to 16.6 % slow in OpenSTA (lo_0, study a082a6f); no timed path had any.
      - high
      - Pin capacitance: charge to the driver's 50 % point, also fitted by method B.
      - Fan-out paths in the timed-path gate.

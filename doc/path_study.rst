@@ -43,9 +43,10 @@ made with a straight ramp ran fastest (section 4).
 In a fan-out path one sd_inv drives the cell under test, whose output drives N sd_inv, each loaded by one
 more sd_inv. The net that the cell drives is then loaded by gate inputs alone, so these paths judge the input
 pins' rise_capacitance and fall_capacitance, the charge up to the driver's 50 % delay threshold. The fan-out
-paths are timed at every mission time of both pairs, except fan_nor2_16, which runs at hi only because the
-max_capacitance of sd_nor2 at lo_10y lies near sixteen inputs. Its delay in the table below is therefore
-given at hi_10y.
+paths are timed at every mission time of both pairs, except fan_nor2_16, which runs at hi only. At lo,
+sixteen rising sd_inv inputs exceed the max_capacitance of sd_nor2 from lo_1mo on (27.2 against 26.5 fF at
+lo_1mo and 25.7 against 16.8 fF at lo_10y), so that path would time the library past its limit. Its delay
+in the table below is therefore given at hi_10y.
 
 .. list-table::
    :header-rows: 1
